@@ -1,0 +1,1 @@
+"""LETFA design helpers."""

@@ -1,0 +1,167 @@
+"""Ring and clock measurements."""
+
+import numpy as np
+
+
+def _edges(times, name, minimum):
+    """Return times as a finite, strictly increasing 1-D array of at least minimum edges."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-D array of edge times, got shape {times.shape}")
+    if times.size < minimum:
+        raise ValueError(f"{name}: {times.size} edges, need at least {minimum}")
+    if not np.all(np.isfinite(times)):
+        raise ValueError(f"{name}: NaN or infinite edge time")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name}: edge times not strictly increasing")
+    return times
+
+
+def _positive(value, name):
+    """Return value as a float after checking that it is finite and positive."""
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be finite and positive, got {value}")
+    return value
+
+
+def tap_spacing(tap_rise_times):
+    """Return the mean tap spacing Delta and each tap's mean position error in taps."""
+    taps = [_edges(times, f"tap {k}", 1) for k, times in enumerate(tap_rise_times)]
+    count = len(taps)
+    if count < 2:
+        raise ValueError(f"{count} taps, need at least 2")
+    starts = _edges(taps[0], "tap 0", 2)
+
+    # average whole laps of tap 0
+    laps = starts.size - 1
+    delta = (starts[-1] - starts[0]) / (count * laps)
+
+    # place each tap in each lap
+    errors = np.zeros((laps, count))
+    for lap in range(laps):
+        period = starts[lap + 1] - starts[lap]
+        for k in range(1, count):
+            expected = starts[lap] + k * period / count
+            nearest = taps[k][np.argmin(np.abs(taps[k] - expected))]
+
+            # Refuse an edge more than a quarter lap off, because it belongs to no lap of this ring.
+            if abs(nearest - expected) > period / 4:
+                raise ValueError(f"tap {k} has no rising edge in lap {lap} near {expected:.4g} s")
+            errors[lap, k] = (nearest - starts[lap]) / delta - k
+    return delta, errors.mean(axis=0)
+
+
+def periods(edge_times):
+    """Return the periods between successive edges."""
+    return np.diff(_edges(edge_times, "edges", 2))
+
+
+def period_jitter_pp_taps(edge_times, delta):
+    """Return the peak-to-peak period deviation (max minus min period) in taps of delta."""
+    delta = _positive(delta, "delta")
+    period = periods(_edges(edge_times, "edges", 3))
+    return (period.max() - period.min()) / delta
+
+
+def duty_cycle(rise_times, fall_times):
+    """Return the mean duty cycle in percent, total high time over total time of whole cycles."""
+    rises = _edges(rise_times, "rises", 2)
+    falls = _edges(fall_times, "falls", 1)
+
+    # pair each whole cycle with its fall
+    index = np.searchsorted(falls, rises[:-1], side="right")
+    if index[-1] >= falls.size:
+        raise ValueError("no fall after the last whole cycle's rise")
+    high = falls[index] - rises[:-1]
+    if np.any(falls[index] >= rises[1:]) or np.any(np.diff(index) != 1):
+        raise ValueError("rises and falls do not alternate")
+    return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def quadrature_phases_degrees(clk_rises, clkq_rises):
+    """Return the delay of each clkq rise after the preceding clk rise, in degrees of that clk period."""
+    clk = _edges(clk_rises, "clk rises", 2)
+    clkq = _edges(clkq_rises, "clkq rises", 1)
+
+    # keep clkq rises inside whole clk periods
+    cycle = np.searchsorted(clk, clkq, side="right") - 1
+    inside = (cycle >= 0) & (cycle < clk.size - 1)
+    clkq, cycle = clkq[inside], cycle[inside]
+    if clkq.size == 0:
+        raise ValueError("no clkq rise inside a whole clk period")
+    if np.any(np.diff(cycle) != 1):
+        raise ValueError("clk periods without exactly one clkq rise")
+
+    period = clk[cycle + 1] - clk[cycle]
+    return 360.0 * (clkq - clk[cycle]) / period
+
+
+def quadrature_degrees(clk_rises, clkq_rises):
+    """Return the mean delay of clkq rises after the preceding clk rise in degrees."""
+    return float(quadrature_phases_degrees(clk_rises, clkq_rises).mean())
+
+
+def reference_phase_taps(ref_rises, clk_rises, delta):
+    """Return the delay from each reference rise to the next clk rise in taps, unwrapped."""
+    delta = _positive(delta, "delta")
+    ref = _edges(ref_rises, "reference rises", 1)
+    clk = _edges(clk_rises, "clk rises", 2)
+    if ref[0] > clk[-1]:
+        raise ValueError("no reference rise before the last clk rise")
+
+    # measure the first phase to the next clk rise
+    phases = [(clk[np.searchsorted(clk, ref[0], side="left")] - ref[0]) / delta]
+
+    # Unwrap by taking the clk rise nearest to where the last phase predicts it, so the result
+    # stays exact when successive output periods differ by a tap. Rises whose predicted clk edge
+    # lies past the end of the clock are dropped, so phases[i] always belongs to ref_rises[i].
+    for time in ref[1:]:
+        target = time + phases[-1] * delta
+        after = np.searchsorted(clk, target)
+        if after == clk.size:
+            if target - clk[-1] > 0.5 * (clk[-1] - clk[-2]):
+                break
+            nearest = clk.size - 1
+        elif after == 0:
+            if clk[0] - target > 0.5 * (clk[1] - clk[0]):
+                raise ValueError(f"reference rise at {time:.4g} s needs a clk rise before the first one")
+            nearest = 0
+        else:
+            nearest = after if clk[after] - target < target - clk[after - 1] else after - 1
+        phases.append((clk[nearest] - time) / delta)
+    return np.array(phases)
+
+
+def lock_decision(phases_taps, window=16, spread=3.0, drift=1.0):
+    """Judge lock on the last window phases: all within spread of their mean, quarter-mean drift under drift."""
+    phases = np.asarray(phases_taps, dtype=float)
+    window = int(window)
+    if phases.ndim != 1:
+        raise ValueError(f"expected a 1-D array of phases, got shape {phases.shape}")
+    if window < 4:
+        raise ValueError(f"window of {window} cycles, need at least 4")
+    if phases.size < window:
+        raise ValueError(f"{phases.size} phases, the window needs {window}")
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("NaN or infinite phase")
+
+    # measure spread about the mean
+    last = phases[-window:]
+    mean = last.mean()
+    deviation = last - mean
+    worst = int(np.argmax(np.abs(deviation)))
+
+    # measure drift as last quarter mean minus first quarter mean
+    quarter = window // 4
+    change = last[-quarter:].mean() - last[:quarter].mean()
+
+    details = {
+        "window": window,
+        "mean_taps": float(mean),
+        "spread_taps": float(abs(deviation[worst])),
+        "worst_index": phases.size - window + worst,
+        "drift_taps": float(change),
+    }
+    locked = bool(abs(deviation[worst]) <= spread and abs(change) < drift)
+    return locked, details

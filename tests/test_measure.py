@@ -1,0 +1,364 @@
+"""Measurement reader tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from letfa.measure import (
+    duty_cycle,
+    lock_decision,
+    period_jitter_pp_taps,
+    periods,
+    quadrature_degrees,
+    quadrature_phases_degrees,
+    reference_phase_taps,
+    tap_spacing,
+)
+from letfa.waveform import crossings, read_table
+
+CASES = Path(__file__).parent / "cases"
+DELTA = 55e-12
+
+
+def ring_edges(delta=DELTA, laps=5, start=0.3e-9, offsets=None, taps=32):
+    """Return rising times of each tap of an ideal ring with optional per-tap offsets in taps."""
+    offsets = np.zeros(taps) if offsets is None else np.asarray(offsets)
+    lap_starts = start + taps * delta * np.arange(laps)
+    return [lap_starts + (k + offsets[k]) * delta for k in range(taps)]
+
+
+# tap spacing
+
+def test_tap_spacing_of_ideal_ring():
+    delta, errors = tap_spacing(ring_edges())
+    assert delta == pytest.approx(DELTA, rel=1e-12)
+    np.testing.assert_allclose(errors, 0.0, atol=1e-9)
+    assert errors.shape == (32,)
+
+
+def test_tap_spacing_errors_have_sign_and_size():
+    offsets = np.zeros(32)
+    offsets[5] = 0.3
+    offsets[20] = -0.2
+    offsets[31] = 0.45
+    delta, errors = tap_spacing(ring_edges(offsets=offsets))
+    assert delta == pytest.approx(DELTA, rel=1e-12)
+    np.testing.assert_allclose(errors, offsets, atol=1e-9)
+
+
+def test_tap_spacing_averages_laps_and_ignores_partial_ones():
+    # Tap 0 period alternates 1.70 ns and 1.82 ns, mean 1.76 ns, and tap edges start before tap 0's.
+    periods_ring = np.array([1.70e-9, 1.82e-9, 1.70e-9, 1.82e-9])
+    lap_starts = 1e-9 + np.concatenate([[0.0], np.cumsum(periods_ring)])
+    taps = [lap_starts]
+    for k in range(1, 32):
+        times = lap_starts[:-1] + k * periods_ring / 32 + 0.1 * DELTA
+        taps.append(np.concatenate([[times[0] - periods_ring[0]], times]))
+    delta, errors = tap_spacing(taps)
+    assert delta == pytest.approx(1.76e-9 / 32, rel=1e-12)
+
+    # Each lap's own period spreads its taps, so the error in mean Delta cancels over the laps.
+    np.testing.assert_allclose(errors[1:], 0.1, atol=1e-9)
+
+
+def test_tap_spacing_of_ngspice_pulse_as_a_two_tap_ring():
+    # The 4 ns pulse rises at 1.025 ns and falls at 3.075 ns, so its complement sits 0.025 taps late.
+    table = read_table(CASES / "rc_pulse.txt")
+    rises = crossings(table["time"], table["in"], 0.9)
+    falls = crossings(table["time"], table["in"], 0.9, rising=False)
+    delta, errors = tap_spacing([rises, falls])
+    assert delta == pytest.approx(2e-9, rel=1e-6)
+    np.testing.assert_allclose(errors, [0.0, 0.025], atol=1e-6)
+    with pytest.raises(ValueError):
+        tap_spacing([rises[:1], falls])
+
+
+def test_tap_spacing_missing_edge_fails():
+    taps = ring_edges()
+    taps[7] = np.delete(taps[7], 2)
+    with pytest.raises(ValueError, match="tap 7"):
+        tap_spacing(taps)
+
+
+def test_tap_spacing_bad_input_fails():
+    taps = ring_edges()
+    with pytest.raises(ValueError):
+        tap_spacing(taps[:1])
+    with pytest.raises(ValueError):
+        tap_spacing([taps[0][:1]] + taps[1:])
+    bad = list(taps)
+    bad[3] = np.array([])
+    with pytest.raises(ValueError):
+        tap_spacing(bad)
+    bad[3] = taps[3].copy()
+    bad[3][1] = np.nan
+    with pytest.raises(ValueError):
+        tap_spacing(bad)
+
+
+# periods and period jitter
+
+def test_periods_known():
+    np.testing.assert_allclose(periods([1.0, 3.0, 6.0]), [2.0, 3.0])
+
+
+@pytest.mark.parametrize(
+    "steps",
+    [
+        [60, 61, 60, 62.5, 59, 60],
+        [59, 60, 61, 60, 60, 62.5],
+        [62.5, 60, 61, 60, 60, 59],
+    ],
+)
+def test_period_jitter_peak_to_peak_in_both_orders(steps):
+    # periods in taps, spread 62.5 - 59 = 3.5 taps wherever the extremes fall
+    edges = 2e-9 + np.concatenate([[0.0], np.cumsum(steps)]) * DELTA
+    assert period_jitter_pp_taps(edges, DELTA) == pytest.approx(3.5, rel=1e-9)
+
+
+def test_period_jitter_of_steady_clock_is_zero():
+    edges = np.arange(20) * 60 * DELTA
+    assert period_jitter_pp_taps(edges, DELTA) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_period_jitter_scales_with_delta():
+    edges = np.concatenate([[0.0], np.cumsum([60, 61, 60])]) * DELTA
+    assert period_jitter_pp_taps(edges, DELTA) == pytest.approx(1.0)
+    assert period_jitter_pp_taps(edges, 2 * DELTA) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "edges, delta",
+    [
+        ([0.0, 1.0], DELTA),
+        ([0.0, 2.0, 1.0, 3.0], DELTA),
+        ([0.0, 1.0, 1.0, 2.0], DELTA),
+        ([0.0, 1.0, np.nan, 3.0], DELTA),
+        ([0.0, 1.0, 2.0], 0.0),
+        ([0.0, 1.0, 2.0], -DELTA),
+        ([[0.0, 1.0, 2.0]], DELTA),
+    ],
+)
+def test_period_jitter_bad_input_fails(edges, delta):
+    with pytest.raises(ValueError):
+        period_jitter_pp_taps(edges, delta)
+
+
+# duty cycle
+
+def test_duty_cycle_known():
+    period = 10 / 3 * 1e-9
+    rises = 1e-9 + period * np.arange(8)
+    falls = rises + 0.3 * period
+    assert duty_cycle(rises, falls) == pytest.approx(30.0, rel=1e-9)
+
+    # swapped edges give the complement
+    assert duty_cycle(falls, rises) == pytest.approx(70.0, rel=1e-9)
+
+
+def test_duty_cycle_weights_by_time():
+    # Periods of 60 and 62 taps high for 30 and 32 taps, so 62 of 122 taps are high.
+    rises = np.array([0.0, 60.0, 122.0, 182.0, 244.0]) * DELTA
+    falls = np.array([30.0, 92.0, 152.0, 214.0]) * DELTA
+    assert duty_cycle(rises, falls) == pytest.approx(100 * 124 / 244, rel=1e-9)
+
+
+def test_duty_cycle_ignores_edges_outside_whole_cycles():
+    rises = np.array([1.0, 3.0, 5.0])
+    falls = np.array([0.5, 1.5, 3.5, 5.5])
+    assert duty_cycle(rises, falls) == pytest.approx(25.0)
+
+
+def test_duty_cycle_of_ngspice_pulse():
+    table = read_table(CASES / "rc_pulse.txt")
+    rises = crossings(table["time"], table["in"], 0.9)
+    falls = crossings(table["time"], table["in"], 0.9, rising=False)
+    assert duty_cycle(rises, falls) == pytest.approx(51.25, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "rises, falls",
+    [
+        ([1.0, 3.0, 5.0], [1.5, 1.7, 3.5]),
+        ([1.0, 3.0, 5.0], [1.5]),
+        ([1.0, 3.0, 5.0], [0.5]),
+        ([1.0], [1.5]),
+        ([1.0, 3.0], []),
+        ([1.0, 3.0, 5.0], [1.5, np.nan]),
+    ],
+)
+def test_duty_cycle_bad_input_fails(rises, falls):
+    with pytest.raises(ValueError):
+        duty_cycle(rises, falls)
+
+
+# quadrature
+
+def test_quadrature_known():
+    period = 10 / 3 * 1e-9
+    clk = 0.5e-9 + period * np.arange(10)
+    assert quadrature_degrees(clk, clk + period / 4) == pytest.approx(90.0, rel=1e-9)
+    assert quadrature_degrees(clk, clk + period / 8) == pytest.approx(45.0, rel=1e-9)
+
+    # swapped clocks give the other side of the circle
+    assert quadrature_degrees(clk + period / 4, clk) == pytest.approx(270.0, rel=1e-9)
+
+
+def test_quadrature_uses_local_period():
+    steps = np.array([60.0, 61.0] * 6)
+    clk = np.concatenate([[0.0], np.cumsum(steps)]) * DELTA
+    clkq = clk[:-1] + steps * DELTA * 0.25
+    phases = quadrature_phases_degrees(clk, clkq)
+    np.testing.assert_allclose(phases, 90.0, rtol=1e-9)
+    assert quadrature_degrees(clk, clkq) == pytest.approx(90.0, rel=1e-9)
+
+
+def test_quadrature_mean_of_unequal_phases():
+    period = 1.0
+    clk = np.arange(5) * period
+    clkq = clk[:-1] + np.array([0.20, 0.30, 0.25, 0.25])
+    assert quadrature_degrees(clk, clkq) == pytest.approx(90.0)
+
+
+def test_quadrature_ignores_clkq_outside_clk():
+    clk = np.array([1.0, 2.0, 3.0])
+    clkq = np.array([0.25, 1.25, 2.25, 3.25])
+    assert quadrature_degrees(clk, clkq) == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize(
+    "clk, clkq",
+    [
+        ([0.0, 1.0, 2.0, 3.0], [0.25, 0.5, 1.25]),
+        ([0.0, 1.0, 2.0, 3.0], [0.25, 2.25]),
+        ([0.0, 1.0, 2.0], [2.5]),
+        ([0.0], [0.25]),
+        ([0.0, 1.0, 2.0], [np.nan, 1.25]),
+    ],
+)
+def test_quadrature_bad_input_fails(clk, clkq):
+    with pytest.raises(ValueError):
+        quadrature_degrees(clk, clkq)
+
+
+# reference phase
+
+def test_reference_phase_known():
+    period = 10 / 3 * 1e-9
+    clk = period * np.arange(40)
+    ref = 0.5e-9 + 10e-9 * np.arange(12)
+    phases = reference_phase_taps(ref, clk, DELTA)
+    np.testing.assert_allclose(phases, (period - 0.5e-9) / DELTA, rtol=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_phase_unwraps_drift(sign):
+    # The clock runs 10 ps a period slow or fast, so each reference cycle moves the phase 30 ps.
+    period = 10 / 3 * 1e-9 + sign * 10e-12
+    clk = 0.2e-9 + period * np.arange(700)
+    ref = 20e-9 + 10e-9 * np.arange(220)
+    phases = reference_phase_taps(ref, clk, DELTA)
+    assert phases.size == ref.size
+    first = clk[np.searchsorted(clk, ref[0])] - ref[0]
+    assert phases[0] == pytest.approx(first / DELTA, rel=1e-9)
+    np.testing.assert_allclose(np.diff(phases), sign * 30e-12 / DELTA, rtol=1e-6)
+
+    # 219 steps move 6.57 ns, about two output periods
+    assert phases[-1] - phases[0] == pytest.approx(sign * 219 * 30e-12 / DELTA, rel=1e-6)
+
+
+def test_reference_phase_unwraps_alternating_periods():
+    # Output periods of 60 and 61 taps average 181.5 taps in three, so the phase falls 0.5 taps a cycle.
+    steps = np.array([60.0, 61.0] * 400) * DELTA
+    clk = np.concatenate([[0.0], np.cumsum(steps)])
+    ref = 1e-9 + np.arange(200) * 182.0 * DELTA
+    phases = reference_phase_taps(ref, clk, DELTA)
+    assert phases.size == ref.size
+    assert np.max(np.abs(np.diff(phases))) < 2.0
+    assert phases[-1] - phases[0] == pytest.approx(-199 * 0.5, abs=1.0)
+
+
+def test_reference_phase_drops_rises_past_the_clock():
+    clk = np.arange(10) * 1.0
+    ref = np.array([0.5, 3.5, 6.5, 9.5, 12.5])
+    phases = reference_phase_taps(ref, clk, 0.25)
+    np.testing.assert_allclose(phases, [2.0, 2.0, 2.0])
+
+
+@pytest.mark.parametrize(
+    "ref, clk, delta",
+    [
+        ([5.0], [0.0, 1.0], 0.1),
+        ([0.5, 0.2], [0.0, 1.0, 2.0], 0.1),
+        ([0.5], [0.0], 0.1),
+        ([0.5], [0.0, 1.0, 2.0], 0.0),
+        ([np.nan], [0.0, 1.0, 2.0], 0.1),
+    ],
+)
+def test_reference_phase_bad_input_fails(ref, clk, delta):
+    with pytest.raises(ValueError):
+        reference_phase_taps(ref, clk, delta)
+
+
+# lock decision
+
+def test_lock_decision_steady_phase_locks():
+    phases = 40.0 + 0.5 * np.sin(np.arange(40))
+    locked, details = lock_decision(phases)
+    assert locked
+    assert details["mean_taps"] == pytest.approx(phases[-16:].mean())
+    assert details["spread_taps"] < 1.0
+    assert details["window"] == 16
+
+
+def test_lock_decision_judges_only_the_last_window():
+    phases = np.concatenate([np.linspace(0.0, 40.0, 30), np.full(16, 40.0)])
+    locked, details = lock_decision(phases)
+    assert locked
+    locked, details = lock_decision(phases, window=20)
+    assert not locked
+
+
+@pytest.mark.parametrize("position", [0, 15])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_decision_outlier_anywhere_unlocks(position, sign):
+    phases = np.full(16, 20.0)
+    phases[position] += sign * 3.5
+    locked, details = lock_decision(phases, drift=2.0)
+    assert not locked
+    assert details["worst_index"] == position
+    assert details["spread_taps"] == pytest.approx(3.5 * 15 / 16)
+
+
+def test_lock_decision_spread_limit_is_inclusive():
+    phases = np.full(16, 20.0)
+    phases[6], phases[9] = 24.0, 16.0
+    locked, details = lock_decision(phases, spread=4.0)
+    assert details["spread_taps"] == pytest.approx(4.0)
+    assert details["drift_taps"] == pytest.approx(0.0)
+    assert locked
+    locked, _ = lock_decision(phases, spread=3.99)
+    assert not locked
+
+
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_lock_decision_drift_sign_and_size(slope):
+    # last quarter mean minus first quarter mean of a ramp is 12 cycles of slope
+    phases = 30.0 + slope * np.arange(16)
+    locked, details = lock_decision(phases)
+    assert details["drift_taps"] == pytest.approx(12 * slope)
+    assert not locked
+    locked, _ = lock_decision(phases, drift=1.3)
+    assert locked
+
+
+def test_lock_decision_too_few_phases_fails():
+    with pytest.raises(ValueError):
+        lock_decision(np.zeros(15))
+    with pytest.raises(ValueError):
+        lock_decision(np.zeros(40), window=3)
+    with pytest.raises(ValueError):
+        lock_decision(np.concatenate([np.zeros(20), [np.nan]]))
+    with pytest.raises(ValueError):
+        lock_decision(np.zeros((4, 16)))
