@@ -6,7 +6,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 HEADERS := build/header_tt.spice build/header_slow.spice build/header_fast.spice
 
-.PHONY: all netlists header test lock behavioural clean
+.PHONY: all netlists header test unit lock clean
 
 all: netlists header
 
@@ -26,6 +26,18 @@ $(HEADERS): tools/make_header.py
 header: $(HEADERS)
 
 -include mk/*.mk
+
+# closed loop at typical
+lock: all
+	$(PYTHON) benches/loop.py --corner tt
+
+# unit tests
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# tests and sign-off
+test: all unit
+	signoff run signoff/letfa.toml
 
 clean:
 	rm -rf build

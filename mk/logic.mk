@@ -1,0 +1,91 @@
+# Loop logic checks
+
+LOGIC_DIR ?= build/logic
+LOGIC_RTL := rtl/letfa_ctrl.sv
+LOGIC_COSIM := rtl/letfa_ctrl_cosim.sv
+LOGIC_PERIODS ?= 900
+
+# name taps start_position edge_delay preset cfg_n ring_step step_cycle
+LOGIC_CASES := \
+	tt:181.7137:2000.2961:3.37:485:182:0:0 \
+	tt_word_low:182.0:1500.2961:3.37:475:182:0:0 \
+	tt_step_up:181.7137:2000.2961:3.37:485:182:0.02:120 \
+	tt_step_down:182.4409:1200.7717:3.37:487:182:-0.02:90 \
+	slow_half_word:117.0391:800.6173:2.21:312:117:0:0 \
+	fast:294.4123:3001.1187:4.63:785:294:0:0 \
+	edge_high:339.6071:2500.0833:3.37:906:340:0:0 \
+	edge_low:100.3307:700.4471:3.37:267:100:0:0
+
+.PHONY: logic-test logic-lint logic-bench logic-reset logic-cosim logic-cosim-smoke logic-record
+
+logic-test: logic-lint logic-bench logic-reset logic-cosim-smoke
+	@echo "logic tests passed"
+
+# lint without timing and read with slang
+logic-lint: $(LOGIC_RTL) $(LOGIC_COSIM)
+	@mkdir -p $(LOGIC_DIR)
+	@echo "lint with Verilator, timing off"
+	verilator --lint-only --no-timing --top-module letfa_ctrl_cosim $(LOGIC_COSIM) $(LOGIC_RTL)
+	@echo "read and synthesise with Yosys read_slang"
+	yosys -q -l $(LOGIC_DIR)/yosys.log -p "read_slang $(LOGIC_RTL) $(LOGIC_COSIM) --top letfa_ctrl_cosim; \
+		hierarchy -check -top letfa_ctrl_cosim; synth -flatten -top letfa_ctrl_cosim"
+
+$(LOGIC_DIR)/letfa_ctrl_tb.vvp: $(LOGIC_RTL) tests/rtl/letfa_ctrl_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC_DIR)/letfa_ctrl_reset_tb.vvp: $(LOGIC_RTL) tests/rtl/letfa_ctrl_reset_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC_DIR)/verilator/Vletfa_ctrl_tb: $(LOGIC_RTL) tests/rtl/letfa_ctrl_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	verilator --binary --timing -Wno-WIDTHEXPAND -Wno-ZERODLY --Mdir $(LOGIC_DIR)/verilator \
+		--top-module letfa_ctrl_tb $^ > $(LOGIC_DIR)/verilator.log
+
+# RTL against the bit-true model, case by case, under Icarus and Verilator
+define logic_cases
+	@for entry in $(LOGIC_CASES); do \
+		set -- $$(echo $$entry | tr ':' ' '); \
+		echo "logic case $$1 under $(2)"; \
+		PYTHONPATH=. $(PYTHON) tests/rtl/model_words.py --taps $$2 --start $$3 --delay $$4 \
+			--preset $$5 --cfg-n $$6 --step $$7 --step-cycle $$8 --periods $(LOGIC_PERIODS) \
+			--output $(LOGIC_DIR)/words_$$1.hex || exit 1; \
+		$(1) +taps=$$2 +start=$$3 +delay=$$4 +preset=$$5 +step=$$7 +step_cycle=$$8 \
+			+cfg_n=$$6 +periods=$(LOGIC_PERIODS) +words=$(LOGIC_DIR)/words_$$1.hex \
+			> $(LOGIC_DIR)/bench_$(2)_$$1.log 2>&1; status=$$?; \
+		grep -E 'FAIL|checked|PASS' $(LOGIC_DIR)/bench_$(2)_$$1.log; \
+		test $$status -eq 0 && grep -q '^PASS' $(LOGIC_DIR)/bench_$(2)_$$1.log || exit 1; \
+	done
+endef
+
+logic-bench: $(LOGIC_DIR)/letfa_ctrl_tb.vvp $(LOGIC_DIR)/verilator/Vletfa_ctrl_tb
+	$(call logic_cases,vvp -n $(LOGIC_DIR)/letfa_ctrl_tb.vvp,icarus)
+	$(call logic_cases,$(LOGIC_DIR)/verilator/Vletfa_ctrl_tb,verilator)
+
+logic-reset: $(LOGIC_DIR)/letfa_ctrl_reset_tb.vvp
+	vvp -n $< > $(LOGIC_DIR)/reset.log; status=$$?; cat $(LOGIC_DIR)/reset.log; \
+		grep -q '^PASS' $(LOGIC_DIR)/reset.log && test $$status -eq 0
+
+# d_cosim library; vlnggen names the library after a .v source, so rename it
+logic-cosim: $(LOGIC_RTL) $(LOGIC_COSIM)
+	@mkdir -p $(LOGIC_DIR)/cosim
+	cp $(LOGIC_RTL) $(LOGIC_COSIM) $(LOGIC_DIR)/cosim/
+	cd $(LOGIC_DIR)/cosim && rm -rf _obj_dir .so && \
+		ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen \
+		letfa_ctrl_cosim.sv letfa_ctrl.sv > vlnggen.log 2>&1 && \
+		test -f .so && mv .so letfa_ctrl_cosim.so
+	@echo "built $(LOGIC_DIR)/cosim/letfa_ctrl_cosim.so"
+
+# start sequence through d_cosim in ngspice, which checks the port vectors
+logic-cosim-smoke: logic-cosim
+	$(PYTHON) tests/rtl/cosim_smoke.py --library $(LOGIC_DIR)/cosim/letfa_ctrl_cosim.so \
+		--directory $(LOGIC_DIR)
+
+# record the bench and the model figures
+logic-record:
+	@mkdir -p runs
+	{ echo "command: make logic-test"; date -u; $(MAKE) --no-print-directory logic-test; } \
+		> runs/logic_rtl.txt 2>&1 || { cat runs/logic_rtl.txt; exit 1; }
+	{ echo "command: python3 -m letfa.model"; date -u; PYTHONPATH=. $(PYTHON) -m letfa.model; } \
+		> runs/logic_model_tt.txt 2>&1 || { cat runs/logic_model_tt.txt; exit 1; }

@@ -1,0 +1,143 @@
+# Bit-true loop model tests
+
+import math
+
+import numpy as np
+import pytest
+
+from letfa import model, tdc
+
+
+def test_tdc_sample_matches_decoder():
+    rng = np.random.default_rng(7)
+    for p in rng.uniform(0, 4096, 400):
+        code = tdc.ideal_code(p)
+        lap0, lap16 = tdc.ideal_counters(p)
+        assert model.tdc_sample(p) == tdc.position_half_taps(code, lap0, lap16)
+
+
+def test_quarter_offsets():
+    # 2*CN whole: a whole-tap offset of round(CN/2)
+    assert model.quarter(19 * 16 + 8) == 10 * 16
+    assert model.quarter(19 * 16) == 10 * 16
+    assert model.quarter(18 * 16) == 9 * 16
+    assert model.quarter(18 * 16 + 8) == 9 * 16
+
+    # otherwise CN/2 on the sixteenth grid, rounded up at a half
+    assert model.quarter(30 * 16 + 5) == 15 * 16 + 3
+    assert model.quarter(30 * 16 + 6) == 15 * 16 + 3
+    for word in range(15 * 16, 66 * 16):
+        assert abs(model.quarter(word) - word / 2) <= (8 if word % 8 == 0 else 0.5)
+
+
+def test_word_bounds():
+    low, high = model.word_bounds(182)
+    assert abs(low / 16 - 182 / 7.56) < 1 / 16
+    assert abs(high / 16 - 182 / 4.56) < 1 / 16
+
+
+def test_locks_at_exact_n():
+    run = model.simulate(182.0, cycles=400, start_position=1000.3)
+    lock = model.lock_cycle(run)
+    assert lock is not None and lock < 150
+    settled = run.word[-600:] / 16
+    assert abs(settled.mean() - 182 / 6) < 0.005
+    assert set(np.unique(run.word[-600:])) <= {485, 486}
+    assert np.abs(run.phase[-100:]).max() <= 1.0
+
+
+def test_locks_from_two_percent_word_error():
+    for sign in (-1, 1):
+        preset = int(round(16 * 182 / 6 * (1 + 0.02 * sign)))
+        run = model.simulate(182.0, cycles=400, preset=preset, start_position=517.8)
+        assert model.lock_cycle(run) is not None
+        assert abs(run.word[-600:].mean() / 16 - 182 / 6) < 0.005
+
+
+def test_frequency_step_settles():
+    run = model.simulate(182.0, cycles=600, step=0.02, step_cycle=200, start_position=77.1)
+    cycles = np.asarray(run.sample_cycle[:run.phase.size])
+    before = run.phase[(cycles > 150) & (cycles < 200)]
+    assert np.abs(before).max() <= 2.0
+
+    # The ring speeds up, so the phase error goes positive. Its peak stays inside the wrap
+    # at CN, and the slow closed-loop pole (about 70 cycles) sets the tail.
+    transient = run.phase[(cycles > 200) & (cycles < 260)]
+    assert 15.0 < transient.max() < 182 * 1.02 / 6
+    assert np.abs(run.phase[cycles > 470]).max() <= 1.5
+    assert abs(run.word[-300:].mean() / 16 - 182 * 1.02 / 6) < 0.005
+
+
+def test_drift_leaves_static_error():
+    # No drift term yet: a ramp in N leaves phi = drift / (6 Ki) in lock.
+    drift = 0.001
+    run = model.simulate(182.0, cycles=600, drift=drift, start_position=3.0)
+    expected = drift / (6 * model.KI)
+    assert abs(run.phase[-150:].mean() - expected) < 0.25
+
+
+def test_latency_in_lock():
+    run = model.simulate(182.0, cycles=300, start_position=41.6)
+    latency = model.latency_cycles(run)[-100:]
+    assert np.all((latency >= 2.0) & (latency <= 2.67))
+    assert abs(latency.mean() - 2.5) < 0.05
+    assert run.hold_margin.min() > 10
+
+
+def test_latency_follows_update_edges():
+    means = []
+    for edges in (1, 2, 3):
+        run = model.simulate(182.0, cycles=300, start_position=41.6, update_edges=edges)
+        assert model.lock_cycle(run) is not None
+        means.append(model.latency_cycles(run)[-100:].mean())
+    assert np.allclose(np.diff(means), 1 / 3, atol=0.03)
+
+
+def test_first_order_bandwidth_known_answer():
+    gain = 6 * model.KP
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain**2) / (2 * (1 - gain))
+    expected = math.acos(cosine) / (2 * math.pi) * 100e6
+    bandwidth, peaking = model.bandwidth_and_peaking(model.KP, 0.0, 0.0)
+    assert bandwidth == pytest.approx(expected, rel=0.005)
+    assert peaking < 0.01
+
+
+def test_loop_bandwidth_and_peaking():
+    bandwidth, peaking = model.bandwidth_and_peaking(latency=2.5)
+    assert 2.1e6 < bandwidth < 3.9e6
+    assert abs(bandwidth - 3.44e6) < 0.05e6
+    assert peaking < 1.5
+
+    # more latency, more bandwidth and peaking; a doubled Kp must show
+    longer = model.bandwidth_and_peaking(latency=2.67)
+    shorter = model.bandwidth_and_peaking(latency=2.0)
+    assert shorter[0] < bandwidth < longer[0]
+    assert shorter[1] < peaking < longer[1]
+    assert model.bandwidth_and_peaking(kp=2 * model.KP, latency=2.5)[0] > 1.5 * bandwidth
+
+
+@pytest.mark.parametrize("arguments", [
+    {"taps": float("nan")},
+    {"taps": 40.0},
+    {"taps": 182.0, "cycles": 3},
+    {"taps": 182.0, "preset": 0},
+    {"taps": 182.0, "preset": 4096},
+    {"taps": 182.0, "drift": float("inf")},
+    {"taps": 182.0, "start_position": -5.0},
+    {"taps": 182.0, "edge_delay": float("nan")},
+    {"taps": 182.0, "update_edges": 0},
+])
+def test_garbled_run_inputs_raise(arguments):
+    with pytest.raises(ValueError):
+        model.simulate(**arguments)
+
+
+def test_garbled_transfer_inputs_raise():
+    with pytest.raises(ValueError):
+        model.bandwidth_and_peaking(latency=float("nan"))
+    with pytest.raises(ValueError):
+        model.bandwidth_and_peaking(latency=-1.0)
+    with pytest.raises(ValueError):
+        model.closed_loop([1e6, 60e6])
+    with pytest.raises(ValueError):
+        model.Ring([182.0, float("nan")] * 8, 0.0)
