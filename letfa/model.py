@@ -41,6 +41,16 @@ def quarter(word):
     return (word + 1) >> 1
 
 
+def start_lead(word):
+    """Lead of the first B target after the reference edge that raises run, in sixteenths.
+
+    3*CN, or 5*CN where 3*CN falls under START_LEAD taps: an odd multiple of CN puts that
+    reference edge at the lock point, half a period before a B edge.
+    """
+    three = 3 * word
+    return three if three >= FRACTION * START_LEAD else three + 2 * word
+
+
 def word_bounds(taps_per_reference):
     """Clamp of the applied word, N/7.56 to N/4.56, in sixteenths of a tap."""
     return (taps_per_reference * 2167) >> 10, (taps_per_reference * 3593) >> 10
@@ -148,8 +158,8 @@ class Loop:
     # start sequence in the reference domain
     def start(self):
         sample = tdc_sample(self.ring.rising[0])
-        self.first_position = (8 * sample + FRACTION * (START_LEAD + START_DELAY * self.cfg_n)) \
-            % POSITION_MODULUS
+        self.first_position = (8 * sample + FRACTION * START_DELAY * self.cfg_n
+                               + start_lead(self.preset)) % POSITION_MODULUS
         target_b = self.first_position % TARGET_MODULUS
         h = quarter(self.preset)
         targets = {"b": target_b, "a": target_b + self.preset, "qb": target_b + h,

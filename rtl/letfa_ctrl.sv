@@ -20,7 +20,8 @@ module letfa_ctrl (
   output logic        pd
 );
 
-  // Reference cycles from the sampling edge to run, and the lead of the first target in taps.
+  // Reference cycles from the sampling edge to run, and the shortest lead of the first target
+  // after the reference edge that raises run, in taps.
   localparam int START_DELAY = 5;
   localparam int START_LEAD = 64;
 
@@ -99,12 +100,20 @@ module letfa_ctrl (
     if (!ref_rst_n) start_sync <= 2'b00;
     else start_sync <= {start_sync[0], start};
 
+  // Lead the first target by 3*CN, or by 5*CN where 3*CN is under 64 taps. An odd multiple of
+  // CN puts the reference edge that raises run half a period before a B edge, which is the lock
+  // point, and 64 to 195 taps leave time for run and stay clear of the 256-tap target wrap.
+  logic [13:0] lead_three, lead_five, start_lead;
+  assign lead_three = {3'd0, cfg_word} + {2'd0, cfg_word, 1'b0};
+  assign lead_five = lead_three + {2'd0, cfg_word, 1'b0};
+  assign start_lead = lead_three < 14'(16 * START_LEAD) ? lead_five : lead_three;
+
   // first targets from the sampled position
   logic [14:0] start_sample, start_position;
   logic [11:0] target_b, target_a, target_qb, target_qa;
   logic [10:0] preset_quarter;
   assign start_sample = {tdc_position(hold_code, hold_lap0, hold_lap16), 3'b000};
-  assign start_position = start_sample + 15'(16 * (START_LEAD + START_DELAY * cfg_n));
+  assign start_position = start_sample + 15'(16 * START_DELAY * cfg_n) + 15'(start_lead);
   assign preset_quarter = quarter(cfg_word);
   assign target_b = start_position[11:0];
   assign target_a = target_b + {1'b0, cfg_word};
@@ -266,7 +275,8 @@ module letfa_ctrl (
       // Load the state that the first period leaves, because no clk_core edge comes
       // before run to load it. Starting the previous position 5*CN behind the first target
       // puts lock where ref_int rises halfway through a clk_core period, away from the
-      // synchroniser's window.
+      // synchroniser's window. The start lead is an odd multiple of CN, so the first sample
+      // already reads zero, or exactly one period off, which the wrap removes.
       if (first) begin
         started <= 1'b1;
         period_sum <= {3'd0, cfg_word, 1'b0};

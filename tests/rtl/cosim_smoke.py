@@ -108,8 +108,8 @@ def main():
             errors += 1
             print(f"FAIL {name} is {actual} at {time} ns, expected {value}")
 
-    # first target: position 32 taps, plus 5*182 + 64 taps, in sixteenths modulo 4096
-    target = (16 * (32 + 5 * TAPS + 64)) % 4096
+    # first target: position 32 taps, plus 5*182 taps and a lead of 3*CN, in sixteenths
+    target = (16 * (32 + 5 * TAPS) + 3 * PRESET) % 4096
     for time, value in ((80.0, target), (100.0, 2 * PRESET)):
         word = sum(level_at(table, f"inc_b{i}", time * 1e-9) << i for i in range(12))
         if word != value:
