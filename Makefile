@@ -8,7 +8,7 @@ HEADERS := build/header_tt.spice build/header_slow.spice build/header_fast.spice
 
 .PHONY: all netlists header test unit lock clean
 
-all: netlists header
+all: netlists header build/letfa_ring.osdi build/letfa_behavioural.vvp logic-cosim
 
 # netlist each leaf cell
 build/xschem/%.spice: xschem/%.sch
@@ -29,14 +29,14 @@ header: $(HEADERS)
 
 # closed loop at typical
 lock: all
-	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) benches/loop.py --corner tt --stop-ns 300
 
 # unit tests
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # tests and sign-off
-test: all unit
+test: all unit logic-test
 	signoff run signoff/letfa.toml
 
 clean:

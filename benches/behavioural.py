@@ -125,6 +125,9 @@ def simulate(args, run):
     run["table"].unlink(missing_ok=True)
     deck_path.write_text(deck(args, run))
 
+    # load the kit's models as the kit's own start-up file does
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+
     # run ngspice
     print(f"running {run['name']} for {args.cycles} reference cycles", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

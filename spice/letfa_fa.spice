@@ -1,0 +1,58 @@
+* Flying adder pair, written by tools/make_flying_adder.py
+
+* One pair makes one clock: its rising path and falling path are interlocked by the
+* toggle flop. The flying adder is two pairs, paths B and A for clk_core and paths QB
+* and QA for clkq_core. Two pairs keep each subcircuit under the 99 ports that
+* ngspice 45 reads correctly.
+
+.subckt letfa_fa_pair tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
++ tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
++ tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 cnt0_0 cnt0_1 cnt0_2 cnt0_3 cnt0_4 cnt0_5 cnt16_0
++ cnt16_1 cnt16_2 cnt16_3 cnt16_4 cnt16_5 rise0 rise1 rise2 rise3 rise4 rise5 rise6 rise7 rise8
++ rise9 rise10 rise11 fall0 fall1 fall2 fall3 fall4 fall5 fall6 fall7 fall8 fall9 fall10 fall11
++ run ldclk clk_out vdd vss
+
+* The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that
+* they derive from their own target, so the counter reaches a flop through four or
+* five gates.
+* lap bits of counter 0
+xlapa0 cnt0_0 vss vss vdd vdd lapa0 sky130_fd_sc_hd__buf_2 $ two comparators
+xlapa1 cnt0_1 vss vss vdd vdd lapa1 sky130_fd_sc_hd__buf_2 $ two comparators
+xgx0_54 cnt0_5 cnt0_4 vss vss vdd vdd x0_54 sky130_fd_sc_hd__xor2_1
+xgx0_32 cnt0_3 cnt0_2 vss vss vdd vdd x0_32 sky130_fd_sc_hd__xor2_1
+xlapa2 x0_54 x0_32 vss vss vdd vdd lapa2 sky130_fd_sc_hd__xor2_2 $ two comparators
+
+* lap bits of counter 16
+xlapb0 cnt16_0 vss vss vdd vdd lapb0 sky130_fd_sc_hd__buf_2 $ two comparators
+xlapb1 cnt16_1 vss vss vdd vdd lapb1 sky130_fd_sc_hd__buf_2 $ two comparators
+xgx16_54 cnt16_5 cnt16_4 vss vss vdd vdd x16_54 sky130_fd_sc_hd__xor2_1
+xgx16_32 cnt16_3 cnt16_2 vss vss vdd vdd x16_32 sky130_fd_sc_hd__xor2_1
+xlapb2 x16_54 x16_32 vss vss vdd vdd lapb2 sky130_fd_sc_hd__xor2_2 $ two comparators
+
+* run and load clock
+xrunbuf run vss vss vdd vdd runs sky130_fd_sc_hd__buf_4 $ two paths and the toggle flop
+xldbuf ldclk vss vss vdd vdd ldclks sky130_fd_sc_hd__buf_4 $ two path clocks
+* estimated wire loads across the two paths
+cwire_runs runs vss 10f
+cwire_ldclks ldclks vss 10f
+
+* rise path
+xpath_rise tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 rise0 rise1 rise2 rise3
++ rise4 rise5 rise6 rise7 rise8 rise9 rise10 rise11 runs ldclks clkn edge_rise vdd vss
++ letfa_fa_path
+
+* fall path
+xpath_fall tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 fall0 fall1 fall2 fall3
++ fall4 fall5 fall6 fall7 fall8 fall9 fall10 fall11 runs ldclks clkp edge_fall vdd vss
++ letfa_fa_path
+
+* toggle
+xpick edge_rise edge_fall clkp vss vss vdd vdd tick sky130_fd_sc_hd__mux2_1
+xtoggle tick clkn runs vss vss vdd vdd clkp clkn sky130_fd_sc_hd__dfrbp_2 $ drives the mux select, an edge gate and the output buffer
+xout clkp vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_4 $ driver input and loop logic
+
+.ends

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Flying adder netlists"""
+
+import textwrap
+
+GENERATED = 'written by tools/make_flying_adder.py'
+
+KIT_PINS = {
+    'dfxtp_1': ['CLK', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
+    'dfrtp_1': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
+    'dfrbp_2': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q', 'Q_N'],
+    'fa_1': ['A', 'B', 'CIN', 'VGND', 'VNB', 'VPB', 'VPWR', 'COUT', 'SUM'],
+    'ha_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'COUT', 'SUM'],
+    'and2_0': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'and2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'and3_1': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'and3_2': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'and4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'xnor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'xor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'xor2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'nor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'or2_4': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'nor2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'nor4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'nand2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'mux2_1': ['A0', 'A1', 'S', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'inv_1': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'inv_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'inv_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'buf_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'buf_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+}
+SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
+
+
+def wrap(words, first=''):
+    text = textwrap.wrap(' '.join(words), 98, initial_indent=first, subsequent_indent='+ ',
+                         break_long_words=False, break_on_hyphens=False)
+    return '\n'.join(text)
+
+
+def kit(name, cell, comment=None, **pins):
+    nets = [SUPPLY.get(p) or pins[p] for p in KIT_PINS[cell]]
+    line = wrap(['x' + name] + nets + ['sky130_fd_sc_hd__' + cell])
+    if comment:
+        line += ' $ ' + comment
+    return line
+
+
+def bus(name, n, start=0):
+    return [f'{name}{i}' for i in range(start, start + n)]
+
+
+# write the tree
+def tree():
+    out = [f'* 32:1 transmission-gate tree, {GENERATED}', '']
+    out.append(wrap(['.subckt letfa_tree32'] + bus('tap', 32) + bus('s', 5) + ['out', 'vdd', 'vss']))
+    out += ['', '* buffer the selects']
+    drive = {0: ('inv_4', '16 muxes'), 1: ('inv_2', '8 muxes'), 2: ('inv_2', '4 muxes'),
+             3: ('inv_1', '2 muxes'), 4: ('inv_1', 'one mux')}
+    for level in range(5):
+        cell, load = drive[level]
+        out.append(kit(f'isolate{level}', 'inv_1', 'keeps the register output light',
+                       A=f's{level}', Y=f'sn{level}'))
+        out.append(kit(f'sel{level}', cell, f'{load}', A=f'sn{level}', Y=f'sel{level}'))
+        out.append(kit(f'selb{level}', cell, f'{load}', A=f'sel{level}', Y=f'selb{level}'))
+    out += ['* estimated wire load of the widest select pair',
+            'cwire_sel0 sel0 vss 6f', 'cwire_selb0 selb0 vss 6f']
+    inputs = bus('tap', 32)
+    for level in range(5):
+        out += ['', f'* level {level}']
+        nxt = []
+        for i in range(len(inputs) // 2):
+            node = f'l{level}_{i}' if level < 4 else 'mid'
+            out.append(wrap([f'xm{level}_{i}', inputs[2 * i], inputs[2 * i + 1], f'sel{level}',
+                             f'selb{level}', node, 'vdd', 'vss', 'letfa_tgmux2']))
+            nxt.append(node)
+        inputs = nxt
+        if level == 2:
+            out += ['', '* restore after three levels',
+                    '* Five transmission gates in series give a 0.7 ns rise, so the tree is split here.']
+            for i in range(4):
+                out.append(kit(f'restore{i}', 'inv_1', 'one mux input', A=f'l2_{i}', Y=f'r{i}'))
+            inputs = [f'r{i}' for i in range(4)]
+    out += ['', '* restore the edge',
+            kit('restore', 'inv_2', 'edge gate input and wire', A='mid', Y='out'),
+            '', '.ends', '']
+    return '\n'.join(out)
+
+
+def path():
+    ports = bus('tap', 32) + bus('lt', 8) + ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + \
+        bus('inc', 12) + ['run', 'ldclk', 'enable', 'edge', 'vdd', 'vss']
+    out = [f'* Flying-adder path, {GENERATED}', '', wrap(['.subckt letfa_fa_path'] + ports), '']
+    out += ['* path clock', kit('pclk', 'or2_4', 'clocks 24 flops', A='edge', B='ldclk', X='pclk'),
+            '* estimated wire load of the path clock', 'cwire_pclk pclk vss 15f', '']
+    out += ['* local run', kit('runbuf', 'buf_2', 'twelve adder gates', A='run', X='runl'),
+            kit('runinv', 'inv_1', A='run', Y='runb'), '']
+    out.append('* word register')
+    for i in range(12):
+        out.append(kit(f'w{i}', 'dfxtp_1', CLK='pclk', D=f'inc{i}', Q=f'w{i}'))
+    out += ['', '* clear the target while run is low']
+    for i in range(12):
+        out.append(kit(f'hold{i}', 'and2_0', A=f't{i}', B='runl', X=f'a{i}'))
+    out += ['', '* add the word']
+    out.append(kit('add0', 'ha_1', A='a0', B='w0', COUT='c1', SUM='sum0'))
+    for i in range(1, 12):
+        cout = f'c{i + 1}' if i < 11 else 'c12'
+        out.append(kit(f'add{i}', 'fa_1', A=f'a{i}', B=f'w{i}', CIN=f'c{i}', COUT=cout, SUM=f'sum{i}'))
+    out += ['', '* target register']
+    for i in range(12):
+        out.append(kit(f't{i}', 'dfxtp_1', CLK='pclk', D=f'sum{i}', Q=f't{i}'))
+    out += ['', '* select the tap',
+            wrap(['xtree'] + bus('tap', 32) + bus('t', 5, 4) + ['tree', 'vdd', 'vss', 'letfa_tree32']), '']
+    out += ['* Gray bits that the counter shows one lap before the target lap',
+            kit('low', 'and2_1', A='t9', B='t10', X='lowboth'),
+            kit('none', 'nor2_1', A='t9', B='t10', Y='lownone'),
+            kit('want1', 'xor2_1', A='t11', B='lowboth', X='want1'),
+            kit('want2', 'xor2_1', A='t11', B='lownone', X='want2'), '']
+    out += ['* compare the lap']
+    for i, want in enumerate(('t10', 'want1', 'want2')):
+        out.append(kit(f'eqa{i}', 'xnor2_1', A=want, B=f'lapa{i}', Y=f'eqa{i}'))
+        out.append(kit(f'eqb{i}', 'xnor2_1', A=want, B=f'lapb{i}', Y=f'eqb{i}'))
+    out.append(kit('eqa', 'and3_1', A='eqa0', B='eqa1', C='eqa2', X='eqa'))
+    out.append(kit('eqb', 'and3_1', A='eqb0', B='eqb1', C='eqb2', X='eqb'))
+    out += ['', '* decode the group']
+    for i in (6, 7, 8):
+        out.append(kit(f'tn{i}', 'inv_1', A=f't{i}', Y=f'tn{i}'))
+    out += ['* Flop j serves targets 12 to 15 taps after lt j, because its clock to output and the',
+            '* OR take about 8 taps, so the gate opens 4 to 7 taps before the target.']
+    for j in range(8):
+        group = (j + 3) % 8
+        bits = [f't{6 + b}' if (group >> b) & 1 else f'tn{6 + b}' for b in range(3)]
+        eq = 'eqb' if 1 <= j <= 4 else 'eqa'
+        out.append(kit(f'match{j}', 'and4_1', A=bits[0], B=bits[1], C=bits[2], D=eq, X=f'match{j}'))
+    out += ['', '* gate flops']
+    for j in range(8):
+        out.append(kit(f'gate{j}', 'dfrtp_1', CLK=f'lt{j}', D=f'match{j}', RESET_B='gateclear',
+                       Q=f'g{j}'))
+    out += ['', '* close the gate on the own edge',
+            kit('clear', 'nor2_2', 'eight reset inputs', A='edge', B='runb', Y='gateclear'), '']
+    out += ['* open the edge gate',
+            kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
+            kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
+            kit('gate', 'nand2_1', A='gatel', B='gateh', Y='gate'),
+            kit('edge', 'and3_2', 'drives the toggle mux, path clock and clear', A='gate', B='tree',
+                C='enable', X='edge'),
+            '', '.ends', '']
+    return '\n'.join(out)
+
+
+def top():
+    ports = bus('tap', 32) + bus('lt', 8) + bus('cnt0_', 6) + bus('cnt16_', 6)
+    ports += bus('rise', 12) + bus('fall', 12) + ['run', 'ldclk', 'clk_out', 'vdd', 'vss']
+    out = [f'* Flying adder pair, {GENERATED}', '',
+           '* One pair makes one clock: its rising path and falling path are interlocked by the',
+           '* toggle flop. The flying adder is two pairs, paths B and A for clk_core and paths QB',
+           '* and QA for clkq_core. Two pairs keep each subcircuit under the 99 ports that',
+           '* ngspice 45 reads correctly.', '',
+           wrap(['.subckt letfa_fa_pair'] + ports), '']
+    out += ['* The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that',
+            '* they derive from their own target, so the counter reaches a flop through four or',
+            '* five gates.']
+    for name in ('0', '16'):
+        lap = 'lapa' if name == '0' else 'lapb'
+        g = f'cnt{name}_'
+        out += [f'* lap bits of counter {name}']
+        out.append(kit(f'{lap}0', 'buf_2', 'two comparators', A=g + '0', X=f'{lap}0'))
+        out.append(kit(f'{lap}1', 'buf_2', 'two comparators', A=g + '1', X=f'{lap}1'))
+        out.append(kit(f'gx{name}_54', 'xor2_1', A=g + '5', B=g + '4', X=f'x{name}_54'))
+        out.append(kit(f'gx{name}_32', 'xor2_1', A=g + '3', B=g + '2', X=f'x{name}_32'))
+        out.append(kit(f'{lap}2', 'xor2_2', 'two comparators', A=f'x{name}_54', B=f'x{name}_32', X=f'{lap}2'))
+        out.append('')
+    out += ['* run and load clock',
+            kit('runbuf', 'buf_4', 'two paths and the toggle flop', A='run', X='runs'),
+            kit('ldbuf', 'buf_4', 'two path clocks', A='ldclk', X='ldclks'),
+            '* estimated wire loads across the two paths',
+            'cwire_runs runs vss 10f', 'cwire_ldclks ldclks vss 10f', '']
+    for p, inc, enable in (('rise', 'rise', 'clkn'), ('fall', 'fall', 'clkp')):
+        out.append(f'* {p} path')
+        out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) +
+                        ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + bus(inc, 12) +
+                        ['runs', 'ldclks', enable, f'edge_{p}', 'vdd', 'vss', 'letfa_fa_path']))
+        out.append('')
+    out += ['* toggle',
+            kit('pick', 'mux2_1', A0='edge_rise', A1='edge_fall', S='clkp', X='tick'),
+            kit('toggle', 'dfrbp_2', 'drives the mux select, an edge gate and the output buffer',
+                CLK='tick', D='clkn', RESET_B='runs', Q='clkp', Q_N='clkn'),
+            kit('out', 'buf_4', 'driver input and loop logic', A='clkp', X='clk_out'), '']
+    out += ['.ends', '']
+    return '\n'.join(out)
+
+
+if __name__ == '__main__':
+    import sys
+    root = sys.argv[1]
+    open(f'{root}/spice/letfa_tree32.spice', 'w').write(tree())
+    open(f'{root}/spice/letfa_fa_path.spice', 'w').write(path())
+    open(f'{root}/spice/letfa_fa.spice', 'w').write(top())

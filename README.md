@@ -1,0 +1,66 @@
+# LETFA
+
+LETFA generates the 300 MHz link clock and its quadrature copy for the transmit side of a
+die-to-die link on SKY130 at 1.8 V. It is a time-domain all-digital PLL whose oscillator is a
+flying adder fed by a free-running ring of 16 pseudo-differential delay cells. The ring gives 32
+taps spaced by one delay, and a TDC of 32 StrongARM flops samples the same taps on every 100 MHz
+reference edge. The detector and the oscillator therefore count time in the same unit, the loop
+gain is a pure number, and no gain calibration is needed. The ring itself is never tuned.
+
+```
+ ref 100 MHz -> [refbuf] --ref_int------------------------------------------------+
+                                                                                  |
+ [ring] --node[31:0]--> [taps] --tap[31:0]----+--> [tdc] --code[31:0], laps--> [ctrl] (RTL)
+  16 delay cells          32 buffers,         |     32 StrongARM flops,          |   ^
+  power-down from ctrl    lap buffers, dummies|     Gray lap counters            |   | clk_core
+                                              |                    increments    |   |
+                                              +--> [fa] <----------------------- +   |
+                                                    paths A, B  --clk_core---------------+--> [driver] --> clk   0.5 pF
+                                                    paths QA, QB --clkq_core-------------> [driver] --> clkq  0.5 pF
+```
+
+The output period is 2·CN taps, where CN is the applied word with four fraction bits. Paths B
+and A make the rising and falling edges of the link clock, and paths QB and QA those of the
+quadrature clock, each from its own target register advanced at its own edge.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`make lock` runs the closed loop at the typical corner on transistors and prints its figures.
+`make test` builds everything from source, runs the unit tests and runs the sign-off.
+
+The sign-off is the tool `signoff`, which the project needs on the machine. `make test` calls
+`signoff run signoff/letfa.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, which lists every
+row and part of the specification that is not met or not built yet.
+
+| Command | What it runs |
+|---|---|
+| `make lock` | closed loop on transistors at tt |
+| `make test` | unit tests, then the whole sign-off |
+| `make behavioural` | closed loop with the behavioural ring and flying adder |
+| `make ring-bench` | ring and taps at one corner (`RING_CORNER=slow`) |
+| `make tdc-bench` | TDC read rule with the reference stepped by a quarter tap |
+| `make fa-bench` | flying adder open loop, every edge against the bit-true reference |
+| `make logic-test` | loop logic against the bit-true model, and the reset test |
+
+The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys and the sky130A
+kit in `$PDK_ROOT`. Python packages (numpy, pytest, matplotlib) go into `.venv`, as `.ci/run`
+shows.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells on nfet_01v8 and pfet_01v8 |
+| `spice/` | blocks above the leaf cells, hand-written |
+| `rtl/` | loop logic in SystemVerilog |
+| `behavioural/` | Verilog-A ring and behavioural flying adder for the behavioural loop |
+| `benches/` | ngspice decks and the scripts that run them |
+| `letfa/` | measurement readers, the TDC decoder, the bit-true flying adder and loop model |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `runs/` | recorded results of benches run outside CI |
+| `doc/` | design review table, design failures |
