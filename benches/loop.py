@@ -64,7 +64,7 @@ def leaf_cells(args, workdir):
 
 
 def deck(args, cells, table, measure_ring=False):
-    """Return the text of the whole transistor deck, or of its idle ring measurement."""
+    """Return the text of the whole transistor deck, or of the idle core for the ring."""
     vdd = args.vdd
     stop = args.measure_ns if measure_ring else args.stop_ns
     lines = [
@@ -94,36 +94,46 @@ def deck(args, cells, table, measure_ring=False):
         wrap(f"xtdc {bus('tap', 32)} lt0 lt4 ref_int {bus('code', 32)} {bus('cnt0_', 6)} "
              f"{bus('cnt16_', 6)} {bus('lap0_', 6)} {bus('lap16_', 6)} vdd 0 letfa_tdc"),
         "",
-        "* flying adder, one pair for each clock",
-        wrap(f"xlink {bus('tap', 32)} {bus('lt', 8)} {bus('cnt0_', 6)} {bus('cnt16_', 6)} "
-             f"{bus('incb', 12)} {bus('inca', 12)} run ldclk clk_core vdd 0 letfa_fa_pair"),
-        wrap(f"xquad {bus('tap', 32)} {bus('lt', 8)} {bus('cnt0_', 6)} {bus('cnt16_', 6)} "
-             f"{bus('incqb', 12)} {bus('incqa', 12)} run ldclk clkq_core vdd 0 letfa_fa_pair"),
-        "",
-        "* output drivers",
-        "xdriverclk clk_core clk vdd 0 letfa_driver",
-        "xdriverclkq clkq_core clkq vdd 0 letfa_driver",
-        "",
-        "* pad loads",
-        "cclk clk 0 0.5p",
-        "cclkq clkq 0 0.5p",
-        "",
-        "* logic input loads, a flop pin and wire each",
-        "cclkcore clk_core 0 10f",
-        "crefint ref_int 0 5f",
     ]
+    if measure_ring:
+        lines += [
+            "* tap loads of the idle flying adder: its four trees, each set to tap 0, and the gate",
+            "* flop clocks and lap logic that the lap taps and counters drive",
+        ]
+        for name in ("b", "a", "qb", "qa"):
+            lines.append(wrap(f"xtree{name} {bus('tap', 32)} 0 0 0 0 0 tree{name} vdd 0 letfa_tree32"))
+            lines.append(f"ctree{name} tree{name} 0 5f")
+        lines += [f"clt{j} lt{j} 0 12f" for j in range(8)]
+        lines += [f"ccnt{name} {name} 0 8f" for name in bus("cnt0_", 6).split() + bus("cnt16_", 6).split()]
+    else:
+        lines += [
+            "* flying adder, one pair for each clock",
+            wrap(f"xlink {bus('tap', 32)} {bus('lt', 8)} {bus('cnt0_', 6)} {bus('cnt16_', 6)} "
+                 f"{bus('incb', 12)} {bus('inca', 12)} run ldclk clk_core vdd 0 letfa_fa_pair"),
+            wrap(f"xquad {bus('tap', 32)} {bus('lt', 8)} {bus('cnt0_', 6)} {bus('cnt16_', 6)} "
+                 f"{bus('incqb', 12)} {bus('incqa', 12)} run ldclk clkq_core vdd 0 letfa_fa_pair"),
+            "",
+            "* output drivers",
+            "xdriverclk clk_core clk vdd 0 letfa_driver",
+            "xdriverclkq clkq_core clkq vdd 0 letfa_driver",
+            "",
+            "* pad loads",
+            "cclk clk 0 0.5p",
+            "cclkq clkq 0 0.5p",
+            "",
+            "* logic input loads, a flop pin and wire each",
+            "cclkcore clk_core 0 10f",
+        ]
+    lines.append("crefint ref_int 0 5f")
     for name in [f"code{k}" for k in range(32)] + [f"lap0_{k}" for k in range(6)] \
             + [f"lap16_{k}" for k in range(6)]:
         lines.append(f"c{name} {name} 0 2f")
 
-    # idle core: ring released, flying adder held
+    # idle core: ring released, flying adder replaced by its tap loads
     if measure_ring:
-        lines += ["", "* idle core",
+        lines += ["", "* ring released at once",
                   f"vpd pd_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)",
-                  "rpd pd_source pd 1k",
-                  "crun run 0 1f", "rrun run 0 1k", "cldclk ldclk 0 1f", "rldclk ldclk 0 1k"]
-        for name in OUTPUTS[:48]:
-            lines.append(f"r{name} {name} 0 1k")
+                  "rpd pd_source pd 1k"]
         lines += ["", ".options method=trap klu bypass=1", ".control", "set num_threads=1",
                   f"tran 2p {stop}n 0 {args.max_step}p", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {table} v(tap0)", ".endc", ".end"]

@@ -1,0 +1,346 @@
+Design failures
+===============
+
+Each note gives a failure met while designing a block, its cause and its fix. Notes whose
+failure is still open say so.
+
+Ring, tap buffer and driver failures
+------------------------------------
+
+Each entry gives a failure met on the ring, tap buffer, reference buffer or driver schematics, its
+cause and the fix. The figures come from schematic simulations with junction areas and estimated
+wire loads.
+
+First ring six times too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first delay cell had 0.5 um n and 1 um p inverters at L = 0.3 um, and the ring with its tap
+buffers, tap loads and wire ran with a tap spacing of 339 ps at tt against 55 ps. Every node carries
+the next cell's inverter, a tap buffer, a second buffer, the keepers and about 3 fF of wire, which
+small long devices cannot drive. The inverters are now 2.3 um n and 4.6 um p. Longer devices were
+tried for their lower flicker noise, but the same ring gave 82 ps at L = 0.2 um and 66 ps at
+L = 0.18 um, so the ring inverters stay at the minimum length.
+
+Drain and source swapped on p devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first netlists of the leaf cells had every p device's drain on the supply. The symbol
+``pfet_01v8.sym`` has its drain pin at the bottom (20, 30) and its source at the top, the opposite
+of ``nfet_01v8.sym``. The labels of the p devices now sit on the drain at (20, 30). The device
+lines in ``build/xschem/*.spice`` were checked against the schematics after the change.
+
+Fast corner aborted without the kit's spinit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs went without the kit's ngspice settings (``libs.tech/ngspice/spinit``, which sets
+``ngbehavior=hsa``). At fast (ff, 1.89 V, -40 C) ngspice then stopped during BSIM4 parameter
+checking with "u0 at current temperature is not positive" for the footer, an n device of W = 6 um
+in two fingers, and the reference buffer's output p device of 3.6 um in two fingers gave a rise of
+186 ps into 50 fF at fast against 140 ps at tt. Without that setting, ngspice reads W of a device
+with fingers differently and picks another model bin. Once a ``.spiceinit`` with the setting was in
+place, the same n devices ran at fast, and the driver's duty cycle at tt moved from 50.03% to
+50.19%. The bench script now runs ngspice with the kit's spinit copied in as its only
+``.spiceinit``, and the driver's third n stage was trimmed again (4.4 um, 50.00% at tt). The footer
+and the driver's third n stage stay single fingers, and the reference buffer's output p device is
+5 um in one finger (98 ps at tt, 82 ps at fast, 118 ps at slow). A deck run by hand depends on the
+``.spiceinit`` that ngspice finds.
+
+Offset between the two halves of the ring in the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ring bench showed taps 16 to 31 lagging taps 0 to 15 by 0.05 tap at tt and 0.07 tap
+at fast, with the spacing inside each half within 0.001 tap. The offset decayed very slowly (0.050
+tap at 30 ns and 0.046 tap at 87 ns in a 100 ns run at tt), and it came back within two laps when
+the first lap was made to start with the opposite offset, so the start-up was not its cause. A ring
+of delay cells without power-down devices, started from initial conditions, showed no offset.
+The cause was in the bench. The far sides of the off tree inputs and the StrongARM gate loads on
+each tap were floating nodes, and their operating point was solved with the taps held by
+power-down (taps 0 to 15 low, taps 16 to 31 high). After release they charged through leakage for
+hundreds of nanoseconds, and their junctions loaded the two halves differently. The bench now ties
+those far sides to ground, and the largest spacing error at tt fell to 0.0001 tap. The tree's own
+internal nodes can float in the same way when a branch is not selected.
+
+Tap buffer power over its line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap buffers, the lap-logic buffers and the dummies take 1.64 mW at tt (ring bench), against the
+1.2 mW in the power budget. Most of it is the charge of the tap loads (four tree inputs, three
+StrongARM inputs and 5 fF of wire on each of 32 taps) and of the 32 second buffers' loads. The ring
+itself takes 1.49 mW against 1.5 mW. This is not fixed.
+
+TDC failures
+------------
+
+Each entry gives a failure met on the StrongARM flop or the TDC, its cause and the fix. The figures
+come from schematic simulations at tt with junction areas and estimated wire loads, run with
+``benches/tdc_bench.py`` or with small decks around one flop.
+
+NAND latch gave the flop a memory
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first flop drove a NAND set-reset latch straight from the two latch nodes of the StrongARM. The
+NAND inputs load those nodes differently with the latch state, because the series n device of the
+NAND sees its source node held low or left floating. With both inputs near the supply, as at the
+crossing of tap k and tap k+17, a single-flop deck needed about 100 mV of input difference against
+the previous decision before the flop changed state. In the TDC bench the half-tap flops therefore
+kept their previous code for up to half a tap. The latch nodes now drive two equal inverters, and
+the inverters drive a NOR set-reset latch, so the load on the latch nodes no longer depends on the
+stored state. The same deck then gave no memory down to 0.3 mV.
+
+No decision with both inputs low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A half-tap flop sees two crossings a lap. At position k + 1/2 tap k has risen and tap k+17 has not
+yet fallen, so both are high. At position k + 16 1/2 tap k has fallen and tap k+17 has not yet
+risen, so both are low. An n-input StrongARM cannot decide with both inputs below the threshold
+voltage, and in the TDC bench it decided late or not at all there. A p input pair now injects into
+the latch nodes from a p tail, and two clocked sinks pull the common mode down. The p tail is cut
+by the set signals once the flop has decided, which removes the static current that an injection
+into the latched low node would draw. At 0, 0.3, 0.9, 1.5 and 1.8 V of common mode the flop
+decided 10 mV with either previous state, and 3 mV everywhere except at 0 V.
+
+Half-tap boundaries move with the tap edge rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full-tap flops decide at the mid-supply crossing of two opposite edges, and the half-tap flops
+decide with both inputs near one rail. The StrongARM's effective sampling instant depends on the
+common mode, so the two kinds of flop sample at slightly different times. With tap sources of 35 ps
+(10 to 90%) the half-tap boundaries moved by about 0.3 to 0.5 tap against the full-tap ones, and
+consecutive differences of R were off by 0.75 tap in 3 of 10 samples. With 100 ps edges and the
+first tree (clkbuf_4 root, clkbuf_8 branches) the half-tap codes fell where expected, while the
+same edges with the present faster tree (clkbuf_8 root, clkbuf_16 branches) and 3 um NOR p devices
+moved them again by about half a tap. The tap buffers give 120 to 140 ps edges at tt, so the read-rule bench runs on the ring and
+tap buffers. This is not fixed in the flop. A sampling switch ahead of the StrongARM, or a trim of
+the half-tap flops' clock, would be needed to hold the half-tap boundaries within a tenth of a tap
+at every corner.
+
+Flying adder design failures
+----------------------------
+
+Tree edge too slow
+~~~~~~~~~~~~~~~~~~
+
+The first 32:1 tree had five transmission-gate levels in series and one
+output buffer. In the tree deck at tt the buffer input rose in 0.67 ns
+(10 to 90%), which is longer than a tap spacing by a factor of twelve, so the
+edge gate would have seen a ramp instead of an edge. The tree is now split
+after the third level by four inverters and ends in an inverter, which gives
+a 30 ps output rise and about 310 ps from tap to output (tree deck, schematic,
+tt).
+
+Gate flop opened after its target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A gate flop clocked on the lap tap 4 to 7 taps before its target cannot open
+the gate in time. The kit flop's clock to output and the eight-input OR take
+about eight taps at tt, so the gate would open after the target tap has risen
+and the edge would follow the gate instead of the tap. Flop j is therefore
+clocked on the lap tap 12 to 15 taps before its targets (targets on taps
+4j + 12 to 4j + 15), so the gate itself opens 4 to 7 taps before the target as
+planned. Every flop then needs the target lap one above the lap that it reads
+(counter 16 on taps 4 to 16, counter 0 on taps 20 to 0), so the +1 is made once
+for each counter and shared by the four paths. The cost is that the next
+target's flop is clocked 12 to 15 taps before that target instead of 4 to 7,
+which leaves 2*CN - 15 taps from an edge to the next flop clock.
+
+Full deck stalled at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first open-loop deck (four paths, about 6,700 transistors) had not left
+the operating point after eleven minutes with the default sparse solver. The
+bench now ramps its supplies from zero with `uic`, so no operating point is
+solved, and uses KLU, which cut the time of a 0.5 ns run from 59 s to 10 s.
+
+Lap comparison too slow
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first lap selector converted each Gray counter to binary, added one and
+compared the sum with the target lap, eight gates from the counter to a gate
+flop. In the open-loop bench at tt (word 30.3125, schematic) every path's first
+edge was on its target, but the later ones came 32 taps late and then 256 taps
+late, 55 edge errors in all. The paths whose edges came late were read by flops
+20 taps after their counter's clock, where the comparison was still moving.
+Each path now derives from its own target the Gray bits 0 and 1 and the binary
+bit 2 that the counter shows one lap earlier, and the shared logic only forms
+binary bit 2 of each counter, so a counter reaches a gate flop through four
+gates (bits 0 and 1) or five (bit 2).
+
+Loop logic failures
+-------------------
+
+Model one edge ahead of the RTL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparison of the RTL with the bit-true model (case tt, N = 181.71) differed from
+period 6 on. The model filtered the sample taken at the same clk_core edge and fed the new
+control value to the sigma-delta at that edge, while the RTL's registers still hold the old
+values there. The model now updates the filter from the previous sample before it takes a new
+one, and the sigma-delta reads the control value from before the edge. All six cases of the
+logic bench then matched over 900 periods.
+
+No reset under a two-state simulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under Verilator the output domain never reset, and every increment read 0 through d_cosim,
+while Icarus gave the right start targets. The output domain is reset asynchronously by run,
+which starts low. Icarus sees an edge when run goes from unknown to 0, but a two-state
+simulator starts run at 0 and sees no edge, so the flag that selects the start values kept its
+initial 0. Every register now resets to zero (pd is the inverse of a ring-on flag, and the
+first-edge flag is the inverse of a started flag), so a register left at its initial value is
+already in its reset state.
+
+Wide ports in d_cosim
+~~~~~~~~~~~~~~~~~~~~~
+
+A wrapper with one 68-bit input and one 51-bit output does not build with vlnggen: the shim
+passes five arguments to its VL_DATA macro for a wide port, and it shifts an int by the bit
+index, which is wrong for ports above 32 bits. The wrapper has 17-bit ports instead. Verilator
+orders ports by storage size first, so all ports have the same width to keep their declared
+order. vlnggen also names the library after a source ending in .v, and with .sv sources it
+writes .so, which the make target renames.
+
+Slow settling after a frequency error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Kp = 5*2^-8 and Ki = 2^-12 the closed loop has a real pole near 0.014 per reference
+cycle, a time constant of about 70 cycles. In the bit-true model a 2% step of the ring at
+N = 182 peaks at 27.3 taps of phase error against the wrap at CN = 30.9, and takes 215 cycles
+to stay within 2 taps. A preset word 2% low (case tt_word_low) locks at cycle 230 of the run.
+A phase error alone settles fast (lock at cycle 21 from a 27-tap start error), so the cold
+start from a measured N is not affected. This is not fixed, because the gains come from the
+bandwidth row, and it is listed for the loop bench's 2% step run.
+
+Start far from the lock point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first B target led the reference edge that raises run by a fixed 64 taps. The phase
+reference (the previous position 5*CN behind the first target) puts lock where ref_int rises
+half an output period before a B edge, so the loop started up to a whole CN away from lock.
+In the bit-true model at N = 182 the first phase error was 26.9 taps and lock came at cycle 21,
+which is 15 reference cycles of settling that a transistor run would have to simulate.
+
+The lead is now an odd multiple of CN, which places that reference edge at the lock point. It
+is 3*CN, or 5*CN where 3*CN is under 64 taps (a preset below 21.375 taps). Over CN = 15 to 65
+the lead lies between 64 and 195 taps, so the first edge comes at least 61 taps after the
+reference edge that raises run, which leaves about 11 taps for the delay of run itself, and the
+target never wraps modulo 256 taps. The previous position stays 5*CN behind the first target.
+The first sample then reads N - 6*CN, the rounding of the preset word, or exactly one period
+off when the reference is still high at the first B edge, which the wrap removes.
+
+The table gives the bit-true model (start position 1000.3 taps, preset round(16*N/6)) before
+and after the change. Lock is the cycle that opens 32 samples within 2 taps, counted in
+reference cycles from the start sample, and the first sample is cycle 5 or 6.
+
+======  ===  =======  ===================  ============  ==================  ===========
+Corner  N    CN       First phase, before  Lock, before  First phase, after  Lock, after
+======  ===  =======  ===================  ============  ==================  ===========
+tt      182  30.3125  +26.94 taps          21            +0.125 taps         6
+tt      179  29.8125  +25.44 taps          21            +0.125 taps         6
+slow    117  19.5     -5.50 taps           14            0                   6
+fast    294  49.0     -15.00 taps          18            0                   6
+======  ===  =======  ===================  ============  ==================  ===========
+
+Note that cfg_n is a whole number of taps, so a fractional N adds 5*(N - cfg_n) to the first
+phase error, up to 2.5 taps. Over 541 values of N from 100 to 340, each from two start
+positions, the first error stays within 2.75 taps and lock comes by cycle 16. The logic bench
+cases lock from cycle 6 to 15, except case tt_word_low, 2% off in frequency, at cycle 219.
+
+Behavioural loop failures
+-------------------------
+
+Each entry gives the failure met on the behavioural closed loop (``make behavioural``), its cause
+and the fix.
+
+Reset and start never reached the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deck passed the taps, the reference, the preset word, reset and start to the Icarus
+logic as one 47-bit input port. The taps and the reference arrived, but reset and start never
+changed inside the logic, so the ring stayed in power-down and no clock came out. The Icarus shim
+of d_cosim keeps each port's value in one 32-bit word, and bits above 31 are lost. The top module
+``letfa_behavioural`` now has one port for each bus, none wider than 32 bits.
+
+A second logic instance would not start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the flying adder and the loop logic in two d_cosim instances, both on Icarus, ngspice
+stopped with "This VVP simulation has already run and can not be reused". The shim loads one
+libvvp per process. The flying adder, the TDC and ``letfa_ctrl`` now run under one top module in
+one instance, connected by name, so the deck does not depend on the packing of the cosim wrapper.
+
+Bits arrived in reverse order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+d_cosim maps the nodes of each port most significant bit first. The deck writer lists every bus
+from its top bit down.
+
+Outputs one nanosecond late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first open-loop deck every logic output came 1 ns after the logic changed it, 18 taps at
+tt. d_cosim delays its outputs by its ``delay`` parameter, 1 ns by default. The deck sets
+``delay=1p``, and the adc bridges set 1 ps rise and fall delays.
+
+Ring model gave NaN at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-down input was compared with a fraction of V(vdd, vss), which is zero in the first
+Newton iteration, so every tap became NaN and the operating point failed. The comparison now
+subtracts half the supply instead of dividing by it.
+
+Time reversal in the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once or twice a run ngspice rejects a time step that the logic has already passed, and the shim
+prints a time reversal, for example from 615.0459 ns to 615.0446 ns. The logic event is then late
+by at most that amount (1.3 ps here, under a tenth of a tap). The bench counts these reports,
+prints the count, and fails the run when one exceeds the maximum time step.
+
+Slow tail after a 2% ring step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is a property of the loop and not of the behavioural blocks. After the ring rate steps from
+182 to 185.64 taps per reference, the clock phase moves by 31 taps within 17 reference cycles and
+then returns, halving about every 75 cycles, which is the scale of the filter's zero at
+Kp/Ki = 5·2^-8 / 2^-12 = 80 cycles. The lock criterion holds again only 140 cycles after the
+step, and 7.1 taps of the excursion remain after 200 cycles. The peak lies close to one half
+output period (CN = 30.3 taps), which is the range of the phase detector's wrap, so a faster or
+larger step can slip a cycle. No change was made here, because the gains belong to the loop logic
+and the model.
+
+Closed loop failures
+--------------------
+
+Minutes to load the deck
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-loop deck stayed in ngspice's parser for over five minutes and grew to 5 GB
+before it simulated anything, and one flying-adder path alone took 47 s to load. The kit's
+transistor models sit inside subcircuits whose model cards depend on instance parameters, and
+without ``ng_nomodcheck`` ngspice checks every copy. Every deck now runs in a folder whose
+``.spiceinit`` holds the kit's two settings (``set ngbehavior=hsa`` and ``set ng_nomodcheck``),
+which brings the path down to 3 s. The loop bench writes that file itself, because CI runs
+with an empty home folder.
+
+Ring dead in the first loop deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first idle-core run the ring never started and every node sat near 0 V. The listing of
+the expanded circuit showed the delay cells' sources on a node named ``{vdd}``, not on the
+supply. ngspice 45 mangles a subcircuit definition of 100 ports or more: ports near its end
+become parameters, and the body's ``vdd`` turns into the global parameter, which then names a
+floating node. The analog core wrapper had 170 ports, and the flying adder 106. The loop deck
+now instantiates the blocks at the top level, every subcircuit stays under 99 ports, and the
+flying adder is built from two identical interlocked pairs.
+
+Transistor loop too slow for CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole transistor deck (ring, taps, TDC, both flying-adder pairs and drivers, about 10,000
+transistors) needs about 100 s of CPU to load and, measured on the idle core, 16 s of CPU per
+simulated ns, so the start sequence (about 9 reference cycles) and a locked window of 16 cycles
+come to roughly two hours at tt. That is beyond a CI run, and beyond the specification's
+fallback of ten reference cycles on transistors too. The sign-off bench therefore measures the
+ring on the whole idle core and runs the behavioural settling run at that corner, and
+``make lock`` runs the whole deck outside CI. This stays open until the deck is faster or can
+start in lock from preset voltages.

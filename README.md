@@ -25,7 +25,35 @@ quadrature clock, each from its own target register advanced at its own edge.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (junction areas and estimated wire loads) or from
+a model, as the source column says. Nothing has been drawn or extracted yet. The date of each run
+and its full output are in the file named under Run.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Tap spacing at tt / slow / fast | 56.13 / 70.66 / 43.85 ps | `make ring-record`, runs/ring_*.txt | schematic |
+| Tap spacing in the idle core (TDC and tree loads) at tt | 56.41 ps, 177.3 taps per reference | loop bench in `make test` | schematic |
+| Worst tap position error, 32 taps, tt | 0.0003 tap | runs/ring_tt.txt | schematic |
+| Ring release from power-down | one wavefront at every corner and crossing | runs/ring_*.txt | schematic |
+| Ring and taps power at tt | 3.13 mW (1.49 ring, 1.64 taps) | runs/ring_tt.txt | schematic |
+| Driver duty into 0.5 pF at 300 MHz, tt | 50.00 % | runs/driver_tt.txt | schematic |
+| Driver power at tt | 0.67 mW | runs/driver_tt.txt | schematic |
+| TDC read rule, quarter-tap steps over two laps, tt | no lap error; 21 of 128 steps off by 0.68 tap | runs/tdc_tt.txt | schematic |
+| TDC power at tt | 0.99 mW | runs/tdc_tt.txt | schematic |
+| Flying adder open loop, word 30.3125, tt | 64 of 64 edges on target, 89.9 degrees, 52.05 % core duty | runs/fa_dco_w30p3125_tt.txt | schematic, taps from sources |
+| Flying adder power at tt | 2.63 mW | runs/fa_dco_w30p3125_tt.txt | schematic |
+| Loop bandwidth and peaking at tt | 3.44 MHz, 0.78 dB | runs/logic_model_tt.txt | bit-true model |
+| Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
+| Behavioural settling at the corner's measured ring, tt | locked in 9 reference cycles | loop bench in `make test` | behavioural ring, flying adder and TDC, RTL |
+| Closed loop on transistors at tt | LOCK_RESULT | LOCK_RUN | schematic |
+
+The specification's rows are judged by `signoff run signoff/letfa.toml`. None of them is met
+yet: each one stands in `signoff/pending` with its reason. The closed loop on transistors costs
+about 100 s of CPU to load and about 16 s of CPU per simulated nanosecond, so a start and a
+locked window of 16 reference cycles take about two hours, which is beyond a CI run. The loop
+bench in sign-off therefore measures the ring on the idle core at each corner and runs the
+behavioural settling run at that ring's rate, and `make lock` runs the whole transistor deck
+outside CI.
 
 ## Use
 
