@@ -24,6 +24,8 @@ def _mean_over(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise ValueError(f"fewer than 3 samples between {start:.4g} s and {stop:.4g} s")
+    if not np.all(np.isfinite(values[inside])):
+        raise ValueError(f"a sample between {start:.4g} s and {stop:.4g} s is not a number")
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
