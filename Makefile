@@ -29,7 +29,7 @@ header: $(HEADERS)
 
 # closed loop at typical
 lock: all
-	$(PYTHON) benches/loop.py --corner tt --stop-ns 300
+	$(PYTHON) benches/loop.py --corner tt --stop-ns 280
 
 # unit tests
 unit:

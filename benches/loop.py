@@ -264,6 +264,10 @@ def analyse(args, table):
     # phase of clk against each reference edge
     ref = ref[ref > clk[0]]
     phases = measure.reference_phase_taps(ref, clk, delta)
+    if phases.size < args.window:
+        print(f"the clock gives {phases.size} reference phases, fewer than the window of "
+              f"{args.window}, so the run did not hold lock", flush=True)
+        return {"locked": 0, "delta_ps": delta * 1e12}, phases
     locked, details = measure.lock_decision(phases, window=args.window)
     start = ref[len(phases) - args.window]
     figures = {
@@ -309,8 +313,12 @@ def main():
     parser.add_argument("--max-step", type=float, default=16.0, help="ps")
     parser.add_argument("--window", type=int, default=16)
     parser.add_argument("--settling-cycles", type=int, default=80)
-    parser.add_argument("--settling-only", action="store_true",
-                        help="measure the ring on transistors and run the behavioural settling run")
+    parser.add_argument("--settling", action="store_true",
+                        help="run the behavioural settling run at the ring's measured rate first")
+    parser.add_argument("--whole-deck", default="",
+                        help="corners, comma separated, at which the whole deck runs after settling")
+    parser.add_argument("--analyse-only", action="store_true",
+                        help="read the table of an earlier whole-deck run in the work folder")
     parser.add_argument("--timing-only", action="store_true",
                         help="run the deck for --stop-ns and report the CPU time alone")
     args = parser.parse_args()
@@ -321,6 +329,11 @@ def main():
     for path in [Path(args.header), COSIM]:
         if not path.exists():
             raise SystemExit(f"missing {path}: run make")
+
+    # figures of an earlier run
+    if args.analyse_only:
+        table = waveform.read_table(workdir / "loop.txt")
+        return report(args, table, workdir)
 
     # preset codes from the idle ring
     delta = None
@@ -333,20 +346,31 @@ def main():
     print(f"preset word {args.preset:.4f}, taps per reference {round(args.taps)}", flush=True)
 
     # behavioural settling run, fitted to this corner's ring
-    if args.settling_only:
+    if args.settling:
         figures = settling(args, workdir)
-        print(f"taps_per_reference = {args.taps:.4f}")
+        print(f"idle_taps_per_reference = {args.taps:.4f}")
         if delta is not None:
-            print(f"delta_ps = {delta * 1e12:.4f}")
+            print(f"idle_delta_ps = {delta * 1e12:.4f}")
         for name, value in figures.items():
             print(f"settling_{name} = {value:.6g}")
+
+    # The whole deck needs about 10 GB, so it runs at the corners named here alone, one
+    # beside the settling runs of the others.
+    if args.settling and args.corner not in args.whole_deck.split(","):
+        print(f"the whole transistor deck does not run at {args.corner}", flush=True)
         return 0
 
     table, cpu = simulate(args, workdir)
     print(f"transistor deck, {args.stop_ns} ns simulated, {cpu:.0f} s of CPU", flush=True)
     if args.timing_only:
         return 0
+    return report(args, table, workdir)
+
+
+def report(args, table, workdir):
+    """Print and keep the phase record, and print the figures of a whole-deck run."""
     figures, phases = analyse(args, table)
+    np.savetxt(workdir / "phase.txt", phases, header="phase of clk at each reference edge, taps")
     print("phase of clk at each reference edge, in taps:", flush=True)
     print(" ".join(f"{phase:.2f}" for phase in phases))
     for name, value in figures.items():

@@ -65,8 +65,8 @@ First review
      - The loop bench's CPU time was about ten times too low.
      - Serious
      - Time 2 ns of the whole deck first, and use the two-run scheme where 40 cycles take over 30 minutes.
-     - Timed: about 100 s of CPU to load the whole deck and 16 s per simulated ns on the idle core,
-       so even the two-run fallback exceeds a CI run. Recorded in the design failures note.
+     - Timed: about 100 s of CPU to load the whole deck and 13.5 s per simulated ns at tt, 63
+       minutes for a 280 ns run, so even the two-run fallback exceeds a CI run (runs/loop_tt.txt).
    * - 9
      - The start-up checks could not fail, and failure never ended.
      - Serious

@@ -337,10 +337,22 @@ Transistor loop too slow for CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole transistor deck (ring, taps, TDC, both flying-adder pairs and drivers, about 10,000
-transistors) needs about 100 s of CPU to load and, measured on the idle core, 16 s of CPU per
-simulated ns, so the start sequence (about 9 reference cycles) and a locked window of 16 cycles
-come to roughly two hours at tt. That is beyond a CI run, and beyond the specification's
-fallback of ten reference cycles on transistors too. The sign-off bench therefore measures the
-ring on the whole idle core and runs the behavioural settling run at that corner, and
-``make lock`` runs the whole deck outside CI. This stays open until the deck is faster or can
-start in lock from preset voltages.
+transistors) needs about 100 s of CPU to load and 13.5 s of CPU per simulated ns at tt, and
+11 GB of memory. The start sequence (about 9 reference cycles) and a locked window of 16 cycles,
+280 ns in all, took 63 minutes of CPU. That is beyond a CI run, and so is the specification's
+fallback of ten reference cycles on transistors after the start. Three whole decks at once
+would not fit in memory either. The sign-off bench therefore measures the ring on the idle core
+(the flying adder replaced by its tap loads) and runs the behavioural settling run at that
+corner, and ``make lock`` runs the whole deck outside CI. This stays open until the deck is
+faster or can start in lock from preset voltages.
+
+First transistor loop did not lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first whole-deck run at tt the start sequence worked and the first output period was
+right (59.1 taps), but the second falling edge from path A came 42 taps late. Path B's next
+target then passed while the interlock held it, so B waited a whole 256-tap target cycle, and
+every later period was about 256 taps long. The loop never locked. The open-loop flying-adder
+bench, with taps from sources, its own lap counter and increments that never change, had every
+edge on target, so the fault lies where the closed loop differs: the TDC's lap counters, the
+real ring and taps, or the increments that the logic drives. DIAGNOSIS

@@ -45,15 +45,15 @@ and its full output are in the file named under Run.
 | Loop bandwidth and peaking at tt | 3.44 MHz, 0.78 dB | runs/logic_model_tt.txt | bit-true model |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
 | Behavioural settling at the corner's measured ring, tt | locked in 9 reference cycles | loop bench in `make test` | behavioural ring, flying adder and TDC, RTL |
-| Closed loop on transistors at tt | LOCK_RESULT | LOCK_RUN | schematic |
+| Closed loop on transistors at tt | no lock: the first output period right, then path A 42 taps late and 256-tap periods | `make lock`, runs/loop_tt.txt | schematic |
 
 The specification's rows are judged by `signoff run signoff/letfa.toml`. None of them is met
 yet: each one stands in `signoff/pending` with its reason. The closed loop on transistors costs
-about 100 s of CPU to load and about 16 s of CPU per simulated nanosecond, so a start and a
-locked window of 16 reference cycles take about two hours, which is beyond a CI run. The loop
-bench in sign-off therefore measures the ring on the idle core at each corner and runs the
-behavioural settling run at that ring's rate, and `make lock` runs the whole transistor deck
-outside CI.
+about 100 s of CPU to load and 13.5 s of CPU per simulated nanosecond at tt, so a start and a
+locked window of 16 reference cycles (280 ns) took 63 minutes of CPU and 11 GB, and it has not
+locked yet. The loop bench in sign-off therefore measures the ring on the idle core at each
+corner and runs the behavioural settling run at that ring's rate, and `make lock` runs the whole
+transistor deck outside CI.
 
 ## Use
 
