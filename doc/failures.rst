@@ -355,4 +355,4 @@ target then passed while the interlock held it, so B waited a whole 256-tap targ
 every later period was about 256 taps long. The loop never locked. The open-loop flying-adder
 bench, with taps from sources, its own lap counter and increments that never change, had every
 edge on target, so the fault lies where the closed loop differs: the TDC's lap counters, the
-real ring and taps, or the increments that the logic drives. DIAGNOSIS
+real ring and taps, or the increments that the logic drives. The cause has not been found yet.
