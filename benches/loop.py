@@ -255,7 +255,6 @@ def analyse(args, table):
     delta = float(np.mean(ring_periods)) / TAPS
     ref = waveform.crossings(time, table["v(ref_int)"], half)
     clk = waveform.crossings(time, table["v(clk)"], half)
-    clkq = waveform.crossings(time, table["v(clkq)"], half)
     core = waveform.crossings(time, table["v(clk_core)"], half)
     core_q = waveform.crossings(time, table["v(clkq_core)"], half)
     if len(clk) < 4 or len(ref) < args.window:
