@@ -84,11 +84,12 @@ shows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells on nfet_01v8 and pfet_01v8 |
-| `spice/` | blocks above the leaf cells, hand-written |
+| `spice/` | blocks above the leaf cells; the tree, path and flying adder are written by `tools/make_flying_adder.py` |
 | `rtl/` | loop logic in SystemVerilog |
 | `behavioural/` | Verilog-A ring and behavioural flying adder for the behavioural loop |
 | `benches/` | ngspice decks and the scripts that run them |
 | `letfa/` | measurement readers, the TDC decoder, the bit-true flying adder and loop model |
+| `tools/` | corner headers, the flying-adder netlist generator, the lock plot |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded results of benches run outside CI |
 | `doc/` | design review table, design failures |
