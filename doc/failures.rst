@@ -355,4 +355,8 @@ target then passed while the interlock held it, so B waited a whole 256-tap targ
 every later period was about 256 taps long. The loop never locked. The open-loop flying-adder
 bench, with taps from sources, its own lap counter and increments that never change, had every
 edge on target, so the fault lies where the closed loop differs: the TDC's lap counters, the
-real ring and taps, or the increments that the logic drives. The cause has not been found yet.
+real ring and taps, or the increments that the logic drives. A diagnostic run with the path
+registers probed (runs/loop_tt_diagnosis.txt) showed the increments, word registers, target
+registers and lap counters right at every path clock, and path A's second edge 19 taps before
+its target, 0.14 ns after its gate opened with the probed tree node already high. The cause
+inside the lap selector or tree is not found yet, so there is no fix yet.
