@@ -14,25 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from letfa import measure, waveform  # noqa: E402
+from letfa.cosim import INPUTS, OUTPUTS  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
 TAPS = 32
 BLOCKS = ["letfa_ring", "letfa_taps", "letfa_tree32", "letfa_fa_path", "letfa_fa", "letfa_tdc"]
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "logic" / "cosim" / "letfa_ctrl_cosim.so"
-
-# d_cosim pin order, most significant bit first
-INPUTS = (["ref_int", "clk_core", "rst_n", "start"]
-          + [f"cfg_word{k}" for k in range(10, -1, -1)]
-          + [f"cfg_n{k}" for k in range(8, -1, -1)]
-          + [f"code{k}" for k in range(31, -1, -1)]
-          + [f"lap0_{k}" for k in range(5, -1, -1)]
-          + [f"lap16_{k}" for k in range(5, -1, -1)])
-OUTPUTS = ([f"incb{k}" for k in range(11, -1, -1)]
-           + [f"inca{k}" for k in range(11, -1, -1)]
-           + [f"incqb{k}" for k in range(11, -1, -1)]
-           + [f"incqa{k}" for k in range(11, -1, -1)]
-           + ["run", "ldclk", "pd"])
 
 
 def bus(name, width, separator=""):

@@ -7,17 +7,10 @@ import sys
 
 import numpy as np
 
-INPUTS = (["ref_int", "clk_core", "rst_n", "start"]
-          + [f"cfg_word{i}" for i in range(10, -1, -1)]
-          + [f"cfg_n{i}" for i in range(8, -1, -1)]
-          + [f"code{i}" for i in range(31, -1, -1)]
-          + [f"lap0_{i}" for i in range(5, -1, -1)]
-          + [f"lap16_{i}" for i in range(5, -1, -1)])
-OUTPUTS = ([f"inc_b{i}" for i in range(11, -1, -1)]
-           + [f"inc_a{i}" for i in range(11, -1, -1)]
-           + [f"inc_qb{i}" for i in range(11, -1, -1)]
-           + [f"inc_qa{i}" for i in range(11, -1, -1)]
-           + ["run", "ldclk", "pd"])
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+
+from letfa.cosim import INPUTS, OUTPUTS  # noqa: E402
+
 PRESET = 485
 TAPS = 182
 
@@ -49,7 +42,7 @@ def deck(library, output):
     lines.append("adut [" + " ".join(f"d_{n}" for n in INPUTS) + "] ["
                  + " ".join(f"d_{n}" for n in OUTPUTS) + "] ctrl")
     lines.append(f'.model ctrl d_cosim simulation="{library}" delay=1e-12')
-    watched = ["run", "ldclk", "pd"] + [f"inc_b{i}" for i in range(12)]
+    watched = ["run", "ldclk", "pd"] + [f"incb{i}" for i in range(12)]
     lines.append("aout [" + " ".join(f"d_{n}" for n in watched) + "] ["
                  + " ".join(f"v_{n}" for n in watched) + "] dac")
     lines += [".control", "set num_threads=1", "tran 10p 160n",
@@ -111,7 +104,7 @@ def main():
     # first target: position 32 taps, plus 5*182 taps and a lead of 3*CN, in sixteenths
     target = (16 * (32 + 5 * TAPS) + 3 * PRESET) % 4096
     for time, value in ((80.0, target), (100.0, 2 * PRESET)):
-        word = sum(level_at(table, f"inc_b{i}", time * 1e-9) << i for i in range(12))
+        word = sum(level_at(table, f"incb{i}", time * 1e-9) << i for i in range(12))
         if word != value:
             errors += 1
             print(f"FAIL inc_b is {word} at {time} ns, expected {value}")
