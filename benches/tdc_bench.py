@@ -120,11 +120,18 @@ def ring_position(table, threshold):
 
 
 def read_rule(args, work, header, cells, vdd):
-    deck_name = "tdc_ring.sp" if args.taps == "ring" else "tdc_read.sp"
+    deck_name = {"ring": "tdc_ring.sp", "isolated": "tdc_ring_isolated.sp", "sources": "tdc_read.sp"}[args.taps]
     tref_ns = deck_parameter(deck_name, "tref")
-    stop_ns = deck_parameter(deck_name, "tfirst") + (args.samples + WARMUP + 1.2) * tref_ns
-    deck = prepare(deck_name, work, header, cells, stop_ns)
-    log = run_ngspice(deck)
+    stop_ns = deck_parameter(deck_name, "tfirst") + (args.samples + WARMUP + 1.2) * tref_ns + 3.0
+    if args.reuse:
+        log_path = work / deck_name.replace(".sp", ".log")
+        if not log_path.is_file():
+            raise BenchError("no earlier run in %s" % work)
+        progress("reading the earlier run in %s" % work)
+        log = log_path.read_text()
+    else:
+        deck = prepare(deck_name, work, header, cells, stop_ns)
+        log = run_ngspice(deck)
     current = measured(log, "tdc_supply_current")
 
     # read the waveforms
@@ -132,13 +139,15 @@ def read_rule(args, work, header, cells, vdd):
     code_names = ["code%d" % k for k in range(32)]
     lap0_names = ["lap0_%d" % i for i in range(6)]
     lap16_names = ["lap16_%d" % i for i in range(6)]
-    table = read_table(work / deck_name.replace(".sp", ".txt"),
-                       ["ref_int", "tap0"] + code_names + lap0_names + lap16_names)
+    columns = ["ref_int"] + code_names + lap0_names + lap16_names
+    if args.taps != "sources":
+        columns += ["tap%d" % k for k in range(32)] + ["xtdc.ref_clk%d" % j for j in range(4)] + ["xtdc.ref_lap"]
+    table = read_table(work / deck_name.replace(".sp", ".txt"), columns)
     threshold = vdd / 2
     edges = crossings(table["time"], table["ref_int"], threshold, rising=True)
     if edges.size < args.samples + WARMUP + 1:
         raise BenchError("only %d reference edges, expected %d" % (edges.size, args.samples + WARMUP + 1))
-    if args.taps == "ring":
+    if args.taps != "sources":
         position_at = ring_position(table, threshold)
     else:
         position_at = lambda t: (t - 0.1e-9) / (TAP_PS * 1e-12)
@@ -146,6 +155,7 @@ def read_rule(args, work, header, cells, vdd):
     # decode every sample just before the next edge
     progress("decoding %d samples" % args.samples)
     records = []
+    bubbles = 0
     for i in range(WARMUP, WARMUP + args.samples + 1):
         hold = edges[i] + 0.9 * tref_ns * 1e-9
         if hold > table["time"][-1]:
@@ -157,38 +167,108 @@ def read_rule(args, work, header, cells, vdd):
         if not np.isfinite(ring):
             raise BenchError("sample %d lies outside the ring's measured edges" % i)
         try:
-            f = tdc.phase(code)
-            r = tdc.position(code, lap0, lap16)
-        except tdc.CodeError as error:
-            progress("sample %d rejected: %s" % (i, error))
-            f, r = None, None
-        records.append((i, edges[i], ring, code, lap0, lap16, f, r))
+            tdc.half_taps(code)
+            clean = True
+        except tdc.CodeError:
+            clean = False
+            bubbles += 1
+            progress("sample %d has a bubble: code %08x at ring phase %.2f" % (i, code, ring % 32))
+        r = tdc.decode_position(code, lap0, lap16) / 2
+        records.append((i, edges[i], ring, code, lap0, lap16, clean, r))
 
     # compare each difference of R with the ring's own step
+    readings = np.array([record[7] for record in records])
+    ring_positions = np.array([record[2] for record in records])
+    steps = tdc.step_errors(readings, ring_positions)
     errors = 0
+    for record, step in zip(records[1:], steps):
+        if abs(step) > 0.5 + 1e-3:
+            errors += 1
+            progress("sample %d read error, R step off by %.3f tap at ring phase %.2f" % (
+                record[0], step, record[2] % 32))
+    offsets = tdc.position_errors(readings, ring_positions)
     branches = {"low": 0, "counter 0": 0, "high": 0}
-    offsets = []
-    for previous, current_record in zip(records, records[1:]):
-        r0, r1 = previous[7], current_record[7]
-        if r0 is None or r1 is None:
-            errors += 1
-            continue
-        step = current_record[2] - previous[2]
-        difference = (r1 - r0 - step + 1024) % 2048 - 1024
-        if abs(difference) > 0.5 + 1e-3:
-            errors += 1
-            progress("sample %d read error, R step %.2f against ring step %.3f" % (
-                current_record[0], (r1 - r0) % 2048, step))
     for record in records:
-        f, r = record[6], record[7]
-        if f is None:
-            continue
+        f = (record[7] % 32)
         branches["low" if f < 12 else ("counter 0" if f < 28 else "high")] += 1
-        offsets.append(r - record[2])
-    offsets = np.array(offsets)
-    offsets = (offsets - offsets[0] + 1024) % 2048 - 1024
-    if not len(offsets):
-        raise BenchError("no sample decoded")
+
+    # decision boundary of every flop against the ring position
+    progress("flop decision boundaries, taps from the ideal less their median")
+    phases = (ring_positions + tdc.sampling_offset(readings, ring_positions)) % 32
+    boundaries = []
+    for flop in range(32):
+        rise, fall = tdc.ideal_boundaries(flop)
+        bits = [(record[3] >> flop) & 1 for record in records]
+        try:
+            rise_offset, rise_gap, rise_wrong = tdc.decision_boundary(phases, bits, rise, True)
+            fall_offset, fall_gap, fall_wrong = tdc.decision_boundary(phases, bits, fall, False)
+        except ValueError as error:
+            raise BenchError("flop %d: %s" % (flop, error))
+        boundaries.append((flop, rise_offset, fall_offset, max(rise_gap, fall_gap), rise_wrong + fall_wrong))
+    centre = float(np.median([b[1] for b in boundaries] + [b[2] for b in boundaries]))
+    for flop, rise_offset, fall_offset, gap, wrong in boundaries:
+        progress("flop %2d rise %+.3f fall %+.3f (resolution %.3f, %d samples off)" % (
+            flop, rise_offset - centre, fall_offset - centre, gap, wrong))
+    spread = [abs(b[1] - centre) for b in boundaries] + [abs(b[2] - centre) for b in boundaries]
+
+    branch_figures = {}
+    if args.taps != "sources":
+        # sampling instant of each branch of the reference tree
+        branch_names = ["xtdc.ref_clk%d" % j for j in range(4)] + ["xtdc.ref_lap"]
+        instants = {}
+        for name in branch_names:
+            times = crossings(table["time"], table[name], threshold, rising=True)
+            delays = []
+            for i in range(WARMUP, WARMUP + args.samples + 1):
+                after = times[(times > edges[i]) & (times < edges[i] + 0.5e-9)]
+                if not after.size:
+                    raise BenchError("%s has no rising edge after reference edge %d" % (name, i))
+                delays.append(after[0] - edges[i])
+            instants[name] = (1e12 * np.mean(delays), 1e12 * (np.max(delays) - np.min(delays)))
+            progress("%s rises %.1f ps after ref_int (spread %.1f ps)" % (name, *instants[name]))
+        flop_means = [instants[name][0] for name in branch_names[:4]]
+
+        # tap timing against tap 0, each edge direction apart
+        rising0 = crossings(table["time"], table["tap0"], threshold, rising=True)
+        period = np.mean(np.diff(rising0))
+        late = {True: [], False: []}
+        for k in range(32):
+            for direction, shift in ((True, k), (False, k + 16)):
+                offsets_k = []
+                for t in crossings(table["time"], table["tap%d" % k], threshold, rising=direction):
+                    if rising0[0] + period < t < rising0[-1] - period:
+                        ideal = np.interp(t, rising0, np.arange(rising0.size)) * 32
+                        offsets_k.append((ideal - shift + 16) % 32 - 16)
+                if not offsets_k:
+                    raise BenchError("tap %d has no edge inside the run" % k)
+                late[direction].append(np.mean(offsets_k))
+        tap_centre = np.mean(late[True] + late[False])
+        rising_late = np.array(late[True]) - tap_centre
+        falling_late = np.array(late[False]) - tap_centre
+        progress("tap rising edges against tap 0, taps: " + " ".join("%+.3f" % x for x in rising_late))
+        progress("tap falling edges against tap 0, taps: " + " ".join("%+.3f" % x for x in falling_late))
+        tap_offsets = np.concatenate((rising_late, falling_late))
+
+        # each flop against the crossings of its own taps
+        own = []
+        for (flop, rise_offset, fall_offset, gap, wrong), (rise_taps, fall_taps) in zip(
+                boundaries, tdc.boundaries_from_taps(rising_late, falling_late)):
+            own += [rise_offset - rise_taps, fall_offset - fall_taps]
+        own = np.array(own) - np.median(own)
+        for flop in range(32):
+            progress("flop %2d against its own taps: rise %+.3f fall %+.3f" % (flop, own[2 * flop], own[2 * flop + 1]))
+
+        branch_figures = {
+            "tdc_branch_skew_ps": float(max(flop_means) - min(flop_means)),
+            "tdc_lap_branch_lead_ps": float(min(flop_means) - instants["xtdc.ref_lap"][0]),
+            "tdc_largest_tap_offset_taps": float(np.max(np.abs(tap_offsets))),
+            "tdc_largest_offset_against_own_taps": float(np.max(np.abs(own))),
+        }
+
+    with open(work / "tdc_samples.txt", "w") as handle:
+        handle.write("sample time_ns ring_taps code lap0 lap16 clean R\n")
+        for i, t, ring, code, lap0, lap16, clean, r in records:
+            handle.write("%d %.4f %.3f %08x %d %d %d %.1f\n" % (i, t * 1e9, ring, code, lap0, lap16, clean, r))
 
     # clock to output of the codes and lap registers
     code_delay = []
@@ -211,10 +291,15 @@ def read_rule(args, work, header, cells, vdd):
     return {
         "tdc_samples": len(records),
         "tdc_read_errors": errors,
+        "tdc_bubbles": bubbles,
         "tdc_samples_low_f": branches["low"],
         "tdc_samples_counter0": branches["counter 0"],
         "tdc_samples_high_f": branches["high"],
+        "tdc_largest_step_error_taps": float(np.max(np.abs(steps))),
+        "tdc_largest_position_error_taps": float(np.max(np.abs(offsets))),
         "tdc_position_error_span_taps": float(offsets.max() - offsets.min()),
+        "tdc_largest_boundary_offset_taps": float(max(spread)),
+        **branch_figures,
         "tdc_clock_to_q_ps": 1e12 * max(code_delay),
         "tdc_lap_clock_to_q_ps": 1e12 * max(lap_delay),
         "tdc_read_bench_power_uw": -current * vdd * 1e6,
@@ -237,8 +322,10 @@ def main():
     parser.add_argument("--samples", type=int, default=256)
     parser.add_argument("--work", default=None)
     parser.add_argument("--skip-power", action="store_true")
-    parser.add_argument("--taps", choices=("sources", "ring"), default="ring",
-                        help="taps from the ring and tap buffers, or from sources through 200 ohm")
+    parser.add_argument("--reuse", action="store_true", help="read the waveforms of the last run in the work folder")
+    parser.add_argument("--taps", choices=("sources", "ring", "isolated"), default="ring",
+                        help="taps from the ring with the flying-adder trees, from the ring with buffered "
+                        "tree inputs, or from sources through 200 ohm")
     args = parser.parse_args()
 
     header = Path(os.environ.get("LETFA_HEADER", ROOT / "build" / ("header_%s.spice" % args.corner))).resolve()
@@ -246,8 +333,9 @@ def main():
     for path in (header, cells):
         if path is not None and not path.is_file():
             raise BenchError("missing %s (run make netlists header)" % path)
-    work = Path(args.work or "/tmp/letfa_tdc/%s" % args.corner)
+    work = Path(args.work or ROOT / "build" / "tdc" / args.corner).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     vdd = supply_voltage(header)
 
     figures = read_rule(args, work, header, cells, vdd)
@@ -255,7 +343,8 @@ def main():
         figures.update(power(work, header, cells, vdd))
     for name, value in figures.items():
         print("%s = %s" % (name, ("%d" % value) if isinstance(value, int) else ("%.4g" % value)))
-    return 1 if figures["tdc_read_errors"] else 0
+    failed = figures["tdc_read_errors"] or figures.get("tdc_largest_position_error_taps", 0) > 0.5
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

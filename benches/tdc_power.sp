@@ -173,10 +173,13 @@ Cwire_cnt16_4 cnt16_4 0 10f
 Xload_cnt16_5 cnt16_5 0 0 vdd_load vdd_load load_cnt16_5 sky130_fd_sc_hd__inv_1
 Cwire_cnt16_5 cnt16_5 0 10f
 
-.options method=trap
+* probes
+.save v(ref_int) v(code0) v(code16) i(vtdc)
+
+.options method=trap klu bypass=1
 .control
 set num_threads=1
-tran 5p 23n
+tran 5p 23n 0 10p
 meas tran tdc_supply_current avg i(Vtdc) from=12n to=22n
 set wr_singlescale
 set wr_vecnames

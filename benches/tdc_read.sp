@@ -173,10 +173,19 @@ Cwire_cnt16_4 cnt16_4 0 10f
 Xload_cnt16_5 cnt16_5 0 0 vdd_load vdd_load load_cnt16_5 sky130_fd_sc_hd__inv_1
 Cwire_cnt16_5 cnt16_5 0 10f
 
-.options method=trap
+* probes
+.save v(ref_int) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
++ v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
++ v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27)
++ v(code28) v(code29) v(code30) v(code31) v(lap0_0) v(lap0_1) v(lap0_2) v(lap0_3) v(lap0_4)
++ v(lap0_5) v(lap16_0) v(lap16_1) v(lap16_2) v(lap16_3) v(lap16_4) v(lap16_5) v(cnt0_0) v(cnt0_1)
++ v(cnt0_2) v(cnt0_3) v(cnt0_4) v(cnt0_5) v(cnt16_0) v(cnt16_1) v(cnt16_2) v(cnt16_3) v(cnt16_4)
++ v(cnt16_5) v(tap0) i(vtdc)
+
+.options method=trap klu bypass=1
 .control
 set num_threads=1
-tran 5p 235n
+tran 5p 235n 0 10p
 meas tran tdc_supply_current avg i(Vtdc) from=10n to=235n
 set wr_singlescale
 set wr_vecnames

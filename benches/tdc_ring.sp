@@ -3,25 +3,15 @@ LETFA TDC read-rule bench on the ring
 .include build/xschem/letfa_delay.spice
 .include build/xschem/letfa_tapbuf.spice
 .include build/xschem/letfa_saff.spice
+.include build/xschem/letfa_tgmux2.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/letfa_ring.spice
 .include spice/letfa_taps.spice
 .include spice/letfa_tdc.spice
+.include spice/letfa_tree32.spice
 
 * reference timing, about 16.25 taps a period at tt
 .param tref=0.9078n tfirst=3n
-
-* flying-adder tree inputs on one tap, four 2:1 gates of the four paths
-.subckt treeload tap vdd vss
-xtreen0 tree0 tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
-xtreep0 tree0 tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xtreen1 tree1 tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
-xtreep1 tree1 tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xtreen2 tree2 tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
-xtreep2 tree2 tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xtreen3 tree3 tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
-xtreep3 tree3 tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-.ends treeload
 
 * supplies
 * The TDC has its own supply source, so that its power excludes the ring and the loads.
@@ -37,39 +27,24 @@ Rpd src_pd pd 50
 xring node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 node11 node12 node13 node14 node15 node16 node17 node18 node19 node20 node21 node22 node23 node24 node25 node26 node27 node28 node29 node30 node31 pd vdd_ring 0 letfa_ring
 xtaps node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 node11 node12 node13 node14 node15 node16 node17 node18 node19 node20 node21 node22 node23 node24 node25 node26 node27 node28 node29 node30 node31 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 vdd_ring 0 letfa_taps
 
-* tree loads on every tap
-xtree0 tap0 vdd_load 0 treeload
-xtree1 tap1 vdd_load 0 treeload
-xtree2 tap2 vdd_load 0 treeload
-xtree3 tap3 vdd_load 0 treeload
-xtree4 tap4 vdd_load 0 treeload
-xtree5 tap5 vdd_load 0 treeload
-xtree6 tap6 vdd_load 0 treeload
-xtree7 tap7 vdd_load 0 treeload
-xtree8 tap8 vdd_load 0 treeload
-xtree9 tap9 vdd_load 0 treeload
-xtree10 tap10 vdd_load 0 treeload
-xtree11 tap11 vdd_load 0 treeload
-xtree12 tap12 vdd_load 0 treeload
-xtree13 tap13 vdd_load 0 treeload
-xtree14 tap14 vdd_load 0 treeload
-xtree15 tap15 vdd_load 0 treeload
-xtree16 tap16 vdd_load 0 treeload
-xtree17 tap17 vdd_load 0 treeload
-xtree18 tap18 vdd_load 0 treeload
-xtree19 tap19 vdd_load 0 treeload
-xtree20 tap20 vdd_load 0 treeload
-xtree21 tap21 vdd_load 0 treeload
-xtree22 tap22 vdd_load 0 treeload
-xtree23 tap23 vdd_load 0 treeload
-xtree24 tap24 vdd_load 0 treeload
-xtree25 tap25 vdd_load 0 treeload
-xtree26 tap26 vdd_load 0 treeload
-xtree27 tap27 vdd_load 0 treeload
-xtree28 tap28 vdd_load 0 treeload
-xtree29 tap29 vdd_load 0 treeload
-xtree30 tap30 vdd_load 0 treeload
-xtree31 tap31 vdd_load 0 treeload
+* flying-adder trees as in the loop's idle core, each set to tap 0
+* Level 0 of every tree then passes the even taps, which load them more than the odd ones.
+xtreeb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 treeb vdd_load 0 letfa_tree32
+ctreeb treeb 0 5f
+xtreea tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 treea vdd_load 0 letfa_tree32
+ctreea treea 0 5f
+xtreeqb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 treeqb vdd_load 0 letfa_tree32
+ctreeqb treeqb 0 5f
+xtreeqa tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 treeqa vdd_load 0 letfa_tree32
+ctreeqa treeqa 0 5f
 
 * lap-logic loads, three buffer inputs of the lap selectors (two where the counters clock)
 xlapload0_0 lt0 lapload0_0 vdd_load 0 letfa_tapbuf
@@ -180,14 +155,25 @@ Cwire_cnt16_4 cnt16_4 0 10f
 Xload_cnt16_5 cnt16_5 0 0 vdd_load vdd_load load_cnt16_5 sky130_fd_sc_hd__inv_1
 Cwire_cnt16_5 cnt16_5 0 10f
 
-.options method=trap
+* probes
+.save v(ref_int) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
++ v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
++ v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27)
++ v(code28) v(code29) v(code30) v(code31) v(lap0_0) v(lap0_1) v(lap0_2) v(lap0_3) v(lap0_4)
++ v(lap0_5) v(lap16_0) v(lap16_1) v(lap16_2) v(lap16_3) v(lap16_4) v(lap16_5) v(tap0) v(tap1)
++ v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12)
++ v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23)
++ v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31) v(xtdc.ref_clk0)
++ v(xtdc.ref_clk1) v(xtdc.ref_clk2) v(xtdc.ref_clk3) v(xtdc.ref_lap) i(vtdc)
+
+.options method=trap klu bypass=1
 .control
 set num_threads=1
-tran 5p 240n
+tran 5p 240n 0 10p
 meas tran tdc_supply_current avg i(Vtdc) from=10n to=240n
 set wr_singlescale
 set wr_vecnames
 linearize
-wrdata tdc_ring.txt v(ref_int) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30) v(code31) v(lap0_0) v(lap0_1) v(lap0_2) v(lap0_3) v(lap0_4) v(lap0_5) v(lap16_0) v(lap16_1) v(lap16_2) v(lap16_3) v(lap16_4) v(lap16_5) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
+wrdata tdc_ring.txt v(ref_int) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30) v(code31) v(lap0_0) v(lap0_1) v(lap0_2) v(lap0_3) v(lap0_4) v(lap0_5) v(lap16_0) v(lap16_1) v(lap16_2) v(lap16_3) v(lap16_4) v(lap16_5) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31) v(xtdc.ref_clk0) v(xtdc.ref_clk1) v(xtdc.ref_clk2) v(xtdc.ref_clk3) v(xtdc.ref_lap)
 .endc
 .end

@@ -1,5 +1,7 @@
 """TDC decode"""
 
+import numpy as np
+
 CODE_BITS = 32
 LAP_BITS = 6
 POSITION_MODULUS = 2048
@@ -32,9 +34,10 @@ def half_taps(code):
     flops decide
 
         code[k]      = tap k above tap k+16,          1 for p mod 32 in [k, k+16)
-        code[16 + k] = tap k above tap (k+17) mod 32, 1 for p mod 32 in [k + 1/2, k + 16 + 1/2)
+        code[16 + k] = taps k and k+1 above taps k+16 and (k+17) mod 32,
+                       1 for p mod 32 in [k + 1/2, k + 16 + 1/2)
 
-    because tap k+17 falls one tap after tap k rises, and the two cross halfway between.
+    because the sums of the two pairs cross halfway between the crossings of flops k and k+1.
 
     Half-tap convention: the phase f is p mod 32 rounded down to the half tap, so f = 3.5 covers
     3.5 <= p mod 32 < 4. In half taps, h = 2*f (0 to 63), and the bits interleaved as
@@ -54,6 +57,33 @@ def half_taps(code):
     if bits != thermometer(h):
         raise CodeError("code 0x%08x is not a clean thermometer (nearest h %d)" % (code, h))
     return h
+
+
+def tolerant_half_taps(code):
+    """Half-tap phase h (0 to 63) of any code, as the loop logic decodes it.
+
+    The ones count n places the wavefront at h = n - 1 if the ones start at b[0], or at
+    h = 63 - n if they end at b[31]. A majority vote over b[0..w-1] against b[32-w..31], the
+    bits where the two candidates differ and one more each side (w = min(n, 32 - n) + 1, at most
+    16), chooses between them, so one wrong flop never moves the reading by half a lap as a
+    wrong b[0] would. A tie, which only a garbled code or n of 0 or 32 gives, falls back on b[0].
+    """
+    bits = interleave(code)
+    ones = sum(bits)
+    width = min(min(ones, CODE_BITS - ones) + 1, 16)
+    low_votes = sum(bits[:width])
+    high_votes = sum(bits[CODE_BITS - width:])
+    if low_votes > high_votes or (low_votes == high_votes and bits[0] == 1):
+        return (ones - 1) % 64
+    return 63 - ones
+
+
+def decode_position(code, lap0, lap16):
+    """Ring position in half taps modulo 2048 taps, {laps, h}, exactly as the loop logic holds it."""
+    if not (0 <= lap0 < 64 and 0 <= lap16 < 64):
+        raise CodeError("lap counters %r, %r do not fit in 6 bits" % (lap0, lap16))
+    h = tolerant_half_taps(code)
+    return (64 * laps(h / 2, lap0, lap16) + h) % (2 * POSITION_MODULUS)
 
 
 def phase(code):
@@ -121,3 +151,101 @@ def code_from_bits(bits):
 def word_from_bits(bits):
     """Integer from a list of bits, bit 0 first."""
     return sum((1 << i) for i, bit in enumerate(bits) if bit)
+
+
+def ideal_boundaries(flop):
+    """Ring phases (taps) where flop 0 to 31 rises to 1 and falls to 0 in an ideal TDC."""
+    if not 0 <= flop < CODE_BITS:
+        raise ValueError("no flop %r" % (flop,))
+    rise = flop if flop < 16 else flop - 16 + 0.5
+    return rise, (rise + 16) % 32
+
+
+def decision_boundary(phases, bits, ideal, rising, window=2.0):
+    """Measured boundary of one flop edge, as an offset in taps from the ideal boundary.
+
+    phases are the true ring positions of the samples and bits what the flop read. Samples within
+    window taps of the ideal boundary are sorted by their distance to it, and the threshold that
+    misclassifies the fewest of them is returned with the gap between the samples around it.
+    """
+    phases = np.asarray(phases, dtype=float)
+    bits = np.asarray(bits)
+    if phases.shape != bits.shape or not np.all(np.isfinite(phases)):
+        raise ValueError("phases and bits must be finite and of one length")
+    distance = (phases - ideal + 16) % 32 - 16
+    near = np.abs(distance) <= window
+    distance, bits = distance[near], bits[near]
+    before, after = (0, 1) if rising else (1, 0)
+    order = np.argsort(distance)
+    distance, bits = distance[order], bits[order]
+    if not (np.any(bits == before) and np.any(bits == after)):
+        raise ValueError("no sample on one side of the boundary at %.2f" % ideal)
+
+    # count the misclassified samples for a threshold between each neighbouring pair
+    wrong_before = np.concatenate(([0], np.cumsum(bits != before)))
+    wrong_after = np.concatenate((np.cumsum((bits != after)[::-1])[::-1], [0]))
+    cost = wrong_before + wrong_after
+    best = np.flatnonzero(cost == cost.min())
+    edges = np.concatenate(([-window], distance, [window]))
+    lows, highs = edges[best], edges[best + 1]
+    return float((lows.mean() + highs.mean()) / 2), float(np.max(highs - lows)), int(cost.min())
+
+
+def position_errors(readings, ring):
+    """Reading minus true position in taps, modulo 2048 taps, less its mean.
+
+    readings are TDC positions in taps and ring the true positions of the same samples.
+    """
+    readings = np.asarray(readings, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if readings.shape != ring.shape or readings.size == 0 or not np.all(np.isfinite(ring)):
+        raise ValueError("readings and ring positions must be finite and of one length")
+    difference = (readings - ring) % POSITION_MODULUS
+    difference = (difference - difference[0] + POSITION_MODULUS / 2) % POSITION_MODULUS - POSITION_MODULUS / 2
+    return difference - difference.mean()
+
+
+def step_errors(readings, ring):
+    """Each difference of R less the ring's own step, in taps."""
+    readings = np.asarray(readings, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if readings.shape != ring.shape or readings.size < 2:
+        raise ValueError("need two or more readings and as many ring positions")
+    step = np.diff(readings) - np.diff(ring)
+    return (step + POSITION_MODULUS / 2) % POSITION_MODULUS - POSITION_MODULUS / 2
+
+
+def sampling_offset(readings, ring):
+    """Taps to add to the ring position at the reference edge to get the phase that the flops see.
+
+    The flops decide a fixed time after the reference edge, so readings lead the ring position
+    there by a constant. The half-tap floor takes a quarter tap off on average, and it is put back.
+    """
+    readings = np.asarray(readings, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if readings.shape != ring.shape or readings.size == 0 or not np.all(np.isfinite(ring)):
+        raise ValueError("readings and ring positions must be finite and of one length")
+    raw = (readings - ring) % 32
+    spread = (raw - raw[0] + 16) % 32 - 16
+    return float((raw[0] + np.median(spread) + 0.25) % 32)
+
+
+def boundaries_from_taps(rising, falling):
+    """Boundary offsets (rise, fall) in taps of each flop that its own taps set.
+
+    rising[k] and falling[k] are how late tap k crosses mid-rail on its rising and falling edges,
+    in taps. A side of a flop crosses the other at the mean of the crossings that it sums, so a
+    full-tap flop takes the mean of two taps and a half-tap flop the mean of four.
+    """
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if rising.shape != (CODE_BITS,) or falling.shape != (CODE_BITS,):
+        raise ValueError("need 32 rising and 32 falling tap offsets")
+    result = []
+    for flop in range(CODE_BITS):
+        k = flop % 16
+        taps = [k] if flop < 16 else [k, k + 1]
+        up = [rising[t % 32] for t in taps] + [falling[(t + 16) % 32] for t in taps]
+        down = [falling[t % 32] for t in taps] + [rising[(t + 16) % 32] for t in taps]
+        result.append((float(np.mean(up)), float(np.mean(down))))
+    return result

@@ -3,13 +3,25 @@
 TDC_PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON))
 TDC_CORNER ?= tt
 TDC_SAMPLES ?= 256
-TDC_LEAVES := build/xschem/letfa_saff.spice build/xschem/letfa_delay.spice build/xschem/letfa_tapbuf.spice
+TDC_TAPS ?= ring
+TDC_RUN := $(TDC_CORNER)$(if $(filter ring,$(TDC_TAPS)),,_$(TDC_TAPS))
+TDC_REUSE ?=
+TDC_FLAGS ?=
+TDC_LEAVES := build/xschem/letfa_saff.spice build/xschem/letfa_delay.spice build/xschem/letfa_tapbuf.spice \
+	build/xschem/letfa_tgmux2.spice
 
-.PHONY: tdc-test tdc-bench tdc-bench-sources tdc-record
+.PHONY: tdc-test tdc-decode-test tdc-bench tdc-bench-sources tdc-record
 
 # decoder known-answer tests
 tdc-test:
 	$(TDC_PYTHON) -m pytest -q tests/test_tdc.py
+
+# loop-logic decode against letfa/tdc.py over clean, bubbled and garbled codes
+tdc-decode-test: rtl/letfa_tdc_decode.sv tests/rtl/letfa_tdc_decode_tb.sv tests/rtl/letfa_tdc_decode_vectors.py letfa/tdc.py
+	@mkdir -p build/tdc
+	$(TDC_PYTHON) tests/rtl/letfa_tdc_decode_vectors.py tests/cases/tdc_decode_vectors.txt
+	iverilog -g2012 -o build/tdc/letfa_tdc_decode_tb.vvp rtl/letfa_tdc_decode.sv tests/rtl/letfa_tdc_decode_tb.sv
+	vvp -n build/tdc/letfa_tdc_decode_tb.vvp +vectors=tests/cases/tdc_decode_vectors.txt
 
 # read rule on the ring and tap buffers, then power at 100 MHz
 tdc-bench: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
@@ -19,9 +31,10 @@ tdc-bench: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
 tdc-bench-sources: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
 	$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps sources
 
-# record one run in runs/
+# record one run in runs/ (TDC_TAPS=isolated for buffered tree inputs, TDC_REUSE=1 to read the last run again)
 tdc-record: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
-	@{ echo "command: make tdc-record TDC_CORNER=$(TDC_CORNER) TDC_SAMPLES=$(TDC_SAMPLES)"; date -u; } \
-		> runs/tdc_$(TDC_CORNER).txt
-	@$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps ring \
-		>> runs/tdc_$(TDC_CORNER).txt 2>&1; status=$$?; cat runs/tdc_$(TDC_CORNER).txt; exit $$status
+	@{ echo "command: make tdc-record TDC_CORNER=$(TDC_CORNER) TDC_SAMPLES=$(TDC_SAMPLES) TDC_TAPS=$(TDC_TAPS)$(if $(TDC_REUSE), TDC_REUSE=1)$(if $(TDC_FLAGS), TDC_FLAGS=\"$(TDC_FLAGS)\")"; \
+		date -u; echo "corner: $(TDC_CORNER)"; echo "source: schematic"; } > runs/tdc_$(TDC_RUN).txt
+	@$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps $(TDC_TAPS) \
+		$(if $(TDC_REUSE),--reuse) $(TDC_FLAGS) --work $(CURDIR)/build/tdc/record_$(TDC_RUN) >> runs/tdc_$(TDC_RUN).txt 2>&1; \
+		status=$$?; cat runs/tdc_$(TDC_RUN).txt; exit $$status

@@ -9,23 +9,23 @@
 + lap16_3 lap16_4 lap16_5 vdd vss
 
 * reference tree
-* One root and five branch buffers of equal depth, so that every flop and the lap registers
-* see the rising ref_int edge within a few picoseconds of each other.
+* One root and four flop branches of equal depth and equal load (eight flops each), so that
+* every flop sees the rising ref_int edge at the same instant.
 Xroot ref_int vss vss vdd vdd ref_root sky130_fd_sc_hd__clkbuf_8  ; drive 8: five branch inputs and the trunk
 Cref_root ref_root vss 20f  ; estimated trunk wire, about 150 um
-Xbranch0 ref_root vss vss vdd vdd ref_clk0 sky130_fd_sc_hd__clkbuf_16  ; drive 16: twelve flop clocks, about 120 fF
+Xbranch0 ref_root vss vss vdd vdd ref_clk0 sky130_fd_sc_hd__clkbuf_8  ; drive 8: eight flop clocks, about 50 fF
 Cref_clk0 ref_clk0 vss 15f  ; estimated branch wire, about 100 um
-Xbranch1 ref_root vss vss vdd vdd ref_clk1 sky130_fd_sc_hd__clkbuf_16  ; drive 16: twelve flop clocks, about 120 fF
+Xbranch1 ref_root vss vss vdd vdd ref_clk1 sky130_fd_sc_hd__clkbuf_8  ; drive 8: eight flop clocks, about 50 fF
 Cref_clk1 ref_clk1 vss 15f  ; estimated branch wire, about 100 um
-Xbranch2 ref_root vss vss vdd vdd ref_clk2 sky130_fd_sc_hd__clkbuf_16  ; drive 16: twelve flop clocks, about 120 fF
+Xbranch2 ref_root vss vss vdd vdd ref_clk2 sky130_fd_sc_hd__clkbuf_8  ; drive 8: eight flop clocks, about 50 fF
 Cref_clk2 ref_clk2 vss 15f  ; estimated branch wire, about 100 um
-Xbranch3 ref_root vss vss vdd vdd ref_clk3 sky130_fd_sc_hd__clkbuf_16  ; drive 16: twelve flop clocks, about 120 fF
+Xbranch3 ref_root vss vss vdd vdd ref_clk3 sky130_fd_sc_hd__clkbuf_8  ; drive 8: eight flop clocks, about 50 fF
 Cref_clk3 ref_clk3 vss 15f  ; estimated branch wire, about 100 um
 Xbranch_lap ref_root vss vss vdd vdd ref_lap sky130_fd_sc_hd__clkbuf_4  ; drive 4: twelve register clocks, about 25 fF
 Cref_lap ref_lap vss 10f  ; estimated branch wire, about 70 um
 
 * tap wires
-* Every tap runs to three flop inputs, so every tap carries the same estimated wire.
+* Every tap runs to four flop inputs, so every tap carries the same estimated wire.
 Ctap0 tap0 vss 5f  ; estimated wire, about 40 um
 Ctap1 tap1 vss 5f  ; estimated wire, about 40 um
 Ctap2 tap2 vss 5f  ; estimated wire, about 40 um
@@ -60,61 +60,43 @@ Ctap30 tap30 vss 5f  ; estimated wire, about 40 um
 Ctap31 tap31 vss 5f  ; estimated wire, about 40 um
 
 * full-tap flops, tap k against tap k+16
-Xflop0 tap0 tap16 ref_clk0 code0 codeb0 vdd vss letfa_saff
-Xflop1 tap1 tap17 ref_clk0 code1 codeb1 vdd vss letfa_saff
-Xflop2 tap2 tap18 ref_clk0 code2 codeb2 vdd vss letfa_saff
-Xflop3 tap3 tap19 ref_clk0 code3 codeb3 vdd vss letfa_saff
-Xflop4 tap4 tap20 ref_clk1 code4 codeb4 vdd vss letfa_saff
-Xflop5 tap5 tap21 ref_clk1 code5 codeb5 vdd vss letfa_saff
-Xflop6 tap6 tap22 ref_clk1 code6 codeb6 vdd vss letfa_saff
-Xflop7 tap7 tap23 ref_clk1 code7 codeb7 vdd vss letfa_saff
-Xflop8 tap8 tap24 ref_clk2 code8 codeb8 vdd vss letfa_saff
-Xflop9 tap9 tap25 ref_clk2 code9 codeb9 vdd vss letfa_saff
-Xflop10 tap10 tap26 ref_clk2 code10 codeb10 vdd vss letfa_saff
-Xflop11 tap11 tap27 ref_clk2 code11 codeb11 vdd vss letfa_saff
-Xflop12 tap12 tap28 ref_clk3 code12 codeb12 vdd vss letfa_saff
-Xflop13 tap13 tap29 ref_clk3 code13 codeb13 vdd vss letfa_saff
-Xflop14 tap14 tap30 ref_clk3 code14 codeb14 vdd vss letfa_saff
-Xflop15 tap15 tap31 ref_clk3 code15 codeb15 vdd vss letfa_saff
+* Both inputs of a side take the same tap, so these flops load and time like the half-tap ones.
+Xflop0 tap0 tap0 tap16 tap16 ref_clk0 code0 codeb0 vdd vss letfa_saff
+Xflop1 tap1 tap1 tap17 tap17 ref_clk0 code1 codeb1 vdd vss letfa_saff
+Xflop2 tap2 tap2 tap18 tap18 ref_clk0 code2 codeb2 vdd vss letfa_saff
+Xflop3 tap3 tap3 tap19 tap19 ref_clk0 code3 codeb3 vdd vss letfa_saff
+Xflop4 tap4 tap4 tap20 tap20 ref_clk1 code4 codeb4 vdd vss letfa_saff
+Xflop5 tap5 tap5 tap21 tap21 ref_clk1 code5 codeb5 vdd vss letfa_saff
+Xflop6 tap6 tap6 tap22 tap22 ref_clk1 code6 codeb6 vdd vss letfa_saff
+Xflop7 tap7 tap7 tap23 tap23 ref_clk1 code7 codeb7 vdd vss letfa_saff
+Xflop8 tap8 tap8 tap24 tap24 ref_clk2 code8 codeb8 vdd vss letfa_saff
+Xflop9 tap9 tap9 tap25 tap25 ref_clk2 code9 codeb9 vdd vss letfa_saff
+Xflop10 tap10 tap10 tap26 tap26 ref_clk2 code10 codeb10 vdd vss letfa_saff
+Xflop11 tap11 tap11 tap27 tap27 ref_clk2 code11 codeb11 vdd vss letfa_saff
+Xflop12 tap12 tap12 tap28 tap28 ref_clk3 code12 codeb12 vdd vss letfa_saff
+Xflop13 tap13 tap13 tap29 tap29 ref_clk3 code13 codeb13 vdd vss letfa_saff
+Xflop14 tap14 tap14 tap30 tap30 ref_clk3 code14 codeb14 vdd vss letfa_saff
+Xflop15 tap15 tap15 tap31 tap31 ref_clk3 code15 codeb15 vdd vss letfa_saff
 
-* half-tap flops, tap k against tap k+17
-Xflop16 tap0 tap17 ref_clk0 code16 codeb16 vdd vss letfa_saff
-Xflop17 tap1 tap18 ref_clk0 code17 codeb17 vdd vss letfa_saff
-Xflop18 tap2 tap19 ref_clk0 code18 codeb18 vdd vss letfa_saff
-Xflop19 tap3 tap20 ref_clk0 code19 codeb19 vdd vss letfa_saff
-Xflop20 tap4 tap21 ref_clk1 code20 codeb20 vdd vss letfa_saff
-Xflop21 tap5 tap22 ref_clk1 code21 codeb21 vdd vss letfa_saff
-Xflop22 tap6 tap23 ref_clk1 code22 codeb22 vdd vss letfa_saff
-Xflop23 tap7 tap24 ref_clk1 code23 codeb23 vdd vss letfa_saff
-Xflop24 tap8 tap25 ref_clk2 code24 codeb24 vdd vss letfa_saff
-Xflop25 tap9 tap26 ref_clk2 code25 codeb25 vdd vss letfa_saff
-Xflop26 tap10 tap27 ref_clk2 code26 codeb26 vdd vss letfa_saff
-Xflop27 tap11 tap28 ref_clk2 code27 codeb27 vdd vss letfa_saff
-Xflop28 tap12 tap29 ref_clk3 code28 codeb28 vdd vss letfa_saff
-Xflop29 tap13 tap30 ref_clk3 code29 codeb29 vdd vss letfa_saff
-Xflop30 tap14 tap31 ref_clk3 code30 codeb30 vdd vss letfa_saff
-Xflop31 tap15 tap0 ref_clk3 code31 codeb31 vdd vss letfa_saff
-
-* dummy flops
-* The pairs above give tap 0 three inputs, tap 16 one and every other tap two. These flops
-* add one input to taps 1 to 15 and 17 to 31 and two to tap 16, so every tap sees three.
-* Their outputs are left open.
-Xdummy1 tap1 tap17 ref_clk0 dummy_q1 dummy_qb1 vdd vss letfa_saff
-Xdummy2 tap2 tap18 ref_clk0 dummy_q2 dummy_qb2 vdd vss letfa_saff
-Xdummy3 tap3 tap19 ref_clk0 dummy_q3 dummy_qb3 vdd vss letfa_saff
-Xdummy4 tap4 tap20 ref_clk0 dummy_q4 dummy_qb4 vdd vss letfa_saff
-Xdummy5 tap5 tap21 ref_clk1 dummy_q5 dummy_qb5 vdd vss letfa_saff
-Xdummy6 tap6 tap22 ref_clk1 dummy_q6 dummy_qb6 vdd vss letfa_saff
-Xdummy7 tap7 tap23 ref_clk1 dummy_q7 dummy_qb7 vdd vss letfa_saff
-Xdummy8 tap8 tap24 ref_clk1 dummy_q8 dummy_qb8 vdd vss letfa_saff
-Xdummy9 tap9 tap25 ref_clk2 dummy_q9 dummy_qb9 vdd vss letfa_saff
-Xdummy10 tap10 tap26 ref_clk2 dummy_q10 dummy_qb10 vdd vss letfa_saff
-Xdummy11 tap11 tap27 ref_clk2 dummy_q11 dummy_qb11 vdd vss letfa_saff
-Xdummy12 tap12 tap28 ref_clk2 dummy_q12 dummy_qb12 vdd vss letfa_saff
-Xdummy13 tap13 tap29 ref_clk3 dummy_q13 dummy_qb13 vdd vss letfa_saff
-Xdummy14 tap14 tap30 ref_clk3 dummy_q14 dummy_qb14 vdd vss letfa_saff
-Xdummy15 tap15 tap31 ref_clk3 dummy_q15 dummy_qb15 vdd vss letfa_saff
-Xdummy16 tap16 tap16 ref_clk3 dummy_q16 dummy_qb16 vdd vss letfa_saff
+* half-tap flops, taps k and k+1 against taps k+16 and k+17
+* The sums of the two sides cross halfway between the crossings of the full-tap flops k and k+1,
+* at the mid-rail common mode. With these pairs every tap drives exactly four inputs.
+Xflop16 tap0 tap1 tap16 tap17 ref_clk0 code16 codeb16 vdd vss letfa_saff
+Xflop17 tap1 tap2 tap17 tap18 ref_clk0 code17 codeb17 vdd vss letfa_saff
+Xflop18 tap2 tap3 tap18 tap19 ref_clk0 code18 codeb18 vdd vss letfa_saff
+Xflop19 tap3 tap4 tap19 tap20 ref_clk0 code19 codeb19 vdd vss letfa_saff
+Xflop20 tap4 tap5 tap20 tap21 ref_clk1 code20 codeb20 vdd vss letfa_saff
+Xflop21 tap5 tap6 tap21 tap22 ref_clk1 code21 codeb21 vdd vss letfa_saff
+Xflop22 tap6 tap7 tap22 tap23 ref_clk1 code22 codeb22 vdd vss letfa_saff
+Xflop23 tap7 tap8 tap23 tap24 ref_clk1 code23 codeb23 vdd vss letfa_saff
+Xflop24 tap8 tap9 tap24 tap25 ref_clk2 code24 codeb24 vdd vss letfa_saff
+Xflop25 tap9 tap10 tap25 tap26 ref_clk2 code25 codeb25 vdd vss letfa_saff
+Xflop26 tap10 tap11 tap26 tap27 ref_clk2 code26 codeb26 vdd vss letfa_saff
+Xflop27 tap11 tap12 tap27 tap28 ref_clk2 code27 codeb27 vdd vss letfa_saff
+Xflop28 tap12 tap13 tap28 tap29 ref_clk3 code28 codeb28 vdd vss letfa_saff
+Xflop29 tap13 tap14 tap29 tap30 ref_clk3 code29 codeb29 vdd vss letfa_saff
+Xflop30 tap14 tap15 tap30 tap31 ref_clk3 code30 codeb30 vdd vss letfa_saff
+Xflop31 tap15 tap16 tap31 tap0 ref_clk3 code31 codeb31 vdd vss letfa_saff
 
 * Gray lap counter on tap 0
 * The state is held in Gray code, so exactly one output changes per lap and every output

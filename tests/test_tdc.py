@@ -1,7 +1,12 @@
 # TDC decoder tests
 
 import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from letfa import tdc
@@ -125,3 +130,170 @@ def test_wrong_lap_register_is_caught_by_the_rule():
     stale_cnt0 = tdc.binary_to_gray(19)
     cnt16 = tdc.binary_to_gray(19)
     assert tdc.position(code, stale_cnt0, cnt16) == p
+
+
+def with_flops_wrong(code, *positions):
+    """Flip the flops that hold thermometer bits b[m] for each m given."""
+    for m in positions:
+        code ^= 1 << (m // 2 if m % 2 == 0 else 16 + m // 2)
+    return code
+
+
+def half_tap_distance(a, b):
+    return min((a - b) % 64, (b - a) % 64)
+
+
+def test_tolerant_decode_agrees_on_clean_codes():
+    for h in range(64):
+        code = tdc.ideal_code(h / 2)
+        assert tdc.tolerant_half_taps(code) == tdc.half_taps(code) == h
+
+
+def test_wrong_bit_zero_far_from_the_wavefront():
+    # h = 16 has b[0..16] set; bit 0 alone would put the reading at h = 47, half a lap away
+    code = with_flops_wrong(tdc.ideal_code(8.0), 0)
+    assert tdc.tolerant_half_taps(code) == 15
+    code = with_flops_wrong(tdc.ideal_code(24.0), 0)
+    assert tdc.tolerant_half_taps(code) == 47
+
+
+def near_front(h, reach):
+    """Thermometer bits whose boundary lies within reach half taps of state h."""
+    return [m for m in range(32) if min(half_tap_distance(h, m), half_tap_distance(h, m + 32)) <= reach]
+
+
+def test_one_wrong_flop_never_moves_the_reading_far():
+    # Some single flips are ambiguous (b = 0100...0 is h = 1 with b[0] wrong or h = 63 with
+    # b[1] wrong), so the bound is three half taps, against up to 32 for the bit-0 rule.
+    for h in range(64):
+        clean = tdc.ideal_code(h / 2)
+        for m in range(32):
+            decoded = tdc.tolerant_half_taps(with_flops_wrong(clean, m))
+            assert half_tap_distance(decoded, h) <= 3, (h, m)
+        for m in near_front(h, 1):
+            decoded = tdc.tolerant_half_taps(with_flops_wrong(clean, m))
+            assert half_tap_distance(decoded, h) <= 2, (h, m)
+
+
+def test_two_wrong_flops_near_the_wavefront():
+    for h in range(64):
+        clean = tdc.ideal_code(h / 2)
+        near = near_front(h, 2)
+        for i, first in enumerate(near):
+            for second in near[i + 1:]:
+                code = with_flops_wrong(clean, first, second)
+                assert half_tap_distance(tdc.tolerant_half_taps(code), h) <= 4, (h, first, second)
+
+
+def test_decode_position_matches_the_read_rule():
+    rng = random.Random(5)
+    for i in range(512):
+        p = 32 * 40 + i / 4 + 0.1
+        cnt0, cnt16 = unsettled_counters(p, rng)
+        code = tdc.ideal_code(p)
+        assert tdc.decode_position(code, cnt0, cnt16) == tdc.position_half_taps(code, cnt0, cnt16)
+    assert tdc.decode_position(0x00000000, 0, tdc.binary_to_gray(63)) == 64 * 63 + 63
+    with pytest.raises(tdc.CodeError):
+        tdc.decode_position(0x1, 64, 0)
+    with pytest.raises(tdc.CodeError):
+        tdc.decode_position(1 << 32, 0, 0)
+
+
+def test_decision_boundary_finds_offset_and_sign():
+    phases = np.arange(0, 32, 0.05) + 0.013
+    for flop, shift in ((3, 0.3), (20, -0.2)):
+        rise, fall = tdc.ideal_boundaries(flop)
+        bits = [1 if (p - rise - shift) % 32 < 16 else 0 for p in phases]
+        offset, gap, wrong = tdc.decision_boundary(phases, bits, rise, True)
+        assert abs(offset - shift) <= gap / 2 + 1e-9 and gap < 0.06 and wrong == 0
+        offset, gap, wrong = tdc.decision_boundary(phases, bits, fall, False)
+        assert abs(offset - shift) <= gap / 2 + 1e-9 and wrong == 0
+    # a swapped edge misreads every sample in the window
+    offset, gap, wrong = tdc.decision_boundary(phases, bits, fall, True)
+    assert wrong > 30
+
+
+def test_decision_boundary_rejects_bad_input():
+    assert tdc.ideal_boundaries(0) == (0, 16)
+    assert tdc.ideal_boundaries(31) == (15.5, 31.5)
+    with pytest.raises(ValueError):
+        tdc.ideal_boundaries(32)
+    phases = np.linspace(0, 32, 200)
+    with pytest.raises(ValueError):
+        tdc.decision_boundary(phases, np.ones(200, dtype=int), 5.0, True)
+    with pytest.raises(ValueError):
+        tdc.decision_boundary(phases, np.ones(199, dtype=int), 5.0, True)
+    with pytest.raises(ValueError):
+        tdc.decision_boundary(np.full(200, np.nan), np.ones(200, dtype=int), 5.0, True)
+
+
+def test_position_errors_of_a_half_tap_quantizer():
+    ring = 32 * 63 + np.arange(0, 64, 0.23)
+    readings = (np.floor(2 * ring) / 2) % 2048
+    errors = tdc.position_errors(readings, ring)
+    assert 0.23 < np.max(np.abs(errors)) < 0.27
+    readings[40] += 1.0
+    errors = tdc.position_errors(readings, ring)
+    assert 0.95 < errors[40] < 1.3
+    with pytest.raises(ValueError):
+        tdc.position_errors(readings[:-1], ring)
+    with pytest.raises(ValueError):
+        tdc.position_errors(readings, ring * np.nan)
+
+
+def test_step_errors_sign_and_wrap():
+    ring = np.array([2040.0, 2056.25, 2072.5])
+    readings = np.array([2040.0, 8.0, 25.0])
+    assert np.allclose(tdc.step_errors(readings, ring), [-0.25, 0.75])
+    assert np.allclose(tdc.step_errors(readings[::-1], ring[::-1]), [-0.75, 0.25])
+    with pytest.raises(ValueError):
+        tdc.step_errors(readings[:1], ring[:1])
+
+
+def test_rtl_decode_is_bit_identical(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail("%s is not installed" % tool)
+    vectors = tmp_path / "vectors.txt"
+    binary = tmp_path / "decode_tb.vvp"
+    subprocess.run([sys.executable, str(root / "tests/rtl/letfa_tdc_decode_vectors.py"), str(vectors)],
+                   check=True)
+    assert vectors.read_text() == (root / "tests/cases/tdc_decode_vectors.txt").read_text()
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(root / "rtl/letfa_tdc_decode.sv"),
+                    str(root / "tests/rtl/letfa_tdc_decode_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), "+vectors=%s" % vectors],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert " 0 mismatches" in result.stdout
+
+
+def test_sampling_offset_of_a_late_quantizer():
+    ring = 32 * 10 + np.arange(0, 64, 0.23)
+    for delay in (8.1, 31.9, 0.3):
+        readings = (np.floor(2 * (ring + delay)) / 2) % 2048
+        offset = tdc.sampling_offset(readings, ring)
+        assert abs((offset - delay + 16) % 32 - 16) < 0.05, delay
+    with pytest.raises(ValueError):
+        tdc.sampling_offset(readings[:3], ring)
+
+
+def test_boundaries_from_taps():
+    rising = np.zeros(32)
+    falling = np.zeros(32)
+    rising[5] = 1.0
+    falling[21] = 0.2
+    expected = tdc.boundaries_from_taps(rising, falling)
+    assert expected[5] == (0.6, 0.0)
+    assert expected[16 + 5] == (pytest.approx(0.3), 0.0)
+    assert expected[16 + 6] == (0.0, 0.0)
+    assert expected[16 + 4] == (pytest.approx(0.3), 0.0)
+    assert expected[16 + 3] == (0.0, 0.0)
+    rising[0] = -0.4
+    falling[16] = 0.8
+    expected = tdc.boundaries_from_taps(rising, falling)
+    assert expected[0] == (pytest.approx(0.2), 0.0)
+    assert expected[16] == (pytest.approx(0.1), 0.0)
+    assert expected[31] == (0.0, pytest.approx(0.1))
+    with pytest.raises(ValueError):
+        tdc.boundaries_from_taps(rising[:31], falling)
