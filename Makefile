@@ -1,6 +1,10 @@
 # LETFA build and test
 
-PYTHON ?= python3
+VENV_PYTHON := .venv/bin/python
+PYTHON ?= $(VENV_PYTHON)
+
+# The venv is made only when PYTHON is its interpreter and it is missing.
+PYTHON_SETUP := $(filter $(VENV_PYTHON),$(PYTHON))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
@@ -8,7 +12,7 @@ HEADERS := build/header_tt.spice build/header_slow.spice build/header_fast.spice
 
 .PHONY: all netlists header test unit lock clean
 
-all: netlists header build/letfa_ring.osdi build/letfa_behavioural.vvp logic-cosim
+all: $(PYTHON_SETUP) netlists header build/letfa_ring.osdi build/letfa_behavioural.vvp logic-cosim
 
 # netlist each leaf cell
 build/xschem/%.spice: xschem/%.sch
@@ -19,24 +23,31 @@ build/xschem/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS)
 
+# Python packages that the scripts import
+$(VENV_PYTHON):
+	@echo "making .venv with numpy, pytest and matplotlib"
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q numpy pytest matplotlib
+
 # corner model headers
-$(HEADERS): tools/make_header.py
+$(HEADERS): tools/make_header.py | $(PYTHON_SETUP)
 	$(PYTHON) tools/make_header.py build
 
 header: $(HEADERS)
 
 -include mk/*.mk
 
-# closed loop at typical
-lock: all
-	$(PYTHON) benches/loop.py --corner tt --stop-ns 280
+# closed loop at typical: idle ring, behavioural settling, then the whole transistor deck
+lock: $(PYTHON_SETUP) all
+	$(PYTHON) benches/loop.py --corner tt --settling --whole-deck tt
 
 # unit tests
-unit:
+unit: $(PYTHON_SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # tests and sign-off
-test: all unit logic-test
+test: $(PYTHON_SETUP) all unit logic-test
 	signoff run signoff/letfa.toml
 
 clean:

@@ -275,7 +275,7 @@ def main():
     parser.add_argument("--osdi", default=str(ROOT / "build" / "letfa_ring.osdi"))
     parser.add_argument("--vvp", default=str(ROOT / "build" / "letfa_behavioural.vvp"))
     parser.add_argument("--workdir", default="/tmp/letfa_behavioural")
-    parser.add_argument("--cycles", type=int, default=60)
+    parser.add_argument("--cycles", type=int, default=80)
     parser.add_argument("--step-cycles", type=int, default=260)
     parser.add_argument("--window", type=int, default=16)
     parser.add_argument("--taps-per-reference", type=float, default=182.0)
@@ -295,6 +295,7 @@ def main():
         print(f"unknown corner {args.corner}")
         return 1
     args.vdd = SUPPLY[args.corner]
+    args.workdir = str(Path(args.workdir).resolve())
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         print("ngspice not found")

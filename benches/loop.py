@@ -4,6 +4,7 @@
 import argparse
 import os
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,195 +14,153 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from letfa import measure, waveform  # noqa: E402
-from letfa.cosim import INPUTS, OUTPUTS  # noqa: E402
+from letfa import measure, slots, waveform  # noqa: E402
 
+BENCHES = ROOT / "benches"
 REFERENCE_PERIOD = 10e-9
+REFERENCE_EDGE = 40e-12
 TAPS = 32
-BLOCKS = ["letfa_ring", "letfa_taps", "letfa_tree32", "letfa_fa_path", "letfa_fa", "letfa_tdc"]
-STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SUPPLY = {"tt": 1.8, "slow": 1.71, "fast": 1.89}
+STANDARD_CELLS = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 COSIM = ROOT / "build" / "logic" / "cosim" / "letfa_ctrl_cosim.so"
+TICKS = os.sysconf("SC_CLK_TCK")
+
+# Reference edges before the first locked one: two for the reset synchroniser, one to release
+# the ring, then the sample and the two loads. The deck releases reset and raises start before
+# the first edge.
+FIRST_LOCKED_EDGE = 6
+
+# The sigma-delta alone moves the mean period of a window by up to two word codes in 2*CN, so
+# a correction must shorten the period by more than that.
+CORRECTION_MARGIN_TAPS = 0.125
+
+# Clock to output of the loop logic in d_cosim: the slowest retimed increment at tt, 0.645 ns
+# from clk_core falling (fastest 0.465 ns from rising), from `make logic-sta`, which synthesises
+# the RTL to sky130_fd_sc_hd with Yosys and times it with OpenSTA, unplaced and with 10 fF on
+# each output (runs/logic_sta_tt.txt). d_cosim takes one delay for every output.
+COSIM_DELAY = "0.65n"
+
+SAVED = ["v(ref_int)", "v(clk)", "v(clkq)", "v(tap0)", "v(pd)", "v(ldclk)", "v(run)",
+         "i(vsupply)"]
 
 
-def bus(name, width, separator=""):
-    return " ".join(f"{name}{separator}{k}" for k in range(width))
-
-
-def wrap(text, width=100):
+def wrap(words, first, width=100):
     """Fold a long SPICE line with continuation lines."""
-    lines, current = [], ""
-    for word in text.split():
-        if current and len(current) + len(word) + 1 > width:
+    lines, current = [], first
+    for word in words:
+        if len(current) + len(word) + 1 > width:
             lines.append(current)
             current = "+"
-        current = f"{current} {word}" if current else word
+        current = f"{current} {word}"
     lines.append(current)
     return "\n".join(lines)
 
 
-def leaf_cells(args, workdir):
-    """Return the leaf-cell netlist: signoff's, or the build's netlists joined."""
-    if args.cells:
-        return Path(args.cells)
-    joined = workdir / "cells.spice"
-    parts = sorted((ROOT / "build" / "xschem").glob("letfa_*.spice"))
-    if not parts:
-        raise SystemExit("no leaf-cell netlists in build/xschem: run make netlists")
-    joined.write_text("".join(part.read_text() + "\n" for part in parts))
-    return joined
-
-
-def deck(args, cells, table, measure_ring=False):
-    """Return the text of the whole transistor deck, or of the idle core for the ring."""
-    vdd = args.vdd
-    stop = args.measure_ns if measure_ring else args.stop_ns
-    lines = [
-        "* LETFA closed loop",
-        f".include {args.header}",
-        f".include {cells}",
-        f".include {Path(os.environ['PDK_ROOT']) / STANDARD_CELLS}",
-    ]
-    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS]
-    lines += [
-        "",
-        "* supply",
-        f"vsupply vdd 0 {vdd}",
-        "",
-        "* reference through 50 ohm with 40 ps edges",
-        f"vref ref_source 0 pulse(0 {vdd} {args.reference_delay}n 40p 40p 4.96n 10n)",
-        "rref ref_source ref 50",
-        "",
-        "* ring and taps",
-        wrap(f"xring {bus('node', 32)} pd vdd 0 letfa_ring"),
-        wrap(f"xtaps {bus('node', 32)} {bus('tap', 32)} {bus('lt', 8)} vdd 0 letfa_taps"),
-        "",
-        "* reference buffer",
-        "xrefbuf ref ref_int vdd 0 letfa_refbuf",
-        "",
-        "* time-to-digital converter",
-        wrap(f"xtdc {bus('tap', 32)} lt0 lt4 ref_int {bus('code', 32)} {bus('cnt0_', 6)} "
-             f"{bus('cnt16_', 6)} {bus('lap0_', 6)} {bus('lap16_', 6)} vdd 0 letfa_tdc"),
-        "",
-    ]
-    if measure_ring:
-        lines += [
-            "* tap loads of the idle flying adder: its four trees, each set to tap 0, and the gate",
-            "* flop clocks and lap logic that the lap taps and counters drive",
-        ]
-        for name in ("b", "a", "qb", "qa"):
-            lines.append(wrap(f"xtree{name} {bus('tap', 32)} 0 0 0 0 0 tree{name} vdd 0 letfa_tree32"))
-            lines.append(f"ctree{name} tree{name} 0 5f")
-        lines += [f"clt{j} lt{j} 0 12f" for j in range(8)]
-        lines += [f"ccnt{name} {name} 0 8f" for name in bus("cnt0_", 6).split() + bus("cnt16_", 6).split()]
-    else:
-        lines += [
-            "* flying adder, one pair for each clock",
-            wrap(f"xlink {bus('tap', 32)} {bus('lt', 8)} {bus('cnt0_', 6)} {bus('cnt16_', 6)} "
-                 f"{bus('incb', 12)} {bus('inca', 12)} run ldclk clk_core vdd 0 letfa_fa_pair"),
-            wrap(f"xquad {bus('tap', 32)} {bus('lt', 8)} {bus('cnt0_', 6)} {bus('cnt16_', 6)} "
-                 f"{bus('incqb', 12)} {bus('incqa', 12)} run ldclk clkq_core vdd 0 letfa_fa_pair"),
-            "",
-            "* output drivers",
-            "xdriverclk clk_core clk vdd 0 letfa_driver",
-            "xdriverclkq clkq_core clkq vdd 0 letfa_driver",
-            "",
-            "* pad loads",
-            "cclk clk 0 0.5p",
-            "cclkq clkq 0 0.5p",
-            "",
-            "* logic input loads, a flop pin and wire each",
-            "cclkcore clk_core 0 10f",
-        ]
-    lines.append("crefint ref_int 0 5f")
-    for name in [f"code{k}" for k in range(32)] + [f"lap0_{k}" for k in range(6)] \
-            + [f"lap16_{k}" for k in range(6)]:
-        lines.append(f"c{name} {name} 0 2f")
-
-    # idle core: ring released, flying adder replaced by its tap loads
-    if measure_ring:
-        lines += ["", "* ring released at once",
-                  f"vpd pd_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)",
-                  "rpd pd_source pd 1k"]
-        lines += ["", ".options method=trap klu bypass=1", ".control", "set num_threads=1",
-                  f"tran 2p {stop}n 0 {args.max_step}p", "set wr_singlescale", "set wr_vecnames",
-                  f"wrdata {table} v(tap0)", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
-
-    # logic through d_cosim
-    preset = round(args.preset * 16)
-    count = round(args.taps)
-    analog_in = {"ref_int", "clk_core"} | {f"code{k}" for k in range(32)} \
-        | {f"lap0_{k}" for k in range(6)} | {f"lap16_{k}" for k in range(6)}
-    constants = {"start": 1}
-    constants.update({f"cfg_word{k}": preset >> k & 1 for k in range(11)})
-    constants.update({f"cfg_n{k}": count >> k & 1 for k in range(9)})
-    sensed = [name for name in INPUTS if name in analog_in]
-    lines += [
-        "",
-        "* logic",
-        f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        wrap(f"asense [{' '.join(sensed)}] [{' '.join('d_' + n for n in sensed)}] sense"),
-        f"vreset reset_source 0 pwl(0 0 {args.reset_ns}n 0 {args.reset_ns + 0.05}n {vdd})",
-        "areset [reset_source] [d_rst_n] sense",
-        ".model high d_pullup load=1f",
-        ".model low d_pulldown load=1f",
-    ]
-    for name, level in constants.items():
-        lines.append(f"a_{name} d_{name} {'high' if level else 'low'}")
-    lines += [
-        f'.model ctrl d_cosim simulation="{COSIM}" delay=1p',
-        wrap(f"actrl [{' '.join('d_' + n for n in INPUTS)}] "
-             f"[{' '.join('d_' + n for n in OUTPUTS)}] ctrl"),
-        f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f "
-        "t_rise=60p t_fall=60p",
-        wrap(f"adrive [{' '.join('d_' + n for n in OUTPUTS)}] [{' '.join(OUTPUTS)}] drive"),
-    ]
-
-    probes = ["v(ref_int)", "v(clk)", "v(clkq)", "v(clk_core)", "v(clkq_core)",
-              "v(tap0)", "v(run)", "i(vsupply)"]
-    lines += [
-        "",
-        ".options method=trap klu bypass=1",
-        ".control",
-        "set num_threads=1",
-        f"tran 2p {stop}n 0 {args.max_step}p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {table} {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(args, workdir, name="loop", measure_ring=False):
-    """Write and run one deck, and return its table and CPU time."""
-    cells = leaf_cells(args, workdir)
-    table = workdir / f"{name}.txt"
-    if table.exists():
-        table.unlink()
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck(args, cells, table, measure_ring))
+def write_corner(args, folder):
+    """Write the corner's header and the leaf-cell netlists that a deck includes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    for path in [Path(args.header), kit_cells] + args.cells:
+        if not path.is_file():
+            raise SystemExit(f"missing {path}: run make")
+    (folder / "corner.spice").write_text(
+        f"* corner {args.corner}\n.include {Path(args.header).resolve()}\n.include {kit_cells}\n")
+    (folder / "cells.spice").write_text(
+        "* leaf cells\n" + "".join(f".include {path.resolve()}\n" for path in args.cells))
 
     # load the kit's models fast; without these two settings parsing takes minutes
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    stop = args.measure_ns if measure_ring else args.stop_ns
-    print(f"running {name} to {stop} ns in {workdir}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
-                                stderr=subprocess.STDOUT, cwd=workdir)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"ngspice took {cpu:.0f} s of CPU", flush=True)
-    if result.returncode != 0 or not table.exists():
-        print((workdir / f"{name}.log").read_text()[-3000:])
-        raise SystemExit(f"ngspice failed with status {result.returncode}")
-    return waveform.read_table(table), cpu
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
+def reference_edges(args):
+    """Return the rise times of the reference source: 10 ns, then the stepped period."""
+    step_edge = FIRST_LOCKED_EDGE + args.locked_cycles
+    before = args.reference_delay * 1e-9 + REFERENCE_PERIOD * np.arange(step_edge + 1)
+    period = REFERENCE_PERIOD / (1.0 + args.step)
+    after = before[-1] + period * np.arange(1, args.after_cycles + 1)
+    return np.concatenate((before, after)), step_edge, period
+
+
+def write_whole_deck(args, folder):
+    """Write the preset codes, the logic model and the reference source of the whole deck."""
+    preset = round(args.preset * 16)
+    count = round(args.taps)
+    lines = [f"* preset word {args.preset:.4f} and taps per reference {count}"]
+    lines += [f"a_cfg_word{k} d_cfg_word{k} {'high' if preset >> k & 1 else 'low'}"
+              for k in range(11)]
+    lines += [f"a_cfg_n{k} d_cfg_n{k} {'high' if count >> k & 1 else 'low'}" for k in range(9)]
+    (folder / "preset.spice").write_text("\n".join(lines) + "\n")
+    (folder / "logic.spice").write_text(
+        f'* loop logic\n.model ctrl d_cosim simulation="{COSIM}" delay={COSIM_DELAY}\n')
+
+    # reference with real edges, the period stepped at a rising edge
+    rises, step_edge, period = reference_edges(args)
+    points = ["0", "0"]
+    periods = np.append(np.diff(rises), period)
+    for rise, length in zip(rises, periods):
+        fall = rise + length / 2
+        points += [f"{rise * 1e9:.6f}n", "0", f"{(rise + REFERENCE_EDGE) * 1e9:.6f}n", "{vdd}",
+                   f"{fall * 1e9:.6f}n", "{vdd}", f"{(fall + REFERENCE_EDGE) * 1e9:.6f}n", "0"]
+    stop = args.stop_ns * 1e-9 if args.stop_ns else rises[-1] + 1e-9
+    text = [f"* reference: 10 ns, then {period * 1e9:.4f} ns from edge {step_edge} "
+            f"at {rises[step_edge] * 1e9:.3f} ns",
+            wrap(points + [")"], "vref ref_source 0 pwl("),
+            f".csparam stop_time={stop:.6e}",
+            f".csparam report_step={args.report_ns * 1e-9:.6e}"]
+    (folder / "reference.spice").write_text("\n".join(text) + "\n")
+    return rises, step_edge, stop
+
+
+def cpu_seconds(pid):
+    """CPU time of a running process from /proc, or None once it has gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return (int(fields[11]) + int(fields[12])) / TICKS
+
+
+def simulate(deck, folder, label, table_name, stop):
+    """Run one deck in its folder, print its progress, and return its table and CPU time."""
+    table = folder / table_name
+    table.unlink(missing_ok=True)
+    command = ["ngspice", "-b", str(deck)]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    print(f"{label}: running {deck.name} to {stop * 1e9:.1f} ns in {folder}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{label}.log", "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        for line in process.stdout:
+            log.write(line)
+            if line.startswith("progress "):
+                cpu = cpu_seconds(process.pid)
+                simulated = float(line.split()[1]) * 1e9
+                print(f"{label}: {simulated:.1f} of {stop * 1e9:.1f} ns simulated, "
+                      f"{cpu or 0:.0f} s of CPU", flush=True)
+        process.wait()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    memory = after.ru_maxrss / 1024**2
+    print(f"{label}: ngspice took {cpu:.0f} s of CPU, peak memory of any deck so far "
+          f"{memory:.2f} GB", flush=True)
+    if process.returncode != 0 or not table.exists():
+        print((folder / f"{label}.log").read_text(errors="replace")[-3000:])
+        raise SystemExit(f"{label}: ngspice failed with status {process.returncode}")
+    result = waveform.read_table(table)
+    if result["time"][-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"{label}: the table ends at {result['time'][-1] * 1e9:.3f} ns, "
+                         f"before {stop * 1e9:.3f} ns")
+    return result, cpu, memory
 
 
 def ring_taps(args, workdir):
     """Measure taps per reference cycle on the idle core, for the preset codes."""
-    table, cpu = simulate(args, workdir, "ring", measure_ring=True)
+    folder = workdir / "idle"
+    write_corner(args, folder)
+    with slots.slot("idle core"):
+        table, cpu, _ = simulate(BENCHES / "loop_idle.sp", folder, "idle", "idle.txt", 12e-9)
     rises = waveform.crossings(table["time"], table["v(tap0)"], args.vdd / 2)
     rises = rises[rises > args.measure_settle_ns * 1e-9]
     if len(rises) < 3:
@@ -213,13 +172,13 @@ def ring_taps(args, workdir):
 
 def settling(args, workdir):
     """Run the behavioural loop fitted to the measured ring, and return its figures."""
-    command = [sys.executable, str(ROOT / "benches" / "behavioural.py"), "--corner", args.corner,
+    command = [sys.executable, str(BENCHES / "behavioural.py"), "--corner", args.corner,
                "--header", args.header, "--workdir", str(workdir / "settling"),
                "--taps-per-reference", f"{args.taps:.6f}", "--preset", f"{args.preset}",
                "--cycles", str(args.settling_cycles), "--no-step"]
-    if args.cells:
-        command += ["--cells", args.cells]
-    print(f"running the behavioural settling run at {args.taps:.3f} taps per reference", flush=True)
+    if args.cells_argument:
+        command += ["--cells", args.cells_argument]
+    print(f"settling: behavioural run at {args.taps:.3f} taps per reference", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     figures = {}
     for line in result.stdout.splitlines():
@@ -234,51 +193,92 @@ def settling(args, workdir):
     return figures
 
 
-def analyse(args, table):
-    """Return the figures of the locked run from its waveforms."""
+def start_timing(args, table):
+    """Return the times of the start sequence in ns, read from the waveforms."""
     time = table["time"]
     half = args.vdd / 2
-    tap0 = waveform.crossings(time, table["v(tap0)"], half)
-    ring_periods = np.diff(tap0[tap0 > args.settle_ns * 1e-9])
-    delta = float(np.mean(ring_periods)) / TAPS
+    falls = waveform.crossings(time, table["v(pd)"], half, rising=False)
+    ref = waveform.crossings(time, table["v(ref_int)"], half)
+    loads = waveform.crossings(time, table["v(ldclk)"], half)
+    run = waveform.crossings(time, table["v(run)"], half)
+    clk = waveform.crossings(time, table["v(clk)"], half)
+    if falls.size != 1 or loads.size != 2 or run.size != 1:
+        raise SystemExit(f"start sequence: {falls.size} pd falls, {loads.size} load pulses and "
+                         f"{run.size} run rises, expected 1, 2 and 1")
+    clk = clk[clk > run[0]]
+    if clk.size < 1:
+        raise SystemExit("no clk rise after run")
+    sample = ref[ref > falls[0]][0]
+    window = ref[ref <= clk[0]][-1]
+    timing = {
+        "start_release_ns": falls[0],
+        "start_sample_ns": sample,
+        "start_target_load_ns": loads[0],
+        "start_word_load_ns": loads[1],
+        "start_run_ns": run[0],
+        "start_window_ns": window,
+        "start_first_clk_ns": clk[0],
+        "start_release_to_window_ns": window - falls[0],
+    }
+    return {name: value * 1e9 for name, value in timing.items()}, window
+
+
+def analyse(args, table, rises, step_edge):
+    """Return the figures of the whole-deck run from its waveforms."""
+    time = table["time"]
+    half = args.vdd / 2
+    timing, window = start_timing(args, table)
+    figures = dict(timing)
     ref = waveform.crossings(time, table["v(ref_int)"], half)
     clk = waveform.crossings(time, table["v(clk)"], half)
-    core = waveform.crossings(time, table["v(clk_core)"], half)
-    core_q = waveform.crossings(time, table["v(clkq_core)"], half)
-    if len(clk) < 4 or len(ref) < args.window:
-        raise SystemExit(f"too few edges: {len(clk)} clock and {len(ref)} reference")
+    clkq = waveform.crossings(time, table["v(clkq)"], half)
+    tap0 = waveform.crossings(time, table["v(tap0)"], half)
 
-    # phase of clk against each reference edge
-    ref = ref[ref > clk[0]]
-    phases = measure.reference_phase_taps(ref, clk, delta)
-    if phases.size < args.window:
-        print(f"the clock gives {phases.size} reference phases, fewer than the window of "
-              f"{args.window}, so the run did not hold lock", flush=True)
-        return {"locked": 0, "delta_ps": delta * 1e12}, phases
-    locked, details = measure.lock_decision(phases, window=args.window)
-    start = ref[len(phases) - args.window]
-    figures = {
-        "locked": int(locked),
-        "delta_ps": delta * 1e12,
-        "phase_spread_taps": details["spread_taps"],
-        "phase_drift_taps": details["drift_taps"],
-    }
+    # reference cycles: locked ones before the step, then the stepped ones
+    first = int(np.searchsorted(ref, window))
+    step = int(np.argmin(np.abs(ref - rises[step_edge])))
+    if abs(ref[step] - rises[step_edge]) > 1e-9:
+        raise SystemExit(f"no ref_int rise within 1 ns of the step at {rises[step_edge] * 1e9:.3f} ns")
+    before, after = step - first, ref.size - 1 - step
+    figures["locked_cycles_before_step"] = before
+    figures["cycles_after_step"] = after
+    if before < 2 or after < args.correction_cycles:
+        raise SystemExit(f"{before} locked cycles before the step and {after} after it")
+    start, step_time, end = ref[first], ref[step], ref[-1]
 
-    # clock figures over the lock window
-    window_clk = clk[clk >= start]
-    window_core = core[core >= start]
-    window_core_q = core_q[core_q >= start]
-    figures["f_out_mhz"] = 1e-6 / float(np.mean(np.diff(window_clk)))
-    figures["dj_pp_taps"] = measure.period_jitter_pp_taps(window_clk, delta)
-    figures["period_core_taps"] = float(np.mean(np.diff(window_core))) / delta
-    figures["period_core_pp_taps"] = measure.period_jitter_pp_taps(window_core, delta)
-    figures["period_core_q_pp_taps"] = measure.period_jitter_pp_taps(window_core_q, delta)
-    figures["quadrature_deg"] = measure.quadrature_degrees(window_core, window_core_q)
+    # tap spacing over the locked cycles
+    laps = tap0[(tap0 >= start) & (tap0 <= step_time)]
+    if laps.size < 3:
+        raise SystemExit(f"{laps.size} tap 0 rises in the locked cycles")
+    delta = float(laps[-1] - laps[0]) / (laps.size - 1) / TAPS
+    figures["delta_ps"] = delta * 1e12
 
-    # supply power over the lock window
-    keep = time >= start
-    current = -np.trapezoid(table["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - start)
+    # three rising clk edges in every reference cycle once started
+    counts = measure.edges_per_cycle(ref[first:], clk)
+    counts_q = measure.edges_per_cycle(ref[first:], clkq)
+    print("clk rises in each reference cycle: " + " ".join(str(n) for n in counts))
+    print("clkq rises in each reference cycle: " + " ".join(str(n) for n in counts_q))
+    figures["count_ok"] = int(np.all(counts == 3))
+    figures["count_q_ok"] = int(np.all(counts_q == 3))
+
+    # the loop's correction after the step shortens the period
+    late = (ref[-1 - args.correction_cycles], end)
+    change = measure.period_change_taps(clk, delta, (start, step_time), late)
+    figures["period_change_taps"] = change
+    figures["correction_ok"] = int(change < -CORRECTION_MARGIN_TAPS)
+
+    # period jitter and taps reached over the locked cycles
+    locked = clk[(clk >= start) & (clk <= step_time)]
+    figures["dj_pp_taps"] = measure.period_jitter_pp_taps(locked, delta)
+    figures["dj_taps_reached"] = len(set(measure.taps_reached(locked, tap0).tolist()))
+    figures["period_taps"] = measure.mean_period_taps(clk, delta, start, step_time)
+
+    # supply power over the locked cycles
+    keep = (time >= start) & (time <= step_time)
+    current = -np.trapezoid(table["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
     figures["power_mw"] = current * args.vdd * 1e3
+
+    phases = measure.reference_phase_taps(ref[first:], clk, delta)
     return figures, phases
 
 
@@ -286,41 +286,58 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="leaf-cell netlists, separated by spaces (default: build/xschem)")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", 1.8)))
+    parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--taps", type=float, help="taps per reference cycle (default: measured)")
     parser.add_argument("--preset", type=float, help="preset word (default: taps / 6)")
-    parser.add_argument("--measure-ns", type=float, default=12.0)
     parser.add_argument("--measure-settle-ns", type=float, default=3.0)
-    parser.add_argument("--stop-ns", type=float, default=450.0)
-    parser.add_argument("--settle-ns", type=float, default=60.0)
-    parser.add_argument("--reset-ns", type=float, default=2.0)
-    parser.add_argument("--reference-delay", type=float, default=5.0)
-    parser.add_argument("--max-step", type=float, default=16.0, help="ps")
-    parser.add_argument("--window", type=int, default=16)
+    parser.add_argument("--reference-delay", type=float, default=1.0, help="first edge, ns")
+    parser.add_argument("--locked-cycles", type=int, default=4,
+                        help="locked reference cycles before the step")
+    parser.add_argument("--after-cycles", type=int, default=8,
+                        help="reference cycles after the step")
+    parser.add_argument("--step", type=float, default=0.02,
+                        help="relative step of the reference frequency")
+    parser.add_argument("--correction-cycles", type=int, default=3,
+                        help="last reference cycles whose mean period shows the correction")
+    parser.add_argument("--report-ns", type=float, default=5.0, help="progress step, ns")
+    parser.add_argument("--stop-ns", type=float, default=None,
+                        help="stop the whole deck early and report the start alone")
     parser.add_argument("--settling-cycles", type=int, default=80)
     parser.add_argument("--settling", action="store_true",
                         help="run the behavioural settling run at the ring's measured rate first")
     parser.add_argument("--whole-deck", default="",
-                        help="corners, comma separated, at which the whole deck runs after settling")
+                        help="corners, comma separated, at which the whole deck runs")
     parser.add_argument("--analyse-only", action="store_true",
                         help="read the table of an earlier whole-deck run in the work folder")
-    parser.add_argument("--timing-only", action="store_true",
-                        help="run the deck for --stop-ns and report the CPU time alone")
     args = parser.parse_args()
+    if args.step <= 0:
+        parser.error("the reference step must be positive")
+    if args.vdd is None:
+        args.vdd = float(os.environ.get("SIGNOFF_VDD", SUPPLY.get(args.corner, 1.8)))
     if args.header is None:
         args.header = str(ROOT / "build" / f"header_{args.corner}.spice")
-    workdir = Path(args.workdir or ROOT / "build" / f"loop_{args.corner}")
+    args.cells_argument = args.cells
+    if args.cells:
+        args.cells = [Path(path) for path in args.cells.split()]
+    else:
+        args.cells = sorted((ROOT / "build" / "xschem").glob("letfa_*.spice"))
+        if not args.cells:
+            raise SystemExit("no leaf-cell netlists in build/xschem: run make netlists")
+    workdir = Path(args.workdir or ROOT / "build" / "loop" / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     for path in [Path(args.header), COSIM]:
         if not path.exists():
             raise SystemExit(f"missing {path}: run make")
+    whole = args.corner in args.whole_deck.split(",")
 
     # figures of an earlier run
     if args.analyse_only:
-        table = waveform.read_table(workdir / "loop.txt")
-        return report(args, table, workdir)
+        rises, step_edge, _ = reference_edges(args)
+        table = waveform.read_table(workdir / "deck" / "loop.txt")
+        return report(args, table, rises, step_edge, workdir / "deck")
 
     # preset codes from the idle ring
     delta = None
@@ -331,37 +348,52 @@ def main():
     if args.preset is None:
         args.preset = round(args.taps / 6 * 16) / 16
     print(f"preset word {args.preset:.4f}, taps per reference {round(args.taps)}", flush=True)
+    print(f"idle_taps_per_reference = {args.taps:.4f}")
+    if delta is not None:
+        print(f"idle_delta_ps = {delta * 1e12:.4f}")
 
     # behavioural settling run, fitted to this corner's ring
+    settled = None
     if args.settling:
         figures = settling(args, workdir)
-        print(f"idle_taps_per_reference = {args.taps:.4f}")
-        if delta is not None:
-            print(f"idle_delta_ps = {delta * 1e12:.4f}")
         for name, value in figures.items():
             print(f"settling_{name} = {value:.6g}")
+        settled = bool(figures["locked"])
 
-    # The whole deck needs about 10 GB, so it runs at the corners named here alone, one
-    # beside the settling runs of the others.
-    if args.settling and args.corner not in args.whole_deck.split(","):
+    if not whole:
         print(f"the whole transistor deck does not run at {args.corner}", flush=True)
         return 0
 
-    table, cpu = simulate(args, workdir)
-    print(f"transistor deck, {args.stop_ns} ns simulated, {cpu:.0f} s of CPU", flush=True)
-    if args.timing_only:
+    # whole deck, one of the heavy-deck slots
+    folder = workdir / "deck"
+    write_corner(args, folder)
+    rises, step_edge, stop = write_whole_deck(args, folder)
+    print(f"whole deck: reference step of {args.step:.0%} at {rises[step_edge] * 1e9:.3f} ns, "
+          f"{args.locked_cycles} locked cycles planned before it and {args.after_cycles} after",
+          flush=True)
+    with slots.slot("whole deck"):
+        table, cpu, memory = simulate(BENCHES / "loop.sp", folder, "loop", "loop.txt", stop)
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"memory_gb = {memory:.2f}")
+    if args.stop_ns:
+        timing, _ = start_timing(args, table)
+        for name, value in timing.items():
+            print(f"{name} = {value:.3f}")
         return 0
-    return report(args, table, workdir)
+    return report(args, table, rises, step_edge, folder, settled)
 
 
-def report(args, table, workdir):
-    """Print and keep the phase record, and print the figures of a whole-deck run."""
-    figures, phases = analyse(args, table)
-    np.savetxt(workdir / "phase.txt", phases, header="phase of clk at each reference edge, taps")
-    print("phase of clk at each reference edge, in taps:", flush=True)
+def report(args, table, rises, step_edge, folder, settled=None):
+    """Print the figures of a whole-deck run and keep its phase record."""
+    figures, phases = analyse(args, table, rises, step_edge)
+    np.savetxt(folder / "phase.txt", phases, header="phase of clk at each reference edge, taps")
+    print("phase of clk at each reference edge from the first locked one, in taps:", flush=True)
     print(" ".join(f"{phase:.2f}" for phase in phases))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if settled is not None:
+        locked = settled and figures["count_ok"] and figures["correction_ok"]
+        print(f"locked = {int(locked)}")
     return 0
 
 

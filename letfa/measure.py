@@ -165,3 +165,54 @@ def lock_decision(phases_taps, window=16, spread=3.0, drift=1.0):
     }
     locked = bool(abs(deviation[worst]) <= spread and abs(change) < drift)
     return locked, details
+
+
+def edges_per_cycle(ref_rises, clk_rises):
+    """Return the number of clk rises in each whole reference cycle [ref[i], ref[i+1])."""
+    ref = _edges(ref_rises, "reference rises", 2)
+    clk = np.asarray(clk_rises, dtype=float)
+    if clk.ndim != 1 or not np.all(np.isfinite(clk)):
+        raise ValueError("clk rises: expected a finite 1-D array")
+    if clk.size > 1 and np.any(np.diff(clk) <= 0):
+        raise ValueError("clk rises: edge times not strictly increasing")
+    return np.diff(np.searchsorted(clk, ref, side="left"))
+
+
+def mean_period_taps(edge_times, delta, start, stop):
+    """Return the mean period between rises that both lie in [start, stop], in taps."""
+    delta = _positive(delta, "delta")
+    edges = _edges(edge_times, "edges", 2)
+    if not stop > start:
+        raise ValueError(f"empty window {start:.4g} to {stop:.4g} s")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges in the window {start:.4g} to {stop:.4g} s, need 2")
+    return float(inside[-1] - inside[0]) / (inside.size - 1) / delta
+
+
+def period_change_taps(edge_times, delta, before, after):
+    """Return the mean period over the after window less that over the before window, in taps.
+
+    Each window is a (start, stop) pair of times.
+    """
+    return (mean_period_taps(edge_times, delta, *after)
+            - mean_period_taps(edge_times, delta, *before))
+
+
+def taps_reached(edge_times, tap0_rises, taps=32):
+    """Return the tap that each edge ended on, 0 to taps - 1.
+
+    An edge's ring position is counted from the last rise of tap 0 before it, in that lap's
+    tap spacing. Every edge lags its tap by the same delay, so the common fraction (the
+    circular mean of the positions' fractions) is taken off before rounding.
+    """
+    edges = _edges(edge_times, "edges", 1)
+    tap0 = _edges(tap0_rises, "tap 0 rises", 2)
+    lap = np.searchsorted(tap0, edges, side="right") - 1
+    if np.any(lap < 0) or np.any(lap >= tap0.size - 1):
+        raise ValueError("an edge lies outside the whole laps of tap 0")
+    spacing = (tap0[lap + 1] - tap0[lap]) / taps
+    position = (edges - tap0[lap]) / spacing
+    angle = 2 * np.pi * (position % 1.0)
+    fraction = (np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)) % 1.0
+    return np.rint(position - fraction).astype(int) % taps

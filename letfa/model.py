@@ -11,8 +11,7 @@ FRACTION = 16
 TARGET_MODULUS = 4096
 POSITION_MODULUS = 32768
 STEP_MODULUS = 32768
-START_DELAY = 5
-START_LEAD = 64
+START_DELAY = 3
 KP = 5 * 2.0**-8
 KI = 2.0**-12
 LOCK_TOLERANCE = 2.0
@@ -39,16 +38,6 @@ def quarter(word):
     if word % 8 == 0:
         return ((word + 16) >> 5) << 4
     return (word + 1) >> 1
-
-
-def start_lead(word):
-    """Lead of the first B target after the reference edge that raises run, in sixteenths.
-
-    3*CN, or 5*CN where 3*CN falls under START_LEAD taps: an odd multiple of CN puts that
-    reference edge at the lock point, half a period before a B edge.
-    """
-    three = 3 * word
-    return three if three >= FRACTION * START_LEAD else three + 2 * word
 
 
 def word_bounds(taps_per_reference):
@@ -137,7 +126,9 @@ class Loop:
     steps as wanted). edge_delay is the delay in taps from the selected tap to the clk_core
     edge at the logic's flops. update_edges is the number of clk_core edges from taking the
     sample to updating the filter (2 in the RTL), which sets the latency in steps of one
-    output period: 2.5 reference cycles in lock with 2, one third more or less per edge.
+    output period: 2.83 reference cycles in lock with 2, one third more or less per edge.
+    The logic retimes the increments, so every path loads each one a whole output period after
+    its first edge following the clk_core edge that decided it.
     """
 
     def __init__(self, taps_per_cycle, preset, cfg_n, start_position=0.0, edge_delay=3.0,
@@ -159,14 +150,15 @@ class Loop:
     def start(self):
         sample = tdc_sample(self.ring.rising[0])
         self.first_position = (8 * sample + FRACTION * START_DELAY * self.cfg_n
-                               + start_lead(self.preset)) % POSITION_MODULUS
+                               + self.preset) % POSITION_MODULUS
         target_b = self.first_position % TARGET_MODULUS
         h = quarter(self.preset)
         targets = {"b": target_b, "a": target_b + self.preset, "qb": target_b + h,
                    "qa": target_b + self.preset + h}
 
-        # place the first B edge on the first matching position after run
-        run_position = self.ring.rising[START_DELAY]
+        # place the first B edge on the first matching position after run, which rises on the
+        # falling reference edge before the edge that the first target follows
+        run_position = self.ring.falling[START_DELAY - 1]
         b = target_b + TARGET_MODULUS * math.floor(run_position * FRACTION / TARGET_MODULUS)
         while b // FRACTION - 7 < run_position:
             b += TARGET_MODULUS
@@ -190,7 +182,9 @@ class Loop:
         self.residue = 0
         self.word_now = self.preset
         self.word_next = self.preset
+        self.word_later = self.preset
         self.out = {name: 2 * self.preset for name in ("b", "a", "qb", "qa")}
+        self.retimed = dict(self.out)
 
     def filter(self):
         """Phase error, PI filter and clamp for the sample taken two edges ago."""
@@ -237,14 +231,15 @@ class Loop:
         total = control + self.residue
         word_new = total >> 8
         self.residue = total & 0xFF
-        h_new, h_next = quarter(word_new), quarter(self.word_next)
+        h_new, h_next = quarter(word_new), quarter(self.word_later)
+        self.retimed = self.out
         self.out = {
             "b": (2 * word_new) % TARGET_MODULUS,
-            "a": (self.word_next + word_new) % TARGET_MODULUS,
-            "qb": (2 * self.word_next + h_new - h_next) % TARGET_MODULUS,
-            "qa": (self.word_next + word_new + h_new - h_next) % TARGET_MODULUS,
+            "a": (self.word_later + word_new) % TARGET_MODULUS,
+            "qb": (2 * self.word_later + h_new - h_next) % TARGET_MODULUS,
+            "qa": (self.word_later + word_new + h_new - h_next) % TARGET_MODULUS,
         }
-        self.word_now, self.word_next = self.word_next, word_new
+        self.word_now, self.word_next, self.word_later = self.word_next, self.word_later, word_new
 
     def run(self, periods):
         """Simulate the given number of output periods after run rises."""
@@ -258,24 +253,25 @@ class Loop:
             if position >= end:
                 break
 
-            # flying adder path B, word register before the logic's edge
+            # Flying adder path B, word register before the logic's edge. B's retimed word was
+            # decided two edges ago.
             run.edge.append(b)
             run.word.append(self.word_register["b"] // 2)
             self.target["b"] += self.word_register["b"]
-            self.word_register["b"] = 2 * self.preset if self.first else self.out["b"]
+            self.word_register["b"] = 2 * self.preset if self.first else self.retimed["b"]
 
             self.edge(position, run)
 
-            # paths A, QB and QA fire later in the same period
+            # paths A, QB and QA fire later in the same period, on words decided one edge ago
             for name in ("a", "qb", "qa"):
                 self.target[name] += self.word_register[name]
-                self.word_register[name] = self.out[name]
+                self.word_register[name] = self.retimed[name]
             self.check_offsets()
 
-        # the first word from a new control value starts three periods after the update
+        # the first word from a new control value starts four periods after the update
         for k, u in zip(run.sample_cycle, run.update_edge):
-            if u + 3 < len(run.edge):
-                start = run.edge[u + 3] // FRACTION
+            if u + 4 < len(run.edge):
+                start = run.edge[u + 4] // FRACTION
                 run.latency.append((start - self.ring.rising[k]) / self.ring.taps[k])
         return run.finish()
 

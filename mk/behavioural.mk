@@ -1,7 +1,7 @@
 # Behavioural closed loop
 
 BEHAVIOURAL_PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON))
-BEHAVIOURAL_LOGIC := behavioural/letfa_fa_tdc.v rtl/letfa_ctrl.sv
+BEHAVIOURAL_LOGIC := behavioural/letfa_fa_tdc.v rtl/letfa_ctrl.sv rtl/letfa_tdc_decode.sv
 
 # compile the ring model
 build/letfa_ring.osdi: behavioural/letfa_ring.va
@@ -14,6 +14,6 @@ build/letfa_behavioural.vvp: $(BEHAVIOURAL_LOGIC)
 	iverilog -g2012 -Wall -s letfa_behavioural -o $@ $(BEHAVIOURAL_LOGIC)
 
 # run the closed loop at tt, then the 2% ring step
-behavioural: build/letfa_ring.osdi build/letfa_behavioural.vvp build/header_tt.spice \
+behavioural: $(PYTHON_SETUP) build/letfa_ring.osdi build/letfa_behavioural.vvp build/header_tt.spice \
 		build/xschem/letfa_refbuf.spice build/xschem/letfa_driver.spice
 	$(BEHAVIOURAL_PYTHON) benches/behavioural.py --corner tt

@@ -1,7 +1,7 @@
 # Loop logic checks
 
 LOGIC_DIR ?= build/logic
-LOGIC_RTL := rtl/letfa_ctrl.sv
+LOGIC_RTL := rtl/letfa_ctrl.sv rtl/letfa_tdc_decode.sv
 LOGIC_COSIM := rtl/letfa_ctrl_cosim.sv
 LOGIC_PERIODS ?= 900
 
@@ -18,7 +18,7 @@ LOGIC_CASES := \
 
 .PHONY: logic-test logic-lint logic-bench logic-reset logic-cosim logic-cosim-smoke logic-record
 
-logic-test: logic-lint logic-bench logic-reset logic-cosim-smoke
+logic-test: $(PYTHON_SETUP) logic-lint logic-bench logic-reset logic-cosim-smoke
 	@echo "logic tests passed"
 
 # lint without timing and read with slang
@@ -73,7 +73,7 @@ logic-cosim: $(LOGIC_RTL) $(LOGIC_COSIM)
 	cp $(LOGIC_RTL) $(LOGIC_COSIM) $(LOGIC_DIR)/cosim/
 	cd $(LOGIC_DIR)/cosim && rm -rf _obj_dir .so && \
 		ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen \
-		letfa_ctrl_cosim.sv letfa_ctrl.sv > vlnggen.log 2>&1 && \
+		$(notdir $(LOGIC_COSIM) $(LOGIC_RTL)) > vlnggen.log 2>&1 && \
 		test -f .so && mv .so letfa_ctrl_cosim.so
 	@echo "built $(LOGIC_DIR)/cosim/letfa_ctrl_cosim.so"
 
@@ -85,7 +85,48 @@ logic-cosim-smoke: logic-cosim
 # record the bench and the model figures
 logic-record:
 	@mkdir -p runs
-	{ echo "command: make logic-test"; date -u; $(MAKE) --no-print-directory logic-test; } \
+	{ echo "command: make logic-test"; date -u; echo "corner: none"; \
+		echo "source: RTL under Icarus, Verilator and d_cosim, against the bit-true model"; \
+		$(MAKE) --no-print-directory logic-test; } \
 		> runs/logic_rtl.txt 2>&1 || { cat runs/logic_rtl.txt; exit 1; }
-	{ echo "command: python3 -m letfa.model"; date -u; PYTHONPATH=. $(PYTHON) -m letfa.model; } \
+	{ echo "command: python3 -m letfa.model"; date -u; echo "corner: tt (N = 182)"; \
+		echo "source: bit-true model"; PYTHONPATH=. $(PYTHON) -m letfa.model; } \
 		> runs/logic_model_tt.txt 2>&1 || { cat runs/logic_model_tt.txt; exit 1; }
+
+# clock to output of the increments from the synthesised logic, for the d_cosim delay
+LOGIC_CORNER ?= tt
+LOGIC_LIB_tt := sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_LIB_slow := sky130_fd_sc_hd__ss_100C_1v60.lib
+LOGIC_LIB_fast := sky130_fd_sc_hd__ff_n40C_1v95.lib
+LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/$(LOGIC_LIB_$(LOGIC_CORNER))
+LOGIC_STA := $(LOGIC_DIR)/sta_$(LOGIC_CORNER)
+
+.PHONY: logic-sta
+
+# The selects of the start values are left out: they switch once, between equal words.
+logic-sta: $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_STA)
+	@echo "synthesise to sky130_fd_sc_hd at $(LOGIC_CORNER)"
+	yosys -q -l $(LOGIC_STA)/yosys.log -p "read_slang $(LOGIC_RTL) --top letfa_ctrl; \
+		hierarchy -check -top letfa_ctrl; synth -flatten -top letfa_ctrl; \
+		dfflibmap -liberty $(LOGIC_LIB); abc -D 2650 -liberty $(LOGIC_LIB); opt_clean; \
+		stat -liberty $(LOGIC_LIB); write_verilog -noattr $(LOGIC_STA)/letfa_ctrl.v"
+	@grep "Chip area" $(LOGIC_STA)/yosys.log
+	@printf '%s\n' \
+		"read_liberty $(LOGIC_LIB)" \
+		"read_verilog $(LOGIC_STA)/letfa_ctrl.v" \
+		"link_design letfa_ctrl" \
+		"create_clock -name clk_core -period 2.65 [get_ports clk_core]" \
+		"create_clock -name ref_int -period 10 [get_ports ref_int]" \
+		"set_clock_groups -asynchronous -group clk_core -group ref_int" \
+		"set_input_transition 0.06 [all_inputs]" \
+		"set_load 0.01 [all_outputs]" \
+		"set_output_delay 0 -clock clk_core [get_ports {inc_*}]" \
+		"set words [get_nets {retimed_b[*] retimed_a[*] retimed_qb[*] retimed_qa[*]}]" \
+		"report_checks -through \$$words -to [get_ports {inc_*}] -path_delay max -digits 3" \
+		"report_checks -through \$$words -to [get_ports {inc_*}] -path_delay min -digits 3" \
+		> $(LOGIC_STA)/sta.tcl
+	@echo "time the increments with OpenSTA"
+	sta -no_init -exit $(LOGIC_STA)/sta.tcl > $(LOGIC_STA)/sta.log 2>&1
+	@grep -q "data arrival time" $(LOGIC_STA)/sta.log || { cat $(LOGIC_STA)/sta.log; exit 1; }
+	@grep -E "^Startpoint|^Endpoint|edge\)$$|data arrival time" $(LOGIC_STA)/sta.log | uniq

@@ -20,34 +20,8 @@ module letfa_ctrl (
   output logic        pd
 );
 
-  // Reference cycles from the sampling edge to run, and the shortest lead of the first target
-  // after the reference edge that raises run, in taps.
-  localparam int START_DELAY = 5;
-  localparam int START_LEAD = 64;
-
-  // convert a Gray lap count
-  function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
-    logic [5:0] binary;
-    binary[5] = gray[5];
-    for (int i = 4; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
-
-  // decode the TDC sample into half taps modulo 2048 taps
-  function automatic logic [11:0] tdc_position(input logic [31:0] thermometer,
-                                               input logic [5:0] gray0,
-                                               input logic [5:0] gray16);
-    logic [5:0] ones;
-    logic [5:0] half;
-    logic [5:0] laps;
-    ones = '0;
-    for (int i = 0; i < 32; i++) ones = ones + {5'd0, thermometer[i]};
-    half = thermometer[0] ? ones - 6'd1 : 6'd63 - ones;
-    if (half < 6'd24) laps = gray_to_binary(gray16) + 6'd1;
-    else if (half < 6'd56) laps = gray_to_binary(gray0);
-    else laps = gray_to_binary(gray16);
-    return {laps, half};
-  endfunction
+  // Reference cycles from the sampling edge to the edge that the first B target follows by CN
+  localparam int START_DELAY = 3;
 
   // Offset of the quadrature paths. While 2*CN is whole, round to a whole tap so that the
   // quadrature edges keep path B's fraction.
@@ -94,88 +68,93 @@ module letfa_ctrl (
       hold_lap16 <= lap16;
     end
 
-  // synchronise start
+  // Synchronise start. Its flops take the raw reset, so that start settles while the reset
+  // synchroniser does and the sequence can leave IDLE on the first edge after reset.
   logic [1:0] start_sync;
-  always_ff @(posedge ref_int or negedge ref_rst_n)
-    if (!ref_rst_n) start_sync <= 2'b00;
+  always_ff @(posedge ref_int or negedge rst_n)
+    if (!rst_n) start_sync <= 2'b00;
     else start_sync <= {start_sync[0], start};
-
-  // Lead the first target by 3*CN, or by 5*CN where 3*CN is under 64 taps. An odd multiple of
-  // CN puts the reference edge that raises run half a period before a B edge, which is the lock
-  // point, and 64 to 195 taps leave time for run and stay clear of the 256-tap target wrap.
-  logic [13:0] lead_three, lead_five, start_lead;
-  assign lead_three = {3'd0, cfg_word} + {2'd0, cfg_word, 1'b0};
-  assign lead_five = lead_three + {2'd0, cfg_word, 1'b0};
-  assign start_lead = lead_three < 14'(16 * START_LEAD) ? lead_five : lead_three;
 
   // first targets from the sampled position
   logic [14:0] start_sample, start_position;
   logic [11:0] target_b, target_a, target_qb, target_qa;
   logic [10:0] preset_quarter;
-  assign start_sample = {tdc_position(hold_code, hold_lap0, hold_lap16), 3'b000};
-  assign start_position = start_sample + 15'(16 * START_DELAY * cfg_n) + 15'(start_lead);
+  logic [11:0] hold_position;
+  letfa_tdc_decode hold_decode (
+    .code(hold_code), .gray0(hold_lap0), .gray16(hold_lap16), .position(hold_position)
+  );
+  assign start_sample = {hold_position, 3'b000};
+  assign start_position = start_sample + 15'(16 * START_DELAY * cfg_n) + 15'(cfg_word);
   assign preset_quarter = quarter(cfg_word);
   assign target_b = start_position[11:0];
   assign target_a = target_b + {1'b0, cfg_word};
   assign target_qb = target_b + {1'b0, preset_quarter};
   assign target_qa = target_a + {1'b0, preset_quarter};
 
-  // Start sequence. Run then stays high until reset, whatever the phase error.
+  // Start sequence, one step a reference cycle. The ring is released on the falling edge before
+  // the sampling edge, the targets and then the words load on the next two rising edges, and
+  // run rises on the falling edge after that, 4*CN before the first B target at the lock point.
+  // Run then stays high until reset, whatever the phase error.
   typedef enum logic [2:0] {
-    IDLE, SAMPLE, LOAD_TARGETS, SET_WORDS, LOAD_WORDS, RUN
+    IDLE, RELEASE, SAMPLE, LOAD_TARGETS, LOAD_WORDS, RUN
   } step_t;
   step_t step;
-  logic ring_on;
+  logic ring_on, load_enable, load_words;
   logic [14:0] first_position;
   logic [11:0] start_b, start_a, start_qb, start_qa;
 
   always_ff @(posedge ref_int or negedge ref_rst_n)
     if (!ref_rst_n) begin
       step <= IDLE;
-      ring_on <= 1'b0;
-      run <= 1'b0;
-      ldclk <= 1'b0;
       first_position <= '0;
-      start_b <= '0;
-      start_a <= '0;
-      start_qb <= '0;
-      start_qa <= '0;
     end else begin
-      ring_on <= 1'b1;
       case (step)
-        IDLE: if (start_sync[1]) step <= SAMPLE;
+        IDLE: if (start_sync[1]) step <= RELEASE;
+        RELEASE: step <= SAMPLE;
         SAMPLE: begin
           first_position <= start_position;
-          start_b <= target_b;
-          start_a <= target_a;
-          start_qb <= target_qb;
-          start_qa <= target_qa;
           step <= LOAD_TARGETS;
         end
-        LOAD_TARGETS: begin
-          ldclk <= 1'b1;
-          step <= SET_WORDS;
-        end
-        SET_WORDS: begin
-          ldclk <= 1'b0;
-          start_b <= {cfg_word, 1'b0};
-          start_a <= {cfg_word, 1'b0};
-          start_qb <= {cfg_word, 1'b0};
-          start_qa <= {cfg_word, 1'b0};
-          step <= LOAD_WORDS;
-        end
-        LOAD_WORDS: begin
-          ldclk <= 1'b1;
-          step <= RUN;
-        end
-        RUN: begin
-          ldclk <= 1'b0;
-          run <= 1'b1;
-        end
+        LOAD_TARGETS: step <= LOAD_WORDS;
+        LOAD_WORDS: step <= RUN;
+        RUN: step <= RUN;
         default: step <= IDLE;
       endcase
     end
+
+  // release the ring, enable the loads and raise run on falling edges
+  always_ff @(negedge ref_int or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      ring_on <= 1'b0;
+      load_enable <= 1'b0;
+      load_words <= 1'b0;
+      run <= 1'b0;
+    end else begin
+      if (step != IDLE) ring_on <= 1'b1;
+      load_enable <= step == SAMPLE || step == LOAD_TARGETS;
+      if (step == LOAD_TARGETS) load_words <= 1'b1;
+      if (step == LOAD_WORDS) run <= 1'b1;
+    end
   assign pd = ~ring_on;
+
+  // The load clock is ref_int gated by an enable that changes only while ref_int is low, so it
+  // has no glitch. The first pulse takes the targets straight from the hold register, half a
+  // reference cycle after it loads. Outside the loads the start values are zero, so an unknown
+  // TDC word before start never reaches the outputs.
+  logic [1:0] start_select;
+  assign ldclk = ref_int & load_enable;
+  assign start_select = {load_words, load_enable};
+  always_comb
+    case (start_select)
+      2'b01: {start_b, start_a, start_qb, start_qa} = {target_b, target_a, target_qb, target_qa};
+      2'b10, 2'b11: begin
+        start_b = {cfg_word, 1'b0};
+        start_a = {cfg_word, 1'b0};
+        start_qb = {cfg_word, 1'b0};
+        start_qa = {cfg_word, 1'b0};
+      end
+      default: {start_b, start_a, start_qb, start_qa} = '0;
+    endcase
 
   // output domain
 
@@ -198,13 +177,17 @@ module letfa_ctrl (
   logic [22:0] integral;
   logic [18:0] control;
   logic [7:0]  residue;
-  logic [10:0] word_now, word_next;
+  logic [10:0] word_now, word_next, word_later;
   logic [11:0] out_b, out_a, out_qb, out_qa;
 
   // phase error in sixteenths of a tap
   logic [14:0] sample_position, position_step;
   logic signed [16:0] phase_raw, phase_wrapped, period, half_period;
-  assign sample_position = {tdc_position(sample_code, sample_lap0, sample_lap16), 3'b000};
+  logic [11:0] sampled_position;
+  letfa_tdc_decode sample_decode (
+    .code(sample_code), .gray0(sample_lap0), .gray16(sample_lap16), .position(sampled_position)
+  );
+  assign sample_position = {sampled_position, 3'b000};
   assign position_step = sample_position - position_previous - sample_sum;
   assign phase_raw = 17'(signed'(phase)) + 17'(signed'(position_step));
   assign half_period = signed'({6'd0, wrap_word});
@@ -244,7 +227,7 @@ module letfa_ctrl (
   assign modulator_sum = {1'b0, control} + {12'd0, residue};
   assign word_new = modulator_sum[18:8];
   assign quarter_new = quarter(word_new);
-  assign quarter_next = quarter(word_next);
+  assign quarter_next = quarter(word_later);
 
   always_ff @(posedge clk_core or negedge run)
     if (!run) begin
@@ -264,6 +247,7 @@ module letfa_ctrl (
       residue <= '0;
       word_now <= '0;
       word_next <= '0;
+      word_later <= '0;
       out_b <= '0;
       out_a <= '0;
       out_qb <= '0;
@@ -275,8 +259,8 @@ module letfa_ctrl (
       // Load the state that the first period leaves, because no clk_core edge comes
       // before run to load it. Starting the previous position 5*CN behind the first target
       // puts lock where ref_int rises halfway through a clk_core period, away from the
-      // synchroniser's window. The start lead is an odd multiple of CN, so the first sample
-      // already reads zero, or exactly one period off, which the wrap removes.
+      // synchroniser's window. The first target lies CN after a reference edge, so the first
+      // sample reads zero, or exactly one period off, which the wrap removes.
       if (first) begin
         started <= 1'b1;
         period_sum <= {3'd0, cfg_word, 1'b0};
@@ -287,6 +271,7 @@ module letfa_ctrl (
         residue <= '0;
         word_now <= cfg_word;
         word_next <= cfg_word;
+        word_later <= cfg_word;
         out_b <= {cfg_word, 1'b0};
         out_a <= {cfg_word, 1'b0};
         out_qb <= {cfg_word, 1'b0};
@@ -315,21 +300,57 @@ module letfa_ctrl (
           control <= control_next[18:0];
         end
 
-        // decide the word two periods ahead
+        // Decide the word two periods ahead. The retiming below applies it one period later
+        // still, so the accumulator counts it three periods on.
         residue <= modulator_sum[7:0];
         word_now <= word_next;
-        word_next <= word_new;
+        word_next <= word_later;
+        word_later <= word_new;
         out_b <= {word_new, 1'b0};
-        out_a <= {1'b0, word_next} + {1'b0, word_new};
-        out_qb <= {word_next, 1'b0} + {1'b0, quarter_new} - {1'b0, quarter_next};
-        out_qa <= {1'b0, word_next} + {1'b0, word_new} + {1'b0, quarter_new} - {1'b0, quarter_next};
+        out_a <= {1'b0, word_later} + {1'b0, word_new};
+        out_qb <= {word_later, 1'b0} + {1'b0, quarter_new} - {1'b0, quarter_next};
+        out_qa <= {1'b0, word_later} + {1'b0, word_new} + {1'b0, quarter_new} - {1'b0, quarter_next};
       end
     end
 
-  // start values until the first clk_core edge
-  assign inc_b = first ? start_b : out_b;
-  assign inc_a = first ? start_a : out_a;
-  assign inc_qb = first ? start_qb : out_qb;
-  assign inc_qa = first ? start_qa : out_qa;
+  // Retime the increments so that each path loads a word that has been still for at least
+  // half a period. A and QA take theirs on the rising edge and QB on the falling edge. B takes
+  // its word on both, because its word register is clocked just after the rising edge and
+  // would race a word that changed there. Every path then loads its increment one output
+  // period later, and the pipeline starts full of the preset's increment.
+  logic [11:0] retimed_b_rise, retimed_b, retimed_a, retimed_qb, retimed_qa;
+  logic fall_started;
+
+  always_ff @(posedge clk_core or negedge run)
+    if (!run) begin
+      retimed_b_rise <= '0;
+      retimed_a <= '0;
+      retimed_qa <= '0;
+    end else if (first) begin
+      retimed_b_rise <= {cfg_word, 1'b0};
+      retimed_a <= {cfg_word, 1'b0};
+      retimed_qa <= {cfg_word, 1'b0};
+    end else begin
+      retimed_b_rise <= out_b;
+      retimed_a <= out_a;
+      retimed_qa <= out_qa;
+    end
+
+  always_ff @(negedge clk_core or negedge run)
+    if (!run) begin
+      fall_started <= 1'b0;
+      retimed_b <= '0;
+      retimed_qb <= '0;
+    end else begin
+      fall_started <= 1'b1;
+      retimed_b <= retimed_b_rise;
+      retimed_qb <= out_qb;
+    end
+
+  // start values until each path's first retimed word
+  assign inc_b = fall_started ? retimed_b : start_b;
+  assign inc_a = first ? start_a : retimed_a;
+  assign inc_qb = fall_started ? retimed_qb : start_qb;
+  assign inc_qa = first ? start_qa : retimed_qa;
 
 endmodule

@@ -7,13 +7,17 @@ import pytest
 
 from letfa.measure import (
     duty_cycle,
+    edges_per_cycle,
     lock_decision,
+    mean_period_taps,
+    period_change_taps,
     period_jitter_pp_taps,
     periods,
     quadrature_degrees,
     quadrature_phases_degrees,
     reference_phase_taps,
     tap_spacing,
+    taps_reached,
 )
 from letfa.waveform import crossings, read_table
 
@@ -362,3 +366,105 @@ def test_lock_decision_too_few_phases_fails():
         lock_decision(np.concatenate([np.zeros(20), [np.nan]]))
     with pytest.raises(ValueError):
         lock_decision(np.zeros((4, 16)))
+
+
+# edges per reference cycle
+
+def test_edges_per_cycle_counts_three():
+    ref = 1e-9 + 10e-9 * np.arange(5)
+    clk = 2.6e-9 + 3.3333e-9 * np.arange(12)
+    assert edges_per_cycle(ref, clk).tolist() == [3, 3, 3, 3]
+
+
+def test_edges_per_cycle_sees_a_missing_and_an_extra_edge():
+    ref = 1e-9 + 10e-9 * np.arange(4)
+    clk = 2.6e-9 + 3.3333e-9 * np.arange(9)
+    missing = np.delete(clk, 4)
+    assert edges_per_cycle(ref, missing).tolist() == [3, 2, 3]
+    extra = np.sort(np.append(clk, 19.5e-9))
+    assert edges_per_cycle(ref, extra).tolist() == [3, 4, 3]
+
+
+def test_edges_per_cycle_counts_an_edge_on_the_reference_rise_in_its_cycle():
+    assert edges_per_cycle([0.0, 1.0, 2.0], [1.0, 1.5]).tolist() == [0, 2]
+
+
+@pytest.mark.parametrize("ref, clk", [([1.0], [0.5]), ([1.0, 0.5], [0.7]), ([0.0, 1.0], [0.6, 0.2]),
+                                      ([0.0, 1.0], [np.nan])])
+def test_edges_per_cycle_bad_input_fails(ref, clk):
+    with pytest.raises(ValueError):
+        edges_per_cycle(ref, clk)
+
+
+# period change after a step
+
+def clock(periods_taps, start=0.0, delta=DELTA):
+    return start + delta * np.concatenate(([0.0], np.cumsum(periods_taps)))
+
+
+def test_mean_period_known():
+    edges = clock([59.0, 59.25, 59.125, 59.5])
+    assert mean_period_taps(edges, DELTA, -1.0, 1.0) == pytest.approx(59.21875)
+    assert mean_period_taps(edges, DELTA, edges[1], edges[3]) == pytest.approx(59.1875)
+    assert mean_period_taps(edges, 2 * DELTA, -1.0, 1.0) == pytest.approx(59.21875 / 2)
+
+
+@pytest.mark.parametrize("after, sign", [(58.5, -1), (59.75, 1)])
+def test_period_change_sign_and_size(after, sign):
+    edges = clock([59.125] * 12 + [after] * 9)
+    split = edges[12]
+    change = period_change_taps(edges, DELTA, (0.0, split), (split, edges[-1]))
+    assert change == pytest.approx(after - 59.125)
+    assert np.sign(change) == sign
+
+
+def test_period_change_of_a_steady_clock_is_zero():
+    edges = clock([59.0, 59.125] * 10)
+    change = period_change_taps(edges, DELTA, (0.0, edges[8]), (edges[10], edges[18]))
+    assert change == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("window", [(0.0, 0.0), (5.0, 4.0), (1.0, 1.0 + 1e-12)])
+def test_mean_period_empty_window_fails(window):
+    with pytest.raises(ValueError):
+        mean_period_taps(clock([59.0] * 4), DELTA, *window)
+
+
+# taps that edges end on
+
+def test_taps_reached_known():
+    tap0 = 0.2e-9 + 32 * DELTA * np.arange(8)
+    wanted = [3, 10, 17, 24, 31, 6, 13]
+    edges = tap0[1] + (np.array(wanted) + 32 * np.array([0, 0, 0, 0, 0, 1, 1]) + 8.37) * DELTA
+    assert taps_reached(edges, tap0).tolist() == [(tap + 8) % 32 for tap in wanted]
+    assert len(set(taps_reached(edges, tap0).tolist())) == 7
+
+
+def test_taps_reached_with_a_latency_near_half_a_tap():
+    tap0 = 32 * DELTA * np.arange(6)
+    rng = np.random.default_rng(5)
+    wanted = np.array([2, 9, 16, 23, 30, 37, 44, 51])
+    edges = tap0[0] + (wanted + 4.5 + rng.uniform(-0.05, 0.05, wanted.size)) * DELTA
+    reached = taps_reached(edges, tap0)
+    assert np.all(np.diff(reached) % 32 == 7)
+    assert len(set(reached.tolist())) == 8
+
+
+def test_taps_reached_same_tap_counts_once():
+    tap0 = 32 * DELTA * np.arange(6)
+    edges = tap0[:4] + 12.2 * DELTA
+    assert len(set(taps_reached(edges, tap0).tolist())) == 1
+
+
+def test_taps_reached_follows_each_lap():
+    # a slower lap must not move the taps of its edges
+    tap0 = np.cumsum([0.0, 32 * DELTA, 32 * 1.1 * DELTA, 32 * DELTA])
+    edges = np.array([tap0[0] + 5 * DELTA, tap0[1] + 5 * 1.1 * DELTA, tap0[2] + 5 * DELTA])
+    assert taps_reached(edges, tap0).tolist() == [5, 5, 5]
+
+
+@pytest.mark.parametrize("edges, tap0", [([0.5e-9], [1e-9, 3e-9]), ([5e-9], [1e-9, 3e-9]),
+                                         ([2e-9], [1e-9]), ([2e-9, 1.5e-9], [1e-9, 3e-9])])
+def test_taps_reached_bad_input_fails(edges, tap0):
+    with pytest.raises(ValueError):
+        taps_reached(edges, tap0)

@@ -36,15 +36,18 @@ def test_word_bounds():
     assert abs(high / 16 - 182 / 4.56) < 1 / 16
 
 
-def test_start_lead_rule():
-    assert model.start_lead(485) == 3 * 485
-    assert model.start_lead(342) == 3 * 342
-    assert model.start_lead(341) == 5 * 341
-    assert model.start_lead(312) == 5 * 312
-    for word in range(15 * 16, 65 * 16 + 1):
-        lead = model.start_lead(word)
-        assert lead % (2 * word) == word
-        assert 64 * 16 <= lead <= 195 * 16
+def test_first_target_follows_a_reference_edge_by_cn():
+    for taps, start in ((100.0, 0.0), (182.0, 77.3), (340.0, 1000.55)):
+        preset = int(round(16 * taps / 6))
+        ring = model.ring_cycles(taps, 60)
+        loop = model.Loop(ring, preset, int(taps), start)
+        run = loop.run(20)
+
+        # CN after the reference edge, less the TDC's half tap, and well after run
+        lead = run.edge[0] / 16 - loop.ring.rising[model.START_DELAY]
+        assert preset / 16 - 0.5 < lead <= preset / 16
+        after_run = run.edge[0] / 16 - loop.ring.falling[model.START_DELAY - 1]
+        assert 50.0 < after_run < 249.0
 
 
 @pytest.mark.parametrize("taps", [100.0, 117.0, 179.0, 182.0, 250.0, 294.0, 340.0])
@@ -55,24 +58,24 @@ def test_start_at_lock_point(taps):
         loop = model.Loop(ring, preset, int(taps), start)
         run = loop.run(200)
 
-        # the first sample sees only the preset's rounding, and lock opens there
-        assert run.phase[0] == pytest.approx(taps - 6 * preset / 16)
+        # the first sample reads zero, the second only the preset's rounding, and lock opens there
+        assert run.sample_cycle[0] == model.START_DELAY
+        assert run.phase[0] == 0.0
+        assert run.phase[1] == pytest.approx(taps - 6 * preset / 16)
         assert model.lock_cycle(run, hold=20) == run.sample_cycle[0]
-        assert 61.0 < run.edge[0] / 16 - loop.ring.rising[model.START_DELAY] < 200.0
 
 
 def test_start_with_fractional_n():
-    # cfg_n is whole, so the start carries 5*(N - cfg_n) besides the TDC's half tap
+    # cfg_n is whole, so the start carries 3*(N - cfg_n) besides the TDC's half tap
     for taps in (117.4, 181.7137, 182.3, 294.49):
         preset = int(round(16 * taps / 6))
         run = model.simulate(taps, cycles=60, preset=preset, start_position=41.2)
-        bound = abs(taps - 6 * preset / 16) + 5 * abs(taps - round(taps)) + 0.5
+        bound = abs(taps - 6 * preset / 16) + 3 * abs(taps - round(taps)) + 0.5
         assert abs(run.phase[0]) <= bound
 
 
-def test_start_sample_one_period_early():
-    # A low preset leaves the reference high at the first B edge, so the first sample is one
-    # reference cycle earlier and reads one period off before the wrap.
+def test_start_with_low_preset():
+    # the first sample still reads zero, and the second the whole word error
     run = model.simulate(182.0, cycles=60, preset=465, start_position=0.3)
     assert run.sample_cycle[0] == model.START_DELAY
     assert run.phase[0] == 0.0
@@ -122,8 +125,9 @@ def test_drift_leaves_static_error():
 def test_latency_in_lock():
     run = model.simulate(182.0, cycles=300, start_position=41.6)
     latency = model.latency_cycles(run)[-100:]
-    assert np.all((latency >= 2.0) & (latency <= 2.67))
-    assert abs(latency.mean() - 2.5) < 0.05
+    # two periods to decide the word and one more for the retiming
+    assert np.all((latency >= 2.33) & (latency <= 3.0))
+    assert abs(latency.mean() - 2.83) < 0.05
     assert run.hold_margin.min() > 10
 
 

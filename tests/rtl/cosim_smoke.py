@@ -87,12 +87,12 @@ def main():
         return 1
     table = read(table_path)
 
-    # Reset is released at 22 ns, pd clears at 45 ns, start is seen at 65 ns, the targets
-    # load at 75 ns and ldclk pulses at 85 and 105 ns before run rises at 115 ns.
+    # Reset is released at 22 ns and start is seen at 35 ns. The ring is released at 50 ns, the
+    # TDC samples at 55 ns, ldclk pulses at 65 and 75 ns, and run rises at 80 ns.
     expected = {
-        ("pd", 20.0): 1, ("pd", 50.0): 0, ("ldclk", 80.0): 0, ("ldclk", 90.0): 1,
-        ("ldclk", 100.0): 0, ("ldclk", 110.0): 1, ("ldclk", 120.0): 0, ("run", 110.0): 0,
-        ("run", 120.0): 1,
+        ("pd", 40.0): 1, ("pd", 52.0): 0, ("ldclk", 62.0): 0, ("ldclk", 67.0): 1,
+        ("ldclk", 72.0): 0, ("ldclk", 77.0): 1, ("ldclk", 82.0): 0, ("run", 77.0): 0,
+        ("run", 82.0): 1, ("ldclk", 87.0): 0,
     }
     errors = 0
     for (name, time), value in expected.items():
@@ -101,9 +101,9 @@ def main():
             errors += 1
             print(f"FAIL {name} is {actual} at {time} ns, expected {value}")
 
-    # first target: position 32 taps, plus 5*182 taps and a lead of 3*CN, in sixteenths
-    target = (16 * (32 + 5 * TAPS) + 3 * PRESET) % 4096
-    for time, value in ((80.0, target), (100.0, 2 * PRESET)):
+    # first target: position 32 taps, plus 3*182 taps and a lead of CN, in sixteenths
+    target = (16 * (32 + 3 * TAPS) + PRESET) % 4096
+    for time, value in ((50.0, 0), (67.0, target), (77.0, 2 * PRESET)):
         word = sum(level_at(table, f"incb{i}", time * 1e-9) << i for i in range(12))
         if word != value:
             errors += 1

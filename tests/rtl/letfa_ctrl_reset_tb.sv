@@ -49,16 +49,21 @@ module letfa_ctrl_reset_tb;
     // release and wait
     rst_n = 1'b1;
     repeat (6) @(posedge ref_int) #1 check_known("after release");
-    check_value("pd after release", pd, 1'b0);
+    check_value("pd before start", pd, 1'b1);
     check_value("run before start", run, 1'b0);
+    check_value("ldclk before start", ldclk, 1'b0);
 
     // start with a clean code, then run the output domain
     code = 32'h0000_FFFF;
     lap0 = 6'd0;
     lap16 = 6'd0;
     start = 1'b1;
+    @(negedge pd) #0.1 check_value("run at ring release", run, 1'b0);
+    @(posedge ldclk) #0.1 check_value("run at the target load", run, 1'b0);
+    @(posedge ldclk) #0.1 check_value("run at the word load", run, 1'b0);
     wait (run === 1'b1);
     #1 check_known("at run");
+    check_value("ldclk at run", ldclk, 1'b0);
     repeat (40) begin
       #1.6 clk_core = 1'b1;
       #1 check_known("running");

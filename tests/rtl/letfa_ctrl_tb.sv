@@ -197,15 +197,25 @@ module letfa_ctrl_tb;
     cfg_word = preset[10:0];
     cfg_n_port = cfg_n[8:0];
 
-    // The sampling edge is the reference edge at 75 ns: reset release takes two edges and
-    // start two more.
+    // The sampling edge is the reference edge at 75 ns: reset release takes two edges, start
+    // two more, and the ring is released on the falling edge before the sample.
     sample_time = 75.0;
     step_time = sample_time + 10.0 * step_cycle;
     step_position = start_position + taps * step_cycle;
     $display("case taps %0.4f preset %0d start position %0.4f", taps, preset, start_position);
     #22 rst_n = 1'b1;
-    #30 start = 1'b1;
-    #23.5;
+    #20 start = 1'b1;
+    #27;
+    if (pd !== 1'b1) begin
+      $display("FAIL ring released before 70 ns");
+      $fatal(1);
+    end
+    #1.5;
+    if (pd !== 1'b0) begin
+      $display("FAIL ring not released at 70 ns");
+      $fatal(1);
+    end
+    #5;
     if (dut.step !== dut.SAMPLE) begin
       $display("FAIL start sequence did not sample at 75 ns");
       $fatal(1);
