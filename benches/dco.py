@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Open-loop flying-adder bench."""
+"""Open-loop flying-adder bench"""
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -17,22 +17,31 @@ sys.path.insert(0, str(ROOT))
 from letfa import flying_adder as fa  # noqa: E402
 from letfa.waveform import crossings, read_table  # noqa: E402
 
-KIT = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-VDD = 1.8
-DELTA = 55e-12
+KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BLOCKS = ["letfa_ring", "letfa_taps", "letfa_tree32", "letfa_fa_path", "letfa_fa"]
+VDD = {"tt": 1.8, "slow": 1.71, "fast": 1.89}
 EDGE = 40e-12
 SOURCE_OHMS = 200
-POSITION_ZERO = 3e-9
-RUN_POSITION = 64
-LOAD_TIMES = (0.8e-9, 2.0e-9)
-INC_SETTLE = 1.4e-9
-
+RING_RELEASE = 0.25e-9
+FRAME_NS = 10.0
+LOAD_AFTER = (0.8e-9, 2.0e-9)
+WORD_AFTER = 1.4e-9
+RUN_AFTER = 2.6e-9
+START_OFFSET = 22.25
+MAX_STEP = "16p"
+TDC_LOAD = "5f"
+COUNTER_RELEASE = 0.5e-9
+RUNT_EDGE = 5
+RUNT_AMPS = 2e-3
+RUNT_AFTER = 530e-12
+RUNT_WIDTH = 150e-12
 
 # each path's nodes in the two pairs
 PATH = {"b": "xlink.xpath_rise", "a": "xlink.xpath_fall", "qb": "xquad.xpath_rise",
         "qa": "xquad.xpath_fall"}
 EDGE_NODE = {"b": "xlink.edge_rise", "a": "xlink.edge_fall", "qb": "xquad.edge_rise",
-        "qa": "xquad.edge_fall"}
+             "qa": "xquad.edge_fall"}
+BUS = {"b": "incb", "a": "inca", "qb": "incqb", "qa": "incqa"}
 
 
 def code(taps):
@@ -43,9 +52,8 @@ def half_word(word):
     return np.floor(word * 8 + 0.5) / 16
 
 
-def case_setup(name, periods):
+def case_setup(name, periods, start):
     """Return loads, increment streams and a description for a named case."""
-    start = RUN_POSITION + 22.25
 
     def static(word):
         h = half_word(word)
@@ -69,6 +77,7 @@ def case_setup(name, periods):
         "w19p5": lambda: static(19.5),
         "toggle32": lambda: toggled(31.9375, 32.0),
         "toggle16": lambda: toggled(15.9375, 16.0),
+        # Steps of 61 taps bring the four paths onto all 32 taps within 16 periods.
         "walk": lambda: static(30.5),
     }
     if name not in cases:
@@ -76,160 +85,255 @@ def case_setup(name, periods):
     return cases[name]()
 
 
-def pulse_tap(name, node, position):
-    """Write a tap source whose 50% rise sits at the given ring position."""
-    period = 32 * DELTA
-    width = 16 * DELTA - EDGE
-    if position % 32 < 16:
-        delay = POSITION_ZERO + position * DELTA - EDGE / 2
-        levels = f"0 {VDD}"
-    else:
-        delay = POSITION_ZERO + (position - 16) * DELTA - EDGE / 2
-        levels = f"{VDD} 0"
-    return (f"v{name} {name}_src vss PULSE({levels} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{width:.6e} {period:.6e})\nr{name} {name}_src {node} {SOURCE_OHMS}")
-
-
-def pwl_bit(name, node, changes):
+def pwl_bit(name, node, changes, vdd):
     """Write a PWL source through the source impedance from (time, level) changes."""
     points = [(0.0, changes[0][1])]
     for t, level in changes[1:]:
         if level != points[-1][1]:
             points.append((t - EDGE / 2, points[-1][1]))
             points.append((t + EDGE / 2, level))
-    text = " ".join(f"{t:.6e} {v * VDD:.3g}" for t, v in points)
-    return f"v{name} {name}_src vss PWL({text})\nr{name} {name}_src {node} {SOURCE_OHMS}"
+    if len(points) == 1:
+        points.append((1.0, points[0][1]))
+    text = " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points)
+    return f"v{name} {name}_src 0 PWL({text})\nr{name} {name}_src {node} {SOURCE_OHMS}"
 
 
-def counter_netlist():
-    """Return a six-bit Gray lap counter on lt0 and its copy on lt4, made of kit cells."""
-    lines = ["* lap counters", "xcount_reset rstb vss vss vdd_bench vdd_bench rstbl sky130_fd_sc_hd__buf_2"]
-    lines.append("xc_n0 b0 vss vss vdd_bench vdd_bench n0 sky130_fd_sc_hd__inv_1")
-    lines.append("xc_c1 b0 vss vss vdd_bench vdd_bench c1 sky130_fd_sc_hd__buf_1")
-    for i in range(1, 6):
-        lines.append(f"xc_h{i} b{i} c{i} vss vss vdd_bench vdd_bench c{i + 1} n{i} sky130_fd_sc_hd__ha_1")
-    for i in range(6):
-        lines.append(f"xc_b{i} lt0 n{i} rstbl vss vss vdd_bench vdd_bench b{i} sky130_fd_sc_hd__dfrtp_1")
-        if i < 5:
-            lines.append(f"xc_x{i} n{i} n{i + 1} vss vss vdd_bench vdd_bench d{i} sky130_fd_sc_hd__xor2_1")
-        else:
-            lines.append("xc_x5 n5 vss vss vdd_bench vdd_bench d5 sky130_fd_sc_hd__buf_1")
-        lines.append(f"xc_g{i} lt0 d{i} rstbl vss vss vdd_bench vdd_bench cnt0_{i} sky130_fd_sc_hd__dfrtp_1")
-        lines.append(f"xc_s{i} lt4 cnt0_{i} rstbl vss vss vdd_bench vdd_bench cnt16_{i} sky130_fd_sc_hd__dfrtp_1")
+def bus(name, width):
+    return [f"{name}{k}" for k in range(width)]
+
+
+def wrap(words, width=100):
+    lines, current = [], ""
+    for word in words:
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+"
+        current = f"{current} {word}" if current else word
+    lines.append(current)
     return "\n".join(lines)
 
 
-def inc_changes(path, loads, increments, predicted):
-    """Return per-bit (time, level) changes of one path's inc bus."""
-    values = [(0.0, loads[path][0]), (INC_SETTLE, loads[path][1])]
-    edges = predicted[path]
-    previous = LOAD_TIMES[1]
-    for n, edge in enumerate(edges):
-        values.append(((previous + edge.time) / 2 + 0.2e-9, increments[path][n]))
-        previous = edge.time
-    return [[(t, (v >> bit) & 1) for t, v in values] for bit in range(fa.WORD_BITS)]
+def counter_netlist(vdd):
+    """Return Gray lap counters on lt0 and lt4 of kit cells, as the TDC builds them."""
+    lines = ["* lap counters, reset until the ring runs",
+             f"vrstb rstb_src 0 PWL(0 0 {COUNTER_RELEASE - EDGE / 2:.3e} 0 {COUNTER_RELEASE + EDGE / 2:.3e} {vdd})",
+             f"rrstb rstb_src rstb {SOURCE_OHMS}",
+             "xcount_reset rstb 0 0 vdd vdd rstbl sky130_fd_sc_hd__buf_2",
+             "xc_n0 b0 0 0 vdd vdd n0 sky130_fd_sc_hd__inv_1",
+             "xc_c1 b0 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1"]
+    for i in range(1, 6):
+        lines.append(f"xc_h{i} b{i} c{i} 0 0 vdd vdd c{i + 1} n{i} sky130_fd_sc_hd__ha_1")
+    for i in range(6):
+        lines.append(f"xc_b{i} lt0 n{i} rstbl 0 0 vdd vdd b{i} sky130_fd_sc_hd__dfrtp_1")
+        if i < 5:
+            lines.append(f"xc_x{i} n{i} n{i + 1} 0 0 vdd vdd d{i} sky130_fd_sc_hd__xor2_1")
+        else:
+            lines.append("xc_x5 n5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_1")
+        lines.append(f"xc_g{i} lt0 d{i} rstbl 0 0 vdd vdd cnt0_{i} sky130_fd_sc_hd__dfrtp_2")
+        lines.append(f"xc_s{i} lt4 cnt0_{i} rstbl 0 0 vdd vdd cnt16_{i} sky130_fd_sc_hd__dfrtp_2")
+    return "\n".join(lines)
 
 
-def write_deck(work, header, cells, stop, loads, increments, predicted):
-    bus = {"b": "incb", "a": "inca", "qb": "incqb", "qa": "incqa"}
-    shared = ([f"tap{k}" for k in range(32)] + [f"lt{j}" for j in range(8)] +
-              [f"cnt0_{i}" for i in range(6)] + [f"cnt16_{i}" for i in range(6)])
-    pairs = []
-    for pair, rise, fall, out in (("xlink", "b", "a", "clk_core"), ("xquad", "qb", "qa", "clkq_core")):
-        ports = (shared + [f"{bus[rise]}{i}" for i in range(fa.WORD_BITS)]
-                 + [f"{bus[fall]}{i}" for i in range(fa.WORD_BITS)] + ["run", "ldclk", out, "vdd_fa", "vss"])
-        pairs.append(f"{pair} " + " ".join(ports) + " letfa_fa_pair")
+class Plan:
+    """Stimulus times of one run, in the frame of the ring and counter found by the frame run."""
 
-    lines = ["* flying adder open loop", f".include {header}"]
-    lines += [f".include {cell}" for cell in cells]
-    lines += [f".include {KIT}", f".include {ROOT}/spice/letfa_tree32.spice",
-              f".include {ROOT}/spice/letfa_fa_path.spice", f".include {ROOT}/spice/letfa_fa.spice", ""]
-    lines += ["* supplies ramped from zero, so no operating point is needed",
-              "vss vss 0 0", "vfa vdd_fa vss PWL(0 0 0.2n {vdd})", "vbench vdd_bench vss PWL(0 0 0.2n {vdd})", ""]
+    def __init__(self, frame_time, frame_position, delta, case, periods):
+        self.frame_time = frame_time
+        self.frame_position = frame_position
+        self.delta = delta
+        self.origin = frame_time - frame_position * delta
+        self.load_start = FRAME_NS * 1e-9
+        laps = int(np.ceil((self.load_start + RUN_AFTER - frame_time) / (32 * delta))) + 1
+        self.run_position = frame_position + 32 * laps
+        start = self.run_position + START_OFFSET
+        self.loads, self.increments, self.description = case_setup(case, periods, start)
+        self.periods = periods
+        self.runt = None
+        self.paths = fa.PATHS
 
-    lines.append("* taps and lap taps through the tap-buffer impedance")
-    for k in range(32):
-        lines.append(pulse_tap(f"tap{k}", f"tap{k}", k))
-        lines.append(f"cwire_tap{k} tap{k} vss 10f")
-    for j in range(8):
-        lines.append(pulse_tap(f"lt{j}", f"lt{j}", 4 * j))
-    lines += ["", counter_netlist(), ""]
+    def time(self, position):
+        return self.origin + position * self.delta
 
-    lines.append("* loop logic stimulus")
-    lines.append(pwl_bit("rstb", "rstb", [(0.0, 0), (POSITION_ZERO + 8 * DELTA, 1)]))
-    run_time = POSITION_ZERO + (RUN_POSITION - 2) * DELTA
-    lines.append(pwl_bit("run", "run", [(0.0, 0), (run_time, 1)]))
-    ld = [(0.0, 0)]
-    for t in LOAD_TIMES:
-        ld += [(t, 1), (t + 0.3e-9, 0)]
-    lines.append(pwl_bit("ldclk", "ldclk", ld))
-    for path in fa.PATHS:
-        for bit, changes in enumerate(inc_changes(path, loads, increments, predicted)):
-            lines.append(pwl_bit(f"{bus[path]}{bit}", f"{bus[path]}{bit}", changes))
+    def predict(self, tap_times=None):
+        if tap_times is None:
+            count = self.run_position - self.frame_position + 2 * 256 + 160 * self.periods
+            tap_times = self.frame_time + self.delta * np.arange(count, dtype=float)
+        return fa.predict_edges(tap_times, self.frame_position, self.run_position, self.loads,
+                                self.increments, self.periods)
+
+    def inc_changes(self, path, predicted):
+        """Return per-bit (time, level) changes of one path's inc bus."""
+        values = [(0.0, 0), (self.load_start + 0.1e-9, self.loads[path][0]),
+                  (self.load_start + WORD_AFTER, self.loads[path][1])]
+        previous = self.load_start + LOAD_AFTER[1]
+        for n, edge in enumerate(predicted[path]):
+            values.append(((previous + edge.time) / 2 + 0.2e-9, self.increments[path][n]))
+            previous = edge.time
+        return [[(t, (v >> bit) & 1) for t, v in values] for bit in range(fa.WORD_BITS)]
+
+
+def snapshot(work):
+    """Copy the leaf cells and blocks into the run folder, so both runs read one version."""
+    if os.environ.get("LETFA_CELLS"):
+        cells = [Path(cell) for cell in os.environ["LETFA_CELLS"].split()]
+    else:
+        cells = sorted((ROOT / "build" / "xschem").glob("letfa_*.spice"))
+    if not cells:
+        raise SystemExit("no leaf-cell netlists in build/xschem: run make netlists")
+    parts = cells + [ROOT / "spice" / f"{block}.spice" for block in BLOCKS]
+    netlist = work / "netlist.spice"
+    netlist.write_text("".join(part.read_text() + "\n" for part in parts))
+    return netlist
+
+
+def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predicted=None):
+    """Write one deck; without a plan every logic input stays low (the frame run)."""
+    lines = [f"* flying adder open loop, {name}", f".include {header}",
+             f".include {Path(os.environ['PDK_ROOT']) / KIT}", f".include {netlist}"]
+    lines += ["", "* supplies, the flying adder on its own",
+              f"vsupply vdd 0 {vdd}", f"vfa vdd_fa 0 {vdd}", ""]
+
+    # ring and taps as in the loop deck, the TDC as its tap loads and counters
+    lines += ["* ring released at once",
+              f"vpd pd_source 0 PWL(0 {vdd} {RING_RELEASE - 0.05e-9:.3e} {vdd} {RING_RELEASE:.3e} 0)",
+              "rpd pd_source pd 1k",
+              wrap(["xring"] + bus("node", 32) + ["pd", "vdd", "0", "letfa_ring"]),
+              wrap(["xtaps"] + bus("node", 32) + bus("tap", 32) + bus("lt", 8) +
+                   ["vdd", "0", "letfa_taps"]), "",
+              "* TDC-equivalent tap loads, three StrongARM inputs (W 0.5 um) and wire on each tap"]
+    lines += [f"ctdc{k} tap{k} 0 {TDC_LOAD}" for k in range(32)]
+    lines += ["", counter_netlist(vdd), "* lap registers of the TDC on the counters"]
+    lines += [f"c{n}_tdc {n} 0 2f" for n in bus("cnt0_", 6) + bus("cnt16_", 6)]
     lines.append("")
 
-    lines.append("* flying adder")
-    lines += pairs
-    lines += ["", "* driver input and loop-logic clock pin on each output",
-              "xload_clk clk_core vss vss vdd_bench vdd_bench clk_drv sky130_fd_sc_hd__inv_4",
-              "cload_clk clk_drv vss 20f",
-              "xlogic_clk clk_core vss vss vss vdd_bench vdd_bench logic_clk sky130_fd_sc_hd__dfxtp_1",
-              "xload_clkq clkq_core vss vss vdd_bench vdd_bench clkq_drv sky130_fd_sc_hd__inv_4",
-              "cload_clkq clkq_drv vss 20f",
-              "xlogic_clkq clkq_core vss vss vss vdd_bench vdd_bench logic_clkq sky130_fd_sc_hd__dfxtp_1", ""]
+    # loop logic stimulus
+    lines.append("* loop logic stimulus")
+    if plan is None:
+        stimulus = {n: [(0.0, 0)] for n in ["run", "ldclk"] +
+                    [f"{BUS[p]}{i}" for p in paths for i in range(fa.WORD_BITS)]}
+    else:
+        stimulus = {"run": [(0.0, 0), (plan.time(plan.run_position - 2), 1)]}
+        ld = [(0.0, 0)]
+        for after in LOAD_AFTER:
+            ld += [(plan.load_start + after, 1), (plan.load_start + after + 0.3e-9, 0)]
+        stimulus["ldclk"] = ld
+        for path in paths:
+            for bit, changes in enumerate(plan.inc_changes(path, predicted)):
+                stimulus[f"{BUS[path]}{bit}"] = changes
+    for node, changes in stimulus.items():
+        lines.append(pwl_bit(node, node, changes, vdd))
+    if plan is not None and plan.runt is not None:
+        # Pull path A's tree output low 80 ps after it rose for its target, so the edge gate
+        # sees a short pulse and then the tap's high half again. A tap pulled this way only
+        # delays the edge, because the tree filters the pulse.
+        begin = plan.runt.time + RUNT_AFTER
+        points = [(0.0, 0), (begin, 0), (begin + EDGE / 2, RUNT_AMPS),
+                  (begin + RUNT_WIDTH, RUNT_AMPS), (begin + RUNT_WIDTH + EDGE / 2, 0)]
+        lines += ["* runt on path A's tree output at one edge",
+                  f"irunt {PATH['a']}.tree 0 PWL(" + " ".join(f"{t:.6e} {i:.4g}" for t, i in points) + ")"]
+    lines.append("")
 
-    saved = (["clk_core", "clkq_core"] + [f"tap{k}" for k in range(32)] +
-             [EDGE_NODE[p] for p in fa.PATHS] + [f"{PATH[p]}.gate" for p in fa.PATHS] +
-             [f"{PATH['b']}.pclk"] + [f"{PATH['b']}.t{i}" for i in range(4, 9)] +
-             [f"{PATH['b']}.sum{i}" for i in range(12)])
-    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(f"v({s})" for s in saved) + " vfa#branch",
-              f"tran 2p {stop:.4e} 0 10p uic", "rusage all",
-              "let ifa = -i(vfa)",
-              f"wrdata {work}/dco.txt " + " ".join(f"v({s})" for s in saved) + " ifa",
-              ".endc", ".end", ""]
-    deck = work / "dco.sp"
+    # flying adder and its loads
+    shared = bus("tap", 32) + bus("lt", 8) + bus("cnt0_", 6) + bus("cnt16_", 6)
+    lines.append("* flying adder")
+    for pair, rise, fall, out in (("xlink", "b", "a", "clk"), ("xquad", "qb", "qa", "clkq")):
+        if rise in paths:
+            lines.append(wrap([pair] + shared + bus(BUS[rise], 12) + bus(BUS[fall], 12) +
+                              ["run", "ldclk", f"{out}_core", "vdd_fa", "0", "letfa_fa_pair"]))
+            lines += [f"xdriver{out} {out}_core {out} vdd 0 letfa_driver", f"c{out} {out} 0 0.5p",
+                      f"c{out}core {out}_core 0 10f"]
+        else:
+            lines.append(f"* tap loads of the {pair[1:]} pair: its trees, flop clocks and lap logic")
+            for path in (rise, fall):
+                lines.append(wrap([f"xtree{path}"] + bus("tap", 32) + ["0"] * 5 +
+                                  [f"tree{path}", "vdd", "0", "letfa_tree32"]))
+                lines.append(f"ctree{path} tree{path} 0 5f")
+            lines += [f"clt{j}_{pair} lt{j} 0 6f" for j in range(8)]
+            lines += [f"c{n}_{pair} {n} 0 4f" for n in bus("cnt0_", 6) + bus("cnt16_", 6)]
+    lines.append("")
+
+    # probes
+    if plan is None:
+        saved = ["tap0"] + bus("cnt0_", 6)
+    else:
+        clocks = ["clk_core"] + (["clkq_core"] if "qb" in paths else [])
+        saved = (clocks + bus("tap", 32) + bus("cnt0_", 6) +
+                 [EDGE_NODE[p] for p in paths] + [f"{PATH[p]}.gate" for p in paths] +
+                 [f"{PATH[p]}.tree" for p in paths] + [f"{PATH['b']}.pclk"] +
+                 [f"{PATH['b']}.t{i}" for i in range(4, 9)] + [f"{PATH['b']}.sum{i}" for i in range(12)])
+    vectors = " ".join(f"v({s})" for s in saved)
+    lines += [".options method=trap klu bypass=1", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=7", f"save {vectors} vfa#branch",
+              f"tran 2p {stop:.4e} 0 {MAX_STEP}", "let ifa = -i(vfa)",
+              f"wrdata {work / (name + '.txt')} {vectors} ifa", ".endc", ".end", ""]
+    deck = work / f"{name}.sp"
     deck.write_text("\n".join(lines))
     return deck
 
 
-def simulate(deck, work):
-    """Run ngspice on a deck and return (seconds, log), or (seconds, None) on failure."""
-    begin = time.time()
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=work)
-    elapsed = time.time() - begin
-    log = result.stdout + result.stderr
-    (work / "ngspice.log").write_text(log)
-    failed = [line for line in log.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
-    if result.returncode != 0 or failed:
-        print("ngspice failed:", *failed[:10], sep="\n")
-        return elapsed, None
-    return elapsed, log
+def simulate(deck, work, name):
+    """Run ngspice on a deck and return its table, or None on failure."""
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    table = work / f"{name}.txt"
+    if table.exists():
+        table.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(work / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=work)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (work / f"{name}.log").read_text()
+    failed = [line for line in text.splitlines()
+              if re.search(r"error|aborted|too many parameters|unknown subckt", line, re.I)]
+    if result.returncode != 0 or failed or not table.exists():
+        print(f"ngspice failed on {deck} (status {result.returncode}):", *failed[:10], sep="\n")
+        return None, cpu
+    print(f"ngspice took {cpu:.0f} s of CPU", flush=True)
+    return read_table(table), cpu
 
 
-def match_edges(name, measured, predicted, stop):
-    """Return (errors, latencies) of measured rises against predicted edges before stop."""
-    expected = [e for e in predicted if e.time < stop - 1.5e-9]
-    errors = 0
-    latencies = []
-    if len(measured) < len(expected):
-        errors += len(expected) - len(measured)
-    extra = [t for t in measured if t < stop - 1.5e-9]
-    if len(extra) > len(expected):
-        errors += len(extra) - len(expected)
-    for edge, t in zip(expected, measured):
-        latencies.append(t - edge.time)
-    latencies = np.array(latencies)
-    if latencies.size:
-        median = np.median(latencies)
-        bad = np.abs(latencies - median) > DELTA / 2
-        for index in np.flatnonzero(bad):
-            e = expected[index]
-            print(f"path {name} edge {e.index} at tap {e.tap} lap {e.lap} off by "
-                  f"{(latencies[index] - median) / DELTA:+.2f} taps")
-        errors += int(np.count_nonzero(bad))
-    return errors, latencies
+def lap_value(table, time, vdd):
+    """Return counter 0's binary value at a time."""
+    t = table["time"]
+    gray = 0
+    for bit in range(6):
+        level = np.interp(time, t, table[f"v(cnt0_{bit})"])
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise ValueError(f"counter 0 bit {bit} at {level:.2f} V at {time:.4e} s")
+        gray |= int(level > 0.5 * vdd) << bit
+    return fa.gray_to_binary(gray)
+
+
+def find_frame(table, vdd):
+    """Return (time, position, delta) of the last tap 0 rise whose counter value has settled."""
+    t = table["time"]
+    rises = crossings(t, table["v(tap0)"], vdd / 2)
+    rises = rises[rises > 2e-9]
+    if rises.size < 3:
+        raise ValueError(f"tap 0 rose {rises.size} times in the frame run")
+    delta = (rises[-1] - rises[-3]) / 64
+    settled = rises[rises + 20 * delta < t[-1]]
+    value = lap_value(table, settled[-1] + 16 * delta, vdd)
+    previous = lap_value(table, settled[-2] + 16 * delta, vdd)
+    if (value - previous) % 64 != 1:
+        raise ValueError(f"counter 0 went from {previous} to {value} over one lap")
+    return settled[-1], 32 * value, delta
+
+
+def check_edges(label, measured, expected, delta):
+    """Print and count the edges of one path or clock that miss the bit-true reference."""
+    # Keep the edges up to well past the last target but short of the one after it.
+    cut = expected[-1].time + 0.75 * (expected[-1].time - expected[-2].time)
+    measured = measured[measured < cut]
+    latencies, wrong, unmatched = fa.match_times(measured, [e.time for e in expected], delta / 2)
+    median = np.median(latencies) if latencies.size else 0.0
+    for index in wrong:
+        e = expected[index]
+        print(f"{label} edge {e.index} at tap {e.tap} lap {e.lap} off by "
+              f"{(latencies[index] - median) / delta:+.2f} taps")
+    if unmatched:
+        print(f"{label}: {measured.size} edges measured, {len(expected)} expected")
+    return len(wrong) + unmatched, latencies, measured
 
 
 def main():
@@ -238,105 +342,147 @@ def main():
     parser.add_argument("--periods", type=int, default=16)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=None, help="stop time in ns, checks nothing")
-    parser.add_argument("--timing", action="store_true", help="time 2 ns with the taps running")
+    parser.add_argument("--runt", action="store_true", help="cut one edge of path A short")
+    parser.add_argument("--pairs", choices=("both", "link"), default="both",
+                        help="link: paths B and A only, the quadrature pair as its tap loads")
     args = parser.parse_args()
 
     header = os.environ.get("LETFA_HEADER", str(ROOT / f"build/header_{args.corner}.spice"))
-    cells = os.environ.get("LETFA_CELLS", str(ROOT / "build/xschem/letfa_tgmux2.spice")).split()
-    work = Path(os.environ.get("LETFA_WORK", f"/tmp/letfa_fa/dco_{args.case}_{args.corner}"))
+    work = Path(os.environ.get("LETFA_WORK", ROOT / f"build/fa/dco_{args.case}_{args.corner}")).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    netlist = snapshot(work)
+    vdd = VDD[args.corner]
 
-    # predict with ideal taps
-    if args.case == "walk" and args.periods < 32:
-        # A step of 61 taps needs 32 periods to reach every tap.
-        args.periods = 32
-    loads, increments, description = case_setup(args.case, args.periods)
-    positions = 32 * 64
-    ideal = fa.ring_times(0, positions, DELTA, POSITION_ZERO)
-    predicted = fa.predict_edges(ideal, 0, RUN_POSITION, loads, increments, args.periods)
+    # find the ring's frame with every logic input low
+    print(f"frame run: ring, taps and lap counters to {FRAME_NS} ns", flush=True)
+    paths = ("b", "a") if args.pairs == "link" else fa.PATHS
+    deck = write_deck(work, "frame", header, netlist, vdd, FRAME_NS * 1e-9, paths)
+    table, _ = simulate(deck, work, "frame")
+    if table is None:
+        return 1
+    try:
+        frame_time, frame_position, delta = find_frame(table, vdd)
+    except ValueError as error:
+        print(f"frame run: {error}")
+        return 1
+    print(f"tap 0 at {frame_time * 1e9:.4f} ns is ring position {frame_position}, "
+          f"tap spacing {delta * 1e12:.2f} ps", flush=True)
+
+    # plan the loads, run and increments in that frame
+    plan = Plan(frame_time, frame_position, delta, args.case, args.periods)
+    plan.paths = paths
+    try:
+        predicted = plan.predict()
+    except ValueError as error:
+        print(f"the bit-true reference refuses case {args.case}: {error}")
+        return 1
+    if args.runt:
+        plan.runt = predicted["a"][RUNT_EDGE]
+        print(f"path A's edge {RUNT_EDGE} on tap {plan.runt.tap} is cut short near "
+              f"{plan.runt.time * 1e9:.3f} ns", flush=True)
     stop = max(e.time for path in predicted.values() for e in path) + 2e-9
     if args.stop is not None:
         stop = args.stop * 1e-9
-    print(f"case {args.case}, {description}, {args.periods} periods, stop at {stop * 1e9:.1f} ns")
-
-    # time 2 ns as the difference of two runs
-    if args.timing:
-        analysis = []
-        for stop in (POSITION_ZERO, POSITION_ZERO + 2e-9):
-            deck = write_deck(work, header, cells, stop, loads, increments, predicted)
-            print(f"running ngspice to {stop * 1e9:.1f} ns")
-            elapsed, log = simulate(deck, work)
-            if log is None:
-                return 1
-            match = re.search(r"Transient analysis time\s*=\s*(\S+)", log)
-            if not match:
-                print("ngspice printed no analysis time")
-                return 1
-            analysis.append(float(match.group(1)))
-        print(f"fa_cpu_seconds_2ns = {analysis[1] - analysis[0]:.0f}")
-        return 0
-
-    deck = write_deck(work, header, cells, stop, loads, increments, predicted)
-    print(f"running ngspice on {deck}")
-    elapsed, log = simulate(deck, work)
-    if log is None:
+    print(f"case {args.case}, {plan.description}, {args.periods} periods, run at position "
+          f"{plan.run_position}, stop at {stop * 1e9:.1f} ns", flush=True)
+    deck = write_deck(work, "dco", header, netlist, vdd, stop, paths, plan, predicted)
+    print(f"running ngspice on {deck}", flush=True)
+    table, cpu = simulate(deck, work, "dco")
+    if table is None:
         return 1
-    print(f"ngspice finished in {elapsed:.0f} s")
-    print(f"sim_seconds_per_ns = {elapsed / (stop * 1e9):.2f}")
+    print(f"cpu_seconds_per_ns = {cpu / (stop * 1e9):.2f}")
     if args.stop is not None:
         return 0
-    return analyse(work, stop, loads, increments, args.periods)
+    try:
+        return analyse(table, stop, plan, vdd)
+    except ValueError as error:
+        print(f"analysis failed: {error}")
+        return 1
 
 
-def analyse(work, stop, loads, increments, count):
+def analyse(table, stop, plan, vdd):
     """Check the edges of a finished run and print the figures."""
-    table = read_table(work / "dco.txt")
     t = table["time"]
+    half = vdd / 2
     if t[-1] < stop * 0.999:
         print(f"simulation stopped at {t[-1]} s, short of {stop} s")
         return 1
 
-    # measure tap times and predict again
-    # Taps 16 to 31 start high, so their charge-up at time zero is no ring edge.
-    rises = [crossings(t, table[f"v(tap{k})"], VDD / 2) for k in range(32)]
-    rises = [r[r > POSITION_ZERO - DELTA] for r in rises]
-    laps = min(len(r) for r in rises)
-    tap_times = np.array([rises[p % 32][p // 32] for p in range(32 * laps)])
-    spacing = np.diff(tap_times)
-    print(f"tap_spacing_ps = {np.mean(spacing) * 1e12:.2f}")
-    predicted = fa.predict_edges(tap_times, 0, RUN_POSITION, loads, increments, count)
+    # measure the ring and check the lap frame
+    rises = [crossings(t, table[f"v(tap{k})"], half) for k in range(32)]
+    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2)
+    delta = float(np.mean(np.diff(tap_times)))
+    print(f"tap_spacing_ps = {delta * 1e12:.2f}")
+    for lap in range(1, tap_times.size // 32 - 1):
+        position = plan.frame_position + 32 * lap
+        value = lap_value(table, tap_times[32 * lap] + 16 * delta, vdd)
+        if value != (position // 32) % 64:
+            print(f"counter 0 reads {value} in the lap of position {position}")
+            return 1
+    print("counter 0 agrees with the lap frame on every lap")
+    predicted = plan.predict(tap_times)
 
-    # check every edge
-    total_errors = 0
-    checked = 0
-    latency_all = []
-    for path in fa.PATHS:
-        measured = crossings(t, table[f"v({EDGE_NODE[path]})"], VDD / 2)
-        errors, latencies = match_edges(path, measured, predicted[path], stop)
-        total_errors += errors
+    # check every edge of the paths and of the clocks
+    total_errors, checked, latency_all = 0, 0, []
+    margins = {}
+    clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
+                   "qa": ("clkq_core", False)}
+    for path in plan.paths:
+        expected = [e for e in predicted[path] if e.time < stop - 1.5e-9]
+        measured = crossings(t, table[f"v({EDGE_NODE[path]})"], half)
+        if plan.runt is not None and path == "a":
+            # Count the pulses that the runt leaves on the edge node, and keep the first.
+            begin = plan.runt.time
+            inside = (measured > begin) & (measured < begin + 1.5e-9)
+            print(f"path a: {np.count_nonzero(inside)} edge pulses after the runt")
+            measured = np.concatenate([measured[~inside & (measured < begin)], measured[inside][:1],
+                                       measured[~inside & (measured > begin)]])
+        errors, latencies, measured = check_edges(f"path {path}", measured, expected, delta)
+        node, rising = clock_edges[path]
+        clock_errors, _, _ = check_edges(f"{node} for path {path}",
+                                         crossings(t, table[f"v({node})"], half, rising), expected, delta)
+        total_errors += errors + clock_errors
         checked += latencies.size
         latency_all += list(latencies)
-        taps = sorted({e.tap for e in predicted[path] if e.time < stop - 1.5e-9})
-        print(f"path {path} checked {latencies.size} edges on {len(taps)} taps, {errors} wrong")
+        taps = sorted({e.tap for e in expected})
+        print(f"path {path} checked {latencies.size} edges on {len(taps)} taps, {errors} wrong, "
+              f"{clock_errors} wrong on {node}")
+
+        # gate opening inside the tree output's low half
+        tree = table[f"v({PATH[path]}.tree)"]
+        after_fall, before_rise = fa.gate_margins(
+            measured[:latencies.size], crossings(t, table[f"v({PATH[path]}.gate)"], half),
+            crossings(t, tree, half), crossings(t, tree, half, rising=False))
+        for edge, fall, rise in zip(expected, after_fall, before_rise):
+            if plan.runt is not None and path == "a" and edge.index == plan.runt.index:
+                continue
+            low = margins.setdefault(edge.tap, [np.inf, np.inf, ""])
+            if fall / delta < low[0]:
+                low[0], low[2] = fall / delta, path
+            low[1] = min(low[1], rise / delta)
     print(f"edges_checked = {checked}")
     print(f"edge_errors = {total_errors}")
     latency_all = np.array(latency_all)
     print(f"edge_latency_ps = {np.median(latency_all) * 1e12:.1f}")
     print(f"edge_latency_spread_ps = {np.ptp(latency_all) * 1e12:.1f}")
 
-    # gate opening before the target and closing before the select moves
-    leads = []
-    for path in fa.PATHS:
-        opens = crossings(t, table[f"v({PATH[path]}.gate)"], VDD / 2)
-        for edge in predicted[path]:
-            before = opens[opens < edge.time + 0.3e-9]
-            if edge.time < stop - 1.5e-9 and before.size:
-                leads.append((edge.time - before[-1]) / DELTA)
-    print(f"gate_lead_taps_min = {min(leads):.2f}")
-    print(f"gate_lead_taps_max = {max(leads):.2f}")
-    edge_b = crossings(t, table[f"v({EDGE_NODE['b']})"], VDD / 2)
-    closes = crossings(t, table[f"v({PATH['b']}.gate)"], VDD / 2, rising=False)
-    selects = np.sort(np.concatenate([crossings(t, table[f"v({PATH['b']}.t{i})"], VDD / 2, rising)
+    # gate margins by target tap
+    print("gate opening against the tree output, smallest over the paths, in taps:")
+    print("  tap  after fall  before rise")
+    for tap in sorted(margins):
+        fall, rise, _ = margins[tap]
+        print(f"  {tap:3d}  {fall:10.2f}  {rise:11.2f}")
+    worst_fall = min(margins, key=lambda k: margins[k][0])
+    worst_rise = min(margins, key=lambda k: margins[k][1])
+    print(f"target_taps_measured = {len(margins)}")
+    print(f"gate_after_fall_taps_min = {margins[worst_fall][0]:.2f} (tap {worst_fall}, "
+          f"path {margins[worst_fall][2]})")
+    print(f"gate_before_rise_taps_min = {margins[worst_rise][1]:.2f} (tap {worst_rise})")
+
+    # gate closing against the select change of path B
+    edge_b = crossings(t, table[f"v({EDGE_NODE['b']})"], half)
+    closes = crossings(t, table[f"v({PATH['b']}.gate)"], half, rising=False)
+    selects = np.sort(np.concatenate([crossings(t, table[f"v({PATH['b']}.t{i})"], half, rising)
                                       for i in range(4, 9) for rising in (True, False)]))
     close_delay, select_delay = [], []
     for e in edge_b:
@@ -350,14 +496,12 @@ def analyse(work, stop, loads, increments, count):
 
     # outputs
     window = (predicted["b"][1].time, predicted["b"][-1].time)
-    clk_rise = crossings(t, table["v(clk_core)"], VDD / 2)
-    clk_fall = crossings(t, table["v(clk_core)"], VDD / 2, rising=False)
-    clkq_rise = crossings(t, table["v(clkq_core)"], VDD / 2)
+    clk_rise = crossings(t, table["v(clk_core)"], half)
+    clk_fall = crossings(t, table["v(clk_core)"], half, rising=False)
     rise = clk_rise[(clk_rise > window[0]) & (clk_rise < window[1])]
     if rise.size < 3:
         print("too few clk_core edges to measure")
         return 1
-    delta = np.mean(spacing)
     periods = np.diff(rise) / delta
     print(f"period_taps_mean = {np.mean(periods):.4f}")
     print(f"period_taps_min = {np.min(periods):.3f}")
@@ -365,17 +509,19 @@ def analyse(work, stop, loads, increments, count):
     fall = clk_fall[clk_fall > rise[0]][: rise.size - 1]
     high = fall - rise[: fall.size]
     print(f"duty_percent = {100 * np.mean(high / np.diff(rise)[: high.size]):.2f}")
-    qrise = clkq_rise[clkq_rise > rise[0]][: rise.size - 1]
-    quad = (qrise - rise[: qrise.size]) / np.diff(rise)[: qrise.size] * 360
-    print(f"quadrature_degrees = {np.mean(quad):.2f}")
+    if "qb" in plan.paths:
+        clkq_rise = crossings(t, table["v(clkq_core)"], half)
+        qrise = clkq_rise[clkq_rise > rise[0]][: rise.size - 1]
+        quad = (qrise - rise[: qrise.size]) / np.diff(rise)[: qrise.size] * 360
+        print(f"quadrature_degrees = {np.mean(quad):.2f}")
 
     # supply power over whole periods
     select = (t >= rise[0]) & (t <= rise[-1])
-    energy = np.trapezoid(table["ifa"][select], t[select]) * VDD
+    energy = np.trapezoid(table["ifa"][select], t[select]) * vdd
     print(f"fa_power_mw = {energy / (rise[-1] - rise[0]) * 1e3:.3f}")
 
     # adder settling after path B's clock
-    pclk = crossings(t, table[f"v({PATH['b']}.pclk)"], VDD / 2)
+    pclk = crossings(t, table[f"v({PATH['b']}.pclk)"], half)
     pclk = pclk[(pclk > window[0]) & (pclk < window[1] - 1e-9)]
     settle = []
     for start, end in zip(pclk[:-1], pclk[1:]):
@@ -383,7 +529,7 @@ def analyse(work, stop, loads, increments, count):
         for i in range(12):
             v = table[f"v({PATH['b']}.sum{i})"]
             for rising in (True, False):
-                c = crossings(t, v, VDD / 2, rising)
+                c = crossings(t, v, half, rising)
                 c = c[(c > start) & (c < end)]
                 if c.size:
                     last = max(last, c[-1])

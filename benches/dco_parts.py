@@ -26,8 +26,9 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     header = os.environ.get("LETFA_HEADER", str(ROOT / f"build/header_{corner}.spice"))
     cells = os.environ.get("LETFA_CELLS", str(ROOT / "build/xschem/letfa_tgmux2.spice")).split()
-    work = Path(os.environ.get("LETFA_WORK", f"/tmp/letfa_fa/parts_{corner}"))
+    work = Path(os.environ.get("LETFA_WORK", ROOT / f"build/fa/parts_{corner}")).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
     status = 0
     for name, figures in DECKS.items():

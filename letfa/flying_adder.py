@@ -12,11 +12,13 @@ MASK = (1 << WORD_BITS) - 1
 SPAN = 256
 LAP = 32
 
-# Gate flop j is clocked at position 4j and serves targets 12 to 15 taps later.
-GATE_LEAD = 12
+# Gate flop j is clocked at position 4j and serves targets 4 to 7 taps later.
+GATE_LEAD = 4
 
-# A gate flop clocked this close after the path's own edge may see either target.
-SETTLE_TAPS = 16
+# The gate flops stay in reset after the path's own target until a replica of the match has
+# settled, about 38 taps after the target tap at tt (the edge at the tree output, then the
+# toggle, path clock, replica flop and gates, and the release).
+SETTLE_TAPS = 38
 STALE_TAPS = 4
 
 # The other path of a pair must not reach its target this soon after the toggle.
@@ -105,8 +107,10 @@ def predict_edges(tap_times, first_position, run_position, loads, increments, co
     on inc at the path's edge n (a sequence or a function of n). Returns {path: [Edge, ...]}.
     """
     tap_times = np.asarray(tap_times, dtype=float)
-    if tap_times.ndim != 1 or tap_times.size < 2 or np.any(np.diff(tap_times) <= 0):
-        raise ValueError("tap_times must be a rising 1-D array")
+    # Neighbouring taps may cross, but each tap must rise later in every lap.
+    if (tap_times.ndim != 1 or tap_times.size < 2 or not np.all(np.isfinite(tap_times))
+            or tap_times[-1] <= tap_times[0] or np.any(tap_times[LAP:] <= tap_times[:-LAP])):
+        raise ValueError("tap_times must be a 1-D array that rises from lap to lap")
     if set(loads) != set(PATHS) or set(increments) != set(PATHS):
         raise ValueError(f"loads and increments need exactly the paths {PATHS}")
     if count < 1:
@@ -165,3 +169,96 @@ def ring_times(first_position, count, delta, start=0.0):
 
 def gray(value):
     return value ^ (value >> 1)
+
+
+def gray_to_binary(value):
+    """Return the binary value of a Gray code."""
+    if not isinstance(value, (int, np.integer)) or value < 0:
+        raise ValueError(f"Gray code {value!r} is not a non-negative integer")
+    binary = 0
+    while value:
+        binary ^= value
+        value >>= 1
+    return binary
+
+
+def ring_sequence(rises, start):
+    """Return the rise times of successive ring positions from tap 0's first rise after start.
+
+    rises[k] holds the rise times of tap k. Each position takes the rise of its tap nearest to
+    where an even spacing within its lap puts it, so two taps may cross, but every tap must rise
+    within 8 taps of that place once in every lap. The sequence ends with the last whole lap.
+    """
+    if len(rises) != LAP:
+        raise ValueError(f"need the rises of {LAP} taps, got {len(rises)}")
+    rises = [np.asarray(times, dtype=float) for times in rises]
+    laps = rises[0][rises[0] >= start]
+    if laps.size < 2:
+        raise ValueError("less than one lap of tap rises")
+    times = np.empty(LAP * (laps.size - 1))
+    for lap, (begin, end) in enumerate(zip(laps[:-1], laps[1:])):
+        spacing = (end - begin) / LAP
+        for tap in range(LAP):
+            due = begin + tap * spacing
+            if not rises[tap].size:
+                raise ValueError(f"tap {tap} never rose")
+            nearest = rises[tap][np.argmin(np.abs(rises[tap] - due))]
+            if abs(nearest - due) > 8 * spacing:
+                raise ValueError(f"tap {tap} did not rise near {due:.4e} s")
+            times[LAP * lap + tap] = nearest
+    for tap in range(LAP):
+        if np.any(np.diff(times[tap::LAP]) <= 0):
+            raise ValueError(f"tap {tap} took one rise for two laps")
+    return times
+
+
+def gate_margins(edges, gate_rises, tree_rises, tree_falls):
+    """Return (after_fall, before_rise) in seconds for the gate opening of each edge.
+
+    The gate opening of an edge is the last gate rise before it. after_fall is how long after
+    the tree output fell the gate opened, negative when the gate opened while the tree output
+    was still high. before_rise is how long before the tree output next rose.
+    """
+    gate_rises = np.asarray(gate_rises, dtype=float)
+    tree_rises = np.asarray(tree_rises, dtype=float)
+    tree_falls = np.asarray(tree_falls, dtype=float)
+    after_fall, before_rise = [], []
+    for edge in edges:
+        opened = gate_rises[gate_rises < edge]
+        if not opened.size:
+            raise ValueError(f"no gate opening before the edge at {edge:.4e} s")
+        gate = opened[-1]
+        rose, fell = tree_rises[tree_rises <= gate], tree_falls[tree_falls <= gate]
+        low = fell.size and (not rose.size or fell[-1] > rose[-1])
+        if low:
+            fall = fell[-1]
+        else:
+            later = tree_falls[tree_falls > gate]
+            if not later.size:
+                raise ValueError(f"the tree output never fell after the gate opened at {gate:.4e} s")
+            fall = later[0]
+        rise = tree_rises[tree_rises > max(gate, fall)]
+        if not rise.size:
+            raise ValueError(f"the tree output never rose after the gate opened at {gate:.4e} s")
+        after_fall.append(gate - fall)
+        before_rise.append(rise[0] - gate)
+    return np.array(after_fall), np.array(before_rise)
+
+
+def match_times(measured, expected, tolerance):
+    """Pair measured edges with expected ones in order.
+
+    Returns (latencies, wrong, unmatched): the latency of every pair, the indices of pairs whose
+    latency differs from the median by more than tolerance, and the count of expected edges with
+    no measured edge plus measured edges with no expected one.
+    """
+    measured = np.sort(np.asarray(measured, dtype=float))
+    expected = np.asarray(expected, dtype=float)
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    pairs = min(measured.size, expected.size)
+    latencies = measured[:pairs] - expected[:pairs]
+    wrong = []
+    if pairs:
+        wrong = list(np.flatnonzero(np.abs(latencies - np.median(latencies)) > tolerance))
+    return latencies, wrong, abs(measured.size - expected.size)

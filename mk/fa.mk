@@ -1,9 +1,9 @@
 # flying adder benches
 
-FA_CASES := w30p3125 w24 w19p5 toggle32 toggle16 walk
+FA_CASES := walk w30p3125 toggle32 w24
 FA_CORNER ?= tt
 
-.PHONY: fa-test fa-parts fa-bench fa-timing $(addprefix fa-bench-,$(FA_CASES))
+.PHONY: fa-test fa-parts fa-bench fa-runt $(addprefix fa-bench-,$(FA_CASES))
 
 fa-test:
 	$(PYTHON) -m pytest -q tests/test_flying_adder.py
@@ -14,11 +14,12 @@ fa-parts: netlists header
 $(addprefix fa-bench-,$(FA_CASES)): fa-bench-%: netlists header
 	$(PYTHON) benches/dco.py $* --corner $(FA_CORNER)
 
+# path A's edge 5 cut short by pulling its tree output low for 150 ps
+fa-runt: netlists header
+	$(PYTHON) benches/dco.py walk --runt --corner $(FA_CORNER)
+
+# Each run holds the ring, taps and both pairs (about 5.6 GB), so the cases run one at a time.
 fa-bench: netlists header
 	@status=0; for case in $(FA_CASES); do \
 		$(PYTHON) benches/dco.py $$case --corner $(FA_CORNER) || status=1; \
 	done; exit $$status
-
-# time 2 ns of the whole flying adder with the taps running
-fa-timing: netlists header
-	$(PYTHON) benches/dco.py w30p3125 --corner $(FA_CORNER) --timing

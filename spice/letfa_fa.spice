@@ -14,13 +14,13 @@
 
 * The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that
 * they derive from their own target, so the counter reaches a flop through four or
-* five gates.
+* five gates. Counter 0 feeds two comparators in each path, counter 16 one.
 * lap bits of counter 0
-xlapa0 cnt0_0 vss vss vdd vdd lapa0 sky130_fd_sc_hd__buf_2 $ two comparators
-xlapa1 cnt0_1 vss vss vdd vdd lapa1 sky130_fd_sc_hd__buf_2 $ two comparators
+xlapa0 cnt0_0 vss vss vdd vdd lapa0 sky130_fd_sc_hd__buf_2 $ four comparators
+xlapa1 cnt0_1 vss vss vdd vdd lapa1 sky130_fd_sc_hd__buf_2 $ four comparators
 xgx0_54 cnt0_5 cnt0_4 vss vss vdd vdd x0_54 sky130_fd_sc_hd__xor2_1
 xgx0_32 cnt0_3 cnt0_2 vss vss vdd vdd x0_32 sky130_fd_sc_hd__xor2_1
-xlapa2 x0_54 x0_32 vss vss vdd vdd lapa2 sky130_fd_sc_hd__xor2_2 $ two comparators
+xlapa2 x0_54 x0_32 vss vss vdd vdd lapa2 sky130_fd_sc_hd__xor2_2 $ four comparators
 
 * lap bits of counter 16
 xlapb0 cnt16_0 vss vss vdd vdd lapb0 sky130_fd_sc_hd__buf_2 $ two comparators
@@ -30,7 +30,7 @@ xgx16_32 cnt16_3 cnt16_2 vss vss vdd vdd x16_32 sky130_fd_sc_hd__xor2_1
 xlapb2 x16_54 x16_32 vss vss vdd vdd lapb2 sky130_fd_sc_hd__xor2_2 $ two comparators
 
 * run and load clock
-xrunbuf run vss vss vdd vdd runs sky130_fd_sc_hd__buf_4 $ two paths and the toggle flop
+xrunbuf run vss vss vdd vdd runs sky130_fd_sc_hd__buf_4 $ two paths, the toggle and arming flops
 xldbuf ldclk vss vss vdd vdd ldclks sky130_fd_sc_hd__buf_4 $ two path clocks
 * estimated wire loads across the two paths
 cwire_runs runs vss 10f
@@ -40,19 +40,34 @@ cwire_ldclks ldclks vss 10f
 xpath_rise tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 rise0 rise1 rise2 rise3
-+ rise4 rise5 rise6 rise7 rise8 rise9 rise10 rise11 runs ldclks clkn edge_rise vdd vss
-+ letfa_fa_path
++ rise4 rise5 rise6 rise7 rise8 rise9 rise10 rise11 runs ldclks clkb clkb clknb clkn edge_rise vdd
++ vss letfa_fa_path
 
 * fall path
 xpath_fall tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 fall0 fall1 fall2 fall3
-+ fall4 fall5 fall6 fall7 fall8 fall9 fall10 fall11 runs ldclks clkp edge_fall vdd vss
-+ letfa_fa_path
++ fall4 fall5 fall6 fall7 fall8 fall9 fall10 fall11 runs ldclks fallclock clknb clkb clkp
++ edge_fall vdd vss letfa_fa_path
 
 * toggle
+* Each edge gate takes the toggle output that its own edge changes, so the edge pulse
+* ends when the flop has switched. The paths' registers and gate holds take the
+* flop's transitions, never the edge pulse, so a runt that does not switch the flop
+* clocks nothing.
 xpick edge_rise edge_fall clkp vss vss vdd vdd tick sky130_fd_sc_hd__mux2_1
-xtoggle tick clkn runs vss vss vdd vdd clkp clkn sky130_fd_sc_hd__dfrbp_2 $ drives the mux select, an edge gate and the output buffer
-xout clkp vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_4 $ driver input and loop logic
+xtoggle tick clkn runs vss vss vdd vdd clkp clkn sky130_fd_sc_hd__dfrbp_2 $ mux select, an edge gate and two buffers
+xbufp clkp vss vss vdd vdd clkb sky130_fd_sc_hd__buf_4 $ rise path clock, two holds, arming flop, output
+xbufn clkn vss vss vdd vdd clknb sky130_fd_sc_hd__buf_2 $ fall path clock gate and two holds
+cwire_clkb clkb vss 10f
+
+* register clock of the fall path
+* The fall path takes clk_core falling, but not the toggle's reset state when run rises,
+* so its clock waits for the first rising edge.
+xarm clkb vdd runs vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
+xfallclock clknb armed vss vss vdd vdd fallclock sky130_fd_sc_hd__and2_1
+
+* output
+xout clkb vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_4 $ driver input and loop logic
 
 .ends

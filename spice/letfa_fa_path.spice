@@ -1,18 +1,118 @@
+* Target adder of a flying-adder path, sum modulo 4096, written by tools/make_flying_adder.py
+
+.subckt letfa_adder12 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 vdd vss
+
+* generate and propagate
+xp0 a0 b0 vss vss vdd vdd s0 sky130_fd_sc_hd__xor2_1
+xg0 a0 b0 vss vss vdd vdd g0_0 sky130_fd_sc_hd__and2_1
+xp1 a1 b1 vss vss vdd vdd p1 sky130_fd_sc_hd__xor2_1
+xg1 a1 b1 vss vss vdd vdd g1_0 sky130_fd_sc_hd__and2_1
+xp2 a2 b2 vss vss vdd vdd p2 sky130_fd_sc_hd__xor2_1
+xg2 a2 b2 vss vss vdd vdd g2_0 sky130_fd_sc_hd__and2_1
+xp3 a3 b3 vss vss vdd vdd p3 sky130_fd_sc_hd__xor2_1
+xg3 a3 b3 vss vss vdd vdd g3_0 sky130_fd_sc_hd__and2_1
+xp4 a4 b4 vss vss vdd vdd p4 sky130_fd_sc_hd__xor2_1
+xg4 a4 b4 vss vss vdd vdd g4_0 sky130_fd_sc_hd__and2_1
+xp5 a5 b5 vss vss vdd vdd p5 sky130_fd_sc_hd__xor2_1
+xg5 a5 b5 vss vss vdd vdd g5_0 sky130_fd_sc_hd__and2_1
+xp6 a6 b6 vss vss vdd vdd p6 sky130_fd_sc_hd__xor2_1
+xg6 a6 b6 vss vss vdd vdd g6_0 sky130_fd_sc_hd__and2_1
+xp7 a7 b7 vss vss vdd vdd p7 sky130_fd_sc_hd__xor2_1
+xg7 a7 b7 vss vss vdd vdd g7_0 sky130_fd_sc_hd__and2_1
+xp8 a8 b8 vss vss vdd vdd p8 sky130_fd_sc_hd__xor2_1
+xg8 a8 b8 vss vss vdd vdd g8_0 sky130_fd_sc_hd__and2_1
+xp9 a9 b9 vss vss vdd vdd p9 sky130_fd_sc_hd__xor2_1
+xg9 a9 b9 vss vss vdd vdd g9_0 sky130_fd_sc_hd__and2_1
+xp10 a10 b10 vss vss vdd vdd p10 sky130_fd_sc_hd__xor2_1
+xg10 a10 b10 vss vss vdd vdd g10_0 sky130_fd_sc_hd__and2_1
+xp11 a11 b11 vss vss vdd vdd p11 sky130_fd_sc_hd__xor2_1
+
+* carry level 1, groups of 2
+xg1_1 p1 g0_0 g1_0 vss vss vdd vdd g1_1 sky130_fd_sc_hd__a21o_1
+xg2_1 p2 g1_0 g2_0 vss vss vdd vdd g2_1 sky130_fd_sc_hd__a21o_1
+xp2_1 p2 p1 vss vss vdd vdd p2_1 sky130_fd_sc_hd__and2_1
+xg3_1 p3 g2_0 g3_0 vss vss vdd vdd g3_1 sky130_fd_sc_hd__a21o_1
+xp3_1 p3 p2 vss vss vdd vdd p3_1 sky130_fd_sc_hd__and2_1
+xg4_1 p4 g3_0 g4_0 vss vss vdd vdd g4_1 sky130_fd_sc_hd__a21o_1
+xp4_1 p4 p3 vss vss vdd vdd p4_1 sky130_fd_sc_hd__and2_1
+xg5_1 p5 g4_0 g5_0 vss vss vdd vdd g5_1 sky130_fd_sc_hd__a21o_1
+xp5_1 p5 p4 vss vss vdd vdd p5_1 sky130_fd_sc_hd__and2_1
+xg6_1 p6 g5_0 g6_0 vss vss vdd vdd g6_1 sky130_fd_sc_hd__a21o_1
+xp6_1 p6 p5 vss vss vdd vdd p6_1 sky130_fd_sc_hd__and2_1
+xg7_1 p7 g6_0 g7_0 vss vss vdd vdd g7_1 sky130_fd_sc_hd__a21o_1
+xp7_1 p7 p6 vss vss vdd vdd p7_1 sky130_fd_sc_hd__and2_1
+xg8_1 p8 g7_0 g8_0 vss vss vdd vdd g8_1 sky130_fd_sc_hd__a21o_1
+xp8_1 p8 p7 vss vss vdd vdd p8_1 sky130_fd_sc_hd__and2_1
+xg9_1 p9 g8_0 g9_0 vss vss vdd vdd g9_1 sky130_fd_sc_hd__a21o_1
+xp9_1 p9 p8 vss vss vdd vdd p9_1 sky130_fd_sc_hd__and2_1
+xg10_1 p10 g9_0 g10_0 vss vss vdd vdd g10_1 sky130_fd_sc_hd__a21o_1
+xp10_1 p10 p9 vss vss vdd vdd p10_1 sky130_fd_sc_hd__and2_1
+
+* carry level 2, groups of 4
+xg2_2 p2_1 g0_0 g2_1 vss vss vdd vdd g2_2 sky130_fd_sc_hd__a21o_1
+xg3_2 p3_1 g1_1 g3_1 vss vss vdd vdd g3_2 sky130_fd_sc_hd__a21o_1
+xg4_2 p4_1 g2_1 g4_1 vss vss vdd vdd g4_2 sky130_fd_sc_hd__a21o_1
+xp4_2 p4_1 p2_1 vss vss vdd vdd p4_2 sky130_fd_sc_hd__and2_1
+xg5_2 p5_1 g3_1 g5_1 vss vss vdd vdd g5_2 sky130_fd_sc_hd__a21o_1
+xp5_2 p5_1 p3_1 vss vss vdd vdd p5_2 sky130_fd_sc_hd__and2_1
+xg6_2 p6_1 g4_1 g6_1 vss vss vdd vdd g6_2 sky130_fd_sc_hd__a21o_1
+xp6_2 p6_1 p4_1 vss vss vdd vdd p6_2 sky130_fd_sc_hd__and2_1
+xg7_2 p7_1 g5_1 g7_1 vss vss vdd vdd g7_2 sky130_fd_sc_hd__a21o_1
+xp7_2 p7_1 p5_1 vss vss vdd vdd p7_2 sky130_fd_sc_hd__and2_1
+xg8_2 p8_1 g6_1 g8_1 vss vss vdd vdd g8_2 sky130_fd_sc_hd__a21o_1
+xp8_2 p8_1 p6_1 vss vss vdd vdd p8_2 sky130_fd_sc_hd__and2_1
+xg9_2 p9_1 g7_1 g9_1 vss vss vdd vdd g9_2 sky130_fd_sc_hd__a21o_1
+xp9_2 p9_1 p7_1 vss vss vdd vdd p9_2 sky130_fd_sc_hd__and2_1
+xg10_2 p10_1 g8_1 g10_1 vss vss vdd vdd g10_2 sky130_fd_sc_hd__a21o_1
+xp10_2 p10_1 p8_1 vss vss vdd vdd p10_2 sky130_fd_sc_hd__and2_1
+
+* carry level 3, groups of 8
+xg4_3 p4_2 g0_0 g4_2 vss vss vdd vdd g4_3 sky130_fd_sc_hd__a21o_1
+xg5_3 p5_2 g1_1 g5_2 vss vss vdd vdd g5_3 sky130_fd_sc_hd__a21o_1
+xg6_3 p6_2 g2_2 g6_2 vss vss vdd vdd g6_3 sky130_fd_sc_hd__a21o_1
+xg7_3 p7_2 g3_2 g7_2 vss vss vdd vdd g7_3 sky130_fd_sc_hd__a21o_1
+xg8_3 p8_2 g4_2 g8_2 vss vss vdd vdd g8_3 sky130_fd_sc_hd__a21o_1
+xp8_3 p8_2 p4_2 vss vss vdd vdd p8_3 sky130_fd_sc_hd__and2_1
+xg9_3 p9_2 g5_2 g9_2 vss vss vdd vdd g9_3 sky130_fd_sc_hd__a21o_1
+xp9_3 p9_2 p5_2 vss vss vdd vdd p9_3 sky130_fd_sc_hd__and2_1
+xg10_3 p10_2 g6_2 g10_2 vss vss vdd vdd g10_3 sky130_fd_sc_hd__a21o_1
+xp10_3 p10_2 p6_2 vss vss vdd vdd p10_3 sky130_fd_sc_hd__and2_1
+
+* carry level 4, groups of 16
+xg8_4 p8_3 g0_0 g8_3 vss vss vdd vdd g8_4 sky130_fd_sc_hd__a21o_1
+xg9_4 p9_3 g1_1 g9_3 vss vss vdd vdd g9_4 sky130_fd_sc_hd__a21o_1
+xg10_4 p10_3 g2_2 g10_3 vss vss vdd vdd g10_4 sky130_fd_sc_hd__a21o_1
+
+* sum
+xs1 p1 g0_0 vss vss vdd vdd s1 sky130_fd_sc_hd__xor2_1
+xs2 p2 g1_1 vss vss vdd vdd s2 sky130_fd_sc_hd__xor2_1
+xs3 p3 g2_2 vss vss vdd vdd s3 sky130_fd_sc_hd__xor2_1
+xs4 p4 g3_2 vss vss vdd vdd s4 sky130_fd_sc_hd__xor2_1
+xs5 p5 g4_3 vss vss vdd vdd s5 sky130_fd_sc_hd__xor2_1
+xs6 p6 g5_3 vss vss vdd vdd s6 sky130_fd_sc_hd__xor2_1
+xs7 p7 g6_3 vss vss vdd vdd s7 sky130_fd_sc_hd__xor2_1
+xs8 p8 g7_3 vss vss vdd vdd s8 sky130_fd_sc_hd__xor2_1
+xs9 p9 g8_4 vss vss vdd vdd s9 sky130_fd_sc_hd__xor2_1
+xs10 p10 g9_4 vss vss vdd vdd s10 sky130_fd_sc_hd__xor2_1
+xs11 p11 g10_4 vss vss vdd vdd s11 sky130_fd_sc_hd__xor2_1
+
+.ends
+
 * Flying-adder path, written by tools/make_flying_adder.py
 
 .subckt letfa_fa_path tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
 + tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 inc0 inc1 inc2
-+ inc3 inc4 inc5 inc6 inc7 inc8 inc9 inc10 inc11 run ldclk enable edge vdd vss
++ inc3 inc4 inc5 inc6 inc7 inc8 inc9 inc10 inc11 run ldclk clock own other enable edge vdd vss
 
 * path clock
-xpclk edge ldclk vss vss vdd vdd pclk sky130_fd_sc_hd__or2_4 $ clocks 24 flops
+xpclk clock ldclk vss vss vdd vdd pclk sky130_fd_sc_hd__or2_4 $ clocks 24 flops
 * estimated wire load of the path clock
 cwire_pclk pclk vss 15f
 
 * local run
 xrunbuf run vss vss vdd vdd runl sky130_fd_sc_hd__buf_2 $ twelve adder gates
-xruninv run vss vss vdd vdd runb sky130_fd_sc_hd__inv_1
 
 * word register
 xw0 pclk inc0 vss vss vdd vdd w0 sky130_fd_sc_hd__dfxtp_1
@@ -43,18 +143,8 @@ xhold10 t10 runl vss vss vdd vdd a10 sky130_fd_sc_hd__and2_0
 xhold11 t11 runl vss vss vdd vdd a11 sky130_fd_sc_hd__and2_0
 
 * add the word
-xadd0 a0 w0 vss vss vdd vdd c1 sum0 sky130_fd_sc_hd__ha_1
-xadd1 a1 w1 c1 vss vss vdd vdd c2 sum1 sky130_fd_sc_hd__fa_1
-xadd2 a2 w2 c2 vss vss vdd vdd c3 sum2 sky130_fd_sc_hd__fa_1
-xadd3 a3 w3 c3 vss vss vdd vdd c4 sum3 sky130_fd_sc_hd__fa_1
-xadd4 a4 w4 c4 vss vss vdd vdd c5 sum4 sky130_fd_sc_hd__fa_1
-xadd5 a5 w5 c5 vss vss vdd vdd c6 sum5 sky130_fd_sc_hd__fa_1
-xadd6 a6 w6 c6 vss vss vdd vdd c7 sum6 sky130_fd_sc_hd__fa_1
-xadd7 a7 w7 c7 vss vss vdd vdd c8 sum7 sky130_fd_sc_hd__fa_1
-xadd8 a8 w8 c8 vss vss vdd vdd c9 sum8 sky130_fd_sc_hd__fa_1
-xadd9 a9 w9 c9 vss vss vdd vdd c10 sum9 sky130_fd_sc_hd__fa_1
-xadd10 a10 w10 c10 vss vss vdd vdd c11 sum10 sky130_fd_sc_hd__fa_1
-xadd11 a11 w11 c11 vss vss vdd vdd c12 sum11 sky130_fd_sc_hd__fa_1
+xadd a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 sum0 sum1 sum2
++ sum3 sum4 sum5 sum6 sum7 sum8 sum9 sum10 sum11 vdd vss letfa_adder12
 
 * target register
 xt0 pclk sum0 vss vss vdd vdd t0 sky130_fd_sc_hd__dfxtp_1
@@ -81,6 +171,10 @@ xnone t9 t10 vss vss vdd vdd lownone sky130_fd_sc_hd__nor2_1
 xwant1 t11 lowboth vss vss vdd vdd want1 sky130_fd_sc_hd__xor2_1
 xwant2 t11 lownone vss vss vdd vdd want2 sky130_fd_sc_hd__xor2_1
 
+* Gray bits of the target lap itself
+xown0 t9 t10 vss vss vdd vdd own0 sky130_fd_sc_hd__xor2_1
+xown1 t10 t11 vss vss vdd vdd own1 sky130_fd_sc_hd__xor2_1
+
 * compare the lap
 xeqa0 t10 lapa0 vss vss vdd vdd eqa0 sky130_fd_sc_hd__xnor2_1
 xeqb0 t10 lapb0 vss vss vdd vdd eqb0 sky130_fd_sc_hd__xnor2_1
@@ -88,23 +182,30 @@ xeqa1 want1 lapa1 vss vss vdd vdd eqa1 sky130_fd_sc_hd__xnor2_1
 xeqb1 want1 lapb1 vss vss vdd vdd eqb1 sky130_fd_sc_hd__xnor2_1
 xeqa2 want2 lapa2 vss vss vdd vdd eqa2 sky130_fd_sc_hd__xnor2_1
 xeqb2 want2 lapb2 vss vss vdd vdd eqb2 sky130_fd_sc_hd__xnor2_1
+xeqo0 own0 lapa0 vss vss vdd vdd eqo0 sky130_fd_sc_hd__xnor2_1
+xeqo1 own1 lapa1 vss vss vdd vdd eqo1 sky130_fd_sc_hd__xnor2_1
+xeqo2 t11 lapa2 vss vss vdd vdd eqo2 sky130_fd_sc_hd__xnor2_1
 xeqa eqa0 eqa1 eqa2 vss vss vdd vdd eqa sky130_fd_sc_hd__and3_1
 xeqb eqb0 eqb1 eqb2 vss vss vdd vdd eqb sky130_fd_sc_hd__and3_1
+xeqo eqo0 eqo1 eqo2 vss vss vdd vdd eqo sky130_fd_sc_hd__and3_1
 
 * decode the group
 xtn6 t6 vss vss vdd vdd tn6 sky130_fd_sc_hd__inv_1
 xtn7 t7 vss vss vdd vdd tn7 sky130_fd_sc_hd__inv_1
 xtn8 t8 vss vss vdd vdd tn8 sky130_fd_sc_hd__inv_1
-* Flop j serves targets 12 to 15 taps after lt j, because its clock to output and the
-* OR take about 8 taps, so the gate opens 4 to 7 taps before the target.
-xmatch0 t6 t7 tn8 eqa vss vss vdd vdd match0 sky130_fd_sc_hd__and4_1
-xmatch1 tn6 tn7 t8 eqb vss vss vdd vdd match1 sky130_fd_sc_hd__and4_1
-xmatch2 t6 tn7 t8 eqb vss vss vdd vdd match2 sky130_fd_sc_hd__and4_1
-xmatch3 tn6 t7 t8 eqb vss vss vdd vdd match3 sky130_fd_sc_hd__and4_1
-xmatch4 t6 t7 t8 eqb vss vss vdd vdd match4 sky130_fd_sc_hd__and4_1
-xmatch5 tn6 tn7 tn8 eqa vss vss vdd vdd match5 sky130_fd_sc_hd__and4_1
-xmatch6 t6 tn7 tn8 eqa vss vss vdd vdd match6 sky130_fd_sc_hd__and4_1
-xmatch7 tn6 t7 tn8 eqa vss vss vdd vdd match7 sky130_fd_sc_hd__and4_1
+* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output and the OR take
+* about 4.5 taps, so the gate opens near the target tap, inside the low half that the
+* tree output shows one tree latency later.
+* Flops on lt1 to lt4 read counter 16 and the others counter 0, settled 10 taps after
+* its clock. Only the flops on lt5 and lt6 see the target lap itself on counter 0.
+xmatch0 t6 tn7 tn8 eqa vss vss vdd vdd match0 sky130_fd_sc_hd__and4_1
+xmatch1 tn6 t7 tn8 eqb vss vss vdd vdd match1 sky130_fd_sc_hd__and4_1
+xmatch2 t6 t7 tn8 eqb vss vss vdd vdd match2 sky130_fd_sc_hd__and4_1
+xmatch3 tn6 tn7 t8 eqb vss vss vdd vdd match3 sky130_fd_sc_hd__and4_1
+xmatch4 t6 tn7 t8 eqb vss vss vdd vdd match4 sky130_fd_sc_hd__and4_1
+xmatch5 tn6 t7 t8 eqo vss vss vdd vdd match5 sky130_fd_sc_hd__and4_1
+xmatch6 t6 t7 t8 eqo vss vss vdd vdd match6 sky130_fd_sc_hd__and4_1
+xmatch7 tn6 tn7 tn8 eqa vss vss vdd vdd match7 sky130_fd_sc_hd__and4_1
 
 * gate flops
 xgate0 lt0 match0 gateclear vss vss vdd vdd g0 sky130_fd_sc_hd__dfrtp_1
@@ -116,13 +217,29 @@ xgate5 lt5 match5 gateclear vss vss vdd vdd g5 sky130_fd_sc_hd__dfrtp_1
 xgate6 lt6 match6 gateclear vss vss vdd vdd g6 sky130_fd_sc_hd__dfrtp_1
 xgate7 lt7 match7 gateclear vss vss vdd vdd g7 sky130_fd_sc_hd__dfrtp_1
 
-* close the gate on the own edge
-xclear edge runb vss vss vdd vdd gateclear sky130_fd_sc_hd__nor2_2 $ eight reset inputs
+* settling replica
+* A toggle flop on the path clock and the first three gates of the deepest match input
+* show when the match of the new target has settled. The four gates of the release
+* stand in for the last two and the gate flop's setup.
+xreplica pclk replican runl vss vss vdd vdd replica sky130_fd_sc_hd__dfrtp_1
+xreplicainv replica vss vss vdd vdd replican sky130_fd_sc_hd__inv_1
+xreplica1 replica vdd vss vss vdd vdd replica1 sky130_fd_sc_hd__and2_1
+xreplica2 replica1 vss vss vss vdd vdd replica2 sky130_fd_sc_hd__xor2_1
+xreplica3 replica2 vdd vss vss vdd vdd settled sky130_fd_sc_hd__xnor2_1
+xseen other settled runl vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
+xfresh settled seen vss vss vdd vdd fresh sky130_fd_sc_hd__xnor2_1
+
+* hold the gate flops from the own edge until the match has settled
+* Holding them until the other path's edge instead would miss the next target at the top
+* of the range, because its flop is clocked only CN - 7 - L taps after that edge.
+xholdgate own fresh vss vss vdd vdd holdn sky130_fd_sc_hd__nand2_1
+xrelease holdn runl vss vss vdd vdd release sky130_fd_sc_hd__and2_1
+xclear release vss vss vdd vdd gateclear sky130_fd_sc_hd__buf_2 $ eight reset inputs
 
 * open the edge gate
 xgatelow g0 g1 g2 g3 vss vss vdd vdd gatel sky130_fd_sc_hd__nor4_1
 xgatehigh g4 g5 g6 g7 vss vss vdd vdd gateh sky130_fd_sc_hd__nor4_1
 xgate gatel gateh vss vss vdd vdd gate sky130_fd_sc_hd__nand2_1
-xedge gate tree enable vss vss vdd vdd edge sky130_fd_sc_hd__and3_2 $ drives the toggle mux, path clock and clear
+xedge gate tree enable vss vss vdd vdd edge sky130_fd_sc_hd__and3_2 $ toggle mux input
 
 .ends

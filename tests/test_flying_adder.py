@@ -96,11 +96,12 @@ def test_word_register_delays_increment_one_edge():
 
 
 def test_late_start_loses_a_lap_and_the_order():
-    # Path B's first target is too close to run, so B waits 256 taps and A comes first.
+    # Path B's gate flop for a target 2 taps after run is clocked before run, so B waits
+    # 256 taps and A comes first.
     with pytest.raises(ValueError, match="disabled"):
-        run(30.0, start=RUN + 4.0)
-    edges = run(30.0, start=RUN + 12.0)
-    assert edges["b"][0].position == RUN + 12
+        run(30.0, start=RUN + 2.0)
+    edges = run(30.0, start=RUN + 4.0)
+    assert edges["b"][0].position == RUN + 4
 
 
 def test_rejects_bad_codes():
@@ -140,3 +141,102 @@ def test_rejects_word_too_small_to_settle():
     times = fa.ring_times(0, 32 * 100, DELTA)
     with pytest.raises(ValueError):
         fa.predict_edges(times, 0, RUN, loads, increments, 4)
+
+
+def test_gate_flop_sits_4_to_7_taps_before_its_target():
+    for tap in range(32):
+        loads, increments = setup(30.0, start=RUN + 32 + tap)
+        times = fa.ring_times(0, 32 * 100, DELTA)
+        edge = fa.predict_edges(times, 0, RUN, loads, increments, 1)["b"][0]
+        assert edge.position == RUN + 32 + tap
+
+
+def test_gray_to_binary():
+    for value in range(64):
+        assert fa.gray_to_binary(fa.gray(value)) == value
+    assert fa.gray_to_binary(0b100000) == 63
+    with pytest.raises(ValueError):
+        fa.gray_to_binary(-1)
+    with pytest.raises(ValueError):
+        fa.gray_to_binary(1.0)
+
+
+def ring_rises(laps, start=1e-9, order=range(32)):
+    return [start + DELTA * (np.arange(laps) * 32 + k) for k in order]
+
+
+def test_ring_sequence_orders_positions_from_tap_0():
+    rises = ring_rises(4)
+    times = fa.ring_sequence(rises, 1e-9 + 5 * DELTA)
+    assert times.size == 2 * 32
+    assert times[0] == pytest.approx(1e-9 + 32 * DELTA)
+    assert np.allclose(np.diff(times), DELTA)
+
+
+def test_ring_sequence_keeps_crossed_taps_in_their_places():
+    rises = ring_rises(3)
+    rises[5] = rises[5] + 1.5 * DELTA
+    times = fa.ring_sequence(rises, 0.0)
+    assert times[5] > times[6]
+    assert times[32 + 5] == pytest.approx(1e-9 + (37 + 1.5) * DELTA)
+
+
+def test_ring_sequence_rejects_a_missing_rise_and_short_input():
+    rises = ring_rises(4)
+    rises[7] = np.delete(rises[7], 1)
+    with pytest.raises(ValueError, match="tap 7"):
+        fa.ring_sequence(rises, 0.0)
+    with pytest.raises(ValueError):
+        fa.ring_sequence(ring_rises(3)[:31], 0.0)
+    with pytest.raises(ValueError):
+        fa.ring_sequence(ring_rises(1), 1e-9 + DELTA)
+
+
+def test_gate_margins_inside_the_low_half():
+    # tree output low from 10 to 26, gate opens at 16, edge at 26
+    unit = DELTA
+    after, before = fa.gate_margins([26.1 * unit], [16 * unit], [2 * unit, 26 * unit],
+                                    [10 * unit])
+    assert after[0] == pytest.approx(6 * unit)
+    assert before[0] == pytest.approx(10 * unit)
+
+
+def test_gate_margins_negative_when_gate_opens_on_a_high_tree():
+    # gate opens at 8 while the tree output is high until 10: fires at once, margin -2
+    unit = DELTA
+    after, before = fa.gate_margins([8.2 * unit, 40 * unit], [8 * unit, 33 * unit],
+                                    [2 * unit, 26 * unit, 42 * unit], [10 * unit, 34 * unit])
+    assert after[0] == pytest.approx(-2 * unit)
+    assert before[0] == pytest.approx(18 * unit)
+    assert after[1] == pytest.approx(-1 * unit)
+    assert before[1] == pytest.approx(9 * unit)
+
+
+def test_gate_margins_reject_missing_events():
+    with pytest.raises(ValueError, match="no gate opening"):
+        fa.gate_margins([1e-9], [2e-9], [0.5e-9], [0.2e-9])
+    with pytest.raises(ValueError, match="never rose"):
+        fa.gate_margins([3e-9], [2e-9], [0.5e-9], [1e-9])
+
+
+def test_match_times_finds_a_late_edge_and_a_missing_one():
+    expected = 1e-9 * np.arange(1, 9)
+    measured = expected + 0.4e-9
+    measured[5] += 8 * DELTA
+    latencies, wrong, unmatched = fa.match_times(measured, expected, DELTA / 2)
+    assert np.median(latencies) == pytest.approx(0.4e-9)
+    assert wrong == [5] and unmatched == 0
+    latencies, wrong, unmatched = fa.match_times(measured[:6], expected, DELTA / 2)
+    assert unmatched == 2 and latencies.size == 6
+    _, _, unmatched = fa.match_times(np.append(measured, 20e-9), expected, DELTA / 2)
+    assert unmatched == 1
+    with pytest.raises(ValueError):
+        fa.match_times(measured, expected, 0)
+
+
+def test_gate_hold_sets_the_shortest_period():
+    # The next target's flop must be clocked after the hold ends, 38 taps after the target.
+    with pytest.raises(ValueError, match="settling window"):
+        run(19.5)
+    edges = run(24.0)
+    assert set(np.diff(positions(edges["b"]))) == {48}

@@ -9,8 +9,7 @@ KIT_PINS = {
     'dfxtp_1': ['CLK', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
     'dfrtp_1': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
     'dfrbp_2': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q', 'Q_N'],
-    'fa_1': ['A', 'B', 'CIN', 'VGND', 'VNB', 'VPB', 'VPWR', 'COUT', 'SUM'],
-    'ha_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'COUT', 'SUM'],
+    'a21o_1': ['A1', 'A2', 'B1', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'and2_0': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'and2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'and3_1': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
@@ -21,7 +20,6 @@ KIT_PINS = {
     'xor2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'nor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'or2_4': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
-    'nor2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nor4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nand2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'mux2_1': ['A0', 'A1', 'S', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
@@ -89,25 +87,57 @@ def tree():
     return '\n'.join(out)
 
 
+# write the target adder
+def adder(bits=12):
+    """Kogge-Stone carries, so the worst carry crosses four AND-OR stages instead of twelve
+    full-adder carries (over 5 ns at tt, more than a 300 MHz period)."""
+    out = [f'* Target adder of a flying-adder path, sum modulo 4096, {GENERATED}', '',
+           wrap(['.subckt letfa_adder12'] + bus('a', bits) + bus('b', bits) + bus('s', bits) + ['vdd', 'vss']),
+           '', '* generate and propagate']
+    generate, propagate = {}, {}
+    for i in range(bits):
+        out.append(kit(f'p{i}', 'xor2_1', A=f'a{i}', B=f'b{i}', X='s0' if i == 0 else f'p{i}'))
+        if i < bits - 1:
+            out.append(kit(f'g{i}', 'and2_1', A=f'a{i}', B=f'b{i}', X=f'g{i}_0'))
+            generate[i], propagate[i] = f'g{i}_0', f'p{i}'
+    level, span = 1, 1
+    while span < bits - 1:
+        out += ['', f'* carry level {level}, groups of {2 * span}']
+        merged_generate, merged_propagate = dict(generate), dict(propagate)
+        for i in range(span, bits - 1):
+            low = i - span
+            merged_generate[i] = f'g{i}_{level}'
+            out.append(kit(f'g{i}_{level}', 'a21o_1', A1=propagate[i], A2=generate[low], B1=generate[i],
+                           X=merged_generate[i]))
+            if i - 2 * span + 1 > 0:
+                merged_propagate[i] = f'p{i}_{level}'
+                out.append(kit(f'p{i}_{level}', 'and2_1', A=propagate[i], B=propagate[low],
+                               X=merged_propagate[i]))
+        generate, propagate = merged_generate, merged_propagate
+        level += 1
+        span *= 2
+    out += ['', '* sum']
+    for i in range(1, bits):
+        out.append(kit(f's{i}', 'xor2_1', A=f'p{i}', B=generate[i - 1], X=f's{i}'))
+    out += ['', '.ends', '']
+    return '\n'.join(out)
+
+
 def path():
     ports = bus('tap', 32) + bus('lt', 8) + ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + \
-        bus('inc', 12) + ['run', 'ldclk', 'enable', 'edge', 'vdd', 'vss']
+        bus('inc', 12) + ['run', 'ldclk', 'clock', 'own', 'other', 'enable', 'edge', 'vdd', 'vss']
     out = [f'* Flying-adder path, {GENERATED}', '', wrap(['.subckt letfa_fa_path'] + ports), '']
-    out += ['* path clock', kit('pclk', 'or2_4', 'clocks 24 flops', A='edge', B='ldclk', X='pclk'),
+    out += ['* path clock', kit('pclk', 'or2_4', 'clocks 24 flops', A='clock', B='ldclk', X='pclk'),
             '* estimated wire load of the path clock', 'cwire_pclk pclk vss 15f', '']
-    out += ['* local run', kit('runbuf', 'buf_2', 'twelve adder gates', A='run', X='runl'),
-            kit('runinv', 'inv_1', A='run', Y='runb'), '']
+    out += ['* local run', kit('runbuf', 'buf_2', 'twelve adder gates', A='run', X='runl'), '']
     out.append('* word register')
     for i in range(12):
         out.append(kit(f'w{i}', 'dfxtp_1', CLK='pclk', D=f'inc{i}', Q=f'w{i}'))
     out += ['', '* clear the target while run is low']
     for i in range(12):
         out.append(kit(f'hold{i}', 'and2_0', A=f't{i}', B='runl', X=f'a{i}'))
-    out += ['', '* add the word']
-    out.append(kit('add0', 'ha_1', A='a0', B='w0', COUT='c1', SUM='sum0'))
-    for i in range(1, 12):
-        cout = f'c{i + 1}' if i < 11 else 'c12'
-        out.append(kit(f'add{i}', 'fa_1', A=f'a{i}', B=f'w{i}', CIN=f'c{i}', COUT=cout, SUM=f'sum{i}'))
+    out += ['', '* add the word',
+            wrap(['xadd'] + bus('a', 12) + bus('w', 12) + bus('sum', 12) + ['vdd', 'vss', 'letfa_adder12'])]
     out += ['', '* target register']
     for i in range(12):
         out.append(kit(f't{i}', 'dfxtp_1', CLK='pclk', D=f'sum{i}', Q=f't{i}'))
@@ -118,34 +148,57 @@ def path():
             kit('none', 'nor2_1', A='t9', B='t10', Y='lownone'),
             kit('want1', 'xor2_1', A='t11', B='lowboth', X='want1'),
             kit('want2', 'xor2_1', A='t11', B='lownone', X='want2'), '']
+    out += ['* Gray bits of the target lap itself',
+            kit('own0', 'xor2_1', A='t9', B='t10', X='own0'),
+            kit('own1', 'xor2_1', A='t10', B='t11', X='own1'), '']
     out += ['* compare the lap']
     for i, want in enumerate(('t10', 'want1', 'want2')):
         out.append(kit(f'eqa{i}', 'xnor2_1', A=want, B=f'lapa{i}', Y=f'eqa{i}'))
         out.append(kit(f'eqb{i}', 'xnor2_1', A=want, B=f'lapb{i}', Y=f'eqb{i}'))
+    for i, want in enumerate(('own0', 'own1', 't11')):
+        out.append(kit(f'eqo{i}', 'xnor2_1', A=want, B=f'lapa{i}', Y=f'eqo{i}'))
     out.append(kit('eqa', 'and3_1', A='eqa0', B='eqa1', C='eqa2', X='eqa'))
     out.append(kit('eqb', 'and3_1', A='eqb0', B='eqb1', C='eqb2', X='eqb'))
+    out.append(kit('eqo', 'and3_1', A='eqo0', B='eqo1', C='eqo2', X='eqo'))
     out += ['', '* decode the group']
     for i in (6, 7, 8):
         out.append(kit(f'tn{i}', 'inv_1', A=f't{i}', Y=f'tn{i}'))
-    out += ['* Flop j serves targets 12 to 15 taps after lt j, because its clock to output and the',
-            '* OR take about 8 taps, so the gate opens 4 to 7 taps before the target.']
+    out += ['* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output and the OR take',
+            '* about 4.5 taps, so the gate opens near the target tap, inside the low half that the',
+            '* tree output shows one tree latency later.',
+            '* Flops on lt1 to lt4 read counter 16 and the others counter 0, settled 10 taps after',
+            '* its clock. Only the flops on lt5 and lt6 see the target lap itself on counter 0.']
     for j in range(8):
-        group = (j + 3) % 8
+        group = (j + 1) % 8
         bits = [f't{6 + b}' if (group >> b) & 1 else f'tn{6 + b}' for b in range(3)]
-        eq = 'eqb' if 1 <= j <= 4 else 'eqa'
+        eq = 'eqb' if 1 <= j <= 4 else 'eqo' if j in (5, 6) else 'eqa'
         out.append(kit(f'match{j}', 'and4_1', A=bits[0], B=bits[1], C=bits[2], D=eq, X=f'match{j}'))
     out += ['', '* gate flops']
     for j in range(8):
         out.append(kit(f'gate{j}', 'dfrtp_1', CLK=f'lt{j}', D=f'match{j}', RESET_B='gateclear',
                        Q=f'g{j}'))
-    out += ['', '* close the gate on the own edge',
-            kit('clear', 'nor2_2', 'eight reset inputs', A='edge', B='runb', Y='gateclear'), '']
+    out += ['', '* settling replica',
+            '* A toggle flop on the path clock and the first three gates of the deepest match input',
+            '* show when the match of the new target has settled. The four gates of the release',
+            '* stand in for the last two and the gate flop\'s setup.',
+            kit('replica', 'dfrtp_1', CLK='pclk', D='replican', RESET_B='runl', Q='replica'),
+            kit('replicainv', 'inv_1', A='replica', Y='replican'),
+            kit('replica1', 'and2_1', A='replica', B='vdd', X='replica1'),
+            kit('replica2', 'xor2_1', A='replica1', B='vss', X='replica2'),
+            kit('replica3', 'xnor2_1', A='replica2', B='vdd', Y='settled'),
+            kit('seen', 'dfrtp_1', CLK='other', D='settled', RESET_B='runl', Q='seen'),
+            kit('fresh', 'xnor2_1', A='settled', B='seen', Y='fresh'), '']
+    out += ['* hold the gate flops from the own edge until the match has settled',
+            '* Holding them until the other path\'s edge instead would miss the next target at the top',
+            '* of the range, because its flop is clocked only CN - 7 - L taps after that edge.',
+            kit('holdgate', 'nand2_1', A='own', B='fresh', Y='holdn'),
+            kit('release', 'and2_1', A='holdn', B='runl', X='release'),
+            kit('clear', 'buf_2', 'eight reset inputs', A='release', X='gateclear'), '']
     out += ['* open the edge gate',
             kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
             kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
             kit('gate', 'nand2_1', A='gatel', B='gateh', Y='gate'),
-            kit('edge', 'and3_2', 'drives the toggle mux, path clock and clear', A='gate', B='tree',
-                C='enable', X='edge'),
+            kit('edge', 'and3_2', 'toggle mux input', A='gate', B='tree', C='enable', X='edge'),
             '', '.ends', '']
     return '\n'.join(out)
 
@@ -161,40 +214,57 @@ def top():
            wrap(['.subckt letfa_fa_pair'] + ports), '']
     out += ['* The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that',
             '* they derive from their own target, so the counter reaches a flop through four or',
-            '* five gates.']
+            '* five gates. Counter 0 feeds two comparators in each path, counter 16 one.']
     for name in ('0', '16'):
         lap = 'lapa' if name == '0' else 'lapb'
+        fanout = 'four comparators' if name == '0' else 'two comparators'
         g = f'cnt{name}_'
         out += [f'* lap bits of counter {name}']
-        out.append(kit(f'{lap}0', 'buf_2', 'two comparators', A=g + '0', X=f'{lap}0'))
-        out.append(kit(f'{lap}1', 'buf_2', 'two comparators', A=g + '1', X=f'{lap}1'))
+        out.append(kit(f'{lap}0', 'buf_2', fanout, A=g + '0', X=f'{lap}0'))
+        out.append(kit(f'{lap}1', 'buf_2', fanout, A=g + '1', X=f'{lap}1'))
         out.append(kit(f'gx{name}_54', 'xor2_1', A=g + '5', B=g + '4', X=f'x{name}_54'))
         out.append(kit(f'gx{name}_32', 'xor2_1', A=g + '3', B=g + '2', X=f'x{name}_32'))
-        out.append(kit(f'{lap}2', 'xor2_2', 'two comparators', A=f'x{name}_54', B=f'x{name}_32', X=f'{lap}2'))
+        out.append(kit(f'{lap}2', 'xor2_2', fanout, A=f'x{name}_54', B=f'x{name}_32', X=f'{lap}2'))
         out.append('')
     out += ['* run and load clock',
-            kit('runbuf', 'buf_4', 'two paths and the toggle flop', A='run', X='runs'),
+            kit('runbuf', 'buf_4', 'two paths, the toggle and arming flops', A='run', X='runs'),
             kit('ldbuf', 'buf_4', 'two path clocks', A='ldclk', X='ldclks'),
             '* estimated wire loads across the two paths',
             'cwire_runs runs vss 10f', 'cwire_ldclks ldclks vss 10f', '']
-    for p, inc, enable in (('rise', 'rise', 'clkn'), ('fall', 'fall', 'clkp')):
+    for p, inc, clock, own, other, enable in (('rise', 'rise', 'clkb', 'clkb', 'clknb', 'clkn'),
+                                              ('fall', 'fall', 'fallclock', 'clknb', 'clkb', 'clkp')):
         out.append(f'* {p} path')
         out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) +
                         ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + bus(inc, 12) +
-                        ['runs', 'ldclks', enable, f'edge_{p}', 'vdd', 'vss', 'letfa_fa_path']))
+                        ['runs', 'ldclks', clock, own, other, enable, f'edge_{p}', 'vdd', 'vss',
+                         'letfa_fa_path']))
         out.append('')
     out += ['* toggle',
+            '* Each edge gate takes the toggle output that its own edge changes, so the edge pulse',
+            '* ends when the flop has switched. The paths\' registers and gate holds take the',
+            '* flop\'s transitions, never the edge pulse, so a runt that does not switch the flop',
+            '* clocks nothing.',
             kit('pick', 'mux2_1', A0='edge_rise', A1='edge_fall', S='clkp', X='tick'),
-            kit('toggle', 'dfrbp_2', 'drives the mux select, an edge gate and the output buffer',
-                CLK='tick', D='clkn', RESET_B='runs', Q='clkp', Q_N='clkn'),
-            kit('out', 'buf_4', 'driver input and loop logic', A='clkp', X='clk_out'), '']
+            kit('toggle', 'dfrbp_2', 'mux select, an edge gate and two buffers', CLK='tick', D='clkn',
+                RESET_B='runs', Q='clkp', Q_N='clkn'),
+            kit('bufp', 'buf_4', 'rise path clock, two holds, arming flop, output', A='clkp', X='clkb'),
+            kit('bufn', 'buf_2', 'fall path clock gate and two holds', A='clkn', X='clknb'),
+            'cwire_clkb clkb vss 10f', '']
+    out += ['* register clock of the fall path',
+            '* The fall path takes clk_core falling, but not the toggle\'s reset state when run rises,',
+            '* so its clock waits for the first rising edge.',
+            kit('arm', 'dfrtp_1', CLK='clkb', D='vdd', RESET_B='runs', Q='armed'),
+            kit('fallclock', 'and2_1', A='clknb', B='armed', X='fallclock'), '']
+    out += ['* output', kit('out', 'buf_4', 'driver input and loop logic', A='clkb', X='clk_out'), '']
     out += ['.ends', '']
     return '\n'.join(out)
 
 
 if __name__ == '__main__':
+    import os
     import sys
     root = sys.argv[1]
+    os.makedirs(f'{root}/spice', exist_ok=True)
     open(f'{root}/spice/letfa_tree32.spice', 'w').write(tree())
-    open(f'{root}/spice/letfa_fa_path.spice', 'w').write(path())
+    open(f'{root}/spice/letfa_fa_path.spice', 'w').write(adder() + '\n' + path())
     open(f'{root}/spice/letfa_fa.spice', 'w').write(top())
