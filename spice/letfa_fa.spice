@@ -47,7 +47,7 @@ xpath_rise tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 xpath_fall tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 fall0 fall1 fall2 fall3
-+ fall4 fall5 fall6 fall7 fall8 fall9 fall10 fall11 runs ldclks fallclock clknb clkb clkp
++ fall4 fall5 fall6 fall7 fall8 fall9 fall10 fall11 runs ldclks fallclock fallclock clkb clkp
 + edge_fall vdd vss letfa_fa_path
 
 * toggle
@@ -63,7 +63,7 @@ cwire_clkb clkb vss 10f
 
 * register clock of the fall path
 * The fall path takes clk_core falling, but not the toggle's reset state when run rises,
-* so its clock waits for the first rising edge.
+* so its clock and its gate hold wait for the first rising edge.
 xarm clkb vdd runs vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
 xfallclock clknb armed vss vss vdd vdd fallclock sky130_fd_sc_hd__and2_1
 

@@ -226,7 +226,9 @@ xreplicainv replica vss vss vdd vdd replican sky130_fd_sc_hd__inv_1
 xreplica1 replica vdd vss vss vdd vdd replica1 sky130_fd_sc_hd__and2_1
 xreplica2 replica1 vss vss vss vdd vdd replica2 sky130_fd_sc_hd__xor2_1
 xreplica3 replica2 vdd vss vss vdd vdd settled sky130_fd_sc_hd__xnor2_1
-xseen other settled runl vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
+* The other path's edge copies the replica flop itself, not the settled copy, which
+* at the smallest words comes after that edge.
+xseen other replica runl vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
 xfresh settled seen vss vss vdd vdd fresh sky130_fd_sc_hd__xnor2_1
 
 * hold the gate flops from the own edge until the match has settled

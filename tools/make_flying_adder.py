@@ -186,7 +186,9 @@ def path():
             kit('replica1', 'and2_1', A='replica', B='vdd', X='replica1'),
             kit('replica2', 'xor2_1', A='replica1', B='vss', X='replica2'),
             kit('replica3', 'xnor2_1', A='replica2', B='vdd', Y='settled'),
-            kit('seen', 'dfrtp_1', CLK='other', D='settled', RESET_B='runl', Q='seen'),
+            '* The other path\'s edge copies the replica flop itself, not the settled copy, which',
+            '* at the smallest words comes after that edge.',
+            kit('seen', 'dfrtp_1', CLK='other', D='replica', RESET_B='runl', Q='seen'),
             kit('fresh', 'xnor2_1', A='settled', B='seen', Y='fresh'), '']
     out += ['* hold the gate flops from the own edge until the match has settled',
             '* Holding them until the other path\'s edge instead would miss the next target at the top',
@@ -232,7 +234,7 @@ def top():
             '* estimated wire loads across the two paths',
             'cwire_runs runs vss 10f', 'cwire_ldclks ldclks vss 10f', '']
     for p, inc, clock, own, other, enable in (('rise', 'rise', 'clkb', 'clkb', 'clknb', 'clkn'),
-                                              ('fall', 'fall', 'fallclock', 'clknb', 'clkb', 'clkp')):
+                                              ('fall', 'fall', 'fallclock', 'fallclock', 'clkb', 'clkp')):
         out.append(f'* {p} path')
         out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) +
                         ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + bus(inc, 12) +
@@ -252,7 +254,7 @@ def top():
             'cwire_clkb clkb vss 10f', '']
     out += ['* register clock of the fall path',
             '* The fall path takes clk_core falling, but not the toggle\'s reset state when run rises,',
-            '* so its clock waits for the first rising edge.',
+            '* so its clock and its gate hold wait for the first rising edge.',
             kit('arm', 'dfrtp_1', CLK='clkb', D='vdd', RESET_B='runs', Q='armed'),
             kit('fallclock', 'and2_1', A='clknb', B='armed', X='fallclock'), '']
     out += ['* output', kit('out', 'buf_4', 'driver input and loop logic', A='clkb', X='clk_out'), '']
