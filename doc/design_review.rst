@@ -176,3 +176,244 @@ These cases came from a further reading of the plan, with no simulation.
      - Ring bench: release from power-down with no initial conditions, one wavefront at every
        corner and crossing, and one fixed-seed mismatch sample at tt. The retry after an unclean
        code is not built yet.
+
+Review of the first landing
+---------------------------
+
+The first landing was read against the plan together with its recorded runs, after the whole
+transistor loop at tt had failed to lock. The rows L1 to L10 come from that reading, W1 to W5 from
+a reading of the plan for the remaining work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - L1
+     - Gate flops clocked 12 to 15 taps ahead opened the gate while the tree output still showed
+       the target tap's previous high half, so path A fired 19 taps early as a 0.21 ns runt.
+     - Critical
+     - Flop j is clocked on lap tap j and serves the targets 4 to 7 taps after it; the flops on
+       lap taps 20 and 24 compare counter 0 with the target's own lap.
+     - Open-loop bench on the real ring and taps at tt, word 30.5, 16 periods of paths B and A:
+       32 of 32 edges on their taps, 4 of them 0.56 to 0.89 tap late (tap loading, see L9); the
+       gate opens at least 4.96 taps after the tree output falls and 6.33 taps before it rises
+       over 26 target taps (runs/fa_dco_walk_link_tt.txt). Slow with the same case: 32 of 32,
+       margins 3.63 and 6.33 taps (runs/fa_dco_walk_link_slow.txt). Fast not run.
+   * - L2
+     - The select moved before the gate closed, and a runt clocked path A's registers but not the
+       toggle flop.
+     - Critical
+     - Each path's word and target registers are clocked by the toggle flop's transition (path A's
+       only once the first rise has armed it) and its gate flops are held from its own edge until a
+       replica of the match logic has settled; the edge is masked through the enable as soon as
+       the toggle switches.
+     - Open-loop bench at tt with path A's tree output pulled down during one edge: the edge pulse
+       was cut to 184 ps, the toggle switched once and every later edge stayed on target
+       (runs/fa_dco_runt_tree_tt.txt). No runt near the flop's switching limit was aimed at, and
+       slow was not run with a runt.
+   * - L3
+     - Too little re-select time at slow and 378 MHz from the path clock to the next gate flop.
+     - Serious
+     - Registering the decode was proposed; the review of the changed flying adder below shows
+       that it is not enough at slow. Open.
+     - Flying adder bench at slow and 378 MHz. Not run.
+   * - L4
+     - All four word registers took the logic's outputs without retiming, inside QB's load window
+       at slow.
+     - Serious
+     - The logic re-registers the increments: A and QA on clk_core rising, QB on clk_core falling,
+       B on rising and then falling, one output period later for every path.
+     - make logic-test: the RTL against the bit-true model in 8 cases under Icarus and Verilator,
+       with the offsets of all four paths checked (runs/logic_rtl.txt). Not run with the word
+       toggled across carries at slow on transistors.
+   * - L5
+     - The ripple adder is too slow: the worst 12-bit carry of fa_1 cells exceeds one period even
+       at tt.
+     - Serious
+     - A Kogge-Stone adder (four AND-OR carry levels) in place of the ripple.
+     - Flying-adder part bench, a carry through all twelve bits: 883 ps from the path clock at tt
+       and 1224 ps at slow, against 1750 ps at tt for the ripple (runs/fa_parts_tt.txt,
+       runs/fa_parts_slow.txt). The word toggled across carries at slow on transistors is not
+       run.
+   * - L6
+     - One whole deck holds 6.4 GB before it runs, and 11 GB with every vector kept.
+     - Serious
+     - The loop deck saves its eight probes alone, and every heavy bench takes one of three
+       slots (lock files) before it runs.
+     - Peak memory of the 70 ns start runs at tt: 6.06 GB (runs/loop_start_tt.txt).
+   * - L7
+     - The loop bench in CI did not run the transistor deck, and the start took 95 ns.
+     - Serious
+     - The transistor run starts in lock, holds at least 4 reference cycles, takes a 2% reference
+       frequency step and runs 8 cycles more. The start releases the ring on a falling reference
+       edge and samples 5 ns later.
+     - @L7
+   * - L8
+     - TDC half-tap boundaries moved by up to 0.68 tap.
+     - Moderate
+     - The half-tap flops compare the sums of taps k, k+1 and k+16, k+17 on an n-input StrongARM,
+       which cross at mid-supply.
+     - Read-rule bench on clean taps: every step within half a tap at tt (254 steps) and fast
+       (128), flop boundaries within 0.20 tap at tt; at slow 24 of 256 steps off by up to 0.87
+       tap, still open (runs/tdc_tt_isolated.txt, runs/tdc_fast_isolated.txt,
+       runs/tdc_slow_isolated.txt).
+   * - L9
+     - With L1 repaired the whole loop still did not hold its phase: the TDC's reading moved
+       2.2 taps peak to peak against the ring, with bubbles in the code.
+     - Serious
+     - The TDC reads within half a tap on clean taps, and its decode tolerates bubbles. The
+       remaining cause is the trees: transmission-gate trees fed straight from the tap buffers load
+       their selected taps and move them by up to 2 taps. Feeding every tree input through a gate
+       is the fix, not built yet.
+     - Read-rule bench with the four trees on the taps at tt: 28 of 254 steps off, largest
+       position error 0.79 tap (runs/tdc_tt.txt); the old TDC in the same bench had 26 of 128 off
+       and a span of 2.03 taps (runs/tdc_tt_previous_design.txt). Open.
+   * - L10
+     - The quadrature clock stalled after 19 periods in the same trial.
+     - Serious
+     - The fast adder of L5 and the retimed words of L4; the cause was not isolated in that run.
+     - @L10
+   * - W1
+     - CI could not fit its time with the loop and clock benches at every corner.
+     - Serious
+     - A start of about 35 ns, the transistor deck at tt alone in CI for now, and heavy decks in
+       slots.
+     - The CI time of this landing, in the README.
+   * - W2
+     - The extracted ring can fall out of the window of N.
+     - Serious
+     - Hold the tap spacing at slow to 80 ps on the schematic with the coil's wiring estimated.
+     - Not done yet.
+   * - W3
+     - The model's agreement could pass a loop of half the gain.
+     - Serious
+     - Compare the loop's own correction, the open-loop ramp less the phase error.
+     - Not built yet (model bench).
+   * - W4
+     - Period jitter over 12 periods sees 12 of 32 taps.
+     - Serious
+     - At least 11 locked cycles before the step.
+     - The transistor run prints the number of taps reached; it holds 4 locked cycles for now.
+   * - W5
+     - The crossings were misstated.
+     - Moderate
+     - One recorded make target with the shortest bench of each block at the crossings.
+     - Not built yet.
+
+Review of the changed flying adder
+----------------------------------
+
+Repairs L2 to L5 change the architecture, so the changed part went to reviewers who had only the
+requirements and that part, and who worked cases through it with the kit's Liberty tables (slow
+scaled from ss_100C_1v60 to 1.71 V) and small bit-true models, with no transistor simulation of
+the design. The first round read a set-reset latch in place of the toggle flop, a registered
+decode, retimed words and a carry-select adder. The second read the toggle flop with a pulse from
+its transition, the retimed words and a prefix adder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - F1
+     - Gate flops held in reset until the other path's edge are still in reset at the next
+       target's lap tap at slow up to CN = 19, and at tt near 378 MHz.
+     - Critical
+     - The gate flops are held from the path's own edge until a replica of the match logic has
+       settled, not until the other path's edge.
+     - Open-loop bench at tt and slow at word 30.5 (runs/fa_dco_walk_link_tt.txt,
+       runs/fa_dco_walk_link_slow.txt). Not run near 378 MHz.
+   * - F2
+     - At slow and 378 MHz the registered decode still reaches the gate flops 1.9 ns late; the
+       time available is 2 CN - 7 - L taps after the edge.
+     - Critical
+     - None built. Splitting each path into two sub-paths on alternate periods (4 CN - 7 - L
+       taps, a 4-bit lap) closes it on paper. Open, with range_high at slow.
+     - Flying adder bench at slow and 378 MHz. Not run.
+   * - F3
+     - At slow and 378 MHz the tree select settles after the new tap has risen.
+     - Critical
+     - As F2. Open.
+     - As F2. Not run.
+   * - F4
+     - The fa_1 ripple's worst carry exceeds 5 ns at tt, and a carry-select of fa_1 cells needs
+       6.5 ns at slow.
+     - Critical
+     - Kogge-Stone carries (repair L5). At slow and 378 MHz the adder still needs the split of F2.
+     - Part bench: 883 ps at tt, 1224 ps at slow (runs/fa_parts_tt.txt, runs/fa_parts_slow.txt).
+   * - F5
+     - A pulse of about 0.1 ns on a set-reset latch pulls the other output low without flipping
+       it, which clocks the other path.
+     - Serious
+     - The latch was not built; the toggle flop stays.
+     - None needed.
+   * - F6
+     - The latch's start leaves paths A and QA unloaded, and B can fire during the load.
+     - Serious
+     - The toggle flop stays; every path loads on the start clock, and path A's register clock
+       is armed by the first rise of clk so that run rising does not clock it.
+     - Loop start run at tt (runs/loop_start_tt.txt) and the whole-deck run.
+   * - F7
+     - The gate flops on lap taps 4 and 20 sample their counter 20 taps after its clock, with
+       0.04 ns of slack at slow.
+     - Serious
+     - A third lap counter on tap 12 or 20. Not built; open.
+     - Flying adder bench at slow with targets walking over all taps. Not run.
+   * - F8
+     - Path B's word register, clocked after the toggle, has almost no hold against a word that
+       changes at the same edge.
+     - Moderate
+     - B's increment is retimed on clk_core rising and then falling, so it changes half a period
+       away from B's load.
+     - make logic-test (runs/logic_rtl.txt); in the whole-deck run.
+   * - G1
+     - Clocking a path from the toggle flop's transition through a pulse generator puts the next
+       gate flop's D 2.44 ns after the edge at tt, against the lap tap at 2.44 ns at 300 MHz.
+     - Critical
+     - No pulse generator: the registers take the buffered toggle output through one OR2, and
+       the gate hold is timed by the replica.
+     - Open-loop bench at tt (as F1). A third review of the design as built is recorded below.
+   * - G2
+     - A gate clear that comes after the other edge re-enables the path lets a stale gate fire
+       and cuts the next edge at slow and 300 MHz.
+     - Serious
+     - As G1, the hold is released by the replica.
+     - Open-loop bench at slow, word 30.5 (runs/fa_dco_walk_link_slow.txt).
+   * - G3
+     - Retime registers not clocked while run is low would hand paths B and QB stale words.
+     - Critical
+     - Paths B and QB take the start values until the first falling edge of clk_core, A and QA
+       until the first rising edge.
+     - make logic-test, offsets of all four paths (runs/logic_rtl.txt).
+   * - G4
+     - A start with the ring between B's and QB's first targets lets QB fire first, and B then
+       waits 8 laps, which shifts the quadrature by 256 mod 2 CN taps.
+     - Serious
+     - Run rises 4 CN before the first B target, so all four targets lie ahead in order up to
+       CN = 46 (QA at 5.5 CN < 256 taps); at fast, CN = 49 at 300 MHz, QA wraps. Open there.
+     - Whole-deck run at tt. Fast not run.
+   * - G5
+     - An eight-stage AND-OR carry chain has 0.09 ns of slack at slow and 300 MHz.
+     - Serious
+     - The prefix adder (four levels).
+     - As F4.
+   * - G6
+     - The gate opens about 10 taps after its lap tap, not 4.5, which leaves 2.4 taps before the
+       tree output rises for targets 4 taps after their lap tap.
+     - Moderate
+     - The OR of the gate flops is NOR4 then NAND2, about 8.5 taps at tt.
+     - Measured margins of L1: at least 4.96 taps before the rise at tt, 3.63 at slow.
+   * - G7
+     - A pulse from a delay chain has no pulse-width margin at fast.
+     - Minor
+     - No pulse generator is used.
+     - None needed.

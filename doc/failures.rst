@@ -343,8 +343,12 @@ transistors) needs about 100 s of CPU to load and 13.5 s of CPU per simulated ns
 fallback of ten reference cycles on transistors after the start. Three whole decks at once
 would not fit in memory either. The sign-off bench therefore measures the ring on the idle core
 (the flying adder replaced by its tap loads) and runs the behavioural settling run at that
-corner, and ``make lock`` runs the whole deck outside CI. This stays open until the deck is
-faster or can start in lock from preset voltages.
+corner, and ``make lock`` runs the whole deck outside CI.
+
+The deck now saves its eight probes alone (6.1 GB peak), starts in lock about 35 ns after the
+ring's release instead of 95 ns, and runs 4 locked reference cycles, a 2% reference step and 8
+cycles more, 180 ns in all, which fits CI at tt (runs/loop_tt.txt gives its CPU time). Slow and
+fast still run the behavioural settling run alone.
 
 First transistor loop did not lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -358,5 +362,141 @@ edge on target, so the fault lies where the closed loop differs: the TDC's lap c
 real ring and taps, or the increments that the logic drives. A diagnostic run with the path
 registers probed (runs/loop_tt_diagnosis.txt) showed the increments, word registers, target
 registers and lap counters right at every path clock, and path A's second edge 19 taps before
-its target, 0.14 ns after its gate opened with the probed tree node already high. The cause
-inside the lap selector or tree is not found yet, so there is no fix yet.
+its target, 0.14 ns after its gate opened with the probed tree node already high.
+
+The cause was the gate window. Gate flops clocked 12 to 15 taps before their targets opened the
+gate while the tree output, which lags its tap by the tree's latency, still showed the target
+tap's previous high half, so the path fired at once as a runt. That runt clocked path A's
+registers but not the toggle flop. Each gate flop is now clocked on the lap tap 4 to 7 taps before
+its targets, and each path's registers and gate holds take the toggle flop's transitions instead
+of the edge pulse. In the open-loop bench on the real ring and taps at tt (runs/fa_dco_walk_link_tt.txt)
+all 32 edges of paths B and A landed on their target taps, and with the tree output of path A
+pulled down during an edge (runs/fa_dco_runt_tree_tt.txt) the cut edge switched the toggle once and
+every later edge stayed on target.
+
+Taps bunch under the trees
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring bench alone spaces the 32 taps within 0.0003 tap, but in the loop deck the taps moved by
+up to 2.95 taps from an even spacing, neighbouring taps crossed, and the lap period varied from
+1748 to 1884 ps (runs/fa_ring_in_deck_tt.txt). Turning bypass off or cutting the time step to 4 ps
+gave the same pattern. With the four flying-adder trees set to tap 0 and the rebuilt TDC, the tap
+rising edges sat from -0.94 to +2.02 taps off (runs/tdc_tt.txt). The tap buffers drive the
+transmission-gate trees directly, so the switches that are on hang the tree's inner nodes on the
+selected taps, and the selection moves every period. This gives the TDC its reading errors in the
+loop and the flying adder its edge errors of up to 0.9 tap. It is still open. The fix is to feed
+every tree input through a gate, for example an inverting 2:1 mux of the kit as the first tree
+level, so that every tap sees a load that does not depend on the selection.
+
+Lap-early gate capture with the old TDC in the deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new gate window and the TDC of that moment in the open-loop deck, path B's edge on tap 4
+fired 20 taps early: gate flop 0 opened 0.27 ns after the tap 0 rise of the lap before, while
+counter 0 still read the older lap (runs/fa_dco_walk_tt.txt). The gate flops and their match inputs
+were not probed, so the cause is not found. It did not recur in any run without that TDC.
+
+Set-reset latch in place of the toggle flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A NOR latch set by path B's edge and reset by path A's was tried in place of the toggle flop, to
+make the clock's transition faster. With ideal taps the latch took 452 ps from edge_B to clk rising
+but 296 ps from edge_A to clk falling, a 4.7% duty error, because its set side has two stages and
+its reset side one. A transistor run of the latch at slow also showed a pulse of about 0.1 ns that
+pulled clkn low without flipping the latch. The toggle flop was kept (523 and 610 ps).
+
+Gate hold until the other path's edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Holding a path's gate flops from its own edge until the other path's edge leaves only CN - 7 - L
+taps before the next target's lap tap, which misses targets above about 300 MHz at slow. The gate
+flops are now held from the own edge until a replica of the match logic, clocked with the path's
+registers, shows that the new target's match has settled. The bit-true reference then rejects
+words below about 22.5 at tt, and the slow corner at 378 MHz is open (see the design review).
+
+No runt from a tap
+~~~~~~~~~~~~~~~~~~
+
+A current sink on a tap, meant to cut an edge short, drove the tap below ground at 0.8 to 1.5 mA
+and the tree filtered the pulse, so no runt reached the toggle flop. The bench now pulls the tree
+output of the path down during its edge, which cut one edge pulse to 184 ps.
+
+Full-adder carry slower than a period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 12-bit ripple of fa_1 cells settled in 1750 ps at tt for a rising carry, but its falling carry
+takes about 0.4 ns a bit at tt, so the worst sum can settle more than a 300 MHz period after the
+path clock and a target would be loaded wrong. That is the likely cause of the quadrature clock's
+stall in the review's trial. The adder now forms its carries in four AND-OR levels
+(Kogge-Stone): 883 ps from the path clock at tt and 1224 ps at slow for a carry through all twelve
+bits (runs/fa_parts_tt.txt, runs/fa_parts_slow.txt).
+
+Half-tap flops compared a rising and a falling tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The half-tap flops compared tap k with tap k+17, whose rising and falling edges cross near a rail,
+so their decisions were off by up to 0.75 tap and moved with the edge rates. They now compare the
+sum of taps k and k+1 with that of taps k+16 and k+17 (two inputs on each side of an n-input
+StrongARM), which cross at mid-supply. Every tap drives four inputs and no dummies are needed. On
+clean taps at tt every step of the read-rule bench is within half a tap (runs/tdc_tt_isolated.txt).
+
+One bit decided the half of the TDC word
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decode took the half of the ring from code bit 0 alone, so one wrong flop near positions 0 and
+16 moved the reading by a tap and a bubble could move it by half a lap. The decode now takes the
+two positions that the count of ones allows and picks between them by a majority of the bits where
+they differ. The RTL and the Python decoder agree on 6,423 vectors with none, one or two bubbles
+(make tdc-decode-test).
+
+TDC bench hid the tree loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first TDC bench loaded the taps with gate stand-ins for the trees and saved every node. It hid
+the tap bunching above and held 4 GB at 34 s a simulated ns. It now loads the taps with the real
+trees, saves its probes alone and runs in about a quarter of the time. The isolated bench keeps the
+gate loads to judge the TDC alone.
+
+Half-tap boundaries split at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow on clean taps the rising boundaries sit about 0.15 tap late and the falling ones 0.15 tap
+early, so 24 of 256 read-rule steps are off by up to 0.87 tap while every position stays within
+0.46 tap (runs/tdc_slow_isolated.txt). The taps' own rising and falling edges are 0.7 tap apart
+there, the first suspect. Still open.
+
+Start slower than 20 ns
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The start now releases the ring on a falling reference edge, samples 5 ns later and loads targets
+and words on the next two rising edges, so the first locked reference edge comes 34.3 ns after the
+release (runs/loop_start_tt.txt), against an aim of 20 ns. The flying adder takes targets and words
+in two load pulses a reference cycle apart. A load that writes both in one pulse would bring the
+start to about 25 ns. Still open.
+
+Quiet deck before the release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the ring's release the deck ran at 11 to 12 s of CPU a simulated ns, because the 16 ps step
+cap holds over about 6,000 devices even with the ring stopped. Two cycles of the start synchroniser
+waited for the reset synchroniser. The start synchroniser now takes the raw reset, which saves
+20 ns of the deck.
+
+Behavioural lock judged on a whole-tap step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At N = 182 over 60 cycles the behavioural loop's phase stepped by whole taps, and its drift came out
+at 1.001 taps against the limit of 1, so a locked loop was judged unlocked. The settling run now
+takes 80 cycles, over which the drift is 0.000.
+
+Unknown TDC word at the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the start targets taken combinationally from the TDC hold register, the reset test saw unknown
+values on the increments before start. The start values are now zero outside the two load steps.
+
+Retimed words broke the path offsets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first retiming of the increments still formed path A's and QB's sums from the word two stages
+back, and the RTL bench reported offsets off by 1/16 tap. The sums now use the newest earlier word.
