@@ -417,3 +417,47 @@ its transition, the retimed words and a prefix adder.
      - Minor
      - No pulse generator is used.
      - None needed.
+
+A third reviewer read the flying adder as built (the toggle flop's transitions clocking the
+paths, a replica timing the gate hold, the retimed words and the prefix adder), again with
+Liberty tables and small bit-level models and no transistor simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - H1
+     - By the Liberty tables the replica releases the gate hold 0.08 to 0.25 ns after the next
+       target's lap tap at tt and 300 MHz (words below about 32), inside the gate flops' recovery
+       and removal window; at slow and 300 MHz the match itself settles 1.3 to 1.7 ns late.
+     - Critical
+     - Not fixed. The split of each path into two sub-paths (F2) gives 4 CN - 7 taps and closes
+       it at tt and at slow and 300 MHz on paper. Open.
+     - Open-loop bench at tt, word 30.5, all four paths: 64 of 64 edges on target
+       (runs/fa_dco_walk_both_tt.txt), so the transistors have more margin than the tables at
+       that word; the margin itself was not measured, and words near 29.5 and slow were not run
+       with this hold.
+   * - H2
+     - Path A's gate flops were held from run rising until B's first edge, so A missed its first
+       target at tt for words below 37.7.
+     - Moderate
+     - Path A's hold takes its armed clock (clkn and armed) instead of clkn.
+     - Open-loop bench at tt, all four paths (runs/fa_dco_walk_both_tt.txt).
+   * - H3
+     - The seen flop sampled the settled copy after the other path's edge at words below 24.6 at
+       tt, and the hold was then lost every period.
+     - Moderate
+     - The seen flop copies the replica toggle itself.
+     - As H2. Not run at words below 24.6.
+   * - H4
+     - The gate opens about 10 taps after its lap tap, leaving 2.6 taps before the tree output rises
+       for targets 4 taps after their lap tap.
+     - Minor
+     - None beyond the NOR4 and NAND2 gate; the measured margins stand.
+     - Measured at tt: at least 3.74 taps after the tree output falls and 5.98 before it rises over
+       all 32 target taps (runs/fa_dco_walk_both_tt.txt).
