@@ -252,7 +252,9 @@ a reading of the plan for the remaining work.
      - The transistor run starts in lock, holds at least 4 reference cycles, takes a 2% reference
        frequency step and runs 8 cycles more. The start releases the ring on a falling reference
        edge and samples 5 ns later.
-     - @L7
+     - Start runs at tt: first locked reference edge 34.3 ns after the release, 6.06 GB peak
+       (runs/loop_start_tt.txt). The 180 ns run with the step was cut by the 75-minute bench
+       limit before its end (runs/loop_tt_partial.txt), so it is not in CI yet.
    * - L8
      - TDC half-tap boundaries moved by up to 0.68 tap.
      - Moderate
@@ -277,12 +279,14 @@ a reading of the plan for the remaining work.
      - The quadrature clock stalled after 19 periods in the same trial.
      - Serious
      - The fast adder of L5 and the retimed words of L4; the cause was not isolated in that run.
-     - @L10
+     - Open-loop bench at tt with all four paths: 32 of 32 quadrature edges on target
+       (runs/fa_dco_walk_both_tt.txt). At slow the quadrature pair failed from its first edge
+       (runs/fa_dco_walk_both_slow.txt), cause not found. The closed loop has not completed a run.
    * - W1
      - CI could not fit its time with the loop and clock benches at every corner.
      - Serious
-     - A start of about 35 ns, the transistor deck at tt alone in CI for now, and heavy decks in
-       slots.
+     - A start of about 35 ns and heavy decks in slots. The transistor deck does not fit a CI run
+       yet (about 80 minutes at tt).
      - The CI time of this landing, in the README.
    * - W2
      - The extracted ring can fall out of the window of N.

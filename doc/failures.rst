@@ -345,10 +345,13 @@ would not fit in memory either. The sign-off bench therefore measures the ring o
 (the flying adder replaced by its tap loads) and runs the behavioural settling run at that
 corner, and ``make lock`` runs the whole deck outside CI.
 
-The deck now saves its eight probes alone (6.1 GB peak), starts in lock about 35 ns after the
-ring's release instead of 95 ns, and runs 4 locked reference cycles, a 2% reference step and 8
-cycles more, 180 ns in all, which fits CI at tt (runs/loop_tt.txt gives its CPU time). Slow and
-fast still run the behavioural settling run alone.
+The deck now saves its eight probes alone (about 7 GB peak), starts in lock about 35 ns after
+the ring's release instead of 95 ns, and runs 4 locked reference cycles, a 2% reference step and
+8 cycles more, 180 ns in all. With the repaired flying adder the deck runs at 20 to 33 s of CPU a
+simulated ns at tt, slower after the step, so the 180 ns take about 80 minutes. Its first
+complete run, in a clean-clone CI run, was cut by the bench's 75-minute limit before the end, so
+CI again runs the idle ring and the behavioural settling run alone, and ``make lock`` runs the
+whole deck. Still open.
 
 First transistor loop did not lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -500,3 +503,12 @@ Retimed words broke the path offsets
 
 The first retiming of the increments still formed path A's and QB's sums from the word two stages
 back, and the RTL bench reported offsets off by 1/16 tap. The sums now use the newest earlier word.
+
+Quadrature pair lost at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the open-loop bench at slow with all four paths at word 30.5, paths B and A held every target,
+but path QB's first edge came 256 taps early, one cycle of the 8-lap target count before its
+target, and the quadrature pair never recovered (runs/fa_dco_walk_both_slow.txt). The same case at
+tt put all 64 edges on target. The gate flops and holds of QB were not probed, so the cause is not
+found. Still open.

@@ -32,32 +32,42 @@ and its full output are in the file named under Run.
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | Tap spacing at tt / slow / fast | 56.13 / 70.66 / 43.85 ps | `make ring-record`, runs/ring_*.txt | schematic |
-| Tap spacing in the idle core (TDC and tree loads) at tt | 56.41 ps, 177.3 taps per reference | loop bench in `make test` | schematic |
-| Worst tap position error, 32 taps, tt | 0.0003 tap | runs/ring_tt.txt | schematic |
+| Worst tap position error, ring and taps alone, tt | 0.0003 tap | runs/ring_tt.txt | schematic |
+| Tap position error with the flying-adder trees on the taps, tt | -0.94 to +2.02 taps | runs/tdc_tt.txt | schematic |
 | Ring release from power-down | one wavefront at every corner and crossing | runs/ring_*.txt | schematic |
 | Ring and taps power at tt | 3.13 mW (1.49 ring, 1.64 taps) | runs/ring_tt.txt | schematic |
 | Driver duty into 0.5 pF at 300 MHz, tt | 50.00 % | runs/driver_tt.txt | schematic |
 | Driver power at tt | 0.67 mW | runs/driver_tt.txt | schematic |
-| TDC read rule, quarter-tap steps over two laps, tt | no lap error; 21 of 128 steps off by 0.68 tap | runs/tdc_tt.txt | schematic |
-| TDC power at tt | 0.99 mW | runs/tdc_tt.txt | schematic |
-| Flying adder open loop, word 30.3125, tt | 64 of 64 edges on target, 89.9 degrees, 52.05 % core duty | runs/fa_dco_w30p3125_tt.txt | schematic, taps from sources |
-| Flying adder power at tt | 2.63 mW | runs/fa_dco_w30p3125_tt.txt | schematic |
-| Loop bandwidth and peaking at tt | 3.44 MHz, 0.78 dB | runs/logic_model_tt.txt | bit-true model |
+| TDC read rule on clean taps, quarter-tap steps over two laps, tt | 0 of 254 steps off by more than half a tap, position within 0.38 tap | runs/tdc_tt_isolated.txt | schematic |
+| TDC read rule on clean taps, slow | 24 of 256 steps off, up to 0.87 tap | runs/tdc_slow_isolated.txt | schematic |
+| TDC read rule with the trees on the taps, tt | 28 of 254 steps off, position within 0.79 tap | runs/tdc_tt.txt | schematic |
+| TDC power at tt | 0.66 mW | runs/tdc_tt_isolated.txt | schematic |
+| Flying adder open loop on the ring and taps, word 30.5, tt | 64 of 64 edges of four paths on target, periods 60.73 to 61.22 taps, 88.4 degrees, 53.4 % core duty | runs/fa_dco_walk_both_tt.txt | schematic |
+| Flying adder power at tt, same run | 3.17 mW | runs/fa_dco_walk_both_tt.txt | schematic |
+| Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
+| Loop bandwidth and peaking at tt, 2.83 reference cycles of latency | 3.71 MHz, 0.80 dB | runs/logic_model_tt.txt | bit-true model |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
-| Behavioural settling at the corner's measured ring, tt | locked in 9 reference cycles | loop bench in `make test` | behavioural ring, flying adder and TDC, RTL |
-| Closed loop on transistors at tt | no lock: the first output period right, then path A 42 taps late and 256-tap periods | `make lock`, runs/loop_tt.txt | schematic |
+| Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
+| Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
+| Behavioural settling at the corner's measured ring, tt | locked in 7 reference cycles | loop bench in `make test` | behavioural ring, flying adder and TDC, RTL |
+| Closed loop on transistors at tt, start to 180 ns with a 2% reference step | not complete: cut by the 75-minute bench limit at about 130 ns of 180 | clean-clone CI run of this landing | schematic |
+| Closed loop on transistors at tt, earlier design | no lock: path A 42 taps late, then 256-tap periods | runs/loop_tt.txt | schematic |
 
 The specification's rows are judged by `signoff run signoff/letfa.toml`. None of them is met
-yet: each one stands in `signoff/pending` with its reason. The closed loop on transistors costs
-about 100 s of CPU to load and 13.5 s of CPU per simulated nanosecond at tt, so a start and a
-locked window of 16 reference cycles (280 ns) took 63 minutes of CPU and 11 GB, and it has not
-locked yet. The loop bench in sign-off therefore measures the ring on the idle core at each
-corner and runs the behavioural settling run at that ring's rate, and `make lock` runs the whole
-transistor deck outside CI.
+yet: each one stands in `signoff/pending` with its reason. In CI the loop bench measures the
+ring on the idle core at each corner and runs the behavioural settling run at that ring's rate.
+`make lock` goes on to the whole transistor deck at tt: it starts in lock from the preset codes,
+holds 4 reference cycles, steps the reference frequency by 2% and runs 8 cycles more, 180 ns in
+all, and reads every figure from the waveforms, not from the logic (count of clk edges in each
+reference cycle, sign of the correction, period jitter, power). The whole deck holds about 7 GB
+and takes one of three slots, so no more than three such decks run at once. With the repaired
+flying adder it runs at 20 to 33 s of CPU a simulated ns, about 80 minutes in all, so it does
+not run in CI yet. A clean-clone CI run with the settling run alone takes about 10 minutes.
 
 ## Use
 
-`make lock` runs the closed loop at the typical corner on transistors and prints its figures.
+`make lock` runs the closed loop at the typical corner on transistors and prints its figures
+as it goes (about 80 minutes of CPU and 7 GB).
 `make test` builds everything from source, runs the unit tests and runs the sign-off.
 
 The sign-off is the tool `signoff`, which the project needs on the machine. `make test` calls
@@ -67,28 +77,29 @@ row and part of the specification that is not met or not built yet.
 
 | Command | What it runs |
 |---|---|
-| `make lock` | closed loop on transistors at tt |
+| `make lock` | idle ring, behavioural settling and the whole transistor deck at tt |
 | `make test` | unit tests, then the whole sign-off |
 | `make behavioural` | closed loop with the behavioural ring and flying adder |
 | `make ring-bench` | ring and taps at one corner (`RING_CORNER=slow`) |
 | `make tdc-bench` | TDC read rule with the reference stepped by a quarter tap |
+| `make tdc-decode-test` | TDC decode in RTL against the Python decoder |
 | `make fa-bench` | flying adder open loop, every edge against the bit-true reference |
 | `make logic-test` | loop logic against the bit-true model, and the reset test |
 
-The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys and the sky130A
-kit in `$PDK_ROOT`. Python packages (numpy, pytest, matplotlib) go into `.venv`, as `.ci/run`
-shows.
+The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenSTA and the
+sky130A kit in `$PDK_ROOT`. Python packages (numpy, pytest, matplotlib) go into `.venv`, which
+`make test` and `make lock` create when it is missing.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells on nfet_01v8 and pfet_01v8 |
-| `spice/` | blocks above the leaf cells; the tree, path and flying adder are written by `tools/make_flying_adder.py` |
+| `spice/` | blocks above the leaf cells; the tree, path with its adder and flying adder are written by `tools/make_flying_adder.py` |
 | `rtl/` | loop logic in SystemVerilog |
 | `behavioural/` | Verilog-A ring and behavioural flying adder for the behavioural loop |
-| `benches/` | ngspice decks and the scripts that run them |
-| `letfa/` | measurement readers, the TDC decoder, the bit-true flying adder and loop model |
+| `benches/` | ngspice decks and the scripts that run them; the loop deck is `loop.sp` with `loop_core.sp` |
+| `letfa/` | measurement readers, the TDC decoder, the bit-true flying adder and loop model, the deck slots |
 | `tools/` | corner headers, the flying-adder netlist generator, the lock plot |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded results of benches run outside CI |
