@@ -348,10 +348,10 @@ corner, and ``make lock`` runs the whole deck outside CI.
 The deck now saves its eight probes alone (about 7 GB peak), starts in lock about 35 ns after
 the ring's release instead of 95 ns, and runs 4 locked reference cycles, a 2% reference step and
 8 cycles more, 180 ns in all. With the repaired flying adder the deck runs at 20 to 33 s of CPU a
-simulated ns at tt, slower after the step, so the 180 ns take about 80 minutes. Its first
-complete run, in a clean-clone CI run, was cut by the bench's 75-minute limit before the end, so
-CI again runs the idle ring and the behavioural settling run alone, and ``make lock`` runs the
-whole deck. Still open.
+simulated ns at tt, slower after the step, so the 180 ns take about 80 minutes. Its first run,
+in a clean-clone CI run, was cut by the bench's 75-minute limit at about 157 of 180 ns
+(runs/loop_tt_partial.txt), so CI again runs the idle ring and the behavioural settling run
+alone, and ``make lock`` runs the whole deck. Still open.
 
 First transistor loop did not lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -50,7 +50,7 @@ and its full output are in the file named under Run.
 | Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
 | Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
 | Behavioural settling at the corner's measured ring, tt | locked in 7 reference cycles | loop bench in `make test` | behavioural ring, flying adder and TDC, RTL |
-| Closed loop on transistors at tt, start to 180 ns with a 2% reference step | not complete: cut by the 75-minute bench limit at about 130 ns of 180 | clean-clone CI run of this landing | schematic |
+| Closed loop on transistors at tt, start to 180 ns with a 2% reference step | not complete: cut by the 75-minute bench limit at about 157 of 180 ns | runs/loop_tt_partial.txt | schematic |
 | Closed loop on transistors at tt, earlier design | no lock: path A 42 taps late, then 256-tap periods | runs/loop_tt.txt | schematic |
 
 The specification's rows are judged by `signoff run signoff/letfa.toml`. None of them is met
