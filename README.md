@@ -62,7 +62,7 @@ all, and reads every figure from the waveforms, not from the logic (count of clk
 reference cycle, sign of the correction, period jitter, power). The whole deck holds about 7 GB
 and takes one of three slots, so no more than three such decks run at once. With the repaired
 flying adder it runs at 20 to 33 s of CPU a simulated ns, about 80 minutes in all, so it does
-not run in CI yet. A clean-clone CI run with the settling run alone takes about 10 minutes.
+not run in CI yet. A clean-clone CI run with the settling run alone took 237 s on 8 cores.
 
 ## Use
 
