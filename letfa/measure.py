@@ -170,11 +170,7 @@ def lock_decision(phases_taps, window=16, spread=3.0, drift=1.0):
 def edges_per_cycle(ref_rises, clk_rises):
     """Return the number of clk rises in each whole reference cycle [ref[i], ref[i+1])."""
     ref = _edges(ref_rises, "reference rises", 2)
-    clk = np.asarray(clk_rises, dtype=float)
-    if clk.ndim != 1 or not np.all(np.isfinite(clk)):
-        raise ValueError("clk rises: expected a finite 1-D array")
-    if clk.size > 1 and np.any(np.diff(clk) <= 0):
-        raise ValueError("clk rises: edge times not strictly increasing")
+    clk = _edges(clk_rises, "clk rises", 0)
     return np.diff(np.searchsorted(clk, ref, side="left"))
 
 
