@@ -28,7 +28,9 @@ LOAD_AFTER = (0.8e-9, 2.0e-9)
 WORD_AFTER = 1.4e-9
 RUN_AFTER = 2.6e-9
 START_OFFSET = 22.25
-MAX_STEP = "16p"
+# simulator settings; the tolerance study (benches/tolerance.py) sets others through these
+OPTIONS = os.environ.get("LETFA_OPTIONS", "method=trap klu bypass=1")
+MAX_STEP = os.environ.get("LETFA_MAX_STEP", "16p")
 TDC_LOAD = "5f"
 COUNTER_RELEASE = 0.5e-9
 RUNT_EDGE = 5
@@ -262,7 +264,7 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
                  [f"{PATH[p]}.tree" for p in paths] + [f"{PATH['b']}.pclk"] +
                  [f"{PATH['b']}.t{i}" for i in range(4, 9)] + [f"{PATH['b']}.sum{i}" for i in range(12)])
     vectors = " ".join(f"v({s})" for s in saved)
-    lines += [".options method=trap klu bypass=1", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [f".options {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7", f"save {vectors} vfa#branch",
               f"tran 2p {stop:.4e} 0 {MAX_STEP}", "let ifa = -i(vfa)",
               f"wrdata {work / (name + '.txt')} {vectors} ifa", ".endc", ".end", ""]
@@ -371,6 +373,7 @@ def main():
     # plan the loads, run and increments in that frame
     plan = Plan(frame_time, frame_position, delta, args.case, args.periods)
     plan.paths = paths
+    plan.work = work
     try:
         predicted = plan.predict()
     except ValueError as error:
@@ -424,6 +427,7 @@ def analyse(table, stop, plan, vdd):
 
     # check every edge of the paths and of the clocks
     total_errors, checked, latency_all = 0, 0, []
+    edge_record, edge_paths = [], []
     margins = {}
     clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
                    "qa": ("clkq_core", False)}
@@ -443,6 +447,10 @@ def analyse(table, stop, plan, vdd):
                                          crossings(t, table[f"v({node})"], half, rising), expected, delta)
         total_errors += errors + clock_errors
         checked += latencies.size
+        edge_record.append(np.column_stack([[e.index for e in expected[:latencies.size]],
+                                            [e.tap for e in expected[:latencies.size]],
+                                            latencies / delta]))
+        edge_paths += [path] * latencies.size
         latency_all += list(latencies)
         taps = sorted({e.tap for e in expected})
         print(f"path {path} checked {latencies.size} edges on {len(taps)} taps, {errors} wrong, "
@@ -460,6 +468,11 @@ def analyse(table, stop, plan, vdd):
             if fall / delta < low[0]:
                 low[0], low[2] = fall / delta, path
             low[1] = min(low[1], rise / delta)
+    # every edge's latency after its tap, in taps, for comparing runs
+    with open(plan.work / "latencies.txt", "w") as record:
+        record.write("# path edge tap latency_taps\n")
+        for path, row in zip(edge_paths, np.concatenate(edge_record)):
+            record.write(f"{path} {int(row[0])} {int(row[1])} {row[2]:.5f}\n")
     print(f"edges_checked = {checked}")
     print(f"edge_errors = {total_errors}")
     latency_all = np.array(latency_all)

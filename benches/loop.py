@@ -149,7 +149,8 @@ def simulate(deck, folder, label, table_name, stop):
         print((folder / f"{label}.log").read_text(errors="replace")[-3000:])
         raise SystemExit(f"{label}: ngspice failed with status {process.returncode}")
     result = waveform.read_table(table)
-    if result["time"][-1] < stop * (1 - 1e-6):
+    # ngspice may end its last step a fraction of a picosecond short of the stop time
+    if result["time"][-1] < stop - 2e-12:
         raise SystemExit(f"{label}: the table ends at {result['time'][-1] * 1e9:.3f} ns, "
                          f"before {stop * 1e9:.3f} ns")
     return result, cpu, memory
@@ -253,13 +254,28 @@ def analyse(args, table, rises, step_edge):
     delta = float(laps[-1] - laps[0]) / (laps.size - 1) / TAPS
     figures["delta_ps"] = delta * 1e12
 
-    # three rising clk edges in every reference cycle once started
-    counts = measure.edges_per_cycle(ref[first:], clk)
-    counts_q = measure.edges_per_cycle(ref[first:], clkq)
-    print("clk rises in each reference cycle: " + " ".join(str(n) for n in counts))
-    print("clkq rises in each reference cycle: " + " ".join(str(n) for n in counts_q))
+    # Three rising edges of each clock in every reference cycle once started. In lock a clk
+    # rise sits next to each reference rise, so each cycle's window starts half an output
+    # period after the clock's own locked phase, where no rise is near; windows that end
+    # after the run are left out.
+    period = measure.mean_period_taps(clk, delta, start, step_time)
+
+    def count(rises, name):
+        phase = measure.reference_phase_taps(ref[first:step + 1], rises, delta)[:before].mean()
+        offset = (phase - period / 2) * delta
+        windows = ref[first:][ref[first:] + offset <= time[-1]]
+        counts = measure.edges_per_cycle(windows, rises, offset)
+        margin = measure.window_margin(windows, rises, offset) / delta
+        print(f"{name} rises in each reference cycle, counted from {offset / delta:.2f} taps "
+              f"after each reference rise: " + " ".join(str(n) for n in counts))
+        return counts, margin
+
+    counts, margin = count(clk, "clk")
+    counts_q, margin_q = count(clkq, "clkq")
+    figures["count_cycles"] = counts.size
     figures["count_ok"] = int(np.all(counts == 3))
     figures["count_q_ok"] = int(np.all(counts_q == 3))
+    figures["count_margin_taps"] = min(margin, margin_q)
 
     # the loop's correction after the step shortens the period
     late = (ref[-1 - args.correction_cycles], end)

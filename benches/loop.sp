@@ -79,18 +79,25 @@ adrive [d_incb11 d_incb10 d_incb9 d_incb8 d_incb7 d_incb6 d_incb5 d_incb4 d_incb
 set num_threads=1
 save v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply)
 let mark = report_step
+let writes = 0
 stop when time > $&mark
 tran 2p $&stop_time 0 16p
+set wr_singlescale
+set wr_vecnames
 while mark < stop_time
   echo "progress $&mark"
+  * every fourth pause, the waveforms so far, so that a run cut short still leaves a record
+  let writes = writes + 1
+  if writes = 4
+    wrdata loop_partial.txt v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply)
+    let writes = 0
+  end
   delete all
   let mark = mark + report_step
   stop when time > $&mark
   resume
 end
 echo "progress $&stop_time"
-set wr_singlescale
-set wr_vecnames
 wrdata loop.txt v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply)
 .endc
 .end

@@ -167,11 +167,33 @@ def lock_decision(phases_taps, window=16, spread=3.0, drift=1.0):
     return locked, details
 
 
-def edges_per_cycle(ref_rises, clk_rises):
-    """Return the number of clk rises in each whole reference cycle [ref[i], ref[i+1])."""
+def edges_per_cycle(ref_rises, clk_rises, offset=0.0):
+    """Return the number of clk rises in each reference cycle [ref[i] + offset, ref[i+1] + offset).
+
+    A locked loop holds a clk rise next to each reference rise, so the count is taken in
+    windows moved by offset (half an output period from the locked phase) to keep every
+    boundary between two clk rises.
+    """
     ref = _edges(ref_rises, "reference rises", 2)
     clk = _edges(clk_rises, "clk rises", 0)
-    return np.diff(np.searchsorted(clk, ref, side="left"))
+    if not np.isfinite(offset) or abs(offset) >= np.min(np.diff(ref)):
+        raise ValueError(f"window offset {offset:.4g} s is not inside a reference cycle")
+    return np.diff(np.searchsorted(clk, ref + offset, side="left"))
+
+
+def window_margin(ref_rises, clk_rises, offset=0.0):
+    """Return the smallest distance from a clk rise to a window boundary ref[i] + offset, in s.
+
+    Only rises inside the windows of edges_per_cycle count.
+    """
+    ref = _edges(ref_rises, "reference rises", 2)
+    clk = _edges(clk_rises, "clk rises", 1)
+    bounds = ref + offset
+    inside = clk[(clk >= bounds[0]) & (clk < bounds[-1])]
+    if inside.size == 0:
+        raise ValueError("no clk rise inside the counting windows")
+    after = np.searchsorted(bounds, inside, side="right")
+    return float(np.min(np.minimum(inside - bounds[after - 1], bounds[after] - inside)))
 
 
 def mean_period_taps(edge_times, delta, start, stop):

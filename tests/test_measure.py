@@ -8,6 +8,7 @@ import pytest
 from letfa.measure import (
     duty_cycle,
     edges_per_cycle,
+    window_margin,
     lock_decision,
     mean_period_taps,
     period_change_taps,
@@ -394,6 +395,47 @@ def test_edges_per_cycle_counts_an_edge_on_the_reference_rise_in_its_cycle():
 def test_edges_per_cycle_bad_input_fails(ref, clk):
     with pytest.raises(ValueError):
         edges_per_cycle(ref, clk)
+
+
+def test_edges_per_cycle_offset_keeps_aligned_edges_off_the_boundaries():
+    # clk rises 0.1 ns before each reference rise: a window starting at the reference rise
+    # loses the last one when the phase moves, a window half an output period on keeps it
+    ref = 10e-9 * np.arange(5)
+    clk = -0.1e-9 + 10e-9 / 3 * np.arange(1, 16)
+    late = clk + 0.2e-9 * (clk > 20e-9)
+    assert edges_per_cycle(ref, late).tolist() == [3, 3, 2, 3]
+    half = 10e-9 / 6
+    assert edges_per_cycle(ref, late, offset=half).tolist() == [3, 3, 3, 3]
+    assert edges_per_cycle(ref, late, offset=-half).tolist() == [2, 3, 3, 3]
+
+
+def test_edges_per_cycle_offset_moves_the_windows_the_right_way():
+    # one rise at 1.2: in the second window [1.0, 2.0) with no offset, in the first [0.5, 1.5)
+    # for +0.5, and in the second [0.5, 1.5) for -0.5, whose first window is [-0.5, 0.5)
+    assert edges_per_cycle([0.0, 1.0, 2.0], [1.2]).tolist() == [0, 1]
+    assert edges_per_cycle([0.0, 1.0, 2.0], [1.2], offset=0.5).tolist() == [1, 0]
+    assert edges_per_cycle([0.0, 1.0, 2.0], [1.2], offset=-0.5).tolist() == [0, 1]
+
+
+@pytest.mark.parametrize("offset", [1.0, -1.5, np.nan, np.inf])
+def test_edges_per_cycle_offset_outside_a_cycle_fails(offset):
+    with pytest.raises(ValueError):
+        edges_per_cycle([0.0, 1.0, 2.0], [0.5], offset=offset)
+
+
+def test_window_margin_known_answer():
+    ref = [0.0, 1.0, 2.0]
+    assert window_margin(ref, [0.3, 1.9]) == pytest.approx(0.1)
+    assert window_margin(ref, [0.45, 1.2], offset=0.4) == pytest.approx(0.05)
+    assert window_margin(ref, [0.8, 1.2], offset=0.4) == pytest.approx(0.2)
+    assert window_margin(ref, [0.7, 1.0], offset=0.4) == pytest.approx(0.3)
+
+
+def test_window_margin_bad_input_fails():
+    with pytest.raises(ValueError):
+        window_margin([0.0, 1.0], [1.5])
+    with pytest.raises(ValueError):
+        window_margin([0.0, 1.0], [0.5, 0.2])
 
 
 # period change after a step
