@@ -24,7 +24,9 @@ First review
      - Serious
      - Two interlocked quadrature trees (QA and QB), each with a whole period to re-select.
      - Clock bench at slow and at slow and cold, words for 300 and 378 MHz, all start fractions.
-       Not run yet: the clock bench is not built, and the transistor loop does not run in CI.
+       Not run yet: the clock bench is not built. At tt the transistor loop in CI gives 3 clkq
+       rises in each reference cycle and clkq 12.85 to 15.42 taps after clk against a quarter
+       period of 14.78 (runs/lock_tt.txt); no edge is checked against its target there.
    * - 2
      - A shared accumulator loads four selects from sums still settling, moving an edge by 32 taps.
      - Serious
@@ -67,6 +69,8 @@ First review
      - Time 2 ns of the whole deck first, and use the two-run scheme where 40 cycles take over 30 minutes.
      - Timed: about 100 s of CPU to load the whole deck and 13.5 s per simulated ns at tt, 63
        minutes for a 280 ns run, so even the two-run fallback exceeds a CI run (runs/loop_tt.txt).
+       With the repaired flying adder the 180 ns two-run deck took 4623 s of CPU at tt
+       (runs/lock_tt.txt) and runs in CI under a 105-minute bench limit.
    * - 9
      - The start-up checks could not fail, and failure never ended.
      - Serious
@@ -245,7 +249,9 @@ a reading of the plan for the remaining work.
      - Serious
      - The loop deck saves its eight probes alone, and every heavy bench takes one of three
        slots (lock files) before it runs.
-     - Peak memory of the 70 ns start runs at tt: 6.06 GB (runs/loop_start_tt.txt).
+     - Peak memory of the 70 ns start runs at tt: 6.06 GB (runs/loop_start_tt.txt). Tolerance
+       study on the open-loop flying adder at tt (runs/tolerance_tt.txt): no setting faster by more
+       than the runs' spread; the present setting is kept.
    * - L7
      - The loop bench in CI did not run the transistor deck, and the start took 95 ns.
      - Serious
@@ -254,7 +260,9 @@ a reading of the plan for the remaining work.
        edge and samples 5 ns later.
      - Start runs at tt: first locked reference edge 34.3 ns after the release, 6.06 GB peak
        (runs/loop_start_tt.txt). The 180 ns run with the step was cut by the 75-minute bench
-       limit before its end (runs/loop_tt_partial.txt), so it is not in CI yet.
+       limit before its end (runs/loop_tt_partial.txt); run alone by make lock it locked
+       (runs/lock_tt.txt: 3 clk rises in each of 11 cycles, correction of the right sign), and
+       the loop bench in CI runs it at tt.
    * - L8
      - TDC half-tap boundaries moved by up to 0.68 tap.
      - Moderate

@@ -351,7 +351,14 @@ the ring's release instead of 95 ns, and runs 4 locked reference cycles, a 2% re
 simulated ns at tt, slower after the step, so the 180 ns take about 80 minutes. Its first run,
 in a clean-clone CI run, was cut by the bench's 75-minute limit at about 157 of 180 ns
 (runs/loop_tt_partial.txt), so CI again runs the idle ring and the behavioural settling run
-alone, and ``make lock`` runs the whole deck. Still open.
+alone, and ``make lock`` runs the whole deck.
+
+A study of the simulator's tolerances on the open-loop flying-adder bench (runs/tolerance_tt.txt)
+found no faster setting: reltol of 2e-3 and 5e-3 and trtol of 15 left the CPU a simulated ns
+within 10% of the present setting, and dropping the 16 ps step limit made the run over five times
+slower.
+``make lock`` ran the whole deck to its end in 4623 s of CPU (runs/lock_tt.txt), so the loop bench
+in CI now runs it at tt under a 105-minute limit, and CI takes about 90 minutes.
 
 First transistor loop did not lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -376,6 +383,26 @@ of the edge pulse. In the open-loop bench on the real ring and taps at tt (runs/
 all 32 edges of paths B and A landed on their target taps, and with the tree output of path A
 pulled down during an edge (runs/fa_dco_runt_tree_tt.txt) the cut edge switched the toggle once and
 every later edge stayed on target.
+
+Lock run read as short
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-deck run to reach its stop time stopped in its own analysis: the table ended at
+180.4310 ns against a stop time of 180.4314 ns, and the check for a run cut short allowed only a
+millionth of the stop time. ngspice ends its last step a fraction of a picosecond early; the check
+now allows 2 ps, far below a tap.
+
+Clk rises counted across the reference edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run, read again, counted 3 3 3 3 2 3 ... clk rises in its reference cycles. In lock a
+clk rise sits about one tap before each reference rise, and windows that started at the
+reference rise put that rise on a boundary: the phase lag after the 2% step (2 to 5 taps a
+cycle) carried it into the next window. The output had lost no edge. Each clock's windows now
+start half an output period after its own locked phase, and the bench prints the nearest rise's
+distance to a boundary (7.98 taps in runs/lock_tt.txt). By the model the lag after a 2% step
+peaks near 30 taps, half an output period, so a run much longer after the step would need the
+windows to follow the phase.
 
 Taps bunch under the trees
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -23,3 +23,8 @@ fa-bench: netlists header
 	@status=0; for case in $(FA_CASES); do \
 		$(PYTHON) benches/dco.py $$case --corner $(FA_CORNER) || status=1; \
 	done; exit $$status
+
+# simulator settings against the present one on the walk case, two decks at a time
+.PHONY: tolerance-study
+tolerance-study: netlists header
+	$(PYTHON) benches/tolerance.py --corner $(FA_CORNER)

@@ -50,24 +50,30 @@ and its full output are in the file named under Run.
 | Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
 | Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
 | Behavioural settling at the corner's measured ring, tt | locked in 7 reference cycles | loop bench in `make test` | behavioural ring, flying adder and TDC, RTL |
-| Closed loop on transistors at tt, start to 180 ns with a 2% reference step | not complete: cut by the 75-minute bench limit at about 157 of 180 ns | runs/loop_tt_partial.txt | schematic |
+| Closed loop on transistors at tt, started in lock, 4 locked cycles, 2% reference step, 8 cycles | locked = 1: phase within 57.7 to 59.4 taps in lock, 3 clk and 3 clkq rises in each of 11 cycles, period 0.28 tap shorter after the step | `make lock`, runs/lock_tt.txt (and the loop bench in CI) | schematic |
+| Period jitter in that run, locked cycles | 2.49 taps peak to peak, of which the start's first period is 1.7 taps short; 1.19 taps after it | runs/lock_tt.txt | schematic |
+| Supply power in that run, locked cycles, logic not included | 9.41 mW | runs/lock_tt.txt | schematic |
+| Whole deck cost at tt, 180.4 ns | 4623 s of CPU, 6.88 GB | runs/lock_tt.txt | schematic |
+| Simulator tolerance study, open-loop flying adder, tt | no setting faster by more than 1%; reltol 2e-3 moves edges by at most 0.015 tap; no step limit is over five times slower | runs/tolerance_tt.txt | schematic |
+| Closed loop on transistors at tt, first cut of the whole deck in CI | cut by the 75-minute bench limit at about 157 of 180 ns | runs/loop_tt_partial.txt | schematic |
 | Closed loop on transistors at tt, earlier design | no lock: path A 42 taps late, then 256-tap periods | runs/loop_tt.txt | schematic |
 
-The specification's rows are judged by `signoff run signoff/letfa.toml`. None of them is met
-yet: each one stands in `signoff/pending` with its reason. In CI the loop bench measures the
-ring on the idle core at each corner and runs the behavioural settling run at that ring's rate.
-`make lock` goes on to the whole transistor deck at tt: it starts in lock from the preset codes,
-holds 4 reference cycles, steps the reference frequency by 2% and runs 8 cycles more, 180 ns in
-all, and reads every figure from the waveforms, not from the logic (count of clk edges in each
-reference cycle, sign of the correction, period jitter, power). The whole deck holds about 7 GB
-and takes one of three slots, so no more than three such decks run at once. With the repaired
-flying adder it runs at 20 to 33 s of CPU a simulated ns, about 80 minutes in all, so it does
-not run in CI yet. A clean-clone CI run with the settling run alone took 237 s on 8 cores.
+The specification's rows are judged by `signoff run signoff/letfa.toml`. Lock on transistors at
+tt (lock_tt) is met; every other row stands in `signoff/pending` with its reason. The loop bench
+measures the ring on the idle core at each corner and runs the behavioural settling run at that
+ring's rate; at tt it goes on to the whole transistor deck: it starts in lock from the preset
+codes, holds 4 reference cycles, steps the reference frequency by 2% and runs 8 cycles more,
+180 ns in all, and reads every figure from the waveforms, not from the logic (count of clk
+rises in each reference cycle, sign of the correction, period jitter, power). It prints
+`locked = 1` when the settling run locked and the count and the sign are right. The whole deck
+holds about 7 GB and takes one of three slots, so no more than three such decks run at once. It
+runs at 13 s of CPU a simulated ns before the ring's release and 20 to 32 s after it, about 77
+minutes in all, so a CI run takes about 90 minutes on 8 cores.
 
 ## Use
 
 `make lock` runs the closed loop at the typical corner on transistors and prints its figures
-as it goes (about 80 minutes of CPU and 7 GB).
+as it goes (about 80 minutes of CPU and 7 GB), as the loop bench does at tt in CI.
 `make test` builds everything from source, runs the unit tests and runs the sign-off.
 
 The sign-off is the tool `signoff`, which the project needs on the machine. `make test` calls
@@ -84,6 +90,7 @@ row and part of the specification that is not met or not built yet.
 | `make tdc-bench` | TDC read rule with the reference stepped by a quarter tap |
 | `make tdc-decode-test` | TDC decode in RTL against the Python decoder |
 | `make fa-bench` | flying adder open loop, every edge against the bit-true reference |
+| `make tolerance-study` | the flying-adder bench at five simulator settings, edges compared |
 | `make logic-test` | loop logic against the bit-true model, and the reset test |
 
 The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenSTA and the
