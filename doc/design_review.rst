@@ -31,8 +31,10 @@ First review
      - A shared accumulator loads four selects from sums still settling, moving an edge by 32 taps.
      - Serious
      - Each path keeps its own target register, advanced at its own edge; the word is double-buffered.
-     - Flying adder bench with the word toggled across 15.9375/16 and 31.9375/32. Not run yet;
-       only the steady 300 MHz word has run at tt (64 edges of four paths, none wrong).
+     - Flying adder bench with the word toggled across 15.9375/16 and 31.9375/32. Across
+       31.9375/32 at tt with all four paths: 5 of 64 edges one tap early, at edges 3 and 4,
+       cause not found (runs/fa_dco_toggle32_both_tt.txt). The steady 300 MHz word at tt put 64
+       edges of four paths on target. 15.9375/16 and slow not run.
    * - 3
      - Lap counters read while they change put R off by 32 taps every 14 to 32 cycles.
      - Serious
@@ -107,13 +109,16 @@ Second round
      - One double-buffered word cannot feed four adders loaded a quarter period apart.
      - Serious
      - Each path has its own word register, loaded at its own edge, and words come two periods ahead.
-     - Flying adder bench with the word toggled every period. Not run yet.
+     - Flying adder bench with the word toggled every period: across 31.9375/32 at tt with all
+       four paths, 5 of 64 edges one tap early (runs/fa_dco_toggle32_both_tt.txt); with the link
+       pair alone, 1 of 32 edges 0.6 tap early (runs/fa_dco_toggle32_link_tt.txt).
    * - 13
      - The lap selectors sampled the match before it settled, so edges landed 32 taps late.
      - Serious
      - Gate flops on taps 4 to 16 read counter 16, those on taps 20 to 0 read counter 0.
      - Flying adder bench at tt, word 30.3125: each path landed on 16 different taps with every
-       edge right. The walk over all 32 taps and the other corners not run yet.
+       edge right. The walk with all four paths at word 30.5, tt, put 64 of 64 edges on target
+       on 16 taps a path (runs/fa_dco_walk_both_tt.txt); the other corners not run yet.
    * - 14
      - The standing-fraction quadrature error reaches three quarters of a tap.
      - Serious

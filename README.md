@@ -44,6 +44,7 @@ and its full output are in the file named under Run.
 | TDC power at tt | 0.66 mW | runs/tdc_tt_isolated.txt | schematic |
 | Flying adder open loop on the ring and taps, word 30.5, tt | 64 of 64 edges of four paths on target, periods 60.73 to 61.22 taps, 88.4 degrees, 53.4 % core duty | runs/fa_dco_walk_both_tt.txt | schematic |
 | Flying adder power at tt, same run | 3.17 mW | runs/fa_dco_walk_both_tt.txt | schematic |
+| Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
 | Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
 | Loop bandwidth and peaking at tt, 2.83 reference cycles of latency | 3.71 MHz, 0.80 dB | runs/logic_model_tt.txt | bit-true model |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
