@@ -72,7 +72,8 @@ First review
      - Timed: about 100 s of CPU to load the whole deck and 13.5 s per simulated ns at tt, 63
        minutes for a 280 ns run, so even the two-run fallback exceeds a CI run (runs/loop_tt.txt).
        With the repaired flying adder the 180 ns two-run deck took 4623 s of CPU at tt
-       (runs/lock_tt.txt) and runs in CI under a 105-minute bench limit.
+       (runs/lock_tt.txt); in a clean-clone CI run it took 5506 s of CPU (the bench 95 minutes of
+       its 112-minute limit) and printed locked = 1.
    * - 9
      - The start-up checks could not fail, and failure never ended.
      - Serious

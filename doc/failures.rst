@@ -358,7 +358,8 @@ found no faster setting: reltol of 2e-3 and 5e-3 and trtol of 15 left the CPU a 
 within 10% of the present setting, and dropping the 16 ps step limit made the run over five times
 slower.
 ``make lock`` ran the whole deck to its end in 4623 s of CPU (runs/lock_tt.txt), so the loop bench
-in CI now runs it at tt under a 105-minute limit, and CI takes about 90 minutes.
+in CI now runs it at tt under a 112-minute limit; in a clean-clone CI run the deck took 5506 s
+of CPU and the whole CI run 5811 s.
 
 First transistor loop did not lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

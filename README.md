@@ -68,8 +68,9 @@ codes, holds 4 reference cycles, steps the reference frequency by 2% and runs 8 
 rises in each reference cycle, sign of the correction, period jitter, power). It prints
 `locked = 1` when the settling run locked and the count and the sign are right. The whole deck
 holds about 7 GB and takes one of three slots, so no more than three such decks run at once. It
-runs at 13 s of CPU a simulated ns before the ring's release and 20 to 32 s after it, about 77
-minutes in all, so a CI run takes about 90 minutes on 8 cores.
+runs at 13 s of CPU a simulated ns before the ring's release and 20 to 35 s after it: 4623 s of
+CPU in `make lock` and 5506 s in the clean-clone CI run, whose loop bench took 95 minutes of its
+112-minute limit and whose whole run took 5811 s (97 minutes) on 8 cores.
 
 ## Use
 
