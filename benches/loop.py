@@ -2,6 +2,7 @@
 """Closed loop on transistors"""
 
 import argparse
+import contextlib
 import os
 import resource
 import shutil
@@ -156,11 +157,14 @@ def simulate(deck, folder, label, table_name, stop):
     return result, cpu, memory
 
 
-def ring_taps(args, workdir):
-    """Measure taps per reference cycle on the idle core, for the preset codes."""
+def ring_taps(args, workdir, reserved=False):
+    """Measure taps per reference cycle on the idle core, for the preset codes.
+
+    reserved says that the caller already holds memory for a larger deck.
+    """
     folder = workdir / "idle"
     write_corner(args, folder)
-    with slots.slot("idle core"):
+    with contextlib.nullcontext() if reserved else slots.slot("idle core"):
         table, cpu, _ = simulate(BENCHES / "loop_idle.sp", folder, "idle", "idle.txt", 12e-9)
     rises = waveform.crossings(table["time"], table["v(tap0)"], args.vdd / 2)
     rises = rises[rises > args.measure_settle_ns * 1e-9]
@@ -355,10 +359,19 @@ def main():
         table = waveform.read_table(workdir / "deck" / "loop.txt")
         return report(args, table, rises, step_edge, workdir / "deck")
 
+    # Reserve the whole deck's memory before the idle ring, so that the shorter decks that start
+    # beside it queue behind the loop's critical path instead of ahead of it.
+    with slots.slot("whole deck") if whole else contextlib.nullcontext():
+        return run_bench(args, workdir, whole)
+
+
+def run_bench(args, workdir, whole):
+    """Idle ring, settling run and, where asked, the whole deck."""
+
     # preset codes from the idle ring
     delta = None
     if args.taps is None:
-        args.taps, delta = ring_taps(args, workdir)
+        args.taps, delta = ring_taps(args, workdir, reserved=whole)
         print(f"idle ring: tap spacing {delta * 1e12:.3f} ps, {args.taps:.3f} taps per reference",
               flush=True)
     if args.preset is None:
@@ -380,15 +393,14 @@ def main():
         print(f"the whole transistor deck does not run at {args.corner}", flush=True)
         return 0
 
-    # whole deck, one of the heavy-deck slots
+    # whole deck, in the memory reserved above
     folder = workdir / "deck"
     write_corner(args, folder)
     rises, step_edge, stop = write_whole_deck(args, folder)
     print(f"whole deck: reference step of {args.step:.0%} at {rises[step_edge] * 1e9:.3f} ns, "
           f"{args.locked_cycles} locked cycles planned before it and {args.after_cycles} after",
           flush=True)
-    with slots.slot("whole deck"):
-        table, cpu, memory = simulate(BENCHES / "loop.sp", folder, "loop", "loop.txt", stop)
+    table, cpu, memory = simulate(BENCHES / "loop.sp", folder, "loop", "loop.txt", stop)
     print(f"cpu_s = {cpu:.0f}")
     print(f"memory_gb = {memory:.2f}")
     if args.stop_ns:

@@ -166,8 +166,11 @@ These cases came from a further reading of the plan, with no simulation.
    * - R2
      - A 2% frequency step trips loss of lock and restarts the clock.
      - Serious
-     - A large phase error clears only the locked flag; restart only on a clamp or after a long time.
-     - Not built yet: this version has no loss-of-lock restart at all.
+     - A large phase error clears only the locked flag; the measurement restarts only on a clamp or
+       after 512 samples out of lock. In the bit-true model a 2% step stays out of lock for at most
+       294 samples over N = 100 to 340 (runs/logic_timeout.txt).
+     - Logic bench (runs/logic_bench.txt): the 2% step relocks without a restart after 230 cycles
+       at N = 177 and 259 at N = 340. Not run on transistors.
    * - R3
      - A missed first target leaves clkq at the wrong phase for good.
      - Serious
@@ -177,15 +180,19 @@ These cases came from a further reading of the plan, with no simulation.
    * - R4
      - Known 2-tap periods near multiples of 3 break the period jitter limit.
      - Serious
-     - Still open.
-     - Bit-true sweep of N across multiples of 3. Not run yet.
+     - A word rule keeps the word on two codes 0.02 from a multiple of 3, but not at 0.005 to
+       0.01. Still open.
+     - Bit-true sweep of N in steps of 0.002: 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012
+       below a multiple of 3 (runs/model_sweep_n.txt). RTL sweep of 40 values
+       (runs/logic_word_rule.txt). Three logic-bench cases fail and stay in.
    * - R5
      - A ring that starts in a higher mode is refused but never restarted.
      - Serious
      - The power-down devices force a pattern with exactly one edge in the ring.
      - Ring bench: release from power-down with no initial conditions, one wavefront at every
-       corner and crossing, and one fixed-seed mismatch sample at tt. The retry after an unclean
-       code is not built yet.
+       corner and crossing, and one fixed-seed mismatch sample at tt. The sequencer retries with
+       the ring powered down after an unclean code: in the logic bench a first start with three
+       wavefronts is refused and the loop locks at cycle 78 (runs/logic_bench.txt).
 
 Review of the first landing
 ---------------------------
@@ -479,3 +486,72 @@ Liberty tables and small bit-level models and no transistor simulation.
      - None beyond the NOR4 and NAND2 gate; the measured margins stand.
      - Measured at tt: at least 3.74 taps after the tree output falls and 5.98 before it rises over
        all 32 target taps (runs/fa_dco_walk_both_tt.txt).
+
+Review of the gated tap selection
+---------------------------------
+
+The transmission-gate trees hang their inner nodes on whichever taps they select, which moved tap
+edges by up to 2 taps in the open-loop bench (row fa.tree_tap_loading of the open items). A
+one-hot AND-OR selector was proposed in their place: a minimum-size NAND3 on every tap, enabled by
+predecoded select lines, then NAND4, NOR2, NAND2 and NOR2 cells, so that every tap sees the same
+gate load and only the selected chain switches. A reviewer who had only the requirements and the
+proposal worked it through with small decks of kit cells at the three corners (tap buffers from
+pulse sources, the other paths and the TDC as fixed loads). The selector is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - S1
+     - The kit's NAND4, NOR2 and NAND2 cells are faster on some pins than on others, and each
+       target uses its own set of pins. Tap to output ran from 293.4 ps (target 20) to 335.4 ps
+       (target 11) at tt, 0.74 tap, and 0.83 and 0.89 tap at slow and fast. Targets 2 CN apart then
+       give period errors of 0.92 to 1.40 taps peak to peak, against 1.5 for all deterministic
+       jitter.
+     - Blocking
+     - Combining gates drawn as own leaf cells with split stacks, every input in both stack
+       positions (46 transistors more a path).
+     - Reviewer's deck at tt: spread 3.6 ps (0.06 tap), rise 251 ps. All 32 targets at slow and
+       fast not run.
+   * - S2
+     - The proposal counted four gate delays (3.2 taps); there are five. The measured mean is 5.60
+       taps at tt, 6.32 at slow and 6.02 at fast, no shorter than the present tree.
+     - Minor
+     - The gate flop taps stay as they are. With the measured delays the gate opens 1.70, 2.37 and
+       2.04 taps beyond the 3-tap rule before the output rises, and over 6 taps after it falls.
+     - Reviewer's decks. With the split-stack gates the margin at tt falls to about 0.94 tap;
+       fast is to be rerun with them.
+   * - S3
+     - At slow and 378 MHz the predecode lines (NOR3 into four NAND3 inputs) take 0.50 ns, and
+       select to settled output takes up to 1.22 ns against 0.95 ns for the present tree, which
+       leaves 0.13 ns of the 2.0 ns re-select budget.
+     - Major
+     - Predecode with size-2 NOR gates or a NAND and inverter, and recompute the re-select budget
+       with the real target register at slow.
+     - Not run.
+   * - S4
+     - The proposal's power saving (0.38 mW) leaves the loop at 9.03 mW. Measured a path at tt,
+       the present tree draws 0.276 mW (its inner nodes are 4.6 fF, not 3) and the selector
+       0.117 mW, so four paths save about 0.64 mW.
+     - Minor
+     - Budget with the measured figures and confirm in the closed loop at tt.
+     - Reviewer's deck at tt. The closed loop not run.
+   * - S5
+     - The four selectors take 1,392 transistors against 656, and the disabled NAND3s switch on
+       every ring cycle: 17.6 CPU-s a path against 4.8 over 9.6 ns, about 5.4 CPU-s more for each
+       simulated ns of the whole deck, 9 CPU-minutes a corner.
+     - Major
+     - Measure the whole deck's CPU at tt before landing and budget CI for it.
+     - Not run.
+
+The same decks showed the proposal holding where it was meant to: five inverting levels on tap
+j + 16 give tap j, an enabled NAND3 moves its tap buffer's edge by 0.74 ps at tt (at most about
+0.05 tap with all four paths), and the predecode breaks before it makes, so with no NAND enabled
+the output sits high for up to 445 ps at slow, which is harmless while the gate is closed. A select
+that changes other than after the path's own edge could make a false edge with the gate open, so
+the selects must change only then. Slow and cold, and fast and hot at low supply, were not run.

@@ -540,3 +540,119 @@ but path QB's first edge came 256 taps early, one cycle of the 8-lap target coun
 target, and the quadrature pair never recovered (runs/fa_dco_walk_both_slow.txt). The same case at
 tt put all 64 edges on target. The gate flops and holds of QB were not probed, so the cause is not
 found. Still open.
+
+Word rule held back a drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first word rule centred its two-code window on the integral. At the onset of a ring drift the
+control sat 0.3 code above the integral, the window held the word back, and the phase error
+reached 2.3 taps at tt in the logic bench. The window's base now moves by a code whenever the
+residue holds back more than one code.
+
+Pausing the word rule kicked the phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rule paused whenever the phase error exceeded 2 taps, every pause re-seeded the base and
+dumped up to 4 codes of residue into the word, a kick of 1.6 taps at the onset of a drift. The rule
+now stays on for as long as the loop is locked.
+
+Drift gain against peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A drift integrator gain of 1/64 of Ki held the 1% drift at tt but raised the closed-loop peaking to
+1.57 dB in the z-domain model (runs/logic_timeout.txt), over the 1.5 dB limit. The gain is 3/256 of
+Ki (1.27 dB). With it the drift case at N = 294 still reaches a 16-cycle mean phase error of
+1.25 taps against 1 tap (runs/logic_bench.txt), and no gain inside the peaking limit brings N = 340
+under 1.10 taps. Still open.
+
+Three codes near multiples of 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Within about 0.01 of a multiple of 3 the TDC's slow sawtooth carries the control across a code for
+tens of cycles, and the word sits on three codes (runs/logic_word_rule.txt: with the rule, 10 of 40
+values of N sit on one code, 10 on two and 20 on three; without it 30 sit on three). A residue deep
+enough to absorb the sawtooth made the drift case worse, up to 7 codes at N = 179.995. The rule
+mends N at 0.02 from the multiple but not at 0.005 to 0.01. Still open.
+
+Phase read off the output edges under a frequency change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench first judged the drift case on the output edge nearest each reference edge. Under a
+frequency change that edge moves by the number of periods from the logic's sample times the change
+of period, so the bench saw an error that the loop did not have. The drift check now reads the
+loop's own phase error. Note that after a step or a drift the output phase settles about twice the
+change of period away from its earlier value.
+
+Clamp above the lowest frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dco bench gave f_min of 228.67, 229.41 and 228.01 MHz at tt, slow and fast against 228. The
+largest word was N/4.56 rounded down to a sixteenth with N rounded to a whole tap (38.8125 against
+38.864 at tt), which already sits at 228.2 to 228.5 MHz before the flying adder's own period error
+of -0.27 to +0.19 tap. The clamp is now N/7.6 to N/4.5 in the RTL and the model, about 1% outside
+the range at each end, and the dco bench then gives 225.42 to 225.77 MHz at the three corners
+(runs/dco_clamp_check.txt).
+
+Smallest word missed at tt and slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the smallest word the link pair lost targets: at tt path A's gate flop was clocked 39.9 taps
+after the previous target and its edge did not come, and at slow clk_core made no edge for 11.18 ns
+(runs/dco_tt.txt, runs/dco_slow.txt). The gate hold releases later than the 38 taps that the
+bit-true reference allows, which is review H1 with F2 and F3. The split into two sub-paths is not
+built. Still open.
+
+Upper bound read as a frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For a word whose periods did not finish before the run ended, the range reader first printed
+count/(end - first rise), 625.75 MHz on the fault run, which would have met the f_max row. That
+expression only bounds the frequency from above. The bench now prints (count + 1)/(end - first
+rise) as a bound and says so, and a test covers it.
+
+Second edge missed at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clock bench at slow (N = 141, a 47-tap period) every path made its first edge and no other.
+From a target tap to the settled match of the next target took 2.88 ns (40.6 taps), and the next
+gate flop clocks 40 to 43 taps after the target, so the flop read no match and the path waited a
+whole count of laps (runs/clock_slow.txt). Registering the wanted-lap and group bits with the
+target (review L3) is the fix. Still open.
+
+Falling edges late in both pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clk_core stays high 42 to 58 ps and clkq_core 92 to 99 ps longer than their targets give, so
+duty_clkq came out at 52.52% at tt and 52.80% at fast and duty_clk at 52.20% at fast; the drivers
+add under 15 ps (runs/clock_tt.txt, runs/clock_fast.txt). The toggle flop's fall path is slower
+than its rise. Still open.
+
+Tree latency under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With mismatch seed 1 at tt, QB's tree output rose 427 ps after tap 27 against 391 ps for taps 5
+and 0, 0.64 tap late, and the clock bench failed its edge check (runs/clock_tt_mismatch.txt). The
+tap's own rise was measured, so the 36 ps lie inside the tree. Not mended.
+
+Random jitter at slow
+~~~~~~~~~~~~~~~~~~~~~
+
+The model bench gives 15.54 ps at slow against 15: the TDC's quantization wanders by 14.6 ps at
+N = 141.999 and the ring's device noise adds 5.35 ps (runs/model_slow.txt). At slow and fast the
+half-tap flops switch one quarter-tap grid step after the full-tap flops, so the two codes do not
+interleave evenly. Still open.
+
+TDC bench at the wrong tap spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench first ran the TDC read rule at slow with the deck's own 55 ps spacing and got 81
+read errors and 16.9 ps. Changing only the spacing then made the reference walk irregular and
+understated the whole-tap fault. The deck now takes the corner's spacing and a reference period
+stretched to match, so the walk stays on a quarter-tap grid.
+
+Ring period against the time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the ring's period is 1795.6 ps with a 4 ps step limit and 1801.5 ps with 12 ps. An early
+model bench timed the ring at one step and kicked it at the other, so its kicks covered only 86% of
+the cycle. Both runs now use 12 ps. The 0.3% also applies to the tap spacings in the results.

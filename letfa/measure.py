@@ -234,3 +234,23 @@ def taps_reached(edge_times, tap0_rises, taps=32):
     angle = 2 * np.pi * (position % 1.0)
     fraction = (np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)) % 1.0
     return np.rint(position - fraction).astype(int) % taps
+
+
+def placed_edges(positions, tap_errors, latency_taps=0.0):
+    """Return edge positions in taps: each whole-tap ring position plus its tap's error and a latency.
+
+    tap_errors[k] is the mean position error of tap k in taps, over one lap of the ring.
+    """
+    positions = np.asarray(positions)
+    errors = np.asarray(tap_errors, dtype=float)
+    if positions.ndim != 1 or positions.size == 0:
+        raise ValueError(f"expected a 1-D array of positions, got shape {positions.shape}")
+    if not np.issubdtype(positions.dtype, np.integer):
+        raise ValueError("positions must be whole taps")
+    if errors.ndim != 1 or errors.size < 2:
+        raise ValueError(f"expected the errors of at least 2 taps, got shape {errors.shape}")
+    if not np.all(np.isfinite(errors)) or not np.isfinite(latency_taps):
+        raise ValueError("NaN or infinite tap error or latency")
+    if np.any(np.diff(positions) <= 0):
+        raise ValueError("positions not strictly increasing")
+    return positions + errors[positions % errors.size] + float(latency_taps)

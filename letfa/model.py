@@ -41,8 +41,11 @@ def quarter(word):
 
 
 def word_bounds(taps_per_reference):
-    """Clamp of the applied word, N/7.56 to N/4.56, in sixteenths of a tap."""
-    return (taps_per_reference * 2167) >> 10, (taps_per_reference * 3593) >> 10
+    """Clamp of the applied word, N/7.6 to N/4.5, in sixteenths of a tap.
+
+    Both ends sit about 1% outside 228 to 378 MHz, so the quantized end words still reach the range.
+    """
+    return (taps_per_reference * 2155) >> 10, (taps_per_reference * 3641) >> 10
 
 
 def tdc_sample(position):
@@ -128,11 +131,12 @@ class Loop:
     sample to updating the filter (2 in the RTL), which sets the latency in steps of one
     output period: 2.83 reference cycles in lock with 2, one third more or less per edge.
     The logic retimes the increments, so every path loads each one a whole output period after
-    its first edge following the clk_core edge that decided it.
+    its first edge following the clk_core edge that decided it. tdc maps a ring position to
+    the TDC's reading in half taps (default: the ideal TDC).
     """
 
     def __init__(self, taps_per_cycle, preset, cfg_n, start_position=0.0, edge_delay=3.0,
-                 update_edges=2):
+                 update_edges=2, tdc=None):
         self.ring = Ring(taps_per_cycle, start_position)
         self.preset = int(preset)
         self.cfg_n = int(cfg_n)
@@ -145,10 +149,11 @@ class Loop:
         if not 1 <= self.update_edges <= 4:
             raise ValueError(f"update_edges {update_edges} out of range 1 to 4")
         self.low, self.high = word_bounds(self.cfg_n)
+        self.tdc = tdc or tdc_sample
 
     # start sequence in the reference domain
     def start(self):
-        sample = tdc_sample(self.ring.rising[0])
+        sample = self.tdc(self.ring.rising[0])
         self.first_position = (8 * sample + FRACTION * START_DELAY * self.cfg_n
                                + self.preset) % POSITION_MODULUS
         target_b = self.first_position % TARGET_MODULUS
@@ -221,7 +226,7 @@ class Loop:
             k = self.ring.last_falling(position)
             run.hold_margin.append(position - self.ring.falling[k])
             run.sample_cycle.append(k)
-            self.sample = (tdc_sample(self.ring.rising[k]), self.period_sum, self.word_now)
+            self.sample = (self.tdc(self.ring.rising[k]), self.period_sum, self.word_now)
             self.period_sum = 2 * self.word_now
         else:
             self.period_sum += 2 * self.word_now
@@ -302,14 +307,14 @@ def ring_cycles(taps, cycles, drift=0.0, step=0.0, step_cycle=None):
 
 
 def simulate(taps, cycles=200, preset=None, cfg_n=None, start_position=0.0, drift=0.0,
-             step=0.0, step_cycle=None, edge_delay=3.0, update_edges=2):
+             step=0.0, step_cycle=None, edge_delay=3.0, update_edges=2, tdc=None):
     """Run the closed loop for a ring of N taps per reference cycle; returns a LoopRun."""
     per_cycle = ring_cycles(taps, cycles + 2, drift, step, step_cycle)
     if cfg_n is None:
         cfg_n = int(round(taps))
     if preset is None:
         preset = int(round(FRACTION * taps / 6))
-    loop = Loop(per_cycle, preset, cfg_n, start_position, edge_delay, update_edges)
+    loop = Loop(per_cycle, preset, cfg_n, start_position, edge_delay, update_edges, tdc)
     return loop.run(4 * cycles)
 
 

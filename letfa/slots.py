@@ -1,57 +1,149 @@
-"""Slots for heavy decks"""
+"""Memory slots for heavy decks"""
 
 import contextlib
 import fcntl
+import json
 import os
 import time
 from pathlib import Path
 
-SLOTS = 3
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "slots"
+
+# Room left outside the ledger for the build, Python, signoff and the light decks
+RESERVE_GB = 5.5
+
+# peak memory of each heavy deck as measured, rounded up
+DECK_GB = {"whole deck": 7.5, "clock deck": 7.0, "range": 4.5, "idle core": 2.0, "model": 2.0}
 
 
 def folder():
     return Path(os.environ.get("LETFA_SLOTS", FOLDER))
 
 
-def try_slot(count=SLOTS, directory=None):
-    """Take a free slot and return its open lock file, or None when all are taken."""
-    if count < 1:
-        raise ValueError(f"need at least one slot, got {count}")
-    directory = Path(directory or folder())
-    directory.mkdir(parents=True, exist_ok=True)
-    for index in range(count):
-        handle = open(directory / f"slot{index}.lock", "a+")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
+def machine_gb(meminfo="/proc/meminfo"):
+    """Return the machine's memory in GB from /proc/meminfo."""
+    with open(meminfo) as handle:
+        for line in handle:
+            if line.startswith("MemTotal:"):
+                return int(line.split()[1]) / 1e6
+    raise ValueError(f"no MemTotal line in {meminfo}")
 
-        # note the holder for whoever waits
-        handle.seek(0)
-        handle.truncate()
-        handle.write(f"{os.getpid()}\n")
-        handle.flush()
-        return handle
-    return None
+
+def budget_gb():
+    """Memory that heavy decks may hold at once: LETFA_MEMORY_GB, or the machine less a reserve."""
+    if "LETFA_MEMORY_GB" in os.environ:
+        budget = float(os.environ["LETFA_MEMORY_GB"])
+    else:
+        budget = machine_gb() - RESERVE_GB
+    if not budget > 0:
+        raise ValueError(f"memory budget must be positive, got {budget} GB")
+    return budget
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _read(path):
+    if not path.exists() or path.stat().st_size == 0:
+        return {"next": 0, "waiting": [], "holding": []}
+    state = json.loads(path.read_text())
+    for key in ("next", "waiting", "holding"):
+        if key not in state:
+            raise ValueError(f"slot ledger {path} has no '{key}'")
+    return state
+
+
+def _write(path, state):
+    path.write_text(json.dumps(state))
 
 
 @contextlib.contextmanager
-def slot(label, count=SLOTS, directory=None, poll=2.0):
-    """Hold one of count slots while a heavy deck runs, waiting for one to free.
+def _gate(directory):
+    with open(directory / "gate.lock", "a+") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
 
-    The kernel drops a flock when its holder exits, so a crashed run never keeps a slot.
+
+def _tidy(state):
+    """Drop the entries of processes that have ended, so a crashed run frees its memory."""
+    for key in ("waiting", "holding"):
+        state[key] = [entry for entry in state[key] if _alive(entry["pid"])]
+    return state
+
+
+def request(label, gigabytes, directory, budget):
+    """Queue a request and return its ticket."""
+    with _gate(directory):
+        ledger = directory / "ledger.json"
+        state = _tidy(_read(ledger))
+        ticket = state["next"]
+        state["next"] = ticket + 1
+        state["waiting"].append({"ticket": ticket, "pid": os.getpid(), "gb": gigabytes,
+                                 "label": label})
+        _write(ledger, state)
+    return ticket
+
+
+def try_take(ticket, directory, budget):
+    """Take the memory of a queued ticket when it heads the queue and fits the budget."""
+    with _gate(directory):
+        ledger = directory / "ledger.json"
+        state = _tidy(_read(ledger))
+        mine = [entry for entry in state["waiting"] if entry["ticket"] == ticket]
+        if not mine:
+            raise ValueError(f"ticket {ticket} is not queued in {ledger}")
+        head = min(entry["ticket"] for entry in state["waiting"])
+        held = sum(entry["gb"] for entry in state["holding"])
+        if ticket != head or held + mine[0]["gb"] > budget:
+            _write(ledger, state)
+            return False
+        state["waiting"].remove(mine[0])
+        state["holding"].append(mine[0])
+        _write(ledger, state)
+        return True
+
+
+def release(ticket, directory):
+    with _gate(directory):
+        ledger = directory / "ledger.json"
+        state = _read(ledger)
+        for key in ("waiting", "holding"):
+            state[key] = [entry for entry in state[key] if entry["ticket"] != ticket]
+        _write(ledger, state)
+
+
+@contextlib.contextmanager
+def slot(label, gigabytes=None, directory=None, budget=None, poll=2.0):
+    """Hold memory for a heavy deck while it runs, queueing first come, first served.
+
+    A large request at the head of the queue holds back smaller ones behind it, so the whole
+    loop deck is never starved by a stream of shorter decks.
     """
-    handle = try_slot(count, directory)
-    if handle is None:
-        print(f"{label}: waiting for one of {count} heavy-deck slots in {directory or folder()}",
-              flush=True)
-        while handle is None:
-            time.sleep(poll)
-            handle = try_slot(count, directory)
-    print(f"{label}: took heavy-deck slot {Path(handle.name).stem}", flush=True)
+    gigabytes = DECK_GB.get(label, DECK_GB["whole deck"]) if gigabytes is None else gigabytes
+    budget = budget_gb() if budget is None else budget
+    if not 0 < gigabytes <= budget:
+        raise ValueError(f"{label}: {gigabytes} GB does not fit a budget of {budget:.1f} GB")
+    directory = Path(directory or folder())
+    directory.mkdir(parents=True, exist_ok=True)
+
+    ticket = request(label, gigabytes, directory, budget)
     try:
-        yield Path(handle.name)
+        if not try_take(ticket, directory, budget):
+            print(f"{label}: waiting for {gigabytes} GB of the {budget:.1f} GB for heavy decks "
+                  f"in {directory}", flush=True)
+            while not try_take(ticket, directory, budget):
+                time.sleep(poll)
+        print(f"{label}: took {gigabytes} GB of the {budget:.1f} GB for heavy decks", flush=True)
+        yield ticket
     finally:
-        handle.close()
+        release(ticket, directory)

@@ -1,7 +1,7 @@
 # Behavioural closed loop
 
 BEHAVIOURAL_PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON))
-BEHAVIOURAL_LOGIC := behavioural/letfa_fa_tdc.v rtl/letfa_ctrl.sv rtl/letfa_tdc_decode.sv
+BEHAVIOURAL_LOGIC := behavioural/letfa_fa_tdc.v $(filter-out rtl/letfa_ctrl_cosim.sv,$(wildcard rtl/*.sv))
 
 # compile the ring model
 build/letfa_ring.osdi: behavioural/letfa_ring.va

@@ -28,3 +28,23 @@ fa-bench: netlists header
 .PHONY: tolerance-study
 tolerance-study: netlists header
 	$(PYTHON) benches/tolerance.py --corner $(FA_CORNER)
+
+# Period against word over the clamp at each corner, recorded in runs/, then the gains and the
+# plot. Each corner holds a heavy-deck slot for about 20 minutes of CPU.
+DCO_CURVE_CORNERS ?= tt slow fast
+DCO_CURVE_WORDS ?= 4
+
+.PHONY: dco-curve
+dco-curve: netlists header
+	@mkdir -p build/range; status=0; for corner in $(DCO_CURVE_CORNERS); do \
+		record=runs/dco_curve_$$corner.txt; \
+		command="$(PYTHON) benches/range.py --corner $$corner --curve $(DCO_CURVE_WORDS) --workdir build/range/curve_$$corner"; \
+		printf 'Command: %s\nDate: %s\nCorner: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" $$corner > $$record; \
+		{ $$command; echo $$? > build/range/curve_$$corner.status; } | tee -a $$record; \
+		[ "$$(cat build/range/curve_$$corner.status)" = 0 ] || status=1; \
+	done; \
+	command="$(PYTHON) tools/dco_curve.py runs/dco_curve_*.txt --plot doc/dco_curve.png"; \
+	printf 'Command: %s\nDate: %s\nCorners: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" "$(DCO_CURVE_CORNERS)" \
+		> runs/dco_curve.txt; \
+	$$command | tee -a runs/dco_curve.txt; \
+	exit $$status

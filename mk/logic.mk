@@ -1,7 +1,8 @@
 # Loop logic checks
 
 LOGIC_DIR ?= build/logic
-LOGIC_RTL := rtl/letfa_ctrl.sv rtl/letfa_tdc_decode.sv
+LOGIC_RTL := rtl/letfa_ctrl.sv rtl/letfa_logic.sv rtl/letfa_sequencer.sv rtl/letfa_loop.sv \
+	rtl/letfa_registers.sv rtl/letfa_quarter.sv rtl/letfa_tdc_decode.sv
 LOGIC_COSIM := rtl/letfa_ctrl_cosim.sv
 LOGIC_PERIODS ?= 900
 
@@ -26,9 +27,12 @@ logic-lint: $(LOGIC_RTL) $(LOGIC_COSIM)
 	@mkdir -p $(LOGIC_DIR)
 	@echo "lint with Verilator, timing off"
 	verilator --lint-only --no-timing --top-module letfa_ctrl_cosim $(LOGIC_COSIM) $(LOGIC_RTL)
+	verilator --lint-only --no-timing --top-module letfa_logic $(LOGIC_RTL)
 	@echo "read and synthesise with Yosys read_slang"
 	yosys -q -l $(LOGIC_DIR)/yosys.log -p "read_slang $(LOGIC_RTL) $(LOGIC_COSIM) --top letfa_ctrl_cosim; \
 		hierarchy -check -top letfa_ctrl_cosim; synth -flatten -top letfa_ctrl_cosim"
+	yosys -q -l $(LOGIC_DIR)/yosys_logic.log -p "read_slang $(LOGIC_RTL) --top letfa_logic; \
+		hierarchy -check -top letfa_logic; synth -flatten -top letfa_logic; stat"
 
 $(LOGIC_DIR)/letfa_ctrl_tb.vvp: $(LOGIC_RTL) tests/rtl/letfa_ctrl_tb.sv
 	@mkdir -p $(LOGIC_DIR)
@@ -122,7 +126,7 @@ logic-sta: $(LOGIC_RTL)
 		"set_input_transition 0.06 [all_inputs]" \
 		"set_load 0.01 [all_outputs]" \
 		"set_output_delay 0 -clock clk_core [get_ports {inc_*}]" \
-		"set words [get_nets {retimed_b[*] retimed_a[*] retimed_qb[*] retimed_qa[*]}]" \
+		"set words [get_nets {core.loop.retimed_b[*] core.loop.retimed_a[*] core.loop.retimed_qb[*] core.loop.retimed_qa[*]}]" \
 		"report_checks -through \$$words -to [get_ports {inc_*}] -path_delay max -digits 3" \
 		"report_checks -through \$$words -to [get_ports {inc_*}] -path_delay min -digits 3" \
 		> $(LOGIC_STA)/sta.tcl
@@ -130,3 +134,27 @@ logic-sta: $(LOGIC_RTL)
 	sta -no_init -exit $(LOGIC_STA)/sta.tcl > $(LOGIC_STA)/sta.log 2>&1
 	@grep -q "data arrival time" $(LOGIC_STA)/sta.log || { cat $(LOGIC_STA)/sta.log; exit 1; }
 	@grep -E "^Startpoint|^Endpoint|edge\)$$|data arrival time" $(LOGIC_STA)/sta.log | uniq
+
+# new logic against the RTL of the last whole-deck run, under the loop deck's pins at tt
+LOGIC_PRESENT_COMMIT := 0cbf579
+LOGIC_EQUIVALENCE_RUNS := 0:10 0.02:10 -0.02:10
+
+.PHONY: logic-equivalence logic-closed
+
+logic-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	git show $(LOGIC_PRESENT_COMMIT):rtl/letfa_ctrl.sv \
+		| sed 's/^module letfa_ctrl (/module letfa_ctrl_present (/' > $(LOGIC_DIR)/letfa_ctrl_present.sv
+	iverilog -g2012 -o $(LOGIC_DIR)/equivalence.vvp -s letfa_ctrl_equivalence_tb \
+		$(LOGIC_DIR)/letfa_ctrl_present.sv $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
+	@for entry in $(LOGIC_EQUIVALENCE_RUNS); do \
+		set -- $$(echo $$entry | tr ':' ' '); \
+		vvp -n $(LOGIC_DIR)/equivalence.vvp +taps=177.305 +start=1000.3 +delay=3.37 +preset=473 \
+			+cfg_n=177 +cycles=330 +step=$$1 +step_cycle=$$2 > $(LOGIC_DIR)/equivalence_$$1.log 2>&1; \
+		grep -E '^(equivalence|compared|FAIL|PASS)' $(LOGIC_DIR)/equivalence_$$1.log; \
+		grep -q '^PASS' $(LOGIC_DIR)/equivalence_$$1.log || exit 1; \
+	done
+
+# closed loop around behavioural blocks, and the reset test with the calibrating start
+logic-closed: $(LOGIC_RTL)
+	$(PYTHON) benches/logic.py

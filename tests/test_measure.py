@@ -14,6 +14,7 @@ from letfa.measure import (
     period_change_taps,
     period_jitter_pp_taps,
     periods,
+    placed_edges,
     quadrature_degrees,
     quadrature_phases_degrees,
     reference_phase_taps,
@@ -510,3 +511,44 @@ def test_taps_reached_follows_each_lap():
 def test_taps_reached_bad_input_fails(edges, tap0):
     with pytest.raises(ValueError):
         taps_reached(edges, tap0)
+
+
+# edges placed on the ring
+
+def test_placed_edges_known():
+    errors = np.zeros(32)
+    errors[3], errors[5] = 0.25, -0.5
+    placed = placed_edges(np.array([3, 35, 37, 64]), errors, 9.5)
+    np.testing.assert_allclose(placed, [12.75, 44.75, 46.0, 73.5])
+
+
+def test_placed_edges_take_each_tap_by_position():
+    # a ring of two taps with unequal errors, in both orders
+    assert list(placed_edges(np.array([0, 1]), [0.1, 0.3])) == pytest.approx([0.1, 1.3])
+    assert list(placed_edges(np.array([0, 1]), [0.3, 0.1])) == pytest.approx([0.3, 1.1])
+
+
+def test_placed_edges_give_quadrature_and_duty():
+    # B and QB 15 taps apart in 60-tap periods, A 30 taps after B, QA 29 after QB
+    errors = np.zeros(32)
+    rises = np.arange(0, 600, 60)
+    clk = placed_edges(rises, errors)
+    clkq = placed_edges(rises + 15, errors, 0.5)
+    assert quadrature_degrees(clk, clkq) == pytest.approx(93.0)
+    assert duty_cycle(clkq, placed_edges(rises[:-1] + 44, errors, 0.5)) == pytest.approx(100 * 29 / 60)
+
+
+@pytest.mark.parametrize(
+    "positions, errors, latency",
+    [
+        (np.array([1.5, 2.5]), np.zeros(32), 0.0),
+        (np.array([3, 2]), np.zeros(32), 0.0),
+        (np.array([], dtype=int), np.zeros(32), 0.0),
+        (np.array([1, 2]), np.zeros(1), 0.0),
+        (np.array([1, 2]), np.full(32, np.nan), 0.0),
+        (np.array([1, 2]), np.zeros(32), np.inf),
+    ],
+)
+def test_placed_edges_bad_input_fails(positions, errors, latency):
+    with pytest.raises(ValueError):
+        placed_edges(positions, errors, latency)

@@ -32,8 +32,8 @@ def test_quarter_offsets():
 
 def test_word_bounds():
     low, high = model.word_bounds(182)
-    assert abs(low / 16 - 182 / 7.56) < 1 / 16
-    assert abs(high / 16 - 182 / 4.56) < 1 / 16
+    assert abs(low / 16 - 182 / 7.6) < 1 / 16
+    assert abs(high / 16 - 182 / 4.5) < 1 / 16
 
 
 def test_first_target_follows_a_reference_edge_by_cn():

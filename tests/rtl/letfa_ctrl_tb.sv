@@ -216,7 +216,7 @@ module letfa_ctrl_tb;
       $fatal(1);
     end
     #5;
-    if (dut.step !== dut.SAMPLE) begin
+    if (dut.core.sequencer.step !== dut.core.sequencer.SAMPLE) begin
       $display("FAIL start sequence did not sample at 75 ns");
       $fatal(1);
     end

@@ -1,0 +1,294 @@
+Loop logic
+==========
+
+The loop logic measures the ring against the reference, presets the flying adder and then holds the
+output at three times the reference. It is SystemVerilog in two clock domains. The reference domain
+runs on ``ref_int`` and holds the start-up sequencer, the coarse acquisition and the register
+block. The output domain runs on ``clk_core`` and holds the phase accumulator, the PI filter with
+its drift integrator, the sigma-delta with the word rule and the lock detector. The output domain
+is held in reset while ``run`` is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Module
+     - Contents
+   * - ``rtl/letfa_logic.sv``
+     - ``letfa_logic``
+     - the loop logic with its register port
+   * - ``rtl/letfa_sequencer.sv``
+     - ``letfa_sequencer``
+     - reset synchroniser, TDC hold register, sequencer, coarse acquisition, start targets
+   * - ``rtl/letfa_loop.sv``
+     - ``letfa_loop``
+     - phase accumulator, PI filter, drift integrator, sigma-delta, word rule, lock detector
+   * - ``rtl/letfa_registers.sv``
+     - ``letfa_registers``
+     - register block
+   * - ``rtl/letfa_quarter.sv``
+     - ``letfa_quarter``
+     - quadrature offset of a word
+   * - ``rtl/letfa_ctrl.sv``
+     - ``letfa_ctrl``
+     - the loop logic started from the preset pins, as the transistor deck and the model bench use it
+   * - ``rtl/letfa_ctrl_cosim.sv``
+     - ``letfa_ctrl_cosim``
+     - ``letfa_ctrl`` with its ports packed for d_cosim
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ref_int``
+     - in
+     - reference from the reference buffer
+   * - ``clk_core``
+     - in
+     - link clock from the flying adder
+   * - ``rst_n``
+     - in
+     - asynchronous reset, synchronised in each domain
+   * - ``start``
+     - in
+     - the sequencer leaves its idle state while this is high
+   * - ``calibrate``
+     - in
+     - high for the calibrating start, low to start from ``cfg_word`` and ``cfg_n``
+   * - ``cfg_word[10:0]``, ``cfg_n[8:0]``
+     - in
+     - preset word (sixteenths of a tap) and taps per reference cycle for the start from the pins
+   * - ``code[31:0]``, ``lap0[5:0]``, ``lap16[5:0]``
+     - in
+     - TDC decisions and Gray lap counters
+   * - ``reg_addr[2:0]``, ``reg_wdata[15:0]``, ``reg_we``
+     - in
+     - register writes, taken on the rising edge of ``ref_int``
+   * - ``reg_rdata[15:0]``
+     - out
+     - register read, combinational from ``reg_addr``
+   * - ``locked``, ``error``
+     - out
+     - lock and error flags in the reference domain
+   * - ``inc_b``, ``inc_a``, ``inc_qb``, ``inc_qa`` (12 bits each)
+     - out
+     - increments of the four flying-adder paths
+   * - ``run``, ``ldclk``, ``pd``
+     - out
+     - flying-adder enable, target load clock, ring power-down
+
+Start-up
+--------
+
+With ``calibrate`` high the sequencer checks the ring and measures it before it starts the flying
+adder. Every step takes one or more reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles
+     - Action
+   * - ``IDLE``
+     - until ``start``
+     - ring powered down, ``run`` low
+   * - ``WAIT``
+     - 8
+     - ring released on the first falling edge, left to settle
+   * - ``MEASURE``
+     - 9
+     - eight differences of the ring position R summed in half taps, every sample checked
+   * - ``RING_OFF``
+     - 4
+     - ring powered down after an unclean code, then ``WAIT`` again
+   * - ``SAMPLE``
+     - 1
+     - the position of the sampling edge is taken for the first targets
+   * - ``LOAD_TARGETS``, ``LOAD_WORDS``
+     - 1 each
+     - ``ldclk`` loads the targets, then the words
+   * - ``RUN``
+     - until a restart
+     - ``run`` high, the output domain locks the loop
+   * - ``FAILED``
+     - until reset
+     - ring powered down, ``run`` low, ``error`` high
+
+The sum of eight differences of R in half taps is 16·N, so it reads N with four fraction bits. It
+is held in 13 bits with an overflow bit. The measurement fails unless the sum lies between 1600 and
+5440 (N from 100 to 340), the lap count moves in every cycle and every sample holds a clean code.
+A clean code has at most one change along the interleaved thermometer of full-tap and half-tap
+decisions. A ring running with three wavefronts shows two or more changes in nearly every sample,
+so it is powered down and started again. The third unclean measurement in a row ends in
+``FAILED``. The preset word is N/6, computed as the sum times 2731/2^14 and rounded, unless an
+enabled register preset lies within the clamp of the measured N.
+
+The targets are placed three reference cycles and one word after the sampled position, and ``run``
+rises 4·CN before the first B target, as in the start from the pins. A calibrating start locks 57
+reference cycles after reset release when the measured word is exact.
+
+With ``calibrate`` low the sequencer goes from ``IDLE`` to ``RELEASE`` and ``SAMPLE`` at once and
+takes the word and N from ``cfg_word`` and ``cfg_n``. This start runs the PI loop of the bit-true
+model without the drift integrator and the word rule, so the transistor deck and the model compare
+the same loop. Its outputs are exactly those of the logic before the sequencer was added.
+
+Loop
+----
+
+The phase error, the PI filter and the sigma-delta are those of the architecture, with Kp = 5·2^-8
+and Ki = 2^-12. After a calibrating start two parts are added.
+
+The drift integrator adds the phase error once a reference cycle while the loop is locked, and
+feeds 3/256 of Ki times its value into the integral. It holds its value outside lock. The gain is
+chosen from the z-domain loop (``runs/logic_timeout.txt``). It gives 1.25 to 1.27 dB of peaking
+for latencies of 2.0 to 3.0 reference cycles, against 1.0 dB at 1/128 of Ki and 1.57 dB at 1/64,
+which breaks the limit of 1.5 dB. The drift register saturates at 18 bits.
+
+The word rule keeps the applied word on a base code and the code above it while the loop is locked.
+The residue of the sigma-delta then carries what the rule held back, up to four codes either way.
+The base starts at the integral's code when lock is reached and moves one code toward the control
+whenever the residue holds back more than one code.
+
+Lock and loss of lock
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Rule
+   * - lock
+     - ``locked`` rises at the 32nd sample in a row with |phi| of 2 taps or less
+   * - loss of lock
+     - ``locked`` falls at the 4th sample in a row with |phi| above 8 taps, and nothing else happens
+   * - restart
+     - the control on a clamp at any sample, or 512 samples in a row without ``locked``
+   * - failure
+     - the third restart in a row; the count clears after 512 locked cycles
+
+A restart drops ``run``, sets the sticky lost bit and returns to ``MEASURE`` (``SAMPLE`` for the
+start from the pins). The time-out of 512 samples is 1.74 times the longest time out of lock that a
+2% step of the ring gives in the bit-true model, 294 samples at N = 340, for steps either way at N
+from 100 to 340 (``runs/logic_timeout.txt``). A cold start is out of lock for 57 reference cycles
+when the preset is exact, and the start budget allows 125 from the worst start phase.
+
+Registers
+---------
+
+Registers are read and written on the reference clock. A write to an unknown address, to a
+read-only register, or of an enabled preset outside the clamp is refused. A refused write changes
+nothing and sets the refused bit of the status register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - status
+     - read, write one to clear bits 2 and 3
+     - status bits below
+   * - 1
+     - N
+     - read
+     - [13:0] the last measured sum, 16·N
+   * - 2
+     - CN
+     - read
+     - [10:0] the start word in sixteenths of a tap
+   * - 3
+     - preset
+     - read and write
+     - [15] enable, [10:0] preset word in sixteenths of a tap
+   * - 4
+     - error
+     - read
+     - [2:0] error cause
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status bit
+     - Meaning
+   * - 0
+     - locked
+   * - 1
+     - error
+   * - 2
+     - lock lost since last cleared (sticky)
+   * - 3
+     - write or preset refused since last cleared (sticky)
+   * - 4
+     - run
+   * - 11:8
+     - sequencer state, in the order IDLE, RELEASE, SAMPLE, LOAD_TARGETS, LOAD_WORDS, RUN, WAIT,
+       MEASURE, RING_OFF, FAILED from 0
+   * - 14:12
+     - error cause: 1 ring stopped, 2 N out of range, 3 unclean code three times, 4 three losses of lock
+
+Before a measurement a preset is checked against the clamp of N = 100 at its low end and of N = 340
+at its high end. It is checked again against the measured N when it is applied, and it is refused
+there if it falls outside. To start from a preset, hold ``start`` low, write the preset and then
+raise ``start``. The preset also applies at every restart.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it runs
+   * - ``make logic-test``
+     - lint with Verilator and Yosys, the start from the pins against the bit-true model in 8 cases
+       under Icarus and Verilator, the reset test of ``letfa_ctrl``, the d_cosim start sequence
+   * - ``.venv/bin/python benches/logic.py``
+     - the closed loop around a behavioural ring, TDC and flying adder in 22 cases under Icarus and
+       Verilator, and the reset test of ``letfa_logic`` under Icarus; prints ``failures`` and
+       ``reset_unknowns``
+   * - ``benches/logic_study.py``
+     - the time-out study and the drift gain's peaking from the bit-true model
+   * - ``make logic-equivalence``
+     - the start from the pins against the logic of commit 0cbf579 under the loop deck's pins
+   * - ``make logic-sta``
+     - clock to output of the increments from the synthesised ``letfa_ctrl``
+
+The closed-loop bench (``runs/logic_bench.txt``) checks lock within 200 reference cycles, the phase
+and period in lock, the words in lock, the 2% step at N = 177 and 340, a drift of 1% over 10 us at
+N = 177 and 294, a first start with three wavefronts, a reset while locked, the register block, and
+the refused calibrations: N of 95, 353, 90 (the slow ring with a reference 30% high) and 421 (the
+fast ring with a reference 30% low), a ring stuck with three wavefronts, and a ring that does not
+run. In every refused case the error flag rises, ``run`` never rises and the ring is powered down.
+Note that at tt a reference 30% off still gives N between 100 and 340, so it is taken, and the loop
+locks at three times that reference.
+
+Eight checks fail, four under each simulator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``drift_fast`` (N = 294.37)
+     - the 16-cycle mean of the phase error reaches 1.25 taps against 1 tap; at N = 177 it is 0.97
+   * - ``near_three_tt`` (N = 180.004)
+     - three codes in 150 locked cycles
+   * - ``near_three_slow`` (N = 117.005)
+     - three codes in 150 locked cycles
+   * - ``near_three_fast`` (N = 294.008)
+     - three codes in 150 locked cycles
+
+The word rule was swept over N within 0.02 of 102, 117, 180, 294 and 339
+(``runs/logic_word_rule.txt``). It holds one or two codes where N is 0.002 or 0.02 off the
+multiple of 3, where the plain sigma-delta uses three at 0.02, and it still uses three codes at
+0.005 and 0.01 off. There the TDC's slow sawtooth moves the control across the code for tens of
+reference cycles, and a residue deep enough to carry it lets the drift case miss its tap. The drift holds within 1 tap only up to N of about 200, because the error at
+the start of a ramp grows with N, and a drift gain that would hold it at N = 340 breaks the peaking
+limit.

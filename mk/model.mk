@@ -1,0 +1,33 @@
+# Model bench, noise budget and the sweep of N
+
+MODEL_CORNER ?= tt
+MODEL_RUN = $(PYTHON) benches/model.py --corner $(MODEL_CORNER) --workdir build/model/$(MODEL_CORNER)
+
+.PHONY: model-bench model-record model-plot model-sweep model-test
+
+model-test:
+	$(PYTHON) -m pytest -q tests/test_noise.py tests/test_model.py
+
+model-bench: netlists header
+	$(MODEL_RUN)
+
+# record the figures at one corner
+model-record: netlists header
+	@{ echo "command: make model-record MODEL_CORNER=$(MODEL_CORNER) $(MODEL_OPTIONS)"; date -u; \
+		echo "corner: $(MODEL_CORNER)"; echo "source: schematic block runs, then the bit-true model"; \
+		/usr/bin/time -f "model bench: %U s user, %S s system, %M kB peak, %e s wall" \
+		$(MODEL_RUN) $(MODEL_OPTIONS) 2>&1; } > runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).tmp
+	@mv runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).tmp runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).txt
+	@tail -30 runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).txt
+
+# phase noise by source at slow, drawn by a recorded run
+model-plot:
+	$(MAKE) model-record MODEL_CORNER=slow MODEL_SUFFIX=_plot \
+		MODEL_OPTIONS="--plot doc/phase_noise_slow.png"
+
+# N across multiples of 3 in steps of 0.002, with the period histogram of each case
+model-sweep:
+	@{ echo "command: make model-sweep"; date -u; echo "corner: none, bit-true model"; \
+		echo "source: model"; $(PYTHON) tools/sweep_n.py; } > runs/model_sweep_n.tmp
+	@mv runs/model_sweep_n.tmp runs/model_sweep_n.txt
+	@tail -4 runs/model_sweep_n.txt

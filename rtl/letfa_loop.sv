@@ -1,0 +1,311 @@
+// LETFA loop filter and lock detection
+`timescale 1ns/1ps
+
+module letfa_loop (
+  input  logic        clk_core,
+  input  logic        run,
+  input  logic        ref_int,
+  input  logic        enhanced,
+  input  logic [31:0] hold_code,
+  input  logic [5:0]  hold_lap0,
+  input  logic [5:0]  hold_lap16,
+  input  logic [10:0] start_word,
+  input  logic [8:0]  start_n,
+  input  logic [14:0] first_position,
+  input  logic [11:0] start_b,
+  input  logic [11:0] start_a,
+  input  logic [11:0] start_qb,
+  input  logic [11:0] start_qa,
+  output logic [11:0] inc_b,
+  output logic [11:0] inc_a,
+  output logic [11:0] inc_qb,
+  output logic [11:0] inc_qa,
+  output logic        loop_locked,
+  output logic        restart_request
+);
+
+  // Lock after 32 samples within 2 taps, lose it after 4 beyond 8 taps (sixteenths of a tap)
+  localparam logic signed [16:0] LOCK_WINDOW = 17'sd32;
+  localparam int LOCK_SAMPLES = 32;
+  localparam logic signed [16:0] LOSS_WINDOW = 17'sd128;
+  localparam int LOSS_SAMPLES = 4;
+
+  // Samples out of lock before a restart. The bit-true model's 2% step stays out of lock for
+  // at most 294 samples over N from 100 to 340, a cold start for 57 with an exact preset.
+  localparam int TIMEOUT = 512;
+
+  // Drift integrator gain, 3/256 of Ki. The z-domain peaking is 1.27 dB at most for latencies
+  // of 2.0 to 3.0 reference cycles, and 1.57 dB at 1/64 of Ki.
+  localparam logic signed [19:0] DRIFT_GAIN = 20'sd3;
+  localparam int DRIFT_SHIFT = 8;
+
+  // Clamp bounds N/7.6 and N/4.5 in sixteenths of a tap, a little outside 228 to 378 MHz so
+  // that the quantized end words still reach both ends of the range
+  logic [20:0] low_product, high_product;
+  logic [10:0] word_low, word_high;
+  assign low_product = {12'd0, start_n} * 21'd2155;
+  assign high_product = {12'd0, start_n} * 21'd3641;
+  assign word_low = low_product[20:10];
+  assign word_high = high_product[20:10];
+
+  // The output domain is held in reset by run. Release is still synchronous, because the
+  // flying adder keeps clk_core low while run is low and the first edge comes at least
+  // 50 taps after run rises. Every register resets to zero, so a two-state simulator that
+  // starts with run low and sees no reset edge still starts from the reset state.
+  logic started, first;
+  logic [2:0] ckr_sync;
+  logic sample_now;
+  logic [1:0] sample_delay;
+  logic update;
+  assign sample_now = ckr_sync[1] & ~ckr_sync[2];
+  assign first = ~started;
+  assign update = sample_delay[1];
+
+  logic [31:0] sample_code;
+  logic [5:0]  sample_lap0, sample_lap16;
+  logic [14:0] period_sum, sample_sum, position_previous;
+  logic [10:0] wrap_word;
+  logic signed [12:0] phase;
+  logic [22:0] integral;
+  logic [18:0] control;
+  logic signed [11:0] residue;
+  logic signed [17:0] drift;
+  logic [10:0] base;
+  logic [10:0] word_now, word_next, word_later;
+  logic [11:0] out_b, out_a, out_qb, out_qa;
+  logic [5:0]  good_count;
+  logic [2:0]  large_count;
+  logic [9:0]  unlocked_count;
+  logic        locked, rule_on;
+
+  // phase error in sixteenths of a tap
+  logic [14:0] sample_position, position_step;
+  logic signed [16:0] phase_raw, phase_wrapped, period, half_period, phase_size;
+  logic [11:0] sampled_position;
+  letfa_tdc_decode sample_decode (
+    .code(sample_code), .gray0(sample_lap0), .gray16(sample_lap16), .position(sampled_position)
+  );
+  assign sample_position = {sampled_position, 3'b000};
+  assign position_step = sample_position - position_previous - sample_sum;
+  assign phase_raw = 17'(signed'(phase)) + 17'(signed'(position_step));
+  assign half_period = signed'({6'd0, wrap_word});
+  assign period = half_period <<< 1;
+
+  // wrap into one output period, at most two periods either way
+  always_comb begin
+    phase_wrapped = phase_raw;
+    if (phase_raw >= half_period) begin
+      phase_wrapped = phase_raw - period;
+      if (phase_wrapped >= half_period) phase_wrapped = phase_wrapped - period;
+      if (phase_wrapped >= half_period) phase_wrapped = half_period - 17'sd1;
+    end else if (phase_raw < -half_period) begin
+      phase_wrapped = phase_raw + period;
+      if (phase_wrapped < -half_period) phase_wrapped = phase_wrapped + period;
+      if (phase_wrapped < -half_period) phase_wrapped = -half_period;
+    end
+  end
+  assign phase_size = phase_wrapped < 0 ? -phase_wrapped : phase_wrapped;
+
+  // PI filter with the drift term, integral with 16 fraction bits
+  logic signed [25:0] integral_sum, integral_low, integral_high, integral_next, drift_term;
+  logic signed [25:0] control_sum, control_low, control_high, control_next;
+  logic signed [17:0] drift_next;
+  logic               clamped;
+  assign drift_term = enhanced ? 26'((20'(drift) * DRIFT_GAIN) >>> DRIFT_SHIFT) : 26'sd0;
+  assign integral_low = signed'({3'd0, word_low, 12'd0});
+  assign integral_high = signed'({3'd0, word_high, 12'd0});
+  assign integral_sum = signed'({3'd0, integral}) + 26'(phase_wrapped) + drift_term;
+  assign integral_next = integral_sum < integral_low ? integral_low
+                       : integral_sum > integral_high ? integral_high : integral_sum;
+  assign control_low = signed'({7'd0, word_low, 8'd0});
+  assign control_high = signed'({7'd0, word_high, 8'd0});
+  assign control_sum = (integral_next >>> 4) + 26'(phase_wrapped) * 26'sd5;
+  assign control_next = control_sum < control_low ? control_low
+                      : control_sum > control_high ? control_high : control_sum;
+  assign clamped = control_sum < control_low || control_sum > control_high;
+
+  // The drift integrator runs only in lock and saturates
+  always_comb begin
+    drift_next = drift + 18'(phase_wrapped);
+    if (drift[17] == phase_wrapped[16] && drift_next[17] != drift[17])
+      drift_next = drift[17] ? {1'b1, 17'd0} : {1'b0, {17{1'b1}}};
+  end
+
+  // Sigma-delta to the applied word. In lock the word rule keeps the word on base and the
+  // code above it, and the residue carries what the rule held back, up to four codes. This
+  // removes the third code (a period one tap off) at some N near multiples of 3, not at all.
+  logic signed [20:0] modulator_sum, word_floor, residue_next;
+  logic [10:0] word_new, quarter_new, quarter_next;
+  assign modulator_sum = signed'({2'b00, control}) + 21'(residue);
+  assign word_floor = modulator_sum >>> 8;
+  always_comb begin
+    word_new = word_floor[10:0];
+    if (rule_on) begin
+      if (word_floor < signed'({10'd0, base})) word_new = base;
+      else if (word_floor > signed'({10'd0, base}) + 21'sd1) word_new = base + 11'd1;
+    end
+    residue_next = modulator_sum - signed'({2'b00, word_new, 8'd0});
+    if (residue_next < -21'sd1024) residue_next = -21'sd1024;
+    if (residue_next > 21'sd1279) residue_next = 21'sd1279;
+  end
+  letfa_quarter new_quarter (.word(word_new), .offset(quarter_new));
+  letfa_quarter later_quarter (.word(word_later), .offset(quarter_next));
+
+  always_ff @(posedge clk_core or negedge run)
+    if (!run) begin
+      started <= 1'b0;
+      ckr_sync <= 3'b000;
+      sample_delay <= 2'b00;
+      sample_code <= '0;
+      sample_lap0 <= '0;
+      sample_lap16 <= '0;
+      period_sum <= '0;
+      sample_sum <= '0;
+      position_previous <= '0;
+      wrap_word <= '0;
+      phase <= '0;
+      integral <= '0;
+      control <= '0;
+      residue <= '0;
+      drift <= '0;
+      base <= '0;
+      word_now <= '0;
+      word_next <= '0;
+      word_later <= '0;
+      out_b <= '0;
+      out_a <= '0;
+      out_qb <= '0;
+      out_qa <= '0;
+      good_count <= '0;
+      large_count <= '0;
+      unlocked_count <= '0;
+      locked <= 1'b0;
+      rule_on <= 1'b0;
+      restart_request <= 1'b0;
+    end else begin
+      ckr_sync <= {ckr_sync[1:0], ref_int};
+      sample_delay <= {sample_delay[0], sample_now & ~first};
+
+      // Load the state that the first period leaves, because no clk_core edge comes
+      // before run to load it. Starting the previous position 5*CN behind the first target
+      // puts lock where ref_int rises halfway through a clk_core period, away from the
+      // synchroniser's window. The first target lies CN after a reference edge, so the first
+      // sample reads zero, or exactly one period off, which the wrap removes.
+      if (first) begin
+        started <= 1'b1;
+        period_sum <= {3'd0, start_word, 1'b0};
+        position_previous <= first_position - 15'(start_word) * 15'd5;
+        phase <= '0;
+        integral <= {start_word, 12'd0};
+        control <= {start_word, 8'd0};
+        residue <= '0;
+        word_now <= start_word;
+        word_next <= start_word;
+        word_later <= start_word;
+        out_b <= {start_word, 1'b0};
+        out_a <= {start_word, 1'b0};
+        out_qb <= {start_word, 1'b0};
+        out_qa <= {start_word, 1'b0};
+      end else begin
+
+        // Take the held TDC word and the period count at the edge after ckr rises. The hold
+        // register changes 5 ns after the rising ref_int edge, which is at least two clk_core
+        // periods before this edge up to 400 MHz.
+        if (sample_now) begin
+          sample_code <= hold_code;
+          sample_lap0 <= hold_lap0;
+          sample_lap16 <= hold_lap16;
+          sample_sum <= period_sum;
+          wrap_word <= word_now;
+          period_sum <= {3'd0, word_now, 1'b0};
+        end else begin
+          period_sum <= period_sum + {3'd0, word_now, 1'b0};
+        end
+
+        // Update phase, filter and lock two edges after the sample: a two-cycle path.
+        if (update) begin
+          phase <= phase_wrapped[12:0];
+          position_previous <= sample_position;
+          integral <= integral_next[22:0];
+          control <= control_next[18:0];
+          if (locked && enhanced) drift <= drift_next;
+
+          // count samples in and out of the windows
+          good_count <= phase_size <= LOCK_WINDOW ? (good_count == 6'(LOCK_SAMPLES) ? good_count
+                                                     : good_count + 6'd1) : 6'd0;
+          large_count <= phase_size > LOSS_WINDOW ? (large_count == 3'(LOSS_SAMPLES) ? large_count
+                                                     : large_count + 3'd1) : 3'd0;
+          if (!locked && phase_size <= LOCK_WINDOW && good_count == 6'(LOCK_SAMPLES - 1))
+            locked <= 1'b1;
+          if (locked && phase_size > LOSS_WINDOW && large_count == 3'(LOSS_SAMPLES - 1))
+            locked <= 1'b0;
+          rule_on <= enhanced && locked;
+
+          // Start the base at the integral's code, then move it a code toward the control
+          // whenever the residue holds back more than a code, so that the window follows a
+          // drift.
+          if (!rule_on) base <= integral[22:12];
+          else if (residue > 12'sd511) base <= base + 11'd1;
+          else if (residue < -12'sd256) base <= base - 11'd1;
+
+          // ask for a restart on a clamp or after the time-out
+          if (locked) unlocked_count <= '0;
+          else if (unlocked_count != 10'(TIMEOUT)) unlocked_count <= unlocked_count + 10'd1;
+          if (clamped || unlocked_count == 10'(TIMEOUT)) restart_request <= 1'b1;
+        end
+
+        // Decide the word two periods ahead. The retiming below applies it one period later
+        // still, so the accumulator counts it three periods on.
+        residue <= residue_next[11:0];
+        word_now <= word_next;
+        word_next <= word_later;
+        word_later <= word_new;
+        out_b <= {word_new, 1'b0};
+        out_a <= {1'b0, word_later} + {1'b0, word_new};
+        out_qb <= {word_later, 1'b0} + {1'b0, quarter_new} - {1'b0, quarter_next};
+        out_qa <= {1'b0, word_later} + {1'b0, word_new} + {1'b0, quarter_new} - {1'b0, quarter_next};
+      end
+    end
+  assign loop_locked = locked;
+
+  // Retime the increments so that each path loads a word that has been still for at least
+  // half a period. A and QA take theirs on the rising edge and QB on the falling edge. B takes
+  // its word on both, because its word register is clocked just after the rising edge and
+  // would race a word that changed there. Every path then loads its increment one output
+  // period later, and the pipeline starts full of the preset's increment.
+  logic [11:0] retimed_b_rise, retimed_b, retimed_a, retimed_qb, retimed_qa;
+  logic fall_started;
+
+  always_ff @(posedge clk_core or negedge run)
+    if (!run) begin
+      retimed_b_rise <= '0;
+      retimed_a <= '0;
+      retimed_qa <= '0;
+    end else if (first) begin
+      retimed_b_rise <= {start_word, 1'b0};
+      retimed_a <= {start_word, 1'b0};
+      retimed_qa <= {start_word, 1'b0};
+    end else begin
+      retimed_b_rise <= out_b;
+      retimed_a <= out_a;
+      retimed_qa <= out_qa;
+    end
+
+  always_ff @(negedge clk_core or negedge run)
+    if (!run) begin
+      fall_started <= 1'b0;
+      retimed_b <= '0;
+      retimed_qb <= '0;
+    end else begin
+      fall_started <= 1'b1;
+      retimed_b <= retimed_b_rise;
+      retimed_qb <= out_qb;
+    end
+
+  // start values until each path's first retimed word
+  assign inc_b = fall_started ? retimed_b : start_b;
+  assign inc_a = first ? start_a : retimed_a;
+  assign inc_qb = fall_started ? retimed_qb : start_qb;
+  assign inc_qa = first ? start_qa : retimed_qa;
+
+endmodule

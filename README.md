@@ -56,18 +56,35 @@ and its full output are in the file named under Run.
 | Supply power in that run, locked cycles, logic not included | 9.41 mW | runs/lock_tt.txt | schematic |
 | Whole deck cost at tt, 180.4 ns | 4623 s of CPU, 6.88 GB | runs/lock_tt.txt | schematic |
 | Simulator tolerance study, open-loop flying adder, tt | no setting faster by more than 1%; reltol 2e-3 moves edges by at most 0.015 tap; no step limit is over five times slower | runs/tolerance_tt.txt | schematic |
+| Output range, ring, taps and link pair open loop, tt / slow / fast | f_min 225.77 / 225.42 / 225.65 MHz; f_max 381.02 / 90.42 / 378.84 MHz | dco bench, runs/dco_clamp_check.txt | schematic |
+| Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
+| Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
+| Loop bandwidth, peaking and lock time from cold start, tt / slow / fast | 3.714 / 3.711 / 3.713 MHz, 0.80 dB, 0.54 us at each | model bench, runs/model_*.txt | model on schematic block runs |
+| Random jitter 10 kHz to 50 MHz, tt / slow / fast | 9.33 / 15.54 / 9.28 ps (estimate from simulated sensitivities and device noise) | model bench, runs/model_*.txt | model on schematic block runs |
+| Periods near multiples of 3, N swept by 0.002 | 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012 below the multiple | `make model-sweep`, runs/model_sweep_n.txt | bit-true model |
+| Quadrature and duty at 300 MHz, tt nominal | 85.98 deg, clk 51.70 %, clkq 52.52 % | `make clock-bench`, runs/clock_tt.txt | schematic edges on the model's locked word sequence |
+| Same at fast / at slow | 86.30 deg, 52.20 %, 52.80 % / no figure: every path misses its second edge | runs/clock_fast.txt, runs/clock_slow.txt | schematic |
+| Same at tt under mismatch, seeds 1 and 2 | no figure (QB's tree 0.64 tap late) / 86.21 deg, 52.92 %, 53.02 % | runs/clock_tt_mismatch.txt | schematic |
+| Closed-loop logic bench, 22 cases under Icarus and Verilator | 8 failed checks: drift at N = 294, three codes near multiples of 3; every cold start locks 57 reference cycles after reset release | logic bench, runs/logic_bench.txt | RTL with behavioural ring, TDC and flying adder |
+| Reset test | no unknown output after reset | logic bench | RTL under Icarus |
+| Logic as the transistor deck drives it, against the previous RTL | 1286 output changes over 330 reference cycles, 0 mismatches | `make logic-equivalence`, runs/logic_deck_equivalence.txt | RTL |
 | Closed loop on transistors at tt, first cut of the whole deck in CI | cut by the 75-minute bench limit at about 157 of 180 ns | runs/loop_tt_partial.txt | schematic |
 | Closed loop on transistors at tt, earlier design | no lock: path A 42 taps late, then 256-tap periods | runs/loop_tt.txt | schematic |
 
 The specification's rows are judged by `signoff run signoff/letfa.toml`. Lock on transistors at
-tt (lock_tt) is met; every other row stands in `signoff/pending` with its reason. The loop bench
+tt (lock_tt), the output range's low end at every corner, the loop bandwidth, peaking, lock time and the
+reset test are met; every other row stands in `signoff/pending` with its reason. The clock bench
+is built but left out of CI, because its ten runs of 6.4 GB each do not fit beside the loop deck
+within CI's 120 minutes; its figures above come from runs by hand. The output clamp is now N/7.6 to
+N/4.5 in place of N/7.56 to N/4.56, so that the quantized end words reach both ends of the range. The loop bench
 measures the ring on the idle core at each corner and runs the behavioural settling run at that
 ring's rate; at tt it goes on to the whole transistor deck: it starts in lock from the preset
 codes, holds 4 reference cycles, steps the reference frequency by 2% and runs 8 cycles more,
 180 ns in all, and reads every figure from the waveforms, not from the logic (count of clk
 rises in each reference cycle, sign of the correction, period jitter, power). It prints
-`locked = 1` when the settling run locked and the count and the sign are right. The whole deck
-holds about 7 GB and takes one of three slots, so no more than three such decks run at once. It
+`locked = 1` when the settling run locked and the count and the sign are right. Every heavy deck
+reserves its memory from a ledger (letfa/slots.py) before it runs, first come first served, so the
+decks that run at once never hold more than the machine less 5.5 GB. It
 runs at 13 s of CPU a simulated ns before the ring's release and 20 to 35 s after it: 4623 s of
 CPU in `make lock` and 5506 s in the clean-clone CI run, whose loop bench took 95 minutes of its
 112-minute limit and whose whole run took 5811 s (97 minutes) on 8 cores.
@@ -94,6 +111,13 @@ row and part of the specification that is not met or not built yet.
 | `make fa-bench` | flying adder open loop, every edge against the bit-true reference |
 | `make tolerance-study` | the flying-adder bench at five simulator settings, edges compared |
 | `make logic-test` | loop logic against the bit-true model, and the reset test |
+| `make logic-closed` | closed-loop logic bench and reset test, as the logic bench runs them |
+| `make logic-equivalence` | the logic under the transistor deck's inputs against the previous RTL |
+| `make dco-curve` | period against word on transistors (`DCO_CURVE_CORNERS`), with doc/dco_curve.png |
+| `make model-bench` | block runs at one corner, then the loop model |
+| `make model-plot` | phase noise by source at slow, doc/phase_noise_slow.png |
+| `make model-sweep` | bit-true periods with N swept across multiples of 3 |
+| `make clock-bench` | quadrature and duty at 300 MHz on transistors (`CLOCK_CORNER=slow`) |
 
 The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenSTA and the
 sky130A kit in `$PDK_ROOT`. Python packages (numpy, pytest, matplotlib) go into `.venv`, which
@@ -108,8 +132,8 @@ sky130A kit in `$PDK_ROOT`. Python packages (numpy, pytest, matplotlib) go into 
 | `rtl/` | loop logic in SystemVerilog |
 | `behavioural/` | Verilog-A ring and behavioural flying adder for the behavioural loop |
 | `benches/` | ngspice decks and the scripts that run them; the loop deck is `loop.sp` with `loop_core.sp` |
-| `letfa/` | measurement readers, the TDC decoder, the bit-true flying adder and loop model, the deck slots |
+| `letfa/` | measurement readers, the TDC decoder, the bit-true flying adder and loop model, the noise budget, the deck memory ledger |
 | `tools/` | corner headers, the flying-adder netlist generator, the lock plot |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded results of benches run outside CI |
-| `doc/` | design review table, design failures |
+| `doc/` | design review table, design failures, logic guide, and the plots that `make dco-curve` and `make model-plot` write |
