@@ -86,8 +86,8 @@ rises in each reference cycle, sign of the correction, period jitter, power). It
 reserves its memory from a ledger (letfa/slots.py) before it runs, first come first served, so the
 decks that run at once never hold more than the machine less 5.5 GB. It
 runs at 13 s of CPU a simulated ns before the ring's release and 20 to 35 s after it: 4623 s of
-CPU in `make lock` and 5506 s in the clean-clone CI run, whose loop bench took 95 minutes of its
-112-minute limit and whose whole run took 5811 s (97 minutes) on 8 cores.
+CPU in `make lock`, and 5225 s and 6.88 GB in the latest clean-clone CI run, whose whole run took
+5661 s (94 minutes) on 8 cores with the dco, model and logic benches beside it.
 
 ## Use
 
