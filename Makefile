@@ -9,10 +9,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 HEADERS := build/header_tt.spice build/header_slow.spice build/header_fast.spice
+KIT_FET := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
+SHARED_CARDS := build/cards/models_fet_shared.spice
 
-.PHONY: all netlists header test unit lock clean
+.PHONY: all netlists cards header test unit lock clean
 
-all: $(PYTHON_SETUP) netlists header build/letfa_ring.osdi build/letfa_behavioural.vvp logic-cosim
+all: $(PYTHON_SETUP) netlists cards header build/letfa_ring.osdi build/letfa_behavioural.vvp logic-cosim
 
 # netlist each leaf cell
 build/xschem/%.spice: xschem/%.sch
@@ -30,8 +32,14 @@ $(VENV_PYTHON):
 	.venv/bin/pip install -q --upgrade pip
 	.venv/bin/pip install -q numpy pytest matplotlib
 
-# corner model headers
-$(HEADERS): tools/make_header.py | $(PYTHON_SETUP)
+# device cards shared by every instance
+$(SHARED_CARDS): tools/make_shared_cards.py $(KIT_FET)
+	python3 tools/make_shared_cards.py $(KIT_FET) $@
+
+cards: $(SHARED_CARDS)
+
+# corner model headers, on the shared cards and on the kit's
+$(HEADERS): tools/make_header.py $(SHARED_CARDS) | $(PYTHON_SETUP)
 	$(PYTHON) tools/make_header.py build
 
 header: $(HEADERS)

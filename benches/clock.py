@@ -17,7 +17,7 @@ sys.path.insert(0, str(BENCHES))
 import dco  # noqa: E402
 import loop as loop_bench  # noqa: E402
 from letfa import flying_adder as fa  # noqa: E402
-from letfa import measure, model, slots, waveform  # noqa: E402
+from letfa import cards, measure, model, slots, waveform  # noqa: E402
 
 TAPS = 32
 FRACTION = 16
@@ -288,6 +288,10 @@ def main():
             raise SystemExit("no leaf-cell netlists in build/xschem: run make netlists")
     args.measure_settle_ns = 3.0
     workdir = Path(args.workdir or ROOT / "build" / "clock" / args.corner).resolve()
+    try:
+        args.header = str(cards.shared_header(args.header, workdir))
+    except cards.HeaderError as error:
+        raise SystemExit(f"clock bench: {error}")
     folder = workdir / "deck"
     print(f"clock bench at {args.corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
           f"in {workdir}", flush=True)

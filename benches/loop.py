@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from letfa import measure, slots, waveform  # noqa: E402
+from letfa import cards, measure, slots, waveform  # noqa: E402
 
 BENCHES = ROOT / "benches"
 REFERENCE_PERIOD = 10e-9
@@ -351,6 +351,10 @@ def main():
     for path in [Path(args.header), COSIM]:
         if not path.exists():
             raise SystemExit(f"missing {path}: run make")
+    try:
+        args.header = str(cards.shared_header(args.header, workdir))
+    except cards.HeaderError as error:
+        raise SystemExit(f"loop bench: {error}")
     whole = args.corner in args.whole_deck.split(",")
 
     # figures of an earlier run

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import tdc_bench  # noqa: E402
-from letfa import model, noise, tdc, waveform  # noqa: E402
+from letfa import cards, model, noise, tdc, waveform  # noqa: E402
 
 BENCHES = ROOT / "benches"
 REFERENCE = 100e6
@@ -294,6 +294,10 @@ def main():
         if path is not None and not path.is_file():
             raise SystemExit(f"missing {path}: run make")
     workdir = Path(args.workdir or ROOT / "build" / "model" / args.corner).resolve()
+    try:
+        header = cards.shared_header(header, workdir)
+    except cards.HeaderError as error:
+        raise SystemExit(f"model bench: {error}")
     progress(f"model bench at {args.corner}, {args.vdd} V, work folder {workdir}")
 
     # ring with its tap loads, kicked

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dco  # noqa: E402
 from letfa import flying_adder as fa  # noqa: E402
-from letfa import slots, waveform  # noqa: E402
+from letfa import cards, slots, waveform  # noqa: E402
 from letfa.model import word_bounds  # noqa: E402
 
 DECK = ROOT / "benches" / "range.sp"
@@ -274,6 +274,10 @@ def main():
         if not cells:
             raise SystemExit("no leaf-cell netlists in build/xschem: run make netlists")
     workdir = Path(args.workdir or ROOT / "build" / "range" / args.corner).resolve()
+    try:
+        header = str(cards.shared_header(header, workdir))
+    except cards.HeaderError as error:
+        raise SystemExit(f"dco bench: {error}")
     vdd = args.vdd
 
     # Idle ring with the link pair as its loads: the lap counters' frame and the ring's rate.
