@@ -293,8 +293,11 @@ def main():
     except cards.HeaderError as error:
         raise SystemExit(f"clock bench: {error}")
     folder = workdir / "deck"
-    print(f"clock bench at {args.corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, "
-          f"in {workdir}", flush=True)
+    seed = os.environ.get('SIGNOFF_SEED')
+    print(f"clock bench at {args.corner}, seed {seed or 'none'}, in {workdir}", flush=True)
+    if seed:
+        print("mismatch is drawn on the shared device cards, so a seed gives other offsets than "
+              "with the kit's file (same spread)", flush=True)
 
     if args.analyse_only:
         taps, plan, stop = load_plan(folder)
