@@ -3,13 +3,32 @@
 .include build/header_tt.spice
 .include build/xschem/letfa_delay.spice
 .include build/xschem/letfa_tapbuf.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/letfa_ring.spice
 .include spice/letfa_taps.spice
 
-* load of one tap, four off tree inputs and three StrongARM gates
+* load of one tap, eight gated-tree inputs and four StrongARM gates
+* Every NAND3 has its row and column low, as for a tap that no tree selects, so each tap
+* carries the same load.
+.subckt tapload tap vdd vss
+xnand0 tap vss vss vss vss vdd vdd nand0 sky130_fd_sc_hd__nand3_1
+xnand1 tap vss vss vss vss vdd vdd nand1 sky130_fd_sc_hd__nand3_1
+xnand2 tap vss vss vss vss vdd vdd nand2 sky130_fd_sc_hd__nand3_1
+xnand3 tap vss vss vss vss vdd vdd nand3 sky130_fd_sc_hd__nand3_1
+xnand4 tap vss vss vss vss vdd vdd nand4 sky130_fd_sc_hd__nand3_1
+xnand5 tap vss vss vss vss vdd vdd nand5 sky130_fd_sc_hd__nand3_1
+xnand6 tap vss vss vss vss vdd vdd nand6 sky130_fd_sc_hd__nand3_1
+xnand7 tap vss vss vss vss vdd vdd nand7 sky130_fd_sc_hd__nand3_1
+xsense0 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xsense1 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xsense2 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xsense3 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+.ends tapload
+
+* earlier load of one tap, four open transmission-gate tree inputs and three StrongARM gates
 * The far sides of the tree inputs go to ground, because a floating far side charges through
 * leakage from its power-down value and moves the tap's load for hundreds of nanoseconds.
-.subckt tapload tap vdd vss
+.subckt tapload_open tap vdd vss
 xtreen0 tap vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
 xtreep0 tap vdd vss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xtreen1 tap vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
@@ -21,9 +40,9 @@ xtreep3 tap vdd vss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.2
 xsense0 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xsense1 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xsense2 vss tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-.ends tapload
+.ends tapload_open
 
-* load of one lap tap, three buffer inputs like the dummies
+* load of one lap tap, three buffer inputs
 .subckt lapload lap vdd vss
 xclocka lap clocka vdd vss letfa_tapbuf
 xclockb lap clockb vdd vss letfa_tapbuf

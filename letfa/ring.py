@@ -84,6 +84,7 @@ def ring_figures(table, settle, release=1e-9):
 
     # compare lap taps with taps 4j
     lap_errors = []
+    lap_offsets = []
     for j in range(LAP_TAPS):
         laps = crossings(time, table[f"v(lt{j})"], level, rising=True)
         reference = settled[4 * j]
@@ -93,6 +94,19 @@ def ring_figures(table, settle, release=1e-9):
             raise ValueError(f"lap tap {j} has no rising edge after {settle:.4g} s")
         nearest = reference[np.argmin(np.abs(reference[:, None] - laps[None, :]), axis=0)]
         lap_errors.append(np.max(np.abs(laps - nearest)) / delta)
+        lap_offsets.extend((laps - nearest) / delta)
+
+    # time the tap edges between 20 and 80 percent
+    tap_rises, tap_falls = [], []
+    for k in range(TAPS):
+        keep = time >= settle
+        tap = table[f"v(tap{k})"][keep]
+        low_rise = crossings(time[keep], tap, 0.2 * vdd, rising=True)
+        high_rise = crossings(time[keep], tap, 0.8 * vdd, rising=True)
+        high_fall = crossings(time[keep], tap, 0.8 * vdd, rising=False)
+        low_fall = crossings(time[keep], tap, 0.2 * vdd, rising=False)
+        tap_rises.append(_edge_time(low_rise, high_rise))
+        tap_falls.append(_edge_time(high_fall, low_fall))
 
     # average supply power over whole laps
     first, last = lap_starts[0], lap_starts[-1]
@@ -111,6 +125,9 @@ def ring_figures(table, settle, release=1e-9):
         "spacing_error_max_taps": float(np.max(np.abs(errors))),
         "position_error_max_taps": float(np.max(np.abs(position_errors))),
         "lap_tap_error_max_taps": float(max(lap_errors)),
+        "lap_tap_offset_mean_taps": float(np.mean(lap_offsets)),
+        "tap_rise_20_80_ps": float(max(tap_rises)) * 1e12,
+        "tap_fall_80_20_ps": float(max(tap_falls)) * 1e12,
         "power_ring_mw": ring_power * 1e3,
         "power_taps_mw": taps_power * 1e3,
         "power_mw": (ring_power + taps_power) * 1e3,
@@ -164,11 +181,16 @@ def buffer_figures(table, settle):
     }
 
 
-def prepare_deck(deck, header, cells, table_path):
-    """Return the deck text with the header, leaf cells and table path put in."""
+def prepare_deck(deck, header, cells, table_path, tap_load="tapload"):
+    """Return the deck text with the header, leaf cells, tap load and table path put in."""
     lines = []
     cells_done = False
+    loads = 0
     for line in Path(deck).read_text().splitlines():
+        line = line.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", ""))
+        if line.startswith("xtapload") and line.endswith(" tapload"):
+            line = line[: -len("tapload")] + tap_load
+            loads += 1
         if line.startswith(".include build/header_"):
             line = f".include {header}"
         elif line.startswith(".include build/xschem/") and cells:
@@ -180,14 +202,16 @@ def prepare_deck(deck, header, cells, table_path):
             fields[1] = str(table_path)
             line = " ".join(fields)
         lines.append(line)
+    if tap_load != "tapload" and loads != 32:
+        raise ValueError(f"{deck}: {loads} tap loads found where 32 were to take {tap_load}")
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, header, cells, workdir):
+def run_deck(deck, header, cells, workdir, tap_load="tapload"):
     """Run one deck through ngspice from the repository root and return its table."""
     table_path = Path(workdir) / "table.txt"
     deck_path = Path(workdir) / Path(deck).name
-    deck_path.write_text(prepare_deck(REPOSITORY / deck, header, cells, table_path))
+    deck_path.write_text(prepare_deck(REPOSITORY / deck, header, cells, table_path, tap_load))
     log_path = Path(workdir) / "ngspice.log"
 
     # Run with the kit's spinit as the only .spiceinit, because its nf handling (ngbehavior hsa)
@@ -215,13 +239,16 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("LETFA_HEADER", DEFAULT_HEADER))
     parser.add_argument("--cells", default=os.environ.get("LETFA_CELLS", ""))
     parser.add_argument("--settle", type=float, default=None, help="seconds before measuring")
+    parser.add_argument("--tap-load", choices=["gated", "open"], default="gated",
+                        help="eight gated-tree NAND3 inputs a tap, or the earlier four open tree inputs")
     args = parser.parse_args(argv)
 
     # run and measure
     try:
         with tempfile.TemporaryDirectory(prefix=f"letfa_{args.bench}_") as workdir:
             deck = "benches/ring_refbuf.sp" if args.bench == "refbuf" else f"benches/{args.bench}.sp"
-            table = run_deck(deck, args.header, args.cells, workdir)
+            tap_load = "tapload" if args.tap_load == "gated" else "tapload_open"
+            table = run_deck(deck, args.header, args.cells, workdir, tap_load)
             if args.bench == "ring":
                 figures = ring_figures(table, 10e-9 if args.settle is None else args.settle)
             else:
@@ -231,6 +258,8 @@ def main(argv=None):
         return 1
 
     print(f"{args.bench} bench done")
+    if args.bench == "ring":
+        print(f"tap load = {args.tap_load}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -158,3 +158,51 @@ logic-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 # closed loop around behavioural blocks, and the reset test with the calibrating start
 logic-closed: $(LOGIC_RTL)
 	$(PYTHON) benches/logic.py
+
+# power at tt from the synthesised logic, clk_core at 300 MHz
+LOGIC_POWER := $(LOGIC_DIR)/power_tt
+LOGIC_POWER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_DENSITY ?= 0.03
+
+.PHONY: logic-power logic-power-record
+
+# Every net but the clocks toggles LOGIC_DENSITY times a ns (0.03 is 0.1 a clk_core period). The
+# second report holds every data net still, which leaves the flops' clock pins alone.
+logic-power: $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_POWER)
+	@echo "synthesise to sky130_fd_sc_hd at tt"
+	yosys -q -l $(LOGIC_POWER)/yosys.log -p "read_slang $(LOGIC_RTL) --top letfa_ctrl; \
+		hierarchy -check -top letfa_ctrl; synth -flatten -top letfa_ctrl; \
+		dfflibmap -liberty $(LOGIC_POWER_LIB); abc -D 3333 -liberty $(LOGIC_POWER_LIB); opt_clean; \
+		stat -liberty $(LOGIC_POWER_LIB); write_verilog -noattr $(LOGIC_POWER)/letfa_ctrl.v"
+	@grep "Chip area" $(LOGIC_POWER)/yosys.log
+	@printf '%s\n' \
+		"read_liberty $(LOGIC_POWER_LIB)" \
+		"read_verilog $(LOGIC_POWER)/letfa_ctrl.v" \
+		"link_design letfa_ctrl" \
+		"create_clock -name clk_core -period 3.333 [get_ports clk_core]" \
+		"create_clock -name ref_int -period 10 [get_ports ref_int]" \
+		"set_clock_groups -asynchronous -group clk_core -group ref_int" \
+		"set_input_transition 0.06 [all_inputs]" \
+		"set_load 0.01 [all_outputs]" \
+		"puts \"flops on clk_core: [llength [all_registers -clock clk_core]]\"" \
+		"puts \"flops on ref_int: [llength [all_registers -clock ref_int]]\"" \
+		"puts \"data nets at $(LOGIC_DENSITY) transitions a ns\"" \
+		"set_power_activity -global -density $(LOGIC_DENSITY) -duty 0.5" \
+		"report_power -digits 4" \
+		"puts \"data nets still, clocks only\"" \
+		"set_power_activity -global -density 0 -duty 0.5" \
+		"report_power -digits 4" \
+		> $(LOGIC_POWER)/power.tcl
+	@echo "report power with OpenSTA"
+	sta -no_init -exit $(LOGIC_POWER)/power.tcl > $(LOGIC_POWER)/power.log 2>&1
+	@grep -q "^Total " $(LOGIC_POWER)/power.log || { cat $(LOGIC_POWER)/power.log; exit 1; }
+	@sed -n '/^flops on/p;/^data nets/p;/^Group/,/^Total/p' $(LOGIC_POWER)/power.log
+
+logic-power-record:
+	@mkdir -p runs
+	{ echo "command: make logic-power LOGIC_DENSITY=$(LOGIC_DENSITY)"; date -u; \
+		echo "corner: tt (Liberty sky130_fd_sc_hd__tt_025C_1v80)"; \
+		echo "source: RTL synthesised by Yosys, unplaced, no wire load, no clock tree, 10 fF on each output; OpenSTA report_power"; \
+		$(MAKE) --no-print-directory logic-power; } > runs/logic_power_tt.txt 2>&1 || { cat runs/logic_power_tt.txt; exit 1; }
+	@cat runs/logic_power_tt.txt

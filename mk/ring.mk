@@ -1,14 +1,16 @@
 # Ring, tap buffer and driver benches
 
 RING_CORNER ?= tt
+RING_TAP_LOAD ?= gated
 RING_HEADER := build/header_$(RING_CORNER).spice
 RING_RUN := PYTHONPATH=. $(PYTHON) -m letfa.ring
+RING_RECORD := runs/ring_$(RING_CORNER)$(if $(filter open,$(RING_TAP_LOAD)),_open_trees)
 
 .PHONY: ring-bench driver-bench refbuf-bench ring-corners ring-record driver-record ring-mismatch \
 	ring-mismatch-record ring-crossings
 
 ring-bench: netlists header $(RING_HEADER)
-	$(RING_RUN) ring --header $(RING_HEADER)
+	$(RING_RUN) ring --header $(RING_HEADER) --tap-load $(RING_TAP_LOAD)
 
 driver-bench: netlists header $(RING_HEADER)
 	$(RING_RUN) driver --header $(RING_HEADER)
@@ -23,15 +25,17 @@ ring-corners: netlists header
 		$(RING_RUN) ring --header build/header_$$corner.spice || exit 1; \
 	done
 
-# record a run under runs/
+# record a run under runs/ (RING_TAP_LOAD=open for the earlier four open tree inputs a tap)
 ring-record: netlists header $(RING_HEADER)
-	@{ echo "command: make ring-bench RING_CORNER=$(RING_CORNER)"; date -u; \
-		$(RING_RUN) ring --header $(RING_HEADER); } > runs/ring_$(RING_CORNER).tmp
-	@mv runs/ring_$(RING_CORNER).tmp runs/ring_$(RING_CORNER).txt
-	@cat runs/ring_$(RING_CORNER).txt
+	@{ echo "command: make ring-bench RING_CORNER=$(RING_CORNER) RING_TAP_LOAD=$(RING_TAP_LOAD)"; date -u; \
+		echo "corner: $(RING_CORNER)"; echo "source: schematic"; \
+		$(RING_RUN) ring --header $(RING_HEADER) --tap-load $(RING_TAP_LOAD); } > $(RING_RECORD).tmp
+	@mv $(RING_RECORD).tmp $(RING_RECORD).txt
+	@cat $(RING_RECORD).txt
 
 driver-record: netlists header $(RING_HEADER)
 	@{ echo "command: make driver-bench RING_CORNER=$(RING_CORNER)"; date -u; \
+		echo "corner: $(RING_CORNER)"; echo "source: schematic"; \
 		$(RING_RUN) driver --header $(RING_HEADER); \
 		$(RING_RUN) refbuf --header $(RING_HEADER); } > runs/driver_$(RING_CORNER).tmp
 	@mv runs/driver_$(RING_CORNER).tmp runs/driver_$(RING_CORNER).txt
@@ -43,10 +47,11 @@ build/header_tt_mismatch.spice: build/header_tt.spice
 	@grep -q '^\.param MC_MM_SWITCH=1' $@ || (echo "mismatch switch not found in $<"; rm -f $@; exit 1)
 
 ring-mismatch: netlists header build/header_tt_mismatch.spice
-	$(RING_RUN) ring --header build/header_tt_mismatch.spice
+	$(RING_RUN) ring --header build/header_tt_mismatch.spice --tap-load $(RING_TAP_LOAD)
 
 ring-mismatch-record: netlists header build/header_tt_mismatch.spice
 	@{ echo "command: make ring-mismatch"; date -u; \
+		echo "corner: tt with the kit's mismatch"; echo "source: schematic"; \
 		$(RING_RUN) ring --header build/header_tt_mismatch.spice; } > runs/ring_tt_mismatch.tmp
 	@mv runs/ring_tt_mismatch.tmp runs/ring_tt_mismatch.txt
 	@cat runs/ring_tt_mismatch.txt

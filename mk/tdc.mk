@@ -10,7 +10,7 @@ TDC_FLAGS ?=
 TDC_LEAVES := build/xschem/letfa_saff.spice build/xschem/letfa_delay.spice build/xschem/letfa_tapbuf.spice \
 	build/xschem/letfa_tgmux2.spice
 
-.PHONY: tdc-test tdc-decode-test tdc-bench tdc-bench-sources tdc-record
+.PHONY: tdc-test tdc-decode-test tdc-bench tdc-bench-sources tdc-record tdc-lap-power-record
 
 # decoder known-answer tests
 tdc-test:
@@ -38,3 +38,11 @@ tdc-record: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
 	@$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps $(TDC_TAPS) \
 		$(if $(TDC_REUSE),--reuse) $(TDC_FLAGS) --work $(CURDIR)/build/tdc/record_$(TDC_RUN) >> runs/tdc_$(TDC_RUN).txt 2>&1; \
 		status=$$?; cat runs/tdc_$(TDC_RUN).txt; exit $$status
+
+# lap counters alone, with the reference held low, beside the whole TDC at 100 MHz
+tdc-lap-power-record: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
+	@{ echo "command: make tdc-lap-power-record TDC_CORNER=$(TDC_CORNER)"; date -u; \
+		echo "corner: $(TDC_CORNER)"; echo "source: schematic"; } > runs/tdc_lap_power_$(TDC_CORNER).txt
+	@$(TDC_PYTHON) benches/tdc_lap_power.py --corner $(TDC_CORNER) \
+		--work $(CURDIR)/build/tdc/lap_power_$(TDC_CORNER) >> runs/tdc_lap_power_$(TDC_CORNER).txt 2>&1; \
+		status=$$?; cat runs/tdc_lap_power_$(TDC_CORNER).txt; exit $$status

@@ -44,142 +44,77 @@ xtap29 node13 tap29 vdd vss letfa_tapbuf
 xtap30 node14 tap30 vdd vss letfa_tapbuf
 xtap31 node15 tap31 vdd vss letfa_tapbuf
 
-* lap-logic buffers, lt j from node 4j+16
-xlap0 node16 lt0 vdd vss letfa_tapbuf
-xlap1 node20 lt1 vdd vss letfa_tapbuf
-xlap2 node24 lt2 vdd vss letfa_tapbuf
-xlap3 node28 lt3 vdd vss letfa_tapbuf
-xlap4 node0 lt4 vdd vss letfa_tapbuf
-xlap5 node4 lt5 vdd vss letfa_tapbuf
-xlap6 node8 lt6 vdd vss letfa_tapbuf
-xlap7 node12 lt7 vdd vss letfa_tapbuf
+* lap-logic buffers, lt j from node 4j through two stages
+* The second stage keeps the lap logic's clock pins off the ring, so every node carries the
+* same first stage and second-stage input, and a dummy needs no copy of the lap load.
+xlapfirst0 node0 lapmid0 vdd vss letfa_tapbuf
+xlapsecond0 lapmid0 lt0 vdd vss letfa_tapbuf
+xlapfirst1 node4 lapmid1 vdd vss letfa_tapbuf
+xlapsecond1 lapmid1 lt1 vdd vss letfa_tapbuf
+xlapfirst2 node8 lapmid2 vdd vss letfa_tapbuf
+xlapsecond2 lapmid2 lt2 vdd vss letfa_tapbuf
+xlapfirst3 node12 lapmid3 vdd vss letfa_tapbuf
+xlapsecond3 lapmid3 lt3 vdd vss letfa_tapbuf
+xlapfirst4 node16 lapmid4 vdd vss letfa_tapbuf
+xlapsecond4 lapmid4 lt4 vdd vss letfa_tapbuf
+xlapfirst5 node20 lapmid5 vdd vss letfa_tapbuf
+xlapsecond5 lapmid5 lt5 vdd vss letfa_tapbuf
+xlapfirst6 node24 lapmid6 vdd vss letfa_tapbuf
+xlapsecond6 lapmid6 lt6 vdd vss letfa_tapbuf
+xlapfirst7 node28 lapmid7 vdd vss letfa_tapbuf
+xlapsecond7 lapmid7 lt7 vdd vss letfa_tapbuf
 
-* dummy second buffers on the other nodes
-xdummy1 node1 dummy1 vdd vss letfa_tapbuf
-xdummy2 node2 dummy2 vdd vss letfa_tapbuf
-xdummy3 node3 dummy3 vdd vss letfa_tapbuf
-xdummy5 node5 dummy5 vdd vss letfa_tapbuf
-xdummy6 node6 dummy6 vdd vss letfa_tapbuf
-xdummy7 node7 dummy7 vdd vss letfa_tapbuf
-xdummy9 node9 dummy9 vdd vss letfa_tapbuf
-xdummy10 node10 dummy10 vdd vss letfa_tapbuf
-xdummy11 node11 dummy11 vdd vss letfa_tapbuf
-xdummy13 node13 dummy13 vdd vss letfa_tapbuf
-xdummy14 node14 dummy14 vdd vss letfa_tapbuf
-xdummy15 node15 dummy15 vdd vss letfa_tapbuf
-xdummy17 node17 dummy17 vdd vss letfa_tapbuf
-xdummy18 node18 dummy18 vdd vss letfa_tapbuf
-xdummy19 node19 dummy19 vdd vss letfa_tapbuf
-xdummy21 node21 dummy21 vdd vss letfa_tapbuf
-xdummy22 node22 dummy22 vdd vss letfa_tapbuf
-xdummy23 node23 dummy23 vdd vss letfa_tapbuf
-xdummy25 node25 dummy25 vdd vss letfa_tapbuf
-xdummy26 node26 dummy26 vdd vss letfa_tapbuf
-xdummy27 node27 dummy27 vdd vss letfa_tapbuf
-xdummy29 node29 dummy29 vdd vss letfa_tapbuf
-xdummy30 node30 dummy30 vdd vss letfa_tapbuf
-xdummy31 node31 dummy31 vdd vss letfa_tapbuf
+* dummy stages on the other nodes, second stage unloaded
+xdummyfirst1 node1 dummymid1 vdd vss letfa_tapbuf
+xdummysecond1 dummymid1 dummy1 vdd vss letfa_tapbuf
+xdummyfirst2 node2 dummymid2 vdd vss letfa_tapbuf
+xdummysecond2 dummymid2 dummy2 vdd vss letfa_tapbuf
+xdummyfirst3 node3 dummymid3 vdd vss letfa_tapbuf
+xdummysecond3 dummymid3 dummy3 vdd vss letfa_tapbuf
+xdummyfirst5 node5 dummymid5 vdd vss letfa_tapbuf
+xdummysecond5 dummymid5 dummy5 vdd vss letfa_tapbuf
+xdummyfirst6 node6 dummymid6 vdd vss letfa_tapbuf
+xdummysecond6 dummymid6 dummy6 vdd vss letfa_tapbuf
+xdummyfirst7 node7 dummymid7 vdd vss letfa_tapbuf
+xdummysecond7 dummymid7 dummy7 vdd vss letfa_tapbuf
+xdummyfirst9 node9 dummymid9 vdd vss letfa_tapbuf
+xdummysecond9 dummymid9 dummy9 vdd vss letfa_tapbuf
+xdummyfirst10 node10 dummymid10 vdd vss letfa_tapbuf
+xdummysecond10 dummymid10 dummy10 vdd vss letfa_tapbuf
+xdummyfirst11 node11 dummymid11 vdd vss letfa_tapbuf
+xdummysecond11 dummymid11 dummy11 vdd vss letfa_tapbuf
+xdummyfirst13 node13 dummymid13 vdd vss letfa_tapbuf
+xdummysecond13 dummymid13 dummy13 vdd vss letfa_tapbuf
+xdummyfirst14 node14 dummymid14 vdd vss letfa_tapbuf
+xdummysecond14 dummymid14 dummy14 vdd vss letfa_tapbuf
+xdummyfirst15 node15 dummymid15 vdd vss letfa_tapbuf
+xdummysecond15 dummymid15 dummy15 vdd vss letfa_tapbuf
+xdummyfirst17 node17 dummymid17 vdd vss letfa_tapbuf
+xdummysecond17 dummymid17 dummy17 vdd vss letfa_tapbuf
+xdummyfirst18 node18 dummymid18 vdd vss letfa_tapbuf
+xdummysecond18 dummymid18 dummy18 vdd vss letfa_tapbuf
+xdummyfirst19 node19 dummymid19 vdd vss letfa_tapbuf
+xdummysecond19 dummymid19 dummy19 vdd vss letfa_tapbuf
+xdummyfirst21 node21 dummymid21 vdd vss letfa_tapbuf
+xdummysecond21 dummymid21 dummy21 vdd vss letfa_tapbuf
+xdummyfirst22 node22 dummymid22 vdd vss letfa_tapbuf
+xdummysecond22 dummymid22 dummy22 vdd vss letfa_tapbuf
+xdummyfirst23 node23 dummymid23 vdd vss letfa_tapbuf
+xdummysecond23 dummymid23 dummy23 vdd vss letfa_tapbuf
+xdummyfirst25 node25 dummymid25 vdd vss letfa_tapbuf
+xdummysecond25 dummymid25 dummy25 vdd vss letfa_tapbuf
+xdummyfirst26 node26 dummymid26 vdd vss letfa_tapbuf
+xdummysecond26 dummymid26 dummy26 vdd vss letfa_tapbuf
+xdummyfirst27 node27 dummymid27 vdd vss letfa_tapbuf
+xdummysecond27 dummymid27 dummy27 vdd vss letfa_tapbuf
+xdummyfirst29 node29 dummymid29 vdd vss letfa_tapbuf
+xdummysecond29 dummymid29 dummy29 vdd vss letfa_tapbuf
+xdummyfirst30 node30 dummymid30 vdd vss letfa_tapbuf
+xdummysecond30 dummymid30 dummy30 vdd vss letfa_tapbuf
+xdummyfirst31 node31 dummymid31 vdd vss letfa_tapbuf
+xdummysecond31 dummymid31 dummy31 vdd vss letfa_tapbuf
 
-* Load each dummy with three buffer inputs and 3 fF, about the lap logic's clock pins and
-* wire, so that the dummy's Miller load on its node matches a lap-logic buffer's.
-xdummyload1a dummy1 dummyload1a vdd vss letfa_tapbuf
-xdummyload1b dummy1 dummyload1b vdd vss letfa_tapbuf
-xdummyload1c dummy1 dummyload1c vdd vss letfa_tapbuf
-cdummy1 dummy1 vss 3f
-xdummyload2a dummy2 dummyload2a vdd vss letfa_tapbuf
-xdummyload2b dummy2 dummyload2b vdd vss letfa_tapbuf
-xdummyload2c dummy2 dummyload2c vdd vss letfa_tapbuf
-cdummy2 dummy2 vss 3f
-xdummyload3a dummy3 dummyload3a vdd vss letfa_tapbuf
-xdummyload3b dummy3 dummyload3b vdd vss letfa_tapbuf
-xdummyload3c dummy3 dummyload3c vdd vss letfa_tapbuf
-cdummy3 dummy3 vss 3f
-xdummyload5a dummy5 dummyload5a vdd vss letfa_tapbuf
-xdummyload5b dummy5 dummyload5b vdd vss letfa_tapbuf
-xdummyload5c dummy5 dummyload5c vdd vss letfa_tapbuf
-cdummy5 dummy5 vss 3f
-xdummyload6a dummy6 dummyload6a vdd vss letfa_tapbuf
-xdummyload6b dummy6 dummyload6b vdd vss letfa_tapbuf
-xdummyload6c dummy6 dummyload6c vdd vss letfa_tapbuf
-cdummy6 dummy6 vss 3f
-xdummyload7a dummy7 dummyload7a vdd vss letfa_tapbuf
-xdummyload7b dummy7 dummyload7b vdd vss letfa_tapbuf
-xdummyload7c dummy7 dummyload7c vdd vss letfa_tapbuf
-cdummy7 dummy7 vss 3f
-xdummyload9a dummy9 dummyload9a vdd vss letfa_tapbuf
-xdummyload9b dummy9 dummyload9b vdd vss letfa_tapbuf
-xdummyload9c dummy9 dummyload9c vdd vss letfa_tapbuf
-cdummy9 dummy9 vss 3f
-xdummyload10a dummy10 dummyload10a vdd vss letfa_tapbuf
-xdummyload10b dummy10 dummyload10b vdd vss letfa_tapbuf
-xdummyload10c dummy10 dummyload10c vdd vss letfa_tapbuf
-cdummy10 dummy10 vss 3f
-xdummyload11a dummy11 dummyload11a vdd vss letfa_tapbuf
-xdummyload11b dummy11 dummyload11b vdd vss letfa_tapbuf
-xdummyload11c dummy11 dummyload11c vdd vss letfa_tapbuf
-cdummy11 dummy11 vss 3f
-xdummyload13a dummy13 dummyload13a vdd vss letfa_tapbuf
-xdummyload13b dummy13 dummyload13b vdd vss letfa_tapbuf
-xdummyload13c dummy13 dummyload13c vdd vss letfa_tapbuf
-cdummy13 dummy13 vss 3f
-xdummyload14a dummy14 dummyload14a vdd vss letfa_tapbuf
-xdummyload14b dummy14 dummyload14b vdd vss letfa_tapbuf
-xdummyload14c dummy14 dummyload14c vdd vss letfa_tapbuf
-cdummy14 dummy14 vss 3f
-xdummyload15a dummy15 dummyload15a vdd vss letfa_tapbuf
-xdummyload15b dummy15 dummyload15b vdd vss letfa_tapbuf
-xdummyload15c dummy15 dummyload15c vdd vss letfa_tapbuf
-cdummy15 dummy15 vss 3f
-xdummyload17a dummy17 dummyload17a vdd vss letfa_tapbuf
-xdummyload17b dummy17 dummyload17b vdd vss letfa_tapbuf
-xdummyload17c dummy17 dummyload17c vdd vss letfa_tapbuf
-cdummy17 dummy17 vss 3f
-xdummyload18a dummy18 dummyload18a vdd vss letfa_tapbuf
-xdummyload18b dummy18 dummyload18b vdd vss letfa_tapbuf
-xdummyload18c dummy18 dummyload18c vdd vss letfa_tapbuf
-cdummy18 dummy18 vss 3f
-xdummyload19a dummy19 dummyload19a vdd vss letfa_tapbuf
-xdummyload19b dummy19 dummyload19b vdd vss letfa_tapbuf
-xdummyload19c dummy19 dummyload19c vdd vss letfa_tapbuf
-cdummy19 dummy19 vss 3f
-xdummyload21a dummy21 dummyload21a vdd vss letfa_tapbuf
-xdummyload21b dummy21 dummyload21b vdd vss letfa_tapbuf
-xdummyload21c dummy21 dummyload21c vdd vss letfa_tapbuf
-cdummy21 dummy21 vss 3f
-xdummyload22a dummy22 dummyload22a vdd vss letfa_tapbuf
-xdummyload22b dummy22 dummyload22b vdd vss letfa_tapbuf
-xdummyload22c dummy22 dummyload22c vdd vss letfa_tapbuf
-cdummy22 dummy22 vss 3f
-xdummyload23a dummy23 dummyload23a vdd vss letfa_tapbuf
-xdummyload23b dummy23 dummyload23b vdd vss letfa_tapbuf
-xdummyload23c dummy23 dummyload23c vdd vss letfa_tapbuf
-cdummy23 dummy23 vss 3f
-xdummyload25a dummy25 dummyload25a vdd vss letfa_tapbuf
-xdummyload25b dummy25 dummyload25b vdd vss letfa_tapbuf
-xdummyload25c dummy25 dummyload25c vdd vss letfa_tapbuf
-cdummy25 dummy25 vss 3f
-xdummyload26a dummy26 dummyload26a vdd vss letfa_tapbuf
-xdummyload26b dummy26 dummyload26b vdd vss letfa_tapbuf
-xdummyload26c dummy26 dummyload26c vdd vss letfa_tapbuf
-cdummy26 dummy26 vss 3f
-xdummyload27a dummy27 dummyload27a vdd vss letfa_tapbuf
-xdummyload27b dummy27 dummyload27b vdd vss letfa_tapbuf
-xdummyload27c dummy27 dummyload27c vdd vss letfa_tapbuf
-cdummy27 dummy27 vss 3f
-xdummyload29a dummy29 dummyload29a vdd vss letfa_tapbuf
-xdummyload29b dummy29 dummyload29b vdd vss letfa_tapbuf
-xdummyload29c dummy29 dummyload29c vdd vss letfa_tapbuf
-cdummy29 dummy29 vss 3f
-xdummyload30a dummy30 dummyload30a vdd vss letfa_tapbuf
-xdummyload30b dummy30 dummyload30b vdd vss letfa_tapbuf
-xdummyload30c dummy30 dummyload30c vdd vss letfa_tapbuf
-cdummy30 dummy30 vss 3f
-xdummyload31a dummy31 dummyload31a vdd vss letfa_tapbuf
-xdummyload31b dummy31 dummyload31b vdd vss letfa_tapbuf
-xdummyload31c dummy31 dummyload31c vdd vss letfa_tapbuf
-cdummy31 dummy31 vss 3f
-
-* estimated wire loads, 5 fF a tap to four trees and the TDC, 3 fF a lap tap
+* estimated wire loads, 5 fF a tap to the trees and the TDC, 3 fF a lap tap
 cwiretap0 tap0 vss 5f
 cwiretap1 tap1 vss 5f
 cwiretap2 tap2 vss 5f

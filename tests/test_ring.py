@@ -7,6 +7,7 @@ from letfa.ring import (
     _edge_time,
     _mean_over,
     buffer_figures,
+    prepare_deck,
     ring_figures,
     rising_events,
     single_wavefront,
@@ -44,7 +45,8 @@ def tap_rises(k, offsets, laps=11):
     return RING_FIRST + (k + offsets.get(k, 0.0)) * DELTA + RING_PERIOD * np.arange(laps)
 
 
-def ring_table(offsets=None, lap_offsets=None, edit=None, high=RING_PERIOD / 2):
+def ring_table(offsets=None, lap_offsets=None, edit=None, high=RING_PERIOD / 2, rise_edge=20e-12,
+               fall_edge=20e-12):
     """Return a ring bench table of trapezoid taps, lap taps and supply currents."""
     offsets = offsets or {}
     lap_offsets = lap_offsets or {}
@@ -56,7 +58,7 @@ def ring_table(offsets=None, lap_offsets=None, edit=None, high=RING_PERIOD / 2):
     if edit:
         edit(rises)
     for k in range(32):
-        table[f"v(tap{k})"] = trapezoid(time, rises[k], rises[k] + high, 20e-12)
+        table[f"v(tap{k})"] = trapezoid(time, rises[k], rises[k] + high, rise_edge, fall_edge)
     for j in range(8):
         laps = rises[4 * j] + lap_offsets.get(j, 0.0) * DELTA
         table[f"v(lt{j})"] = trapezoid(time, laps, laps + high, 20e-12)
@@ -264,6 +266,31 @@ def test_ring_figures_worst_lap_tap_error(lap_offsets, worst):
     assert figures["lap_tap_error_max_taps"] == pytest.approx(worst, abs=1e-5)
 
 
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_ring_figures_lap_tap_offset_keeps_sign(offset):
+    figures = ring_figures(ring_table(lap_offsets={j: offset for j in range(8)}), RING_SETTLE)
+    assert figures["lap_tap_offset_mean_taps"] == pytest.approx(offset, abs=1e-5)
+    assert figures["lap_tap_error_max_taps"] == pytest.approx(abs(offset), abs=1e-5)
+
+
+@pytest.mark.parametrize("rise_edge, fall_edge", [(100e-12, 40e-12), (40e-12, 100e-12)])
+def test_ring_figures_tap_edges(rise_edge, fall_edge):
+    # a linear edge spends 60 percent of its length between 20 and 80 percent
+    figures = ring_figures(ring_table(rise_edge=rise_edge, fall_edge=fall_edge), RING_SETTLE)
+    assert figures["tap_rise_20_80_ps"] == pytest.approx(0.6 * rise_edge * 1e12, abs=0.05)
+    assert figures["tap_fall_80_20_ps"] == pytest.approx(0.6 * fall_edge * 1e12, abs=0.05)
+
+
+@pytest.mark.parametrize("slow_tap", [3, 20])
+def test_ring_figures_tap_edges_take_the_slowest_tap(slow_tap):
+    table = ring_table()
+    rises = tap_rises(slow_tap, {})
+    table[f"v(tap{slow_tap})"] = trapezoid(table["time"], rises, rises + RING_PERIOD / 2, 100e-12, 60e-12)
+    figures = ring_figures(table, RING_SETTLE)
+    assert figures["tap_rise_20_80_ps"] == pytest.approx(60.0, abs=0.05)
+    assert figures["tap_fall_80_20_ps"] == pytest.approx(36.0, abs=0.05)
+
+
 def test_ring_figures_lap_taps_follow_actual_taps():
     # tap 8 runs 0.3 taps late and lap tap 2 follows it
     figures = ring_figures(ring_table(offsets={8: 0.3}), RING_SETTLE)
@@ -424,3 +451,21 @@ def test_buffer_figures_nan_current_fails():
     poison(table, "block_current")
     with pytest.raises(ValueError):
         buffer_figures(table, 3e-9)
+
+
+# deck preparation
+
+def test_prepare_deck_swaps_every_tap_load(tmp_path):
+    deck = tmp_path / "ring.sp"
+    deck.write_text("".join(f"xtapload{k} tap{k} vddload 0 tapload\n" for k in range(32)) + "xlapload0 lt0 vddload 0 lapload\n")
+    text = prepare_deck(deck, "header.spice", "", tmp_path / "table.txt", "tapload_open")
+    assert text.count(" tapload_open\n") == 32
+    assert "xlapload0 lt0 vddload 0 lapload" in text
+    assert prepare_deck(deck, "header.spice", "", tmp_path / "table.txt").count(" tapload\n") == 32
+
+
+def test_prepare_deck_without_tap_loads_fails(tmp_path):
+    deck = tmp_path / "ring.sp"
+    deck.write_text("".join(f"xtapload{k} tap{k} vddload 0 tapload\n" for k in range(31)))
+    with pytest.raises(ValueError, match="31 tap loads"):
+        prepare_deck(deck, "header.spice", "", tmp_path / "table.txt", "tapload_open")

@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 640 70 0 0 {name=l5 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 600 100 0 1 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 640 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {stage 1, taper of 3.4 per stage} 580 145 0 0 0.2 0.2 {}
+T {stage 1, 2.4x smaller n for a mid-rail threshold} 580 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 100 0 0 {name=MP2
 L=0.15
-W=4
-nf=2
+W=1.2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,10 +59,10 @@ C {devices/lab_pin.sym} 960 130 0 0 {name=l9 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l10 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 960 70 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {stage 2, taper 3.4} 900 145 0 0 0.2 0.2 {}
+T {stage 2, minimum load on stage 1} 900 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MN2
 L=0.15
-W=1.7
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 1280 70 0 0 {name=l13 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1240 100 0 1 {name=l14 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1280 130 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {stage 2, taper 3.4} 1220 145 0 0 0.2 0.2 {}
+T {stage 2, p/n as stage 1} 1220 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MP3
 L=0.15
-W=13.6
-nf=4
+W=2.0
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -93,10 +93,10 @@ C {devices/lab_pin.sym} 320 330 0 0 {name=l17 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 280 300 0 1 {name=l18 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {stage 3, taper 3.4} 260 345 0 0 0.2 0.2 {}
+T {stage 3, fanout near the output stage so their skews cancel over corners} 260 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=MN3
 L=0.15
-W=4.4
+W=0.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,11 +110,11 @@ C {devices/lab_pin.sym} 640 270 0 0 {name=l21 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 600 300 0 1 {name=l22 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 640 330 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 300 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {stage 3, trimmed for 50% duty} 580 345 0 0 0.2 0.2 {}
+T {stage 3, n trimmed for 50% duty} 580 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 300 0 0 {name=MP4
 L=0.15
-W=58
-nf=12
+W=18
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 960 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {output, 3x n for equal edges} 900 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=MN4
 L=0.15
-W=19.6
-nf=6
+W=6.2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,4 +144,4 @@ C {devices/lab_pin.sym} 1280 270 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1240 300 0 1 {name=l30 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1280 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {output, 0.5 pF with 80 ps edges} 1220 345 0 0 0.2 0.2 {}
+T {output, 0.5 pF with about 250 ps edges, sized to the power line} 1220 345 0 0 0.2 0.2 {}

@@ -42,4 +42,4 @@ C {devices/lab_pin.sym} 640 70 0 0 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 600 100 0 1 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 640 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {drives about 20 fF, node load kept small} 580 145 0 0 0.2 0.2 {}
+T {one size for taps and both lap stages, node load kept small} 580 145 0 0 0.2 0.2 {}
