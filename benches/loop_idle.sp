@@ -8,23 +8,23 @@
 vref ref_source 0 pulse(0 {vdd} 5n 40p 40p 4.96n 10n)
 rref ref_source ref 50
 
-* Tap loads of the idle flying adder: its four trees, each set to tap 0, and the gate flop
-* clocks and lap logic that the lap taps and counters drive.
+* Tap loads of the idle flying adder: its four trees, each set to tap 0 (row 0 and column 0
+* high), and the gate flop clocks and lap logic that the lap taps and counters drive.
 xtreeb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeb vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treeb vdd 0 letfa_tree32
 ctreeb treeb 0 5f
 xtreea tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treea vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treea vdd 0 letfa_tree32
 ctreea treea 0 5f
 xtreeqb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeqb vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treeqb vdd 0 letfa_tree32
 ctreeqb treeqb 0 5f
 xtreeqa tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeqa vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treeqa vdd 0 letfa_tree32
 ctreeqa treeqa 0 5f
 clt0 lt0 0 12f
 clt1 lt1 0 12f

@@ -108,11 +108,11 @@ ccnt16_5 cnt16_5 0 2f
 * quadrature pair as its tap loads: its trees, flop clocks and lap logic
 xtreeqb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeqb vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treeqb vdd 0 letfa_tree32
 ctreeqb treeqb 0 5f
 xtreeqa tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeqa vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treeqa vdd 0 letfa_tree32
 ctreeqa treeqa 0 5f
 clt0 lt0 0 6f
 clt1 lt1 0 6f

@@ -7,11 +7,11 @@
 * link pair as its tap loads, as the loop bench's idle core holds it
 xtreeb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeb vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treeb vdd 0 letfa_tree32
 ctreeb treeb 0 5f
 xtreea tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treea vdd 0 letfa_tree32
++ 0 vdd 0 0 0 vdd 0 0 0 0 0 0 0 treea vdd 0 letfa_tree32
 ctreea treea 0 5f
 clinklt0 lt0 0 6f
 clinklt1 lt1 0 6f

@@ -28,22 +28,22 @@ xring node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 node11 
 xtaps node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 node11 node12 node13 node14 node15 node16 node17 node18 node19 node20 node21 node22 node23 node24 node25 node26 node27 node28 node29 node30 node31 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 vdd_ring 0 letfa_taps
 
 * flying-adder trees as in the loop's idle core, each set to tap 0
-* Level 0 of every tree then passes the even taps, which load them more than the odd ones.
+* Row 0 and column 0 are held high, so the gate of input 0 in every tree switches on tap 16.
 xtreeb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeb vdd_load 0 letfa_tree32
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeb vdd_load 0 letfa_tree32
 ctreeb treeb 0 5f
 xtreea tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treea vdd_load 0 letfa_tree32
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treea vdd_load 0 letfa_tree32
 ctreea treea 0 5f
 xtreeqb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeqb vdd_load 0 letfa_tree32
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqb vdd_load 0 letfa_tree32
 ctreeqb treeqb 0 5f
 xtreeqa tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 treeqa vdd_load 0 letfa_tree32
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqa vdd_load 0 letfa_tree32
 ctreeqa treeqa 0 5f
 
 * lap-logic loads, three buffer inputs of the lap selectors (two where the counters clock)

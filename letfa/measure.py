@@ -254,3 +254,30 @@ def placed_edges(positions, tap_errors, latency_taps=0.0):
     if np.any(np.diff(positions) <= 0):
         raise ValueError("positions not strictly increasing")
     return positions + errors[positions % errors.size] + float(latency_taps)
+
+
+def tap_offsets(tap_rise_times, tap_fall_times):
+    """Return Delta and each tap's rising and falling edge offsets from a uniform ring, in taps.
+
+    Each edge direction is fitted apart, because a common offset of every fall against every
+    rise is the tap buffers' duty cycle and moves no tap against another.
+    """
+    delta, rises = tap_spacing(tap_rise_times)
+    _, falls = tap_spacing(tap_fall_times)
+    return delta, rises - rises.mean(), falls - falls.mean()
+
+
+def worst_offset(cases):
+    """Return (offset, case, tap, edge) of the largest offset over (case, rises, falls) triples."""
+    worst = None
+    for case, rises, falls in cases:
+        for edge, offsets in (("rise", rises), ("fall", falls)):
+            offsets = np.asarray(offsets, dtype=float)
+            if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+                raise ValueError(f"case {case}: {edge} offsets are not a finite list")
+            tap = int(np.argmax(np.abs(offsets)))
+            if worst is None or abs(offsets[tap]) > abs(worst[0]):
+                worst = (float(offsets[tap]), case, tap, edge)
+    if worst is None:
+        raise ValueError("no case to judge")
+    return worst

@@ -107,7 +107,7 @@ xs11 p11 g10_4 vss vss vdd vdd s11 sky130_fd_sc_hd__xor2_1
 + inc3 inc4 inc5 inc6 inc7 inc8 inc9 inc10 inc11 run ldclk clock own other enable edge vdd vss
 
 * path clock
-xpclk clock ldclk vss vss vdd vdd pclk sky130_fd_sc_hd__or2_4 $ clocks 24 flops
+xpclk clock ldclk vss vss vdd vdd pclk sky130_fd_sc_hd__or2_4 $ clocks 36 flops
 * estimated wire load of the path clock
 cwire_pclk pclk vss 15f
 
@@ -160,10 +160,14 @@ xt9 pclk sum9 vss vss vdd vdd t9 sky130_fd_sc_hd__dfxtp_1
 xt10 pclk sum10 vss vss vdd vdd t10 sky130_fd_sc_hd__dfxtp_1
 xt11 pclk sum11 vss vss vdd vdd t11 sky130_fd_sc_hd__dfxtp_1
 
+* predecode the next select
+xpredecode sum4 sum5 sum6 sum7 sum8 pclk row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6
++ col7 vdd vss letfa_predecode
+
 * select the tap
 xtree tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 t4 t5
-+ t6 t7 t8 tree vdd vss letfa_tree32
++ t6 t7 t8 row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 tree vdd vss letfa_tree32
 
 * Gray bits that the counter shows one lap before the target lap
 xlow t9 t10 vss vss vdd vdd lowboth sky130_fd_sc_hd__and2_1

@@ -18,8 +18,10 @@ from letfa.measure import (
     quadrature_degrees,
     quadrature_phases_degrees,
     reference_phase_taps,
+    tap_offsets,
     tap_spacing,
     taps_reached,
+    worst_offset,
 )
 from letfa.waveform import crossings, read_table
 
@@ -85,6 +87,55 @@ def test_tap_spacing_missing_edge_fails():
     taps[7] = np.delete(taps[7], 2)
     with pytest.raises(ValueError, match="tap 7"):
         tap_spacing(taps)
+
+
+# tap offsets from a uniform ring
+
+def test_tap_offsets_of_one_late_fall():
+    # Tap 16 falls 0.16 tap late, every rise is in place and every fall sits 0.3 tap late.
+    fall_offsets = np.full(32, 0.3)
+    fall_offsets[16] += 0.16
+    rises = ring_edges()
+    falls = [times + 16 * DELTA for times in ring_edges(offsets=np.roll(fall_offsets, 16))]
+    delta, rise_errors, fall_errors = tap_offsets(rises, np.roll(falls, -16, axis=0))
+    assert delta == pytest.approx(DELTA, rel=1e-12)
+    np.testing.assert_allclose(rise_errors, 0.0, atol=1e-9)
+    expected = np.full(32, -0.005)
+    expected[16] = 0.155
+    np.testing.assert_allclose(fall_errors, expected, atol=1e-9)
+
+
+def test_tap_offsets_early_tap_zero_moves_the_others():
+    offsets = np.zeros(32)
+    offsets[0] = -0.32
+    delta, rise_errors, _ = tap_offsets(ring_edges(offsets=offsets), ring_edges())
+    assert rise_errors[0] == pytest.approx(-0.31, abs=1e-6)
+    np.testing.assert_allclose(rise_errors[1:], 0.01, atol=1e-6)
+
+
+def test_tap_offsets_missing_fall_fails():
+    falls = ring_edges()
+    falls[9] = falls[9][:0]
+    with pytest.raises(ValueError, match="tap 9"):
+        tap_offsets(ring_edges(), falls)
+
+
+def test_worst_offset_picks_largest_magnitude_in_either_order():
+    small = (3, np.array([0.01, -0.02]), np.array([0.0, 0.015]))
+    large = (7, np.array([0.0, 0.03]), np.array([-0.04, 0.0]))
+    assert worst_offset([small, large]) == (pytest.approx(-0.04), 7, 0, "fall")
+    assert worst_offset([large, small]) == (pytest.approx(-0.04), 7, 0, "fall")
+    rise_first = (1, np.array([0.0, 0.05]), np.array([0.02, 0.0]))
+    assert worst_offset([rise_first]) == (pytest.approx(0.05), 1, 1, "rise")
+
+
+def test_worst_offset_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        worst_offset([])
+    with pytest.raises(ValueError, match="case 2"):
+        worst_offset([(2, np.array([0.01, np.nan]), np.array([0.0, 0.0]))])
+    with pytest.raises(ValueError, match="case 4"):
+        worst_offset([(4, np.array([]), np.array([0.0]))])
 
 
 def test_tap_spacing_bad_input_fails():

@@ -22,6 +22,7 @@ KIT_PINS = {
     'or2_4': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'nor4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nand2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'nand3_1': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'mux2_1': ['A0', 'A1', 'S', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'inv_1': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'inv_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
@@ -50,10 +51,49 @@ def bus(name, n, start=0):
     return [f'{name}{i}' for i in range(start, start + n)]
 
 
-# write the tree
+# write the predecode and the tree
 def tree():
-    out = [f'* 32:1 transmission-gate tree, {GENERATED}', '']
-    out.append(wrap(['.subckt letfa_tree32'] + bus('tap', 32) + bus('s', 5) + ['out', 'vdd', 'vss']))
+    out = [f'* Gated 32:1 tree and its select predecode, {GENERATED}', '']
+
+    # predecode
+    out.append(wrap(['.subckt letfa_predecode'] + bus('sum', 5, 4) + ['clock'] + bus('row', 4) +
+                    bus('col', 8) + ['vdd', 'vss']))
+    out += ['', '* invert the next select']
+    for i in range(4, 9):
+        load = 'four decode inputs' if i < 7 else 'two decode inputs'
+        out.append(kit(f'sumn{i}', 'inv_1', load, A=f'sum{i}', Y=f'sumn{i}'))
+    out += ['', '* decode columns from select bits 0 to 2 and rows from bits 3 and 4']
+    for c in range(8):
+        bits = [f'sum{4 + b}' if (c >> b) & 1 else f'sumn{4 + b}' for b in range(3)]
+        out.append(kit(f'colnext{c}', 'and3_1', A=bits[0], B=bits[1], C=bits[2], X=f'colnext{c}'))
+    for r in range(4):
+        bits = [f'sum{7 + b}' if (r >> b) & 1 else f'sumn{7 + b}' for b in range(2)]
+        out.append(kit(f'rownext{r}', 'and2_1', A=bits[0], B=bits[1], X=f'rownext{r}'))
+    out += ['', '* register with the target',
+            '* These flops take the same path clock edge as the target bits that feed the',
+            '* transmission gates, so the gated input and the gate selects change together.']
+    for c in range(8):
+        out.append(kit(f'col{c}', 'dfxtp_1', 'four NAND3 pins and wire', CLK='clock', D=f'colnext{c}',
+                       Q=f'col{c}'))
+    for r in range(4):
+        out.append(kit(f'row{r}', 'dfxtp_1', 'eight NAND3 pins and wire', CLK='clock', D=f'rownext{r}',
+                       Q=f'row{r}'))
+    out += ['', '.ends', '', '']
+
+    # tree
+    out.append(wrap(['.subckt letfa_tree32'] + bus('tap', 32) + bus('s', 5) + bus('row', 4) +
+                    bus('col', 8) + ['out', 'vdd', 'vss']))
+    out += ['', '* gate the taps',
+            '* Input k takes tap k + 16, so the inversion puts its edges at tap k. Every tap sees one',
+            '* NAND3 pin whatever is selected, and only the selected input switches. The tap goes on C,',
+            '* whose source is always at ground, so its pin load hardly depends on the row and column.',
+            '* On A, next to the output, the selected pin loaded its tap visibly more than the others.']
+    for k in range(32):
+        out.append(kit(f'gate{k}', 'nand3_1', 'smallest NAND3, lightest tap pin',
+                       A=f'row{k // 8}', B=f'col{k % 8}', C=f'tap{(k + 16) % 32}', Y=f'in{k}'))
+    out += ['', '* estimated wire loads of the predecode lines',
+            *[f'cwire_row{r} row{r} vss 4f' for r in range(4)],
+            *[f'cwire_col{c} col{c} vss 3f' for c in range(8)]]
     out += ['', '* buffer the selects']
     drive = {0: ('inv_4', '16 muxes'), 1: ('inv_2', '8 muxes'), 2: ('inv_2', '4 muxes'),
              3: ('inv_1', '2 muxes'), 4: ('inv_1', 'one mux')}
@@ -65,7 +105,7 @@ def tree():
         out.append(kit(f'selb{level}', cell, f'{load}', A=f'sel{level}', Y=f'selb{level}'))
     out += ['* estimated wire load of the widest select pair',
             'cwire_sel0 sel0 vss 6f', 'cwire_selb0 selb0 vss 6f']
-    inputs = bus('tap', 32)
+    inputs = bus('in', 32)
     for level in range(5):
         out += ['', f'* level {level}']
         nxt = []
@@ -75,12 +115,13 @@ def tree():
                              f'selb{level}', node, 'vdd', 'vss', 'letfa_tgmux2']))
             nxt.append(node)
         inputs = nxt
-        if level == 2:
-            out += ['', '* restore after three levels',
-                    '* Five transmission gates in series give a 0.7 ns rise, so the tree is split here.']
-            for i in range(4):
-                out.append(kit(f'restore{i}', 'inv_1', 'one mux input', A=f'l2_{i}', Y=f'r{i}'))
-            inputs = [f'r{i}' for i in range(4)]
+        if level == 1:
+            out += ['', '* restore after two levels',
+                    '* The gates are weaker than the tap buffers, so they drive two levels and the',
+                    '* restoring inverters three.']
+            for i in range(8):
+                out.append(kit(f'restore{i}', 'inv_1', 'one mux input', A=f'l1_{i}', Y=f'r{i}'))
+            inputs = [f'r{i}' for i in range(8)]
     out += ['', '* restore the edge',
             kit('restore', 'inv_2', 'edge gate input and wire', A='mid', Y='out'),
             '', '.ends', '']
@@ -127,7 +168,7 @@ def path():
     ports = bus('tap', 32) + bus('lt', 8) + ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + \
         bus('inc', 12) + ['run', 'ldclk', 'clock', 'own', 'other', 'enable', 'edge', 'vdd', 'vss']
     out = [f'* Flying-adder path, {GENERATED}', '', wrap(['.subckt letfa_fa_path'] + ports), '']
-    out += ['* path clock', kit('pclk', 'or2_4', 'clocks 24 flops', A='clock', B='ldclk', X='pclk'),
+    out += ['* path clock', kit('pclk', 'or2_4', 'clocks 36 flops', A='clock', B='ldclk', X='pclk'),
             '* estimated wire load of the path clock', 'cwire_pclk pclk vss 15f', '']
     out += ['* local run', kit('runbuf', 'buf_2', 'twelve adder gates', A='run', X='runl'), '']
     out.append('* word register')
@@ -141,8 +182,11 @@ def path():
     out += ['', '* target register']
     for i in range(12):
         out.append(kit(f't{i}', 'dfxtp_1', CLK='pclk', D=f'sum{i}', Q=f't{i}'))
+    out += ['', '* predecode the next select', wrap(['xpredecode'] + bus('sum', 5, 4) + ['pclk'] + bus('row', 4) +
+                                                    bus('col', 8) + ['vdd', 'vss', 'letfa_predecode'])]
     out += ['', '* select the tap',
-            wrap(['xtree'] + bus('tap', 32) + bus('t', 5, 4) + ['tree', 'vdd', 'vss', 'letfa_tree32']), '']
+            wrap(['xtree'] + bus('tap', 32) + bus('t', 5, 4) + bus('row', 4) + bus('col', 8) +
+                 ['tree', 'vdd', 'vss', 'letfa_tree32']), '']
     out += ['* Gray bits that the counter shows one lap before the target lap',
             kit('low', 'and2_1', A='t9', B='t10', X='lowboth'),
             kit('none', 'nor2_1', A='t9', B='t10', Y='lownone'),

@@ -1,0 +1,38 @@
+# gated tree benches
+
+TREE_PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON))
+TAPS_CORNER ?= tt
+TAPS_REUSE ?=
+TREE_CORNERS ?= tt slow fast
+TREE_LEAVES := build/xschem/letfa_delay.spice build/xschem/letfa_tapbuf.spice build/xschem/letfa_saff.spice \
+	build/xschem/letfa_tgmux2.spice
+
+.PHONY: tree-netlists tree-delay taps-select taps-select-record
+
+# regenerate the flying-adder netlists
+tree-netlists:
+	python3 tools/make_flying_adder.py .
+
+# tap to tree output and one tree's power, one selected tap, at each corner
+tree-delay: $(TREE_LEAVES) $(addprefix build/header_,$(addsuffix .spice,$(TREE_CORNERS)))
+	@mkdir -p build/tree; status=0; for corner in $(TREE_CORNERS); do \
+		echo "corner $$corner"; \
+		sed "s#build/header_tt.spice#build/header_$$corner.spice#; s#\$$PDK_ROOT#$$PDK_ROOT#" benches/fa_tree.sp \
+			> build/tree/fa_tree_$$corner.sp; \
+		ngspice -b build/tree/fa_tree_$$corner.sp > build/tree/fa_tree_$$corner.log 2>&1 || status=1; \
+		grep -q "tree_rise_ps" build/tree/fa_tree_$$corner.log && ! grep -qi "error" build/tree/fa_tree_$$corner.log \
+			|| { echo "tree bench failed at $$corner, see build/tree/fa_tree_$$corner.log"; status=1; }; \
+		grep "_ps =\|_uw =" build/tree/fa_tree_$$corner.log; \
+	done; exit $$status
+
+# every select of four trees stepped, taps placed against a uniform ring
+taps-select: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
+	$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER)
+
+# the same, recorded in runs/ (TAPS_REUSE=1 reads the last run again)
+taps-select-record: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
+	@{ echo "command: make taps-select-record TAPS_CORNER=$(TAPS_CORNER)$(if $(TAPS_REUSE), TAPS_REUSE=1)"; \
+		date -u; echo "corner: $(TAPS_CORNER)"; echo "source: schematic"; } > runs/taps_select_$(TAPS_CORNER).txt
+	@$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER) $(if $(TAPS_REUSE),--reuse) \
+		--work $(CURDIR)/build/taps/record_$(TAPS_CORNER) >> runs/taps_select_$(TAPS_CORNER).txt 2>&1; \
+		status=$$?; cat runs/taps_select_$(TAPS_CORNER).txt; exit $$status

@@ -1,0 +1,94 @@
+"""Gated tree netlist tests."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "tools" / "make_flying_adder.py"
+GATES = {
+    "inv_1": lambda a: not a,
+    "and2_1": lambda a, b: a and b,
+    "and3_1": lambda a, b, c: a and b and c,
+    "nand3_1": lambda a, b, c: not (a and b and c),
+}
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("make_flying_adder", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def subcircuit(text, name):
+    """Return (ports, instances) of one subcircuit, each instance as (cell, nets)."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.split("$")[0])
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            ports, body = words[2:], []
+        elif body is not None and words[:1] == [".ends"]:
+            return ports, body
+        elif body is not None and words and words[0].startswith("x"):
+            body.append((words[-1].replace("sky130_fd_sc_hd__", ""), words[1:-1]))
+    raise ValueError("no subcircuit %s" % name)
+
+
+def evaluate(instances, inputs):
+    """Settle the combinational cells of a netlist from the given net values."""
+    nets = dict(inputs, vss=False, vdd=True)
+    for _ in range(len(instances)):
+        for cell, pins in instances:
+            if cell in GATES and pins[-1] not in nets:
+                arguments = pins[:-5]
+                if all(a in nets for a in arguments):
+                    nets[pins[-1]] = GATES[cell](*[nets[a] for a in arguments])
+    return nets
+
+
+def test_generated_netlists_match_the_generator():
+    module = generator()
+    assert (ROOT / "spice" / "letfa_tree32.spice").read_text() == module.tree()
+    assert (ROOT / "spice" / "letfa_fa_path.spice").read_text() == module.adder() + "\n" + module.path()
+
+
+@pytest.mark.parametrize("select", range(32))
+def test_predecode_gates_exactly_tap_select_plus_16(select):
+    text = generator().tree()
+    _, predecode = subcircuit(text, "letfa_predecode")
+    sums = {"sum%d" % (4 + b): bool((select >> b) & 1) for b in range(5)}
+    nets = evaluate(predecode, sums)
+
+    # the flops pass their D input
+    lines = {}
+    for cell, pins in predecode:
+        if cell == "dfxtp_1":
+            lines[pins[-1]] = nets[pins[1]]
+    assert sorted(lines) == sorted(["row%d" % r for r in range(4)] + ["col%d" % c for c in range(8)])
+    assert sum(lines.values()) == 2
+
+    # one gate sees its row and column high, and its tap sits on the pin next to ground
+    _, tree = subcircuit(text, "letfa_tree32")
+    open_gates = [(pins[-1], pins[2]) for cell, pins in tree
+                  if cell == "nand3_1" and lines[pins[0]] and lines[pins[1]]]
+    assert open_gates == [("in%d" % select, "tap%d" % ((select + 16) % 32))]
+
+
+def test_every_tap_has_one_gate_pin_in_each_tree():
+    _, tree = subcircuit(generator().tree(), "letfa_tree32")
+    taps = sorted(pins[2] for cell, pins in tree if cell == "nand3_1")
+    assert taps == sorted("tap%d" % k for k in range(32))
+    assert not [pins for cell, pins in tree if cell == "letfa_tgmux2" and any(p.startswith("tap") for p in pins)]
+
+
+def test_evaluate_leaves_an_undriven_output_unset():
+    nets = evaluate([("and2_1", ["a", "b", "vss", "vss", "vdd", "vdd", "y"])], {"a": True})
+    assert "y" not in nets
