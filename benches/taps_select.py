@@ -2,7 +2,6 @@
 """Tap positions under every select of the gated trees"""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from letfa.measure import tap_offsets, worst_offset  # noqa: E402
+from letfa.measure import edge_latency, tap_offsets, worst_offset  # noqa: E402
 from letfa.waveform import crossings, read_table  # noqa: E402
 from tdc_bench import BenchError, prepare, run_ngspice, supply_voltage  # noqa: E402
 
@@ -22,10 +21,10 @@ SELECTS = 32
 TREES = 4
 SETTLE = 1e-9
 LIMIT = 0.05
+LATENCY_SPREAD = 0.5
 
 # Each select is held for the settling time and at least two ring periods at the corner.
 HOLD_NS = {"slow": 6.0, "tt": 5.0, "fast": 4.5}
-LATENCY_SPREAD = 0.5
 
 
 def deck_time(deck, name):
@@ -33,14 +32,6 @@ def deck_time(deck, name):
     if not match:
         raise BenchError("%s sets no %s" % (deck, name))
     return float(match.group(1)) * 1e-9
-
-
-def latency(outputs, taps, delta):
-    """Mean time from each output edge back to the tap edge before it, in taps."""
-    delays = [t - taps[taps < t][-1] for t in outputs if np.any(taps < t)]
-    if len(delays) < 2:
-        raise BenchError("tree B has %d edges after its tap in a window" % len(delays))
-    return float(np.mean(delays)) / delta
 
 
 def mean_over(time, values, begin, end):
@@ -134,8 +125,11 @@ def main():
         cases.append((select, rise_offsets, fall_offsets))
         held.append(mean_over(time, current, begin, end))
         offset, _, tap, edge = worst_offset([cases[-1]])
-        rise_latency = latency(inside(tree_rises), rises[select], delta)
-        fall_latency = latency(inside(tree_falls), falls[select], delta)
+        try:
+            rise_latency = edge_latency(inside(tree_rises), rises[select]) / delta
+            fall_latency = edge_latency(inside(tree_falls), falls[select]) / delta
+        except ValueError as error:
+            raise BenchError("select %d, tree B: %s" % (select, error))
         latencies.append((rise_latency, fall_latency))
         print("select %2d: delta %.2f ps, worst tap %2d %s %+.4f tap, tree B %.2f / %.2f taps after "
               "tap %d rises / falls" % (select, delta * 1e12, tap, edge, offset, rise_latency, fall_latency,

@@ -7,6 +7,7 @@ import pytest
 
 from letfa.measure import (
     duty_cycle,
+    edge_latency,
     edges_per_cycle,
     window_margin,
     lock_decision,
@@ -603,3 +604,26 @@ def test_placed_edges_give_quadrature_and_duty():
 def test_placed_edges_bad_input_fails(positions, errors, latency):
     with pytest.raises(ValueError):
         placed_edges(positions, errors, latency)
+
+
+# latency of an output edge after its reference
+
+def test_edge_latency_takes_the_edge_before_not_the_nearest():
+    references = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    assert edge_latency(references[1:] - 0.1e-9, references) == pytest.approx(0.9e-9)
+    assert edge_latency(references + 0.3e-9, references) == pytest.approx(0.3e-9)
+
+
+def test_edge_latency_skips_outputs_before_the_first_reference():
+    references = np.array([1.0, 2.0, 3.0]) * 1e-9
+    outputs = np.array([0.5, 1.2, 2.4]) * 1e-9
+    assert edge_latency(outputs, references) == pytest.approx(0.3e-9)
+
+
+def test_edge_latency_needs_two_edges():
+    with pytest.raises(ValueError):
+        edge_latency(np.array([0.5e-9, 0.7e-9]), np.array([0.6e-9]))
+    with pytest.raises(ValueError):
+        edge_latency(np.array([0.5e-9, np.nan]), np.array([0.1e-9]))
+    with pytest.raises(ValueError):
+        edge_latency(np.array([0.5e-9, 0.7e-9]), np.array([]))
