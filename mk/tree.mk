@@ -36,3 +36,13 @@ taps-select-record: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 	@$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER) $(if $(TAPS_REUSE),--reuse) \
 		--work $(CURDIR)/build/taps/record_$(TAPS_CORNER) >> runs/taps_select_$(TAPS_CORNER).txt 2>&1; \
 		status=$$?; cat runs/taps_select_$(TAPS_CORNER).txt; exit $$status
+
+# predecode power at 300 MHz at tt, loaded by its tree
+.PHONY: predecode-power
+predecode-power: build/xschem/letfa_tgmux2.spice build/header_tt.spice
+	@mkdir -p build/tree
+	sed "s#\$$PDK_ROOT#$$PDK_ROOT#" benches/predecode_power.sp > build/tree/predecode_power.sp
+	ngspice -b build/tree/predecode_power.sp > build/tree/predecode_power.log 2>&1
+	@! grep -qi "error" build/tree/predecode_power.log && grep -q "predecode_power_uw =" build/tree/predecode_power.log \
+		|| { echo "predecode bench failed, see build/tree/predecode_power.log"; exit 1; }
+	@grep "predecode_power_uw =\|row_rise " build/tree/predecode_power.log
