@@ -135,7 +135,7 @@ def main():
               "tap %d rises / falls" % (select, delta * 1e12, tap, edge, offset, rise_latency, fall_latency,
                                          select), flush=True)
 
-    offset, select, tap, edge = worst_offset(cases)
+    offset, worst_select, tap, edge = worst_offset(cases)
 
     # Tree B must follow tap s at one latency for every select s, which checks the row and column
     # of every input, the k + 16 taps and the polarity through the tree.
@@ -144,16 +144,16 @@ def main():
 
     # Charge drawn while the selects change, less what the held selects would draw.
     steps = []
-    for select in range(1, SELECTS):
-        begin = start + select * hold - 0.2e-9
+    for step in range(1, SELECTS):
+        begin = start + step * hold - 0.2e-9
         end = begin + 0.2e-9 + SETTLE
-        steps.append((mean_over(time, current, begin, end) - np.mean(held[select - 1:select + 1])) * (end - begin))
+        steps.append((mean_over(time, current, begin, end) - np.mean(held[step - 1:step + 1])) * (end - begin))
     figures = {
         "taps_delta_ps": 1e12 * float(np.mean(deltas)),
         "taps_delta_spread_ps": 1e12 * float(np.max(deltas) - np.min(deltas)),
         "taps_worst_offset_taps": offset,
         "taps_worst_tap": tap,
-        "taps_worst_select": select,
+        "taps_worst_select": worst_select,
         "tree_latency_rise_taps": float(np.mean(latencies[:, 0])),
         "tree_latency_fall_taps": float(np.mean(latencies[:, 1])),
         "tree_latency_spread_taps": latency_spread,
@@ -162,7 +162,7 @@ def main():
         "tree_power_run_uw": -tree_current * vdd * 1e6 / TREES,
         "ring_and_taps_power_uw": -ring_current * vdd * 1e6,
     }
-    print("worst: tap %d %s edge %+.4f tap at select %d" % (tap, edge, offset, select))
+    print("worst: tap %d %s edge %+.4f tap at select %d" % (tap, edge, offset, worst_select))
     for name, value in figures.items():
         print("%s = %s" % (name, ("%d" % value) if isinstance(value, int) else ("%.4g" % value)))
     if latency_spread > LATENCY_SPREAD:
@@ -171,7 +171,7 @@ def main():
         return 1
     if abs(offset) > LIMIT:
         print("FAIL: tap %d %s edge %.4f tap from its place at select %d, limit %.2f" % (
-            tap, edge, offset, select, LIMIT))
+            tap, edge, offset, worst_select, LIMIT))
         return 1
     print("PASS: every tap within %.2f tap of its place under every select" % LIMIT)
     return 0
