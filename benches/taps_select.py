@@ -125,9 +125,11 @@ def main():
         cases.append((select, rise_offsets, fall_offsets))
         held.append(mean_over(time, current, begin, end))
         offset, _, tap, edge = worst_offset([cases[-1]])
+        # Take only tree edges that follow a tap edge inside the window, because at slow an edge
+        # already in the tree when the selects change comes out early.
         try:
-            rise_latency = edge_latency(inside(tree_rises), rises[select]) / delta
-            fall_latency = edge_latency(inside(tree_falls), falls[select]) / delta
+            rise_latency = edge_latency(inside(tree_rises), inside(rises[select])) / delta
+            fall_latency = edge_latency(inside(tree_falls), inside(falls[select])) / delta
         except ValueError as error:
             raise BenchError("select %d, tree B: %s" % (select, error))
         latencies.append((rise_latency, fall_latency))

@@ -285,9 +285,9 @@ def worst_offset(cases):
 
 def edge_latency(outputs, references):
     """Return the mean time from each output edge back to the last reference edge before it."""
-    outputs = _edges(outputs, "outputs", 2)
+    outputs = _edges(outputs, "outputs", 1)
     references = _edges(references, "references", 1)
     delays = [t - references[references < t][-1] for t in outputs if np.any(references < t)]
-    if len(delays) < 2:
-        raise ValueError(f"{len(delays)} output edges follow a reference edge, need at least 2")
+    if not delays:
+        raise ValueError("no output edge follows a reference edge")
     return float(np.mean(delays))

@@ -620,9 +620,12 @@ def test_edge_latency_skips_outputs_before_the_first_reference():
     assert edge_latency(outputs, references) == pytest.approx(0.3e-9)
 
 
-def test_edge_latency_needs_two_edges():
+def test_edge_latency_needs_an_output_after_a_reference():
+    assert edge_latency(np.array([0.5e-9, 0.7e-9]), np.array([0.6e-9])) == pytest.approx(0.1e-9)
+    with pytest.raises(ValueError, match="no output edge"):
+        edge_latency(np.array([0.5e-9, 0.55e-9]), np.array([0.6e-9]))
     with pytest.raises(ValueError):
-        edge_latency(np.array([0.5e-9, 0.7e-9]), np.array([0.6e-9]))
+        edge_latency(np.array([]), np.array([0.6e-9]))
     with pytest.raises(ValueError):
         edge_latency(np.array([0.5e-9, np.nan]), np.array([0.1e-9]))
     with pytest.raises(ValueError):
