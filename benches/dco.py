@@ -37,6 +37,10 @@ RUNT_EDGE = 5
 RUNT_AMPS = 2e-3
 RUNT_AFTER = 530e-12
 RUNT_WIDTH = 150e-12
+# smallest window on either side, hold release after the match and lap slack, in taps
+TIMING_LIMITS = {"window_after_fall_taps_min": 3.0, "window_before_rise_taps_min": 3.0,
+                 "hold_after_match_taps_min": 0.0, "lap_slack_tap4_taps_min": 0.0,
+                 "lap_slack_tap20_taps_min": 0.0}
 
 # each path's nodes in the two pairs
 PATH = {"b": "xlink.xpath_rise", "a": "xlink.xpath_fall", "qb": "xquad.xpath_rise",
@@ -136,6 +140,33 @@ def counter_netlist(vdd):
     return "\n".join(lines)
 
 
+def pair_of(path):
+    return PATH[path].split(".")[0]
+
+
+def node_name(path, net):
+    """Return the deck's name of a net of a path: lap bits and lap taps come from outside."""
+    if net.startswith("lap"):
+        return f"{pair_of(path)}.{net}"
+    if net.startswith("lt"):
+        return net
+    return f"{PATH[path]}.{net}"
+
+
+def match_cone(netlist):
+    """Return the path's kit cells and the cones of its eight match nets."""
+    cells = fa.read_cells(Path(netlist).read_text(), "letfa_fa_path")
+    cones = {j: fa.cone([f"match{j}"], cells) for j in range(8)}
+    return cells, cones
+
+
+def timing_nodes(path, netlist):
+    """Return the nets that the window, hold and lap checks read on one path."""
+    _, cones = match_cone(netlist)
+    nets = set().union(*cones.values()) | {"pclk", "gateclear", "gate", "tree"}
+    return [node_name(path, net) for net in sorted(nets)]
+
+
 class Plan:
     """Stimulus times of one run, in the frame of the ring and counter found by the frame run."""
 
@@ -152,6 +183,7 @@ class Plan:
         self.periods = periods
         self.runt = None
         self.paths = fa.PATHS
+        self.bound = list(fa.PATHS)
 
     def time(self, position):
         return self.origin + position * self.delta
@@ -263,6 +295,11 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
                  [EDGE_NODE[p] for p in paths] + [f"{PATH[p]}.gate" for p in paths] +
                  [f"{PATH[p]}.tree" for p in paths] + [f"{PATH['b']}.pclk"] +
                  [f"{PATH['b']}.t{i}" for i in range(4, 9)] + [f"{PATH['b']}.sum{i}" for i in range(12)])
+        # the match, hold and gate of every path for the timing checks
+        saved += [node for path in paths for node in timing_nodes(path, netlist)]
+        # extra probes for a diagnosis
+        saved += bus("lt", 8) + os.environ.get("LETFA_SAVE", "").split()
+        saved = list(dict.fromkeys(saved))
     vectors = " ".join(f"v({s})" for s in saved)
     lines += [f".options {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7", f"save {vectors} vfa#branch",
@@ -347,19 +384,27 @@ def main():
     parser.add_argument("--runt", action="store_true", help="cut one edge of path A short")
     parser.add_argument("--pairs", choices=("both", "link"), default="both",
                         help="link: paths B and A only, the quadrature pair as its tap loads")
+    parser.add_argument("--reuse", action="store_true",
+                        help="analyse the tables of an earlier run in the same folder again")
+    parser.add_argument("--bind", default="b,a,qb,qa",
+                        help="paths whose edges and timing decide the result; the others are printed")
     args = parser.parse_args()
 
     header = os.environ.get("LETFA_HEADER", str(ROOT / f"build/header_{args.corner}.spice"))
     work = Path(os.environ.get("LETFA_WORK", ROOT / f"build/fa/dco_{args.case}_{args.corner}")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    netlist = snapshot(work)
+    netlist = work / "netlist.spice" if args.reuse else snapshot(work)
     vdd = VDD[args.corner]
 
     # find the ring's frame with every logic input low
     print(f"frame run: ring, taps and lap counters to {FRAME_NS} ns", flush=True)
     paths = ("b", "a") if args.pairs == "link" else fa.PATHS
-    deck = write_deck(work, "frame", header, netlist, vdd, FRAME_NS * 1e-9, paths)
-    table, _ = simulate(deck, work, "frame")
+    if args.reuse:
+        print(f"reusing the tables in {work}", flush=True)
+        table = read_table(work / "frame.txt")
+    else:
+        deck = write_deck(work, "frame", header, netlist, vdd, FRAME_NS * 1e-9, paths)
+        table, _ = simulate(deck, work, "frame")
     if table is None:
         return 1
     try:
@@ -374,6 +419,10 @@ def main():
     plan = Plan(frame_time, frame_position, delta, args.case, args.periods)
     plan.paths = paths
     plan.work = work
+    plan.bound = [p for p in args.bind.split(",") if p]
+    if not plan.bound or set(plan.bound) - set(paths):
+        print(f"--bind {args.bind} names no path or a path not in the run ({', '.join(paths)})")
+        return 1
     try:
         predicted = plan.predict()
     except ValueError as error:
@@ -388,12 +437,15 @@ def main():
         stop = args.stop * 1e-9
     print(f"case {args.case}, {plan.description}, {args.periods} periods, run at position "
           f"{plan.run_position}, stop at {stop * 1e9:.1f} ns", flush=True)
-    deck = write_deck(work, "dco", header, netlist, vdd, stop, paths, plan, predicted)
-    print(f"running ngspice on {deck}", flush=True)
-    table, cpu = simulate(deck, work, "dco")
-    if table is None:
-        return 1
-    print(f"cpu_seconds_per_ns = {cpu / (stop * 1e9):.2f}")
+    if args.reuse:
+        table = read_table(work / "dco.txt")
+    else:
+        deck = write_deck(work, "dco", header, netlist, vdd, stop, paths, plan, predicted)
+        print(f"running ngspice on {deck}", flush=True)
+        table, cpu = simulate(deck, work, "dco")
+        if table is None:
+            return 1
+        print(f"cpu_seconds_per_ns = {cpu / (stop * 1e9):.2f}")
     if args.stop is not None:
         return 0
     try:
@@ -401,6 +453,84 @@ def main():
     except ValueError as error:
         print(f"analysis failed: {error}")
         return 1
+
+
+def timing_checks(table, plan, path, edges, expected, delta, vdd):
+    """Print the window and hold release of every edge of one path and its lap slack.
+
+    Returns {figure: (smallest value, where)}: the window in taps after the tree output fell and
+    before it rose, the hold release after the match settled and the lap counter's slack at the
+    gate flops on lap taps 4 and 20, both in taps.
+    """
+    t = table["time"]
+    half = vdd / 2
+    if not len(edges):
+        raise ValueError(f"path {path} made no edge")
+
+    def rising(net, up=True):
+        return crossings(t, table[f"v({node_name(path, net)})"], half, up)
+
+    # crossings of the match cone
+    cells, cones = match_cone(plan.work / "netlist.spice")
+    nets = sorted(set().union(*cones.values()))
+    events = {net: np.sort(np.concatenate([rising(net), rising(net, False)])) for net in nets}
+    sources = {net: "lap" if net.startswith("lap") else "target" for net in nets if net not in cells}
+    reach = 20 * delta
+
+    # window at the tree output
+    after_fall, before_rise = fa.gate_margins(edges, rising("gate"), rising("tree"), rising("tree", False))
+
+    # hold release against the match of the next target
+    clocks, releases = rising("pclk"), rising("gateclear")
+    settles = []
+    for edge in edges:
+        clock = clocks[clocks > edge]
+        if not clock.size:
+            raise ValueError(f"path {path}: no path clock after the edge at {edge:.4e} s")
+        end = clock[1] if clock.size > 1 else t[-1]
+        settles.append(fa.last_change(nets, clock[0], end, "target", events, cells, sources, reach))
+    hold = fa.hold_margins(edges, clocks, releases, settles) / delta
+    released = [(releases[releases > edge][0] - e.time) / delta for edge, e in zip(edges, expected)]
+    print(f"hold_release_after_target_taps_max_{path} = {max(released):.2f}")
+
+    for n, (edge, fall, rise, release) in enumerate(zip(expected, after_fall, before_rise, hold)):
+        print(f"path {path} edge {edge.index} tap {edge.tap}: gate open {fall / delta:.2f} taps after "
+              f"the tree output fell and {rise / delta:.2f} before it rose, hold released "
+              f"{release:+.2f} taps after the match settled")
+    figures = {}
+    for key, values in (("window_after_fall_taps_min", after_fall / delta),
+                        ("window_before_rise_taps_min", before_rise / delta),
+                        ("hold_after_match_taps_min", hold)):
+        n = int(np.argmin(values))
+        figures[key] = (float(values[n]), f"edge {expected[n].index}, tap {expected[n].tap}")
+
+    # Delay from the lap compare to the gate flop's input, the longest seen on this path, which
+    # is added where the counter moved the compare but not the match.
+    compare = {}
+    for j in range(8):
+        lapped = [net for net in cells[f"match{j}"] if "lap" in {sources.get(n) for n in fa.cone([net], cells)}]
+        if len(lapped) != 1:
+            raise ValueError(f"match{j} has {len(lapped)} inputs from the lap counters")
+        compare[j] = lapped[0]
+    last_gate = np.concatenate([fa.gate_delays(f"match{j}", compare[j], events, cells, reach)
+                                for j in range(8)])
+    if not last_gate.size:
+        raise ValueError(f"path {path}: no match moved after its lap compare")
+    last_gate = float(np.max(last_gate))
+
+    # lap counter at the gate flops on lap taps 4 and 20, from the run to the last edge
+    for j in (1, 5):
+        clock_times = rising(f"lt{j}")
+        clock_times = clock_times[(clock_times > plan.time(plan.run_position)) & (clock_times < edges[-1])]
+        if not clock_times.size:
+            raise ValueError(f"path {path}: lap tap {4 * j} never clocked during the run")
+        slack = fa.lap_slack(clock_times, sorted(cones[j]), f"match{j}", 24 * delta, 12 * delta,
+                             last_gate, events, cells, sources, reach)
+        slack = slack / delta
+        n = int(np.argmin(slack))
+        figures[f"lap_slack_tap{4 * j}_taps_min"] = (float(slack[n]), f"{clock_times[n] * 1e9:.3f} ns, "
+                                                      f"{slack[n] * delta * 1e12:.0f} ps")
+    return figures
 
 
 def analyse(table, stop, plan, vdd):
@@ -426,7 +556,8 @@ def analyse(table, stop, plan, vdd):
     predicted = plan.predict(tap_times)
 
     # check every edge of the paths and of the clocks
-    total_errors, checked, latency_all = 0, 0, []
+    total_errors, unbound_errors, checked, latency_all = 0, 0, 0, []
+    path_edges = {}
     edge_record, edge_paths = [], []
     margins = {}
     clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
@@ -445,7 +576,11 @@ def analyse(table, stop, plan, vdd):
         node, rising = clock_edges[path]
         clock_errors, _, _ = check_edges(f"{node} for path {path}",
                                          crossings(t, table[f"v({node})"], half, rising), expected, delta)
-        total_errors += errors + clock_errors
+        if path in plan.bound:
+            total_errors += errors + clock_errors
+        else:
+            unbound_errors += errors + clock_errors
+        path_edges[path] = measured[:latencies.size]
         checked += latencies.size
         edge_record.append(np.column_stack([[e.index for e in expected[:latencies.size]],
                                             [e.tap for e in expected[:latencies.size]],
@@ -475,6 +610,7 @@ def analyse(table, stop, plan, vdd):
             record.write(f"{path} {int(row[0])} {int(row[1])} {row[2]:.5f}\n")
     print(f"edges_checked = {checked}")
     print(f"edge_errors = {total_errors}")
+    print(f"edge_errors_unbound = {unbound_errors} (paths {', '.join(sorted(set(plan.paths) - set(plan.bound))) or 'none'})")
     latency_all = np.array(latency_all)
     print(f"edge_latency_ps = {np.median(latency_all) * 1e12:.1f}")
     print(f"edge_latency_spread_ps = {np.ptp(latency_all) * 1e12:.1f}")
@@ -491,6 +627,24 @@ def analyse(table, stop, plan, vdd):
     print(f"gate_after_fall_taps_min = {margins[worst_fall][0]:.2f} (tap {worst_fall}, "
           f"path {margins[worst_fall][2]})")
     print(f"gate_before_rise_taps_min = {margins[worst_rise][1]:.2f} (tap {worst_rise})")
+
+    # window, hold release and lap slack of every edge
+    timing_failures = 0
+    worst = {}
+    for path in plan.paths:
+        figures = timing_checks(table, plan, path, path_edges[path], predicted[path], delta, vdd)
+        for key, (value, where) in figures.items():
+            print(f"{key}_{path} = {value:.3f} ({where})")
+            if key not in worst or value < worst[key][0]:
+                worst[key] = (value, f"path {path}, {where}")
+            if path in plan.bound and value < TIMING_LIMITS[key]:
+                timing_failures += 1
+                print(f"path {path}: {key} {value:.3f} is under {TIMING_LIMITS[key]}")
+    for key, (value, where) in worst.items():
+        print(f"{key} = {value:.3f} ({where})")
+    bound_taps = {e.tap for path in plan.bound for e in predicted[path] if e.time < stop - 1.5e-9}
+    print(f"target_taps_bound = {len(bound_taps)}")
+    print(f"timing_failures = {timing_failures} (paths {', '.join(plan.bound)})")
 
     # gate closing against the select change of path B
     edge_b = crossings(t, table[f"v({EDGE_NODE['b']})"], half)
@@ -548,7 +702,7 @@ def analyse(table, stop, plan, vdd):
                     last = max(last, c[-1])
         settle.append(last - start)
     print(f"adder_settle_max_ps = {max(settle) * 1e12:.0f}")
-    return 1 if total_errors else 0
+    return 1 if total_errors or timing_failures else 0
 
 
 if __name__ == "__main__":

@@ -262,3 +262,161 @@ def match_times(measured, expected, tolerance):
     if pairs:
         wrong = list(np.flatnonzero(np.abs(latencies - np.median(latencies)) > tolerance))
     return latencies, wrong, abs(measured.size - expected.size)
+
+
+def read_cells(text, subckt):
+    """Return {output net: [input nets]} of the kit cells inside one subcircuit of a netlist."""
+    pins = {
+        "and2": "A B", "and3": "A B C", "and4": "A B C D", "nand2": "A B", "nor2": "A B",
+        "nor4": "A B C D", "xor2": "A B", "xnor2": "A B", "a21o": "A1 A2 B1", "inv": "A",
+        "buf": "A", "mux2": "A0 A1 S", "or2": "A B",
+    }
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        words = line.lower().split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == subckt.lower()
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if inside:
+            if words[0] == "+" and lines:
+                lines[-1] += words[1:]
+            elif words[0].startswith("x"):
+                lines.append(words)
+    if not found:
+        raise ValueError(f"no subcircuit {subckt}")
+
+    # Combinational kit cells only: a flop or a tree ends the cone, so its output is a source.
+    cells = {}
+    for words in lines:
+        cell = words[-1]
+        if not cell.startswith("sky130_fd_sc_hd__"):
+            continue
+        kind = cell[len("sky130_fd_sc_hd__"):].rsplit("_", 1)[0]
+        if kind not in pins:
+            continue
+        inputs = len(pins[kind].split())
+        nets = words[1:-1]
+        if len(nets) != inputs + 5:
+            raise ValueError(f"{words[0]}: {len(nets)} nets for a {kind} cell")
+        cells[nets[-1]] = nets[:inputs]
+    return cells
+
+
+def cone(nodes, cells, stop=()):
+    """Return every net that drives the given nets through the cells, the nets themselves included."""
+    found, todo = set(), list(nodes)
+    while todo:
+        node = todo.pop()
+        if node in found:
+            continue
+        found.add(node)
+        if node not in stop:
+            todo += [n for n in cells.get(node, []) if n not in ("vdd", "vss")]
+    return found
+
+
+def cause(node, time, events, cells, sources, reach):
+    """Return the class of the source whose change last reached a crossing of node at time.
+
+    events[net] holds a net's crossings in both directions, cells[net] the nets that drive it,
+    sources[net] the class of a source net. Each step back takes the input that crossed last,
+    no more than reach earlier. Returns None where no input crossed within reach.
+    """
+    for _ in range(64):
+        if node in sources:
+            return sources[node]
+        if node not in cells:
+            raise ValueError(f"net {node} has no driver and is not a source")
+        best, when = None, -np.inf
+        for net in cells[node]:
+            if net in ("vdd", "vss"):
+                continue
+            if net not in events:
+                raise ValueError(f"no crossings given for net {net}")
+            times = np.asarray(events[net])
+            earlier = times[(times <= time) & (times > time - reach)]
+            if earlier.size and earlier[-1] > when:
+                best, when = net, earlier[-1]
+        if best is None:
+            return None
+        node, time = best, when
+    raise ValueError(f"no source within 64 steps back from {node}")
+
+
+def last_change(nodes, begin, end, kind, events, cells, sources, reach):
+    """Return the last crossing in (begin, end) on any of nodes whose cause is of class kind."""
+    latest = None
+    for node in nodes:
+        times = np.asarray(events[node])
+        for time in times[(times > begin) & (times < end)]:
+            if (latest is None or time > latest) and cause(node, time, events, cells, sources,
+                                                           reach) == kind:
+                latest = time
+    return latest
+
+
+def hold_margins(edges, clocks, releases, settles):
+    """Return how long after the match settled the gate hold released, for each edge.
+
+    For each edge the path clock is the first clock after it, the release the first rise of the
+    gate clear after it, and settles[n] the settling time of the match after edge n's clock
+    (None where nothing in the match changed, which counts from the clock). Negative means the
+    hold released first.
+    """
+    clocks, releases = np.asarray(clocks, dtype=float), np.asarray(releases, dtype=float)
+    if len(settles) != len(edges):
+        raise ValueError(f"{len(settles)} settling times for {len(edges)} edges")
+    margins = []
+    for edge, settle in zip(edges, settles):
+        clock = clocks[clocks > edge]
+        release = releases[releases > edge]
+        if not clock.size or not release.size:
+            raise ValueError(f"no path clock or hold release after the edge at {edge:.4e} s")
+        margins.append(release[0] - (clock[0] if settle is None else settle))
+    return np.array(margins)
+
+
+def gate_delays(output, driver, events, cells, reach):
+    """Return the delays from a crossing of driver to the crossing of output that it caused.
+
+    Only crossings of output whose last input crossing within reach is the driver's count.
+    """
+    if driver not in cells.get(output, []):
+        raise ValueError(f"{driver} does not drive {output}")
+    delays = []
+    for time in np.asarray(events[output]):
+        latest, net = -np.inf, None
+        for name in cells[output]:
+            times = np.asarray(events[name])
+            earlier = times[(times <= time) & (times > time - reach)]
+            if earlier.size and earlier[-1] > latest:
+                latest, net = earlier[-1], name
+        if net == driver:
+            delays.append(time - latest)
+    return np.array(delays)
+
+
+def lap_slack(clocks, nets, output, before, after, last_gate, events, cells, sources, reach):
+    """Return the slack of the lap counter at a flop input for each of the flop's clocks.
+
+    The counter's last change that reached nets in (clock - before, clock + after) settles the
+    input. Where it moved the cone but not the output, last_gate (the output gate's delay) is
+    added. Negative slack means the input settled after the clock.
+    """
+    slack = []
+    for clock in np.asarray(clocks, dtype=float):
+        begin, end = clock - before, clock + after
+        settled = last_change(nets, begin, end, "lap", events, cells, sources, reach)
+        if settled is None:
+            raise ValueError(f"no lap change reached {output} near {clock:.4e} s")
+        if last_change([output], begin, end, "lap", events, cells, sources, reach) is None:
+            settled += last_gate
+        slack.append(clock - settled)
+    return np.array(slack)

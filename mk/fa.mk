@@ -14,6 +14,23 @@ fa-parts: netlists header
 $(addprefix fa-bench-,$(FA_CASES)): fa-bench-%: netlists header
 	$(PYTHON) benches/dco.py $* --corner $(FA_CORNER)
 
+# Walk of all 32 targets with the window, hold release and lap slack of every edge, recorded
+# in runs/. FA_BIND names the paths that decide the result (the others are printed only).
+FA_BIND ?= b,a,qb,qa
+
+.PHONY: fa-walk-margins
+fa-walk-margins: netlists header
+	@record=runs/fa_walk_margins_$(FA_CORNER).txt; \
+	command="$(PYTHON) -u benches/dco.py walk --corner $(FA_CORNER) --bind $(FA_BIND)"; \
+	printf 'Command: %s\nDate: %s\nCorner: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" $(FA_CORNER) \
+		> $$record; \
+	mkdir -p build/fa; \
+	{ LETFA_WORK=build/fa/walk_margins_$(FA_CORNER) /usr/bin/time -v -o build/fa/walk_margins_$(FA_CORNER).time \
+		$$command 2>&1; echo $$? > build/fa/walk_margins_$(FA_CORNER).status; } | tee -a $$record; \
+	grep -E 'User time|Maximum resident' build/fa/walk_margins_$(FA_CORNER).time | tee -a $$record; \
+	status=$$(cat build/fa/walk_margins_$(FA_CORNER).status); \
+	exit $$status
+
 # path A's edge 5 cut short by pulling its tree output low for 150 ps
 fa-runt: netlists header
 	$(PYTHON) benches/dco.py walk --runt --corner $(FA_CORNER)

@@ -13,21 +13,36 @@
 + run ldclk clk_out vdd vss
 
 * The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that
-* they derive from their own target, so the counter reaches a flop through four or
-* five gates. Counter 0 feeds two comparators in each path, counter 16 one.
+* they derive from their own target. Counter 0 feeds two comparators in each path,
+* counter 16 one.
+* Bit 2 through three xor levels reached the gate flops on lap taps 4 and 20 after
+* their clock at slow, so each pair registers the next lap's bit 2 on the counter's
+* own clock tap. The register's input has most of a lap to settle.
 * lap bits of counter 0
 xlapa0 cnt0_0 vss vss vdd vdd lapa0 sky130_fd_sc_hd__buf_2 $ four comparators
 xlapa1 cnt0_1 vss vss vdd vdd lapa1 sky130_fd_sc_hd__buf_2 $ four comparators
 xgx0_54 cnt0_5 cnt0_4 vss vss vdd vdd x0_54 sky130_fd_sc_hd__xor2_1
 xgx0_32 cnt0_3 cnt0_2 vss vss vdd vdd x0_32 sky130_fd_sc_hd__xor2_1
-xlapa2 x0_54 x0_32 vss vss vdd vdd lapa2 sky130_fd_sc_hd__xor2_2 $ four comparators
+xbin0_2 x0_54 x0_32 vss vss vdd vdd b0_2 sky130_fd_sc_hd__xor2_1
+* next binary bit 2 of counter 0, registered on its clock tap
+xbin0_1 cnt0_1 b0_2 vss vss vdd vdd b0_1 sky130_fd_sc_hd__xor2_1
+xbin0_0 cnt0_0 b0_1 vss vss vdd vdd b0_0 sky130_fd_sc_hd__xor2_1
+xcarry0 b0_0 b0_1 vss vss vdd vdd carry0 sky130_fd_sc_hd__and2_1
+xnext0 b0_2 carry0 vss vss vdd vdd next0_2 sky130_fd_sc_hd__xor2_1
+xlapa2 lt0 next0_2 vss vss vdd vdd lapa2 sky130_fd_sc_hd__dfxtp_2 $ four comparators
 
 * lap bits of counter 16
 xlapb0 cnt16_0 vss vss vdd vdd lapb0 sky130_fd_sc_hd__buf_2 $ two comparators
 xlapb1 cnt16_1 vss vss vdd vdd lapb1 sky130_fd_sc_hd__buf_2 $ two comparators
 xgx16_54 cnt16_5 cnt16_4 vss vss vdd vdd x16_54 sky130_fd_sc_hd__xor2_1
 xgx16_32 cnt16_3 cnt16_2 vss vss vdd vdd x16_32 sky130_fd_sc_hd__xor2_1
-xlapb2 x16_54 x16_32 vss vss vdd vdd lapb2 sky130_fd_sc_hd__xor2_2 $ two comparators
+xbin16_2 x16_54 x16_32 vss vss vdd vdd b16_2 sky130_fd_sc_hd__xor2_1
+* next binary bit 2 of counter 16, registered on its clock tap
+xbin16_1 cnt16_1 b16_2 vss vss vdd vdd b16_1 sky130_fd_sc_hd__xor2_1
+xbin16_0 cnt16_0 b16_1 vss vss vdd vdd b16_0 sky130_fd_sc_hd__xor2_1
+xcarry16 b16_0 b16_1 vss vss vdd vdd carry16 sky130_fd_sc_hd__and2_1
+xnext16 b16_2 carry16 vss vss vdd vdd next16_2 sky130_fd_sc_hd__xor2_1
+xlapb2 lt4 next16_2 vss vss vdd vdd lapb2 sky130_fd_sc_hd__dfxtp_2 $ two comparators
 
 * run and load clock
 xrunbuf run vss vss vdd vdd runs sky130_fd_sc_hd__buf_4 $ two paths, the toggle and arming flops

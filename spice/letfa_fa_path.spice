@@ -218,14 +218,16 @@ xgate6 lt6 match6 gateclear vss vss vdd vdd g6 sky130_fd_sc_hd__dfrtp_1
 xgate7 lt7 match7 gateclear vss vss vdd vdd g7 sky130_fd_sc_hd__dfrtp_1
 
 * settling replica
-* A toggle flop on the path clock and the first three gates of the deepest match input
-* show when the match of the new target has settled. The four gates of the release
-* stand in for the last two and the gate flop's setup.
+* A toggle flop on the path clock and a copy of the deepest match input, five gates
+* from t9 to a match, show when the match of the new target has settled. The four
+* gates of the release then stand in for the gate flop's setup.
 xreplica pclk replican runl vss vss vdd vdd replica sky130_fd_sc_hd__dfrtp_1
 xreplicainv replica vss vss vdd vdd replican sky130_fd_sc_hd__inv_1
-xreplica1 replica vdd vss vss vdd vdd replica1 sky130_fd_sc_hd__and2_1
-xreplica2 replica1 vss vss vss vdd vdd replica2 sky130_fd_sc_hd__xor2_1
-xreplica3 replica2 vdd vss vss vdd vdd settled sky130_fd_sc_hd__xnor2_1
+xreplica1 replica vdd vss vss vdd vdd replica1 sky130_fd_sc_hd__and2_1 $ lowboth
+xreplica2 replica1 vss vss vss vdd vdd replica2 sky130_fd_sc_hd__xor2_1 $ want1
+xreplica3 replica2 vdd vss vss vdd vdd replica3 sky130_fd_sc_hd__xnor2_1 $ eqa1
+xreplica4 replica3 vdd vdd vss vss vdd vdd replica4 sky130_fd_sc_hd__and3_1 $ eqa
+xreplica5 replica4 vdd vdd vdd vss vss vdd vdd settled sky130_fd_sc_hd__and4_1 $ match
 * The other path's edge copies the replica flop itself, not the settled copy, which
 * at the smallest words comes after that edge.
 xseen other replica runl vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
@@ -241,7 +243,12 @@ xclear release vss vss vdd vdd gateclear sky130_fd_sc_hd__buf_2 $ eight reset in
 * open the edge gate
 xgatelow g0 g1 g2 g3 vss vss vdd vdd gatel sky130_fd_sc_hd__nor4_1
 xgatehigh g4 g5 g6 g7 vss vss vdd vdd gateh sky130_fd_sc_hd__nor4_1
-xgate gatel gateh vss vss vdd vdd gate sky130_fd_sc_hd__nand2_1
+xgateany gatel gateh vss vss vdd vdd gateany sky130_fd_sc_hd__nand2_1
+* Delay the opening by about two taps, so the gate opens near the middle of the low
+* half that the tree output shows (at least 3 taps from either end). Each buffer in
+* GATE_DELAY adds half a tap to a tap to the opening alone, and the and2 closes the gate
+* one gate after the flops are cleared.
+xgate gateany gateany vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps at every corner
 xedge gate tree enable vss vss vdd vdd edge sky130_fd_sc_hd__and3_2 $ toggle mux input
 
 .ends

@@ -240,3 +240,177 @@ def test_gate_hold_sets_the_shortest_period():
         run(19.5)
     edges = run(24.0)
     assert set(np.diff(positions(edges["b"]))) == {48}
+
+
+# match cone, cause tracing and hold release
+
+CELLS_TEXT = """* two cells and a flop
+.subckt other a y vdd vss
+xn a vss vss vdd vdd y sky130_fd_sc_hd__inv_1
+.ends
+.subckt letfa_fa_path t0 lap0 vdd vss
+xt0 pclk d0 vss vss vdd vdd t0 sky130_fd_sc_hd__dfxtp_1
+xwant t0 x vss vss vdd vdd want sky130_fd_sc_hd__xor2_1 $ comment
+xeq want
++ lap0 vss vss vdd vdd eq sky130_fd_sc_hd__xnor2_1
+xm t0 eq vss vss vdd vdd match0 sky130_fd_sc_hd__and2_1
+xx t0 vss vss vdd vdd x sky130_fd_sc_hd__inv_1
+.ends
+"""
+NS = 1e-9
+
+
+def test_read_cells_takes_gates_and_leaves_flops():
+    cells = fa.read_cells(CELLS_TEXT, "letfa_fa_path")
+    assert cells == {"want": ["t0", "x"], "eq": ["want", "lap0"], "match0": ["t0", "eq"],
+                     "x": ["t0"]}
+    assert fa.cone(["match0"], cells) == {"match0", "t0", "eq", "want", "x", "lap0"}
+
+
+def test_read_cells_rejects_missing_subcircuit_and_bad_cell():
+    with pytest.raises(ValueError):
+        fa.read_cells(CELLS_TEXT, "letfa_missing")
+    with pytest.raises(ValueError):
+        fa.read_cells(CELLS_TEXT.replace("xx t0 vss", "xx t0 t0 vss"), "letfa_fa_path")
+
+
+def trace_case(target_time, lap_time):
+    cells = fa.read_cells(CELLS_TEXT, "letfa_fa_path")
+    events = {"t0": [target_time], "x": [target_time + 0.05 * NS], "lap0": [lap_time],
+              "want": [target_time + 0.1 * NS], "eq": [max(target_time + 0.1 * NS, lap_time) + 0.2 * NS],
+              "match0": [max(target_time + 0.1 * NS, lap_time) + 0.35 * NS]}
+    sources = {"t0": "target", "lap0": "lap"}
+    return cells, events, sources
+
+
+def test_cause_follows_the_input_that_crossed_last():
+    cells, events, sources = trace_case(1.0 * NS, 1.5 * NS)
+    assert fa.cause("match0", events["match0"][0], events, cells, sources, 1 * NS) == "lap"
+    cells, events, sources = trace_case(1.5 * NS, 1.0 * NS)
+    assert fa.cause("match0", events["match0"][0], events, cells, sources, 1 * NS) == "target"
+    assert fa.cause("match0", events["match0"][0], events, cells, sources, 0.01 * NS) is None
+
+
+def test_cause_rejects_missing_crossings_and_undriven_nets():
+    cells, events, sources = trace_case(1.0 * NS, 1.5 * NS)
+    del events["lap0"]
+    with pytest.raises(ValueError):
+        fa.cause("match0", 2 * NS, events, cells, sources, 1 * NS)
+    cells, events, sources = trace_case(1.0 * NS, 1.5 * NS)
+    with pytest.raises(ValueError):
+        fa.cause("match0", 2 * NS, events, cells, {"t0": "target"}, 1 * NS)
+
+
+def test_last_change_keeps_the_kind_asked_for():
+    # A target change at 1 ns and a lap change at 3 ns each reach match0.
+    cells = fa.read_cells(CELLS_TEXT, "letfa_fa_path")
+    events = {"t0": [1.0 * NS], "x": [1.05 * NS], "want": [1.1 * NS], "lap0": [3.0 * NS],
+              "eq": [1.3 * NS, 3.2 * NS], "match0": [1.45 * NS, 3.35 * NS]}
+    sources = {"t0": "target", "lap0": "lap"}
+    nets = sorted(events)
+    target = fa.last_change(nets, 0.5 * NS, 5 * NS, "target", events, cells, sources, 1 * NS)
+    lap = fa.last_change(nets, 0.5 * NS, 5 * NS, "lap", events, cells, sources, 1 * NS)
+    assert target == pytest.approx(1.45 * NS)
+    assert lap == pytest.approx(3.35 * NS)
+    assert fa.last_change(nets, 2 * NS, 5 * NS, "target", events, cells, sources, 1 * NS) is None
+
+
+def test_hold_margins_sign_and_clock_fallback():
+    edges = [10 * NS, 20 * NS]
+    clocks = [11 * NS, 21 * NS]
+    releases = [13 * NS, 23 * NS]
+    margins = fa.hold_margins(edges, clocks, releases, [12.5 * NS, 23.2 * NS])
+    assert margins == pytest.approx([0.5 * NS, -0.2 * NS])
+    margins = fa.hold_margins(edges[::-1], clocks, releases, [23.2 * NS, 12.5 * NS])
+    assert margins == pytest.approx([-0.2 * NS, 0.5 * NS])
+    assert fa.hold_margins(edges[:1], clocks, releases, [None]) == pytest.approx([2 * NS])
+
+
+def test_hold_margins_reject_missing_release_and_count():
+    with pytest.raises(ValueError):
+        fa.hold_margins([10 * NS], [11 * NS], [9 * NS], [10.5 * NS])
+    with pytest.raises(ValueError):
+        fa.hold_margins([10 * NS], [11 * NS], [13 * NS], [])
+
+
+def depth(net, cells, memo=None):
+    """Return the gates from a source to net along the longest path."""
+    memo = {} if memo is None else memo
+    if net not in cells:
+        return 0
+    if net not in memo:
+        memo[net] = 1 + max(depth(n, cells, memo) for n in cells[net] if n not in ("vdd", "vss"))
+    return memo[net]
+
+
+def test_replica_is_as_deep_as_the_deepest_match():
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "spice" / "letfa_fa_path.spice").read_text()
+    cells = fa.read_cells(text, "letfa_fa_path")
+    deepest = max(depth(f"match{j}", cells) for j in range(8))
+    assert deepest >= 4
+    assert depth("settled", cells) >= deepest
+
+
+def test_registered_lap_bit_is_bit_2_of_the_next_count():
+    from pathlib import Path
+    import re
+    text = (Path(__file__).resolve().parents[1] / "spice" / "letfa_fa.spice").read_text()
+    gates = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("x") and words[-1].endswith(("xor2_1", "and2_1")):
+            gates[words[-2]] = (words[-1][-6:-3], words[1], words[2])
+
+    def value(net, nets):
+        if net in nets:
+            return nets[net]
+        kind, a, b = gates[net]
+        x, y = value(a, nets), value(b, nets)
+        return x ^ y if kind == "xor" else x & y
+
+    for name in ("0", "16"):
+        for count in range(64):
+            gray = fa.gray(count)
+            nets = {f"cnt{name}_{bit}": (gray >> bit) & 1 for bit in range(6)}
+            assert value(f"next{name}_2", nets) == ((count + 1) >> 2) & 1
+            assert value(f"b{name}_2", nets) == (count >> 2) & 1
+
+
+def lap_case(match_moves=True):
+    cells = fa.read_cells(CELLS_TEXT, "letfa_fa_path")
+    events = {"t0": [1.0 * NS, 5.0 * NS], "x": [1.05 * NS, 5.05 * NS], "want": [1.1 * NS, 5.1 * NS],
+              "lap0": [3.0 * NS], "eq": [1.3 * NS, 3.2 * NS, 5.3 * NS],
+              "match0": [1.45 * NS, 3.35 * NS, 5.45 * NS] if match_moves else [1.45 * NS, 5.45 * NS]}
+    events["match0"].append(5.2 * NS)
+    events["match0"].sort()
+    return cells, events, {"t0": "target", "lap0": "lap"}
+
+
+def test_gate_delays_count_only_the_driver():
+    cells, events, _ = lap_case()
+    delays = fa.gate_delays("match0", "eq", events, cells, 1 * NS)
+    # 5.2 ns follows t0 (5.0 ns) after eq's last crossing, and 5.45 ns follows eq (5.3 ns).
+    assert delays == pytest.approx([0.15 * NS, 0.15 * NS, 0.15 * NS])
+    with pytest.raises(ValueError):
+        fa.gate_delays("match0", "lap0", events, cells, 1 * NS)
+
+
+def test_lap_slack_at_the_output_or_through_the_last_gate():
+    cells, events, sources = lap_case()
+    nets = sorted(fa.cone(["match0"], cells))
+    slack = fa.lap_slack([3.5 * NS, 3.3 * NS], nets, "match0", 1 * NS, 0.5 * NS, 0.2 * NS, events,
+                         cells, sources, 1 * NS)
+    assert slack == pytest.approx([0.15 * NS, -0.05 * NS])
+    cells, events, sources = lap_case(match_moves=False)
+    slack = fa.lap_slack([3.5 * NS], nets, "match0", 1 * NS, 0.5 * NS, 0.2 * NS, events, cells,
+                         sources, 1 * NS)
+    assert slack == pytest.approx([0.1 * NS])
+
+
+def test_lap_slack_fails_without_a_lap_change():
+    cells, events, sources = lap_case()
+    nets = sorted(fa.cone(["match0"], cells))
+    with pytest.raises(ValueError):
+        fa.lap_slack([8 * NS], nets, "match0", 1 * NS, 0.5 * NS, 0.2 * NS, events, cells, sources,
+                     1 * NS)

@@ -7,6 +7,7 @@ GENERATED = 'written by tools/make_flying_adder.py'
 
 KIT_PINS = {
     'dfxtp_1': ['CLK', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
+    'dfxtp_2': ['CLK', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
     'dfrtp_1': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q'],
     'dfrbp_2': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q', 'Q_N'],
     'a21o_1': ['A1', 'A2', 'B1', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
@@ -26,9 +27,13 @@ KIT_PINS = {
     'inv_1': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'inv_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'inv_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'buf_1': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'buf_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'buf_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
 }
+# buffers ahead of the gate's second and2 input, each about half a tap more opening delay
+GATE_DELAY = 0
+
 SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
 
 
@@ -178,14 +183,16 @@ def path():
         out.append(kit(f'gate{j}', 'dfrtp_1', CLK=f'lt{j}', D=f'match{j}', RESET_B='gateclear',
                        Q=f'g{j}'))
     out += ['', '* settling replica',
-            '* A toggle flop on the path clock and the first three gates of the deepest match input',
-            '* show when the match of the new target has settled. The four gates of the release',
-            '* stand in for the last two and the gate flop\'s setup.',
+            '* A toggle flop on the path clock and a copy of the deepest match input, five gates',
+            '* from t9 to a match, show when the match of the new target has settled. The four',
+            '* gates of the release then stand in for the gate flop\'s setup.',
             kit('replica', 'dfrtp_1', CLK='pclk', D='replican', RESET_B='runl', Q='replica'),
             kit('replicainv', 'inv_1', A='replica', Y='replican'),
-            kit('replica1', 'and2_1', A='replica', B='vdd', X='replica1'),
-            kit('replica2', 'xor2_1', A='replica1', B='vss', X='replica2'),
-            kit('replica3', 'xnor2_1', A='replica2', B='vdd', Y='settled'),
+            kit('replica1', 'and2_1', 'lowboth', A='replica', B='vdd', X='replica1'),
+            kit('replica2', 'xor2_1', 'want1', A='replica1', B='vss', X='replica2'),
+            kit('replica3', 'xnor2_1', 'eqa1', A='replica2', B='vdd', Y='replica3'),
+            kit('replica4', 'and3_1', 'eqa', A='replica3', B='vdd', C='vdd', X='replica4'),
+            kit('replica5', 'and4_1', 'match', A='replica4', B='vdd', C='vdd', D='vdd', X='settled'),
             '* The other path\'s edge copies the replica flop itself, not the settled copy, which',
             '* at the smallest words comes after that edge.',
             kit('seen', 'dfrtp_1', CLK='other', D='replica', RESET_B='runl', Q='seen'),
@@ -199,7 +206,16 @@ def path():
     out += ['* open the edge gate',
             kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
             kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
-            kit('gate', 'nand2_1', A='gatel', B='gateh', Y='gate'),
+            kit('gateany', 'nand2_1', A='gatel', B='gateh', Y='gateany')]
+    out += ['* Delay the opening by about two taps, so the gate opens near the middle of the low',
+            '* half that the tree output shows (at least 3 taps from either end). Each buffer in',
+            '* GATE_DELAY adds half a tap to a tap to the opening alone, and the and2 closes the gate',
+            '* one gate after the flops are cleared.']
+    late = 'gateany'
+    for stage in range(GATE_DELAY):
+        out.append(kit(f'gatedelay{stage}', 'buf_1', 'opening delay', A=late, X=f'gatelate{stage}'))
+        late = f'gatelate{stage}'
+    out += [kit('gate', 'and2_1', 'about two taps at every corner', A='gateany', B=late, X='gate'),
             kit('edge', 'and3_2', 'toggle mux input', A='gate', B='tree', C='enable', X='edge'),
             '', '.ends', '']
     return '\n'.join(out)
@@ -215,18 +231,28 @@ def top():
            '* ngspice 45 reads correctly.', '',
            wrap(['.subckt letfa_fa_pair'] + ports), '']
     out += ['* The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that',
-            '* they derive from their own target, so the counter reaches a flop through four or',
-            '* five gates. Counter 0 feeds two comparators in each path, counter 16 one.']
+            '* they derive from their own target. Counter 0 feeds two comparators in each path,',
+            '* counter 16 one.',
+            '* Bit 2 through three xor levels reached the gate flops on lap taps 4 and 20 after',
+            '* their clock at slow, so each pair registers the next lap\'s bit 2 on the counter\'s',
+            '* own clock tap. The register\'s input has most of a lap to settle.']
     for name in ('0', '16'):
         lap = 'lapa' if name == '0' else 'lapb'
         fanout = 'four comparators' if name == '0' else 'two comparators'
         g = f'cnt{name}_'
+        clock = 'lt0' if name == '0' else 'lt4'
         out += [f'* lap bits of counter {name}']
         out.append(kit(f'{lap}0', 'buf_2', fanout, A=g + '0', X=f'{lap}0'))
         out.append(kit(f'{lap}1', 'buf_2', fanout, A=g + '1', X=f'{lap}1'))
         out.append(kit(f'gx{name}_54', 'xor2_1', A=g + '5', B=g + '4', X=f'x{name}_54'))
         out.append(kit(f'gx{name}_32', 'xor2_1', A=g + '3', B=g + '2', X=f'x{name}_32'))
-        out.append(kit(f'{lap}2', 'xor2_2', fanout, A=f'x{name}_54', B=f'x{name}_32', X=f'{lap}2'))
+        out.append(kit(f'bin{name}_2', 'xor2_1', A=f'x{name}_54', B=f'x{name}_32', X=f'b{name}_2'))
+        out += [f'* next binary bit 2 of counter {name}, registered on its clock tap',
+                kit(f'bin{name}_1', 'xor2_1', A=g + '1', B=f'b{name}_2', X=f'b{name}_1'),
+                kit(f'bin{name}_0', 'xor2_1', A=g + '0', B=f'b{name}_1', X=f'b{name}_0'),
+                kit(f'carry{name}', 'and2_1', A=f'b{name}_0', B=f'b{name}_1', X=f'carry{name}'),
+                kit(f'next{name}', 'xor2_1', A=f'b{name}_2', B=f'carry{name}', X=f'next{name}_2'),
+                kit(f'{lap}2', 'dfxtp_2', fanout, CLK=clock, D=f'next{name}_2', Q=f'{lap}2')]
         out.append('')
     out += ['* run and load clock',
             kit('runbuf', 'buf_4', 'two paths, the toggle and arming flops', A='run', X='runs'),
