@@ -482,21 +482,27 @@ def timing_checks(table, plan, path, edges, expected, delta, vdd):
 
     # hold release against the match of the next target
     clocks, releases = rising("pclk"), rising("gateclear")
+    held = [n for n, edge in enumerate(edges) if np.any(releases > edge) and np.any(clocks > edge)]
+    if len(held) < len(edges) - 1 or held != list(range(len(held))):
+        raise ValueError(f"path {path}: the hold released after only {len(held)} of {len(edges)} edges")
+    if len(held) < len(edges):
+        print(f"path {path}: edge {expected[len(held)].index} releases its hold after the run's end")
     settles = []
-    for edge in edges:
+    for edge in edges[:len(held)]:
         clock = clocks[clocks > edge]
         if not clock.size:
             raise ValueError(f"path {path}: no path clock after the edge at {edge:.4e} s")
         end = clock[1] if clock.size > 1 else t[-1]
         settles.append(fa.last_change(nets, clock[0], end, "target", events, cells, sources, reach))
-    hold = fa.hold_margins(edges, clocks, releases, settles) / delta
-    released = [(releases[releases > edge][0] - e.time) / delta for edge, e in zip(edges, expected)]
+    hold = fa.hold_margins(edges[:len(held)], clocks, releases, settles) / delta
+    released = [(releases[releases > edge][0] - e.time) / delta for edge, e in zip(edges[:len(held)], expected)]
     print(f"hold_release_after_target_taps_max_{path} = {max(released):.2f}")
 
-    for n, (edge, fall, rise, release) in enumerate(zip(expected, after_fall, before_rise, hold)):
+    for n, (edge, fall, rise) in enumerate(zip(expected, after_fall, before_rise)):
+        release = f"{hold[n]:+.2f} taps" if n < hold.size else "after the run's end, not"
         print(f"path {path} edge {edge.index} tap {edge.tap}: gate open {fall / delta:.2f} taps after "
               f"the tree output fell and {rise / delta:.2f} before it rose, hold released "
-              f"{release:+.2f} taps after the match settled")
+              f"{release} after the match settled")
     figures = {}
     for key, values in (("window_after_fall_taps_min", after_fall / delta),
                         ("window_before_rise_taps_min", before_rise / delta),

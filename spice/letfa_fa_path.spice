@@ -193,9 +193,9 @@ xeqo eqo0 eqo1 eqo2 vss vss vdd vdd eqo sky130_fd_sc_hd__and3_1
 xtn6 t6 vss vss vdd vdd tn6 sky130_fd_sc_hd__inv_1
 xtn7 t7 vss vss vdd vdd tn7 sky130_fd_sc_hd__inv_1
 xtn8 t8 vss vss vdd vdd tn8 sky130_fd_sc_hd__inv_1
-* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output and the OR take
-* about 4.5 taps, so the gate opens near the target tap, inside the low half that the
-* tree output shows one tree latency later.
+* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output, the OR and the
+* opening delay place the gate inside the low half that the tree output shows one tree
+* latency after the target tap.
 * Flops on lt1 to lt4 read counter 16 and the others counter 0, settled 10 taps after
 * its clock. Only the flops on lt5 and lt6 see the target lap itself on counter 0.
 xmatch0 t6 tn7 tn8 eqa vss vss vdd vdd match0 sky130_fd_sc_hd__and4_1

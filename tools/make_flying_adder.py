@@ -168,9 +168,9 @@ def path():
     out += ['', '* decode the group']
     for i in (6, 7, 8):
         out.append(kit(f'tn{i}', 'inv_1', A=f't{i}', Y=f'tn{i}'))
-    out += ['* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output and the OR take',
-            '* about 4.5 taps, so the gate opens near the target tap, inside the low half that the',
-            '* tree output shows one tree latency later.',
+    out += ['* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output, the OR and the',
+            '* opening delay place the gate inside the low half that the tree output shows one tree',
+            '* latency after the target tap.',
             '* Flops on lt1 to lt4 read counter 16 and the others counter 0, settled 10 taps after',
             '* its clock. Only the flops on lt5 and lt6 see the target lap itself on counter 0.']
     for j in range(8):
