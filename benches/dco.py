@@ -279,7 +279,9 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         else:
             lines.append(f"* tap loads of the {pair[1:]} pair: its trees, flop clocks and lap logic")
             for path in (rise, fall):
-                lines.append(wrap([f"xtree{path}"] + bus("tap", 32) + ["0"] * 5 +
+                # select 0: row 0 and column 0 high
+                selects = ["0"] * 5 + ["vdd", "0", "0", "0"] + ["vdd"] + ["0"] * 7
+                lines.append(wrap([f"xtree{path}"] + bus("tap", 32) + selects +
                                   [f"tree{path}", "vdd", "0", "letfa_tree32"]))
                 lines.append(f"ctree{path} tree{path} 0 5f")
             lines += [f"clt{j}_{pair} lt{j} 0 6f" for j in range(8)]

@@ -248,11 +248,13 @@ xclear release vss vss vdd vdd gateclear sky130_fd_sc_hd__buf_2 $ eight reset in
 xgatelow g0 g1 g2 g3 vss vss vdd vdd gatel sky130_fd_sc_hd__nor4_1
 xgatehigh g4 g5 g6 g7 vss vss vdd vdd gateh sky130_fd_sc_hd__nor4_1
 xgateany gatel gateh vss vss vdd vdd gateany sky130_fd_sc_hd__nand2_1
-* Delay the opening by about two taps, so the gate opens near the middle of the low
-* half that the tree output shows (at least 3 taps from either end). Each buffer in
-* GATE_DELAY adds half a tap to a tap to the opening alone, and the and2 closes the gate
-* one gate after the flops are cleared.
-xgate gateany gateany vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps at every corner
+* Delay the opening, so the gate opens near the middle of the low half that the tree
+* output shows (at least 3 taps from either end). The and2 gives about two taps and each
+* buffer about one more to the opening alone, and the and2 closes the gate one gate after
+* the flops are cleared.
+xgatedelay0 gateany vss vss vdd vdd gatelate0 sky130_fd_sc_hd__buf_1 $ opening delay
+xgatedelay1 gatelate0 vss vss vdd vdd gatelate1 sky130_fd_sc_hd__buf_1 $ opening delay
+xgate gateany gatelate1 vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps of opening delay
 xedge gate tree enable vss vss vdd vdd edge sky130_fd_sc_hd__and3_2 $ toggle mux input
 
 .ends

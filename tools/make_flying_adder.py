@@ -32,8 +32,9 @@ KIT_PINS = {
     'buf_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'buf_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
 }
-# buffers ahead of the gate's second and2 input, each about half a tap more opening delay
-GATE_DELAY = 0
+# Buffers ahead of the gate's second and2 input, each about 0.9 tap more opening delay at slow.
+# Two of them take up the gated tree's 1.4 to 1.8 taps of extra latency.
+GATE_DELAY = 2
 
 SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
 
@@ -251,15 +252,15 @@ def path():
             kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
             kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
             kit('gateany', 'nand2_1', A='gatel', B='gateh', Y='gateany')]
-    out += ['* Delay the opening by about two taps, so the gate opens near the middle of the low',
-            '* half that the tree output shows (at least 3 taps from either end). Each buffer in',
-            '* GATE_DELAY adds half a tap to a tap to the opening alone, and the and2 closes the gate',
-            '* one gate after the flops are cleared.']
+    out += ['* Delay the opening, so the gate opens near the middle of the low half that the tree',
+            '* output shows (at least 3 taps from either end). The and2 gives about two taps and each',
+            '* buffer about one more to the opening alone, and the and2 closes the gate one gate after',
+            '* the flops are cleared.']
     late = 'gateany'
     for stage in range(GATE_DELAY):
         out.append(kit(f'gatedelay{stage}', 'buf_1', 'opening delay', A=late, X=f'gatelate{stage}'))
         late = f'gatelate{stage}'
-    out += [kit('gate', 'and2_1', 'about two taps at every corner', A='gateany', B=late, X='gate'),
+    out += [kit('gate', 'and2_1', 'about two taps of opening delay', A='gateany', B=late, X='gate'),
             kit('edge', 'and3_2', 'toggle mux input', A='gate', B='tree', C='enable', X='edge'),
             '', '.ends', '']
     return '\n'.join(out)
