@@ -18,6 +18,10 @@ from letfa.waveform import crossings, read_table  # noqa: E402
 
 TAP_PS = 55.0
 WARMUP = 4
+READ_DELAY = 100e-12
+
+# tap spacing from the ring bench at each corner, used only to set the reference period for a step
+RING_TAP_PS = {"tt": 56.13, "slow": 70.66, "fast": 43.85}
 
 
 class BenchError(RuntimeError):
@@ -35,10 +39,18 @@ def supply_voltage(header):
     return float(match.group(1))
 
 
-def prepare(deck, work, header, cells, stop_ns=None):
+def prepare(deck, work, header, cells, stop_ns=None, tref_ns=None, tdc_netlist=None):
     """Copy a deck into the work folder with absolute includes and output paths."""
     text = (ROOT / "benches" / deck).read_text()
     text = text.replace(".include build/header_tt.spice", ".include %s" % header)
+    if tref_ns is not None:
+        text, count = re.subn(r"^(\.param tref=)\S+", r"\g<1>%.6fn" % tref_ns, text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError("%s: no single .param tref to set" % deck)
+    if tdc_netlist is not None:
+        if ".include spice/letfa_tdc.spice\n" not in text:
+            raise BenchError("%s does not include spice/letfa_tdc.spice" % deck)
+        text = text.replace(".include spice/letfa_tdc.spice\n", ".include %s\n" % Path(tdc_netlist).resolve())
 
     # take every leaf cell from one netlist when one is given
     if cells is None:
@@ -104,6 +116,22 @@ def settle_time(table, names, start, stop, threshold):
     return latest
 
 
+def transition_time(table, name, vdd, rising, after):
+    """Mean 20 to 80% transition time of one net's edges of one direction after a time."""
+    time, value = table["time"], table[name]
+    low = crossings(time, value, 0.2 * vdd, rising)
+    high = crossings(time, value, 0.8 * vdd, rising)
+    first, second = (low, high) if rising else (high, low)
+    spans = []
+    for start in first[first > after]:
+        later = second[(second > start) & (second < start + 1e-9)]
+        if later.size:
+            spans.append(later[0] - start)
+    if not spans:
+        raise BenchError("%s has no whole %s edge" % (name, "rising" if rising else "falling"))
+    return float(np.mean(spans))
+
+
 def deck_parameter(deck, name):
     match = re.search(r"%s=([0-9.]+)n" % name, (ROOT / "benches" / deck).read_text())
     if not match:
@@ -122,7 +150,19 @@ def ring_position(table, threshold):
 def read_rule(args, work, header, cells, vdd):
     deck_name = {"ring": "tdc_ring.sp", "isolated": "tdc_ring_isolated.sp", "sources": "tdc_read.sp"}[args.taps]
     tref_ns = deck_parameter(deck_name, "tref")
-    stop_ns = deck_parameter(deck_name, "tfirst") + (args.samples + WARMUP + 1.2) * tref_ns + 3.0
+    step = getattr(args, "step", None)
+    if step is not None:
+        if args.taps == "sources":
+            spacing = TAP_PS
+        elif args.corner in RING_TAP_PS:
+            spacing = RING_TAP_PS[args.corner]
+        else:
+            raise BenchError("no ring tap spacing for corner %s" % args.corner)
+        if not 1 <= step <= 31:
+            raise BenchError("step %.4g taps lies outside 1 to 31" % step)
+        tref_ns = step * spacing / 1000
+        progress("reference period %.4f ns, a step of %.4f taps at %.2f ps" % (tref_ns, step, spacing))
+    stop_ns = deck_parameter(deck_name, "tfirst") + (args.samples + WARMUP + 2.2) * tref_ns + 3.0
     if args.reuse:
         log_path = work / deck_name.replace(".sp", ".log")
         if not log_path.is_file():
@@ -130,7 +170,8 @@ def read_rule(args, work, header, cells, vdd):
         progress("reading the earlier run in %s" % work)
         log = log_path.read_text()
     else:
-        deck = prepare(deck_name, work, header, cells, stop_ns)
+        deck = prepare(deck_name, work, header, cells, stop_ns,
+                       tref_ns if step is not None else None, getattr(args, "tdc", None))
         log = run_ngspice(deck)
     current = measured(log, "tdc_supply_current")
 
@@ -145,8 +186,8 @@ def read_rule(args, work, header, cells, vdd):
     table = read_table(work / deck_name.replace(".sp", ".txt"), columns)
     threshold = vdd / 2
     edges = crossings(table["time"], table["ref_int"], threshold, rising=True)
-    if edges.size < args.samples + WARMUP + 1:
-        raise BenchError("only %d reference edges, expected %d" % (edges.size, args.samples + WARMUP + 1))
+    if edges.size < args.samples + WARMUP + 2:
+        raise BenchError("only %d reference edges, expected %d" % (edges.size, args.samples + WARMUP + 2))
     if args.taps != "sources":
         position_at = ring_position(table, threshold)
     else:
@@ -157,9 +198,17 @@ def read_rule(args, work, header, cells, vdd):
     records = []
     bubbles = 0
     for i in range(WARMUP, WARMUP + args.samples + 1):
-        hold = edges[i] + 0.9 * tref_ns * 1e-9
+        # Read each sample just after the next reference edge, before the flops can change, as the
+        # loop logic reads it several ns later. Near a boundary at slow a flop settles up to 1.1 ns
+        # after the reference edge, and a 1 comes a latch stage after a 0, so an earlier read
+        # takes stale ones on the rising boundaries only.
+        hold = edges[i + 1] + READ_DELAY
         if hold > table["time"][-1]:
             raise BenchError("sample %d is held past the end of the run" % i)
+        early = settle_time(table, code_names, edges[i + 1], hold, threshold)
+        if early is not None:
+            raise BenchError("a code changed %.0f ps after reference edge %d, before it was read" % (
+                1e12 * (early - edges[i + 1]), i + 1))
         code = tdc.code_from_bits(bits_at(table, code_names, hold, threshold))
         lap0 = tdc.word_from_bits(bits_at(table, lap0_names, hold, threshold))
         lap16 = tdc.word_from_bits(bits_at(table, lap16_names, hold, threshold))
@@ -210,6 +259,11 @@ def read_rule(args, work, header, cells, vdd):
         progress("flop %2d rise %+.3f fall %+.3f (resolution %.3f, %d samples off)" % (
             flop, rise_offset - centre, fall_offset - centre, gap, wrong))
     spread = [abs(b[1] - centre) for b in boundaries] + [abs(b[2] - centre) for b in boundaries]
+    kinds = tdc.boundary_summary([b[1] - centre for b in boundaries], [b[2] - centre for b in boundaries])
+    for kind in ("full", "half"):
+        progress("%s-tap flops: rise %+.3f fall %+.3f tap on average" % (kind, kinds[kind + "_rise"], kinds[kind + "_fall"]))
+    split = tdc.half_lap_split(phases, offsets)
+    progress("reading error on positions 16 to 32 less that on 0 to 16: %+.3f tap" % split)
 
     branch_figures = {}
     if args.taps != "sources":
@@ -249,6 +303,21 @@ def read_rule(args, work, header, cells, vdd):
         progress("tap falling edges against tap 0, taps: " + " ".join("%+.3f" % x for x in falling_late))
         tap_offsets = np.concatenate((rising_late, falling_late))
 
+        # edge rates of the two halves of the taps at the flop inputs
+        slews = {}
+        for direction in (True, False):
+            for half, taps in (("0-15", range(16)), ("16-31", range(16, 32))):
+                times = [transition_time(table, "tap%d" % k, vdd, direction, rising0[0] + period) for k in taps]
+                slews[(direction, half)] = 1e12 * np.mean(times)
+                progress("taps %s %s in %.1f ps (20 to 80%%)" % (half, "rise" if direction else "fall",
+                                                                slews[(direction, half)]))
+        half_lateness = {}
+        for direction in (True, False):
+            values = late[True] if direction else late[False]
+            half_lateness[direction] = float(np.mean(values[16:]) - np.mean(values[:16]))
+            progress("taps 16-31 %s later than taps 0-15 by %+.4f tap" % ("rise" if direction else "fall",
+                                                                       half_lateness[direction]))
+
         # each flop against the crossings of its own taps
         own = []
         for (flop, rise_offset, fall_offset, gap, wrong), (rise_taps, fall_taps) in zip(
@@ -263,6 +332,10 @@ def read_rule(args, work, header, cells, vdd):
             "tdc_lap_branch_lead_ps": float(min(flop_means) - instants["xtdc.ref_lap"][0]),
             "tdc_largest_tap_offset_taps": float(np.max(np.abs(tap_offsets))),
             "tdc_largest_offset_against_own_taps": float(np.max(np.abs(own))),
+            "tdc_upper_half_rise_lag_taps": half_lateness[True],
+            "tdc_upper_half_fall_lag_taps": half_lateness[False],
+            "tdc_tap_rise_ps": float(np.mean([slews[(True, h)] for h in ("0-15", "16-31")])),
+            "tdc_tap_fall_ps": float(np.mean([slews[(False, h)] for h in ("0-15", "16-31")])),
         }
 
     with open(work / "tdc_samples.txt", "w") as handle:
@@ -283,6 +356,20 @@ def read_rule(args, work, header, cells, vdd):
     if not code_delay or not lap_delay:
         raise BenchError("no output edge after any reference edge")
 
+    # typical clock to output of a code going to 1 and to 0
+    typical = {}
+    for rising in (True, False):
+        delays = []
+        for name in code_names:
+            for t in crossings(table["time"], table[name], threshold, rising):
+                before = edges[edges < t]
+                if before.size > WARMUP:
+                    delays.append(t - before[-1])
+        if not delays:
+            raise BenchError("no code went to %d" % rising)
+        typical[rising] = 1e12 * float(np.median(delays))
+    progress("codes go to 1 %.0f ps and to 0 %.0f ps after ref_int (medians)" % (typical[True], typical[False]))
+
     with open(work / "tdc_samples.txt", "w") as handle:
         handle.write("sample time_ns ring_taps code lap0 lap16 f R\n")
         for i, t, ring, code, lap0, lap16, f, r in records:
@@ -299,15 +386,23 @@ def read_rule(args, work, header, cells, vdd):
         "tdc_largest_position_error_taps": float(np.max(np.abs(offsets))),
         "tdc_position_error_span_taps": float(offsets.max() - offsets.min()),
         "tdc_largest_boundary_offset_taps": float(max(spread)),
+        "tdc_full_rise_taps": kinds["full_rise"],
+        "tdc_full_fall_taps": kinds["full_fall"],
+        "tdc_half_rise_taps": kinds["half_rise"],
+        "tdc_half_fall_taps": kinds["half_fall"],
+        "tdc_rise_fall_split_taps": kinds["split"],
+        "tdc_half_lap_split_taps": split,
         **branch_figures,
         "tdc_clock_to_q_ps": 1e12 * max(code_delay),
+        "tdc_clock_to_one_ps": typical[True],
+        "tdc_clock_to_zero_ps": typical[False],
         "tdc_lap_clock_to_q_ps": 1e12 * max(lap_delay),
         "tdc_read_bench_power_uw": -current * vdd * 1e6,
     }
 
 
-def power(work, header, cells, vdd):
-    deck = prepare("tdc_power.sp", work, header, cells)
+def power(work, header, cells, vdd, tdc_netlist=None):
+    deck = prepare("tdc_power.sp", work, header, cells, tdc_netlist=tdc_netlist)
     log = run_ngspice(deck)
     current = measured(log, "tdc_supply_current")
     table = read_table(work / "tdc_power.txt", ["ref_int", "code0"])
@@ -323,6 +418,10 @@ def main():
     parser.add_argument("--work", default=None)
     parser.add_argument("--skip-power", action="store_true")
     parser.add_argument("--reuse", action="store_true", help="read the waveforms of the last run in the work folder")
+    parser.add_argument("--step", type=float, default=None,
+                        help="ring step between samples in taps at the corner's ring tap spacing; 19.777, 32 "
+                        "over the golden ratio, spreads the samples evenly over the lap whatever the exact spacing")
+    parser.add_argument("--tdc", default=None, help="TDC netlist in place of spice/letfa_tdc.spice")
     parser.add_argument("--taps", choices=("sources", "ring", "isolated"), default="ring",
                         help="taps from the ring with the flying-adder trees, from the ring with buffered "
                         "tree inputs, or from sources through 200 ohm")
@@ -340,7 +439,7 @@ def main():
 
     figures = read_rule(args, work, header, cells, vdd)
     if not args.skip_power:
-        figures.update(power(work, header, cells, vdd))
+        figures.update(power(work, header, cells, vdd, args.tdc))
     for name, value in figures.items():
         print("%s = %s" % (name, ("%d" % value) if isinstance(value, int) else ("%.4g" % value)))
     failed = figures["tdc_read_errors"] or figures.get("tdc_largest_position_error_taps", 0) > 0.5

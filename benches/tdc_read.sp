@@ -7,6 +7,10 @@ LETFA TDC read-rule bench
 * ring timing
 .param delta=55p tring={32*delta} sharp=6 tstart=0.1n
 .param tref=0.89375n tfirst=2n
+* The reference stays high for all but tlow of each period. At slow a flop deciding near its
+* boundary needs up to 0.75 ns after its clock, which a half-period high phase would cut short,
+* while the 100 MHz reference of the product stays high for 5 ns.
+.param tlow=0.35n
 
 * supplies
 * The TDC has its own supply source, so that its power excludes the loads.
@@ -89,7 +93,7 @@ Blt4 src_lt4 0 V=vdd/2*(1+tanh(sharp*sin(2*pi*(time-tstart-16*delta)/tring)))
 Rlt4 src_lt4 lt4 200
 
 * reference, as the reference buffer gives it, 16.25 taps a period
-Vref src_ref 0 PULSE(0 {vdd} {tfirst} 40p 40p {tref/2-40p} {tref})
+Vref src_ref 0 PULSE(0 {vdd} {tfirst} 40p 40p {tref-tlow-40p} {tref})
 Rref src_ref ref_int 50
 
 * device under test

@@ -10,6 +10,10 @@ LETFA TDC read-rule bench on the ring, tree inputs buffered
 
 * reference timing, about 16.25 taps a period at tt
 .param tref=0.9078n tfirst=3n
+* The reference stays high for all but tlow of each period. At slow a flop deciding near its
+* boundary needs up to 0.75 ns after its clock, which a half-period high phase would cut short,
+* while the 100 MHz reference of the product stays high for 5 ns.
+.param tlow=0.35n
 
 * flying-adder tree inputs behind one buffer per tree, as gate loads on every tap alike
 .subckt treeload tap vdd vss
@@ -96,7 +100,7 @@ xlapload7_1 lt7 lapload7_1 vdd_load 0 letfa_tapbuf
 xlapload7_2 lt7 lapload7_2 vdd_load 0 letfa_tapbuf
 
 * reference, as the reference buffer gives it
-Vref src_ref 0 PULSE(0 {vdd} {tfirst} 40p 40p {tref/2-40p} {tref})
+Vref src_ref 0 PULSE(0 {vdd} {tfirst} 40p 40p {tref-tlow-40p} {tref})
 Rref src_ref ref_int 50
 
 * device under test

@@ -249,3 +249,39 @@ def boundaries_from_taps(rising, falling):
         down = [falling[t % 32] for t in taps] + [rising[(t + 16) % 32] for t in taps]
         result.append((float(np.mean(up)), float(np.mean(down))))
     return result
+
+
+def boundary_summary(rise, fall):
+    """Mean rise and fall boundary offsets of the full-tap (0 to 15) and half-tap (16 to 31) flops.
+
+    split is the mean rise offset less the mean fall offset over all 32 flops, the part of the
+    offsets that the decode turns into a step between the two halves of the lap.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.shape != (CODE_BITS,) or fall.shape != (CODE_BITS,) or not (
+            np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise ValueError("need 32 finite rise and 32 finite fall offsets")
+    return {
+        "full_rise": float(rise[:16].mean()),
+        "full_fall": float(fall[:16].mean()),
+        "half_rise": float(rise[16:].mean()),
+        "half_fall": float(fall[16:].mean()),
+        "split": float(rise.mean() - fall.mean()),
+    }
+
+
+def half_lap_split(phases, errors):
+    """Mean reading error at ring phases 16 to 32 less that at phases 0 to 16, in taps.
+
+    The decode reads phases 0 to 16 through the flops' rising boundaries and 16 to 32 through
+    their falling ones, so rising boundaries late and falling ones early give a positive split.
+    """
+    phases = np.asarray(phases, dtype=float) % 32
+    errors = np.asarray(errors, dtype=float)
+    if phases.shape != errors.shape or not (np.all(np.isfinite(phases)) and np.all(np.isfinite(errors))):
+        raise ValueError("phases and errors must be finite and of one length")
+    lower = phases < 16
+    if lower.all() or not lower.any():
+        raise ValueError("no sample in one half of the lap")
+    return float(errors[~lower].mean() - errors[lower].mean())

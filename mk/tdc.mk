@@ -4,7 +4,9 @@ TDC_PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON))
 TDC_CORNER ?= tt
 TDC_SAMPLES ?= 256
 TDC_TAPS ?= ring
-TDC_RUN := $(TDC_CORNER)$(if $(filter ring,$(TDC_TAPS)),,_$(TDC_TAPS))
+TDC_STEP ?= 19.777
+TDC_SUFFIX ?=
+TDC_RUN := $(TDC_CORNER)$(if $(filter ring,$(TDC_TAPS)),,_$(TDC_TAPS))$(TDC_SUFFIX)
 TDC_REUSE ?=
 TDC_FLAGS ?=
 TDC_LEAVES := build/xschem/letfa_saff.spice build/xschem/letfa_delay.spice build/xschem/letfa_tapbuf.spice \
@@ -31,10 +33,12 @@ tdc-bench: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
 tdc-bench-sources: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
 	$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps sources
 
-# record one run in runs/ (TDC_TAPS=isolated for buffered tree inputs, TDC_REUSE=1 to read the last run again)
+# record one run in runs/ (TDC_TAPS=isolated for buffered tree inputs, TDC_STEP in taps between
+# samples, TDC_SUFFIX to name the record, TDC_REUSE=1 to read the last run again)
 tdc-record: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
-	@{ echo "command: make tdc-record TDC_CORNER=$(TDC_CORNER) TDC_SAMPLES=$(TDC_SAMPLES) TDC_TAPS=$(TDC_TAPS)$(if $(TDC_REUSE), TDC_REUSE=1)$(if $(TDC_FLAGS), TDC_FLAGS=\"$(TDC_FLAGS)\")"; \
+	@{ echo "command: make tdc-record TDC_CORNER=$(TDC_CORNER) TDC_SAMPLES=$(TDC_SAMPLES) TDC_TAPS=$(TDC_TAPS) TDC_STEP=$(TDC_STEP)$(if $(TDC_SUFFIX), TDC_SUFFIX=$(TDC_SUFFIX))$(if $(TDC_REUSE), TDC_REUSE=1)$(if $(TDC_FLAGS), TDC_FLAGS=\"$(TDC_FLAGS)\")"; \
 		date -u; echo "corner: $(TDC_CORNER)"; echo "source: schematic"; } > runs/tdc_$(TDC_RUN).txt
-	@$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps $(TDC_TAPS) \
-		$(if $(TDC_REUSE),--reuse) $(TDC_FLAGS) --work $(CURDIR)/build/tdc/record_$(TDC_RUN) >> runs/tdc_$(TDC_RUN).txt 2>&1; \
-		status=$$?; cat runs/tdc_$(TDC_RUN).txt; exit $$status
+	@/usr/bin/time -f "tdc bench: %U s user, %S s system, %M kB peak of the largest process, %e s wall" \
+		$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps $(TDC_TAPS) \
+		--step $(TDC_STEP) $(if $(TDC_REUSE),--reuse) $(TDC_FLAGS) --work $(CURDIR)/build/tdc/record_$(TDC_RUN) \
+		>> runs/tdc_$(TDC_RUN).txt 2>&1; status=$$?; cat runs/tdc_$(TDC_RUN).txt; exit $$status

@@ -297,3 +297,58 @@ def test_boundaries_from_taps():
     assert expected[31] == (0.0, pytest.approx(0.1))
     with pytest.raises(ValueError):
         tdc.boundaries_from_taps(rising[:31], falling)
+
+
+def code_with_boundaries(p, rise, fall):
+    """Code of a TDC whose flop k turns on at rise[k] and off at fall[k] (ring phases in taps)."""
+    code = 0
+    for k in range(32):
+        if (p - rise[k]) % 32 < (fall[k] - rise[k]) % 32:
+            code |= 1 << k
+    return code
+
+
+def split_of(delta_rise, delta_fall):
+    ideal = [tdc.ideal_boundaries(k) for k in range(32)]
+    rise = [r + delta_rise for r, _ in ideal]
+    fall = [f + delta_fall for _, f in ideal]
+    ring = 32 * 3 + np.arange(0, 64, 1 / 32)
+    readings = np.array([tdc.tolerant_half_taps(code_with_boundaries(p, rise, fall)) / 2 + 32 * 3 for p in ring])
+    readings = readings + 32 * np.round((ring - readings) / 32)
+    return tdc.half_lap_split(ring, tdc.position_errors(readings, ring))
+
+
+def test_half_lap_split_known_answer():
+    # Rising boundaries 0.15 tap late and falling ones 0.15 early read 0.30 tap higher on 16 to 32,
+    # less 0.03 because phases just under 16 and 32 are already read through the other boundary.
+    assert split_of(0.15, -0.15) == pytest.approx(0.27, abs=0.015)
+    assert split_of(-0.15, 0.15) == pytest.approx(-0.27, abs=0.015)
+    # a common shift is no split
+    assert split_of(0.2, 0.2) == pytest.approx(0.0, abs=0.02)
+
+
+def test_half_lap_split_needs_both_halves():
+    with pytest.raises(ValueError):
+        tdc.half_lap_split([1.0, 2.0, 15.9], [0.1, 0.2, 0.3])
+    with pytest.raises(ValueError):
+        tdc.half_lap_split([1.0, 20.0], [0.1])
+    with pytest.raises(ValueError):
+        tdc.half_lap_split([1.0, float("nan")], [0.1, 0.2])
+
+
+def test_boundary_summary_known_answer():
+    rise = [0.1] * 16 + [0.3] * 16
+    fall = [-0.2] * 16 + [0.0] * 16
+    summary = tdc.boundary_summary(rise, fall)
+    assert summary["full_rise"] == pytest.approx(0.1)
+    assert summary["full_fall"] == pytest.approx(-0.2)
+    assert summary["half_rise"] == pytest.approx(0.3)
+    assert summary["half_fall"] == pytest.approx(0.0)
+    assert summary["split"] == pytest.approx(0.3)
+    # the two kinds are not swapped
+    swapped = tdc.boundary_summary(rise[16:] + rise[:16], fall[16:] + fall[:16])
+    assert swapped["full_rise"] == pytest.approx(0.3) and swapped["half_fall"] == pytest.approx(-0.2)
+    with pytest.raises(ValueError):
+        tdc.boundary_summary(rise[:31], fall)
+    with pytest.raises(ValueError):
+        tdc.boundary_summary(rise, fall[:-1] + [float("nan")])
