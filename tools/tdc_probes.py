@@ -18,7 +18,23 @@ def swapped(text):
     return text
 
 
-VARIANTS = {"swapped": swapped}
+def trimmed(text, loads=2):
+    """Full-tap flops on branches 0 and 1, half-tap flops on branches 2 and 3, which carry extra
+    inverter inputs to clock the half-tap flops later."""
+    def branch(match):
+        flop = int(match.group(1)[5:])
+        return "%s %s %s %s %s ref_clk%d %s %s vdd vss letfa_saff" % (
+            match.group(1), match.group(2), match.group(3), match.group(4), match.group(5), flop // 8,
+            match.group(7), match.group(8))
+    text, count = FLOP.subn(branch, text)
+    if count != 32:
+        raise SystemExit("found %d flops, expected 32" % count)
+    extra = "\n".join("Xtrim%d_%d ref_clk%d vss vss vdd vdd trim%d_%d sky130_fd_sc_hd__inv_2" % (j, i, j, j, i)
+                      for j in (2, 3) for i in range(loads))
+    return text.replace(".ends letfa_tdc", "* half-tap clock trim\n" + extra + "\n\n.ends letfa_tdc")
+
+
+VARIANTS = {"swapped": swapped, "trimmed": trimmed}
 
 
 def main():
