@@ -18,8 +18,8 @@ from letfa.waveform import crossings, read_table  # noqa: E402
 
 TAP_PS = 55.0
 WARMUP = 4
-READ_DELAY = 100e-12
-READ_GUARD = 50e-12
+READ_DELAY = 200e-12
+READ_GUARD = 20e-12
 
 # tap spacing from the ring bench at each corner, used only to set the reference period for a step
 RING_TAP_PS = {"tt": 56.13, "slow": 70.66, "fast": 43.85}
@@ -194,22 +194,40 @@ def read_rule(args, work, header, cells, vdd):
     else:
         position_at = lambda t: (t - 0.1e-9) / (TAP_PS * 1e-12)
 
+    # typical clock to output of a code going to 1 and to 0
+    typical = {}
+    for rising in (True, False):
+        delays = []
+        for name in code_names:
+            for t in crossings(table["time"], table[name], threshold, rising):
+                before = edges[edges < t]
+                if before.size > WARMUP:
+                    delays.append(t - before[-1])
+        if not delays:
+            raise BenchError("no code went to %d" % rising)
+        typical[rising] = 1e12 * float(np.median(delays))
+    progress("codes go to 1 %.0f ps and to 0 %.0f ps after ref_int (medians)" % (typical[True], typical[False]))
+    settled_by = 0.8e-12 * min(typical.values())
+    if settled_by < READ_DELAY + READ_GUARD:
+        raise BenchError("codes change %.0f ps after ref_int, too soon for a read %.0f ps after it" % (
+            min(typical.values()), 1e12 * READ_DELAY))
+
     # decode every sample just before the next edge
     progress("decoding %d samples" % args.samples)
     records = []
     bubbles = 0
     for i in range(WARMUP, WARMUP + args.samples + 1):
-        # Read each sample just after the next reference edge, before the flops can change, as the
-        # loop logic reads it several ns later. Near a boundary at slow a flop settles up to 1.3 ns
-        # after the reference edge, and a 1 comes a latch stage after a 0, so an earlier read
-        # takes stale ones on the rising boundaries only.
+        # Read each sample after the next reference edge, once its last code has settled and before
+        # the next decision can reach a code, as the loop logic reads it several ns later. Near a
+        # boundary at slow a flop settles up to 1.3 ns after the reference edge, and a 1 comes a
+        # latch stage after a 0, so an earlier read takes stale ones on the rising boundaries only.
         hold = edges[i + 1] + READ_DELAY
-        if hold + READ_GUARD > table["time"][-1]:
-            raise BenchError("sample %d is held past the end of the run" % i)
-        moving = settle_time(table, code_names, hold - READ_GUARD, hold + READ_GUARD, threshold)
-        if moving is not None:
-            raise BenchError("a code crossed mid-rail %.0f ps after reference edge %d, at its read" % (
-                1e12 * (moving - edges[i + 1]), i + 1))
+        last = settle_time(table, code_names, edges[i], edges[i + 1] + settled_by, threshold)
+        if last is not None:
+            hold = max(hold, last + READ_GUARD)
+        if hold > edges[i + 1] + settled_by or hold > table["time"][-1]:
+            raise BenchError("sample %d settles %.0f ps after the next reference edge, too late to read" % (
+                i, 1e12 * (hold - edges[i + 1])))
         code = tdc.code_from_bits(bits_at(table, code_names, hold, threshold))
         lap0 = tdc.word_from_bits(bits_at(table, lap0_names, hold, threshold))
         lap16 = tdc.word_from_bits(bits_at(table, lap16_names, hold, threshold))
@@ -356,23 +374,6 @@ def read_rule(args, work, header, cells, vdd):
             lap_delay.append(latest - edges[i])
     if not code_delay or not lap_delay:
         raise BenchError("no output edge after any reference edge")
-
-    # typical clock to output of a code going to 1 and to 0
-    typical = {}
-    for rising in (True, False):
-        delays = []
-        for name in code_names:
-            for t in crossings(table["time"], table[name], threshold, rising):
-                before = edges[edges < t]
-                if before.size > WARMUP:
-                    delays.append(t - before[-1])
-        if not delays:
-            raise BenchError("no code went to %d" % rising)
-        typical[rising] = 1e12 * float(np.median(delays))
-    progress("codes go to 1 %.0f ps and to 0 %.0f ps after ref_int (medians)" % (typical[True], typical[False]))
-    if min(typical.values()) < 2 * (READ_DELAY + READ_GUARD):
-        raise BenchError("codes change %.0f ps after ref_int, too soon for a read %.0f ps after it" % (
-            min(typical.values()), 1e12 * READ_DELAY))
 
     with open(work / "tdc_samples.txt", "w") as handle:
         handle.write("sample time_ns ring_taps code lap0 lap16 f R\n")
