@@ -13,7 +13,7 @@ LETFA TDC read-rule bench on the ring
 * reference timing, about 16.25 taps a period at tt
 .param tref=0.9078n tfirst=3n
 * The reference stays high for all but tlow of each period. At slow a flop deciding near its
-* boundary needs up to 0.75 ns after its clock, which a half-period high phase would cut short,
+* boundary needs up to 1 ns after its clock, which a half-period high phase would cut short,
 * while the 100 MHz reference of the product stays high for 5 ns.
 .param tlow=0.35n
 
