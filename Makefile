@@ -55,7 +55,7 @@ unit: $(PYTHON_SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # tests and sign-off
-test: $(PYTHON_SETUP) all unit logic-test
+test: $(PYTHON_SETUP) all unit logic-test cards-test
 	signoff run signoff/letfa.toml
 
 clean:
