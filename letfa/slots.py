@@ -7,13 +7,20 @@ import os
 import time
 from pathlib import Path
 
+from letfa import cards
+
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "slots"
 
 # Room left outside the ledger for the build, Python, signoff and the light decks
 RESERVE_GB = 5.5
 
-# peak memory of each heavy deck as measured, rounded up
-DECK_GB = {"whole deck": 7.5, "clock deck": 7.0, "range": 4.5, "idle core": 2.0, "model": 2.0}
+# Peak memory of each heavy deck on the shared cards, rounded up. The range deck holds part of
+# the whole deck and takes its figure. The model bench has not been measured on the shared cards
+# and keeps its figure on the kit's cards.
+DECK_GB = {"whole deck": 0.5, "clock deck": 0.5, "range": 0.5, "idle core": 0.25, "model": 2.0}
+
+# the same decks on the kit's own cards (LETFA_KIT_CARDS=1)
+KIT_DECK_GB = {"whole deck": 7.5, "clock deck": 7.0, "range": 4.5, "idle core": 2.0, "model": 2.0}
 
 
 def folder():
@@ -129,7 +136,8 @@ def slot(label, gigabytes=None, directory=None, budget=None, poll=2.0):
     A large request at the head of the queue holds back smaller ones behind it, so the whole
     loop deck is never starved by a stream of shorter decks.
     """
-    gigabytes = DECK_GB.get(label, DECK_GB["whole deck"]) if gigabytes is None else gigabytes
+    sizes = KIT_DECK_GB if cards.kit_cards() else DECK_GB
+    gigabytes = sizes.get(label, sizes["whole deck"]) if gigabytes is None else gigabytes
     budget = budget_gb() if budget is None else budget
     if not 0 < gigabytes <= budget:
         raise ValueError(f"{label}: {gigabytes} GB does not fit a budget of {budget:.1f} GB")

@@ -119,4 +119,19 @@ def test_budget_from_meminfo(tmp_path, monkeypatch):
 
 
 def test_known_decks_have_sizes():
-    assert slots.DECK_GB["whole deck"] > slots.DECK_GB["range"] > slots.DECK_GB["idle core"]
+    for sizes in (slots.DECK_GB, slots.KIT_DECK_GB):
+        assert sizes.keys() == slots.DECK_GB.keys()
+        assert all(size > 0 for size in sizes.values())
+        assert sizes["whole deck"] >= max(sizes["range"], sizes["idle core"])
+    assert slots.KIT_DECK_GB["whole deck"] > slots.KIT_DECK_GB["range"] > slots.KIT_DECK_GB["idle core"]
+
+
+def test_kit_cards_take_the_kit_sizes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("LETFA_KIT_CARDS", "1")
+    with slots.slot("range", directory=tmp_path, budget=12, poll=0.05):
+        state = slots._read(tmp_path / "ledger.json")
+        assert [entry["gb"] for entry in state["holding"]] == [slots.KIT_DECK_GB["range"]]
+    monkeypatch.delenv("LETFA_KIT_CARDS")
+    with slots.slot("range", directory=tmp_path, budget=12, poll=0.05):
+        state = slots._read(tmp_path / "ledger.json")
+        assert [entry["gb"] for entry in state["holding"]] == [slots.DECK_GB["range"]]
