@@ -294,6 +294,8 @@ def main():
         parser.error("at most three ngspice runs at once")
     if args.seeds < 8:
         parser.error("the spread needs at least eight seeds")
+    if cards.kit_cards():
+        parser.error(f"unset {cards.KIT_SWITCH}: this bench sets each run's cards itself")
     corners = args.corners.split(",")
     if "tt" not in corners or any(corner not in CORNERS for corner in corners):
         parser.error(f"corners must include tt and come from {CORNERS}")
