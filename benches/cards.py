@@ -303,6 +303,12 @@ def main():
     cells = sorted((ROOT / "build" / "xschem").glob("letfa_*.spice"))
     if not cells:
         raise SystemExit("no leaf-cell netlists in build/xschem: run make netlists")
+
+    # check that the deck drives every leaf cell
+    placed = set(re.findall(r"^x\S+ .* (letfa_\w+)$", cell_deck()[0], re.MULTILINE))
+    missing = sorted({path.stem for path in cells} - placed)
+    if missing:
+        raise SystemExit(f"the cells deck does not place {missing}: add them to cell_deck()")
     workdir = Path(args.workdir).resolve()
     failures = []
     started = time.monotonic()
