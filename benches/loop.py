@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from letfa import cards, measure, slots, waveform  # noqa: E402
+from letfa import cards, measure, slots, tdc, waveform  # noqa: E402
 
 BENCHES = ROOT / "benches"
 REFERENCE_PERIOD = 10e-9
@@ -43,6 +43,9 @@ COSIM_DELAY = "0.65n"
 
 SAVED = ["v(ref_int)", "v(clk)", "v(clkq)", "v(tap0)", "v(pd)", "v(ldclk)", "v(run)",
          "i(vsupply)"]
+CODE = [f"v(code{k})" for k in range(tdc.CODE_BITS)]
+LAP0 = [f"v(lap0_{k})" for k in range(tdc.LAP_BITS)]
+LAP16 = [f"v(lap16_{k})" for k in range(tdc.LAP_BITS)]
 
 
 def wrap(words, first, width=100):
@@ -228,6 +231,43 @@ def start_timing(args, table):
     return {name: value * 1e9 for name, value in timing.items()}, window
 
 
+def tdc_samples(args, table, after):
+    """TDC readings against the ring's true position at each reference rise after a time.
+
+    The logic holds the code and the lap counters on the falling edge of ref_int, so each
+    reading is taken there; the true position is the ring's at the rise before it. Rises with
+    no fall before the next rise, or outside the whole laps of tap 0, are left out.
+    """
+    time = table["time"]
+    half = args.vdd / 2
+    ref = waveform.crossings(time, table["v(ref_int)"], half)
+    falls = waveform.crossings(time, table["v(ref_int)"], half, rising=False)
+    tap0 = waveform.crossings(time, table["v(tap0)"], half)
+    if tap0.size < 2:
+        raise SystemExit(f"{tap0.size} tap 0 rises, the TDC needs two or more")
+
+    # pair each rise with its hold instant
+    rises = ref[(ref > after) & (ref >= tap0[0]) & (ref < tap0[-1])]
+    index = np.searchsorted(falls, rises)
+    rises, index = rises[index < falls.size], index[index < falls.size]
+    hold = falls[index]
+    following = np.append(rises[1:], np.inf)
+    if np.any(hold >= following):
+        raise SystemExit("a reference rise has no fall of ref_int before the next rise")
+    if rises.size < 4:
+        raise SystemExit(f"{rises.size} TDC samples after {after * 1e9:.3f} ns, need 4 or more")
+
+    # decode as the loop logic does, and place the ring from tap 0
+    codes = tdc.sampled_words(time, [table[name] for name in CODE], hold, half)
+    laps0 = tdc.sampled_words(time, [table[name] for name in LAP0], hold, half)
+    laps16 = tdc.sampled_words(time, [table[name] for name in LAP16], hold, half)
+    readings = tdc.decoded_positions(codes, laps0, laps16)
+    ring = measure.ring_positions(rises, tap0)
+    errors = tdc.position_errors(readings, ring)
+    return {"time": rises, "ring": ring, "reading": readings, "error": errors, "code": codes,
+            "lap0": laps0, "lap16": laps16}
+
+
 def analyse(args, table, rises, step_edge):
     """Return the figures of the whole-deck run from its waveforms."""
     time = table["time"]
@@ -298,8 +338,15 @@ def analyse(args, table, rises, step_edge):
     current = -np.trapezoid(table["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
     figures["power_mw"] = current * args.vdd * 1e3
 
+    # TDC against the ring at every reference rise once the ring has settled
+    settled = (timing["start_release_ns"] + args.measure_settle_ns) * 1e-9
+    samples = tdc_samples(args, table, settled)
+    figures["tdc_error_samples"] = samples["time"].size
+    figures["tdc_error_pp_taps"] = tdc.reading_error_pp(samples["reading"], samples["ring"])
+    figures["tdc_unclean_codes"] = tdc.unclean_codes(samples["code"])
+
     phases = measure.reference_phase_taps(ref[first:], clk, delta)
-    return figures, phases
+    return figures, phases, samples
 
 
 def main():
@@ -417,10 +464,20 @@ def run_bench(args, workdir, whole):
 
 def report(args, table, rises, step_edge, folder, settled=None):
     """Print the figures of a whole-deck run and keep its phase record."""
-    figures, phases = analyse(args, table, rises, step_edge)
+    figures, phases, samples = analyse(args, table, rises, step_edge)
     np.savetxt(folder / "phase.txt", phases, header="phase of clk at each reference edge, taps")
     print("phase of clk at each reference edge from the first locked one, in taps:", flush=True)
     print(" ".join(f"{phase:.2f}" for phase in phases))
+
+    # keep the TDC's record beside the phases
+    record = np.column_stack([samples["time"] * 1e9, samples["ring"], samples["reading"],
+                              samples["error"], samples["code"], samples["lap0"], samples["lap16"]])
+    np.savetxt(folder / "tdc.txt", record, fmt=["%.4f", "%.3f", "%.1f", "%.3f", "%d", "%d", "%d"],
+               header="reference rise ns, ring taps, TDC reading taps, error less its mean, "
+                      "code, Gray lap 0, Gray lap 16")
+    print("TDC reading less the ring's position at each reference rise, less the mean, in taps:")
+    print(" ".join(f"{error:.2f}" for error in samples["error"]))
+    print("TDC codes, flops 31 to 0: " + " ".join(f"{code:08x}" for code in samples["code"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if settled is not None:

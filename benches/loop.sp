@@ -77,7 +77,15 @@ adrive [d_incb11 d_incb10 d_incb9 d_incb8 d_incb7 d_incb6 d_incb5 d_incb4 d_incb
 .options method=trap klu bypass=1
 .control
 set num_threads=1
-save v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply)
+* Save the probes and the TDC's held outputs alone, since a .control run keeps every node
+* otherwise. The partial records carry the probes only.
+set probes = ( v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply) )
+set sampled = ( v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
++ v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
++ v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27)
++ v(code28) v(code29) v(code30) v(code31) v(lap0_0) v(lap0_1) v(lap0_2) v(lap0_3) v(lap0_4)
++ v(lap0_5) v(lap16_0) v(lap16_1) v(lap16_2) v(lap16_3) v(lap16_4) v(lap16_5) )
+save $probes $sampled
 let mark = report_step
 let writes = 0
 stop when time > $&mark
@@ -89,7 +97,7 @@ while mark < stop_time
   * every fourth pause, the waveforms so far, so that a run cut short still leaves a record
   let writes = writes + 1
   if writes = 4
-    wrdata loop_partial.txt v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply)
+    wrdata loop_partial.txt $probes
     let writes = 0
   end
   delete all
@@ -98,6 +106,6 @@ while mark < stop_time
   resume
 end
 echo "progress $&stop_time"
-wrdata loop.txt v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply)
+wrdata loop.txt $probes $sampled
 .endc
 .end

@@ -236,6 +236,23 @@ def taps_reached(edge_times, tap0_rises, taps=32):
     return np.rint(position - fraction).astype(int) % taps
 
 
+def ring_positions(instants, tap0_rises, taps=32):
+    """Return the ring position in taps at each instant, counted from the first rise of tap 0.
+
+    The whole laps come from the rises of tap 0 before the instant, and the fraction of a lap
+    from a line between the rises on either side of it.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("instants must be a finite, non-empty 1-D array")
+    tap0 = _edges(tap0_rises, "tap 0 rises", 2)
+    lap = np.searchsorted(tap0, instants, side="right") - 1
+    if np.any(lap < 0) or np.any(lap >= tap0.size - 1):
+        raise ValueError("an instant lies outside the whole laps of tap 0")
+    fraction = (instants - tap0[lap]) / (tap0[lap + 1] - tap0[lap])
+    return taps * (lap + fraction)
+
+
 def placed_edges(positions, tap_errors, latency_taps=0.0):
     """Return edge positions in taps: each whole-tap ring position plus its tap's error and a latency.
 

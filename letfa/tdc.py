@@ -215,6 +215,54 @@ def step_errors(readings, ring):
     return (step + POSITION_MODULUS / 2) % POSITION_MODULUS - POSITION_MODULUS / 2
 
 
+def sampled_words(time, columns, instants, level):
+    """Words that a logic input bus holds at each instant, bit 0 first, each column above level a 1.
+
+    columns are the waveforms of the bus's bits on the time axis.
+    """
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("time must be finite, increasing and at least two samples long")
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("instants must be a finite, non-empty 1-D array")
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise ValueError("an instant lies outside the waveforms")
+    if len(columns) == 0 or len(columns) > 62:
+        raise ValueError("a bus of %d bits" % len(columns))
+    words = np.zeros(instants.size, dtype=np.int64)
+    for bit, column in enumerate(columns):
+        column = np.asarray(column, dtype=float)
+        if column.shape != time.shape or not np.all(np.isfinite(column)):
+            raise ValueError("bit %d is not a finite waveform on the time axis" % bit)
+        words |= (np.interp(instants, time, column) >= level).astype(np.int64) << bit
+    return words
+
+
+def decoded_positions(codes, laps0, laps16):
+    """Positions in taps modulo 2048 that the loop logic decodes from held codes and counters."""
+    if not len(codes) == len(laps0) == len(laps16) or len(codes) == 0:
+        raise ValueError("need as many codes as lap counter pairs, and at least one")
+    return np.array([decode_position(int(code), int(lap0), int(lap16)) / 2
+                     for code, lap0, lap16 in zip(codes, laps0, laps16)])
+
+
+def reading_error_pp(readings, ring):
+    """Peak-to-peak spread of the readings less the true positions, in taps."""
+    return float(np.ptp(position_errors(readings, ring)))
+
+
+def unclean_codes(codes):
+    """Number of codes that no single wavefront gives."""
+    count = 0
+    for code in codes:
+        try:
+            half_taps(int(code))
+        except CodeError:
+            count += 1
+    return count
+
+
 def sampling_offset(readings, ring):
     """Taps to add to the ring position at the reference edge to get the phase that the flops see.
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from letfa import waveform
+from letfa import tdc, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
@@ -21,7 +21,7 @@ WORD = 29.5625
 
 def arguments(**changes):
     values = dict(vdd=VDD, reference_delay=1.0, locked_cycles=4, after_cycles=8, step=0.02,
-                  correction_cycles=3)
+                  correction_cycles=3, measure_settle_ns=3.0)
     values.update(changes)
     return argparse.Namespace(**values)
 
@@ -34,7 +34,53 @@ def square(time, rises, falls):
     return VDD * level
 
 
-def table(args, follow=True, slower=False, drop=None, current=-5e-3):
+# the flops decide this long after ref_int, and their outputs change later still
+DECISION = 0.15e-9
+OUTPUT = 0.3e-9
+LAP_OFFSET = 41
+
+
+def tdc_columns(time, ref, tap0, off=None):
+    """Code and lap counter waveforms of an ideal TDC, each sample moved by off[i] taps."""
+    ring = 32 * (ref + DECISION - tap0[0]) / (tap0[1] - tap0[0])
+    ring = np.where(ref + DECISION > tap0[0], ring, 0.0)
+    if off:
+        for index, taps in off.items():
+            ring[index] += taps
+    codes = [tdc.ideal_code(p) for p in ring]
+    counters = [tdc.ideal_counters(p + 32 * LAP_OFFSET) for p in ring]
+    changes = ref + OUTPUT
+    columns = {}
+    for name, words, bits in (("code", codes, 32), ("lap0_", [c[0] for c in counters], 6),
+                              ("lap16_", [c[1] for c in counters], 6)):
+        for bit in range(bits):
+            level = np.zeros_like(time)
+            previous = 0
+            for word, change in zip(words, changes):
+                value = (word >> bit) & 1
+                level += (value - previous) * np.clip((time - change) / 20e-12, 0, 1)
+                previous = value
+            columns[f"v({name}{bit})"] = VDD * level
+    return columns
+
+
+def expected_tdc_pp(args, data, off=None):
+    """Peak-to-peak error of the ideal TDC: its half-tap floor at the decision instant."""
+    time = data["time"]
+    ref = waveform.crossings(time, data["v(ref_int)"], VDD / 2)
+    falls = waveform.crossings(time, data["v(ref_int)"], VDD / 2, rising=False)
+    tap0 = waveform.crossings(time, data["v(tap0)"], VDD / 2)
+    release = waveform.crossings(time, data["v(pd)"], VDD / 2, rising=False)[0]
+    ring = 32 * (ref - tap0[0]) / (tap0[1] - tap0[0])
+    seen = ring + 32 * DECISION / (tap0[1] - tap0[0])
+    for index, taps in (off or {}).items():
+        seen[index] += taps
+    errors = np.floor(2 * seen) / 2 - ring
+    kept = (ref > release + args.measure_settle_ns * 1e-9) & (ref < tap0[-1]) & (ref < falls[-1])
+    return float(np.ptp(errors[kept])), int(kept.sum())
+
+
+def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=None):
     """A locked run: three clk rises in every reference cycle, CN after its edge, so the period
     follows the step at once. Otherwise clk keeps a period of 2*CN taps, or grows by 2%."""
     rises, step_edge, _ = loop.reference_edges(args)
@@ -73,13 +119,15 @@ def table(args, follow=True, slower=False, drop=None, current=-5e-3):
         "v(run)": square(time, [window - 5e-9], [stop + 1]),
         "i(vsupply)": np.full_like(time, current),
     }
+    crossing = 10e-12
+    columns.update(tdc_columns(time, ref + crossing, tap0 + crossing, tdc_off))
     return waveform.Table(columns), rises, step_edge
 
 
 def test_locked_run_known_answers():
     args = arguments()
     data, rises, step_edge = table(args)
-    figures, phases = loop.analyse(args, data, rises, step_edge)
+    figures, phases, _ = loop.analyse(args, data, rises, step_edge)
     assert figures["count_ok"] == 1 and figures["count_q_ok"] == 1
     assert figures["locked_cycles_before_step"] == 4
     assert figures["cycles_after_step"] == 8
@@ -103,7 +151,7 @@ def test_no_correction_and_a_wrong_sign_fail():
     args = arguments()
     for slower in (False, True):
         data, rises, step_edge = table(args, follow=False, slower=slower)
-        figures, _ = loop.analyse(args, data, rises, step_edge)
+        figures, _, _ = loop.analyse(args, data, rises, step_edge)
         assert figures["correction_ok"] == 0
         assert figures["period_change_taps"] == pytest.approx(
             2 * WORD * (0.02 if slower else 0.0), abs=0.01)
@@ -112,7 +160,7 @@ def test_no_correction_and_a_wrong_sign_fail():
 def test_missing_edge_fails_the_count():
     args = arguments()
     data, rises, step_edge = table(args, drop=10)
-    figures, _ = loop.analyse(args, data, rises, step_edge)
+    figures, _, _ = loop.analyse(args, data, rises, step_edge)
     assert figures["count_ok"] == 0
     assert figures["count_q_ok"] == 1
 
@@ -120,7 +168,7 @@ def test_missing_edge_fails_the_count():
 def test_power_scales_with_current():
     args = arguments()
     data, rises, step_edge = table(args, current=-2.5e-3)
-    figures, _ = loop.analyse(args, data, rises, step_edge)
+    figures, _, _ = loop.analyse(args, data, rises, step_edge)
     assert figures["power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
@@ -130,3 +178,59 @@ def test_missing_start_fails():
     data["v(run)"] = np.zeros_like(data["time"])
     with pytest.raises(SystemExit):
         loop.analyse(args, data, rises, step_edge)
+
+
+def test_tdc_error_of_an_ideal_tdc():
+    args = arguments()
+    data, rises, step_edge = table(args)
+    figures, _, samples = loop.analyse(args, data, rises, step_edge)
+    pp, count = expected_tdc_pp(args, data)
+    assert figures["tdc_error_samples"] == count == 15
+    assert figures["tdc_error_pp_taps"] == pytest.approx(pp, abs=0.01)
+    assert 0.2 < pp <= 0.5
+    assert figures["tdc_unclean_codes"] == 0
+
+    # readings sit a fixed offset from the ring, in taps, across the counter wrap
+    offset = (samples["reading"] - samples["ring"]) % 2048
+    assert np.ptp(offset) == pytest.approx(pp, abs=0.01)
+
+
+def test_tdc_error_with_readings_off():
+    args = arguments()
+    # first sample at reference rise 3, last at 17
+    for off in ({8: 2.0}, {8: -2.0}, {3: 1.0, 17: -1.5}, {3: -1.5, 17: 1.0}):
+        data, rises, step_edge = table(args, tdc_off=off)
+        figures, _, _ = loop.analyse(args, data, rises, step_edge)
+        pp, _ = expected_tdc_pp(args, data, off)
+        assert figures["tdc_error_pp_taps"] == pytest.approx(pp, abs=0.01)
+        assert figures["tdc_error_pp_taps"] > 1.9
+
+
+def test_tdc_bubble_is_counted():
+    args = arguments()
+    data, rises, step_edge = table(args)
+    time = data["time"]
+    ref = waveform.crossings(time, data["v(ref_int)"], VDD / 2)
+    flip = (time > ref[9] + 1e-9) & (time < ref[10])
+    data["v(code5)"] = np.where(flip, VDD - data["v(code5)"], data["v(code5)"])
+    figures, _, _ = loop.analyse(args, data, rises, step_edge)
+    assert figures["tdc_unclean_codes"] == 1
+
+
+def test_missing_tdc_output_fails():
+    args = arguments()
+    data, rises, step_edge = table(args)
+    del data["v(lap16_3)"]
+    with pytest.raises((KeyError, ValueError, SystemExit)):
+        loop.analyse(args, data, rises, step_edge)
+
+
+def test_report_keeps_the_tdc_record(tmp_path, capsys):
+    args = arguments()
+    data, rises, step_edge = table(args)
+    loop.report(args, data, rises, step_edge, tmp_path)
+    record = np.loadtxt(tmp_path / "tdc.txt")
+    assert record.shape == (15, 7)
+    assert np.ptp(record[:, 3]) == pytest.approx(expected_tdc_pp(args, data)[0], abs=0.01)
+    assert all(tdc.half_taps(int(code)) >= 0 for code in record[:, 4])
+    assert "tdc_error_pp_taps = " in capsys.readouterr().out

@@ -18,6 +18,7 @@ from letfa.measure import (
     quadrature_degrees,
     quadrature_phases_degrees,
     reference_phase_taps,
+    ring_positions,
     tap_spacing,
     taps_reached,
 )
@@ -511,6 +512,35 @@ def test_taps_reached_follows_each_lap():
 def test_taps_reached_bad_input_fails(edges, tap0):
     with pytest.raises(ValueError):
         taps_reached(edges, tap0)
+
+
+# ring position from tap 0
+
+def test_ring_positions_known():
+    tap0 = 0.3e-9 + 32 * DELTA * np.arange(5)
+    instants = tap0[0] + np.array([0.0, 10.25, 74.25, 127.5]) * DELTA
+    assert ring_positions(instants, tap0) == pytest.approx([0.0, 10.25, 74.25, 127.5], abs=1e-9)
+
+
+def test_ring_positions_follow_each_lap():
+    # the second lap is 10% slower, so a quarter of it is 8 taps, not 8.8
+    tap0 = np.cumsum([0.5e-9, 32 * DELTA, 32 * 1.1 * DELTA, 32 * DELTA])
+    instants = np.array([tap0[1] + 8 * 1.1 * DELTA, tap0[2] + 8 * DELTA])
+    assert ring_positions(instants, tap0) == pytest.approx([40.0, 72.0], abs=1e-9)
+
+
+def test_ring_positions_in_any_order():
+    tap0 = 32 * DELTA * np.arange(4)
+    instants = np.array([70.0, 3.5]) * DELTA
+    assert ring_positions(instants, tap0) == pytest.approx([70.0, 3.5], abs=1e-9)
+
+
+@pytest.mark.parametrize("instants, tap0", [([0.5e-9], [1e-9, 3e-9]), ([3e-9], [1e-9, 3e-9]),
+                                            ([2e-9], [1e-9]), ([2e-9], [1e-9, 3e-9, 2e-9]),
+                                            ([np.nan], [1e-9, 3e-9]), ([], [1e-9, 3e-9])])
+def test_ring_positions_bad_input_fails(instants, tap0):
+    with pytest.raises(ValueError):
+        ring_positions(instants, tap0)
 
 
 # edges placed on the ring

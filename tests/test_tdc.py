@@ -297,3 +297,106 @@ def test_boundaries_from_taps():
     assert expected[31] == (0.0, pytest.approx(0.1))
     with pytest.raises(ValueError):
         tdc.boundaries_from_taps(rising[:31], falling)
+
+
+# readings taken from waveforms
+
+def bus(time, words, changes, bits, high=1.8):
+    """Bit waveforms of a bus that takes each word at its change time, with 10 ps ramps."""
+    columns = []
+    for bit in range(bits):
+        level = np.zeros_like(time)
+        previous = 0
+        for word, change in zip(words, changes):
+            value = (word >> bit) & 1
+            level += (value - previous) * np.clip((time - change) / 10e-12, 0, 1)
+            previous = value
+        columns.append(high * level)
+    return columns
+
+
+def samples_at(ring, lap_offset=37, off=None):
+    """Codes and Gray counters that an ideal TDC gives at the ring positions, one of them moved."""
+    moved = np.array(ring, dtype=float)
+    if off is not None:
+        for index, taps in off.items():
+            moved[index] += taps
+    codes = [tdc.ideal_code(p) for p in moved]
+    counters = [tdc.ideal_counters(p + 32 * lap_offset) for p in moved]
+    return codes, [c[0] for c in counters], [c[1] for c in counters]
+
+
+def test_sampled_words_known():
+    time = np.arange(0, 4e-9, 5e-12)
+    columns = bus(time, [0b001, 0b110, 0b100], [0.5e-9, 1.5e-9, 2.5e-9], 3)
+    words = tdc.sampled_words(time, columns, [1e-9, 2e-9, 3e-9, 0.2e-9], 0.9)
+    assert words.tolist() == [0b001, 0b110, 0b100, 0]
+    # read just before a change, the old word
+    assert tdc.sampled_words(time, columns, [1.5e-9 - 1e-12], 0.9).tolist() == [0b001]
+
+
+@pytest.mark.parametrize("change", ["late", "nan", "short", "none", "backwards"])
+def test_sampled_words_bad_input_fails(change):
+    time = np.arange(0, 4e-9, 5e-12)
+    columns = bus(time, [0b01, 0b10], [0.5e-9, 1.5e-9], 2)
+    instants = [1e-9]
+    if change == "late":
+        instants = [5e-9]
+    elif change == "nan":
+        columns[1][100] = np.nan
+    elif change == "short":
+        columns[0] = columns[0][:-1]
+    elif change == "none":
+        columns = []
+    else:
+        time = time[::-1]
+    with pytest.raises(ValueError):
+        tdc.sampled_words(time, columns, instants, 0.9)
+
+
+def test_decoded_positions_in_taps():
+    # lap 5 of the counters and 7.5 taps: 167.5 taps, not half taps
+    p = 32 * 5 + 7.5 + 0.25
+    codes, laps0, laps16 = samples_at([p], lap_offset=0)
+    assert tdc.decoded_positions(codes, laps0, laps16).tolist() == [167.5]
+    # counter 16 serves the early phases, a lap behind
+    codes, laps0, laps16 = samples_at([32 * 9 + 3.0], lap_offset=0)
+    assert tdc.decoded_positions(codes, laps0, laps16).tolist() == [32 * 9 + 3.0]
+    with pytest.raises(ValueError):
+        tdc.decoded_positions(codes, laps0, [])
+    with pytest.raises(tdc.CodeError):
+        tdc.decoded_positions(codes, [64], laps16)
+
+
+def test_reading_error_pp_known():
+    # a quarter tap past each half tap, so that every clean reading is 0.25 tap low
+    ring = 32 * 60 + 13.25 + 177.0 * np.arange(12)
+    codes, laps0, laps16 = samples_at(ring)
+    readings = tdc.decoded_positions(codes, laps0, laps16)
+    assert tdc.reading_error_pp(readings, ring) == pytest.approx(0.0, abs=1e-9)
+
+    # one reading 1.5 taps off, first or last, either sign
+    for index in (0, 11):
+        for taps in (1.5, -1.5):
+            readings = tdc.decoded_positions(*samples_at(ring, off={index: taps}))
+            assert tdc.reading_error_pp(readings, ring) == pytest.approx(1.5, abs=1e-9)
+
+    # two unequal errors in both orders
+    for off in ({2: 1.0, 7: -0.5}, {2: -0.5, 7: 1.0}):
+        readings = tdc.decoded_positions(*samples_at(ring, off=off))
+        assert tdc.reading_error_pp(readings, ring) == pytest.approx(1.5, abs=1e-9)
+    readings = tdc.decoded_positions(*samples_at(ring, off={4: 1.0}))
+    assert tdc.reading_error_pp(readings, ring) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_reading_error_across_the_counter_wrap():
+    # the readings wrap at 2048 taps while the ring keeps counting
+    ring = 32 * 63 + 0.25 + 177.0 * np.arange(12)
+    readings = tdc.decoded_positions(*samples_at(ring, lap_offset=0))
+    assert readings.max() < 2048 and readings[-1] < readings[0]
+    assert tdc.reading_error_pp(readings, ring) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unclean_codes_counted():
+    codes = [tdc.ideal_code(3.0), 0x0000F0F0, tdc.ideal_code(20.5), tdc.ideal_code(3.0) ^ (1 << 10)]
+    assert tdc.unclean_codes(codes) == 2
