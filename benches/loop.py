@@ -333,10 +333,10 @@ def analyse(args, table, rises, step_edge):
     figures["dj_taps_reached"] = len(set(measure.taps_reached(locked, tap0).tolist()))
     figures["period_taps"] = measure.mean_period_taps(clk, delta, start, step_time)
 
-    # supply power over the locked cycles
+    # supply power over the locked cycles, then the logic's own
     keep = (time >= start) & (time <= step_time)
     current = -np.trapezoid(table["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
-    figures["power_mw"] = current * args.vdd * 1e3
+    figures["supply_power_mw"] = current * args.vdd * 1e3
 
     # TDC against the ring at every reference rise once the ring has settled
     settled = (timing["start_release_ns"] + args.measure_settle_ns) * 1e-9
@@ -462,9 +462,36 @@ def run_bench(args, workdir, whole):
     return report(args, table, rises, step_edge, folder, settled)
 
 
+def total_power_mw(text):
+    """Total power in mW from the first OpenSTA report_power table in text."""
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["Total"]:
+            try:
+                return float(words[4]) * 1e3
+            except (IndexError, ValueError):
+                break
+    raise SystemExit("no Total line with five columns in the logic's power report")
+
+
+def logic_power_mw(folder):
+    """Synthesise the loop logic to sky130_fd_sc_hd at tt and report its power with OpenSTA.
+
+    The d_cosim model in the deck draws no supply current, so its power comes from the
+    synthesised netlist with every data net at 0.03 transitions a ns and the clocks running."""
+    print(f"logic power: synthesising the RTL in {folder}", flush=True)
+    done = subprocess.run(["make", "-s", "--no-print-directory", "-C", str(ROOT), "logic-power",
+                           f"LOGIC_POWER={folder}"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"logic power failed:\n{done.stdout}\n{done.stderr}")
+    return total_power_mw((folder / "power.log").read_text())
+
+
 def report(args, table, rises, step_edge, folder, settled=None):
     """Print the figures of a whole-deck run and keep its phase record."""
     figures, phases, samples = analyse(args, table, rises, step_edge)
+    figures["logic_power_mw"] = logic_power_mw(folder / "logic_power")
+    figures["power_mw"] = figures["supply_power_mw"] + figures["logic_power_mw"]
     np.savetxt(folder / "phase.txt", phases, header="phase of clk at each reference edge, taps")
     print("phase of clk at each reference edge from the first locked one, in taps:", flush=True)
     print(" ".join(f"{phase:.2f}" for phase in phases))

@@ -140,7 +140,7 @@ def test_locked_run_known_answers():
     assert figures["period_change_taps"] == pytest.approx(period * (1 / 1.02 - 1), abs=0.01)
     assert figures["correction_ok"] == 1
     assert figures["dj_pp_taps"] == pytest.approx(0.0, abs=0.02)
-    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["supply_power_mw"] == pytest.approx(9.0, rel=1e-3)
 
     # the edges walk 27.1 taps a period, so the 12 rises of four cycles end on 12 taps
     assert figures["dj_taps_reached"] == 12
@@ -169,7 +169,7 @@ def test_power_scales_with_current():
     args = arguments()
     data, rises, step_edge = table(args, current=-2.5e-3)
     figures, _, _ = loop.analyse(args, data, rises, step_edge)
-    assert figures["power_mw"] == pytest.approx(4.5, rel=1e-3)
+    assert figures["supply_power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
 def test_missing_start_fails():
@@ -234,3 +234,28 @@ def test_report_keeps_the_tdc_record(tmp_path, capsys):
     assert np.ptp(record[:, 3]) == pytest.approx(expected_tdc_pp(args, data)[0], abs=0.01)
     assert all(tdc.half_taps(int(code)) >= 0 for code in record[:, 4])
     assert "tdc_error_pp_taps = " in capsys.readouterr().out
+
+
+POWER_REPORT = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           4.5716e-03 3.0702e-04 5.0454e-09 4.8786e-03  70.1%
+----------------------------------------------------------------
+Total                5.5360e-03 1.4199e-03 1.4296e-08 6.9559e-03 100.0%
+Total                4.3145e-03 3.2400e-06 1.4296e-08 4.3178e-03 100.0%
+"""
+
+
+def test_logic_power_reads_the_first_total():
+    assert loop.total_power_mw(POWER_REPORT) == pytest.approx(6.9559, rel=1e-6)
+
+
+def test_logic_power_in_milliwatts_not_watts():
+    assert loop.total_power_mw(POWER_REPORT.replace("6.9559e-03", "6.9559e-04")) == pytest.approx(0.69559)
+
+
+@pytest.mark.parametrize("text", ["", "Total 1.0e-03 2.0e-03\n", "Total a b c d\n",
+                                  POWER_REPORT.split("Total")[0]])
+def test_logic_power_missing_or_garbled_fails(text):
+    with pytest.raises(SystemExit):
+        loop.total_power_mw(text)
