@@ -555,3 +555,120 @@ j + 16 give tap j, an enabled NAND3 moves its tap buffer's edge by 0.74 ps at tt
 the output sits high for up to 445 ps at slow, which is harmless while the gate is closed. A select
 that changes other than after the path's own edge could make a false edge with the gate open, so
 the selects must change only then. Slow and cold, and fast and hot at low supply, were not run.
+
+Review of the logic, model and corners work
+-------------------------------------------
+
+The first landing of the loop logic, the model and the corner benches was read against the plan and
+its recorded runs at slow, with single-flop decks and a comparison of the kit's device cards with a
+shared copy. Rows M1 to M8 come from that reading and N1 to N5 from a second reading of the work
+that follows it. M1, M5a, M5c, M7, N1 (the group-clocked gate flops), N3 and N5 belong to the
+split of each path into two sub-paths and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - M1
+     - At slow every path makes its first edge and misses its second at 300 MHz; from a target tap
+       to the settled match of the next target takes 3.03 ns against (2·CN − 7)·Δ, 2.03 ns at
+       378 MHz on an 88 ps tap.
+     - Critical
+     - Two sub-paths a path that take its targets in turn, each with (4·CN − 7)·Δ.
+     - Not built. The dco bench at slow still gives 90.42 MHz at the smallest word.
+   * - M2
+     - The trees hang their inner nodes on the selected taps and move them by up to 2 taps; the
+       TDC read 28 of 254 steps wrong at tt.
+     - Serious
+     - Each tree's first level is a NAND3 of tap k + 16 (pin C, next to ground) with a row and
+       a column of a predecode registered with the target.
+     - Every select of the four trees stepped: every tap within 0.017 / 0.022 / 0.033 tap at
+       tt / slow / fast (runs/taps_select_*.txt). TDC with the trees on the taps at tt: 0 of 256
+       steps wrong (runs/tdc_tt.txt). Eight trees come with M1. Period jitter in the loop: see
+       the README.
+   * - M3
+     - At slow 24 of 256 read-rule steps were off by up to 0.87 tap, through an apparent rise and
+       fall split of 0.28 tap.
+     - Serious
+     - The flops were right: the bench read each sample 0.82 ns after its edge, before flops near
+       their boundary had settled (up to 1.34 ns at slow). The bench now reads at least 200 ps
+       after the next reference edge and fails when a code still moves there.
+     - Clean taps, 128 steps: 0 off at tt, slow and fast, within 0.39 tap; slow with a 13.2-tap
+       step within 0.35 tap (runs/tdc_*_isolated.txt, runs/tdc_slow_isolated_step13.txt).
+   * - M4
+     - At slow the gate opened 2.71 taps after the tree output fell, and the replica released the
+       hold 0.17 ns before the match settled.
+     - Serious
+     - An and2 with buffers on one input delays the opening only (about two taps, plus two buffers
+       for the gated tree's longer latency); the replica copies the deepest match input, five
+       gates deep.
+     - Walk of all 32 targets on the gated trees at slow, tt and fast, both margins and the hold
+       release printed for every edge (runs/fa_walk_margins_*.txt; figures in the README).
+   * - M5
+     - (a) QA's first target wraps past 256 taps above CN 46.5 at fast. (b) At slow QB lost an edge
+       from the start. (c) clkq's duty is 52.52% at tt.
+     - Serious
+     - (b) QB's edge 4 was lost, not fired early: the counter's bit 2 reached gate flop 5 on lap
+       tap 20 42 ps before its clock. Each pair now registers the next lap's bit 2 on the
+       counter's own clock tap. (a) and (c) come with M1.
+     - (b) Walk at slow: every edge of the four paths on target, lap slack 218 ps and more
+       before the gated trees (runs/fa_qb_probe_slow.txt, runs/fa_walk_margins_slow.txt).
+   * - M6
+     - Each device instance copied the kit's 48 binned cards: the whole deck held 6.88 GB.
+     - Serious
+     - tools/make_shared_cards.py writes the cards once at the top level at build time, with the
+       sheet resistance passed through nrd and nrs. Every header loads the shared file.
+     - `make cards-test` in every CI run: the leaf cells and kit cells agree within 0.05 ps and
+       2 mV at tt, slow and fast, and a 64-stage chain has the same delay spread over 8 seeds
+       (runs/cards_equivalence.txt). The loop deck at tt gives the same figures at 0.24 GB
+       (runs/lock_tt_shared.txt).
+   * - M7
+     - The bandwidth of 3.71 MHz sits 5% under its upper limit, and the sub-paths add latency.
+     - Serious
+     - The proportional gain is set again at the latency measured after M1.
+     - Not done; comes with M1.
+   * - M8
+     - The loop drew 9.41 mW at tt before the logic against 9 mW.
+     - Serious
+     - Two-stage lap buffers with unloaded dummy stages in place of dummies that carried a copy of
+       the lap load; a smaller driver.
+     - Ring and taps with eight NAND3 inputs a tap 3.10 mW at tt; drivers 0.543 mW each
+       (runs/ring_tt.txt, runs/driver_tt.txt). The logic's own power from its synthesised netlist
+       is 6.96 mW at tt (runs/logic_power_tt.txt), against a line of 0.4, so the power row stays
+       open.
+   * - N1
+     - 32 more gate flops, 100 copy and predecode flops and eight NAND3 pins a tap would take the
+       loop to about 12 mW.
+     - Serious
+     - Only the gate flop of the registered group is clocked in each sub-path; tap buffers and
+       drivers to their lines.
+     - Tap buffers measured at 1.62 mW with eight NAND3 inputs a tap against 1.2, so their line
+       cannot hold. Group clocking comes with M1.
+   * - N2
+     - The gate flops on lap taps 4 and 20 sample their counter with 0.04 ns of slack at slow.
+     - Serious
+     - The registered lap bit of M5b.
+     - Lap slack printed by every walk (runs/fa_walk_margins_*.txt).
+   * - N3
+     - Loading the second targets at the first edges breaks the start at slow.
+     - Serious
+     - Load all eight sub-paths before run from a fixed lead in taps.
+     - Comes with M1.
+   * - N4
+     - The tests were built for one tree a path: a window margin above zero passed, and the tap and
+       TDC checks ran with four trees.
+     - Serious
+     - Every walk prints both window margins and the hold release for every edge, and the tap
+       bench steps every select of every tree.
+     - Walks and tap bench as above; the eight-tree repeats and the clock bench per sub-path come
+       with M1.
+   * - N5
+     - CI's CPU did not add up for three corners of the whole deck.
+     - Serious
+     - The shared cards, then a CPU table of every bench with the sub-paths.
+     - The table comes with M1; this landing's CI time is in the README.

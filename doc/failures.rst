@@ -656,3 +656,94 @@ Ring period against the time step
 At tt the ring's period is 1795.6 ps with a 4 ps step limit and 1801.5 ps with 12 ps. An early
 model bench timed the ring at one step and kicked it at the other, so its kicks covered only 86% of
 the cycle. Both runs now use 12 ps. The 0.3% also applies to the tap spacings in the results.
+
+Shared cards, trees, window and power failures
+----------------------------------------------
+
+These notes come from the shared device cards, the gated trees, the gate window and the power work.
+The figures come from schematic simulations unless a note says otherwise.
+
+Shared cards took another bin at a bin edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first shared-card file wrote the hoisted cards in the kit's order, and the cells deck then
+differed from the kit's file by up to 2.7 ps at fast. A device whose width or length lies exactly on
+a bin edge matches two cards, and ngspice takes a different one at the top level than inside the
+subcircuit. The generator now writes the hoisted cards in reverse order, so the same bin is taken,
+and the equivalence test agrees within 0.05 ps at every corner (runs/cards_equivalence.txt).
+
+Gated tree moved its tap through pin A
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tap on the NAND3's A pin, the input next to the output, four trees selecting tap 16 moved
+its falling edge 0.155 tap late in a 10 ns trial at tt, because the pin's Miller charge depends on
+whether the stack below it conducts. The tap now drives pin C, next to ground, where the same case
+gave 0.011 tap. The trial was not recorded; runs/taps_select_*.txt record the built tree.
+
+Gated trees longer than planned
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan expected about a tap more tree latency from the NAND3 level; the built tree adds 1.39 taps
+at tt, 1.82 at slow and 1.40 at fast (runs/tree_delay.txt against runs/tree_delay_open.txt), with
+the predecode's flops and restoring inverters after two transmission-gate levels. The gate window
+measured before the gated trees had only 1.09 taps to spare after the tree output fell at slow, so
+two buffers now delay the gate's opening by about 1.8 taps more.
+
+QB's lost edge read as 256 taps early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow, word 30.5, the open-loop record showed QB 256 taps early from its first edge. QB's edges 0
+to 3 were on target and edge 4 (tap 25) never fired; the bench stated each edge against the path's
+median latency, which sat between the good and the late edges. Probed from run: counter 0 stepped
+from lap 15 to 16 on lap tap 0 at 34.741 ns, its binary bit 2 passed three XOR levels and the lap
+compare, and match 5 settled at 36.034 ns, 42 ps before gate flop 5 clocked on lap tap 20, inside
+its setup (runs/fa_qb_probe_slow.txt). Each pair now registers the next lap's bit 2 on the
+counter's own clock tap, so the bit changes with the counter, and the walk at slow puts every edge
+of the four paths on target.
+
+Rise and fall split at slow was a read in the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the read rule on clean taps found 24 of 256 steps off by up to 0.87 tap, with rising
+boundaries late and falling ones early. Swapping every flop's sides changed nothing to four
+digits, the two halves' tap edges agreed within 0.0002 tap, and the reference branches within
+0.04 ps. At slow a code goes to 0 656 ps and to 1 714 ps after the reference edge, and up to 1.34 ns
+for a flop near its boundary, while the bench read each sample 0.9 of its 0.91 ns period after the
+edge, before those flops had settled. A 1 arrives one latch stage after a 0, so the early reads
+fell on rising boundaries. The bench now reads each sample at least 200 ps after the next
+reference edge and fails if a code still moves there. In the loop the reference stays high for
+5 ns and the logic copies the word on its falling edge, so the circuit needed no change
+(runs/tdc_probe_slow_*.txt, runs/tdc_slow_isolated.txt).
+
+Sample step that left a gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A read-rule step of 16.125 taps, with the bench's ring 0.1% off the ring bench's spacing, left a
+1.9-tap hole in the positions visited. The step is now 19.777 taps (32 over the golden ratio), which
+spreads the samples evenly whatever the exact spacing.
+
+Dummy tap buffers with a copy of the lap load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap buffers drew 1.64 mW at tt against 1.2. The 24 dummy second buffers and their 72 load
+inverters, which copied the lap logic's load onto every other node, took 0.64 mW of it
+(runs/ring_tt_power_split.txt). The lap buffers are now two stages from node 4j, so the lap logic's
+clock pins hang on the second stage, and every other node carries the same first stage with an
+unloaded second one. The taps draw 1.25 mW with the earlier load, and 1.62 mW with the eight NAND3
+inputs a tap of the gated trees (runs/ring_tt_open_trees.txt, runs/ring_tt.txt).
+
+Latch copy of counter 16
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Latches in place of the six copy flops of counter 16 saved 21 uW at tt but moved the counter's
+outputs 50 ps later (301 against 251 ps), on the path that had 0.04 ns of slack at slow. The flops
+were kept (runs/tdc_lap_power_tt_latch_trial.txt).
+
+Logic power left out of the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gave the loop logic 0.4 mW. Synthesised to sky130_fd_sc_hd at tt, it draws 6.96 mW with the
+output-domain clock at 300 MHz, of which 4.32 mW is the clock pins of its 306 flops on clk_core and
+127 on the reference clock (runs/logic_power_tt.txt). Most of the output-domain registers take a new
+value once a reference cycle, so they can be clocked at the reference rate or through clock gates.
+This is open.

@@ -31,17 +31,17 @@ and its full output are in the file named under Run.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Tap spacing at tt / slow / fast | 56.13 / 70.66 / 43.85 ps | `make ring-record`, runs/ring_*.txt | schematic |
-| Worst tap position error, ring and taps alone, tt | 0.0003 tap | runs/ring_tt.txt | schematic |
-| Tap position error with the flying-adder trees on the taps, tt | -0.94 to +2.02 taps | runs/tdc_tt.txt | schematic |
+| Tap spacing at tt / slow / fast, eight NAND3 inputs a tap | 56.33 / 70.88 / 44.01 ps (first shared-card file at slow and fast) | `make ring-record`, runs/ring_*.txt | schematic |
+| Worst tap position error, ring and taps alone, tt | 0.0013 tap with eight NAND3 inputs a tap, 0.00025 with the earlier load | runs/ring_tt.txt, runs/ring_tt_open_trees.txt | schematic |
+| Tap position error with the four gated trees stepped through every select, tt / slow / fast | within 0.017 / 0.022 / 0.033 tap (open trees before: -0.94 to +2.02 taps at tt) | `make taps-select-record`, runs/taps_select_*.txt | schematic |
 | Ring release from power-down | one wavefront at every corner and crossing | runs/ring_*.txt | schematic |
-| Ring and taps power at tt | 3.13 mW (1.49 ring, 1.64 taps) | runs/ring_tt.txt | schematic |
-| Driver duty into 0.5 pF at 300 MHz, tt | 50.00 % | runs/driver_tt.txt | schematic |
-| Driver power at tt | 0.67 mW | runs/driver_tt.txt | schematic |
-| TDC read rule on clean taps, quarter-tap steps over two laps, tt | 0 of 254 steps off by more than half a tap, position within 0.38 tap | runs/tdc_tt_isolated.txt | schematic |
-| TDC read rule on clean taps, slow | 24 of 256 steps off, up to 0.87 tap | runs/tdc_slow_isolated.txt | schematic |
-| TDC read rule with the trees on the taps, tt | 28 of 254 steps off, position within 0.79 tap | runs/tdc_tt.txt | schematic |
-| TDC power at tt | 0.66 mW | runs/tdc_tt_isolated.txt | schematic |
+| Ring and taps power at tt | 3.10 mW (1.485 ring, 1.619 taps with eight NAND3 inputs a tap; 1.249 taps with the earlier load) | runs/ring_tt.txt, runs/ring_tt_open_trees.txt | schematic |
+| Driver duty into 0.5 pF at 300 MHz, tt / slow / fast | 50.04 / 50.08 / 50.36 %, rise 250 / 291 / 214 ps | runs/driver_*.txt | schematic |
+| Driver power at tt | 0.543 mW each (0.675 before) | runs/driver_tt.txt | schematic |
+| TDC read rule on clean taps, 128 steps of 19.777 taps, tt / slow / fast | 0 steps off by more than half a tap, positions within 0.367 / 0.364 / 0.390 tap | `make tdc-record TDC_TAPS=isolated`, runs/tdc_*_isolated.txt | schematic |
+| TDC read rule on clean taps, slow, the loop's own step (13.236 taps) | 0 steps off, positions within 0.352 tap; half-tap boundaries 0.06 to 0.16 tap after the full-tap ones | runs/tdc_slow_isolated_step13.txt | schematic |
+| TDC read rule with the gated trees on the taps, tt | 0 of 256 steps off, position within 0.388 tap (open trees before: 28 of 254 off) | runs/tdc_tt.txt, runs/tdc_tt_open_trees.txt | schematic |
+| TDC power at tt | 0.66 mW, of which the lap counters 0.24 | runs/tdc_lap_power_tt.txt | schematic |
 | Flying adder open loop on the ring and taps, word 30.5, tt | 64 of 64 edges of four paths on target, periods 60.73 to 61.22 taps, 88.4 degrees, 53.4 % core duty | runs/fa_dco_walk_both_tt.txt | schematic |
 | Flying adder power at tt, same run | 3.17 mW | runs/fa_dco_walk_both_tt.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
@@ -54,13 +54,18 @@ and its full output are in the file named under Run.
 | Closed loop on transistors at tt, started in lock, 4 locked cycles, 2% reference step, 8 cycles | locked = 1: phase within 57.7 to 59.4 taps in lock, 3 clk and 3 clkq rises in each of 11 cycles, period 0.28 tap shorter after the step | `make lock`, runs/lock_tt.txt (and the loop bench in CI) | schematic |
 | Period jitter in that run, locked cycles | 2.49 taps peak to peak, of which the start's first period is 1.7 taps short; 1.19 taps after it | runs/lock_tt.txt | schematic |
 | Supply power in that run, locked cycles, logic not included | 9.41 mW | runs/lock_tt.txt | schematic |
-| Whole deck cost at tt, 180.4 ns | 4623 s of CPU, 6.88 GB | runs/lock_tt.txt | schematic |
+| Loop logic power at tt, data nets at 0.03 transitions a ns | 6.96 mW, 4.32 of it the clock pins of 433 flops | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
+| Closed loop at tt on the shared device cards, before the gated trees | locked = 1, period change -0.281 tap, period jitter 2.484 taps, 12 taps reached, 9.412 mW; TDC reading against the ring 2.12 taps peak to peak over 15 edges, clean codes | runs/lock_tt_shared.txt | schematic |
+| Shared device cards against the kit's, leaf and kit cells at tt / slow / fast; 64-stage chains under 8 mismatch seeds | crossings within 0.0003 ps, nodes within 0.0031 mV; delay spread ratio 0.98 to 1.02 | `make cards-test`, runs/cards_equivalence.txt | schematic |
+| Whole loop deck at tt, kit's cards against shared, both stopped at 155 ns | 7.21 against 0.239 GB; 30.7 against 26.1 s of CPU a simulated ns on a loaded machine | runs/cards_loop_tt.txt | schematic |
+| Gated tree, tap to output, tt / slow / fast | 471 / 662 / 345 ps rising, 1.39 / 1.82 / 1.40 taps more than the open tree; 772 transistors with its predecode | runs/tree_delay.txt, runs/tree_count.txt | schematic |
+| Whole deck cost at tt, 180.4 ns | 4623 s of CPU, 6.88 GB on the kit's cards; 4672 s and 0.24 GB on the shared cards with the machine loaded | runs/lock_tt.txt, runs/lock_tt_shared.txt | schematic |
 | Simulator tolerance study, open-loop flying adder, tt | no setting faster by more than 1%; reltol 2e-3 moves edges by at most 0.015 tap; no step limit is over five times slower | runs/tolerance_tt.txt | schematic |
 | Output range, ring, taps and link pair open loop, tt / slow / fast | f_min 225.77 / 225.42 / 225.65 MHz; f_max 381.02 / 90.42 / 378.84 MHz | dco bench, runs/dco_clamp_check.txt | schematic |
 | Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
 | Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
 | Loop bandwidth, peaking and lock time from cold start, tt / slow / fast | 3.714 / 3.711 / 3.713 MHz, 0.80 dB, 0.54 us at each | model bench, runs/model_*.txt | model on schematic block runs |
-| Random jitter 10 kHz to 50 MHz, tt / slow / fast | 9.33 / 15.54 / 9.28 ps (estimate from simulated sensitivities and device noise) | model bench, runs/model_*.txt | model on schematic block runs |
+| Random jitter 10 kHz to 50 MHz, tt / fast, and slow after the TDC bench's read timing was mended | 9.33 / 9.28 ps; 15.53 ps at slow (TDC wander 14.61 at N = 140.001, ring 5.28) (estimate from simulated sensitivities and device noise) | model bench, runs/model_*.txt | model on schematic block runs |
 | Periods near multiples of 3, N swept by 0.002 | 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012 below the multiple | `make model-sweep`, runs/model_sweep_n.txt | bit-true model |
 | Quadrature and duty at 300 MHz, tt nominal | 85.98 deg, clk 51.70 %, clkq 52.52 % | `make clock-bench`, runs/clock_tt.txt | schematic edges on the model's locked word sequence |
 | Same at fast / at slow | 86.30 deg, 52.20 %, 52.80 % / no figure: every path misses its second edge | runs/clock_fast.txt, runs/clock_slow.txt | schematic |
@@ -74,25 +79,33 @@ and its full output are in the file named under Run.
 The specification's rows are judged by `signoff run signoff/letfa.toml`. Lock on transistors at
 tt (lock_tt), the output range's low end at every corner, the loop bandwidth, peaking, lock time and the
 reset test are met; every other row stands in `signoff/pending` with its reason. The clock bench
-is built but left out of CI, because its ten runs of 6.4 GB each do not fit beside the loop deck
-within CI's 120 minutes; its figures above come from runs by hand. The output clamp is now N/7.6 to
+is built but left out of CI, because its ten runs of 8 to 11 CPU-minutes each do not fit beside
+the loop deck within CI's 120 minutes, and at slow it has no figure until each path gets two
+sub-paths; its figures above come from runs by hand on the kit's cards. The output clamp is now N/7.6 to
 N/4.5 in place of N/7.56 to N/4.56, so that the quantized end words reach both ends of the range. The loop bench
 measures the ring on the idle core at each corner and runs the behavioural settling run at that
 ring's rate; at tt it goes on to the whole transistor deck: it starts in lock from the preset
 codes, holds 4 reference cycles, steps the reference frequency by 2% and runs 8 cycles more,
 180 ns in all, and reads every figure from the waveforms, not from the logic (count of clk
-rises in each reference cycle, sign of the correction, period jitter, power). It prints
-`locked = 1` when the settling run locked and the count and the sign are right. Every heavy deck
-reserves its memory from a ledger (letfa/slots.py) before it runs, first come first served, so the
-decks that run at once never hold more than the machine less 5.5 GB. It
-runs at 13 s of CPU a simulated ns before the ring's release and 20 to 35 s after it: 4623 s of
-CPU in `make lock`, and 5225 s and 6.88 GB in the latest clean-clone CI run, whose whole run took
-5661 s (94 minutes) on 8 cores with the dco, model and logic benches beside it.
+rises in each reference cycle, sign of the correction, period jitter, power, the TDC's reading
+against the ring's position from tap 0). Its power figure adds the loop logic's power, which the
+bench computes from the RTL synthesised to sky130_fd_sc_hd and OpenSTA's report at tt, to the
+supply power of the transistors. It prints `locked = 1` when the settling run locked and the count
+and the sign are right.
+
+Every deck runs on shared device cards. `tools/make_shared_cards.py` writes the kit's MOS cards
+once at the top level at build time, with the sheet resistance that each subcircuit set from its
+instance passed through nrd and nrs, and every corner header (signoff's included) loads that file
+in place of the kit's `models_fet.spice`. The results agree with the kit's cards (`make cards-test`,
+which `make test` runs), and the whole loop deck holds 0.24 GB in place of 6.9 GB. Under mismatch
+a seed draws other offsets on the shared cards than on the kit's, with the same spread.
+`LETFA_KIT_CARDS=1` keeps the kit's cards, for comparisons only. Heavy decks still reserve memory
+from a ledger (letfa/slots.py), now sized from the shared cards.
 
 ## Use
 
 `make lock` runs the closed loop at the typical corner on transistors and prints its figures
-as it goes (about 80 minutes of CPU and 7 GB), as the loop bench does at tt in CI.
+as it goes (about 45 to 80 minutes of CPU and 0.3 GB), as the loop bench does at tt in CI.
 `make test` builds everything from source, runs the unit tests and runs the sign-off.
 
 The sign-off is the tool `signoff`, which the project needs on the machine. `make test` calls
@@ -118,8 +131,14 @@ row and part of the specification that is not met or not built yet.
 | `make model-plot` | phase noise by source at slow, doc/phase_noise_slow.png |
 | `make model-sweep` | bit-true periods with N swept across multiples of 3 |
 | `make clock-bench` | quadrature and duty at 300 MHz on transistors (`CLOCK_CORNER=slow`) |
+| `make cards-test` | shared device cards against the kit's at every corner and under mismatch |
+| `make taps-select-record` | tap positions with every select of the four gated trees (`TAPS_CORNER=slow`) |
+| `make tree-delay` | gated tree latency, tap to output |
+| `make fa-walk-margins` | open-loop walk of all 32 targets with both gate margins, hold release and lap slack per edge (`FA_CORNER`, `FA_BIND`) |
+| `make logic-power-record` | loop logic synthesised and its power reported by OpenSTA at tt |
+| `make tdc-lap-power-record` | TDC power with and without the reference, lap counters apart |
 
-The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenSTA and the
+The tools are ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenSTA (`sta`) and the
 sky130A kit in `$PDK_ROOT`. Python packages (numpy, pytest, matplotlib) go into `.venv`, which
 `make test` and `make lock` create when it is missing.
 
