@@ -604,11 +604,16 @@ split of each path into two sub-paths and are not built yet.
      - At slow the gate opened 2.71 taps after the tree output fell, and the replica released the
        hold 0.17 ns before the match settled.
      - Serious
-     - An and2 with buffers on one input delays the opening only (about two taps, plus two buffers
-       for the gated tree's longer latency); the replica copies the deepest match input, five
-       gates deep.
+     - An and2 of the gate with itself delays the opening only, by about two taps (buffers ahead
+       of its second input can add more; two left 1.89 taps at fast with the gated trees, so none
+       is fitted); the replica copies the deepest match input, five gates deep.
      - Walk of all 32 targets on the gated trees at slow, tt and fast, both margins and the hold
-       release printed for every edge (runs/fa_walk_margins_*.txt; figures in the README).
+       release printed for every edge: every edge of the four paths on target, the gate open at
+       least 4.85 / 5.38 / 6.26 taps after the tree output fell and 4.95 / 4.51 / 3.63 taps before
+       it rose, the hold released at least 1.29 / 0.72 / 0.65 taps after the match
+       (runs/fa_walk_margins_*.txt). The
+       deep replica costs the top of the range at tt until M1: at most 264.33 MHz against 381.52
+       with a three-gate replica (runs/dco_tt.txt, runs/dco_tt_replica3.txt).
    * - M5
      - (a) QA's first target wraps past 256 taps above CN 46.5 at fast. (b) At slow QB lost an edge
        from the start. (c) clkq's duty is 52.52% at tt.
@@ -616,8 +621,8 @@ split of each path into two sub-paths and are not built yet.
      - (b) QB's edge 4 was lost, not fired early: the counter's bit 2 reached gate flop 5 on lap
        tap 20 42 ps before its clock. Each pair now registers the next lap's bit 2 on the
        counter's own clock tap. (a) and (c) come with M1.
-     - (b) Walk at slow: every edge of the four paths on target, lap slack 218 ps and more
-       before the gated trees (runs/fa_qb_probe_slow.txt, runs/fa_walk_margins_slow.txt).
+     - (b) Walk at slow: every edge of the four paths on target, lap slack at least 225 ps
+       (runs/fa_qb_probe_slow.txt, runs/fa_walk_margins_slow.txt).
    * - M6
      - Each device instance copied the kit's 48 binned cards: the whole deck held 6.88 GB.
      - Serious

@@ -687,7 +687,11 @@ The plan expected about a tap more tree latency from the NAND3 level; the built 
 at tt, 1.82 at slow and 1.40 at fast (runs/tree_delay.txt against runs/tree_delay_open.txt), with
 the predecode's flops and restoring inverters after two transmission-gate levels. The gate window
 measured before the gated trees had only 1.09 taps to spare after the tree output fell at slow, so
-two buffers now delay the gate's opening by about 1.8 taps more.
+two buffers were put ahead of the gate's opening. In the walks with the gated trees and the
+two-stage lap buffers the gate then opened 6.75 to 8.02 taps after the tree output fell and only
+1.89 taps before it rose at fast (runs/fa_walk_margins_delay2_*.txt): in the ring the window moved
+the other way from the tree bench's figure. With no buffer the smallest margins are 4.85 and 4.95
+taps at slow, 5.38 and 4.51 at tt and 6.26 and 3.63 at fast (runs/fa_walk_margins_*.txt).
 
 QB's lost edge read as 256 taps early
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -747,3 +751,17 @@ output-domain clock at 300 MHz, of which 4.32 mW is the clock pins of its 306 fl
 127 on the reference clock (runs/logic_power_tt.txt). Most of the output-domain registers take a new
 value once a reference cycle, so they can be clocked at the reference rate or through clock gates.
 This is open.
+
+Deeper replica cost the top of the range at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the settling replica as deep as the deepest match input (five gates), so that the gate hold
+never releases before the match has settled, the dco bench at tt gave 2 of 4 periods at the
+smallest word (23.125) and then lost a target: f_max fell from 381.02 to at most 264.33 MHz
+(runs/dco_tt.txt). With the earlier three-gate replica and the same design otherwise, all 4
+periods came out and f_max was 381.52 MHz (runs/dco_tt_replica3.txt). At 23.125 the next gate
+flop of a path clocks 39 to 42 taps after its previous target, and the deep replica releases the
+hold 38.4 to 42.1 taps after it at tt, so the hold is still set at some clocks. The shallow replica
+releases earlier only by letting a flop's clock fall before its match has settled, which the walk
+does not catch at word 30.5. The deep replica is kept, and the top of the range waits for the two
+sub-paths a path, which give each target's recurrence twice the time.

@@ -252,9 +252,7 @@ xgateany gatel gateh vss vss vdd vdd gateany sky130_fd_sc_hd__nand2_1
 * output shows (at least 3 taps from either end). The and2 gives about two taps and each
 * buffer about one more to the opening alone, and the and2 closes the gate one gate after
 * the flops are cleared.
-xgatedelay0 gateany vss vss vdd vdd gatelate0 sky130_fd_sc_hd__buf_1 $ opening delay
-xgatedelay1 gatelate0 vss vss vdd vdd gatelate1 sky130_fd_sc_hd__buf_1 $ opening delay
-xgate gateany gatelate1 vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps of opening delay
+xgate gateany gateany vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps of opening delay
 xedge gate tree enable vss vss vdd vdd edge sky130_fd_sc_hd__and3_2 $ toggle mux input
 
 .ends

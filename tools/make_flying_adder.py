@@ -33,8 +33,9 @@ KIT_PINS = {
     'buf_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
 }
 # Buffers ahead of the gate's second and2 input, each about 0.9 tap more opening delay at slow.
-# Two of them take up the gated tree's 1.4 to 1.8 taps of extra latency.
-GATE_DELAY = 2
+# With the gated trees and the two-stage lap buffers the and2 alone centres the window: two
+# buffers left 1.89 taps before the tree output rose at fast.
+GATE_DELAY = 0
 
 SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
 

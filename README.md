@@ -42,8 +42,9 @@ and its full output are in the file named under Run.
 | TDC read rule on clean taps, slow, the loop's own step (13.236 taps) | 0 steps off, positions within 0.352 tap; half-tap boundaries 0.06 to 0.16 tap after the full-tap ones | runs/tdc_slow_isolated_step13.txt | schematic |
 | TDC read rule with the gated trees on the taps, tt | 0 of 256 steps off, position within 0.388 tap (open trees before: 28 of 254 off) | runs/tdc_tt.txt, runs/tdc_tt_open_trees.txt | schematic |
 | TDC power at tt | 0.66 mW, of which the lap counters 0.24 | runs/tdc_lap_power_tt.txt | schematic |
-| Flying adder open loop on the ring and taps, word 30.5, tt | 64 of 64 edges of four paths on target, periods 60.73 to 61.22 taps, 88.4 degrees, 53.4 % core duty | runs/fa_dco_walk_both_tt.txt | schematic |
-| Flying adder power at tt, same run | 3.17 mW | runs/fa_dco_walk_both_tt.txt | schematic |
+| Flying adder open loop, walk of all 32 targets on the gated trees, word 30.5, slow / tt / fast | 64 of 64 edges of four paths on target at each; gate open at least 4.85 / 5.38 / 6.26 taps after the tree output fell and 4.95 / 4.51 / 3.63 before it rose; hold released at least 1.29 / 0.72 / 0.65 taps after the match; lap counter settled at least 225 ps before the gate flops on lap taps 4 and 20; 88.53 degrees | `make fa-walk-margins`, runs/fa_walk_margins_*.txt | schematic |
+| Same with two opening-delay buffers | every edge on target, but the gate opened only 3.07 / 2.72 / 1.89 taps before the tree output rose | runs/fa_walk_margins_delay2_*.txt | schematic |
+| Flying adder power in the walks, slow / tt / fast | 2.84 / 3.94 / 5.60 mW (3.17 at tt before the gated trees) | runs/fa_walk_margins_*.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
 | Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
 | Loop bandwidth and peaking at tt, 2.83 reference cycles of latency | 3.71 MHz, 0.80 dB | runs/logic_model_tt.txt | bit-true model |
@@ -61,7 +62,8 @@ and its full output are in the file named under Run.
 | Gated tree, tap to output, tt / slow / fast | 471 / 662 / 345 ps rising, 1.39 / 1.82 / 1.40 taps more than the open tree; 772 transistors with its predecode | runs/tree_delay.txt, runs/tree_count.txt | schematic |
 | Whole deck cost at tt, 180.4 ns | 4623 s of CPU, 6.88 GB on the kit's cards; 4672 s and 0.24 GB on the shared cards with the machine loaded | runs/lock_tt.txt, runs/lock_tt_shared.txt | schematic |
 | Simulator tolerance study, open-loop flying adder, tt | no setting faster by more than 1%; reltol 2e-3 moves edges by at most 0.015 tap; no step limit is over five times slower | runs/tolerance_tt.txt | schematic |
-| Output range, ring, taps and link pair open loop, tt / slow / fast | f_min 225.77 / 225.42 / 225.65 MHz; f_max 381.02 / 90.42 / 378.84 MHz | dco bench, runs/dco_clamp_check.txt | schematic |
+| Output range, ring, taps and link pair open loop, tt / slow / fast | f_min 225.85 / 226.15 / 225.07 MHz; f_max at most 264.33 / at most 92.45 / 380.66 MHz | dco bench, runs/dco_*.txt | schematic |
+| Same at tt with the earlier three-gate settling replica | f_max 381.52 MHz | runs/dco_tt_replica3.txt | schematic |
 | Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
 | Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
 | Loop bandwidth, peaking and lock time from cold start, tt / slow / fast | 3.714 / 3.711 / 3.713 MHz, 0.80 dB, 0.54 us at each | model bench, runs/model_*.txt | model on schematic block runs |
