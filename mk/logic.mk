@@ -97,6 +97,15 @@ logic-record:
 		echo "source: bit-true model"; PYTHONPATH=. $(PYTHON) -m letfa.model; } \
 		> runs/logic_model_tt.txt 2>&1 || { cat runs/logic_model_tt.txt; exit 1; }
 
+# synthesise the loop logic into folder $(1) on Liberty $(2), mapped for a $(3) ps clock
+define logic_synth
+yosys -q -l $(1)/yosys.log -p "read_slang $(LOGIC_RTL) --top letfa_ctrl; \
+	hierarchy -check -top letfa_ctrl; synth -flatten -top letfa_ctrl; \
+	dfflibmap -liberty $(2); abc -D $(3) -liberty $(2); opt_clean; \
+	stat -liberty $(2); write_verilog -noattr $(1)/letfa_ctrl.v"
+@grep "Chip area" $(1)/yosys.log
+endef
+
 # clock to output of the increments from the synthesised logic, for the d_cosim delay
 LOGIC_CORNER ?= tt
 LOGIC_LIB_tt := sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -111,11 +120,7 @@ LOGIC_STA := $(LOGIC_DIR)/sta_$(LOGIC_CORNER)
 logic-sta: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_STA)
 	@echo "synthesise to sky130_fd_sc_hd at $(LOGIC_CORNER)"
-	yosys -q -l $(LOGIC_STA)/yosys.log -p "read_slang $(LOGIC_RTL) --top letfa_ctrl; \
-		hierarchy -check -top letfa_ctrl; synth -flatten -top letfa_ctrl; \
-		dfflibmap -liberty $(LOGIC_LIB); abc -D 2650 -liberty $(LOGIC_LIB); opt_clean; \
-		stat -liberty $(LOGIC_LIB); write_verilog -noattr $(LOGIC_STA)/letfa_ctrl.v"
-	@grep "Chip area" $(LOGIC_STA)/yosys.log
+	$(call logic_synth,$(LOGIC_STA),$(LOGIC_LIB),2650)
 	@printf '%s\n' \
 		"read_liberty $(LOGIC_LIB)" \
 		"read_verilog $(LOGIC_STA)/letfa_ctrl.v" \
@@ -171,11 +176,7 @@ LOGIC_DENSITY ?= 0.03
 logic-power: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_POWER)
 	@echo "synthesise to sky130_fd_sc_hd at tt"
-	yosys -q -l $(LOGIC_POWER)/yosys.log -p "read_slang $(LOGIC_RTL) --top letfa_ctrl; \
-		hierarchy -check -top letfa_ctrl; synth -flatten -top letfa_ctrl; \
-		dfflibmap -liberty $(LOGIC_POWER_LIB); abc -D 3333 -liberty $(LOGIC_POWER_LIB); opt_clean; \
-		stat -liberty $(LOGIC_POWER_LIB); write_verilog -noattr $(LOGIC_POWER)/letfa_ctrl.v"
-	@grep "Chip area" $(LOGIC_POWER)/yosys.log
+	$(call logic_synth,$(LOGIC_POWER),$(LOGIC_POWER_LIB),3333)
 	@printf '%s\n' \
 		"read_liberty $(LOGIC_POWER_LIB)" \
 		"read_verilog $(LOGIC_POWER)/letfa_ctrl.v" \
