@@ -589,8 +589,9 @@ split of each path into two sub-paths and are not built yet.
        a column of a predecode registered with the target.
      - Every select of the four trees stepped: every tap within 0.017 / 0.022 / 0.033 tap at
        tt / slow / fast (runs/taps_select_*.txt). TDC with the trees on the taps at tt: 0 of 256
-       steps wrong (runs/tdc_tt.txt). Eight trees come with M1. Period jitter in the loop: see
-       the README.
+       steps wrong (runs/tdc_tt.txt). In the whole deck at tt (clean-clone CI run) the period
+       jitter fell from 2.48 to 1.29 taps and the TDC's reading against the ring from 2.12 to
+       0.63 tap peak to peak. Eight trees come with M1.
    * - M3
      - At slow 24 of 256 read-rule steps were off by up to 0.87 tap, through an apparent rise and
        fall split of 0.28 tap.
