@@ -58,6 +58,7 @@ and its full output are in the file named under Run.
 | Loop logic power at tt, data nets at 0.03 transitions a ns | 6.96 mW, 4.32 of it the clock pins of 433 flops | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
 | Closed loop at tt on the shared device cards, before the gated trees | locked = 1, period change -0.281 tap, period jitter 2.484 taps, 12 taps reached, 9.412 mW; TDC reading against the ring 2.12 taps peak to peak over 15 edges, clean codes | runs/lock_tt_shared.txt | schematic |
 | Closed loop at tt with the gated trees, two opening-delay buffers, in the clean-clone CI run on commit dbb5d71 | locked = 1, 3 clk and 3 clkq rises in every cycle (margin 7.06 taps), period change -0.40 tap, period jitter 1.29 taps over 11 taps reached, TDC reading against the ring 0.63 tap peak to peak with clean codes, supply 8.96 mW, logic 6.96 mW, power 15.91 mW; 5340 s of CPU and 0.28 GB | loop bench in CI | schematic, logic from its synthesised netlist |
+| Closed loop at tt with the gated trees and no opening-delay buffer (the final netlist) | locked = 1, margin 7.12 taps, period change -0.41 tap, period jitter 1.31 taps over 11 taps reached, TDC reading 0.64 tap peak to peak with clean codes, supply 8.93 mW, logic 6.96 mW, power 15.89 mW; 5175 s of CPU and 0.28 GB | runs/lock_tt_gated.txt | schematic, logic from its synthesised netlist |
 | Shared device cards against the kit's, leaf and kit cells at tt / slow / fast; 64-stage chains under 8 mismatch seeds | crossings within 0.0003 ps, nodes within 0.0031 mV; delay spread ratio 0.98 to 1.02 | `make cards-test`, runs/cards_equivalence.txt | schematic |
 | Whole loop deck at tt, kit's cards against shared, both stopped at 155 ns | 7.21 against 0.239 GB; 30.7 against 26.1 s of CPU a simulated ns on a loaded machine | runs/cards_loop_tt.txt | schematic |
 | Gated tree, tap to output, tt / slow / fast | 471 / 662 / 345 ps rising, 1.39 / 1.82 / 1.40 taps more than the open tree; 772 transistors with its predecode | runs/tree_delay.txt, runs/tree_count.txt | schematic |
