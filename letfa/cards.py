@@ -49,10 +49,11 @@ def shared_header(header, folder, shared=SHARED):
     if not header.exists():
         raise HeaderError(f"missing header {header}")
     text = header.read_text()
-    if swap(text, shared) == text:
+    swapped = swap(text, shared)
+    if swapped == text:
         return header.resolve()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{header.stem}_shared.spice"
-    path.write_text(swap(text, shared))
+    path.write_text(swapped)
     return path.resolve()
