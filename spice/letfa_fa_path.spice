@@ -99,69 +99,25 @@ xs11 p11 g10_4 vss vss vdd vdd s11 sky130_fd_sc_hd__xor2_1
 
 .ends
 
-* Flying-adder path, written by tools/make_flying_adder.py
+* Flying-adder sub-path, written by tools/make_flying_adder.py
 
-.subckt letfa_fa_path tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
+.subckt letfa_fa_sub tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
-+ tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 inc0 inc1 inc2
-+ inc3 inc4 inc5 inc6 inc7 inc8 inc9 inc10 inc11 run ldclk clock own other enable edge vdd vss
++ tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 sum4 sum5 sum6
++ sum7 sum8 sum9 sum10 sum11 sclk other armed enable edgen vdd vss
 
-* path clock
-xpclk clock ldclk vss vss vdd vdd pclk sky130_fd_sc_hd__or2_4 $ clocks 36 flops
-* estimated wire load of the path clock
-cwire_pclk pclk vss 15f
+* target copy
+xt4 sclk sum4 vss vss vdd vdd t4 sky130_fd_sc_hd__dfxtp_1
+xt5 sclk sum5 vss vss vdd vdd t5 sky130_fd_sc_hd__dfxtp_1
+xt6 sclk sum6 vss vss vdd vdd t6 sky130_fd_sc_hd__dfxtp_1
+xt7 sclk sum7 vss vss vdd vdd t7 sky130_fd_sc_hd__dfxtp_1
+xt8 sclk sum8 vss vss vdd vdd t8 sky130_fd_sc_hd__dfxtp_1
+xt9 sclk sum9 vss vss vdd vdd t9 sky130_fd_sc_hd__dfxtp_1
+xt10 sclk sum10 vss vss vdd vdd t10 sky130_fd_sc_hd__dfxtp_1
+xt11 sclk sum11 vss vss vdd vdd t11 sky130_fd_sc_hd__dfxtp_1
 
-* local run
-xrunbuf run vss vss vdd vdd runl sky130_fd_sc_hd__buf_2 $ twelve adder gates
-
-* word register
-xw0 pclk inc0 vss vss vdd vdd w0 sky130_fd_sc_hd__dfxtp_1
-xw1 pclk inc1 vss vss vdd vdd w1 sky130_fd_sc_hd__dfxtp_1
-xw2 pclk inc2 vss vss vdd vdd w2 sky130_fd_sc_hd__dfxtp_1
-xw3 pclk inc3 vss vss vdd vdd w3 sky130_fd_sc_hd__dfxtp_1
-xw4 pclk inc4 vss vss vdd vdd w4 sky130_fd_sc_hd__dfxtp_1
-xw5 pclk inc5 vss vss vdd vdd w5 sky130_fd_sc_hd__dfxtp_1
-xw6 pclk inc6 vss vss vdd vdd w6 sky130_fd_sc_hd__dfxtp_1
-xw7 pclk inc7 vss vss vdd vdd w7 sky130_fd_sc_hd__dfxtp_1
-xw8 pclk inc8 vss vss vdd vdd w8 sky130_fd_sc_hd__dfxtp_1
-xw9 pclk inc9 vss vss vdd vdd w9 sky130_fd_sc_hd__dfxtp_1
-xw10 pclk inc10 vss vss vdd vdd w10 sky130_fd_sc_hd__dfxtp_1
-xw11 pclk inc11 vss vss vdd vdd w11 sky130_fd_sc_hd__dfxtp_1
-
-* clear the target while run is low
-xhold0 t0 runl vss vss vdd vdd a0 sky130_fd_sc_hd__and2_0
-xhold1 t1 runl vss vss vdd vdd a1 sky130_fd_sc_hd__and2_0
-xhold2 t2 runl vss vss vdd vdd a2 sky130_fd_sc_hd__and2_0
-xhold3 t3 runl vss vss vdd vdd a3 sky130_fd_sc_hd__and2_0
-xhold4 t4 runl vss vss vdd vdd a4 sky130_fd_sc_hd__and2_0
-xhold5 t5 runl vss vss vdd vdd a5 sky130_fd_sc_hd__and2_0
-xhold6 t6 runl vss vss vdd vdd a6 sky130_fd_sc_hd__and2_0
-xhold7 t7 runl vss vss vdd vdd a7 sky130_fd_sc_hd__and2_0
-xhold8 t8 runl vss vss vdd vdd a8 sky130_fd_sc_hd__and2_0
-xhold9 t9 runl vss vss vdd vdd a9 sky130_fd_sc_hd__and2_0
-xhold10 t10 runl vss vss vdd vdd a10 sky130_fd_sc_hd__and2_0
-xhold11 t11 runl vss vss vdd vdd a11 sky130_fd_sc_hd__and2_0
-
-* add the word
-xadd a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 sum0 sum1 sum2
-+ sum3 sum4 sum5 sum6 sum7 sum8 sum9 sum10 sum11 vdd vss letfa_adder12
-
-* target register
-xt0 pclk sum0 vss vss vdd vdd t0 sky130_fd_sc_hd__dfxtp_1
-xt1 pclk sum1 vss vss vdd vdd t1 sky130_fd_sc_hd__dfxtp_1
-xt2 pclk sum2 vss vss vdd vdd t2 sky130_fd_sc_hd__dfxtp_1
-xt3 pclk sum3 vss vss vdd vdd t3 sky130_fd_sc_hd__dfxtp_1
-xt4 pclk sum4 vss vss vdd vdd t4 sky130_fd_sc_hd__dfxtp_1
-xt5 pclk sum5 vss vss vdd vdd t5 sky130_fd_sc_hd__dfxtp_1
-xt6 pclk sum6 vss vss vdd vdd t6 sky130_fd_sc_hd__dfxtp_1
-xt7 pclk sum7 vss vss vdd vdd t7 sky130_fd_sc_hd__dfxtp_1
-xt8 pclk sum8 vss vss vdd vdd t8 sky130_fd_sc_hd__dfxtp_1
-xt9 pclk sum9 vss vss vdd vdd t9 sky130_fd_sc_hd__dfxtp_1
-xt10 pclk sum10 vss vss vdd vdd t10 sky130_fd_sc_hd__dfxtp_1
-xt11 pclk sum11 vss vss vdd vdd t11 sky130_fd_sc_hd__dfxtp_1
-
-* predecode the next select
-xpredecode sum4 sum5 sum6 sum7 sum8 pclk row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6
+* predecode the select
+xpredecode sum4 sum5 sum6 sum7 sum8 sclk row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6
 + col7 vdd vss letfa_predecode
 
 * select the tap
@@ -197,9 +153,9 @@ xeqo eqo0 eqo1 eqo2 vss vss vdd vdd eqo sky130_fd_sc_hd__and3_1
 xtn6 t6 vss vss vdd vdd tn6 sky130_fd_sc_hd__inv_1
 xtn7 t7 vss vss vdd vdd tn7 sky130_fd_sc_hd__inv_1
 xtn8 t8 vss vss vdd vdd tn8 sky130_fd_sc_hd__inv_1
-* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output, the OR and the
-* opening delay place the gate inside the low half that the tree output shows one tree
-* latency after the target tap.
+* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output and the and2
+* place the gate inside the low half that the tree output shows one tree latency after
+* the target tap.
 * Flops on lt1 to lt4 read counter 16 and the others counter 0, settled 10 taps after
 * its clock. Only the flops on lt5 and lt6 see the target lap itself on counter 0.
 xmatch0 t6 tn7 tn8 eqa vss vss vdd vdd match0 sky130_fd_sc_hd__and4_1
@@ -222,37 +178,125 @@ xgate6 lt6 match6 gateclear vss vss vdd vdd g6 sky130_fd_sc_hd__dfrtp_1
 xgate7 lt7 match7 gateclear vss vss vdd vdd g7 sky130_fd_sc_hd__dfrtp_1
 
 * settling replica
-* A toggle flop on the path clock and a copy of the deepest match input, five gates
-* from t9 to a match, show when the match of the new target has settled. The four
-* gates of the release then stand in for the gate flop's setup.
-xreplica pclk replican runl vss vss vdd vdd replica sky130_fd_sc_hd__dfrtp_1
+* A toggle flop on the sub-path clock and a copy of the deepest match input, five gates
+* from t9 to a match, show when the match of the new target has settled.
+xreplica sclk replican armed vss vss vdd vdd replica sky130_fd_sc_hd__dfrtp_1
 xreplicainv replica vss vss vdd vdd replican sky130_fd_sc_hd__inv_1
 xreplica1 replica vdd vss vss vdd vdd replica1 sky130_fd_sc_hd__and2_1 $ lowboth
 xreplica2 replica1 vss vss vss vdd vdd replica2 sky130_fd_sc_hd__xor2_1 $ want1
 xreplica3 replica2 vdd vss vss vdd vdd replica3 sky130_fd_sc_hd__xnor2_1 $ eqa1
 xreplica4 replica3 vdd vdd vss vss vdd vdd replica4 sky130_fd_sc_hd__and3_1 $ eqa
 xreplica5 replica4 vdd vdd vdd vss vss vdd vdd settled sky130_fd_sc_hd__and4_1 $ match
-* The other path's edge copies the replica flop itself, not the settled copy, which
-* at the smallest words comes after that edge.
-xseen other replica runl vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
+xseen other replica armed vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
 xfresh settled seen vss vss vdd vdd fresh sky130_fd_sc_hd__xnor2_1
 
-* hold the gate flops from the own edge until the match has settled
-* Holding them until the other path's edge instead would miss the next target at the top
-* of the range, because its flop is clocked only CN - 7 - L taps after that edge.
-xholdgate own fresh vss vss vdd vdd holdn sky130_fd_sc_hd__nand2_1
-xrelease holdn runl vss vss vdd vdd release sky130_fd_sc_hd__and2_1
+* hold the gate flops from the sub-path's own edge until the match has settled
+xholdgate sclk fresh vss vss vdd vdd holdn sky130_fd_sc_hd__nand2_1
+xrelease holdn armed vss vss vdd vdd release sky130_fd_sc_hd__and2_1
 xclear release vss vss vdd vdd gateclear sky130_fd_sc_hd__buf_2 $ eight reset inputs
 
 * open the edge gate
 xgatelow g0 g1 g2 g3 vss vss vdd vdd gatel sky130_fd_sc_hd__nor4_1
 xgatehigh g4 g5 g6 g7 vss vss vdd vdd gateh sky130_fd_sc_hd__nor4_1
 xgateany gatel gateh vss vss vdd vdd gateany sky130_fd_sc_hd__nand2_1
-* Delay the opening, so the gate opens near the middle of the low half that the tree
-* output shows (at least 3 taps from either end). The and2 gives about two taps and each
-* buffer about one more to the opening alone, and the and2 closes the gate one gate after
-* the flops are cleared.
+* The and2 of the gate with itself delays the opening by about two taps, which centres
+* the gate in the low half that the tree output shows, and closes it one gate after the
+* flops are cleared.
 xgate gateany gateany vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps of opening delay
-xedge gate tree enable vss vss vdd vdd edge sky130_fd_sc_hd__and3_2 $ toggle mux input
+xedge gate tree enable vss vss vdd vdd edgen sky130_fd_sc_hd__nand3_1 $ merge gate input
+
+.ends
+
+* Flying-adder path, written by tools/make_flying_adder.py
+
+.subckt letfa_fa_path tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
++ tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
++ tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s0 lapa1_s0 lapa2_s0 lapb0_s0 lapb1_s0
++ lapb2_s0 lapa0_s1 lapa1_s1 lapa2_s1 lapb0_s1 lapb1_s1 lapb2_s1 inc0 inc1 inc2 inc3 inc4 inc5
++ inc6 inc7 inc8 inc9 inc10 inc11 run ldclk start clock other sel0 sel1 enable edge vdd vss
+
+* path clock
+xpclk clock ldclk start vss vss vdd vdd pclk sky130_fd_sc_hd__or3_4 $ clocks 24 flops and the adder's wire
+* estimated wire load of the path clock
+cwire_pclk pclk vss 10f
+
+* local run
+xrunbuf run vss vss vdd vdd runl sky130_fd_sc_hd__buf_2 $ twelve adder gates and two sub-paths
+
+* word register
+xw0 pclk inc0 vss vss vdd vdd w0 sky130_fd_sc_hd__dfxtp_1
+xw1 pclk inc1 vss vss vdd vdd w1 sky130_fd_sc_hd__dfxtp_1
+xw2 pclk inc2 vss vss vdd vdd w2 sky130_fd_sc_hd__dfxtp_1
+xw3 pclk inc3 vss vss vdd vdd w3 sky130_fd_sc_hd__dfxtp_1
+xw4 pclk inc4 vss vss vdd vdd w4 sky130_fd_sc_hd__dfxtp_1
+xw5 pclk inc5 vss vss vdd vdd w5 sky130_fd_sc_hd__dfxtp_1
+xw6 pclk inc6 vss vss vdd vdd w6 sky130_fd_sc_hd__dfxtp_1
+xw7 pclk inc7 vss vss vdd vdd w7 sky130_fd_sc_hd__dfxtp_1
+xw8 pclk inc8 vss vss vdd vdd w8 sky130_fd_sc_hd__dfxtp_1
+xw9 pclk inc9 vss vss vdd vdd w9 sky130_fd_sc_hd__dfxtp_1
+xw10 pclk inc10 vss vss vdd vdd w10 sky130_fd_sc_hd__dfxtp_1
+xw11 pclk inc11 vss vss vdd vdd w11 sky130_fd_sc_hd__dfxtp_1
+
+* clear the target while run is low
+xhold0 t0 runl vss vss vdd vdd a0 sky130_fd_sc_hd__and2_0
+xhold1 t1 runl vss vss vdd vdd a1 sky130_fd_sc_hd__and2_0
+xhold2 t2 runl vss vss vdd vdd a2 sky130_fd_sc_hd__and2_0
+xhold3 t3 runl vss vss vdd vdd a3 sky130_fd_sc_hd__and2_0
+xhold4 t4 runl vss vss vdd vdd a4 sky130_fd_sc_hd__and2_0
+xhold5 t5 runl vss vss vdd vdd a5 sky130_fd_sc_hd__and2_0
+xhold6 t6 runl vss vss vdd vdd a6 sky130_fd_sc_hd__and2_0
+xhold7 t7 runl vss vss vdd vdd a7 sky130_fd_sc_hd__and2_0
+xhold8 t8 runl vss vss vdd vdd a8 sky130_fd_sc_hd__and2_0
+xhold9 t9 runl vss vss vdd vdd a9 sky130_fd_sc_hd__and2_0
+xhold10 t10 runl vss vss vdd vdd a10 sky130_fd_sc_hd__and2_0
+xhold11 t11 runl vss vss vdd vdd a11 sky130_fd_sc_hd__and2_0
+
+* add the word
+xadd a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 sum0 sum1 sum2
++ sum3 sum4 sum5 sum6 sum7 sum8 sum9 sum10 sum11 vdd vss letfa_adder12
+
+* target register, one edge ahead of the sub-paths
+xt0 pclk sum0 vss vss vdd vdd t0 sky130_fd_sc_hd__dfxtp_1
+xt1 pclk sum1 vss vss vdd vdd t1 sky130_fd_sc_hd__dfxtp_1
+xt2 pclk sum2 vss vss vdd vdd t2 sky130_fd_sc_hd__dfxtp_1
+xt3 pclk sum3 vss vss vdd vdd t3 sky130_fd_sc_hd__dfxtp_1
+xt4 pclk sum4 vss vss vdd vdd t4 sky130_fd_sc_hd__dfxtp_1
+xt5 pclk sum5 vss vss vdd vdd t5 sky130_fd_sc_hd__dfxtp_1
+xt6 pclk sum6 vss vss vdd vdd t6 sky130_fd_sc_hd__dfxtp_1
+xt7 pclk sum7 vss vss vdd vdd t7 sky130_fd_sc_hd__dfxtp_1
+xt8 pclk sum8 vss vss vdd vdd t8 sky130_fd_sc_hd__dfxtp_1
+xt9 pclk sum9 vss vss vdd vdd t9 sky130_fd_sc_hd__dfxtp_1
+xt10 pclk sum10 vss vss vdd vdd t10 sky130_fd_sc_hd__dfxtp_1
+xt11 pclk sum11 vss vss vdd vdd t11 sky130_fd_sc_hd__dfxtp_1
+
+* steer the edge to the sub-path that fired
+* The own clock falls at the other path's edge, a clock to output before the phase
+* flop moves the selects, so a steered clock has no glitch. The load pulses go to the
+* first sub-path and the start pulse to the second.
+xsclk0 clock sel0 ldclk vss vss vdd vdd sclk0 sky130_fd_sc_hd__a21o_2 $ 21 flop clocks and wire
+xsclk1 clock sel1 start vss vss vdd vdd sclk1 sky130_fd_sc_hd__a21o_2 $ 21 flop clocks and wire
+cwire_sclk0 sclk0 vss 8f
+cwire_sclk1 sclk1 vss 8f
+
+* arm the second sub-path at the first edge
+* Its first target lies up to 3.5 CN ahead of the ring when the start pulse loads it,
+* past 256 taps at fast, so its gate flops wait for the path's first edge.
+xbegun clock vdd runl vss vss vdd vdd begun sky130_fd_sc_hd__dfrtp_1
+xarmed1 begun runl vss vss vdd vdd armed1 sky130_fd_sc_hd__and2_1
+
+* sub-path 0
+xsub0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0
++ lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s0 lapa1_s0 lapa2_s0 lapb0_s0 lapb1_s0 lapb2_s0 sum4 sum5 sum6
++ sum7 sum8 sum9 sum10 sum11 sclk0 other runl enable edgen0 vdd vss letfa_fa_sub
+
+* sub-path 1
+xsub1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0
++ lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s1 lapa1_s1 lapa2_s1 lapb0_s1 lapb1_s1 lapb2_s1 sum4 sum5 sum6
++ sum7 sum8 sum9 sum10 sum11 sclk1 other armed1 enable edgen1 vdd vss letfa_fa_sub
+
+* merge the two edges
+xedge edgen0 edgen1 vss vss vdd vdd edge sky130_fd_sc_hd__nand2_2 $ toggle mux input
 
 .ends

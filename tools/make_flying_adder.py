@@ -21,6 +21,12 @@ KIT_PINS = {
     'xor2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'nor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'or2_4': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'or3_4': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'a21o_2': ['A1', 'A2', 'B1', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'nand2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'and2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
+    'dfrbp_1': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q', 'Q_N'],
+    'dlclkp_1': ['CLK', 'GATE', 'VGND', 'VNB', 'VPB', 'VPWR', 'GCLK'],
     'nor4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nand2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nand3_1': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
@@ -171,26 +177,15 @@ def adder(bits=12):
     return '\n'.join(out)
 
 
-def path():
+def subpath():
     ports = bus('tap', 32) + bus('lt', 8) + ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + \
-        bus('inc', 12) + ['run', 'ldclk', 'clock', 'own', 'other', 'enable', 'edge', 'vdd', 'vss']
-    out = [f'* Flying-adder path, {GENERATED}', '', wrap(['.subckt letfa_fa_path'] + ports), '']
-    out += ['* path clock', kit('pclk', 'or2_4', 'clocks 36 flops', A='clock', B='ldclk', X='pclk'),
-            '* estimated wire load of the path clock', 'cwire_pclk pclk vss 15f', '']
-    out += ['* local run', kit('runbuf', 'buf_2', 'twelve adder gates', A='run', X='runl'), '']
-    out.append('* word register')
-    for i in range(12):
-        out.append(kit(f'w{i}', 'dfxtp_1', CLK='pclk', D=f'inc{i}', Q=f'w{i}'))
-    out += ['', '* clear the target while run is low']
-    for i in range(12):
-        out.append(kit(f'hold{i}', 'and2_0', A=f't{i}', B='runl', X=f'a{i}'))
-    out += ['', '* add the word',
-            wrap(['xadd'] + bus('a', 12) + bus('w', 12) + bus('sum', 12) + ['vdd', 'vss', 'letfa_adder12'])]
-    out += ['', '* target register']
-    for i in range(12):
-        out.append(kit(f't{i}', 'dfxtp_1', CLK='pclk', D=f'sum{i}', Q=f't{i}'))
-    out += ['', '* predecode the next select', wrap(['xpredecode'] + bus('sum', 5, 4) + ['pclk'] + bus('row', 4) +
-                                                    bus('col', 8) + ['vdd', 'vss', 'letfa_predecode'])]
+        bus('sum', 8, 4) + ['sclk', 'other', 'armed', 'enable', 'edgen', 'vdd', 'vss']
+    out = [f'* Flying-adder sub-path, {GENERATED}', '', wrap(['.subckt letfa_fa_sub'] + ports), '']
+    out += ['* target copy']
+    for i in range(4, 12):
+        out.append(kit(f't{i}', 'dfxtp_1', CLK='sclk', D=f'sum{i}', Q=f't{i}'))
+    out += ['', '* predecode the select', wrap(['xpredecode'] + bus('sum', 5, 4) + ['sclk'] + bus('row', 4) +
+                                                bus('col', 8) + ['vdd', 'vss', 'letfa_predecode'])]
     out += ['', '* select the tap',
             wrap(['xtree'] + bus('tap', 32) + bus('t', 5, 4) + bus('row', 4) + bus('col', 8) +
                  ['tree', 'vdd', 'vss', 'letfa_tree32']), '']
@@ -214,9 +209,9 @@ def path():
     out += ['', '* decode the group']
     for i in (6, 7, 8):
         out.append(kit(f'tn{i}', 'inv_1', A=f't{i}', Y=f'tn{i}'))
-    out += ['* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output, the OR and the',
-            '* opening delay place the gate inside the low half that the tree output shows one tree',
-            '* latency after the target tap.',
+    out += ['* Flop j serves the targets 4 to 7 taps after lt j. Its clock to output and the and2',
+            '* place the gate inside the low half that the tree output shows one tree latency after',
+            '* the target tap.',
             '* Flops on lt1 to lt4 read counter 16 and the others counter 0, settled 10 taps after',
             '* its clock. Only the flops on lt5 and lt6 see the target lap itself on counter 0.']
     for j in range(8):
@@ -229,40 +224,79 @@ def path():
         out.append(kit(f'gate{j}', 'dfrtp_1', CLK=f'lt{j}', D=f'match{j}', RESET_B='gateclear',
                        Q=f'g{j}'))
     out += ['', '* settling replica',
-            '* A toggle flop on the path clock and a copy of the deepest match input, five gates',
-            '* from t9 to a match, show when the match of the new target has settled. The four',
-            '* gates of the release then stand in for the gate flop\'s setup.',
-            kit('replica', 'dfrtp_1', CLK='pclk', D='replican', RESET_B='runl', Q='replica'),
+            '* A toggle flop on the sub-path clock and a copy of the deepest match input, five gates',
+            '* from t9 to a match, show when the match of the new target has settled.',
+            kit('replica', 'dfrtp_1', CLK='sclk', D='replican', RESET_B='armed', Q='replica'),
             kit('replicainv', 'inv_1', A='replica', Y='replican'),
             kit('replica1', 'and2_1', 'lowboth', A='replica', B='vdd', X='replica1'),
             kit('replica2', 'xor2_1', 'want1', A='replica1', B='vss', X='replica2'),
             kit('replica3', 'xnor2_1', 'eqa1', A='replica2', B='vdd', Y='replica3'),
             kit('replica4', 'and3_1', 'eqa', A='replica3', B='vdd', C='vdd', X='replica4'),
             kit('replica5', 'and4_1', 'match', A='replica4', B='vdd', C='vdd', D='vdd', X='settled'),
-            '* The other path\'s edge copies the replica flop itself, not the settled copy, which',
-            '* at the smallest words comes after that edge.',
-            kit('seen', 'dfrtp_1', CLK='other', D='replica', RESET_B='runl', Q='seen'),
+            kit('seen', 'dfrtp_1', CLK='other', D='replica', RESET_B='armed', Q='seen'),
             kit('fresh', 'xnor2_1', A='settled', B='seen', Y='fresh'), '']
-    out += ['* hold the gate flops from the own edge until the match has settled',
-            '* Holding them until the other path\'s edge instead would miss the next target at the top',
-            '* of the range, because its flop is clocked only CN - 7 - L taps after that edge.',
-            kit('holdgate', 'nand2_1', A='own', B='fresh', Y='holdn'),
-            kit('release', 'and2_1', A='holdn', B='runl', X='release'),
+    out += ['* hold the gate flops from the sub-path\'s own edge until the match has settled',
+            kit('holdgate', 'nand2_1', A='sclk', B='fresh', Y='holdn'),
+            kit('release', 'and2_1', A='holdn', B='armed', X='release'),
             kit('clear', 'buf_2', 'eight reset inputs', A='release', X='gateclear'), '']
     out += ['* open the edge gate',
             kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
             kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
             kit('gateany', 'nand2_1', A='gatel', B='gateh', Y='gateany')]
-    out += ['* Delay the opening, so the gate opens near the middle of the low half that the tree',
-            '* output shows (at least 3 taps from either end). The and2 gives about two taps and each',
-            '* buffer about one more to the opening alone, and the and2 closes the gate one gate after',
-            '* the flops are cleared.']
+    out += ['* The and2 of the gate with itself delays the opening by about two taps, which centres',
+            '* the gate in the low half that the tree output shows, and closes it one gate after the',
+            '* flops are cleared.']
     late = 'gateany'
     for stage in range(GATE_DELAY):
         out.append(kit(f'gatedelay{stage}', 'buf_1', 'opening delay', A=late, X=f'gatelate{stage}'))
         late = f'gatelate{stage}'
     out += [kit('gate', 'and2_1', 'about two taps of opening delay', A='gateany', B=late, X='gate'),
-            kit('edge', 'and3_2', 'toggle mux input', A='gate', B='tree', C='enable', X='edge'),
+            kit('edge', 'nand3_1', 'merge gate input', A='gate', B='tree', C='enable', Y='edgen'),
+            '', '.ends', '']
+    return '\n'.join(out)
+
+
+def path():
+    laps = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
+    ports = bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in laps] + [f'{n}_s1' for n in laps] + \
+        bus('inc', 12) + ['run', 'ldclk', 'start', 'clock', 'other', 'sel0', 'sel1', 'enable', 'edge',
+                          'vdd', 'vss']
+    out = [f'* Flying-adder path, {GENERATED}', '', wrap(['.subckt letfa_fa_path'] + ports), '']
+    out += ['* path clock', kit('pclk', 'or3_4', 'clocks 24 flops and the adder\'s wire', A='clock',
+                                B='ldclk', C='start', X='pclk'),
+            '* estimated wire load of the path clock', 'cwire_pclk pclk vss 10f', '']
+    out += ['* local run', kit('runbuf', 'buf_2', 'twelve adder gates and two sub-paths', A='run', X='runl'), '']
+    out.append('* word register')
+    for i in range(12):
+        out.append(kit(f'w{i}', 'dfxtp_1', CLK='pclk', D=f'inc{i}', Q=f'w{i}'))
+    out += ['', '* clear the target while run is low']
+    for i in range(12):
+        out.append(kit(f'hold{i}', 'and2_0', A=f't{i}', B='runl', X=f'a{i}'))
+    out += ['', '* add the word',
+            wrap(['xadd'] + bus('a', 12) + bus('w', 12) + bus('sum', 12) + ['vdd', 'vss', 'letfa_adder12'])]
+    out += ['', '* target register, one edge ahead of the sub-paths']
+    for i in range(12):
+        out.append(kit(f't{i}', 'dfxtp_1', CLK='pclk', D=f'sum{i}', Q=f't{i}'))
+    out += ['', '* steer the edge to the sub-path that fired',
+            '* The own clock falls at the other path\'s edge, a clock to output before the phase',
+            '* flop moves the selects, so a steered clock has no glitch. The load pulses go to the',
+            '* first sub-path and the start pulse to the second.',
+            kit('sclk0', 'a21o_2', '21 flop clocks and wire', A1='clock', A2='sel0', B1='ldclk', X='sclk0'),
+            kit('sclk1', 'a21o_2', '21 flop clocks and wire', A1='clock', A2='sel1', B1='start', X='sclk1'),
+            'cwire_sclk0 sclk0 vss 8f', 'cwire_sclk1 sclk1 vss 8f', '']
+    out += ['* arm the second sub-path at the first edge',
+            '* Its first target lies up to 3.5 CN ahead of the ring when the start pulse loads it,',
+            '* past 256 taps at fast, so its gate flops wait for the path\'s first edge.',
+            kit('begun', 'dfrtp_1', CLK='clock', D='vdd', RESET_B='runl', Q='begun'),
+            kit('armed1', 'and2_1', A='begun', B='runl', X='armed1'), '']
+    for s, armed in ((0, 'runl'), (1, 'armed1')):
+        out.append(f'* sub-path {s}')
+        out.append(wrap([f'xsub{s}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s{s}' for n in laps] +
+                        bus('sum', 8, 4) + [f'sclk{s}', 'other', armed, 'enable', f'edgen{s}', 'vdd',
+                                            'vss', 'letfa_fa_sub']))
+        out.append('')
+    out += ['* merge the two edges',
+            kit('edge', 'nand2_2', 'toggle mux input', A='edgen0', B='edgen1', Y='edge'),
             '', '.ends', '']
     return '\n'.join(out)
 
@@ -277,7 +311,7 @@ def top():
            '* ngspice 45 reads correctly.', '',
            wrap(['.subckt letfa_fa_pair'] + ports), '']
     out += ['* The paths compare Gray bits 0 and 1 and binary bit 2 of each counter with bits that',
-            '* they derive from their own target. Counter 0 feeds two comparators in each path,',
+            '* they derive from their own target. Counter 0 feeds two comparators in each sub-path,',
             '* counter 16 one.',
             '* Bit 2 through three xor levels reached the gate flops on lap taps 4 and 20 after',
             '* their clock at slow, so each pair registers the next lap\'s bit 2 on the counter\'s',
@@ -288,30 +322,53 @@ def top():
         g = f'cnt{name}_'
         clock = 'lt0' if name == '0' else 'lt4'
         out += [f'* lap bits of counter {name}']
-        out.append(kit(f'{lap}0', 'buf_2', fanout, A=g + '0', X=f'{lap}0'))
-        out.append(kit(f'{lap}1', 'buf_2', fanout, A=g + '1', X=f'{lap}1'))
         out.append(kit(f'gx{name}_54', 'xor2_1', A=g + '5', B=g + '4', X=f'x{name}_54'))
         out.append(kit(f'gx{name}_32', 'xor2_1', A=g + '3', B=g + '2', X=f'x{name}_32'))
         out.append(kit(f'bin{name}_2', 'xor2_1', A=f'x{name}_54', B=f'x{name}_32', X=f'b{name}_2'))
-        out += [f'* next binary bit 2 of counter {name}, registered on its clock tap',
+        out += [f'* next binary bit 2 of counter {name}',
                 kit(f'bin{name}_1', 'xor2_1', A=g + '1', B=f'b{name}_2', X=f'b{name}_1'),
                 kit(f'bin{name}_0', 'xor2_1', A=g + '0', B=f'b{name}_1', X=f'b{name}_0'),
                 kit(f'carry{name}', 'and2_1', A=f'b{name}_0', B=f'b{name}_1', X=f'carry{name}'),
-                kit(f'next{name}', 'xor2_1', A=f'b{name}_2', B=f'carry{name}', X=f'next{name}_2'),
-                kit(f'{lap}2', 'dfxtp_2', fanout, CLK=clock, D=f'next{name}_2', Q=f'{lap}2')]
+                kit(f'next{name}', 'xor2_1', A=f'b{name}_2', B=f'carry{name}', X=f'next{name}_2')]
+        out += ['* Each sub-path of the two paths has its own buffers and bit 2 register, so the',
+                '* gate flops on lap taps 4 and 20 see no more load than with one tree a path.']
+        for s in (0, 1):
+            out.append(kit(f'{lap}0_s{s}', 'buf_2', fanout, A=g + '0', X=f'{lap}0_s{s}'))
+            out.append(kit(f'{lap}1_s{s}', 'buf_2', fanout, A=g + '1', X=f'{lap}1_s{s}'))
+            out.append(kit(f'{lap}2_s{s}', 'dfxtp_2', fanout, CLK=clock, D=f'next{name}_2', Q=f'{lap}2_s{s}'))
         out.append('')
     out += ['* run and load clock',
-            kit('runbuf', 'buf_4', 'two paths, the toggle and arming flops', A='run', X='runs'),
+            kit('runbuf', 'buf_4', 'two paths, the toggle, arming and phase flops', A='run', X='runs'),
             kit('ldbuf', 'buf_4', 'two path clocks', A='ldclk', X='ldclks'),
             '* estimated wire loads across the two paths',
             'cwire_runs runs vss 10f', 'cwire_ldclks ldclks vss 10f', '']
-    for p, inc, clock, own, other, enable in (('rise', 'rise', 'clkb', 'clkb', 'clknb', 'clkn'),
-                                              ('fall', 'fall', 'fallclock', 'fallclock', 'clkb', 'clkp')):
+    out += ['* start pulse',
+            '* Run is synchronised on lap tap 0 and lap tap 16, and the pulse lasts from lap tap 16 to',
+            '* lap tap 24, half a lap to a lap and a half after run rises, when the adders have settled',
+            '* on the first targets. It loads each path\'s second target into its second sub-path and',
+            '* ends before the first edge.',
+            kit('startsync0', 'dfrtp_1', CLK='lt0', D='runs', RESET_B='runs', Q='startsync0'),
+            kit('startsync1', 'dfrtp_1', CLK='lt4', D='startsync0', RESET_B='runs', Q='startsync1'),
+            kit('startend', 'dfrbp_1', CLK='lt6', D='startsync1', RESET_B='runs', Q='startended',
+                Q_N='startopen'),
+            kit('start', 'and2_1', 'two path clocks and two sub-path clocks', A='startsync1', B='startopen',
+                X='start'), '']
+    out += ['* sub-path phase',
+            '* Each path\'s phase flop moves at the other path\'s edge. The rise path fires first with',
+            '* its first sub-path, and the fall path\'s phase has moved once before its first edge.',
+            kit('phaserise', 'dfrbp_1', CLK='clknb', D='phasenrise', RESET_B='runs', Q='phaserise',
+                Q_N='phasenrise'),
+            kit('phasefall', 'dfrbp_1', CLK='clkb', D='phasenfall', RESET_B='runs', Q='phasefall',
+                Q_N='phasenfall'), '']
+    laps = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
+    for p, inc, clock, other, sel0, sel1, enable in (
+            ('rise', 'rise', 'clkb', 'clknb', 'phasenrise', 'phaserise', 'clkn'),
+            ('fall', 'fall', 'fallclock', 'clkb', 'phasefall', 'phasenfall', 'clkp')):
         out.append(f'* {p} path')
-        out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) +
-                        ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + bus(inc, 12) +
-                        ['runs', 'ldclks', clock, own, other, enable, f'edge_{p}', 'vdd', 'vss',
-                         'letfa_fa_path']))
+        out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in laps] +
+                        [f'{n}_s1' for n in laps] + bus(inc, 12) +
+                        ['runs', 'ldclks', 'start', clock, other, sel0, sel1, enable, f'edge_{p}', 'vdd',
+                         'vss', 'letfa_fa_path']))
         out.append('')
     out += ['* toggle',
             '* Each edge gate takes the toggle output that its own edge changes, so the edge pulse',
@@ -321,14 +378,14 @@ def top():
             kit('pick', 'mux2_1', A0='edge_rise', A1='edge_fall', S='clkp', X='tick'),
             kit('toggle', 'dfrbp_2', 'mux select, an edge gate and two buffers', CLK='tick', D='clkn',
                 RESET_B='runs', Q='clkp', Q_N='clkn'),
-            kit('bufp', 'buf_4', 'rise path clock, two holds, arming flop, output', A='clkp', X='clkb'),
-            kit('bufn', 'buf_2', 'fall path clock gate and two holds', A='clkn', X='clknb'),
+            kit('bufp', 'buf_4', 'nine clock pins and the output', A='clkp', X='clkb'),
+            kit('bufn', 'buf_2', 'fall path clock gate, phase and two seen flops', A='clkn', X='clknb'),
             'cwire_clkb clkb vss 10f', '']
     out += ['* register clock of the fall path',
             '* The fall path takes clk_core falling, but not the toggle\'s reset state when run rises,',
             '* so its clock and its gate hold wait for the first rising edge.',
             kit('arm', 'dfrtp_1', CLK='clkb', D='vdd', RESET_B='runs', Q='armed'),
-            kit('fallclock', 'and2_1', A='clknb', B='armed', X='fallclock'), '']
+            kit('fallclock', 'and2_2', 'four clock pins', A='clknb', B='armed', X='fallclock'), '']
     out += ['* output', kit('out', 'buf_4', 'driver input and loop logic', A='clkb', X='clk_out'), '']
     out += ['.ends', '']
     return '\n'.join(out)
@@ -340,5 +397,5 @@ if __name__ == '__main__':
     root = sys.argv[1]
     os.makedirs(f'{root}/spice', exist_ok=True)
     open(f'{root}/spice/letfa_tree32.spice', 'w').write(tree())
-    open(f'{root}/spice/letfa_fa_path.spice', 'w').write(adder() + '\n' + path())
+    open(f'{root}/spice/letfa_fa_path.spice', 'w').write(adder() + '\n' + subpath() + '\n' + path())
     open(f'{root}/spice/letfa_fa.spice', 'w').write(top())
