@@ -72,10 +72,13 @@ xstartend lt6 startsync1 runs vss vss vdd vdd startended startopen sky130_fd_sc_
 xstart startsync1 startopen vss vss vdd vdd start sky130_fd_sc_hd__and2_1 $ two path clocks and two sub-path clocks
 
 * sub-path phase
-* Each path's phase flop moves at the other path's edge. The rise path fires first with
-* its first sub-path, and the fall path's phase has moved once before its first edge.
-xphaserise clknb phasenrise runs vss vss vdd vdd phaserise phasenrise sky130_fd_sc_hd__dfrbp_1
-xphasefall clkb phasenfall runs vss vss vdd vdd phasefall phasenfall sky130_fd_sc_hd__dfrbp_1
+* Each path's phase flop moves when its own register clock falls, so a steered clock
+* has always fallen before its select changes. Both paths fire first with their first
+* sub-path.
+xownnrise clkb vss vss vdd vdd ownnrise sky130_fd_sc_hd__inv_1
+xownnfall fallclock vss vss vdd vdd ownnfall sky130_fd_sc_hd__inv_1
+xphaserise ownnrise phasenrise runs vss vss vdd vdd phaserise phasenrise sky130_fd_sc_hd__dfrbp_1
+xphasefall ownnfall phasenfall runs vss vss vdd vdd phasefall phasenfall sky130_fd_sc_hd__dfrbp_1
 
 * rise path
 xpath_rise tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -90,7 +93,7 @@ xpath_fall tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s0 lapa1_s0 lapa2_s0 lapb0_s0 lapb1_s0 lapb2_s0 lapa0_s1
 + lapa1_s1 lapa2_s1 lapb0_s1 lapb1_s1 lapb2_s1 fall0 fall1 fall2 fall3 fall4 fall5 fall6 fall7
-+ fall8 fall9 fall10 fall11 runs ldclks start fallclock clkb phasefall phasenfall clkp edge_fall
++ fall8 fall9 fall10 fall11 runs ldclks start fallclock clkb phasenfall phasefall clkp edge_fall
 + vdd vss letfa_fa_path
 
 * toggle
@@ -100,15 +103,15 @@ xpath_fall tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 * clocks nothing.
 xpick edge_rise edge_fall clkp vss vss vdd vdd tick sky130_fd_sc_hd__mux2_1
 xtoggle tick clkn runs vss vss vdd vdd clkp clkn sky130_fd_sc_hd__dfrbp_2 $ mux select, an edge gate and two buffers
-xbufp clkp vss vss vdd vdd clkb sky130_fd_sc_hd__buf_4 $ nine clock pins and the output
-xbufn clkn vss vss vdd vdd clknb sky130_fd_sc_hd__buf_2 $ fall path clock gate, phase and two seen flops
+xbufp clkp vss vss vdd vdd clkb sky130_fd_sc_hd__buf_4 $ nine pins and the output
+xbufn clkn vss vss vdd vdd clknb sky130_fd_sc_hd__buf_2 $ fall path clock gate and two seen flops
 cwire_clkb clkb vss 10f
 
 * register clock of the fall path
 * The fall path takes clk_core falling, but not the toggle's reset state when run rises,
 * so its clock and its gate hold wait for the first rising edge.
 xarm clkb vdd runs vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
-xfallclock clknb armed vss vss vdd vdd fallclock sky130_fd_sc_hd__and2_2 $ four clock pins
+xfallclock clknb armed vss vss vdd vdd fallclock sky130_fd_sc_hd__and2_2 $ five pins
 
 * output
 xout clkb vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_4 $ driver input and loop logic

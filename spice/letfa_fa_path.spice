@@ -270,9 +270,8 @@ xt10 pclk sum10 vss vss vdd vdd t10 sky130_fd_sc_hd__dfxtp_1
 xt11 pclk sum11 vss vss vdd vdd t11 sky130_fd_sc_hd__dfxtp_1
 
 * steer the edge to the sub-path that fired
-* The own clock falls at the other path's edge, a clock to output before the phase
-* flop moves the selects, so a steered clock has no glitch. The load pulses go to the
-* first sub-path and the start pulse to the second.
+* The selects move a clock to output after the own clock falls, so a steered clock has
+* no glitch. The load pulses go to the first sub-path and the start pulse to the second.
 xsclk0 clock sel0 ldclk vss vss vdd vdd sclk0 sky130_fd_sc_hd__a21o_2 $ 21 flop clocks and wire
 xsclk1 clock sel1 start vss vss vdd vdd sclk1 sky130_fd_sc_hd__a21o_2 $ 21 flop clocks and wire
 cwire_sclk0 sclk0 vss 8f

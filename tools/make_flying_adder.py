@@ -278,9 +278,8 @@ def path():
     for i in range(12):
         out.append(kit(f't{i}', 'dfxtp_1', CLK='pclk', D=f'sum{i}', Q=f't{i}'))
     out += ['', '* steer the edge to the sub-path that fired',
-            '* The own clock falls at the other path\'s edge, a clock to output before the phase',
-            '* flop moves the selects, so a steered clock has no glitch. The load pulses go to the',
-            '* first sub-path and the start pulse to the second.',
+            '* The selects move a clock to output after the own clock falls, so a steered clock has',
+            '* no glitch. The load pulses go to the first sub-path and the start pulse to the second.',
             kit('sclk0', 'a21o_2', '21 flop clocks and wire', A1='clock', A2='sel0', B1='ldclk', X='sclk0'),
             kit('sclk1', 'a21o_2', '21 flop clocks and wire', A1='clock', A2='sel1', B1='start', X='sclk1'),
             'cwire_sclk0 sclk0 vss 8f', 'cwire_sclk1 sclk1 vss 8f', '']
@@ -354,16 +353,19 @@ def top():
             kit('start', 'and2_1', 'two path clocks and two sub-path clocks', A='startsync1', B='startopen',
                 X='start'), '']
     out += ['* sub-path phase',
-            '* Each path\'s phase flop moves at the other path\'s edge. The rise path fires first with',
-            '* its first sub-path, and the fall path\'s phase has moved once before its first edge.',
-            kit('phaserise', 'dfrbp_1', CLK='clknb', D='phasenrise', RESET_B='runs', Q='phaserise',
+            '* Each path\'s phase flop moves when its own register clock falls, so a steered clock',
+            '* has always fallen before its select changes. Both paths fire first with their first',
+            '* sub-path.',
+            kit('ownnrise', 'inv_1', A='clkb', Y='ownnrise'),
+            kit('ownnfall', 'inv_1', A='fallclock', Y='ownnfall'),
+            kit('phaserise', 'dfrbp_1', CLK='ownnrise', D='phasenrise', RESET_B='runs', Q='phaserise',
                 Q_N='phasenrise'),
-            kit('phasefall', 'dfrbp_1', CLK='clkb', D='phasenfall', RESET_B='runs', Q='phasefall',
+            kit('phasefall', 'dfrbp_1', CLK='ownnfall', D='phasenfall', RESET_B='runs', Q='phasefall',
                 Q_N='phasenfall'), '']
     laps = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
     for p, inc, clock, other, sel0, sel1, enable in (
             ('rise', 'rise', 'clkb', 'clknb', 'phasenrise', 'phaserise', 'clkn'),
-            ('fall', 'fall', 'fallclock', 'clkb', 'phasefall', 'phasenfall', 'clkp')):
+            ('fall', 'fall', 'fallclock', 'clkb', 'phasenfall', 'phasefall', 'clkp')):
         out.append(f'* {p} path')
         out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in laps] +
                         [f'{n}_s1' for n in laps] + bus(inc, 12) +
@@ -378,14 +380,14 @@ def top():
             kit('pick', 'mux2_1', A0='edge_rise', A1='edge_fall', S='clkp', X='tick'),
             kit('toggle', 'dfrbp_2', 'mux select, an edge gate and two buffers', CLK='tick', D='clkn',
                 RESET_B='runs', Q='clkp', Q_N='clkn'),
-            kit('bufp', 'buf_4', 'nine clock pins and the output', A='clkp', X='clkb'),
-            kit('bufn', 'buf_2', 'fall path clock gate, phase and two seen flops', A='clkn', X='clknb'),
+            kit('bufp', 'buf_4', 'nine pins and the output', A='clkp', X='clkb'),
+            kit('bufn', 'buf_2', 'fall path clock gate and two seen flops', A='clkn', X='clknb'),
             'cwire_clkb clkb vss 10f', '']
     out += ['* register clock of the fall path',
             '* The fall path takes clk_core falling, but not the toggle\'s reset state when run rises,',
             '* so its clock and its gate hold wait for the first rising edge.',
             kit('arm', 'dfrtp_1', CLK='clkb', D='vdd', RESET_B='runs', Q='armed'),
-            kit('fallclock', 'and2_2', 'four clock pins', A='clknb', B='armed', X='fallclock'), '']
+            kit('fallclock', 'and2_2', 'five pins', A='clknb', B='armed', X='fallclock'), '']
     out += ['* output', kit('out', 'buf_4', 'driver input and loop logic', A='clkb', X='clk_out'), '']
     out += ['.ends', '']
     return '\n'.join(out)
