@@ -2,6 +2,7 @@
 """Closed loop on transistors"""
 
 import argparse
+import concurrent.futures
 import contextlib
 import os
 import resource
@@ -76,16 +77,22 @@ def write_corner(args, folder):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
-def reference_edges(args):
-    """Return the rise times of the reference source: 10 ns, then the stepped period."""
-    step_edge = FIRST_LOCKED_EDGE + args.locked_cycles
+def reference_edges(args, locked=None, after=None):
+    """Return the rise times of the reference source: 10 ns, then the stepped period.
+
+    locked and after give the reference cycles before and after the step (default: the
+    arguments'); with none after, the deck ends at the step's edge.
+    """
+    locked = args.locked_cycles if locked is None else locked
+    after = args.after_cycles if after is None else after
+    step_edge = FIRST_LOCKED_EDGE + locked
     before = args.reference_delay * 1e-9 + REFERENCE_PERIOD * np.arange(step_edge + 1)
     period = REFERENCE_PERIOD / (1.0 + args.step)
-    after = before[-1] + period * np.arange(1, args.after_cycles + 1)
-    return np.concatenate((before, after)), step_edge, period
+    stepped = before[-1] + period * np.arange(1, after + 1)
+    return np.concatenate((before, stepped)), step_edge, period
 
 
-def write_whole_deck(args, folder):
+def write_whole_deck(args, folder, locked=None, after=None):
     """Write the preset codes, the logic model and the reference source of the whole deck."""
     preset = round(args.preset * 16)
     count = round(args.taps)
@@ -98,7 +105,7 @@ def write_whole_deck(args, folder):
         f'* loop logic\n.model ctrl d_cosim simulation="{COSIM}" delay={COSIM_DELAY}\n')
 
     # reference with real edges, the period stepped at a rising edge
-    rises, step_edge, period = reference_edges(args)
+    rises, step_edge, period = reference_edges(args, locked, after)
     points = ["0", "0"]
     periods = np.append(np.diff(rises), period)
     for rise, length in zip(rises, periods):
@@ -143,9 +150,11 @@ def simulate(deck, folder, label, table_name, stop):
                 simulated = float(line.split()[1]) * 1e9
                 print(f"{label}: {simulated:.1f} of {stop * 1e9:.1f} ns simulated, "
                       f"{cpu or 0:.0f} s of CPU", flush=True)
+        # read the CPU before reaping, because two decks may run side by side
+        own = cpu_seconds(process.pid)
         process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = own if own is not None else (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     memory = after.ru_maxrss / 1024**2
     print(f"{label}: ngspice took {cpu:.0f} s of CPU, peak memory of any deck so far "
           f"{memory:.2f} GB", flush=True)
@@ -231,7 +240,7 @@ def start_timing(args, table):
     return {name: value * 1e9 for name, value in timing.items()}, window
 
 
-def tdc_samples(args, table, after):
+def tdc_samples(args, table, after, least=4):
     """TDC readings against the ring's true position at each reference rise after a time.
 
     The logic holds the code and the lap counters on the falling edge of ref_int, so each
@@ -254,8 +263,8 @@ def tdc_samples(args, table, after):
     following = np.append(rises[1:], np.inf)
     if np.any(hold >= following):
         raise SystemExit("a reference rise has no fall of ref_int before the next rise")
-    if rises.size < 4:
-        raise SystemExit(f"{rises.size} TDC samples after {after * 1e9:.3f} ns, need 4 or more")
+    if rises.size < least:
+        raise SystemExit(f"{rises.size} TDC samples after {after * 1e9:.3f} ns, need {least} or more")
 
     # decode as the loop logic does, and place the ring from tap 0
     codes = tdc.sampled_words(time, [table[name] for name in CODE], hold, half)
@@ -268,46 +277,20 @@ def tdc_samples(args, table, after):
             "lap0": laps0, "lap16": laps16}
 
 
-def analyse(args, table, rises, step_edge):
-    """Return the figures of the whole-deck run from its waveforms."""
-    time = table["time"]
-    half = args.vdd / 2
-    timing, window = start_timing(args, table)
-    figures = dict(timing)
-    ref = waveform.crossings(time, table["v(ref_int)"], half)
-    clk = waveform.crossings(time, table["v(clk)"], half)
-    clkq = waveform.crossings(time, table["v(clkq)"], half)
-    tap0 = waveform.crossings(time, table["v(tap0)"], half)
+def count_rises(ref, first, step, clk, clkq, delta, period, end_time):
+    """Count clk and clkq rises in every reference cycle from ref[first], and the margin.
 
-    # reference cycles: locked ones before the step, then the stepped ones
-    first = int(np.searchsorted(ref, window))
-    step = int(np.argmin(np.abs(ref - rises[step_edge])))
-    if abs(ref[step] - rises[step_edge]) > 1e-9:
-        raise SystemExit(f"no ref_int rise within 1 ns of the step at {rises[step_edge] * 1e9:.3f} ns")
-    before, after = step - first, ref.size - 1 - step
-    figures["locked_cycles_before_step"] = before
-    figures["cycles_after_step"] = after
-    if before < 2 or after < args.correction_cycles:
-        raise SystemExit(f"{before} locked cycles before the step and {after} after it")
-    start, step_time, end = ref[first], ref[step], ref[-1]
-
-    # tap spacing over the locked cycles
-    laps = tap0[(tap0 >= start) & (tap0 <= step_time)]
-    if laps.size < 3:
-        raise SystemExit(f"{laps.size} tap 0 rises in the locked cycles")
-    delta = float(laps[-1] - laps[0]) / (laps.size - 1) / TAPS
-    figures["delta_ps"] = delta * 1e12
-
-    # Three rising edges of each clock in every reference cycle once started. In lock a clk
-    # rise sits next to each reference rise, so each cycle's window starts half an output
-    # period after the clock's own locked phase, where no rise is near; windows that end
-    # after the run are left out.
-    period = measure.mean_period_taps(clk, delta, start, step_time)
+    In lock a clk rise sits next to each reference rise, so each cycle's window starts half an
+    output period after the clock's own locked phase, where no rise is near. The phase comes
+    from the locked cycles ref[first] to ref[step]; windows that end after the run are left out.
+    """
+    figures = {}
+    before = step - first
 
     def count(rises, name):
         phase = measure.reference_phase_taps(ref[first:step + 1], rises, delta)[:before].mean()
         offset = (phase - period / 2) * delta
-        windows = ref[first:][ref[first:] + offset <= time[-1]]
+        windows = ref[first:][ref[first:] + offset <= end_time]
         counts = measure.edges_per_cycle(windows, rises, offset)
         margin = measure.window_margin(windows, rises, offset) / delta
         print(f"{name} rises in each reference cycle, counted from {offset / delta:.2f} taps "
@@ -320,32 +303,116 @@ def analyse(args, table, rises, step_edge):
     figures["count_ok"] = int(np.all(counts == 3))
     figures["count_q_ok"] = int(np.all(counts_q == 3))
     figures["count_margin_taps"] = min(margin, margin_q)
+    return figures
 
-    # the loop's correction after the step shortens the period
-    late = (ref[-1 - args.correction_cycles], end)
-    change = measure.period_change_taps(clk, delta, (start, step_time), late)
-    figures["period_change_taps"] = change
-    figures["correction_ok"] = int(change < -CORRECTION_MARGIN_TAPS)
+
+def locked_part(args, table, end_time):
+    """Figures of the start and of the locked cycles up to end_time (the step or the deck's end).
+
+    Returns the figures, the edges and the reference index of the first locked cycle.
+    """
+    time = table["time"]
+    half = args.vdd / 2
+    timing, window = start_timing(args, table)
+    figures = dict(timing)
+    edges = {name: waveform.crossings(time, table[f"v({name})"], half)
+             for name in ("ref_int", "clk", "clkq", "tap0")}
+    ref, clk, tap0 = edges["ref_int"], edges["clk"], edges["tap0"]
+    first = int(np.searchsorted(ref, window))
+    start = ref[first]
+
+    # tap spacing over the locked cycles
+    laps = tap0[(tap0 >= start) & (tap0 <= end_time)]
+    if laps.size < 3:
+        raise SystemExit(f"{laps.size} tap 0 rises in the locked cycles")
+    delta = float(laps[-1] - laps[0]) / (laps.size - 1) / TAPS
+    figures["delta_ps"] = delta * 1e12
+    figures["period_taps"] = measure.mean_period_taps(clk, delta, start, end_time)
 
     # period jitter and taps reached over the locked cycles
-    locked = clk[(clk >= start) & (clk <= step_time)]
+    locked = clk[(clk >= start) & (clk <= end_time)]
     figures["dj_pp_taps"] = measure.period_jitter_pp_taps(locked, delta)
     figures["dj_taps_reached"] = len(set(measure.taps_reached(locked, tap0).tolist()))
-    figures["period_taps"] = measure.mean_period_taps(clk, delta, start, step_time)
 
     # supply power over the locked cycles, then the logic's own
-    keep = (time >= start) & (time <= step_time)
+    keep = (time >= start) & (time <= end_time)
     current = -np.trapezoid(table["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
     figures["supply_power_mw"] = current * args.vdd * 1e3
+    return figures, edges, first
 
-    # TDC against the ring at every reference rise once the ring has settled
-    settled = (timing["start_release_ns"] + args.measure_settle_ns) * 1e-9
-    samples = tdc_samples(args, table, settled)
+
+def step_change(args, ref, clk, delta, locked_period):
+    """The loop's correction after the step shortens the period from its locked value."""
+    late = (ref[-1 - args.correction_cycles], ref[-1])
+    change = measure.mean_period_taps(clk, delta, *late) - locked_period
+    return {"period_change_taps": change, "correction_ok": int(change < -CORRECTION_MARGIN_TAPS)}
+
+
+def tdc_figures(args, tables, figures):
+    """TDC against the ring at every reference rise once the ring has settled.
+
+    The samples come from each table in turn, each from after the last of the table before.
+    """
+    after = (figures["start_release_ns"] + args.measure_settle_ns) * 1e-9
+    parts = []
+    for table in tables:
+        part = tdc_samples(args, table, after, 4 if not parts else 1)
+        parts.append(part)
+        after = part["time"][-1]
+    samples = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+    samples["error"] = tdc.position_errors(samples["reading"], samples["ring"])
     figures["tdc_error_samples"] = samples["time"].size
     figures["tdc_error_pp_taps"] = tdc.reading_error_pp(samples["reading"], samples["ring"])
     figures["tdc_unclean_codes"] = tdc.unclean_codes(samples["code"])
+    return samples
 
-    phases = measure.reference_phase_taps(ref[first:], clk, delta)
+
+def analyse_pair(args, lock_table, step_table, step_rises, step_edge):
+    """Figures of the lock deck and the step deck that ran side by side.
+
+    The lock deck gives every locked figure over its locked cycles. The step deck repeats the
+    start and steps the reference after its first locked cycles; its edges are counted in every
+    cycle, its TDC readings after the lock deck's end are added to the lock deck's, and its
+    period after the step is compared with the lock deck's locked period.
+    """
+    ref = waveform.crossings(lock_table["time"], lock_table["v(ref_int)"], args.vdd / 2)
+    figures, edges, first = locked_part(args, lock_table, ref[-1])
+    figures["locked_cycles_before_step"] = ref.size - 1 - first
+    if ref.size - 1 - first < 2:
+        raise SystemExit(f"{ref.size - 1 - first} locked cycles in the lock deck")
+    delta = figures["delta_ps"] * 1e-12
+    print("lock deck:", flush=True)
+    counted = count_rises(ref, first, ref.size - 1, edges["clk"], edges["clkq"], delta,
+                          figures["period_taps"], lock_table["time"][-1])
+
+    # the step deck
+    time = step_table["time"]
+    step_ref = waveform.crossings(time, step_table["v(ref_int)"], args.vdd / 2)
+    step = int(np.argmin(np.abs(step_ref - step_rises[step_edge])))
+    if abs(step_ref[step] - step_rises[step_edge]) > 1e-9:
+        raise SystemExit(f"no ref_int rise within 1 ns of the step at "
+                         f"{step_rises[step_edge] * 1e9:.3f} ns in the step deck")
+    _, window = start_timing(args, step_table)
+    step_first = int(np.searchsorted(step_ref, window))
+    after = step_ref.size - 1 - step
+    figures["cycles_after_step"] = after
+    if step - step_first < 1 or after < args.correction_cycles:
+        raise SystemExit(f"{step - step_first} locked cycles before the step and {after} after it "
+                         f"in the step deck")
+    step_clk = waveform.crossings(time, step_table["v(clk)"], args.vdd / 2)
+    step_clkq = waveform.crossings(time, step_table["v(clkq)"], args.vdd / 2)
+    print("step deck:", flush=True)
+    stepped = count_rises(step_ref, step_first, step, step_clk, step_clkq, delta,
+                          figures["period_taps"], time[-1])
+
+    # both decks' counts, the step's correction and the TDC
+    figures["count_cycles"] = counted["count_cycles"] + stepped["count_cycles"]
+    figures["count_ok"] = int(counted["count_ok"] and stepped["count_ok"])
+    figures["count_q_ok"] = int(counted["count_q_ok"] and stepped["count_q_ok"])
+    figures["count_margin_taps"] = min(counted["count_margin_taps"], stepped["count_margin_taps"])
+    figures.update(step_change(args, step_ref, step_clk, delta, figures["period_taps"]))
+    samples = tdc_figures(args, [lock_table, step_table], figures)
+    phases = measure.reference_phase_taps(ref[first:], edges["clk"], delta)
     return figures, phases, samples
 
 
@@ -362,7 +429,9 @@ def main():
     parser.add_argument("--measure-settle-ns", type=float, default=3.0)
     parser.add_argument("--reference-delay", type=float, default=1.0, help="first edge, ns")
     parser.add_argument("--locked-cycles", type=int, default=4,
-                        help="locked reference cycles before the step")
+                        help="locked reference cycles of the lock deck")
+    parser.add_argument("--step-locked-cycles", type=int, default=1,
+                        help="locked reference cycles before the step in the step deck")
     parser.add_argument("--after-cycles", type=int, default=8,
                         help="reference cycles after the step")
     parser.add_argument("--step", type=float, default=0.02,
@@ -406,13 +475,15 @@ def main():
 
     # figures of an earlier run
     if args.analyse_only:
-        rises, step_edge, _ = reference_edges(args)
+        step_rises, step_edge, _ = reference_edges(args, args.step_locked_cycles)
         table = waveform.read_table(workdir / "deck" / "loop.txt")
-        return report(args, table, rises, step_edge, workdir / "deck")
+        step_table = waveform.read_table(workdir / "step" / "loop.txt")
+        figures, phases, samples = analyse_pair(args, table, step_table, step_rises, step_edge)
+        return report(args, figures, phases, samples, workdir / "deck")
 
     # Reserve the whole deck's memory before the idle ring, so that the shorter decks that start
     # beside it queue behind the loop's critical path instead of ahead of it.
-    with slots.slot("whole deck") if whole else contextlib.nullcontext():
+    with slots.slot("lock and step decks") if whole else contextlib.nullcontext():
         return run_bench(args, workdir, whole)
 
 
@@ -444,22 +515,33 @@ def run_bench(args, workdir, whole):
         print(f"the whole transistor deck does not run at {args.corner}", flush=True)
         return 0
 
-    # whole deck, in the memory reserved above
-    folder = workdir / "deck"
+    # Whole deck, in the memory reserved above: the lock deck and the step deck side by side.
+    # Both repeat the same start, so the step deck's locked period is the lock deck's.
+    folder, step_folder = workdir / "deck", workdir / "step"
     write_corner(args, folder)
-    rises, step_edge, stop = write_whole_deck(args, folder)
-    print(f"whole deck: reference step of {args.step:.0%} at {rises[step_edge] * 1e9:.3f} ns, "
-          f"{args.locked_cycles} locked cycles planned before it and {args.after_cycles} after",
-          flush=True)
-    table, cpu, memory = simulate(BENCHES / "loop.sp", folder, "loop", "loop.txt", stop)
-    print(f"cpu_s = {cpu:.0f}")
-    print(f"memory_gb = {memory:.2f}")
+    _, _, stop = write_whole_deck(args, folder, args.locked_cycles, 0)
     if args.stop_ns:
+        table, cpu, memory = simulate(BENCHES / "loop.sp", folder, "lock", "loop.txt", stop)
         timing, _ = start_timing(args, table)
         for name, value in timing.items():
             print(f"{name} = {value:.3f}")
         return 0
-    return report(args, table, rises, step_edge, folder, settled)
+    write_corner(args, step_folder)
+    step_rises, step_edge, step_stop = write_whole_deck(args, step_folder, args.step_locked_cycles,
+                                                        args.after_cycles)
+    print(f"lock deck: {args.locked_cycles} locked cycles, to {stop * 1e9:.1f} ns; step deck: "
+          f"reference step of {args.step:.0%} at {step_rises[step_edge] * 1e9:.3f} ns after "
+          f"{args.step_locked_cycles} locked cycles, {args.after_cycles} after it", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        lock = pool.submit(simulate, BENCHES / "loop.sp", folder, "lock", "loop.txt", stop)
+        step = pool.submit(simulate, BENCHES / "loop.sp", step_folder, "step", "loop.txt", step_stop)
+        (table, cpu, memory), (step_table, step_cpu, _) = lock.result(), step.result()
+    print(f"cpu_s = {cpu + step_cpu:.0f}")
+    print(f"lock_cpu_s = {cpu:.0f}")
+    print(f"step_cpu_s = {step_cpu:.0f}")
+    print(f"memory_gb = {memory:.2f}")
+    figures, phases, samples = analyse_pair(args, table, step_table, step_rises, step_edge)
+    return report(args, figures, phases, samples, folder, settled)
 
 
 def total_power_mw(text):
@@ -487,9 +569,8 @@ def logic_power_mw(folder):
     return total_power_mw((folder / "power.log").read_text())
 
 
-def report(args, table, rises, step_edge, folder, settled=None):
+def report(args, figures, phases, samples, folder, settled=None):
     """Print the figures of a whole-deck run and keep its phase record."""
-    figures, phases, samples = analyse(args, table, rises, step_edge)
     figures["logic_power_mw"] = logic_power_mw(folder / "logic_power")
     figures["power_mw"] = figures["supply_power_mw"] + figures["logic_power_mw"]
     np.savetxt(folder / "phase.txt", phases, header="phase of clk at each reference edge, taps")

@@ -43,6 +43,14 @@ LEAST_PERIODS = 4
 
 # the increments change this long after the midpoint between two edges of their path
 INCREMENT_DELAY = 0.2e-9
+
+# First target after the lap tap where run rises. The start pulse comes 16 to 48 taps after run
+# and lasts 8, and the adders settle from it in about 14 taps at slow, all before the first edge.
+RUN_LEAD = 86.25
+
+# the second increment changes this many taps before the first target, after the start pulse
+FIRST_CHANGE = 8
+LOAD_PULSE = 0.3e-9
 REPORT_STEP = 10e-9
 
 # run on past the last target by the slowest edge latency and a margin
@@ -146,11 +154,19 @@ class Frame:
 
 
 def increment_changes(frame, load, increments, edges):
-    """Return per-bit (time, level) changes of one path's increment bus."""
+    """Return per-bit (time, level) changes of one path's increment bus.
+
+    The start pulse after run takes the first increment, and each edge the one after, which
+    sets the period two edges on. The second increment therefore comes once the start pulse has
+    ended, FIRST_CHANGE taps before the first target, and each later one halfway between edges.
+    """
     values = [(0.0, 0), (frame.load_start + 0.1e-9, load[0]),
-              (frame.load_start + dco.WORD_AFTER, load[1])]
-    previous = frame.load_start + dco.LOAD_AFTER[1]
-    for value, code in zip(increments, edges):
+              (frame.load_start + dco.WORD_AFTER, load[1]),
+              (frame.load_start + dco.LOAD_AFTER[1] + LOAD_PULSE, increments[0])]
+    if increments[1:]:
+        values.append((frame.edge_time(edges[0]) - FIRST_CHANGE * frame.delta, increments[1]))
+    previous = frame.edge_time(edges[0])
+    for value, code in zip(increments[2:], edges[1:]):
         edge = frame.edge_time(code)
         values.append(((previous + edge) / 2 + INCREMENT_DELAY, value))
         previous = edge
@@ -162,7 +178,7 @@ def write_stimulus(folder, vdd, stop, frame, loads, increments, edges):
     stimulus = {"run": [(0.0, 0), (frame.time(frame.run_position - 2), 1)]}
     pulses = [(0.0, 0)]
     for after in dco.LOAD_AFTER:
-        pulses += [(frame.load_start + after, 1), (frame.load_start + after + 0.3e-9, 0)]
+        pulses += [(frame.load_start + after, 1), (frame.load_start + after + LOAD_PULSE, 0)]
     stimulus["ldclk"] = pulses
     for path, name in (("b", "incb"), ("a", "inca")):
         changes = increment_changes(frame, loads[path], increments[path], edges[path])
@@ -316,7 +332,7 @@ def main():
     codes = sorted(codes, reverse=True)
     counts = [periods_for(code, args.least_periods) for code in codes]
     frame = Frame(frame_time, frame_position, delta)
-    start = int(round((frame.run_position + dco.START_OFFSET) * 16))
+    start = int(round((frame.run_position + RUN_LEAD) * 16))
     loads, increments, edges = schedule(start, codes, counts)
     stop = frame.edge_time(edges["b"][sum(counts)]) + TAIL
     print("words " + ", ".join(f"{code / 16:.4f} for {n} periods" for code, n in

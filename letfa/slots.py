@@ -17,10 +17,10 @@ RESERVE_GB = 5.5
 # Peak memory of each heavy deck on the shared cards, rounded up. The range deck holds part of
 # the whole deck and takes its figure. The model bench has not been measured on the shared cards
 # and keeps its figure on the kit's cards.
-DECK_GB = {"whole deck": 0.5, "clock deck": 0.5, "range": 0.5, "idle core": 0.25, "model": 2.0}
+DECK_GB = {"whole deck": 0.5, "lock and step decks": 1.0, "clock deck": 0.5, "range": 0.5, "idle core": 0.25, "model": 2.0}
 
 # the same decks on the kit's own cards (LETFA_KIT_CARDS=1)
-KIT_DECK_GB = {"whole deck": 7.5, "clock deck": 7.0, "range": 4.5, "idle core": 2.0, "model": 2.0}
+KIT_DECK_GB = {"whole deck": 7.5, "lock and step decks": 15.0, "clock deck": 7.0, "range": 4.5, "idle core": 2.0, "model": 2.0}
 
 
 def folder():

@@ -20,8 +20,8 @@ WORD = 29.5625
 
 
 def arguments(**changes):
-    values = dict(vdd=VDD, reference_delay=1.0, locked_cycles=4, after_cycles=8, step=0.02,
-                  correction_cycles=3, measure_settle_ns=3.0)
+    values = dict(vdd=VDD, reference_delay=1.0, locked_cycles=4, step_locked_cycles=1,
+                  after_cycles=8, step=0.02, correction_cycles=3, measure_settle_ns=3.0)
     values.update(changes)
     return argparse.Namespace(**values)
 
@@ -46,7 +46,8 @@ def tdc_columns(time, ref, tap0, off=None):
     ring = np.where(ref + DECISION > tap0[0], ring, 0.0)
     if off:
         for index, taps in off.items():
-            ring[index] += taps
+            if index < ring.size:
+                ring[index] += taps
     codes = [tdc.ideal_code(p) for p in ring]
     counters = [tdc.ideal_counters(p + 32 * LAP_OFFSET) for p in ring]
     changes = ref + OUTPUT
@@ -64,8 +65,9 @@ def tdc_columns(time, ref, tap0, off=None):
     return columns
 
 
-def expected_tdc_pp(args, data, off=None):
-    """Peak-to-peak error of the ideal TDC: its half-tap floor at the decision instant."""
+def deck_errors(args, data, off=None):
+    """Reference rises of one deck that the bench keeps, and the ideal TDC's error at each: its
+    half-tap floor at the decision instant."""
     time = data["time"]
     ref = waveform.crossings(time, data["v(ref_int)"], VDD / 2)
     falls = waveform.crossings(time, data["v(ref_int)"], VDD / 2, rising=False)
@@ -74,16 +76,26 @@ def expected_tdc_pp(args, data, off=None):
     ring = 32 * (ref - tap0[0]) / (tap0[1] - tap0[0])
     seen = ring + 32 * DECISION / (tap0[1] - tap0[0])
     for index, taps in (off or {}).items():
-        seen[index] += taps
+        if index < seen.size:
+            seen[index] += taps
     errors = np.floor(2 * seen) / 2 - ring
     kept = (ref > release + args.measure_settle_ns * 1e-9) & (ref < tap0[-1]) & (ref < falls[-1])
-    return float(np.ptp(errors[kept])), int(kept.sum())
+    return ref[kept], errors[kept]
 
 
-def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=None):
+def expected_tdc_pp(args, lock, step, off=None):
+    """Peak-to-peak error over the lock deck's samples and the step deck's after them."""
+    lock_ref, lock_errors = deck_errors(args, lock, off)
+    step_ref, step_errors = deck_errors(args, step, off)
+    errors = np.concatenate((lock_errors, step_errors[step_ref > lock_ref[-1]]))
+    return float(np.ptp(errors)), errors.size
+
+
+def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=None, locked=None,
+          after=None):
     """A locked run: three clk rises in every reference cycle, CN after its edge, so the period
     follows the step at once. Otherwise clk keeps a period of 2*CN taps, or grows by 2%."""
-    rises, step_edge, _ = loop.reference_edges(args)
+    rises, step_edge, _ = loop.reference_edges(args, locked, after)
     stop = rises[-1] + 1e-9
     time = np.arange(0.0, stop, 5e-12)
     ref = rises + 0.1e-9
@@ -124,10 +136,20 @@ def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=Non
     return waveform.Table(columns), rises, step_edge
 
 
+def decks(args, **changes):
+    """The lock deck and the step deck of one run, with the step deck's reference."""
+    lock, _, _ = table(args, after=0, **changes)
+    step, rises, step_edge = table(args, locked=args.step_locked_cycles, **changes)
+    return lock, step, rises, step_edge
+
+
+def analyse(args, **changes):
+    return loop.analyse_pair(args, *decks(args, **changes))
+
+
 def test_locked_run_known_answers():
     args = arguments()
-    data, rises, step_edge = table(args)
-    figures, phases, _ = loop.analyse(args, data, rises, step_edge)
+    figures, phases, _ = analyse(args)
     assert figures["count_ok"] == 1 and figures["count_q_ok"] == 1
     assert figures["locked_cycles_before_step"] == 4
     assert figures["cycles_after_step"] == 8
@@ -150,8 +172,7 @@ def test_locked_run_known_answers():
 def test_no_correction_and_a_wrong_sign_fail():
     args = arguments()
     for slower in (False, True):
-        data, rises, step_edge = table(args, follow=False, slower=slower)
-        figures, _, _ = loop.analyse(args, data, rises, step_edge)
+        figures, _, _ = analyse(args, follow=False, slower=slower)
         assert figures["correction_ok"] == 0
         assert figures["period_change_taps"] == pytest.approx(
             2 * WORD * (0.02 if slower else 0.0), abs=0.01)
@@ -159,33 +180,32 @@ def test_no_correction_and_a_wrong_sign_fail():
 
 def test_missing_edge_fails_the_count():
     args = arguments()
-    data, rises, step_edge = table(args, drop=10)
-    figures, _, _ = loop.analyse(args, data, rises, step_edge)
+    figures, _, _ = analyse(args, drop=10)
     assert figures["count_ok"] == 0
     assert figures["count_q_ok"] == 1
 
 
 def test_power_scales_with_current():
     args = arguments()
-    data, rises, step_edge = table(args, current=-2.5e-3)
-    figures, _, _ = loop.analyse(args, data, rises, step_edge)
+    figures, _, _ = analyse(args, current=-2.5e-3)
     assert figures["supply_power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
 def test_missing_start_fails():
     args = arguments()
-    data, rises, step_edge = table(args)
-    data["v(run)"] = np.zeros_like(data["time"])
-    with pytest.raises(SystemExit):
-        loop.analyse(args, data, rises, step_edge)
+    for index in (0, 1):
+        pair = list(decks(args))
+        pair[index]["v(run)"] = np.zeros_like(pair[index]["time"])
+        with pytest.raises(SystemExit):
+            loop.analyse_pair(args, *pair)
 
 
 def test_tdc_error_of_an_ideal_tdc():
     args = arguments()
-    data, rises, step_edge = table(args)
-    figures, _, samples = loop.analyse(args, data, rises, step_edge)
-    pp, count = expected_tdc_pp(args, data)
-    assert figures["tdc_error_samples"] == count == 15
+    lock, step, rises, step_edge = decks(args)
+    figures, _, samples = loop.analyse_pair(args, lock, step, rises, step_edge)
+    pp, count = expected_tdc_pp(args, lock, step)
+    assert figures["tdc_error_samples"] == count == 12
     assert figures["tdc_error_pp_taps"] == pytest.approx(pp, abs=0.01)
     assert 0.2 < pp <= 0.5
     assert figures["tdc_unclean_codes"] == 0
@@ -198,40 +218,42 @@ def test_tdc_error_of_an_ideal_tdc():
 def test_tdc_error_with_readings_off():
     args = arguments()
     # first sample at reference rise 3, last at 17
-    for off in ({8: 2.0}, {8: -2.0}, {3: 1.0, 17: -1.5}, {3: -1.5, 17: 1.0}):
-        data, rises, step_edge = table(args, tdc_off=off)
-        figures, _, _ = loop.analyse(args, data, rises, step_edge)
-        pp, _ = expected_tdc_pp(args, data, off)
+    for off in ({8: 2.0}, {8: -2.0}, {3: 1.0, 14: -1.5}, {3: -1.5, 14: 1.0}, {12: 2.0}):
+        lock, step, rises, step_edge = decks(args, tdc_off=off)
+        figures, _, _ = loop.analyse_pair(args, lock, step, rises, step_edge)
+        pp, _ = expected_tdc_pp(args, lock, step, off)
         assert figures["tdc_error_pp_taps"] == pytest.approx(pp, abs=0.01)
         assert figures["tdc_error_pp_taps"] > 1.9
 
 
 def test_tdc_bubble_is_counted():
     args = arguments()
-    data, rises, step_edge = table(args)
-    time = data["time"]
-    ref = waveform.crossings(time, data["v(ref_int)"], VDD / 2)
+    lock, step, rises, step_edge = decks(args)
+    time = lock["time"]
+    ref = waveform.crossings(time, lock["v(ref_int)"], VDD / 2)
     flip = (time > ref[9] + 1e-9) & (time < ref[10])
-    data["v(code5)"] = np.where(flip, VDD - data["v(code5)"], data["v(code5)"])
-    figures, _, _ = loop.analyse(args, data, rises, step_edge)
+    lock["v(code5)"] = np.where(flip, VDD - lock["v(code5)"], lock["v(code5)"])
+    figures, _, _ = loop.analyse_pair(args, lock, step, rises, step_edge)
     assert figures["tdc_unclean_codes"] == 1
 
 
 def test_missing_tdc_output_fails():
     args = arguments()
-    data, rises, step_edge = table(args)
-    del data["v(lap16_3)"]
-    with pytest.raises((KeyError, ValueError, SystemExit)):
-        loop.analyse(args, data, rises, step_edge)
+    for index in (0, 1):
+        pair = list(decks(args))
+        del pair[index]["v(lap16_3)"]
+        with pytest.raises((KeyError, ValueError, SystemExit)):
+            loop.analyse_pair(args, *pair)
 
 
 def test_report_keeps_the_tdc_record(tmp_path, capsys):
     args = arguments()
-    data, rises, step_edge = table(args)
-    loop.report(args, data, rises, step_edge, tmp_path)
+    lock, step, rises, step_edge = decks(args)
+    figures, phases, samples = loop.analyse_pair(args, lock, step, rises, step_edge)
+    loop.report(args, figures, phases, samples, tmp_path)
     record = np.loadtxt(tmp_path / "tdc.txt")
-    assert record.shape == (15, 7)
-    assert np.ptp(record[:, 3]) == pytest.approx(expected_tdc_pp(args, data)[0], abs=0.01)
+    assert record.shape == (12, 7)
+    assert np.ptp(record[:, 3]) == pytest.approx(expected_tdc_pp(args, lock, step)[0], abs=0.01)
     assert all(tdc.half_taps(int(code)) >= 0 for code in record[:, 4])
     assert "tdc_error_pp_taps = " in capsys.readouterr().out
 
