@@ -32,6 +32,11 @@ TICKS = os.sysconf("SC_CLK_TCK")
 # the first edge.
 FIRST_LOCKED_EDGE = 6
 
+# The reset and start synchronisers take two reference cycles while the ring is powered down.
+# Shortening them saves 16 ns of the whole deck, which ngspice steps at its largest time step.
+SYNC_CYCLES = 2
+SYNC_PERIOD = 2e-9
+
 # The sigma-delta alone moves the mean period of a window by up to two word codes in 2*CN, so
 # a correction must shorten the period by more than that.
 CORRECTION_MARGIN_TAPS = 0.125
@@ -78,15 +83,19 @@ def write_corner(args, folder):
 
 
 def reference_edges(args, locked=None, after=None):
-    """Return the rise times of the reference source: 10 ns, then the stepped period.
+    """Return the rise times of the reference source, and the step's edge and period.
 
+    The two cycles that clock the reset and start synchronisers last SYNC_PERIOD, since the
+    ring is still powered down; the period is 10 ns from the ring's release, then stepped.
     locked and after give the reference cycles before and after the step (default: the
     arguments'); with none after, the deck ends at the step's edge.
     """
     locked = args.locked_cycles if locked is None else locked
     after = args.after_cycles if after is None else after
     step_edge = FIRST_LOCKED_EDGE + locked
-    before = args.reference_delay * 1e-9 + REFERENCE_PERIOD * np.arange(step_edge + 1)
+    periods = np.full(step_edge, REFERENCE_PERIOD)
+    periods[:SYNC_CYCLES] = SYNC_PERIOD
+    before = args.reference_delay * 1e-9 + np.concatenate(([0.0], np.cumsum(periods)))
     period = REFERENCE_PERIOD / (1.0 + args.step)
     stepped = before[-1] + period * np.arange(1, after + 1)
     return np.concatenate((before, stepped)), step_edge, period
@@ -277,19 +286,17 @@ def tdc_samples(args, table, after, least=4):
             "lap0": laps0, "lap16": laps16}
 
 
-def count_rises(ref, first, step, clk, clkq, delta, period, end_time):
+def count_rises(ref, first, clk, clkq, delta, period, end_time, phases):
     """Count clk and clkq rises in every reference cycle from ref[first], and the margin.
 
     In lock a clk rise sits next to each reference rise, so each cycle's window starts half an
-    output period after the clock's own locked phase, where no rise is near. The phase comes
-    from the locked cycles ref[first] to ref[step]; windows that end after the run are left out.
+    output period after the clock's own locked phase (phases, in taps), where no rise is near.
+    Windows that end after the run are left out.
     """
     figures = {}
-    before = step - first
 
     def count(rises, name):
-        phase = measure.reference_phase_taps(ref[first:step + 1], rises, delta)[:before].mean()
-        offset = (phase - period / 2) * delta
+        offset = (phases[name] - period / 2) * delta
         windows = ref[first:][ref[first:] + offset <= end_time]
         counts = measure.edges_per_cycle(windows, rises, offset)
         margin = measure.window_margin(windows, rises, offset) / delta
@@ -371,9 +378,10 @@ def analyse_pair(args, lock_table, step_table, step_rises, step_edge):
     """Figures of the lock deck and the step deck that ran side by side.
 
     The lock deck gives every locked figure over its locked cycles. The step deck repeats the
-    start and steps the reference after its first locked cycles; its edges are counted in every
-    cycle, its TDC readings after the lock deck's end are added to the lock deck's, and its
-    period after the step is compared with the lock deck's locked period.
+    start and steps the reference at its first locked edge, or after a few locked cycles. Its
+    edges are counted in every cycle, its TDC readings after the lock deck's end are added to
+    the lock deck's, and its period after the step is compared with the lock deck's locked
+    period.
     """
     ref = waveform.crossings(lock_table["time"], lock_table["v(ref_int)"], args.vdd / 2)
     figures, edges, first = locked_part(args, lock_table, ref[-1])
@@ -381,11 +389,14 @@ def analyse_pair(args, lock_table, step_table, step_rises, step_edge):
     if ref.size - 1 - first < 2:
         raise SystemExit(f"{ref.size - 1 - first} locked cycles in the lock deck")
     delta = figures["delta_ps"] * 1e-12
+    locked = {name: measure.reference_phase_taps(ref[first:-1], edges[name], delta).mean()
+              for name in ("clk", "clkq")}
     print("lock deck:", flush=True)
-    counted = count_rises(ref, first, ref.size - 1, edges["clk"], edges["clkq"], delta,
-                          figures["period_taps"], lock_table["time"][-1])
+    counted = count_rises(ref, first, edges["clk"], edges["clkq"], delta, figures["period_taps"],
+                          lock_table["time"][-1], locked)
 
-    # the step deck
+    # The step deck repeats the lock deck up to its step, so its windows take the lock deck's
+    # locked phases.
     time = step_table["time"]
     step_ref = waveform.crossings(time, step_table["v(ref_int)"], args.vdd / 2)
     step = int(np.argmin(np.abs(step_ref - step_rises[step_edge])))
@@ -396,14 +407,14 @@ def analyse_pair(args, lock_table, step_table, step_rises, step_edge):
     step_first = int(np.searchsorted(step_ref, window))
     after = step_ref.size - 1 - step
     figures["cycles_after_step"] = after
-    if step - step_first < 1 or after < args.correction_cycles:
-        raise SystemExit(f"{step - step_first} locked cycles before the step and {after} after it "
-                         f"in the step deck")
+    if step < step_first or after < args.correction_cycles:
+        raise SystemExit(f"the step deck steps {step - step_first} cycles after its first locked "
+                         f"one and runs {after} cycles after the step")
     step_clk = waveform.crossings(time, step_table["v(clk)"], args.vdd / 2)
     step_clkq = waveform.crossings(time, step_table["v(clkq)"], args.vdd / 2)
     print("step deck:", flush=True)
-    stepped = count_rises(step_ref, step_first, step, step_clk, step_clkq, delta,
-                          figures["period_taps"], time[-1])
+    stepped = count_rises(step_ref, step_first, step_clk, step_clkq, delta, figures["period_taps"],
+                          time[-1], locked)
 
     # both decks' counts, the step's correction and the TDC
     figures["count_cycles"] = counted["count_cycles"] + stepped["count_cycles"]
@@ -430,9 +441,9 @@ def main():
     parser.add_argument("--reference-delay", type=float, default=1.0, help="first edge, ns")
     parser.add_argument("--locked-cycles", type=int, default=4,
                         help="locked reference cycles of the lock deck")
-    parser.add_argument("--step-locked-cycles", type=int, default=1,
+    parser.add_argument("--step-locked-cycles", type=int, default=0,
                         help="locked reference cycles before the step in the step deck")
-    parser.add_argument("--after-cycles", type=int, default=8,
+    parser.add_argument("--after-cycles", type=int, default=7,
                         help="reference cycles after the step")
     parser.add_argument("--step", type=float, default=0.02,
                         help="relative step of the reference frequency")

@@ -20,8 +20,8 @@ WORD = 29.5625
 
 
 def arguments(**changes):
-    values = dict(vdd=VDD, reference_delay=1.0, locked_cycles=4, step_locked_cycles=1,
-                  after_cycles=8, step=0.02, correction_cycles=3, measure_settle_ns=3.0)
+    values = dict(vdd=VDD, reference_delay=1.0, locked_cycles=4, step_locked_cycles=0,
+                  after_cycles=7, step=0.02, correction_cycles=3, measure_settle_ns=3.0)
     values.update(changes)
     return argparse.Namespace(**values)
 
@@ -152,7 +152,7 @@ def test_locked_run_known_answers():
     figures, phases, _ = analyse(args)
     assert figures["count_ok"] == 1 and figures["count_q_ok"] == 1
     assert figures["locked_cycles_before_step"] == 4
-    assert figures["cycles_after_step"] == 8
+    assert figures["cycles_after_step"] == 7
     assert figures["start_release_to_window_ns"] == pytest.approx(35.0, abs=0.1)
     assert figures["delta_ps"] == pytest.approx(DELTA * 1e12, rel=1e-3)
 
@@ -205,7 +205,7 @@ def test_tdc_error_of_an_ideal_tdc():
     lock, step, rises, step_edge = decks(args)
     figures, _, samples = loop.analyse_pair(args, lock, step, rises, step_edge)
     pp, count = expected_tdc_pp(args, lock, step)
-    assert figures["tdc_error_samples"] == count == 12
+    assert figures["tdc_error_samples"] == count == 10
     assert figures["tdc_error_pp_taps"] == pytest.approx(pp, abs=0.01)
     assert 0.2 < pp <= 0.5
     assert figures["tdc_unclean_codes"] == 0
@@ -217,8 +217,8 @@ def test_tdc_error_of_an_ideal_tdc():
 
 def test_tdc_error_with_readings_off():
     args = arguments()
-    # first sample at reference rise 3, last at 17
-    for off in ({8: 2.0}, {8: -2.0}, {3: 1.0, 14: -1.5}, {3: -1.5, 14: 1.0}, {12: 2.0}):
+    # samples at reference rises 3 to 9 of the lock deck and 10 to 12 of the step deck
+    for off in ({8: 2.0}, {8: -2.0}, {3: 1.0, 12: -1.5}, {3: -1.5, 12: 1.0}, {11: 2.0}):
         lock, step, rises, step_edge = decks(args, tdc_off=off)
         figures, _, _ = loop.analyse_pair(args, lock, step, rises, step_edge)
         pp, _ = expected_tdc_pp(args, lock, step, off)
@@ -252,7 +252,7 @@ def test_report_keeps_the_tdc_record(tmp_path, capsys):
     figures, phases, samples = loop.analyse_pair(args, lock, step, rises, step_edge)
     loop.report(args, figures, phases, samples, tmp_path)
     record = np.loadtxt(tmp_path / "tdc.txt")
-    assert record.shape == (12, 7)
+    assert record.shape == (10, 7)
     assert np.ptp(record[:, 3]) == pytest.approx(expected_tdc_pp(args, lock, step)[0], abs=0.01)
     assert all(tdc.half_taps(int(code)) >= 0 for code in record[:, 4])
     assert "tdc_error_pp_taps = " in capsys.readouterr().out
