@@ -129,10 +129,12 @@ class Loop:
     steps as wanted). edge_delay is the delay in taps from the selected tap to the clk_core
     edge at the logic's flops. update_edges is the number of clk_core edges from taking the
     sample to updating the filter (2 in the RTL), which sets the latency in steps of one
-    output period: 2.83 reference cycles in lock with 2, one third more or less per edge.
+    output period: 3.17 reference cycles in lock with 2, one third more or less per edge.
     The logic retimes the increments, so every path loads each one a whole output period after
-    its first edge following the clk_core edge that decided it. tdc maps a ring position to
-    the TDC's reading in half taps (default: the ideal TDC).
+    its first edge following the clk_core edge that decided it. Each path's target register
+    runs one edge ahead of the edge it makes, so the word loaded at edge k sets the period
+    from edge k + 2 to edge k + 3. tdc maps a ring position to the TDC's reading in half taps
+    (default: the ideal TDC).
     """
 
     def __init__(self, taps_per_cycle, preset, cfg_n, start_position=0.0, edge_delay=3.0,
@@ -168,6 +170,9 @@ class Loop:
         while b // FRACTION - 7 < run_position:
             b += TARGET_MODULUS
         self.target = {name: b + (value - target_b) for name, value in targets.items()}
+
+        # the start pulse after run adds the start word to every target register
+        self.ahead = {name: value + 2 * self.preset for name, value in self.target.items()}
         self.word_register = {name: 2 * self.preset for name in targets}
 
     # state of the output domain before its first edge
@@ -187,6 +192,7 @@ class Loop:
         self.residue = 0
         self.word_now = self.preset
         self.word_next = self.preset
+        self.word_after = self.preset
         self.word_later = self.preset
         self.out = {name: 2 * self.preset for name in ("b", "a", "qb", "qa")}
         self.retimed = dict(self.out)
@@ -244,7 +250,8 @@ class Loop:
             "qb": (2 * self.word_later + h_new - h_next) % TARGET_MODULUS,
             "qa": (self.word_later + word_new + h_new - h_next) % TARGET_MODULUS,
         }
-        self.word_now, self.word_next, self.word_later = self.word_next, self.word_later, word_new
+        self.word_now, self.word_next = self.word_next, self.word_after
+        self.word_after, self.word_later = self.word_later, word_new
 
     def run(self, periods):
         """Simulate the given number of output periods after run rises."""
@@ -261,35 +268,39 @@ class Loop:
             # Flying adder path B, word register before the logic's edge. B's retimed word was
             # decided two edges ago.
             run.edge.append(b)
-            run.word.append(self.word_register["b"] // 2)
-            self.target["b"] += self.word_register["b"]
+            run.word.append((self.ahead["b"] - b) // 2)
+            self.advance("b")
             self.word_register["b"] = 2 * self.preset if self.first else self.retimed["b"]
 
             self.edge(position, run)
 
             # paths A, QB and QA fire later in the same period, on words decided one edge ago
             for name in ("a", "qb", "qa"):
-                self.target[name] += self.word_register[name]
+                self.advance(name)
                 self.word_register[name] = self.retimed[name]
             self.check_offsets()
 
-        # the first word from a new control value starts four periods after the update
+        # the first word from a new control value starts five periods after the update
         for k, u in zip(run.sample_cycle, run.update_edge):
-            if u + 4 < len(run.edge):
-                start = run.edge[u + 4] // FRACTION
+            if u + 5 < len(run.edge):
+                start = run.edge[u + 5] // FRACTION
                 run.latency.append((start - self.ring.rising[k]) / self.ring.taps[k])
         return run.finish()
 
+    def advance(self, name):
+        self.target[name] = self.ahead[name]
+        self.ahead[name] += self.word_register[name]
+
     def check_offsets(self):
-        """Every path must keep its offset from path B's target exactly."""
-        b = self.target["b"]
-        word = self.word_register["b"] // 2
-        h = quarter(word)
-        expected = {"a": word, "qb": h, "qa": word + h}
-        for name, offset in expected.items():
-            if self.target[name] - b != offset:
-                raise AssertionError(f"path {name} is {self.target[name] - b} sixteenths after B, "
-                                     f"expected {offset}")
+        """Every path must keep its offset from path B's next two targets exactly."""
+        words = ((self.ahead["b"] - self.target["b"]) // 2, self.word_register["b"] // 2)
+        for targets, word in zip((self.target, self.ahead), words):
+            h = quarter(word)
+            expected = {"a": word, "qb": h, "qa": word + h}
+            for name, offset in expected.items():
+                if targets[name] - targets["b"] != offset:
+                    raise AssertionError(f"path {name} is {targets[name] - targets['b']} "
+                                         f"sixteenths after B, expected {offset}")
 
 
 def ring_cycles(taps, cycles, drift=0.0, step=0.0, step_cycle=None):

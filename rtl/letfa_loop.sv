@@ -71,7 +71,7 @@ module letfa_loop (
   logic signed [11:0] residue;
   logic signed [17:0] drift;
   logic [10:0] base;
-  logic [10:0] word_now, word_next, word_later;
+  logic [10:0] word_now, word_next, word_after, word_later;
   logic [11:0] out_b, out_a, out_qb, out_qa;
   logic [5:0]  good_count;
   logic [2:0]  large_count;
@@ -171,6 +171,7 @@ module letfa_loop (
       base <= '0;
       word_now <= '0;
       word_next <= '0;
+      word_after <= '0;
       word_later <= '0;
       out_b <= '0;
       out_a <= '0;
@@ -201,6 +202,7 @@ module letfa_loop (
         residue <= '0;
         word_now <= start_word;
         word_next <= start_word;
+        word_after <= start_word;
         word_later <= start_word;
         out_b <= {start_word, 1'b0};
         out_a <= {start_word, 1'b0};
@@ -255,10 +257,12 @@ module letfa_loop (
         end
 
         // Decide the word two periods ahead. The retiming below applies it one period later
-        // still, so the accumulator counts it three periods on.
+        // and the path's target register, which runs an edge ahead, one more, so the
+        // accumulator counts it four periods on.
         residue <= residue_next[11:0];
         word_now <= word_next;
-        word_next <= word_later;
+        word_next <= word_after;
+        word_after <= word_later;
         word_later <= word_new;
         out_b <= {word_new, 1'b0};
         out_a <= {1'b0, word_later} + {1'b0, word_new};

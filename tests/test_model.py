@@ -125,9 +125,9 @@ def test_drift_leaves_static_error():
 def test_latency_in_lock():
     run = model.simulate(182.0, cycles=300, start_position=41.6)
     latency = model.latency_cycles(run)[-100:]
-    # two periods to decide the word and one more for the retiming
-    assert np.all((latency >= 2.33) & (latency <= 3.0))
-    assert abs(latency.mean() - 2.83) < 0.05
+    # two periods to decide the word, one for the retiming and one for the target running ahead
+    assert np.all((latency >= 2.67) & (latency <= 3.33))
+    assert abs(latency.mean() - 3.17) < 0.05
     assert run.hold_margin.min() > 10
 
 

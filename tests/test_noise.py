@@ -175,14 +175,19 @@ def test_boundary_offsets_place_each_flop():
 
 
 def test_tdc_wander_halves_with_half_taps():
-    # whole-tap boundaries (half-tap flops read like their neighbours) double the wander
-    taps, delta = 182.27, 70e-12
-    half = noise.tdc_wander(taps, delta, cycles=3000)
+    # Whole-tap boundaries (half-tap flops read like their neighbours) double the worst wander
+    # over the fraction of N, which lies near whole and half N. At one fraction the ratio swings
+    # with the loop gain.
+    delta = 70e-12
     whole_offsets = np.zeros(64)
     whole_offsets[1::2] = -0.5
-    whole = noise.tdc_wander(taps, delta, cycles=3000, tdc_reading=noise.MeasuredTdc(whole_offsets))
-    low = noise.periodogram_rms(half["frequency"], half["density"], 1e4, 50e6)
-    high = noise.periodogram_rms(whole["frequency"], whole["density"], 1e4, 50e6)
+    low = high = 0.0
+    for taps in (182.003, 182.01, 182.497, 182.27):
+        half = noise.tdc_wander(taps, delta, cycles=3000)
+        whole = noise.tdc_wander(taps, delta, cycles=3000,
+                                 tdc_reading=noise.MeasuredTdc(whole_offsets))
+        low = max(low, noise.periodogram_rms(half["frequency"], half["density"], 1e4, 50e6))
+        high = max(high, noise.periodogram_rms(whole["frequency"], whole["density"], 1e4, 50e6))
     assert high > 1.5 * low
     # the fraction pattern and the sigma-delta stay within a tap and an eighth
     assert delta / 2 < half["dj_pp_s"] <= (1 + 2 / 16) * delta + 1e-15

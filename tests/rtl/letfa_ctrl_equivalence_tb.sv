@@ -81,14 +81,16 @@ module letfa_ctrl_equivalence_tb;
     lap16 = gray($rtoi($floor((p - 16.0) / 32.0)) % 64);
   end
 
-  // flying adder around the new logic
-  reg [11:0] target_b, target_a, target_qb, target_qa;
-  reg [11:0] word_b, word_a, word_qb, word_qa;
+  // Flying adder around the new logic. The target registers run one edge ahead of the next
+  // targets, and the start pulse on the second lap tap 0 after run adds the start word.
+  reg [11:0] target_b, target_a, next_b, next_a;
+  reg [11:0] word_b, word_a;
   longint absolute_b, absolute_a;
 
   always @(posedge ldclk) begin
     target_b = (run ? target_b : 12'd0) + word_b;
     target_a = (run ? target_a : 12'd0) + word_a;
+    {next_b, next_a} = {target_b, target_a};
     word_b = inc_b;
     word_a = inc_a;
   end
@@ -109,20 +111,27 @@ module letfa_ctrl_equivalence_tb;
     wait (run === 1'b1);
     run_position = position($realtime);
     base = 4096 * longint'($floor(run_position * 16.0 / 4096.0));
-    absolute_b = base + target_b;
+    absolute_b = base + next_b;
     while ((absolute_b >>> 4) - 7 < run_position) absolute_b = absolute_b + 4096;
-    absolute_a = absolute_b + ((target_a - target_b) & 12'hFFF);
+    absolute_a = absolute_b + ((next_a - next_b) & 12'hFFF);
+    wait_tap(16 * (32 * longint'($floor(run_position / 32.0)) + 64));
+    target_b = target_b + word_b;
+    target_a = target_a + word_a;
+    word_b = inc_b;
+    word_a = inc_a;
     fork
       forever begin
         wait_tap(absolute_b);
-        absolute_b = absolute_b + word_b;
+        absolute_b = absolute_b + ((target_b - next_b) & 12'hFFF);
+        next_b = target_b;
         target_b = target_b + word_b;
         word_b = inc_b;
         #(edge_delay * tap_time) clk_core = 1'b1;
       end
       forever begin
         wait_tap(absolute_a);
-        absolute_a = absolute_a + word_a;
+        absolute_a = absolute_a + ((target_a - next_a) & 12'hFFF);
+        next_a = target_a;
         target_a = target_a + word_a;
         word_a = inc_a;
         #(edge_delay * tap_time) clk_core = 1'b0;

@@ -83,8 +83,10 @@ module letfa_ctrl_tb;
     lap16 = gray($rtoi($floor((p - 16.0) / 32.0)) % 64);
   end
 
-  // flying adder registers
+  // Flying adder registers. The target registers run one edge ahead of the next targets,
+  // which the sub-paths hold.
   reg [11:0] target_b, target_a, target_qb, target_qa;
+  reg [11:0] next_b, next_a, next_qb, next_qa;
   reg [11:0] word_b, word_a, word_qb, word_qa;
   longint absolute_b, absolute_a, absolute_qb, absolute_qa;
   integer period_count = 0;
@@ -95,11 +97,43 @@ module letfa_ctrl_tb;
     target_a = (run ? target_a : 12'd0) + word_a;
     target_qb = (run ? target_qb : 12'd0) + word_qb;
     target_qa = (run ? target_qa : 12'd0) + word_qa;
+    {next_b, next_a, next_qb, next_qa} = {target_b, target_a, target_qb, target_qa};
     word_b = inc_b;
     word_a = inc_a;
     word_qb = inc_qb;
     word_qa = inc_qa;
   end
+
+  // start pulse of the flying adder on the second lap tap 0 after run
+  task automatic start_pulse(input real run_position);
+    longint pulse;
+    pulse = 32 * longint'($floor(run_position / 32.0)) + 64;
+    if (pulse >= (absolute_b >>> 4)) begin
+      $display("FAIL start pulse at tap %0d, not before the first B target at tap %0d", pulse,
+               absolute_b >>> 4);
+      $fatal(1);
+    end
+    #(time_of(pulse) - $realtime);
+    if ({inc_b, inc_a, inc_qb, inc_qa} !== {4{cfg_word, 1'b0}}) begin
+      $display("FAIL increments %0d %0d %0d %0d at the start pulse, start word %0d", inc_b, inc_a,
+               inc_qb, inc_qa, {cfg_word, 1'b0});
+      $fatal(1);
+    end
+    target_b = target_b + word_b;
+    target_a = target_a + word_a;
+    target_qb = target_qb + word_qb;
+    target_qa = target_qa + word_qa;
+    word_b = inc_b;
+    word_a = inc_a;
+    word_qb = inc_qb;
+    word_qa = inc_qa;
+  endtask
+
+  // offset of a path's next two targets from B's
+  function automatic bit offset_wrong(input [11:0] next, input [11:0] target, input [11:0] early,
+                                      input [11:0] late);
+    return next - next_b !== early || target - target_b !== late;
+  endfunction
 
   // wait until a tap rises
   task automatic wait_tap(input longint target);
@@ -119,56 +153,74 @@ module letfa_ctrl_tb;
     wait (run === 1'b1);
     run_position = position($realtime);
     base = 4096 * longint'($floor(run_position * 16.0 / 4096.0));
-    absolute_b = base + target_b;
+    absolute_b = base + next_b;
     while ((absolute_b >>> 4) - 7 < run_position) absolute_b = absolute_b + 4096;
-    absolute_a = absolute_b + ((target_a - target_b) & 12'hFFF);
-    absolute_qb = absolute_b + ((target_qb - target_b) & 12'hFFF);
-    absolute_qa = absolute_b + ((target_qa - target_b) & 12'hFFF);
+    absolute_a = absolute_b + ((next_a - next_b) & 12'hFFF);
+    absolute_qb = absolute_b + ((next_qb - next_b) & 12'hFFF);
+    absolute_qa = absolute_b + ((next_qa - next_b) & 12'hFFF);
+    start_pulse(run_position);
     fork
       forever begin
+        reg [11:0] period;
         wait_tap(absolute_b);
-        if (period_count < periods && word_b[11:1] !== expected[period_count]) begin
+        period = target_b - next_b;
+        if (period_count < periods && period[11:1] !== expected[period_count]) begin
           errors = errors + 1;
           if (errors <= 10)
-            $display("FAIL period %0d word %0d, model %0d", period_count, word_b[11:1],
+            $display("FAIL period %0d word %0d, model %0d", period_count, period[11:1],
                      expected[period_count]);
         end
         period_count = period_count + 1;
-        absolute_b = absolute_b + word_b;
+        absolute_b = absolute_b + period;
+        next_b = target_b;
         target_b = target_b + word_b;
         word_b = inc_b;
         #(edge_delay * tap_time) clk_core = 1'b1;
       end
       forever begin
+        reg [11:0] period;
         wait_tap(absolute_a);
-        absolute_a = absolute_a + word_a;
+        absolute_a = absolute_a + ((target_a - next_a) & 12'hFFF);
+        next_a = target_a;
         target_a = target_a + word_a;
         word_a = inc_a;
-        if (target_a - target_b !== {1'b0, word_b[11:1]}) begin
+        period = target_b - next_b;
+        if (offset_wrong(next_a, target_a, {1'b0, period[11:1]}, {1'b0, word_b[11:1]})) begin
           errors = errors + 1;
-          $display("FAIL path A %0d after B, word %0d", target_a - target_b, word_b[11:1]);
+          $display("FAIL path A %0d and %0d after B, words %0d and %0d", next_a - next_b,
+                   target_a - target_b, period[11:1], word_b[11:1]);
         end
         #(edge_delay * tap_time) clk_core = 1'b0;
       end
       forever begin
+        reg [11:0] period;
         wait_tap(absolute_qb);
-        absolute_qb = absolute_qb + word_qb;
+        absolute_qb = absolute_qb + ((target_qb - next_qb) & 12'hFFF);
+        next_qb = target_qb;
         target_qb = target_qb + word_qb;
         word_qb = inc_qb;
-        if (target_qb - target_b !== {1'b0, quarter(word_b[11:1])}) begin
+        period = target_b - next_b;
+        if (offset_wrong(next_qb, target_qb, {1'b0, quarter(period[11:1])},
+                         {1'b0, quarter(word_b[11:1])})) begin
           errors = errors + 1;
-          $display("FAIL path QB %0d after B, word %0d", target_qb - target_b, word_b[11:1]);
+          $display("FAIL path QB %0d and %0d after B, words %0d and %0d", next_qb - next_b,
+                   target_qb - target_b, period[11:1], word_b[11:1]);
         end
         #(edge_delay * tap_time) clkq_core = 1'b1;
       end
       forever begin
+        reg [11:0] period;
         wait_tap(absolute_qa);
-        absolute_qa = absolute_qa + word_qa;
+        absolute_qa = absolute_qa + ((target_qa - next_qa) & 12'hFFF);
+        next_qa = target_qa;
         target_qa = target_qa + word_qa;
         word_qa = inc_qa;
-        if (target_qa - target_b !== {1'b0, word_b[11:1]} + {1'b0, quarter(word_b[11:1])}) begin
+        period = target_b - next_b;
+        if (offset_wrong(next_qa, target_qa, {1'b0, period[11:1]} + {1'b0, quarter(period[11:1])},
+                         {1'b0, word_b[11:1]} + {1'b0, quarter(word_b[11:1])})) begin
           errors = errors + 1;
-          $display("FAIL path QA %0d after B, word %0d", target_qa - target_b, word_b[11:1]);
+          $display("FAIL path QA %0d and %0d after B, words %0d and %0d", next_qa - next_b,
+                   target_qa - target_b, period[11:1], word_b[11:1]);
         end
         #(edge_delay * tap_time) clkq_core = 1'b0;
       end

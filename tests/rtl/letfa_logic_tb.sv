@@ -125,8 +125,10 @@ module letfa_logic_tb;
     end
   end
 
-  // flying adder registers, loaded by ldclk while run is low
+  // Flying adder registers, loaded by ldclk while run is low. The target registers run one
+  // edge ahead of the next targets, which the sub-paths hold.
   reg [11:0] target_b, target_a, target_qb, target_qa;
+  reg [11:0] next_b, next_a, next_qb, next_qa;
   reg [11:0] word_b, word_a, word_qb, word_qa;
   longint absolute_b, absolute_a, absolute_qb, absolute_qa;
   integer offset_errors = 0;
@@ -136,11 +138,34 @@ module letfa_logic_tb;
     target_a = (run ? target_a : 12'd0) + word_a;
     target_qb = (run ? target_qb : 12'd0) + word_qb;
     target_qa = (run ? target_qa : 12'd0) + word_qa;
+    {next_b, next_a, next_qb, next_qa} = {target_b, target_a, target_qb, target_qa};
     word_b = inc_b;
     word_a = inc_a;
     word_qb = inc_qb;
     word_qa = inc_qa;
   end
+
+  // start pulse of the flying adder, on the second lap tap 0 after run
+  function automatic longint start_pulse_tap(input real run_position);
+    return 32 * longint'($floor(run_position / 32.0)) + 64;
+  endfunction
+
+  task automatic start_pulse();
+    target_b = target_b + word_b;
+    target_a = target_a + word_a;
+    target_qb = target_qb + word_qb;
+    target_qa = target_qa + word_qa;
+    word_b = inc_b;
+    word_a = inc_a;
+    word_qb = inc_qb;
+    word_qa = inc_qa;
+  endtask
+
+  // offset of a path's next two targets from B's
+  function automatic bit offset_wrong(input [11:0] next, input [11:0] target, input [11:0] early,
+                                      input [11:0] late);
+    return next - next_b !== early || target - target_b !== late;
+  endfunction
 
   // Wait until the ring reaches a target in steps of at most 0.5 ns, so that a step of the
   // ring's rate is followed. Return 0 when run falls first.
@@ -187,25 +212,37 @@ module letfa_logic_tb;
 
   always begin : flying_adder
     real run_position;
-    longint base;
+    longint base, pulse;
+    bit pulsed;
     wait (run === 1'b1);
     run_position = position($realtime);
     base = 4096 * longint'($floor(run_position * 16.0 / 4096.0));
-    absolute_b = base + target_b;
+    absolute_b = base + next_b;
     while ((absolute_b >>> 4) - 7 < run_position) absolute_b = absolute_b + 4096;
-    absolute_a = absolute_b + ((target_a - target_b) & 12'hFFF);
-    absolute_qb = absolute_b + ((target_qb - target_b) & 12'hFFF);
-    absolute_qa = absolute_b + ((target_qa - target_b) & 12'hFFF);
+    absolute_a = absolute_b + ((next_a - next_b) & 12'hFFF);
+    absolute_qb = absolute_b + ((next_qb - next_b) & 12'hFFF);
+    absolute_qa = absolute_b + ((next_qa - next_b) & 12'hFFF);
+    pulse = start_pulse_tap(run_position);
+    if (pulse >= (absolute_b >>> 4)) begin
+      failures = failures + 1;
+      $display("FAIL %s: start pulse at tap %0d, not before the first B target at tap %0d",
+               case_name, pulse, absolute_b >>> 4);
+    end else begin
+      wait_tap(pulse << 4, pulsed);
+    end
+    start_pulse();
     fork
       begin : path_b
         bit reached;
+        reg [11:0] period;
         forever begin
           wait_tap(absolute_b, reached);
           if (!reached) disable path_b;
+          period = target_b - next_b;
           b_edges = b_edges + 1;
           if (cycle < 8192) begin
-            if (cycle != b_cycle || b_word_low[cycle] > word_b[11:1]) b_word_low[cycle] = word_b[11:1];
-            if (cycle != b_cycle || b_word_high[cycle] < word_b[11:1]) b_word_high[cycle] = word_b[11:1];
+            if (cycle != b_cycle || b_word_low[cycle] > period[11:1]) b_word_low[cycle] = period[11:1];
+            if (cycle != b_cycle || b_word_high[cycle] < period[11:1]) b_word_high[cycle] = period[11:1];
           end
           if (cycle != b_cycle && cycle < 8192) begin
             b_cycle = cycle;
@@ -213,7 +250,8 @@ module letfa_logic_tb;
             b_position[cycle] = real'(absolute_b) / 16.0;
             b_count[cycle] = b_edges;
           end
-          absolute_b = absolute_b + word_b;
+          absolute_b = absolute_b + period;
+          next_b = target_b;
           target_b = target_b + word_b;
           word_b = inc_b;
           #(edge_delay * 10.0 / taps) if (run) clk_core = 1'b1;
@@ -221,25 +259,33 @@ module letfa_logic_tb;
       end
       begin : path_a
         bit reached;
+        reg [11:0] period;
         forever begin
           wait_tap(absolute_a, reached);
           if (!reached) disable path_a;
-          absolute_a = absolute_a + word_a;
+          absolute_a = absolute_a + ((target_a - next_a) & 12'hFFF);
+          next_a = target_a;
           target_a = target_a + word_a;
           word_a = inc_a;
-          if (target_a - target_b !== {1'b0, word_b[11:1]}) offset_errors = offset_errors + 1;
+          period = target_b - next_b;
+          if (offset_wrong(next_a, target_a, {1'b0, period[11:1]}, {1'b0, word_b[11:1]}))
+            offset_errors = offset_errors + 1;
           #(edge_delay * 10.0 / taps) clk_core = 1'b0;
         end
       end
       begin : path_qb
         bit reached;
+        reg [11:0] period;
         forever begin
           wait_tap(absolute_qb, reached);
           if (!reached) disable path_qb;
-          absolute_qb = absolute_qb + word_qb;
+          absolute_qb = absolute_qb + ((target_qb - next_qb) & 12'hFFF);
+          next_qb = target_qb;
           target_qb = target_qb + word_qb;
           word_qb = inc_qb;
-          if (target_qb - target_b !== {1'b0, quarter(word_b[11:1])})
+          period = target_b - next_b;
+          if (offset_wrong(next_qb, target_qb, {1'b0, quarter(period[11:1])},
+                           {1'b0, quarter(word_b[11:1])}))
             offset_errors = offset_errors + 1;
         end
       end
@@ -248,7 +294,8 @@ module letfa_logic_tb;
         forever begin
           wait_tap(absolute_qa, reached);
           if (!reached) disable path_qa;
-          absolute_qa = absolute_qa + word_qa;
+          absolute_qa = absolute_qa + ((target_qa - next_qa) & 12'hFFF);
+          next_qa = target_qa;
           target_qa = target_qa + word_qa;
           word_qa = inc_qa;
         end
