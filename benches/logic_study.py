@@ -57,12 +57,14 @@ def peaking_with_drift(drift_gain, latency, kp=model.KP, ki=model.KI, reference=
 
 
 def main():
-    print("z-domain peaking with the drift integrator, Kp = 5/256, Ki = 1/4096", flush=True)
+    latencies = (2.83, 3.0, 3.17, 3.33)
+    print(f"z-domain peaking with the drift integrator, Kp = {model.KP * 4096:.0f}/4096, "
+          f"Ki = 1/4096", flush=True)
     for gain, name in ((0.0, "none"), (1 / 128, "1/128"), (3 / 256, "3/256"), (1 / 64, "1/64")):
-        values = [peaking_with_drift(gain, latency) for latency in (2.0, 2.5, 2.83, 3.0)]
+        values = [peaking_with_drift(gain, latency) for latency in latencies]
         print(f"drift gain {name} of Ki: peaking " + ", ".join(f"{v:.2f}" for v in values)
-              + " dB at latencies 2.0, 2.5, 2.83, 3.0 cycles")
-    print(f"peaking_db_drift_3_256 = {max(peaking_with_drift(3 / 256, l) for l in (2.0, 2.5, 2.83, 3.0)):.3f}")
+              + " dB at latencies " + ", ".join(f"{v}" for v in latencies) + " cycles")
+    print(f"peaking_db_drift_3_256 = {max(peaking_with_drift(3 / 256, l) for l in latencies):.3f}")
 
     worst = 0
     print(f"2% ring step at cycle 300 of 900, N from 100.37 to 340.37; time-out {TIMEOUT} samples",

@@ -12,7 +12,7 @@ TARGET_MODULUS = 4096
 POSITION_MODULUS = 32768
 STEP_MODULUS = 32768
 START_DELAY = 3
-KP = 5 * 2.0**-8
+KP = 67 * 2.0**-12
 KI = 2.0**-12
 LOCK_TOLERANCE = 2.0
 LOCK_HOLD = 32
@@ -204,7 +204,8 @@ class Loop:
         step = signed(position - self.position_previous - sample_sum, STEP_MODULUS)
         phase = wrap_phase(self.phase + step, wrap_word)
         integral = min(max(self.integral + phase, self.low << 12), self.high << 12)
-        control = min(max((integral >> 4) + 5 * phase, self.low << 8), self.high << 8)
+        proportional = round(KP * 2**12) * phase
+        control = min(max((integral + proportional) >> 4, self.low << 8), self.high << 8)
         return position, phase, integral, control
 
     def edge(self, position, run):

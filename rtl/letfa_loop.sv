@@ -31,11 +31,15 @@ module letfa_loop (
   localparam int LOSS_SAMPLES = 4;
 
   // Samples out of lock before a restart. The bit-true model's 2% step stays out of lock for
-  // at most 294 samples over N from 100 to 340, a cold start for 57 with an exact preset.
+  // at most 306 samples over N from 100 to 340, a cold start for 57 with an exact preset.
   localparam int TIMEOUT = 512;
 
-  // Drift integrator gain, 3/256 of Ki. The z-domain peaking is 1.27 dB at most for latencies
-  // of 2.0 to 3.0 reference cycles, and 1.57 dB at 1/64 of Ki.
+  // Proportional gain, 67/4096, for a 3.0 MHz bandwidth at the 3.17 reference cycles of
+  // latency that the bit-true model measures
+  localparam logic signed [25:0] PROPORTIONAL_GAIN = 26'sd67;
+
+  // Drift integrator gain, 3/256 of Ki. The z-domain peaking is 1.65 dB at most for latencies
+  // of 2.83 to 3.33 reference cycles, and 1.37 dB at 1/128 of Ki.
   localparam logic signed [19:0] DRIFT_GAIN = 20'sd3;
   localparam int DRIFT_SHIFT = 8;
 
@@ -119,7 +123,7 @@ module letfa_loop (
                        : integral_sum > integral_high ? integral_high : integral_sum;
   assign control_low = signed'({7'd0, word_low, 8'd0});
   assign control_high = signed'({7'd0, word_high, 8'd0});
-  assign control_sum = (integral_next >>> 4) + 26'(phase_wrapped) * 26'sd5;
+  assign control_sum = (integral_next + 26'(phase_wrapped) * PROPORTIONAL_GAIN) >>> 4;
   assign control_next = control_sum < control_low ? control_low
                       : control_sum > control_high ? control_high : control_sum;
   assign clamped = control_sum < control_low || control_sum > control_high;

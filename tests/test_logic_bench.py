@@ -65,14 +65,14 @@ def test_unlocked_run_rejects_bad_input(bad):
 
 
 def test_peaking_without_drift_matches_the_model():
-    _, expected = model.bandwidth_and_peaking(latency=2.83)
-    assert abs(study.peaking_with_drift(0.0, 2.83) - expected) < 0.02
+    _, expected = model.bandwidth_and_peaking(latency=3.17)
+    assert abs(study.peaking_with_drift(0.0, 3.17) - expected) < 0.02
 
 
 def test_peaking_grows_with_the_drift_gain():
-    low = study.peaking_with_drift(1 / 128, 2.83)
-    high = study.peaking_with_drift(1 / 32, 2.83)
-    assert 0.9 < low < 1.2
+    low = study.peaking_with_drift(1 / 128, 3.17)
+    high = study.peaking_with_drift(1 / 32, 3.17)
+    assert 1.2 < low < 1.5
     assert high > low + 1.0
 
 

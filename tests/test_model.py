@@ -150,17 +150,17 @@ def test_first_order_bandwidth_known_answer():
 
 
 def test_loop_bandwidth_and_peaking():
-    bandwidth, peaking = model.bandwidth_and_peaking(latency=2.5)
+    bandwidth, peaking = model.bandwidth_and_peaking(latency=3.17)
     assert 2.1e6 < bandwidth < 3.9e6
-    assert abs(bandwidth - 3.44e6) < 0.05e6
+    assert abs(bandwidth - 3.0e6) < 0.05e6
     assert peaking < 1.5
 
     # more latency, more bandwidth and peaking; a doubled Kp must show
-    longer = model.bandwidth_and_peaking(latency=2.67)
-    shorter = model.bandwidth_and_peaking(latency=2.0)
+    longer = model.bandwidth_and_peaking(latency=3.5)
+    shorter = model.bandwidth_and_peaking(latency=2.83)
     assert shorter[0] < bandwidth < longer[0]
     assert shorter[1] < peaking < longer[1]
-    assert model.bandwidth_and_peaking(kp=2 * model.KP, latency=2.5)[0] > 1.5 * bandwidth
+    assert model.bandwidth_and_peaking(kp=2 * model.KP, latency=3.17)[0] > 1.5 * bandwidth
 
 
 @pytest.mark.parametrize("arguments", [
