@@ -113,6 +113,8 @@ module letfa_ctrl_tb;
                absolute_b >>> 4);
       $fatal(1);
     end
+    $display("start pulse at tap %0d, %0.2f taps after run and %0d taps before the first B target",
+             pulse, pulse - run_position, (absolute_b >>> 4) - pulse);
     #(time_of(pulse) - $realtime);
     if ({inc_b, inc_a, inc_qb, inc_qa} !== {4{cfg_word, 1'b0}}) begin
       $display("FAIL increments %0d %0d %0d %0d at the start pulse, start word %0d", inc_b, inc_a,
