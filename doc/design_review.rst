@@ -678,3 +678,106 @@ split of each path into two sub-paths and are not built yet.
      - Serious
      - The shared cards, then a CPU table of every bench with the sub-paths.
      - The table comes with M1; this landing's CI time is in the README.
+
+Review of the sub-path flying adder
+-----------------------------------
+
+Splitting each path into two sub-paths (M1) changes the architecture, so the changed flying adder
+went to a reviewer who had only the requirements and a description of the block as it was being
+built. The reviewer stepped a start at tt, slow and fast, a word toggled across a carry, the
+smallest and largest words at slow and fast, and a missed target through small bit-level models,
+with assumed flop and tree delays and no transistor run. Rows R1 to R12 are that reading, with what
+was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - R1
+     - Slow, CN = 15, first B target 4·CN = 60 taps after run: a start pulse made by two
+       synchroniser flops on lap tap 0 may still be high when B's first edge clocks the path, so
+       that edge's register update is lost. Starts are safe only for CN of 18.7 or more at slow.
+     - Critical
+     - The start pulse now comes from flops on lap taps 0 and 16 and ends on lap tap 24, 24 to 56
+       taps after run, so at CN = 15 it ends at least 12 taps before B's first path clock. The
+       sequencer's lead of 4·CN still leaves only about 6 taps for the adder after the pulse at
+       CN = 15, so a fixed lead counted in laps stays to be built (item 2 of the sub-paths work).
+     - The dco and walk benches start 88 taps after run; the start at the smallest word from the
+       sequencer has not run.
+   * - R2
+     - Fast, CN = 64.5: QB's first target lies 290 taps after run and is taken 256 taps early.
+     - Critical
+     - The same fixed lead in laps, with the quadrature pair's first targets one period later if
+       needed. Not built.
+     - Open in signoff/pending (rtl.start_wrap_fast).
+   * - R3
+     - A missed target swaps the sub-path steering in both paths of the pair: at slow and
+       CN = 15 or 19 nothing fires for 256 taps, a phase step that loses lock.
+     - Serious
+     - Steer the reload to the sub-path whose edge gate fired, or restart the pair through run when
+       the toggle has not switched within 2·CN + 16 taps. Not built.
+     - Open in signoff/pending (fa.missed_target).
+   * - R4
+     - With the paths' offsets set once at start, a word change moves A and the quadrature paths by
+       0 or ΔW instead of ΔW/2 and ΔW/4.
+     - Serious, as read
+     - The loop logic already sends each path the increment that keeps A at CN and QB at h after
+       B across a word change (A takes the sum of the two half-period words, QB and QA the change
+       of h); the reviewer had the flying adder alone. The logic keeps this with the extra edge of
+       latency.
+     - The bit-true model checks at every edge of every run that A, QB and QA keep their offsets
+       from B's next two targets exactly, and the RTL matches the model increment for increment
+       (`make logic-test`); both ran with the extra edge of latency.
+   * - R5
+     - inc is captured by four path clocks 0.66 ns apart, so a word changing across a carry may be
+       taken half old and half new.
+     - Serious, as read
+     - The logic retimes the increments so that each path loads a word that has been still for at
+       least half a period (review L4); the reviewer had the flying adder alone.
+     - Word toggled across 15.9375 and 16 at slow in the walk bench.
+   * - R6
+     - The gate window leaves 7 taps of tolerance on the lap tap to gate delay; with two taps of
+       delay the last target of a group opens 1.1 taps inside the low half.
+     - Serious until measured
+     - Measure both margins of every edge at every corner.
+     - Walks at slow, tt and fast on the sub-path netlist.
+   * - R7
+     - The restart state of the arming, begun, replica and seen flops was not given.
+     - Serious, as read
+     - Every one of them, the toggles, the phase flops and the start synchroniser is reset by run
+       in the netlist.
+     - A restart test at slow has not run.
+   * - R8
+     - The hold release leaves 24.1% of its 4.48 ns, under the block's 25% rule.
+     - Minor
+     - Measured in the walks.
+     - Walks as above.
+   * - R9
+     - The fall path's steered clock falls a NOT and an AND after clkb rises, while its phase flop,
+       clocked by clkb, moves one clock to output after it: a race.
+     - Minor
+     - Each phase flop is clocked by the inverse of its own path's register clock, so it moves
+       only after that clock has fallen; both paths fire first with sub-path 0.
+     - In the netlist; walks as above.
+   * - R10
+     - The gate flops on lap taps 0 and 16 sample their own counter on its clock edge, a hold race.
+     - Minor
+     - Kept: the counter's outputs change at least a flop's clock to output and a buffer later,
+       and every walk prints the lap slack.
+     - Walks as above.
+   * - R11
+     - 64 gate flops clocked every lap cost about 0.7 mW at tt and load the lap taps unevenly.
+     - Minor
+     - Group-clocked gate flops (N1), not built; power measured in the loop deck.
+     - Loop deck at tt.
+   * - R12
+     - One more output period of loop latency.
+     - Minor
+     - The logic and the model count each word one period later; the proportional gain is
+       67/4096 for 3.0 MHz at 3.17 reference cycles.
+     - Model bench at tt, slow and fast.
