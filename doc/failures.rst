@@ -765,3 +765,45 @@ hold 38.4 to 42.1 taps after it at tt, so the hold is still set at some clocks. 
 releases earlier only by letting a flop's clock fall before its match has settled, which the walk
 does not catch at word 30.5. The deep replica is kept, and the top of the range waits for the two
 sub-paths a path, which give each target's recurrence twice the time.
+
+Sub-path flying adder failures
+------------------------------
+
+Load pulses closer than the adder at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The open-loop benches gave the two load pulses 1.2 ns apart. At slow the adder settles on
+sum = w 0.9 ns after the first pulse and the predecode's decode takes two gates more, so the
+second pulse clocked sub-path 0's predecode flops while their inputs were still moving. The
+predecode then selected another tap than the tree's transmission gates, the tree output of path
+B's first target stayed high, and the first edge fired 7.7 taps early as soon as its gate opened
+(runs/dco_slow_load_race.txt, traced with the sub-path's rows, columns and copy bits saved). In
+the product the pulses come a reference cycle apart. The benches now space them by 2.4 ns.
+
+Start pulse over the first edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start pulse came from two synchroniser flops on lap tap 0 and ended on the next lap
+tap 16, 48 to 80 taps after run. The review worked a start at slow with CN = 15, whose first B
+target lies 60 taps after run: the pulse could still be high when B's first edge clocked the path,
+and the OR into the path clock would have swallowed that edge. The synchroniser's second flop now
+takes lap tap 16 and the pulse ends on lap tap 24, 24 to 56 taps after run. The sequencer's lead of
+4·CN still leaves little room at the smallest words, and a fixed lead counted in laps is open.
+
+Steered clock race on the fall path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase flops were first clocked by the other path's register clock. Path A's own clock falls a
+NOT and an AND after clkb rises, and its phase flop, clocked by clkb, moved one clock to output
+after it, so the margin against a glitch on a steered clock was a few tens of picoseconds. Each
+phase flop is now clocked by the inverse of its own path's register clock.
+
+Whole deck cost with eight trees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sub-paths the whole loop deck at tt took about 50 s of CPU a simulated ns against 30
+before, 1.7 times, for 1.6 times the flying adder's transistors. The 180 ns deck would have taken
+about 150 minutes against CI's 120. The loop bench now runs a lock deck (start and 4 locked cycles,
+86 ns) and a step deck (start, then the 2% step at the first locked edge and 7 cycles after it)
+side by side, and the two cycles that clock the reset and start synchronisers last 2 ns each while
+the ring is still powered down.
