@@ -379,7 +379,7 @@ def report(table, frame, vdd, codes, counts, edges):
 
     # each word from its first edge
     print("   word  periods  mean_taps  min_taps  max_taps  ideal_taps   f_mhz")
-    frequencies = []
+    frequencies, short = [], []
     index = 0
     for code, count in zip(codes, counts):
         ideal = 2 * code / 16
@@ -391,9 +391,16 @@ def report(table, frame, vdd, codes, counts, edges):
               f"{np.min(taps):8.2f}  {np.max(taps):8.2f}  {ideal:10.3f}  "
               f"{frequency * 1e-6:7.2f}", flush=True)
         if periods.size < count:
+            short.append(code)
             print(f"word {code / 16:.4f}: {periods.size} of {count} periods before the run "
                   f"ended, so the frequency is at most {frequency * 1e-6:.2f} MHz")
         index += count
+
+    # A bound from missing periods can't show the top of the range, and a clock that lost
+    # targets at the largest word is no evidence for its bottom, so the range is left unread.
+    if short:
+        print(f"{len(short)} of {len(codes)} words ran short of their periods: no range figures")
+        return 1
     highest, lowest = range_figures(codes, frequencies)
     print(f"f_max_mhz = {highest:.3f}")
     print(f"f_min_mhz = {lowest:.3f}")
