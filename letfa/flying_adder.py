@@ -15,7 +15,7 @@ LAP = 32
 # Gate flop j is clocked at position 4j and serves targets 4 to 7 taps later.
 GATE_LEAD = 4
 
-# The gate flops stay in reset after the path's own target until a replica of the match has
+# A sub-path's gate flops stay in reset after its own target until a replica of the match has
 # settled, about 38 taps after the target tap at tt (the edge at the tree output, then the
 # toggle, path clock, replica flop and gates, and the release).
 SETTLE_TAPS = 38
@@ -23,6 +23,17 @@ STALE_TAPS = 4
 
 # The other path of a pair must not reach its target this soon after the toggle.
 TOGGLE_TAPS = 8
+
+# The start pulse runs from lap tap 16 to lap tap 24 after the first lap tap 0 that sees run.
+START_BEGIN = 16
+START_END = 24
+
+# The adder settles on the third target from the start pulse before the first edge.
+ADDER_TAPS = 16
+
+# The second sub-path's gate flops are held until the path's first edge has passed the toggle
+# and the begun flop, about 24 taps after its target.
+ARM_TAPS = 24
 
 
 @dataclass(frozen=True)
@@ -40,6 +51,10 @@ class Edge:
     @property
     def lap(self):
         return self.position // LAP
+
+    @property
+    def subpath(self):
+        return self.index % 2
 
 
 def to_code(taps):
@@ -69,17 +84,35 @@ def _gate_clock(code, after):
     return clock, clock + GATE_LEAD + tap % 4
 
 
-def _next_edge(code, previous, run_position):
-    """Return the position of the next edge of a path whose last edge was at `previous`."""
-    if previous is None:
+def start_pulse(run_position):
+    """Return the ring positions where the start pulse begins and ends."""
+    sync = run_position + (-run_position) % LAP
+    return sync + START_BEGIN, sync + START_END
+
+
+def _next_edge(state, run_position):
+    """Return the position of a path's next edge, from the sub-path that holds its target."""
+    edges = state["edges"]
+    n = len(edges)
+    code = state["copies"][n % 2]
+    if n == 0:
         clock, edge = _gate_clock(code, run_position - 1)
         return edge
 
-    # skip a flop that still saw the old target
+    # the second sub-path is armed by the path's first edge
+    if n == 1:
+        clock, edge = _gate_clock(code, edges[0])
+        if clock < edges[0] + ARM_TAPS:
+            raise ValueError(f"target {code:#05x} needs its gate flop {clock - edges[0]} taps after "
+                             f"the first edge, before the second sub-path is armed ({ARM_TAPS} taps)")
+        return edge
+
+    # skip a flop that still saw the sub-path's old target
+    previous = edges[n - 2]
     clock, edge = _gate_clock(code, previous + STALE_TAPS)
     if clock < previous + SETTLE_TAPS:
         raise ValueError(f"target {code:#05x} needs its gate flop {clock - previous} taps after "
-                         f"the previous edge, inside the {SETTLE_TAPS}-tap settling window")
+                         f"its sub-path's previous edge, inside the {SETTLE_TAPS}-tap settling window")
     return edge
 
 
@@ -103,8 +136,11 @@ def predict_edges(tap_times, first_position, run_position, loads, increments, co
 
     tap_times[i] is the rise time of ring position first_position + i (tap = position % 32,
     lap = position // 32). Gate flops clocked at run_position or later see run high. loads[path]
-    holds the codes on inc at the first and second ldclk pulse, and increments[path][n] the code
-    on inc at the path's edge n (a sequence or a function of n). Returns {path: [Edge, ...]}.
+    holds the codes on inc at the first and second ldclk pulse (the first target T0 and the word
+    W = T1 - T0). increments[path][n] is the code on inc at the path's clock n after the loads
+    (a sequence or a function of n): clock 0 is the start pulse, clock n + 1 the path's edge n.
+    The word taken at edge k sets T(k+3) - T(k+2). Sub-path 0 takes the even edges, sub-path 1
+    the odd ones. Returns {path: [Edge, ...]}.
     """
     tap_times = np.asarray(tap_times, dtype=float)
     # Neighbouring taps may cross, but each tap must rise later in every lap.
@@ -120,40 +156,51 @@ def predict_edges(tap_times, first_position, run_position, loads, increments, co
             raise ValueError(f"path {path} needs two load codes")
         for code in loads[path]:
             _check_code(code)
+    _, start_end = start_pulse(run_position)
 
-    # advance each pair
+    # load both sub-paths: the second ldclk pulse, then the start pulse
     edges = {}
     for rise, fall in PAIRS:
         state = {}
         for path in (rise, fall):
-            target, word = loads[path]
-            state[path] = dict(target=target, word=word, previous=None,
-                               stream=_increment_stream(path, increments), n=0)
+            first, word = loads[path]
+            second = (first + word) & MASK
+            stream = _increment_stream(path, increments)
+            start_word = stream(0)
+            _check_code(start_word)
+            state[path] = dict(target=second, word=start_word, copies=[first, second], edges=[],
+                               stream=stream)
+
+        # advance the pair
         order = []
         last_toggle = None
         for k in range(2 * count):
             enabled, other = (rise, fall) if k % 2 == 0 else (fall, rise)
-            here = _next_edge(state[enabled]["target"], state[enabled]["previous"], run_position)
-            there = _next_edge(state[other]["target"], state[other]["previous"], run_position)
+            here = _next_edge(state[enabled], run_position)
+            there = _next_edge(state[other], run_position)
+            s = state[enabled]
+            n = len(s["edges"])
+            if n == 0 and here < start_end + ADDER_TAPS:
+                raise ValueError(f"path {enabled}'s first target is {here - start_end} taps after "
+                                 f"the start pulse ends, the adder needs {ADDER_TAPS}")
             if last_toggle is not None and here < last_toggle + TOGGLE_TAPS:
                 raise ValueError(f"path {enabled} reaches its target {here - last_toggle} taps "
                                  "after the toggle that enables it")
             if there <= here:
                 raise ValueError(f"path {other} reaches its target at {there}, before path "
                                  f"{enabled} at {here}, while it is disabled")
-            s = state[enabled]
             index = here - first_position
             if not 0 <= index < tap_times.size:
                 raise ValueError(f"position {here} is outside the tap times given")
-            order.append(Edge(enabled, s["n"], s["target"], here, float(tap_times[index])))
+            order.append(Edge(enabled, n, s["copies"][n % 2], here, float(tap_times[index])))
 
-            # load target and word
-            increment = s["stream"](s["n"])
-            _check_code(increment)
-            s["target"] = (s["target"] + s["word"]) & MASK
-            s["word"] = increment
-            s["previous"] = here
-            s["n"] += 1
+            # load the target, the firing sub-path's copy and the word
+            total = (s["target"] + s["word"]) & MASK
+            s["target"] = total
+            s["copies"][n % 2] = total
+            s["word"] = s["stream"](n + 1)
+            _check_code(s["word"])
+            s["edges"].append(here)
             last_toggle = here
         edges[rise] = [e for e in order if e.path == rise]
         edges[fall] = [e for e in order if e.path == fall]

@@ -7,9 +7,11 @@ from letfa import flying_adder as fa
 
 DELTA = 55e-12
 RUN = 64
+# two laps for the start pulse and the adder, then 20 taps
+FIRST = RUN + 84
 
 
-def setup(word, start=RUN + 20.0, h=None, periods=20, sequence=None):
+def setup(word, start=FIRST + 0.0, h=None, periods=20, sequence=None):
     if h is None:
         h = np.floor(word * 8 + 0.5) / 16
     offsets = {"b": 0.0, "a": word, "qb": h, "qa": word + h}
@@ -34,7 +36,7 @@ def test_whole_word_gives_exact_period():
     for path in fa.PATHS:
         assert set(np.diff(positions(edges[path]))) == {60}
     assert np.all(positions(edges["a"]) - positions(edges["b"]) == 30)
-    assert edges["b"][0].position == RUN + 20
+    assert edges["b"][0].position == FIRST
 
 
 def test_half_tap_word_alternates():
@@ -86,22 +88,63 @@ def test_toggled_word_keeps_offsets():
     assert set(np.diff(b)) <= {63, 64}
 
 
-def test_word_register_delays_increment_one_edge():
+def test_start_word_and_edge_words_set_later_steps():
+    # The start pulse's word sets T2 - T1, and the word taken at edge k sets T(k+3) - T(k+2).
     loads, increments = setup(30.0)
     increments["b"][0] = fa.to_code(62.0)
+    increments["b"][2] = fa.to_code(58.0)
     times = fa.ring_times(0, 32 * 100, DELTA)
-    edges = fa.predict_edges(times, 0, RUN, loads, increments, 4)
-    steps = np.diff(positions(edges["b"]))
-    assert list(steps) == [60, 62, 60]
+    edges = fa.predict_edges(times, 0, RUN, loads, increments, 6)
+    assert list(np.diff(positions(edges["b"]))) == [60, 62, 60, 58, 60]
 
 
-def test_late_start_loses_a_lap_and_the_order():
-    # Path B's gate flop for a target 2 taps after run is clocked before run, so B waits
-    # 256 taps and A comes first.
-    with pytest.raises(ValueError, match="disabled"):
-        run(30.0, start=RUN + 2.0)
-    edges = run(30.0, start=RUN + 4.0)
-    assert edges["b"][0].position == RUN + 4
+def test_sub_paths_take_the_edges_in_turn():
+    loads, increments = setup(30.25)
+    increments["a"][3] = fa.to_code(61.0)
+    times = fa.ring_times(0, 32 * 200, DELTA)
+    edges = fa.predict_edges(times, 0, RUN, loads, increments, 12)
+    for path in fa.PATHS:
+        assert [e.subpath for e in edges[path]] == [n % 2 for n in range(12)]
+        targets = [e.target for e in edges[path]]
+        steps = [(b - a) % 4096 for a, b in zip(targets, targets[1:])]
+        assert steps[0] == loads[path][1]
+        assert steps[1:] == [increments[path][n] for n in range(len(steps) - 1)]
+        for e in edges[path]:
+            assert e.position % 256 == fa.target_tap(e.target)
+
+
+def test_start_pulse_follows_the_first_lap_tap_0_after_run():
+    assert fa.start_pulse(64) == (80, 88)
+    assert fa.start_pulse(65) == (112, 120)
+    assert fa.start_pulse(95) == (112, 120)
+
+
+def test_first_target_waits_for_the_start_pulse_and_adder():
+    # The pulse ends at position 88 and the adder needs 16 taps more.
+    with pytest.raises(ValueError, match="start pulse"):
+        run(30.0, start=RUN + 39.0)
+    edges = run(30.0, start=RUN + 40.0)
+    assert edges["b"][0].position == RUN + 40
+    with pytest.raises(ValueError, match="start pulse"):
+        loads, increments = setup(30.0, start=RUN + 40.0)
+        fa.predict_edges(fa.ring_times(0, 32 * 100, DELTA), 0, RUN + 1, loads, increments, 4)
+
+
+def test_second_sub_path_needs_its_arming():
+    # T1 is 21 taps after T0 and its flop is clocked 16 taps after T0, before the arming.
+    with pytest.raises(ValueError, match="armed"):
+        run(10.5, start=FIRST + 0.0)
+    edges = run(16.0, start=FIRST + 0.0)
+    assert set(np.diff(positions(edges["b"]))) == {32}
+
+
+def test_sub_path_settling_window():
+    # A short start word leaves S0 38 taps from T0 to T2, and its flop 31 to 34 of them.
+    loads, increments = setup(15.0)
+    increments["b"][0] = fa.to_code(8.0)
+    times = fa.ring_times(0, 32 * 100, DELTA)
+    with pytest.raises(ValueError, match="settling window"):
+        fa.predict_edges(times, 0, RUN, loads, increments, 4)
 
 
 def test_rejects_bad_codes():
@@ -145,10 +188,10 @@ def test_rejects_word_too_small_to_settle():
 
 def test_gate_flop_sits_4_to_7_taps_before_its_target():
     for tap in range(32):
-        loads, increments = setup(30.0, start=RUN + 32 + tap)
+        loads, increments = setup(30.0, start=RUN + 64 + tap)
         times = fa.ring_times(0, 32 * 100, DELTA)
         edge = fa.predict_edges(times, 0, RUN, loads, increments, 1)["b"][0]
-        assert edge.position == RUN + 32 + tap
+        assert edge.position == RUN + 64 + tap
 
 
 def test_gray_to_binary():
@@ -234,12 +277,12 @@ def test_match_times_finds_a_late_edge_and_a_missing_one():
         fa.match_times(measured, expected, 0)
 
 
-def test_gate_hold_sets_the_shortest_period():
-    # The next target's flop must be clocked after the hold ends, 38 taps after the target.
-    with pytest.raises(ValueError, match="settling window"):
-        run(19.5)
-    edges = run(24.0)
-    assert set(np.diff(positions(edges["b"]))) == {48}
+def test_smallest_word_is_set_by_the_arming():
+    # Each sub-path has 4 CN - 7 taps to settle, so at CN 15 the arming of S1 binds first.
+    edges = run(15.0)
+    assert set(np.diff(positions(edges["b"]))) == {30}
+    with pytest.raises(ValueError, match="armed"):
+        run(13.0)
 
 
 # match cone, cause tracing and hold release
@@ -346,7 +389,7 @@ def depth(net, cells, memo=None):
 def test_replica_is_as_deep_as_the_deepest_match():
     from pathlib import Path
     text = (Path(__file__).resolve().parents[1] / "spice" / "letfa_fa_path.spice").read_text()
-    cells = fa.read_cells(text, "letfa_fa_path")
+    cells = fa.read_cells(text, "letfa_fa_sub")
     deepest = max(depth(f"match{j}", cells) for j in range(8))
     assert deepest >= 4
     assert depth("settled", cells) >= deepest
