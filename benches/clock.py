@@ -38,7 +38,8 @@ LOAD_PULSES = (0.4e-9, 1.6e-9)
 WORD_ON = 1.0e-9
 LOAD_WIDTH = 0.3e-9
 RUN_AFTER_LOAD = 0.3e-9
-START_TAPS = 22
+# two laps for the start pulse and the adder, as in the open-loop bench
+START_TAPS = 2 * 32 + 22
 
 
 class Recorder(model.Loop):
@@ -96,10 +97,12 @@ class ClockPlan(dco.Plan):
     def inc_changes(self, path, predicted):
         """Return per-bit (time, level) changes of one path's inc bus."""
         values = [(0.0, 0), (TARGET_ON, self.loads[path][0]), (WORD_ON, self.loads[path][1])]
+        begin, _ = fa.start_pulse(self.run_position)
+        clocks = [self.time(begin)] + [edge.time for edge in predicted[path]]
         previous = LOAD_PULSES[1]
-        for n, edge in enumerate(predicted[path]):
-            values.append(((previous + edge.time) / 2 + 0.2e-9, self.increments[path][n]))
-            previous = edge.time
+        for n, clock in enumerate(clocks):
+            values.append(((previous + clock) / 2 + 0.2e-9, self.increments[path][n]))
+            previous = clock
         return [[(t, (v >> bit) & 1) for t, v in values] for bit in range(fa.WORD_BITS)]
 
 

@@ -27,7 +27,13 @@ FRAME_NS = 10.0
 LOAD_AFTER = (0.8e-9, 2.0e-9)
 WORD_AFTER = 1.4e-9
 RUN_AFTER = 2.6e-9
-START_OFFSET = 22.25
+# Run rises a quarter lap before the lap tap 0 that synchronises the start pulse, clear of the
+# synchroniser's recovery time, so the start pulse comes in the first lap after run.
+RUN_LEAD_TAPS = 8
+# Two laps hold the start pulse (up to 56 taps after run) and the adder's settling on the
+# second target. The 22.25 taps beyond them keep the first target on the tap and gate flop that
+# the walks on one tree a path used.
+START_OFFSET = 2 * 32 + 22.25
 # simulator settings; the tolerance study (benches/tolerance.py) sets others through these
 OPTIONS = os.environ.get("LETFA_OPTIONS", "method=trap klu bypass=1")
 MAX_STEP = os.environ.get("LETFA_MAX_STEP", "16p")
@@ -37,10 +43,13 @@ RUNT_EDGE = 5
 RUNT_AMPS = 2e-3
 RUNT_AFTER = 530e-12
 RUNT_WIDTH = 150e-12
-# smallest window on either side, hold release after the match and lap slack, in taps
+# smallest window on either side, hold release after the match, lap slack and arming of the
+# second sub-path in taps, loop margins in percent of (4 CN - 7) taps
 TIMING_LIMITS = {"window_after_fall_taps_min": 3.0, "window_before_rise_taps_min": 3.0,
                  "hold_after_match_taps_min": 0.0, "lap_slack_tap4_taps_min": 0.0,
-                 "lap_slack_tap20_taps_min": 0.0}
+                 "lap_slack_tap20_taps_min": 0.0, "arm_slack_taps_min": 0.0,
+                 "match_loop_margin_percent_min": 25.0, "tree_loop_margin_percent_min": 25.0}
+SUBPATHS = (0, 1)
 
 # each path's nodes in the two pairs
 PATH = {"b": "xlink.xpath_rise", "a": "xlink.xpath_fall", "qb": "xquad.xpath_rise",
@@ -144,27 +153,41 @@ def pair_of(path):
     return PATH[path].split(".")[0]
 
 
-def node_name(path, net):
-    """Return the deck's name of a net of a path: lap bits and lap taps come from outside."""
+def node_name(path, net, sub=None):
+    """Return the deck's name of a net of a path or of one of its sub-paths.
+
+    Lap bits come from the pair's buffers for each sub-path and lap taps from outside.
+    """
+    if sub is None:
+        return f"{PATH[path]}.{net}"
     if net.startswith("lap"):
-        return f"{pair_of(path)}.{net}"
+        return f"{pair_of(path)}.{net}_s{sub}"
     if net.startswith("lt"):
         return net
-    return f"{PATH[path]}.{net}"
+    return f"{PATH[path]}.xsub{sub}.{net}"
 
 
 def match_cone(netlist):
-    """Return the path's kit cells and the cones of its eight match nets."""
-    cells = fa.read_cells(Path(netlist).read_text(), "letfa_fa_path")
+    """Return a sub-path's kit cells and the cones of its eight match nets."""
+    cells = fa.read_cells(Path(netlist).read_text(), "letfa_fa_sub")
     cones = {j: fa.cone([f"match{j}"], cells) for j in range(8)}
     return cells, cones
 
 
+# nets that settle the tree's selection: the registered predecode and the buffered selects
+TREE_SELECTS = ([f"row{r}" for r in range(4)] + [f"col{c}" for c in range(8)] +
+                [f"xtree.selb{level}" for level in range(5)])
+SUB_NETS = ["gate", "tree", "gateclear", "settled"] + [f"t{i}" for i in range(4, 12)] + TREE_SELECTS
+PATH_NETS = (["pclk", "sclk0", "sclk1", "edgen0", "edgen1", "armed1"] +
+             [f"sum{i}" for i in range(12)])
+
+
 def timing_nodes(path, netlist):
-    """Return the nets that the window, hold and lap checks read on one path."""
+    """Return the nets that the window, hold, lap, loop and adder checks read on one path."""
     _, cones = match_cone(netlist)
-    nets = set().union(*cones.values()) | {"pclk", "gateclear", "gate", "tree"}
-    return [node_name(path, net) for net in sorted(nets)]
+    nets = sorted(set().union(*cones.values()) | set(SUB_NETS))
+    return [node_name(path, net) for net in PATH_NETS] + [node_name(path, net, sub)
+                                                          for sub in SUBPATHS for net in nets]
 
 
 class Plan:
@@ -177,6 +200,8 @@ class Plan:
         self.origin = frame_time - frame_position * delta
         self.load_start = FRAME_NS * 1e-9
         laps = int(np.ceil((self.load_start + RUN_AFTER - frame_time) / (32 * delta))) + 1
+        if frame_time + (32 * laps - RUN_LEAD_TAPS) * delta < self.load_start + RUN_AFTER:
+            laps += 1
         self.run_position = frame_position + 32 * laps
         start = self.run_position + START_OFFSET
         self.loads, self.increments, self.description = case_setup(case, periods, start)
@@ -188,6 +213,9 @@ class Plan:
     def time(self, position):
         return self.origin + position * self.delta
 
+    def run_time(self):
+        return self.time(self.run_position - RUN_LEAD_TAPS)
+
     def predict(self, tap_times=None):
         if tap_times is None:
             count = self.run_position - self.frame_position + 2 * 256 + 160 * self.periods
@@ -196,13 +224,19 @@ class Plan:
                                 self.increments, self.periods)
 
     def inc_changes(self, path, predicted):
-        """Return per-bit (time, level) changes of one path's inc bus."""
+        """Return per-bit (time, level) changes of one path's inc bus.
+
+        The start pulse takes increment 0 and edge n increment n + 1. Each word goes on the bus
+        halfway between the clock that takes the word before it and its own clock.
+        """
         values = [(0.0, 0), (self.load_start + 0.1e-9, self.loads[path][0]),
                   (self.load_start + WORD_AFTER, self.loads[path][1])]
+        begin, _ = fa.start_pulse(self.run_position)
+        clocks = [self.time(begin)] + [edge.time for edge in predicted[path]]
         previous = self.load_start + LOAD_AFTER[1]
-        for n, edge in enumerate(predicted[path]):
-            values.append(((previous + edge.time) / 2 + 0.2e-9, self.increments[path][n]))
-            previous = edge.time
+        for n, clock in enumerate(clocks):
+            values.append(((previous + clock) / 2 + 0.2e-9, self.increments[path][n]))
+            previous = clock
         return [[(t, (v >> bit) & 1) for t, v in values] for bit in range(fa.WORD_BITS)]
 
 
@@ -246,7 +280,7 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         stimulus = {n: [(0.0, 0)] for n in ["run", "ldclk"] +
                     [f"{BUS[p]}{i}" for p in paths for i in range(fa.WORD_BITS)]}
     else:
-        stimulus = {"run": [(0.0, 0), (plan.time(plan.run_position - 2), 1)]}
+        stimulus = {"run": [(0.0, 0), (plan.run_time(), 1)]}
         ld = [(0.0, 0)]
         for after in LOAD_AFTER:
             ld += [(plan.load_start + after, 1), (plan.load_start + after + 0.3e-9, 0)]
@@ -264,7 +298,7 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         points = [(0.0, 0), (begin, 0), (begin + EDGE / 2, RUNT_AMPS),
                   (begin + RUNT_WIDTH, RUNT_AMPS), (begin + RUNT_WIDTH + EDGE / 2, 0)]
         lines += ["* runt on path A's tree output at one edge",
-                  f"irunt {PATH['a']}.tree 0 PWL(" + " ".join(f"{t:.6e} {i:.4g}" for t, i in points) + ")"]
+                  f"irunt {node_name('a', 'tree', plan.runt.subpath)} 0 PWL(" + " ".join(f"{t:.6e} {i:.4g}" for t, i in points) + ")"]
     lines.append("")
 
     # flying adder and its loads
@@ -293,14 +327,12 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         saved = ["tap0"] + bus("cnt0_", 6)
     else:
         clocks = ["clk_core"] + (["clkq_core"] if "qb" in paths else [])
-        saved = (clocks + bus("tap", 32) + bus("cnt0_", 6) +
-                 [EDGE_NODE[p] for p in paths] + [f"{PATH[p]}.gate" for p in paths] +
-                 [f"{PATH[p]}.tree" for p in paths] + [f"{PATH['b']}.pclk"] +
-                 [f"{PATH['b']}.t{i}" for i in range(4, 9)] + [f"{PATH['b']}.sum{i}" for i in range(12)])
-        # the match, hold and gate of every path for the timing checks
+        saved = clocks + bus("tap", 32) + bus("cnt0_", 6) + [EDGE_NODE[p] for p in paths]
+        # every sub-path's match, hold, gate and tree, and every path's clocks and adder
         saved += [node for path in paths for node in timing_nodes(path, netlist)]
-        # extra probes for a diagnosis
-        saved += bus("lt", 8) + os.environ.get("LETFA_SAVE", "").split()
+        # the start pulse, lap taps and extra probes for a diagnosis
+        saved += [f"{pair_of(p)}.start" for p in paths] + bus("lt", 8)
+        saved += os.environ.get("LETFA_SAVE", "").split()
         saved = list(dict.fromkeys(saved))
     vectors = " ".join(f"v({s})" for s in saved)
     lines += [f".options {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
@@ -457,63 +489,113 @@ def main():
         return 1
 
 
-def timing_checks(table, plan, path, edges, expected, delta, vdd):
-    """Print the window and hold release of every edge of one path and its lap slack.
+def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vdd):
+    """Print the window, hold release and loops of every edge of one sub-path and its lap slack.
 
+    edges holds the measured times of the sub-path's edges, expected the predicted edges of the
+    sub-path (the run's and any later one) and first_edge the time of the path's first edge.
     Returns {figure: (smallest value, where)}: the window in taps after the tree output fell and
-    before it rose, the hold release after the match settled and the lap counter's slack at the
-    gate flops on lap taps 4 and 20, both in taps.
+    before it rose, the hold release after the match settled, the lap counter's slack at the
+    gate flops on lap taps 4 and 20 and the arming of sub-path 1 in taps, and the match and tree
+    loops' margins in percent of the time from the target to the sub-path's next gate flop clock.
     """
     t = table["time"]
     half = vdd / 2
+    label = f"path {path} S{sub}"
     if not len(edges):
-        raise ValueError(f"path {path} made no edge")
+        raise ValueError(f"{label} made no edge")
 
     def rising(net, up=True):
-        return crossings(t, table[f"v({node_name(path, net)})"], half, up)
+        return crossings(t, table[f"v({node_name(path, net, sub)})"], half, up)
+
+    def both(net):
+        return np.sort(np.concatenate([rising(net), rising(net, False)]))
 
     # crossings of the match cone
     cells, cones = match_cone(plan.work / "netlist.spice")
     nets = sorted(set().union(*cones.values()))
-    events = {net: np.sort(np.concatenate([rising(net), rising(net, False)])) for net in nets}
+    events = {net: both(net) for net in nets}
     sources = {net: "lap" if net.startswith("lap") else "target" for net in nets if net not in cells}
     reach = 20 * delta
 
     # window at the tree output
-    after_fall, before_rise = fa.gate_margins(edges, rising("gate"), rising("tree"), rising("tree", False))
+    tree_rises = rising("tree")
+    after_fall, before_rise = fa.gate_margins(edges, rising("gate"), tree_rises, rising("tree", False))
 
-    # hold release against the match of the next target
-    clocks, releases = rising("pclk"), rising("gateclear")
+    # hold release against the match of the sub-path's next target
+    clocks = crossings(t, table[f"v({node_name(path, f'sclk{sub}')})"], half)
+    releases = rising("gateclear")
     held = [n for n, edge in enumerate(edges) if np.any(releases > edge) and np.any(clocks > edge)]
     if len(held) < len(edges) - 1 or held != list(range(len(held))):
-        raise ValueError(f"path {path}: the hold released after only {len(held)} of {len(edges)} edges")
+        raise ValueError(f"{label}: the hold released after only {len(held)} of {len(edges)} edges")
     if len(held) < len(edges):
-        print(f"path {path}: edge {expected[len(held)].index} releases its hold after the run's end")
-    settles = []
+        print(f"{label}: edge {expected[len(held)].index} releases its hold after the run's end")
+    settles, ends = [], []
     for edge in edges[:len(held)]:
         clock = clocks[clocks > edge]
-        if not clock.size:
-            raise ValueError(f"path {path}: no path clock after the edge at {edge:.4e} s")
         end = clock[1] if clock.size > 1 else t[-1]
+        ends.append(end)
         settles.append(fa.last_change(nets, clock[0], end, "target", events, cells, sources, reach))
     hold = fa.hold_margins(edges[:len(held)], clocks, releases, settles) / delta
     released = [(releases[releases > edge][0] - e.time) / delta for edge, e in zip(edges[:len(held)], expected)]
-    print(f"hold_release_after_target_taps_max_{path} = {max(released):.2f}")
+    print(f"hold_release_after_target_taps_max_{path}_s{sub} = {max(released):.2f}")
+
+    # match and tree loops, from the target tap to the next target's gate flop clock
+    selects = np.sort(np.concatenate([both(net) for net in TREE_SELECTS]))
+    loops = []
+    for n, (edge, settle, end) in enumerate(zip(edges[:len(held)], settles, ends)):
+        if n + 1 >= len(expected):
+            break
+        clock = clocks[clocks > edge][0]
+        moved = selects[(selects > clock) & (selects < end)]
+        latency = edge - expected[n].time
+        tree = tree_rises[tree_rises < edge]
+        if tree.size:
+            latency = tree[-1] - expected[n].time
+        budget = (expected[n + 1].position - expected[n].position - 7) * delta
+        match_loop = (clock if settle is None else settle) - expected[n].time
+        tree_loop = (moved[-1] if moved.size else clock) + latency - expected[n].time
+        loops.append((n, clock - expected[n].time, match_loop, tree_loop, budget))
 
     for n, (edge, fall, rise) in enumerate(zip(expected, after_fall, before_rise)):
         release = f"{hold[n]:+.2f} taps" if n < hold.size else "after the run's end, not"
-        print(f"path {path} edge {edge.index} tap {edge.tap}: gate open {fall / delta:.2f} taps after "
+        print(f"{label} edge {edge.index} tap {edge.tap}: gate open {fall / delta:.2f} taps after "
               f"the tree output fell and {rise / delta:.2f} before it rose, hold released "
               f"{release} after the match settled")
+    for n, steered, match_loop, tree_loop, budget in loops:
+        print(f"{label} edge {expected[n].index}: steered clock {steered * 1e9:.3f} ns after the "
+              f"target tap, match loop {match_loop * 1e9:.3f} ns, tree loop {tree_loop * 1e9:.3f} ns, "
+              f"against {budget * 1e9:.3f} ns")
     figures = {}
     for key, values in (("window_after_fall_taps_min", after_fall / delta),
                         ("window_before_rise_taps_min", before_rise / delta),
                         ("hold_after_match_taps_min", hold)):
         n = int(np.argmin(values))
         figures[key] = (float(values[n]), f"edge {expected[n].index}, tap {expected[n].tap}")
+    if not loops:
+        raise ValueError(f"{label}: no loop closed within the run")
+    for key, column in (("match_loop_margin_percent_min", 2), ("tree_loop_margin_percent_min", 3)):
+        margins = [100 * (1 - loop[column] / loop[4]) for loop in loops]
+        n = int(np.argmin(margins))
+        n_loop = loops[n]
+        figures[key] = (float(margins[n]), f"edge {expected[n_loop[0]].index}, "
+                                           f"{n_loop[column] * 1e9:.3f} ns of {n_loop[4] * 1e9:.3f}")
 
-    # Delay from the lap compare to the gate flop's input, the longest seen on this path, which
-    # is added where the counter moved the compare but not the match.
+    # release of sub-path 1's hold at the path's first edge, against its first gate flop clock
+    if sub == 1:
+        arm = releases[releases > first_edge]
+        position = expected[0].position - fa.GATE_LEAD - expected[0].position % 4
+        lap_tap = crossings(t, table[f"v(lt{(position % 32) // 4})"], half)
+        lap_tap = lap_tap[np.abs(lap_tap - plan.time(position)) < 16 * delta]
+        if not arm.size or not lap_tap.size:
+            raise ValueError(f"{label}: no release after the first edge or no clock of its gate flop")
+        slack = (lap_tap[0] - arm[0]) / delta
+        print(f"{label}: armed {(arm[0] - first_edge) * 1e9:.3f} ns after the path's first edge, "
+              f"{slack:.2f} taps before its first gate flop clock")
+        figures["arm_slack_taps_min"] = (float(slack), f"edge {expected[0].index}, tap {expected[0].tap}")
+
+    # Delay from the lap compare to the gate flop's input, the longest seen on this sub-path,
+    # which is added where the counter moved the compare but not the match.
     compare = {}
     for j in range(8):
         lapped = [net for net in cells[f"match{j}"] if "lap" in {sources.get(n) for n in fa.cone([net], cells)}]
@@ -523,7 +605,7 @@ def timing_checks(table, plan, path, edges, expected, delta, vdd):
     last_gate = np.concatenate([fa.gate_delays(f"match{j}", compare[j], events, cells, reach)
                                 for j in range(8)])
     if not last_gate.size:
-        raise ValueError(f"path {path}: no match moved after its lap compare")
+        raise ValueError(f"{label}: no match moved after its lap compare")
     last_gate = float(np.max(last_gate))
 
     # lap counter at the gate flops on lap taps 4 and 20, from the run to the last edge
@@ -531,7 +613,7 @@ def timing_checks(table, plan, path, edges, expected, delta, vdd):
         clock_times = rising(f"lt{j}")
         clock_times = clock_times[(clock_times > plan.time(plan.run_position)) & (clock_times < edges[-1])]
         if not clock_times.size:
-            raise ValueError(f"path {path}: lap tap {4 * j} never clocked during the run")
+            raise ValueError(f"{label}: lap tap {4 * j} never clocked during the run")
         slack = fa.lap_slack(clock_times, sorted(cones[j]), f"match{j}", 24 * delta, 12 * delta,
                              last_gate, events, cells, sources, reach)
         slack = slack / delta
@@ -539,6 +621,22 @@ def timing_checks(table, plan, path, edges, expected, delta, vdd):
         figures[f"lap_slack_tap{4 * j}_taps_min"] = (float(slack[n]), f"{clock_times[n] * 1e9:.3f} ns, "
                                                       f"{slack[n] * delta * 1e12:.0f} ps")
     return figures
+
+
+def fired_subpaths(table, path, measured, delta, vdd):
+    """Return the sub-path whose edge gate fell last before each merged edge, -1 for none."""
+    t = table["time"]
+    falls = {sub: crossings(t, table[f"v({node_name(path, f'edgen{sub}')})"], vdd / 2, False)
+             for sub in SUBPATHS}
+    fired = []
+    for edge in measured:
+        latest, which = edge - 3 * delta, -1
+        for sub in SUBPATHS:
+            before = falls[sub][falls[sub] <= edge]
+            if before.size and before[-1] > latest:
+                latest, which = before[-1], sub
+        fired.append(which)
+    return fired
 
 
 def analyse(table, stop, plan, vdd):
@@ -581,6 +679,14 @@ def analyse(table, stop, plan, vdd):
             measured = np.concatenate([measured[~inside & (measured < begin)], measured[inside][:1],
                                        measured[~inside & (measured > begin)]])
         errors, latencies, measured = check_edges(f"path {path}", measured, expected, delta)
+
+        # the sub-path that fired each edge, S0 first
+        fired = fired_subpaths(table, path, measured[:latencies.size], delta, vdd)
+        for edge, sub in zip(expected, fired):
+            if sub != edge.subpath:
+                errors += 1
+                print(f"path {path} edge {edge.index} at tap {edge.tap} came from "
+                      f"{'no sub-path' if sub < 0 else f'S{sub}'}, due from S{edge.subpath}")
         node, rising = clock_edges[path]
         clock_errors, _, _ = check_edges(f"{node} for path {path}",
                                          crossings(t, table[f"v({node})"], half, rising), expected, delta)
@@ -599,18 +705,23 @@ def analyse(table, stop, plan, vdd):
         print(f"path {path} checked {latencies.size} edges on {len(taps)} taps, {errors} wrong, "
               f"{clock_errors} wrong on {node}")
 
-        # gate opening inside the tree output's low half
-        tree = table[f"v({PATH[path]}.tree)"]
-        after_fall, before_rise = fa.gate_margins(
-            measured[:latencies.size], crossings(t, table[f"v({PATH[path]}.gate)"], half),
-            crossings(t, tree, half), crossings(t, tree, half, rising=False))
-        for edge, fall, rise in zip(expected, after_fall, before_rise):
-            if plan.runt is not None and path == "a" and edge.index == plan.runt.index:
+        # gate opening inside the tree output's low half, on the sub-path due
+        for sub in SUBPATHS:
+            due = [n for n in range(latencies.size) if expected[n].subpath == sub]
+            if not due:
                 continue
-            low = margins.setdefault(edge.tap, [np.inf, np.inf, ""])
-            if fall / delta < low[0]:
-                low[0], low[2] = fall / delta, path
-            low[1] = min(low[1], rise / delta)
+            tree = table[f"v({node_name(path, 'tree', sub)})"]
+            after_fall, before_rise = fa.gate_margins(
+                measured[due], crossings(t, table[f"v({node_name(path, 'gate', sub)})"], half),
+                crossings(t, tree, half), crossings(t, tree, half, rising=False))
+            for n, fall, rise in zip(due, after_fall, before_rise):
+                edge = expected[n]
+                if plan.runt is not None and path == "a" and edge.index == plan.runt.index:
+                    continue
+                low = margins.setdefault(edge.tap, [np.inf, np.inf, ""])
+                if fall / delta < low[0]:
+                    low[0], low[2] = fall / delta, f"{path} S{sub}"
+                low[1] = min(low[1], rise / delta)
     # every edge's latency after its tap, in taps, for comparing runs
     with open(plan.work / "latencies.txt", "w") as record:
         record.write("# path edge tap latency_taps\n")
@@ -636,38 +747,62 @@ def analyse(table, stop, plan, vdd):
           f"path {margins[worst_fall][2]})")
     print(f"gate_before_rise_taps_min = {margins[worst_rise][1]:.2f} (tap {worst_rise})")
 
-    # window, hold release and lap slack of every edge
+    # window, hold release, loops and lap slack of every edge, by sub-path
     timing_failures = 0
     worst = {}
     for path in plan.paths:
-        figures = timing_checks(table, plan, path, path_edges[path], predicted[path], delta, vdd)
-        for key, (value, where) in figures.items():
-            print(f"{key}_{path} = {value:.3f} ({where})")
-            if key not in worst or value < worst[key][0]:
-                worst[key] = (value, f"path {path}, {where}")
-            if path in plan.bound and value < TIMING_LIMITS[key]:
-                timing_failures += 1
-                print(f"path {path}: {key} {value:.3f} is under {TIMING_LIMITS[key]}")
+        edges = path_edges[path]
+        for sub in SUBPATHS:
+            due = [n for n in range(edges.size) if predicted[path][n].subpath == sub]
+            expected = [e for e in predicted[path] if e.subpath == sub]
+            figures = timing_checks(table, plan, path, sub, edges[due], expected, edges[0], delta, vdd)
+            for key, (value, where) in figures.items():
+                print(f"{key}_{path}_s{sub} = {value:.3f} ({where})")
+                if key not in worst or value < worst[key][0]:
+                    worst[key] = (value, f"path {path} S{sub}, {where}")
+                if path in plan.bound and value < TIMING_LIMITS[key]:
+                    timing_failures += 1
+                    print(f"path {path} S{sub}: {key} {value:.3f} is under {TIMING_LIMITS[key]}")
     for key, (value, where) in worst.items():
         print(f"{key} = {value:.3f} ({where})")
     bound_taps = {e.tap for path in plan.bound for e in predicted[path] if e.time < stop - 1.5e-9}
     print(f"target_taps_bound = {len(bound_taps)}")
     print(f"timing_failures = {timing_failures} (paths {', '.join(plan.bound)})")
 
-    # gate closing against the select change of path B
-    edge_b = crossings(t, table[f"v({EDGE_NODE['b']})"], half)
-    closes = crossings(t, table[f"v({PATH['b']}.gate)"], half, rising=False)
-    selects = np.sort(np.concatenate([crossings(t, table[f"v({PATH['b']}.t{i})"], half, rising)
-                                      for i in range(4, 9) for rising in (True, False)]))
+    # gate closing against the select change, on path B's sub-path that fired
+    edges_b = path_edges["b"]
     close_delay, select_delay = [], []
-    for e in edge_b:
-        after = closes[closes > e]
-        moved = selects[selects > e]
-        if after.size and moved.size:
-            close_delay.append(after[0] - e)
-            select_delay.append(moved[0] - e)
+    for sub in SUBPATHS:
+        closes = crossings(t, table[f"v({node_name('b', 'gate', sub)})"], half, rising=False)
+        selects = np.sort(np.concatenate([crossings(t, table[f"v({node_name('b', f't{i}', sub)})"], half, rising)
+                                          for i in range(4, 9) for rising in (True, False)]))
+        for n, e in enumerate(edges_b):
+            if predicted["b"][n].subpath != sub:
+                continue
+            after = closes[closes > e]
+            moved = selects[selects > e]
+            if after.size and moved.size:
+                close_delay.append(after[0] - e)
+                select_delay.append(moved[0] - e)
     print(f"gate_close_ps_max = {max(close_delay) * 1e12:.0f}")
     print(f"select_change_ps_min = {min(select_delay) * 1e12:.0f}")
+
+    # adder settling after each path clock, from the start pulse, against the next path clock
+    for path in plan.paths:
+        pclk = crossings(t, table[f"v({node_name(path, 'pclk')})"], half)
+        pclk = pclk[(pclk > plan.run_time()) & (pclk < path_edges[path][-1])]
+        sums = [np.concatenate([crossings(t, table[f"v({node_name(path, f'sum{i}')})"], half, rising)
+                                for rising in (True, False)]) for i in range(12)]
+        changes = np.sort(np.concatenate(sums))
+        settle, room = [], []
+        for begin, end in zip(pclk[:-1], pclk[1:]):
+            inside = changes[(changes > begin) & (changes < end)]
+            settle.append((inside[-1] if inside.size else begin) - begin)
+            room.append(end - begin)
+        worst_settle = int(np.argmax(settle))
+        print(f"adder_settle_max_ps_{path} = {settle[worst_settle] * 1e12:.0f} "
+              f"(clock {worst_settle} after the start pulse's, next clock {room[worst_settle] * 1e12:.0f} ps later, "
+              f"shortest gap {min(room[1:] or room) * 1e12:.0f} ps)")
 
     # outputs
     window = (predicted["b"][1].time, predicted["b"][-1].time)
@@ -695,21 +830,6 @@ def analyse(table, stop, plan, vdd):
     energy = np.trapezoid(table["ifa"][select], t[select]) * vdd
     print(f"fa_power_mw = {energy / (rise[-1] - rise[0]) * 1e3:.3f}")
 
-    # adder settling after path B's clock
-    pclk = crossings(t, table[f"v({PATH['b']}.pclk)"], half)
-    pclk = pclk[(pclk > window[0]) & (pclk < window[1] - 1e-9)]
-    settle = []
-    for start, end in zip(pclk[:-1], pclk[1:]):
-        last = start
-        for i in range(12):
-            v = table[f"v({PATH['b']}.sum{i})"]
-            for rising in (True, False):
-                c = crossings(t, v, half, rising)
-                c = c[(c > start) & (c < end)]
-                if c.size:
-                    last = max(last, c[-1])
-        settle.append(last - start)
-    print(f"adder_settle_max_ps = {max(settle) * 1e12:.0f}")
     return 1 if total_errors or timing_failures else 0
 
 

@@ -1,6 +1,6 @@
 # flying adder benches
 
-FA_CASES := walk w30p3125 toggle32 w24
+FA_CASES := walk w30p3125 toggle32 toggle16 w24
 FA_CORNER ?= tt
 
 .PHONY: fa-test fa-parts fa-bench fa-runt $(addprefix fa-bench-,$(FA_CASES))
@@ -14,21 +14,25 @@ fa-parts: netlists header
 $(addprefix fa-bench-,$(FA_CASES)): fa-bench-%: netlists header
 	$(PYTHON) benches/dco.py $* --corner $(FA_CORNER)
 
-# Walk of all 32 targets with the window, hold release and lap slack of every edge, recorded
-# in runs/. FA_BIND names the paths that decide the result (the others are printed only).
+# Walk of all 32 targets with the window, hold release, loops and lap slack of every edge on
+# both sub-paths, recorded in runs/. FA_CASE picks another case (toggle16, toggle32) and FA_BIND
+# names the paths that decide the result (the others are printed only).
 FA_BIND ?= b,a,qb,qa
+FA_CASE ?= walk
+FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)
 
 .PHONY: fa-walk-margins
 fa-walk-margins: netlists header
-	@record=runs/fa_walk_margins_$(FA_CORNER).txt; \
-	command="$(PYTHON) -u benches/dco.py walk --corner $(FA_CORNER) --bind $(FA_BIND)"; \
-	printf 'Command: %s\nDate: %s\nCorner: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" $(FA_CORNER) \
+	@record=runs/$(FA_RECORD).txt; name=$(FA_RECORD); \
+	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND)"; \
+	printf 'Command: %s\nDate: %s\nCorner: %s\nCommit: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" \
+		$(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice tools benches letfa || echo ' with local changes')" \
 		> $$record; \
 	mkdir -p build/fa; \
-	{ LETFA_WORK=build/fa/walk_margins_$(FA_CORNER) /usr/bin/time -v -o build/fa/walk_margins_$(FA_CORNER).time \
-		$$command 2>&1; echo $$? > build/fa/walk_margins_$(FA_CORNER).status; } | tee -a $$record; \
-	grep -E 'User time|Maximum resident' build/fa/walk_margins_$(FA_CORNER).time | tee -a $$record; \
-	status=$$(cat build/fa/walk_margins_$(FA_CORNER).status); \
+	{ LETFA_WORK=build/fa/$$name /usr/bin/time -v -o build/fa/$$name.time \
+		$$command 2>&1; echo $$? > build/fa/$$name.status; } | tee -a $$record; \
+	grep -E 'User time|Maximum resident' build/fa/$$name.time | tee -a $$record; \
+	status=$$(cat build/fa/$$name.status); \
 	exit $$status
 
 # path A's edge 5 cut short by pulling its tree output low for 150 ps
