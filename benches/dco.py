@@ -19,7 +19,7 @@ from letfa.waveform import crossings, read_table  # noqa: E402
 
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["letfa_ring", "letfa_taps", "letfa_tree32", "letfa_fa_path", "letfa_fa"]
-VDD = {"tt": 1.8, "slow": 1.71, "fast": 1.89}
+VDD = {"tt": 1.8, "slow": 1.71, "fast": 1.89, "slow_cold": 1.71}
 EDGE = 40e-12
 SOURCE_OHMS = 200
 RING_RELEASE = 0.25e-9
@@ -254,8 +254,11 @@ def snapshot(work):
     return netlist
 
 
-def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predicted=None):
-    """Write one deck; without a plan every logic input stays low (the frame run)."""
+def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predicted=None, node_load=0.0):
+    """Write one deck; without a plan every logic input stays low (the frame run).
+
+    node_load adds a capacitance in fF to every ring node, to slow the ring.
+    """
     lines = [f"* flying adder open loop, {name}", f".include {header}",
              f".include {Path(os.environ['PDK_ROOT']) / KIT}", f".include {netlist}"]
     lines += ["", "* supplies, the flying adder on its own",
@@ -270,6 +273,9 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
                    ["vdd", "0", "letfa_taps"]), "",
               "* TDC-equivalent tap loads, three StrongARM inputs (W 0.5 um) and wire on each tap"]
     lines += [f"ctdc{k} tap{k} 0 {TDC_LOAD}" for k in range(32)]
+    if node_load:
+        lines += ["", f"* {node_load:g} fF more on every ring node to slow the ring"]
+        lines += [f"cslow{k} node{k} 0 {node_load:g}f" for k in range(32)]
     lines += ["", counter_netlist(vdd), "* lap registers of the TDC on the counters"]
     lines += [f"c{n}_tdc {n} 0 2f" for n in bus("cnt0_", 6) + bus("cnt16_", 6)]
     lines.append("")
@@ -418,6 +424,8 @@ def main():
     parser.add_argument("--runt", action="store_true", help="cut one edge of path A short")
     parser.add_argument("--pairs", choices=("both", "link"), default="both",
                         help="link: paths B and A only, the quadrature pair as its tap loads")
+    parser.add_argument("--node-load", type=float, default=0.0,
+                        help="capacitance in fF added to every ring node, to slow the ring")
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the tables of an earlier run in the same folder again")
     parser.add_argument("--bind", default="b,a,qb,qa",
@@ -437,7 +445,8 @@ def main():
         print(f"reusing the tables in {work}", flush=True)
         table = read_table(work / "frame.txt")
     else:
-        deck = write_deck(work, "frame", header, netlist, vdd, FRAME_NS * 1e-9, paths)
+        deck = write_deck(work, "frame", header, netlist, vdd, FRAME_NS * 1e-9, paths,
+                          node_load=args.node_load)
         table, _ = simulate(deck, work, "frame")
     if table is None:
         return 1
@@ -474,7 +483,8 @@ def main():
     if args.reuse:
         table = read_table(work / "dco.txt")
     else:
-        deck = write_deck(work, "dco", header, netlist, vdd, stop, paths, plan, predicted)
+        deck = write_deck(work, "dco", header, netlist, vdd, stop, paths, plan, predicted,
+                          node_load=args.node_load)
         print(f"running ngspice on {deck}", flush=True)
         table, cpu = simulate(deck, work, "dco")
         if table is None:

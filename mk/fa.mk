@@ -17,14 +17,17 @@ $(addprefix fa-bench-,$(FA_CASES)): fa-bench-%: netlists header
 # Walk of all 32 targets with the window, hold release, loops and lap slack of every edge on
 # both sub-paths, recorded in runs/. FA_CASE picks another case (toggle16, toggle32) and FA_BIND
 # names the paths that decide the result (the others are printed only).
+# FA_CORNER=slow_cold takes the slow header at -40 C, and FA_NODE_LOAD adds that many fF to
+# every ring node.
 FA_BIND ?= b,a,qb,qa
 FA_CASE ?= walk
-FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)
+FA_NODE_LOAD ?= 0
+FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)$(if $(filter-out 0,$(FA_NODE_LOAD)),_load$(FA_NODE_LOAD)f)
 
 .PHONY: fa-walk-margins
-fa-walk-margins: netlists header
+fa-walk-margins: netlists header build/header_$(FA_CORNER).spice
 	@record=runs/$(FA_RECORD).txt; name=$(FA_RECORD); \
-	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND)"; \
+	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND) --node-load $(FA_NODE_LOAD)"; \
 	printf 'Command: %s\nDate: %s\nCorner: %s\nCommit: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" \
 		$(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice tools benches letfa || echo ' with local changes')" \
 		> $$record; \
