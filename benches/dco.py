@@ -24,9 +24,13 @@ EDGE = 40e-12
 SOURCE_OHMS = 200
 RING_RELEASE = 0.25e-9
 FRAME_NS = 10.0
-LOAD_AFTER = (0.8e-9, 2.0e-9)
-WORD_AFTER = 1.4e-9
-RUN_AFTER = 2.6e-9
+# The second load pulse clocks the predecode of sum = w, which at slow settles 1.3 ns after the
+# first pulse, so the pulses are 2.4 ns apart. Each is 0.8 ns long, so the steered clock swings
+# fully.
+LOAD_AFTER = (0.8e-9, 3.2e-9)
+LOAD_WIDTH = 0.8e-9
+WORD_AFTER = 2.2e-9
+RUN_AFTER = 4.6e-9
 # Run rises a quarter lap before the lap tap 0 that synchronises the start pulse, clear of the
 # synchroniser's recovery time, so the start pulse comes in the first lap after run.
 RUN_LEAD_TAPS = 8
@@ -289,7 +293,7 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         stimulus = {"run": [(0.0, 0), (plan.run_time(), 1)]}
         ld = [(0.0, 0)]
         for after in LOAD_AFTER:
-            ld += [(plan.load_start + after, 1), (plan.load_start + after + 0.3e-9, 0)]
+            ld += [(plan.load_start + after, 1), (plan.load_start + after + LOAD_WIDTH, 0)]
         stimulus["ldclk"] = ld
         for path in paths:
             for bit, changes in enumerate(plan.inc_changes(path, predicted)):
