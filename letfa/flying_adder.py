@@ -31,9 +31,10 @@ START_END = 24
 # The adder settles on the third target from the start pulse before the first edge.
 ADDER_TAPS = 16
 
-# The second sub-path's gate flops are held until the path's first edge has passed the toggle
-# and the begun flop, about 24 taps after its target.
-ARM_TAPS = 24
+# The second sub-path's gate flops are held until the path's first edge. They must be released
+# within 2 CN - 7 taps of the first target for the smallest word, CN 15, to take its first S1
+# target.
+ARM_TAPS = 23
 
 
 @dataclass(frozen=True)
