@@ -532,13 +532,27 @@ def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vd
     sources = {net: "lap" if net.startswith("lap") else "target" for net in nets if net not in cells}
     reach = 20 * delta
 
+    # release of sub-path 1's hold at the path's first edge, against its first gate flop clock
+    releases = rising("gateclear")
+    figures = {}
+    if sub == 1:
+        arm = releases[releases > first_edge]
+        position = expected[0].position - fa.GATE_LEAD - expected[0].position % 4
+        lap_tap = crossings(t, table[f"v(lt{(position % 32) // 4})"], half)
+        lap_tap = lap_tap[np.abs(lap_tap - plan.time(position)) < 16 * delta]
+        if not arm.size or not lap_tap.size:
+            raise ValueError(f"{label}: no release after the first edge or no clock of its gate flop")
+        slack = (lap_tap[0] - arm[0]) / delta
+        print(f"{label}: armed {(arm[0] - first_edge) * 1e9:.3f} ns after the path's first edge, "
+              f"{slack:.2f} taps before its first gate flop clock")
+        figures["arm_slack_taps_min"] = (float(slack), f"edge {expected[0].index}, tap {expected[0].tap}")
+
     # window at the tree output
     tree_rises = rising("tree")
     after_fall, before_rise = fa.gate_margins(edges, rising("gate"), tree_rises, rising("tree", False))
 
     # hold release against the match of the sub-path's next target
     clocks = crossings(t, table[f"v({node_name(path, f'sclk{sub}')})"], half)
-    releases = rising("gateclear")
     held = [n for n, edge in enumerate(edges) if np.any(releases > edge) and np.any(clocks > edge)]
     if len(held) < len(edges) - 1 or held != list(range(len(held))):
         raise ValueError(f"{label}: the hold released after only {len(held)} of {len(edges)} edges")
@@ -580,7 +594,6 @@ def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vd
         print(f"{label} edge {expected[n].index}: steered clock {steered * 1e9:.3f} ns after the "
               f"target tap, match loop {match_loop * 1e9:.3f} ns, tree loop {tree_loop * 1e9:.3f} ns, "
               f"against {budget * 1e9:.3f} ns")
-    figures = {}
     for key, values in (("window_after_fall_taps_min", after_fall / delta),
                         ("window_before_rise_taps_min", before_rise / delta),
                         ("hold_after_match_taps_min", hold)):
@@ -594,19 +607,6 @@ def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vd
         n_loop = loops[n]
         figures[key] = (float(margins[n]), f"edge {expected[n_loop[0]].index}, "
                                            f"{n_loop[column] * 1e9:.3f} ns of {n_loop[4] * 1e9:.3f}")
-
-    # release of sub-path 1's hold at the path's first edge, against its first gate flop clock
-    if sub == 1:
-        arm = releases[releases > first_edge]
-        position = expected[0].position - fa.GATE_LEAD - expected[0].position % 4
-        lap_tap = crossings(t, table[f"v(lt{(position % 32) // 4})"], half)
-        lap_tap = lap_tap[np.abs(lap_tap - plan.time(position)) < 16 * delta]
-        if not arm.size or not lap_tap.size:
-            raise ValueError(f"{label}: no release after the first edge or no clock of its gate flop")
-        slack = (lap_tap[0] - arm[0]) / delta
-        print(f"{label}: armed {(arm[0] - first_edge) * 1e9:.3f} ns after the path's first edge, "
-              f"{slack:.2f} taps before its first gate flop clock")
-        figures["arm_slack_taps_min"] = (float(slack), f"edge {expected[0].index}, tap {expected[0].tap}")
 
     # Delay from the lap compare to the gate flop's input, the longest seen on this sub-path,
     # which is added where the counter moved the compare but not the match.
@@ -725,9 +725,13 @@ def analyse(table, stop, plan, vdd):
             if not due:
                 continue
             tree = table[f"v({node_name(path, 'tree', sub)})"]
-            after_fall, before_rise = fa.gate_margins(
-                measured[due], crossings(t, table[f"v({node_name(path, 'gate', sub)})"], half),
-                crossings(t, tree, half), crossings(t, tree, half, rising=False))
+            try:
+                after_fall, before_rise = fa.gate_margins(
+                    measured[due], crossings(t, table[f"v({node_name(path, 'gate', sub)})"], half),
+                    crossings(t, tree, half), crossings(t, tree, half, rising=False))
+            except ValueError as error:
+                print(f"path {path} S{sub}: no window: {error}")
+                continue
             for n, fall, rise in zip(due, after_fall, before_rise):
                 edge = expected[n]
                 if plan.runt is not None and path == "a" and edge.index == plan.runt.index:
@@ -769,7 +773,12 @@ def analyse(table, stop, plan, vdd):
         for sub in SUBPATHS:
             due = [n for n in range(edges.size) if predicted[path][n].subpath == sub]
             expected = [e for e in predicted[path] if e.subpath == sub]
-            figures = timing_checks(table, plan, path, sub, edges[due], expected, edges[0], delta, vdd)
+            try:
+                figures = timing_checks(table, plan, path, sub, edges[due], expected, edges[0], delta, vdd)
+            except ValueError as error:
+                print(f"path {path} S{sub}: timing checks failed: {error}")
+                timing_failures += 1
+                continue
             for key, (value, where) in figures.items():
                 print(f"{key}_{path}_s{sub} = {value:.3f} ({where})")
                 if key not in worst or value < worst[key][0]:
