@@ -1,0 +1,67 @@
+# Open-loop flying-adder bench: sub-path nets, stimulus schedule and edge attribution
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from letfa import flying_adder as fa
+from letfa import waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import dco  # noqa: E402
+
+DELTA = 71e-12
+VDD = 1.71
+
+
+def test_node_names_of_a_path_and_its_sub_paths():
+    assert dco.node_name("b", "pclk") == "xlink.xpath_rise.pclk"
+    assert dco.node_name("a", "gate", 1) == "xlink.xpath_fall.xsub1.gate"
+    assert dco.node_name("qb", "lapb2", 0) == "xquad.lapb2_s0"
+    assert dco.node_name("qa", "lt5", 1) == "lt5"
+
+
+def test_every_match_cone_reads_the_sub_path_copy_and_both_counters():
+    cells, cones = dco.match_cone(ROOT / "spice" / "letfa_fa_path.spice")
+    for j, cone in cones.items():
+        assert {"t6", "t7", "t8"} <= cone
+        assert any(net.startswith("lap") for net in cone)
+    assert {n for c in cones.values() for n in c if n.startswith("lapb")} == {"lapb0", "lapb1", "lapb2"}
+
+
+def test_start_word_goes_on_the_bus_between_the_load_and_the_start_pulse():
+    plan = dco.Plan(7.5e-9, 128, DELTA, "toggle16", 6)
+    predicted = plan.predict()
+    begin, end = fa.start_pulse(plan.run_position)
+    assert predicted["b"][0].position >= end + fa.ADDER_TAPS
+    assert plan.run_time() < plan.time(plan.run_position)
+    bits = plan.inc_changes("b", predicted)
+    times = sorted({t for bit in bits for t, _ in bit[1:]})
+    values = []
+    for when in times:
+        values.append(sum(next(level for t, level in reversed(bit) if t <= when) << n
+                          for n, bit in enumerate(bits)))
+    changes = [(t, v) for t, v in zip(times, values)]
+    assert plan.time(begin) > plan.load_start + dco.LOAD_AFTER[1]
+    on_start = [v for t, v in changes if t < plan.time(begin)][-1]
+    assert on_start == plan.increments["b"][0]
+    on_first = [v for t, v in changes if t < predicted["b"][0].time][-1]
+    assert on_first == plan.increments["b"][1]
+
+
+def test_each_edge_goes_to_the_sub_path_whose_gate_fell_last():
+    time = np.linspace(0, 10e-9, 10001)
+
+    def low_pulses(starts):
+        level = np.ones_like(time)
+        for start in starts:
+            level[(time >= start) & (time < start + 0.2e-9)] = 0
+        return VDD * level
+
+    table = waveform.Table({"time": time,
+                            f"v({dco.node_name('b', 'edgen0')})": low_pulses([1e-9, 5e-9]),
+                            f"v({dco.node_name('b', 'edgen1')})": low_pulses([3e-9])})
+    edges = [1.02e-9, 3.02e-9, 5.02e-9, 7.02e-9]
+    assert dco.fired_subpaths(table, "b", edges, DELTA, VDD) == [0, 1, 0, -1]
