@@ -807,8 +807,11 @@ def analyse(table, stop, plan, vdd):
             if after.size and moved.size:
                 close_delay.append(after[0] - e)
                 select_delay.append(moved[0] - e)
-    print(f"gate_close_ps_max = {max(close_delay) * 1e12:.0f}")
-    print(f"select_change_ps_min = {min(select_delay) * 1e12:.0f}")
+    if close_delay:
+        print(f"gate_close_ps_max = {max(close_delay) * 1e12:.0f}")
+        print(f"select_change_ps_min = {min(select_delay) * 1e12:.0f}")
+    else:
+        print("path b: no gate closing and select change after an edge")
 
     # adder settling after each path clock, from the start pulse, against the next path clock
     for path in plan.paths:
@@ -818,6 +821,9 @@ def analyse(table, stop, plan, vdd):
                                 for rising in (True, False)]) for i in range(12)]
         changes = np.sort(np.concatenate(sums))
         settle, room = [], []
+        if pclk.size < 2:
+            print(f"path {path}: too few path clocks to measure the adder")
+            continue
         for begin, end in zip(pclk[:-1], pclk[1:]):
             inside = changes[(changes > begin) & (changes < end)]
             settle.append((inside[-1] if inside.size else begin) - begin)
