@@ -50,7 +50,7 @@ RUN_LEAD = 86.25
 
 # the second increment changes this many taps before the first target, after the start pulse
 FIRST_CHANGE = 8
-LOAD_PULSE = 0.3e-9
+LOAD_PULSE = dco.LOAD_WIDTH
 REPORT_STEP = 10e-9
 
 # run on past the last target by the slowest edge latency and a margin

@@ -1,6 +1,6 @@
 # flying adder benches
 
-FA_CASES := walk w30p3125 toggle32 w24
+FA_CASES := walk w30p3125 toggle32 toggle16 w24
 FA_CORNER ?= tt
 
 .PHONY: fa-test fa-parts fa-bench fa-runt $(addprefix fa-bench-,$(FA_CASES))
@@ -14,21 +14,29 @@ fa-parts: netlists header
 $(addprefix fa-bench-,$(FA_CASES)): fa-bench-%: netlists header
 	$(PYTHON) benches/dco.py $* --corner $(FA_CORNER)
 
-# Walk of all 32 targets with the window, hold release and lap slack of every edge, recorded
-# in runs/. FA_BIND names the paths that decide the result (the others are printed only).
+# Walk of all 32 targets with the window, hold release, loops and lap slack of every edge on
+# both sub-paths, recorded in runs/. FA_CASE picks another case (toggle16, toggle32) and FA_BIND
+# names the paths that decide the result (the others are printed only).
+# FA_CORNER=slow_cold takes the slow header at -40 C, and FA_NODE_LOAD adds that many fF to
+# every ring node.
 FA_BIND ?= b,a,qb,qa
+FA_CASE ?= walk
+FA_NODE_LOAD ?= 0
+FA_PERIODS ?= 16
+FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)$(if $(filter-out 0,$(FA_NODE_LOAD)),_load$(FA_NODE_LOAD)f)$(if $(filter-out 16,$(FA_PERIODS)),_$(FA_PERIODS)periods)
 
 .PHONY: fa-walk-margins
-fa-walk-margins: netlists header
-	@record=runs/fa_walk_margins_$(FA_CORNER).txt; \
-	command="$(PYTHON) -u benches/dco.py walk --corner $(FA_CORNER) --bind $(FA_BIND)"; \
-	printf 'Command: %s\nDate: %s\nCorner: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" $(FA_CORNER) \
+fa-walk-margins: netlists header build/header_$(FA_CORNER).spice
+	@record=runs/$(FA_RECORD).txt; name=$(FA_RECORD); \
+	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND) --node-load $(FA_NODE_LOAD) --periods $(FA_PERIODS)"; \
+	printf 'Command: %s\nDate: %s\nCorner: %s\nCommit: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" \
+		$(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice tools benches letfa || echo ' with local changes')" \
 		> $$record; \
 	mkdir -p build/fa; \
-	{ LETFA_WORK=build/fa/walk_margins_$(FA_CORNER) /usr/bin/time -v -o build/fa/walk_margins_$(FA_CORNER).time \
-		$$command 2>&1; echo $$? > build/fa/walk_margins_$(FA_CORNER).status; } | tee -a $$record; \
-	grep -E 'User time|Maximum resident' build/fa/walk_margins_$(FA_CORNER).time | tee -a $$record; \
-	status=$$(cat build/fa/walk_margins_$(FA_CORNER).status); \
+	{ LETFA_WORK=build/fa/$$name /usr/bin/time -v -o build/fa/$$name.time \
+		$$command 2>&1; echo $$? > build/fa/$$name.status; } | tee -a $$record; \
+	grep -E 'User time|Maximum resident' build/fa/$$name.time | tee -a $$record; \
+	status=$$(cat build/fa/$$name.status); \
 	exit $$status
 
 # path A's edge 5 cut short by pulling its tree output low for 150 ps
