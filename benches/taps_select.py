@@ -18,7 +18,7 @@ from tdc_bench import BenchError, prepare, run_ngspice, supply_voltage  # noqa: 
 
 DECK = "taps_select.sp"
 SELECTS = 32
-TREES = 4
+TREES = 8
 SETTLE = 1e-9
 LIMIT = 0.05
 LATENCY_SPREAD = 0.5
@@ -89,19 +89,19 @@ def main():
     print("reading waveforms", flush=True)
     names = ["tap%d" % k for k in range(32)]
     table = read_table(work / DECK.replace(".sp", ".txt"),
-                       names + ["row0_b", "col0_b", "s0_b", "treeb", "vtree#branch"])
+                       names + ["row0_b0", "col0_b0", "s0_b0", "treeb0", "vtree#branch"])
     time = table["time"]
     level = vdd / 2
     rises = [crossings(time, table[name], level, rising=True) for name in names]
     falls = [crossings(time, table[name], level, rising=False) for name in names]
-    tree_rises = crossings(time, table["treeb"], level, rising=True)
-    tree_falls = crossings(time, table["treeb"], level, rising=False)
+    tree_rises = crossings(time, table["treeb0"], level, rising=True)
+    tree_falls = crossings(time, table["treeb0"], level, rising=False)
 
     # check that the select lines stepped as planned
     start, hold = deck_time(work / DECK, "tstart"), deck_time(work / DECK, "hold")
     if time[-1] < start + SELECTS * hold - 1e-12:
         raise BenchError("run ends at %.2f ns, before the last select" % (time[-1] * 1e9))
-    for name, select in (("row0_b", 0), ("col0_b", 0), ("s0_b", 1)):
+    for name, select in (("row0_b0", 0), ("col0_b0", 0), ("s0_b0", 1)):
         middle = start + (select + 0.5) * hold
         if np.interp(middle, time, table[name]) < 0.9 * vdd:
             raise BenchError("%s is not high at select %d" % (name, select))
@@ -131,15 +131,15 @@ def main():
             rise_latency = edge_latency(inside(tree_rises), inside(rises[select])) / delta
             fall_latency = edge_latency(inside(tree_falls), inside(falls[select])) / delta
         except ValueError as error:
-            raise BenchError("select %d, tree B: %s" % (select, error))
+            raise BenchError("select %d, tree B0: %s" % (select, error))
         latencies.append((rise_latency, fall_latency))
-        print("select %2d: delta %.2f ps, worst tap %2d %s %+.4f tap, tree B %.2f / %.2f taps after "
+        print("select %2d: delta %.2f ps, worst tap %2d %s %+.4f tap, tree B0 %.2f / %.2f taps after "
               "tap %d rises / falls" % (select, delta * 1e12, tap, edge, offset, rise_latency, fall_latency,
                                          select), flush=True)
 
     offset, worst_select, tap, edge = worst_offset(cases)
 
-    # Tree B must follow tap s at one latency for every select s, which checks the row and column
+    # Tree B0 must follow tap s at one latency for every select s, which checks the row and column
     # of every input, the k + 16 taps and the polarity through the tree.
     latencies = np.array(latencies)
     latency_spread = float(np.max(latencies.max(axis=0) - latencies.min(axis=0)))
@@ -168,7 +168,7 @@ def main():
     for name, value in figures.items():
         print("%s = %s" % (name, ("%d" % value) if isinstance(value, int) else ("%.4g" % value)))
     if latency_spread > LATENCY_SPREAD:
-        print("FAIL: tree B's latency spreads %.2f taps over the selects, limit %.2f" % (
+        print("FAIL: tree B0's latency spreads %.2f taps over the selects, limit %.2f" % (
             latency_spread, LATENCY_SPREAD))
         return 1
     if abs(offset) > LIMIT:

@@ -116,106 +116,198 @@ Vs2 src_s2 0 PULSE(0 {vdd} {tstart+4*hold} {edge} {edge} {4*hold-edge} {8*hold})
 Vs3 src_s3 0 PULSE(0 {vdd} {tstart+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
 Vs4 src_s4 0 PULSE(0 {vdd} {tstart+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
 
-* four trees, each fed through 2 kohm like a register output and loaded by an edge gate
-Rs0_b src_s0 s0_b 2k
-Rs1_b src_s1 s1_b 2k
-Rs2_b src_s2 s2_b 2k
-Rs3_b src_s3 s3_b 2k
-Rs4_b src_s4 s4_b 2k
-Rrow0_b src_row0 row0_b 2k
-Rrow1_b src_row1 row1_b 2k
-Rrow2_b src_row2 row2_b 2k
-Rrow3_b src_row3 row3_b 2k
-Rcol0_b src_col0 col0_b 2k
-Rcol1_b src_col1 col1_b 2k
-Rcol2_b src_col2 col2_b 2k
-Rcol3_b src_col3 col3_b 2k
-Rcol4_b src_col4 col4_b 2k
-Rcol5_b src_col5 col5_b 2k
-Rcol6_b src_col6 col6_b 2k
-Rcol7_b src_col7 col7_b 2k
-xtreeb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_b
-+ s1_b s2_b s3_b s4_b row0_b row1_b row2_b row3_b col0_b col1_b col2_b col3_b col4_b col5_b col6_b
-+ col7_b treeb vdd_tree 0 letfa_tree32
-xedgeb treeb vdd_load vdd_load 0 0 vdd_load vdd_load edgeb sky130_fd_sc_hd__and3_2
+* eight trees, two a path, each fed through 2 kohm like a register output and loaded by
+* its edge gate as in the sub-path (gate and enable held high, so the gate follows the tree)
+Rs0_b0 src_s0 s0_b0 2k
+Rs1_b0 src_s1 s1_b0 2k
+Rs2_b0 src_s2 s2_b0 2k
+Rs3_b0 src_s3 s3_b0 2k
+Rs4_b0 src_s4 s4_b0 2k
+Rrow0_b0 src_row0 row0_b0 2k
+Rrow1_b0 src_row1 row1_b0 2k
+Rrow2_b0 src_row2 row2_b0 2k
+Rrow3_b0 src_row3 row3_b0 2k
+Rcol0_b0 src_col0 col0_b0 2k
+Rcol1_b0 src_col1 col1_b0 2k
+Rcol2_b0 src_col2 col2_b0 2k
+Rcol3_b0 src_col3 col3_b0 2k
+Rcol4_b0 src_col4 col4_b0 2k
+Rcol5_b0 src_col5 col5_b0 2k
+Rcol6_b0 src_col6 col6_b0 2k
+Rcol7_b0 src_col7 col7_b0 2k
+xtreeb0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_b0
++ s1_b0 s2_b0 s3_b0 s4_b0 row0_b0 row1_b0 row2_b0 row3_b0 col0_b0 col1_b0 col2_b0 col3_b0 col4_b0
++ col5_b0 col6_b0 col7_b0 treeb0 vdd_tree 0 letfa_tree32
+xedgeb0 vdd_load treeb0 vdd_load 0 0 vdd_load vdd_load edgeb0 sky130_fd_sc_hd__nand3_1
 
-Rs0_a src_s0 s0_a 2k
-Rs1_a src_s1 s1_a 2k
-Rs2_a src_s2 s2_a 2k
-Rs3_a src_s3 s3_a 2k
-Rs4_a src_s4 s4_a 2k
-Rrow0_a src_row0 row0_a 2k
-Rrow1_a src_row1 row1_a 2k
-Rrow2_a src_row2 row2_a 2k
-Rrow3_a src_row3 row3_a 2k
-Rcol0_a src_col0 col0_a 2k
-Rcol1_a src_col1 col1_a 2k
-Rcol2_a src_col2 col2_a 2k
-Rcol3_a src_col3 col3_a 2k
-Rcol4_a src_col4 col4_a 2k
-Rcol5_a src_col5 col5_a 2k
-Rcol6_a src_col6 col6_a 2k
-Rcol7_a src_col7 col7_a 2k
-xtreea tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_a
-+ s1_a s2_a s3_a s4_a row0_a row1_a row2_a row3_a col0_a col1_a col2_a col3_a col4_a col5_a col6_a
-+ col7_a treea vdd_tree 0 letfa_tree32
-xedgea treea vdd_load vdd_load 0 0 vdd_load vdd_load edgea sky130_fd_sc_hd__and3_2
+Rs0_b1 src_s0 s0_b1 2k
+Rs1_b1 src_s1 s1_b1 2k
+Rs2_b1 src_s2 s2_b1 2k
+Rs3_b1 src_s3 s3_b1 2k
+Rs4_b1 src_s4 s4_b1 2k
+Rrow0_b1 src_row0 row0_b1 2k
+Rrow1_b1 src_row1 row1_b1 2k
+Rrow2_b1 src_row2 row2_b1 2k
+Rrow3_b1 src_row3 row3_b1 2k
+Rcol0_b1 src_col0 col0_b1 2k
+Rcol1_b1 src_col1 col1_b1 2k
+Rcol2_b1 src_col2 col2_b1 2k
+Rcol3_b1 src_col3 col3_b1 2k
+Rcol4_b1 src_col4 col4_b1 2k
+Rcol5_b1 src_col5 col5_b1 2k
+Rcol6_b1 src_col6 col6_b1 2k
+Rcol7_b1 src_col7 col7_b1 2k
+xtreeb1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_b1
++ s1_b1 s2_b1 s3_b1 s4_b1 row0_b1 row1_b1 row2_b1 row3_b1 col0_b1 col1_b1 col2_b1 col3_b1 col4_b1
++ col5_b1 col6_b1 col7_b1 treeb1 vdd_tree 0 letfa_tree32
+xedgeb1 vdd_load treeb1 vdd_load 0 0 vdd_load vdd_load edgeb1 sky130_fd_sc_hd__nand3_1
 
-Rs0_qb src_s0 s0_qb 2k
-Rs1_qb src_s1 s1_qb 2k
-Rs2_qb src_s2 s2_qb 2k
-Rs3_qb src_s3 s3_qb 2k
-Rs4_qb src_s4 s4_qb 2k
-Rrow0_qb src_row0 row0_qb 2k
-Rrow1_qb src_row1 row1_qb 2k
-Rrow2_qb src_row2 row2_qb 2k
-Rrow3_qb src_row3 row3_qb 2k
-Rcol0_qb src_col0 col0_qb 2k
-Rcol1_qb src_col1 col1_qb 2k
-Rcol2_qb src_col2 col2_qb 2k
-Rcol3_qb src_col3 col3_qb 2k
-Rcol4_qb src_col4 col4_qb 2k
-Rcol5_qb src_col5 col5_qb 2k
-Rcol6_qb src_col6 col6_qb 2k
-Rcol7_qb src_col7 col7_qb 2k
-xtreeqb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ s0_qb s1_qb s2_qb s3_qb s4_qb row0_qb row1_qb row2_qb row3_qb col0_qb col1_qb col2_qb col3_qb
-+ col4_qb col5_qb col6_qb col7_qb treeqb vdd_tree 0 letfa_tree32
-xedgeqb treeqb vdd_load vdd_load 0 0 vdd_load vdd_load edgeqb sky130_fd_sc_hd__and3_2
+Rs0_a0 src_s0 s0_a0 2k
+Rs1_a0 src_s1 s1_a0 2k
+Rs2_a0 src_s2 s2_a0 2k
+Rs3_a0 src_s3 s3_a0 2k
+Rs4_a0 src_s4 s4_a0 2k
+Rrow0_a0 src_row0 row0_a0 2k
+Rrow1_a0 src_row1 row1_a0 2k
+Rrow2_a0 src_row2 row2_a0 2k
+Rrow3_a0 src_row3 row3_a0 2k
+Rcol0_a0 src_col0 col0_a0 2k
+Rcol1_a0 src_col1 col1_a0 2k
+Rcol2_a0 src_col2 col2_a0 2k
+Rcol3_a0 src_col3 col3_a0 2k
+Rcol4_a0 src_col4 col4_a0 2k
+Rcol5_a0 src_col5 col5_a0 2k
+Rcol6_a0 src_col6 col6_a0 2k
+Rcol7_a0 src_col7 col7_a0 2k
+xtreea0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_a0
++ s1_a0 s2_a0 s3_a0 s4_a0 row0_a0 row1_a0 row2_a0 row3_a0 col0_a0 col1_a0 col2_a0 col3_a0 col4_a0
++ col5_a0 col6_a0 col7_a0 treea0 vdd_tree 0 letfa_tree32
+xedgea0 vdd_load treea0 vdd_load 0 0 vdd_load vdd_load edgea0 sky130_fd_sc_hd__nand3_1
 
-Rs0_qa src_s0 s0_qa 2k
-Rs1_qa src_s1 s1_qa 2k
-Rs2_qa src_s2 s2_qa 2k
-Rs3_qa src_s3 s3_qa 2k
-Rs4_qa src_s4 s4_qa 2k
-Rrow0_qa src_row0 row0_qa 2k
-Rrow1_qa src_row1 row1_qa 2k
-Rrow2_qa src_row2 row2_qa 2k
-Rrow3_qa src_row3 row3_qa 2k
-Rcol0_qa src_col0 col0_qa 2k
-Rcol1_qa src_col1 col1_qa 2k
-Rcol2_qa src_col2 col2_qa 2k
-Rcol3_qa src_col3 col3_qa 2k
-Rcol4_qa src_col4 col4_qa 2k
-Rcol5_qa src_col5 col5_qa 2k
-Rcol6_qa src_col6 col6_qa 2k
-Rcol7_qa src_col7 col7_qa 2k
-xtreeqa tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ s0_qa s1_qa s2_qa s3_qa s4_qa row0_qa row1_qa row2_qa row3_qa col0_qa col1_qa col2_qa col3_qa
-+ col4_qa col5_qa col6_qa col7_qa treeqa vdd_tree 0 letfa_tree32
-xedgeqa treeqa vdd_load vdd_load 0 0 vdd_load vdd_load edgeqa sky130_fd_sc_hd__and3_2
+Rs0_a1 src_s0 s0_a1 2k
+Rs1_a1 src_s1 s1_a1 2k
+Rs2_a1 src_s2 s2_a1 2k
+Rs3_a1 src_s3 s3_a1 2k
+Rs4_a1 src_s4 s4_a1 2k
+Rrow0_a1 src_row0 row0_a1 2k
+Rrow1_a1 src_row1 row1_a1 2k
+Rrow2_a1 src_row2 row2_a1 2k
+Rrow3_a1 src_row3 row3_a1 2k
+Rcol0_a1 src_col0 col0_a1 2k
+Rcol1_a1 src_col1 col1_a1 2k
+Rcol2_a1 src_col2 col2_a1 2k
+Rcol3_a1 src_col3 col3_a1 2k
+Rcol4_a1 src_col4 col4_a1 2k
+Rcol5_a1 src_col5 col5_a1 2k
+Rcol6_a1 src_col6 col6_a1 2k
+Rcol7_a1 src_col7 col7_a1 2k
+xtreea1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_a1
++ s1_a1 s2_a1 s3_a1 s4_a1 row0_a1 row1_a1 row2_a1 row3_a1 col0_a1 col1_a1 col2_a1 col3_a1 col4_a1
++ col5_a1 col6_a1 col7_a1 treea1 vdd_tree 0 letfa_tree32
+xedgea1 vdd_load treea1 vdd_load 0 0 vdd_load vdd_load edgea1 sky130_fd_sc_hd__nand3_1
 
+Rs0_qb0 src_s0 s0_qb0 2k
+Rs1_qb0 src_s1 s1_qb0 2k
+Rs2_qb0 src_s2 s2_qb0 2k
+Rs3_qb0 src_s3 s3_qb0 2k
+Rs4_qb0 src_s4 s4_qb0 2k
+Rrow0_qb0 src_row0 row0_qb0 2k
+Rrow1_qb0 src_row1 row1_qb0 2k
+Rrow2_qb0 src_row2 row2_qb0 2k
+Rrow3_qb0 src_row3 row3_qb0 2k
+Rcol0_qb0 src_col0 col0_qb0 2k
+Rcol1_qb0 src_col1 col1_qb0 2k
+Rcol2_qb0 src_col2 col2_qb0 2k
+Rcol3_qb0 src_col3 col3_qb0 2k
+Rcol4_qb0 src_col4 col4_qb0 2k
+Rcol5_qb0 src_col5 col5_qb0 2k
+Rcol6_qb0 src_col6 col6_qb0 2k
+Rcol7_qb0 src_col7 col7_qb0 2k
+xtreeqb0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_qb0
++ s1_qb0 s2_qb0 s3_qb0 s4_qb0 row0_qb0 row1_qb0 row2_qb0 row3_qb0 col0_qb0 col1_qb0 col2_qb0
++ col3_qb0 col4_qb0 col5_qb0 col6_qb0 col7_qb0 treeqb0 vdd_tree 0 letfa_tree32
+xedgeqb0 vdd_load treeqb0 vdd_load 0 0 vdd_load vdd_load edgeqb0 sky130_fd_sc_hd__nand3_1
+
+Rs0_qb1 src_s0 s0_qb1 2k
+Rs1_qb1 src_s1 s1_qb1 2k
+Rs2_qb1 src_s2 s2_qb1 2k
+Rs3_qb1 src_s3 s3_qb1 2k
+Rs4_qb1 src_s4 s4_qb1 2k
+Rrow0_qb1 src_row0 row0_qb1 2k
+Rrow1_qb1 src_row1 row1_qb1 2k
+Rrow2_qb1 src_row2 row2_qb1 2k
+Rrow3_qb1 src_row3 row3_qb1 2k
+Rcol0_qb1 src_col0 col0_qb1 2k
+Rcol1_qb1 src_col1 col1_qb1 2k
+Rcol2_qb1 src_col2 col2_qb1 2k
+Rcol3_qb1 src_col3 col3_qb1 2k
+Rcol4_qb1 src_col4 col4_qb1 2k
+Rcol5_qb1 src_col5 col5_qb1 2k
+Rcol6_qb1 src_col6 col6_qb1 2k
+Rcol7_qb1 src_col7 col7_qb1 2k
+xtreeqb1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_qb1
++ s1_qb1 s2_qb1 s3_qb1 s4_qb1 row0_qb1 row1_qb1 row2_qb1 row3_qb1 col0_qb1 col1_qb1 col2_qb1
++ col3_qb1 col4_qb1 col5_qb1 col6_qb1 col7_qb1 treeqb1 vdd_tree 0 letfa_tree32
+xedgeqb1 vdd_load treeqb1 vdd_load 0 0 vdd_load vdd_load edgeqb1 sky130_fd_sc_hd__nand3_1
+
+Rs0_qa0 src_s0 s0_qa0 2k
+Rs1_qa0 src_s1 s1_qa0 2k
+Rs2_qa0 src_s2 s2_qa0 2k
+Rs3_qa0 src_s3 s3_qa0 2k
+Rs4_qa0 src_s4 s4_qa0 2k
+Rrow0_qa0 src_row0 row0_qa0 2k
+Rrow1_qa0 src_row1 row1_qa0 2k
+Rrow2_qa0 src_row2 row2_qa0 2k
+Rrow3_qa0 src_row3 row3_qa0 2k
+Rcol0_qa0 src_col0 col0_qa0 2k
+Rcol1_qa0 src_col1 col1_qa0 2k
+Rcol2_qa0 src_col2 col2_qa0 2k
+Rcol3_qa0 src_col3 col3_qa0 2k
+Rcol4_qa0 src_col4 col4_qa0 2k
+Rcol5_qa0 src_col5 col5_qa0 2k
+Rcol6_qa0 src_col6 col6_qa0 2k
+Rcol7_qa0 src_col7 col7_qa0 2k
+xtreeqa0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_qa0
++ s1_qa0 s2_qa0 s3_qa0 s4_qa0 row0_qa0 row1_qa0 row2_qa0 row3_qa0 col0_qa0 col1_qa0 col2_qa0
++ col3_qa0 col4_qa0 col5_qa0 col6_qa0 col7_qa0 treeqa0 vdd_tree 0 letfa_tree32
+xedgeqa0 vdd_load treeqa0 vdd_load 0 0 vdd_load vdd_load edgeqa0 sky130_fd_sc_hd__nand3_1
+
+Rs0_qa1 src_s0 s0_qa1 2k
+Rs1_qa1 src_s1 s1_qa1 2k
+Rs2_qa1 src_s2 s2_qa1 2k
+Rs3_qa1 src_s3 s3_qa1 2k
+Rs4_qa1 src_s4 s4_qa1 2k
+Rrow0_qa1 src_row0 row0_qa1 2k
+Rrow1_qa1 src_row1 row1_qa1 2k
+Rrow2_qa1 src_row2 row2_qa1 2k
+Rrow3_qa1 src_row3 row3_qa1 2k
+Rcol0_qa1 src_col0 col0_qa1 2k
+Rcol1_qa1 src_col1 col1_qa1 2k
+Rcol2_qa1 src_col2 col2_qa1 2k
+Rcol3_qa1 src_col3 col3_qa1 2k
+Rcol4_qa1 src_col4 col4_qa1 2k
+Rcol5_qa1 src_col5 col5_qa1 2k
+Rcol6_qa1 src_col6 col6_qa1 2k
+Rcol7_qa1 src_col7 col7_qa1 2k
+xtreeqa1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 s0_qa1
++ s1_qa1 s2_qa1 s3_qa1 s4_qa1 row0_qa1 row1_qa1 row2_qa1 row3_qa1 col0_qa1 col1_qa1 col2_qa1
++ col3_qa1 col4_qa1 col5_qa1 col6_qa1 col7_qa1 treeqa1 vdd_tree 0 letfa_tree32
+xedgeqa1 vdd_load treeqa1 vdd_load 0 0 vdd_load vdd_load edgeqa1 sky130_fd_sc_hd__nand3_1
 .options method=trap klu bypass=1
 .control
 set num_threads=1
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10)
 + v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20)
 + v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
-+ v(tap31) v(row0_b) v(col0_b) v(s0_b) v(treeb) vtree#branch vring#branch
++ v(tap31) v(row0_b0) v(col0_b0) v(s0_b0) v(treeb0) vtree#branch vring#branch
 tran 5p 234n 0 10p
 set wr_singlescale
 set wr_vecnames
@@ -223,7 +315,7 @@ linearize
 wrdata taps_select.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 + v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18)
 + v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28)
-+ v(tap29) v(tap30) v(tap31) v(row0_b) v(col0_b) v(s0_b) v(treeb) vtree#branch vring#branch
++ v(tap29) v(tap30) v(tap31) v(row0_b0) v(col0_b0) v(s0_b0) v(treeb0) vtree#branch vring#branch
 meas tran tree_current avg i(Vtree) from=10n to=234n
 meas tran ring_current avg i(Vring) from=10n to=234n
 .endc

@@ -25,7 +25,7 @@ tree-delay: $(TREE_LEAVES) $(addprefix build/header_,$(addsuffix .spice,$(TREE_C
 		grep "_ps =\|_uw =" build/tree/fa_tree_$$corner.log; \
 	done; exit $$status
 
-# every select of four trees stepped, taps placed against a uniform ring
+# every select of eight trees stepped, taps placed against a uniform ring
 taps-select: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 	$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER)
 
