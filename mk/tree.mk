@@ -33,7 +33,8 @@ taps-select: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 taps-select-record: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 	@{ echo "command: make taps-select-record TAPS_CORNER=$(TAPS_CORNER)$(if $(TAPS_REUSE), TAPS_REUSE=1)"; \
 		date -u; echo "corner: $(TAPS_CORNER)"; echo "source: schematic"; } > runs/taps_select_$(TAPS_CORNER).txt
-	@$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER) $(if $(TAPS_REUSE),--reuse) \
+	@/usr/bin/time -f "taps bench: %U s user, %S s system, %M kB peak of the largest process, %e s wall" \
+		$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER) $(if $(TAPS_REUSE),--reuse) \
 		--work $(CURDIR)/build/taps/record_$(TAPS_CORNER) >> runs/taps_select_$(TAPS_CORNER).txt 2>&1; \
 		status=$$?; cat runs/taps_select_$(TAPS_CORNER).txt; exit $$status
 
