@@ -31,24 +31,41 @@ Rpd src_pd pd 50
 xring node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 node11 node12 node13 node14 node15 node16 node17 node18 node19 node20 node21 node22 node23 node24 node25 node26 node27 node28 node29 node30 node31 pd vdd_ring 0 letfa_ring
 xtaps node0 node1 node2 node3 node4 node5 node6 node7 node8 node9 node10 node11 node12 node13 node14 node15 node16 node17 node18 node19 node20 node21 node22 node23 node24 node25 node26 node27 node28 node29 node30 node31 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 vdd_ring 0 letfa_taps
 
-* flying-adder trees as in the loop's idle core, each set to tap 0
-* Row 0 and column 0 are held high, so the gate of input 0 in every tree switches on tap 16.
-xtreeb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
+* flying-adder trees as in the idle core, two a path, each set to tap 0
+* Row 0 and column 0 are held high as the predecode flops hold them, so the gate of input 0
+* in every tree switches on tap 16.
+xtreeb0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeb vdd_load 0 letfa_tree32
-ctreeb treeb 0 5f
-xtreea tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeb0 vdd_load 0 letfa_tree32
+ctreeb0 treeb0 0 5f
+xtreeb1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treea vdd_load 0 letfa_tree32
-ctreea treea 0 5f
-xtreeqb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeb1 vdd_load 0 letfa_tree32
+ctreeb1 treeb1 0 5f
+xtreea0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqb vdd_load 0 letfa_tree32
-ctreeqb treeqb 0 5f
-xtreeqa tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treea0 vdd_load 0 letfa_tree32
+ctreea0 treea0 0 5f
+xtreea1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
-+ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqa vdd_load 0 letfa_tree32
-ctreeqa treeqa 0 5f
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treea1 vdd_load 0 letfa_tree32
+ctreea1 treea1 0 5f
+xtreeqb0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqb0 vdd_load 0 letfa_tree32
+ctreeqb0 treeqb0 0 5f
+xtreeqb1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqb1 vdd_load 0 letfa_tree32
+ctreeqb1 treeqb1 0 5f
+xtreeqa0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqa0 vdd_load 0 letfa_tree32
+ctreeqa0 treeqa0 0 5f
+xtreeqa1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 0 0 0 0
++ 0 vdd_load 0 0 0 vdd_load 0 0 0 0 0 0 0 treeqa1 vdd_load 0 letfa_tree32
+ctreeqa1 treeqa1 0 5f
 
 * lap-logic loads, three buffer inputs of the lap selectors (two where the counters clock)
 xlapload0_0 lt0 lapload0_0 vdd_load 0 letfa_tapbuf
