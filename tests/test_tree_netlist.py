@@ -57,7 +57,9 @@ def evaluate(instances, inputs):
 def test_generated_netlists_match_the_generator():
     module = generator()
     assert (ROOT / "spice" / "letfa_tree32.spice").read_text() == module.tree()
-    assert (ROOT / "spice" / "letfa_fa_path.spice").read_text() == module.adder() + "\n" + module.path()
+    assert (ROOT / "spice" / "letfa_fa_path.spice").read_text() == (module.adder() + "\n" + module.subpath() + "\n" +
+                                                                    module.path())
+    assert (ROOT / "spice" / "letfa_fa.spice").read_text() == module.top()
 
 
 @pytest.mark.parametrize("select", range(32))
