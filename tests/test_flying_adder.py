@@ -346,7 +346,7 @@ def depth(net, cells, memo=None):
 def test_replica_is_as_deep_as_the_deepest_match():
     from pathlib import Path
     text = (Path(__file__).resolve().parents[1] / "spice" / "letfa_fa_path.spice").read_text()
-    cells = fa.read_cells(text, "letfa_fa_path")
+    cells = fa.read_cells(text, "letfa_fa_sub")
     deepest = max(depth(f"match{j}", cells) for j in range(8))
     assert deepest >= 4
     assert depth("settled", cells) >= deepest
