@@ -1,12 +1,16 @@
 """Tap loads of the taps select and TDC benches against the flying adder."""
 
 import re
+import sys
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import taps_select  # noqa: E402
+
 NETLISTS = ["letfa_fa.spice", "letfa_fa_path.spice", "letfa_tree32.spice"]
 PAIRS = 2
 SELECTS = 32
@@ -140,3 +144,8 @@ def test_taps_bench_trees_drive_the_sub_paths_edge_gate(circuits):
             loads = [(other_cell, other.index(output)) for _, other, other_cell in instances
                      if output in other and other_cell != "letfa_tree32"]
             assert loads == expected
+
+
+def test_taps_bench_shares_power_over_the_trees_in_its_deck():
+    trees = [cell for _, _, cell in deck_instances(taps_select.DECK) if cell == "letfa_tree32"]
+    assert taps_select.TREES == len(trees)
