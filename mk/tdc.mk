@@ -25,7 +25,7 @@ tdc-decode-test: rtl/letfa_tdc_decode.sv tests/rtl/letfa_tdc_decode_tb.sv tests/
 	iverilog -g2012 -o build/tdc/letfa_tdc_decode_tb.vvp rtl/letfa_tdc_decode.sv tests/rtl/letfa_tdc_decode_tb.sv
 	vvp -n build/tdc/letfa_tdc_decode_tb.vvp +vectors=tests/cases/tdc_decode_vectors.txt
 
-# read rule on the ring and tap buffers, then power at 100 MHz
+# read rule on the ring and tap buffers with the eight trees, then power at 100 MHz
 tdc-bench: $(TDC_LEAVES) build/header_$(TDC_CORNER).spice
 	$(TDC_PYTHON) benches/tdc_bench.py --corner $(TDC_CORNER) --samples $(TDC_SAMPLES) --taps ring
 
