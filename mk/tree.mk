@@ -25,7 +25,7 @@ tree-delay: $(TREE_LEAVES) $(addprefix build/header_,$(addsuffix .spice,$(TREE_C
 		grep "_ps =\|_uw =" build/tree/fa_tree_$$corner.log; \
 	done; exit $$status
 
-# every select of four trees stepped, taps placed against a uniform ring
+# every select of eight trees stepped, taps placed against a uniform ring
 taps-select: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 	$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER)
 
@@ -33,7 +33,8 @@ taps-select: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 taps-select-record: $(TREE_LEAVES) build/header_$(TAPS_CORNER).spice
 	@{ echo "command: make taps-select-record TAPS_CORNER=$(TAPS_CORNER)$(if $(TAPS_REUSE), TAPS_REUSE=1)"; \
 		date -u; echo "corner: $(TAPS_CORNER)"; echo "source: schematic"; } > runs/taps_select_$(TAPS_CORNER).txt
-	@$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER) $(if $(TAPS_REUSE),--reuse) \
+	@/usr/bin/time -f "taps bench: %U s user, %S s system, %M kB peak of the largest process, %e s wall" \
+		$(TREE_PYTHON) benches/taps_select.py --corner $(TAPS_CORNER) $(if $(TAPS_REUSE),--reuse) \
 		--work $(CURDIR)/build/taps/record_$(TAPS_CORNER) >> runs/taps_select_$(TAPS_CORNER).txt 2>&1; \
 		status=$$?; cat runs/taps_select_$(TAPS_CORNER).txt; exit $$status
 

@@ -59,6 +59,7 @@ def test_generated_netlists_match_the_generator():
     assert (ROOT / "spice" / "letfa_tree32.spice").read_text() == module.tree()
     path = module.adder() + "\n" + module.subpath() + "\n" + module.path()
     assert (ROOT / "spice" / "letfa_fa_path.spice").read_text() == path
+    assert (ROOT / "spice" / "letfa_fa.spice").read_text() == module.top()
 
 
 @pytest.mark.parametrize("select", range(32))
