@@ -1,0 +1,89 @@
+CI time
+=======
+
+CI builds everything from source, runs the unit tests, the logic tests and the shared-card test,
+and then `signoff run signoff/letfa.toml`, which runs each bench at tt, slow and fast side by side
+on as many cores as the machine has. The whole transistor deck of the loop sets CI's length. With
+two sub-paths a path it takes about 50 s of CPU a simulated nanosecond at tt, 1.7 times the deck
+with one tree a path, so the loop bench runs a lock deck and a step deck side by side.
+
+Benches in CI
+-------------
+
+CPU figures are from the runs named, made on this machine with other simulations beside them, on
+the sub-path netlist unless the run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Step
+     - CPU (min)
+     - Wall (min)
+     - Run
+   * - Build, unit tests, logic tests, shared-card test
+     - 8
+     - 8
+     - `make test` before the sign-off; the shared-card test alone about 4.5 CPU-minutes
+       (runs/cards_equivalence.txt)
+   * - Loop bench at tt: idle ring, behavioural settling, lock deck (86 ns) and step deck
+       (114.6 ns) side by side, logic power
+     - 170
+     - 101
+     - runs/lock_tt_subpaths.txt: lock deck 4357 s, step deck 5729 s
+   * - Loop bench at slow and fast: idle ring and behavioural settling
+     - 5
+     - 3
+     - runs/loop_slow_shared.txt (before the sub-paths)
+   * - dco bench at tt, slow and fast
+     - 78
+     - 29
+     - runs/dco_tt.txt, runs/dco_slow.txt, runs/dco_fast.txt: 1493, 1435 and 1727 s
+   * - Model bench at tt, slow and fast
+     - 37
+     - 20
+     - runs/model_tt.txt, runs/model_slow.txt, runs/model_fast.txt: 720, 921 and 562 s
+   * - Logic bench and its planted fault
+     - 2
+     - 1
+     - runs/logic_bench.txt
+   * - In all
+     - 300
+     - about 106 on 8 cores
+     -
+
+The plan holds CI under 200 CPU-minutes, so that a machine of two cores finishes in 120 minutes,
+with no bench over 90 minutes. Both are missed: 300 CPU-minutes, and the loop bench takes about
+101 minutes of wall time because its step deck alone takes 95 minutes of CPU. On two cores the
+loop bench's two decks would hold both cores for most of its length and the rest would follow,
+about 150 minutes in all.
+
+Runs still to come
+------------------
+
+These are projected on the sub-path netlist from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Run
+     - CPU (min)
+     - Basis
+   * - Lock and step decks at slow and fast
+     - 340
+     - 170 at tt, taken as the same at slow and fast
+   * - Clock bench, nominal and mismatch samples at three corners
+     - 210
+     - ten runs of 8 to 11 CPU-minutes on the earlier netlist (runs/clock_*.txt), 1.6 times as
+       many flying-adder transistors
+   * - Circuit faults on the dco bench and the model bench
+     - 95
+     - the dco bench at three corners and the model bench at slow
+   * - In all, with the benches above
+     - about 945
+     -
+
+The remaining work therefore needs a loop deck several times cheaper, not only a different
+schedule. Nothing beyond the simulator settings of the tolerance study has been tried, and that
+study found no setting faster by more than 1% (runs/tolerance_tt.txt).
