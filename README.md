@@ -21,7 +21,9 @@ gain is a pure number, and no gain calibration is needed. The ring itself is nev
 
 The output period is 2·CN taps, where CN is the applied word with four fraction bits. Paths B
 and A make the rising and falling edges of the link clock, and paths QB and QA those of the
-quadrature clock, each from its own target register advanced at its own edge.
+quadrature clock, each from its own target register advanced at its own edge. Each path has two
+sub-paths that take its targets in turn, each with a copy of the target, a gated 32:1 tree, a lap
+compare and an edge gate, so a sub-path has two output periods to select its next tap.
 
 ## Results
 
@@ -33,16 +35,18 @@ and its full output are in the file named under Run.
 |---|---|---|---|
 | Tap spacing at tt / slow / fast, eight NAND3 inputs a tap | 56.33 / 70.88 / 44.01 ps (first shared-card file at slow and fast) | `make ring-record`, runs/ring_*.txt | schematic |
 | Worst tap position error, ring and taps alone, tt | 0.0013 tap with eight NAND3 inputs a tap, 0.00025 with the earlier load | runs/ring_tt.txt, runs/ring_tt_open_trees.txt | schematic |
-| Tap position error with the four gated trees stepped through every select, tt / slow / fast | within 0.017 / 0.022 / 0.033 tap (open trees before: -0.94 to +2.02 taps at tt) | `make taps-select-record`, runs/taps_select_*.txt | schematic |
+| Tap position error with the eight gated trees of the sub-paths stepped through every select, tt / slow / fast | within 0.037 / 0.046 / 0.071 tap, against 0.05 (four trees: 0.017 / 0.022 / 0.033; open trees: -0.94 to +2.02 taps at tt) | `make taps-select-record`, runs/taps_select_*.txt | schematic |
 | Ring release from power-down | one wavefront at every corner and crossing | runs/ring_*.txt | schematic |
 | Ring and taps power at tt | 3.10 mW (1.485 ring, 1.619 taps with eight NAND3 inputs a tap; 1.249 taps with the earlier load) | runs/ring_tt.txt, runs/ring_tt_open_trees.txt | schematic |
 | Driver duty into 0.5 pF at 300 MHz, tt / slow / fast | 50.04 / 50.08 / 50.36 %, rise 250 / 291 / 214 ps | runs/driver_*.txt | schematic |
 | Driver power at tt | 0.543 mW each (0.675 before) | runs/driver_tt.txt | schematic |
 | TDC read rule on clean taps, 128 steps of 19.777 taps, tt / slow / fast | 0 steps off by more than half a tap, positions within 0.367 / 0.364 / 0.390 tap | `make tdc-record TDC_TAPS=isolated`, runs/tdc_*_isolated.txt | schematic |
 | TDC read rule on clean taps, slow, the loop's own step (13.236 taps) | 0 steps off, positions within 0.352 tap; half-tap boundaries 0.06 to 0.16 tap after the full-tap ones | runs/tdc_slow_isolated_step13.txt | schematic |
-| TDC read rule with the gated trees on the taps, tt | 0 of 256 steps off, position within 0.388 tap (open trees before: 28 of 254 off) | runs/tdc_tt.txt, runs/tdc_tt_open_trees.txt | schematic |
+| TDC read rule with the eight gated trees on the taps, 128 steps of 19.777 taps, tt / fast | 0 steps off, positions within 0.339 / 0.411 tap (four trees at tt: 0 of 256 off; open trees: 28 of 254 off); slow not run | runs/tdc_tt.txt, runs/tdc_fast.txt, runs/tdc_tt_open_trees.txt | schematic |
 | TDC power at tt | 0.66 mW, of which the lap counters 0.24 | runs/tdc_lap_power_tt.txt | schematic |
-| Flying adder open loop, walk of all 32 targets on the gated trees, word 30.5, slow / tt / fast | 64 of 64 edges of four paths on target at each; gate open at least 4.85 / 5.38 / 6.26 taps after the tree output fell and 4.95 / 4.51 / 3.63 before it rose; hold released at least 1.29 / 0.72 / 0.65 taps after the match; lap counter settled at least 225 ps before the gate flops on lap taps 4 and 20; 88.53 degrees | `make fa-walk-margins`, runs/fa_walk_margins_*.txt | schematic |
+| Flying adder with two sub-paths a path, open loop, walk of all 32 targets, word 30.5, slow | 62 of 64 edges on target, every one from the right sub-path; B's and QB's first edges early because the bench's load pulses came 1.2 ns apart (since 2.4 ns); gate open at least 4.68 taps after the tree output fell and 5.03 before it rose; hold released at least 5.14 taps after the match; match loop 3.15 ns and tree loop 3.49 ns against 8.18; lap slack 239 / 166 ps on lap taps 4 / 20; 88.55 degrees, duty 51.16%, 3.86 mW | `make fa-walk-margins FA_CORNER=slow`, runs/fa_walk_subpaths_slow.txt | schematic |
+| Same, word toggled every period across 15.9375 and 16, slow (CN 16, beyond the schematic's clamp at slow) | every first edge on target, then every second sub-path misses its first target: it is armed 31.7 to 35.4 taps after the first target, after its gate flop's clock | runs/fa_toggle16_subpaths_slow_6periods.txt | schematic |
+| Flying adder with one tree a path, open loop, walk of all 32 targets on the gated trees, word 30.5, slow / tt / fast | 64 of 64 edges of four paths on target at each; gate open at least 4.85 / 5.38 / 6.26 taps after the tree output fell and 4.95 / 4.51 / 3.63 before it rose; hold released at least 1.29 / 0.72 / 0.65 taps after the match; lap counter settled at least 225 ps before the gate flops on lap taps 4 and 20; 88.53 degrees | `make fa-walk-margins`, runs/fa_walk_margins_*.txt | schematic |
 | Same with two opening-delay buffers | every edge on target, but the gate opened only 3.07 / 2.72 / 1.89 taps before the tree output rose | runs/fa_walk_margins_delay2_*.txt | schematic |
 | Flying adder power in the walks, slow / tt / fast | 2.84 / 3.94 / 5.60 mW (3.17 at tt before the gated trees) | runs/fa_walk_margins_*.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
@@ -55,44 +59,48 @@ and its full output are in the file named under Run.
 | Closed loop on transistors at tt, started in lock, 4 locked cycles, 2% reference step, 8 cycles | locked = 1: phase within 57.7 to 59.4 taps in lock, 3 clk and 3 clkq rises in each of 11 cycles, period 0.28 tap shorter after the step | `make lock`, runs/lock_tt.txt (and the loop bench in CI) | schematic |
 | Period jitter in that run, locked cycles | 2.49 taps peak to peak, of which the start's first period is 1.7 taps short; 1.19 taps after it | runs/lock_tt.txt | schematic |
 | Supply power in that run, locked cycles, logic not included | 9.41 mW | runs/lock_tt.txt | schematic |
-| Loop logic power at tt, data nets at 0.03 transitions a ns | 6.96 mW, 4.32 of it the clock pins of 433 flops | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
+| Loop logic power at tt, data nets at 0.03 transitions a ns | 7.16 mW with 317 flops on clk_core (6.96 mW with 306 before the extra word stage) | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
 | Closed loop at tt on the shared device cards, before the gated trees | locked = 1, period change -0.281 tap, period jitter 2.484 taps, 12 taps reached, 9.412 mW; TDC reading against the ring 2.12 taps peak to peak over 15 edges, clean codes | runs/lock_tt_shared.txt | schematic |
 | Closed loop at tt with the gated trees, two opening-delay buffers, in the clean-clone CI run on commit dbb5d71 | locked = 1, 3 clk and 3 clkq rises in every cycle (margin 7.06 taps), period change -0.40 tap, period jitter 1.29 taps over 11 taps reached, TDC reading against the ring 0.63 tap peak to peak with clean codes, supply 8.96 mW, logic 6.96 mW, power 15.91 mW; 5340 s of CPU and 0.28 GB | loop bench in CI | schematic, logic from its synthesised netlist |
-| Closed loop at tt with the gated trees and no opening-delay buffer (the final netlist) | locked = 1, margin 7.12 taps, period change -0.41 tap, period jitter 1.31 taps over 11 taps reached, TDC reading 0.64 tap peak to peak with clean codes, supply 8.93 mW, logic 6.96 mW, power 15.89 mW; 5175 s of CPU and 0.28 GB | runs/lock_tt_gated.txt | schematic, logic from its synthesised netlist |
+| Closed loop at tt with two sub-paths a path, lock deck (4 locked cycles) and step deck (2% step at the first locked edge, 7 cycles after it) side by side | locked = 1: 3 clk and 3 clkq rises in each of 9 cycles (margin 9.59 taps), period change -0.156 tap after the step against -0.125, period jitter 1.58 taps over 11 taps reached, TDC reading 0.56 tap peak to peak with clean codes, supply 10.96 mW, logic 7.16 mW, power 18.13 mW; 4357 and 5729 s of CPU, 0.42 GB, 101 minutes of wall time for the bench | runs/lock_tt_subpaths.txt | schematic, logic from its synthesised netlist |
+| Closed loop at tt with one tree a path, the gated trees and no opening-delay buffer | locked = 1, margin 7.12 taps, period change -0.41 tap, period jitter 1.31 taps over 11 taps reached, TDC reading 0.64 tap peak to peak with clean codes, supply 8.93 mW, logic 6.96 mW, power 15.89 mW; 5175 s of CPU and 0.28 GB | runs/lock_tt_gated.txt | schematic, logic from its synthesised netlist |
 | Shared device cards against the kit's, leaf and kit cells at tt / slow / fast; 64-stage chains under 8 mismatch seeds | crossings within 0.0003 ps, nodes within 0.0031 mV; delay spread ratio 0.98 to 1.02 | `make cards-test`, runs/cards_equivalence.txt | schematic |
 | Whole loop deck at tt, kit's cards against shared, both stopped at 155 ns | 7.21 against 0.239 GB; 30.7 against 26.1 s of CPU a simulated ns on a loaded machine | runs/cards_loop_tt.txt | schematic |
 | Gated tree, tap to output, tt / slow / fast | 471 / 662 / 345 ps rising, 1.39 / 1.82 / 1.40 taps more than the open tree; 772 transistors with its predecode | runs/tree_delay.txt, runs/tree_count.txt | schematic |
 | Whole deck cost at tt, 180.4 ns | 4623 s of CPU, 6.88 GB on the kit's cards; 4672 s and 0.24 GB on the shared cards with the machine loaded | runs/lock_tt.txt, runs/lock_tt_shared.txt | schematic |
 | Simulator tolerance study, open-loop flying adder, tt | no setting faster by more than 1%; reltol 2e-3 moves edges by at most 0.015 tap; no step limit is over five times slower | runs/tolerance_tt.txt | schematic |
-| Output range, ring, taps and link pair open loop, tt / slow / fast | f_min 225.85 / 226.15 / 225.07 MHz; f_max at most 264.33 / at most 92.45 / 380.66 MHz | dco bench, runs/dco_*.txt | schematic |
+| Output range with two sub-paths a path, ring, taps and link pair open loop, tt / slow / fast | f_min 225.87 / 226.18 / 225.10 MHz; f_max 381.58 / 382.40 / 380.68 MHz, every period of both words made | dco bench, runs/dco_tt.txt, runs/dco_slow.txt, runs/dco_fast.txt | schematic |
+| Same with the lap-selector test bug, tt | 4 of 8 periods at the largest word, none at the smallest; the bench reads no range | runs/dco_fault_tt.txt | schematic |
+| Output range with one tree a path, tt / slow / fast | f_min 225.85 / 226.15 / 225.07 MHz; f_max at most 264.33 / at most 92.45 / 380.66 MHz | runs/dco_* of commit dbb5d71 | schematic |
 | Same at tt with the earlier three-gate settling replica | f_max 381.52 MHz | runs/dco_tt_replica3.txt | schematic |
 | Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
 | Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
-| Loop bandwidth, peaking and lock time from cold start, tt / slow / fast | 3.714 / 3.711 / 3.713 MHz, 0.80 dB, 0.54 us at each | model bench, runs/model_*.txt | model on schematic block runs |
-| Random jitter 10 kHz to 50 MHz, tt / fast, and slow after the TDC bench's read timing was mended | 9.33 / 9.28 ps; 15.53 ps at slow (TDC wander 14.61 at N = 140.001, ring 5.28) (estimate from simulated sensitivities and device noise) | model bench, runs/model_*.txt | model on schematic block runs |
+| Loop bandwidth, peaking and lock time from cold start, tt / slow / fast, Kp = 67/4096 at 3.16 reference cycles of latency | 3.021 / 3.020 / 3.021 MHz, 1.09 dB, 0.54 us at each | model bench, runs/model_*.txt | model on schematic block runs |
+| Random jitter 10 kHz to 50 MHz, tt / slow / fast | 10.52 / 15.88 / 9.49 ps; at slow TDC wander 14.82 at N = 140.001 and ring 5.71 (estimate from simulated sensitivities and device noise) | model bench, runs/model_*.txt | model on schematic block runs |
 | Periods near multiples of 3, N swept by 0.002 | 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012 below the multiple | `make model-sweep`, runs/model_sweep_n.txt | bit-true model |
 | Quadrature and duty at 300 MHz, tt nominal | 85.98 deg, clk 51.70 %, clkq 52.52 % | `make clock-bench`, runs/clock_tt.txt | schematic edges on the model's locked word sequence |
 | Same at fast / at slow | 86.30 deg, 52.20 %, 52.80 % / no figure: every path misses its second edge | runs/clock_fast.txt, runs/clock_slow.txt | schematic |
 | Same at tt under mismatch, seeds 1 and 2 | no figure (QB's tree 0.64 tap late) / 86.21 deg, 52.92 %, 53.02 % | runs/clock_tt_mismatch.txt | schematic |
-| Closed-loop logic bench, 22 cases under Icarus and Verilator | 8 failed checks: drift at N = 294, three codes near multiples of 3; every cold start locks 57 reference cycles after reset release | logic bench, runs/logic_bench.txt | RTL with behavioural ring, TDC and flying adder |
+| Closed-loop logic bench, 22 cases under Icarus and Verilator | 12 failed checks: drift at N = 294, three codes near multiples of 3, and with Kp = 67/4096 the word off two adjacent codes in the cold and drift cases at N = 294 | logic bench, runs/logic_bench.txt | RTL with behavioural ring, TDC and flying adder |
 | Reset test | no unknown output after reset | logic bench | RTL under Icarus |
 | Logic as the transistor deck drives it, against the previous RTL | 1286 output changes over 330 reference cycles, 0 mismatches | `make logic-equivalence`, runs/logic_deck_equivalence.txt | RTL |
 | Closed loop on transistors at tt, first cut of the whole deck in CI | cut by the 75-minute bench limit at about 157 of 180 ns | runs/loop_tt_partial.txt | schematic |
 | Closed loop on transistors at tt, earlier design | no lock: path A 42 taps late, then 256-tap periods | runs/loop_tt.txt | schematic |
 
 The specification's rows are judged by `signoff run signoff/letfa.toml`. Lock on transistors at
-tt (lock_tt), the output range's low end at every corner, the loop bandwidth, peaking, lock time and the
-reset test are met; every other row stands in `signoff/pending` with its reason. The clock bench
-is built but left out of CI, because its ten runs of 8 to 11 CPU-minutes each do not fit beside
-the loop deck within CI's 120 minutes, and at slow it has no figure until each path gets two
-sub-paths; its figures above come from runs by hand on the kit's cards. The output clamp is now N/7.6 to
+tt (lock_tt), the output range at both ends and every corner, the loop bandwidth, peaking, lock
+time and the reset test are met; every other row stands in `signoff/pending` with its reason. The
+clock bench is built but left out of CI, because its ten runs do not fit beside the loop deck
+within CI's 120 minutes, and it has not run on the sub-path netlist; its figures above come from
+runs by hand on the earlier netlist. The output clamp is now N/7.6 to
 N/4.5 in place of N/7.56 to N/4.56, so that the quantized end words reach both ends of the range. The loop bench
 measures the ring on the idle core at each corner and runs the behavioural settling run at that
-ring's rate; at tt it goes on to the whole transistor deck: it starts in lock from the preset
-codes, holds 4 reference cycles, steps the reference frequency by 2% and runs 8 cycles more,
-180 ns in all, and reads every figure from the waveforms, not from the logic (count of clk
-rises in each reference cycle, sign of the correction, period jitter, power, the TDC's reading
-against the ring's position from tap 0). Its power figure adds the loop logic's power, which the
+ring's rate; at tt it goes on to the whole transistor deck in two runs side by side. Both start in
+lock from the preset codes. The lock deck holds 4 reference cycles (86 ns), and the step deck steps
+the reference frequency by 2% at its first locked edge and runs 7 cycles more (114.6 ns). The
+bench reads every figure from the waveforms, not from the logic: the count of clk rises in each
+reference cycle of both decks, the sign of the correction against the lock deck's period, period
+jitter, power and the TDC's reading against the ring's position from tap 0. Its power figure adds the loop logic's power, which the
 bench computes from the RTL synthesised to sky130_fd_sc_hd and OpenSTA's report at tt, to the
 supply power of the transistors. It prints `locked = 1` when the settling run locked and the count
 and the sign are right.
@@ -106,13 +114,15 @@ a seed draws other offsets on the shared cards than on the kit's, with the same 
 `LETFA_KIT_CARDS=1` keeps the kit's cards, for comparisons only. Heavy decks still reserve memory
 from a ledger (letfa/slots.py), now sized from the shared cards.
 
-The latest clean-clone CI run (commit dbb5d71, empty HOME) took 6182 s (103 minutes) on 8 cores,
-with other simulations beside it for most of its length; the loop deck at tt took 5340 s of CPU.
+With two sub-paths a path the loop bench at tt takes about 101 minutes of wall time and CI about
+300 CPU-minutes, over the plan's 90 minutes and 200 CPU-minutes (doc/ci_time.rst). The last
+clean-clone CI run before the sub-paths (commit dbb5d71) took 6182 s on 8 cores.
 
 ## Use
 
 `make lock` runs the closed loop at the typical corner on transistors and prints its figures
-as it goes (about 45 to 80 minutes of CPU and 0.3 GB), as the loop bench does at tt in CI.
+as it goes (about 170 minutes of CPU on two cores, 100 minutes of wall time and 0.4 GB each), as
+the loop bench does at tt in CI.
 `make test` builds everything from source, runs the unit tests and runs the sign-off.
 
 The sign-off is the tool `signoff`, which the project needs on the machine. `make test` calls
@@ -139,9 +149,9 @@ row and part of the specification that is not met or not built yet.
 | `make model-sweep` | bit-true periods with N swept across multiples of 3 |
 | `make clock-bench` | quadrature and duty at 300 MHz on transistors (`CLOCK_CORNER=slow`) |
 | `make cards-test` | shared device cards against the kit's at every corner and under mismatch |
-| `make taps-select-record` | tap positions with every select of the four gated trees (`TAPS_CORNER=slow`) |
+| `make taps-select-record` | tap positions with every select of the eight gated trees (`TAPS_CORNER=slow`) |
 | `make tree-delay` | gated tree latency, tap to output |
-| `make fa-walk-margins` | open-loop walk of all 32 targets with both gate margins, hold release and lap slack per edge (`FA_CORNER`, `FA_BIND`) |
+| `make fa-walk-margins` | open-loop walk of all 32 targets with both gate margins, hold release, loops and lap slack per edge and sub-path (`FA_CORNER`, also `slow_cold`; `FA_CASE`, `FA_PERIODS`, `FA_NODE_LOAD`, `FA_BIND`) |
 | `make logic-power-record` | loop logic synthesised and its power reported by OpenSTA at tt |
 | `make tdc-lap-power-record` | TDC power with and without the reference, lap counters apart |
 
