@@ -745,7 +745,9 @@ was done about each.
        delay the last target of a group opens 1.1 taps inside the low half.
      - Serious until measured
      - Measure both margins of every edge at every corner.
-     - Walks at slow, tt and fast on the sub-path netlist.
+     - Walk at slow, word 30.5: at least 4.68 taps after the tree output fell and 5.03 before it
+       rose (runs/fa_walk_subpaths_slow.txt); with the word toggled across 16, 5.86 and 7.04. The
+       walks at tt and fast have not finished.
    * - R7
      - The restart state of the arming, begun, replica and seen flops was not given.
      - Serious, as read
@@ -756,7 +758,9 @@ was done about each.
      - The hold release leaves 24.1% of its 4.48 ns, under the block's 25% rule.
      - Minor
      - Measured in the walks.
-     - Walks as above.
+     - The walk at slow gives a match loop of 3.15 ns and a tree loop of 3.49 ns against 8.18 ns
+       at word 30.5, and the hold released at least 5.14 taps after the match. With the word
+       toggled across 16 at slow the match loop kept 16.4 to 28.9% (runs/fa_toggle16_subpaths_slow_6periods.txt).
    * - R9
      - The fall path's steered clock falls a NOT and an AND after clkb rises, while its phase flop,
        clocked by clkb, moves one clock to output after it: a race.
@@ -769,15 +773,33 @@ was done about each.
      - Minor
      - Kept: the counter's outputs change at least a flop's clock to output and a buffer later,
        and every walk prints the lap slack.
-     - Walks as above.
+     - Lap slack at least 239 ps on lap tap 4 and 166 ps on lap tap 20 in the walk at slow.
    * - R11
      - 64 gate flops clocked every lap cost about 0.7 mW at tt and load the lap taps unevenly.
      - Minor
      - Group-clocked gate flops (N1), not built; power measured in the loop deck.
-     - Loop deck at tt.
+     - Supply power 10.96 mW at tt in the lock deck against 8.93 with one tree a path
+       (runs/lock_tt_subpaths.txt).
    * - R12
      - One more output period of loop latency.
      - Minor
      - The logic and the model count each word one period later; the proportional gain is
        67/4096 for 3.0 MHz at 3.17 reference cycles.
-     - Model bench at tt, slow and fast.
+     - Model bench at tt, slow and fast: 3.02 MHz and 1.09 dB at each (runs/model_*.txt).
+
+The transistor runs of the sub-path netlist added two findings that the reading did not have. With
+the word toggled across 16 at slow, every path's second sub-path is armed by a flop on the path
+clock 31.7 to 35.4 taps after the first target, after the gate flop of its own first target has
+been clocked, so that target is lost; clocking the arming flop from the first sub-path's gate
+would arm it about 15 taps early. A sub-path's gate also closes 1.5 to 2.0 ns after its edge at
+slow, because its hold starts at the steered clock, which at the smallest words can leave it open
+when the other path's edge returns the enable. Both are open in signoff/pending (fa.s1_arming,
+fa.gate_close_late).
+
+Of the earlier rows, M1 (two sub-paths a path) and M7 (the proportional gain) are built, and the
+output range is met at every corner on the schematic (runs/dco_*.txt). M5a and N3 are built in
+part: every sub-path is loaded before its first edge, the second from a start pulse after run, but
+the sequencer's lead is still 4·CN (R1, R2). M5c (duty), the group-clocked gate flops of N1 and the
+CPU bound of N5 are not met; doc/ci_time.rst gives the CPU table. N2's separate lap buffers are
+built, one set for each sub-path of the two paths, and N4's eight-tree tap and TDC checks have run
+at tt and fast (the taps at fast move 0.071 tap, against 0.05).
