@@ -563,7 +563,7 @@ The first landing of the loop logic, the model and the corner benches was read a
 its recorded runs at slow, with single-flop decks and a comparison of the kit's device cards with a
 shared copy. Rows M1 to M8 come from that reading and N1 to N5 from a second reading of the work
 that follows it. M1, M5a, M5c, M7, N1 (the group-clocked gate flops), N3 and N5 belong to the
-split of each path into two sub-paths and are not built yet.
+split of each path into two sub-paths; what was built of them is given after the next table.
 
 .. list-table::
    :header-rows: 1
@@ -801,5 +801,5 @@ output range is met at every corner on the schematic (runs/dco_*.txt). M5a and N
 part: every sub-path is loaded before its first edge, the second from a start pulse after run, but
 the sequencer's lead is still 4·CN (R1, R2). M5c (duty), the group-clocked gate flops of N1 and the
 CPU bound of N5 are not met; doc/ci_time.rst gives the CPU table. N2's separate lap buffers are
-built, one set for each sub-path of the two paths, and N4's eight-tree tap and TDC checks have run
-at tt and fast (the taps at fast move 0.071 tap, against 0.05).
+built, one set for each sub-path of the two paths. N4's eight-tree tap check has run at every
+corner (the taps at fast move 0.071 tap, against 0.05) and its TDC check at tt and fast.
