@@ -807,3 +807,35 @@ about 150 minutes against CI's 120. The loop bench now runs a lock deck (start a
 86 ns) and a step deck (start, then the 2% step at the first locked edge and 7 cycles after it)
 side by side, and the two cycles that clock the reset and start synchronisers last 2 ns each while
 the ring is still powered down.
+
+Second sub-path armed after its first gate flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each path's second sub-path is held until the path's first edge, because at the start its target
+may lie more than 256 taps ahead. The arming flop takes the path clock, which comes 26 to 30 taps
+after the first target at slow. With the word toggled across 16 at slow the gate flop of the
+second sub-path's first target clocks 25.7 to 27.4 taps after the first target, while the hold
+releases 31.7 to 35.4 taps after it, so every path lost its second target and waited 256 taps
+(runs/fa_toggle16_subpaths_slow_6periods.txt). At word 30.5 the release comes 20 taps early, and
+the dco bench's smallest word at slow (18.375) made every period. The arming flop can take the
+first sub-path's gate instead, which opens before the first edge; that is not built yet.
+
+Eight trees move the selected tap at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the eight gated trees of the sub-paths on the taps, the tap that all eight select rises up to
+0.071 tap late at fast, against 0.05, and 0.037 at tt (runs/taps_select_*.txt; 0.033 and 0.017 with
+four trees). A selected NAND3 has its row and column high, so its output swings with the tap and
+its tap pin sees the gate-to-drain capacitance against that swing, which the other pins do not.
+The shift doubles with the number of trees on a tap. Separate tap buffers for the trees, a smaller
+tap transistor in the first level or stronger tap buffers would each bring it down, at a cost in
+power or ring speed. None is built.
+
+Period jitter with two sub-paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock deck at tt gives 1.58 taps of period jitter peak to peak, against 1.31 with one tree a
+path and the 1.5 of the specification (runs/lock_tt_subpaths.txt). Its periods alternate by about
+0.6 tap from one edge to the next, as if the two sub-paths' edges had different latencies, and one
+period is 1.1 taps short. The clock bench, which fits the latency of each sub-path, has not run on
+the sub-path netlist, so the cause is not shown.
