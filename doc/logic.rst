@@ -140,14 +140,18 @@ the same loop. Its outputs are exactly those of the logic before the sequencer w
 Loop
 ----
 
-The phase error, the PI filter and the sigma-delta are those of the architecture, with Kp = 5·2^-8
-and Ki = 2^-12. After a calibrating start two parts are added.
+The phase error, the PI filter and the sigma-delta are those of the architecture, with Kp = 67/4096
+and Ki = 2^-12. The filter adds the proportional term to the integral before dropping its four low
+bits. Because the flying adder's target registers run one edge ahead, each word is counted one
+output period after it is sent, which puts the latency at 3.16 reference cycles and the bandwidth
+at 3.02 MHz with 1.09 dB of peaking (``runs/logic_model_tt.txt``). After a calibrating start two
+parts are added.
 
 The drift integrator adds the phase error once a reference cycle while the loop is locked, and
 feeds 3/256 of Ki times its value into the integral. It holds its value outside lock. The gain is
-chosen from the z-domain loop (``runs/logic_timeout.txt``). It gives 1.25 to 1.27 dB of peaking
-for latencies of 2.0 to 3.0 reference cycles, against 1.0 dB at 1/128 of Ki and 1.57 dB at 1/64,
-which breaks the limit of 1.5 dB. The drift register saturates at 18 bits.
+chosen from the z-domain loop (``runs/logic_timeout.txt``). With Kp = 67/4096 it peaks at 1.65 dB,
+over the limit of 1.5 dB; 1/128 of Ki gives 1.37 dB but no longer holds the drift case within a
+tap, so 3/256 is kept and the drift tracking stays open. The drift register saturates at 18 bits.
 
 The word rule keeps the applied word on a base code and the code above it while the loop is locked.
 The residue of the sigma-delta then carries what the rule held back, up to four codes either way.

@@ -51,7 +51,7 @@ and its full output are in the file named under Run.
 | Flying adder power in the walks, slow / tt / fast | 2.84 / 3.94 / 5.60 mW (3.17 at tt before the gated trees) | runs/fa_walk_margins_*.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
 | Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
-| Loop bandwidth and peaking at tt, 2.83 reference cycles of latency | 3.71 MHz, 0.80 dB | runs/logic_model_tt.txt | bit-true model |
+| Loop bandwidth and peaking at tt, 3.16 reference cycles of latency, Kp = 67/4096 | 3.02 MHz, 1.09 dB | runs/logic_model_tt.txt | bit-true model |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
 | Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
 | Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
