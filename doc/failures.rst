@@ -818,7 +818,10 @@ second sub-path's first target clocks 25.7 to 27.4 taps after the first target, 
 releases 31.7 to 35.4 taps after it, so every path lost its second target and waited 256 taps
 (runs/fa_toggle16_subpaths_slow_6periods.txt). At word 30.5 the release comes 20 taps early, and
 the dco bench's smallest word at slow (18.375) made every period. The arming flop can take the
-first sub-path's gate instead, which opens before the first edge; that is not built yet.
+first sub-path's gate instead, which opens before the first edge. A trial on a copy armed every
+second sub-path 13 taps before its first gate flop clock and every path made its second target,
+but one later edge of each path's second sub-path came 1.13 taps late, for a reason not yet found
+(runs/fa_toggle16_subpaths_slow_6periods_arm_trial.txt). The change is not in the product.
 
 Eight trees move the selected tap at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
