@@ -747,7 +747,8 @@ was done about each.
      - Measure both margins of every edge at every corner.
      - Walk at slow, word 30.5: at least 4.68 taps after the tree output fell and 5.03 before it
        rose (runs/fa_walk_subpaths_slow.txt); with the word toggled across 16, 5.86 and 7.04; at
-       tt 5.13 and 4.34 (runs/fa_walk_subpaths_tt.txt). The walk at fast has not finished.
+       tt 5.13 and 4.34, at fast 5.98 and 3.18 (runs/fa_walk_subpaths_tt.txt,
+       runs/fa_walk_subpaths_fast.txt).
    * - R7
      - The restart state of the arming, begun, replica and seen flops was not given.
      - Serious, as read

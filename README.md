@@ -46,6 +46,7 @@ and its full output are in the file named under Run.
 | TDC power at tt | 0.66 mW, of which the lap counters 0.24 | runs/tdc_lap_power_tt.txt | schematic |
 | Flying adder with two sub-paths a path, open loop, walk of all 32 targets, word 30.5, slow | 62 of 64 edges on target, every one from the right sub-path; B's and QB's first edges early because the bench's load pulses came 1.2 ns apart (since 2.4 ns); gate open at least 4.68 taps after the tree output fell and 5.03 before it rose; hold released at least 5.14 taps after the match; match loop 3.15 ns and tree loop 3.49 ns against 8.18; lap slack 239 / 166 ps on lap taps 4 / 20; 88.55 degrees, duty 51.16%, 3.86 mW | `make fa-walk-margins FA_CORNER=slow`, runs/fa_walk_subpaths_slow.txt | schematic |
 | Same at tt | 64 of 64 edges on target; gate open at least 5.13 taps after the tree output fell and 4.34 before it rose; hold released at least 4.19 taps after the match; match loop at least 64% and tree loop 62% inside (4·CN − 7)·Δ; lap slack at least 220 ps; arming 24.6 taps ahead; 88.53 degrees, duty 51.37%, 5.36 mW | `make fa-walk-margins FA_CORNER=tt`, runs/fa_walk_subpaths_tt.txt | schematic |
+| Same at fast | 64 of 64 edges on target; gate open at least 5.98 taps after the tree output fell and 3.18 before it rose; hold released at least 3.99 taps after the match; match loop at least 65.8% and tree loop 64.7% inside (4·CN − 7)·Δ; lap slack at least 186 ps; 88.53 degrees, duty 51.52%, 7.59 mW | `make fa-walk-margins FA_CORNER=fast`, runs/fa_walk_subpaths_fast.txt | schematic |
 | Same, word toggled every period across 15.9375 and 16, slow (CN 16, beyond the schematic's clamp at slow) | every first edge on target, then every second sub-path misses its first target: it is armed 31.7 to 35.4 taps after the first target, after its gate flop's clock | runs/fa_toggle16_subpaths_slow_6periods.txt | schematic |
 | Flying adder with one tree a path, open loop, walk of all 32 targets on the gated trees, word 30.5, slow / tt / fast | 64 of 64 edges of four paths on target at each; gate open at least 4.85 / 5.38 / 6.26 taps after the tree output fell and 4.95 / 4.51 / 3.63 before it rose; hold released at least 1.29 / 0.72 / 0.65 taps after the match; lap counter settled at least 225 ps before the gate flops on lap taps 4 and 20; 88.53 degrees | `make fa-walk-margins`, runs/fa_walk_margins_*.txt | schematic |
 | Same with two opening-delay buffers | every edge on target, but the gate opened only 3.07 / 2.72 / 1.89 taps before the tree output rose | runs/fa_walk_margins_delay2_*.txt | schematic |
