@@ -52,9 +52,15 @@ the sub-path netlist unless the run says otherwise.
      - about 106 on 8 cores
      -
 
+The clean-clone CI run on commit 7dbcf16 took 5519 s on 8 cores, with the sign-off's benches
+5231 s of it. There the lock and step decks took 3882 and 4977 s of CPU, less than by hand because
+fewer simulations ran beside them for most of their length, and the dco bench 1324, 1288 and 1567 s
+at tt, slow and fast.
+
 The plan holds CI under 200 CPU-minutes, so that a machine of two cores finishes in 120 minutes,
 with no bench over 90 minutes. Both are missed: 300 CPU-minutes, and the loop bench takes about
-101 minutes of wall time because its step deck alone takes 95 minutes of CPU. On two cores the
+101 minutes of wall time by hand and about 85 in CI, because its step deck alone takes 83 to 95
+minutes of CPU. On two cores the
 loop bench's two decks would hold both cores for most of its length and the rest would follow,
 about 150 minutes in all.
 

@@ -116,9 +116,10 @@ a seed draws other offsets on the shared cards than on the kit's, with the same 
 `LETFA_KIT_CARDS=1` keeps the kit's cards, for comparisons only. Heavy decks still reserve memory
 from a ledger (letfa/slots.py), now sized from the shared cards.
 
-With two sub-paths a path the loop bench at tt takes about 101 minutes of wall time and CI about
-300 CPU-minutes, over the plan's 90 minutes and 200 CPU-minutes (doc/ci_time.rst). The last
-clean-clone CI run before the sub-paths (commit dbb5d71) took 6182 s on 8 cores.
+The latest clean-clone CI run (commit 7dbcf16, empty HOME, 8 cores) took 5519 s, of which the
+sign-off's benches took 5231 s; the lock and step decks took 3882 and 4977 s of CPU side by side,
+and gave locked = 1 with the same period change as the run by hand (-0.156 tap). CI takes about 300
+CPU-minutes, over the plan's 200, and its loop bench over the plan's 90 minutes (doc/ci_time.rst).
 
 ## Use
 
