@@ -59,7 +59,7 @@ at tt, slow and fast.
 
 The plan holds CI under 200 CPU-minutes, so that a machine of two cores finishes in 120 minutes,
 with no bench over 90 minutes. Both are missed: 300 CPU-minutes, and the loop bench takes about
-101 minutes of wall time by hand and about 85 in CI, because its step deck alone takes 83 to 95
+101 minutes of wall time by hand and about 87 in CI, because its step deck alone takes 83 to 95
 minutes of CPU. On two cores the
 loop bench's two decks would hold both cores for most of its length and the rest would follow,
 about 150 minutes in all.
