@@ -26,7 +26,6 @@ KIT_PINS = {
     'nand2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'and2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'dfrbp_1': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q', 'Q_N'],
-    'dlclkp_1': ['CLK', 'GATE', 'VGND', 'VNB', 'VPB', 'VPWR', 'GCLK'],
     'nor4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nand2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'nand3_1': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
@@ -44,6 +43,9 @@ KIT_PINS = {
 GATE_DELAY = 0
 
 SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
+
+# lap bits that each sub-path compares: counter 0's and counter 16's
+LAPS = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
 
 
 def wrap(words, first=''):
@@ -178,7 +180,7 @@ def adder(bits=12):
 
 
 def subpath():
-    ports = bus('tap', 32) + bus('lt', 8) + ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2'] + \
+    ports = bus('tap', 32) + bus('lt', 8) + LAPS + \
         bus('sum', 8, 4) + ['sclk', 'other', 'armed', 'enable', 'edgen', 'vdd', 'vss']
     out = [f'* Flying-adder sub-path, {GENERATED}', '', wrap(['.subckt letfa_fa_sub'] + ports), '']
     out += ['* target copy']
@@ -257,8 +259,7 @@ def subpath():
 
 
 def path():
-    laps = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
-    ports = bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in laps] + [f'{n}_s1' for n in laps] + \
+    ports = bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in LAPS] + [f'{n}_s1' for n in LAPS] + \
         bus('inc', 12) + ['run', 'ldclk', 'start', 'clock', 'other', 'sel0', 'sel1', 'enable', 'edge',
                           'vdd', 'vss']
     out = [f'* Flying-adder path, {GENERATED}', '', wrap(['.subckt letfa_fa_path'] + ports), '']
@@ -290,7 +291,7 @@ def path():
             kit('armed1', 'and2_1', A='begun', B='runl', X='armed1'), '']
     for s, armed in ((0, 'runl'), (1, 'armed1')):
         out.append(f'* sub-path {s}')
-        out.append(wrap([f'xsub{s}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s{s}' for n in laps] +
+        out.append(wrap([f'xsub{s}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s{s}' for n in LAPS] +
                         bus('sum', 8, 4) + [f'sclk{s}', 'other', armed, 'enable', f'edgen{s}', 'vdd',
                                             'vss', 'letfa_fa_sub']))
         out.append('')
@@ -362,13 +363,12 @@ def top():
                 Q_N='phasenrise'),
             kit('phasefall', 'dfrbp_1', CLK='ownnfall', D='phasenfall', RESET_B='runs', Q='phasefall',
                 Q_N='phasenfall'), '']
-    laps = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
     for p, inc, clock, other, sel0, sel1, enable in (
             ('rise', 'rise', 'clkb', 'clknb', 'phasenrise', 'phaserise', 'clkn'),
             ('fall', 'fall', 'fallclock', 'clkb', 'phasenfall', 'phasefall', 'clkp')):
         out.append(f'* {p} path')
-        out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in laps] +
-                        [f'{n}_s1' for n in laps] + bus(inc, 12) +
+        out.append(wrap([f'xpath_{p}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s0' for n in LAPS] +
+                        [f'{n}_s1' for n in LAPS] + bus(inc, 12) +
                         ['runs', 'ldclks', 'start', clock, other, sel0, sel1, enable, f'edge_{p}', 'vdd',
                          'vss', 'letfa_fa_path']))
         out.append('')
