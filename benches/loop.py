@@ -314,7 +314,7 @@ def count_rises(ref, first, clk, clkq, delta, period, end_time, phases):
 
 
 def locked_part(args, table, end_time):
-    """Figures of the start and of the locked cycles up to end_time (the step or the deck's end).
+    """Figures of the start and of the locked cycles up to end_time, the lock deck's end.
 
     Returns the figures, the edges and the reference index of the first locked cycle.
     """
