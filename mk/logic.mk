@@ -97,10 +97,15 @@ logic-record:
 		echo "source: bit-true model"; PYTHONPATH=. $(PYTHON) -m letfa.model; } \
 		> runs/logic_model_tt.txt 2>&1 || { cat runs/logic_model_tt.txt; exit 1; }
 
-# synthesise the loop logic into folder $(1) on Liberty $(2), mapped for a $(3) ps clock
+# Synthesise the loop logic into folder $(1) on Liberty $(2), mapped for a $(3) ps clock. Every
+# set of at least LOGIC_GATE_FLOPS flops that share a clock and an enable is clocked through its
+# own sky130_fd_sc_hd__dlclkp.
+LOGIC_GATE_FLOPS ?= 8
+
 define logic_synth
 yosys -q -l $(1)/yosys.log -p "read_slang $(LOGIC_RTL) --top letfa_ctrl; \
 	hierarchy -check -top letfa_ctrl; synth -flatten -top letfa_ctrl; \
+	clockgate -liberty $(2) -min_net_size $(LOGIC_GATE_FLOPS); \
 	dfflibmap -liberty $(2); abc -D $(3) -liberty $(2); opt_clean; \
 	stat -liberty $(2); write_verilog -noattr $(1)/letfa_ctrl.v"
 @grep "Chip area" $(1)/yosys.log
@@ -160,6 +165,38 @@ logic-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 		grep -q '^PASS' $(LOGIC_DIR)/equivalence_$$1.log || exit 1; \
 	done
 
+# Every RTL file at LOGIC_REFERENCE_COMMIT, modules renamed, against the working tree. The runs
+# take the bit-true model cases without a step and the steps of logic-equivalence, because this
+# bench's flying adder stops when the loop restarts.
+LOGIC_REFERENCE_COMMIT ?= ea999cc
+LOGIC_REFERENCE_CYCLES ?= 330
+LOGIC_REFERENCE_RUNS := $(filter-out tt_step_up:% tt_step_down:%,$(LOGIC_CASES)) \
+	step_up:177.305:1000.3:3.37:473:177:0.02:10 \
+	step_down:177.305:1000.3:3.37:473:177:-0.02:10
+
+.PHONY: logic-revision-equivalence
+
+logic-revision-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
+	@mkdir -p $(LOGIC_DIR)/reference
+	@echo "take the RTL of $(LOGIC_REFERENCE_COMMIT) as letfa_*_present"
+	@for file in $(LOGIC_RTL); do \
+		git show $(LOGIC_REFERENCE_COMMIT):$$file | sed -E 's/\<(letfa_[a-z0-9_]+)\>/\1_present/g' \
+			> $(LOGIC_DIR)/reference/$$(basename $$file) || exit 1; \
+	done
+	@echo "compile both with Icarus"
+	iverilog -g2012 -o $(LOGIC_DIR)/revision_equivalence.vvp -s letfa_ctrl_equivalence_tb \
+		$(addprefix $(LOGIC_DIR)/reference/,$(notdir $(LOGIC_RTL))) $(LOGIC_RTL) \
+		tests/rtl/letfa_ctrl_equivalence_tb.sv 2> $(LOGIC_DIR)/revision_iverilog.log
+	@for entry in $(LOGIC_REFERENCE_RUNS); do \
+		set -- $$(echo $$entry | tr ':' ' '); \
+		echo "revision case $$1"; \
+		vvp -n $(LOGIC_DIR)/revision_equivalence.vvp +taps=$$2 +start=$$3 +delay=$$4 +preset=$$5 \
+			+cfg_n=$$6 +cycles=$(LOGIC_REFERENCE_CYCLES) +step=$$7 +step_cycle=$$8 \
+			> $(LOGIC_DIR)/revision_$$1.log 2>&1; \
+		grep -E '^(equivalence|compared|FAIL|PASS)' $(LOGIC_DIR)/revision_$$1.log; \
+		grep -q '^PASS' $(LOGIC_DIR)/revision_$$1.log || exit 1; \
+	done
+
 # closed loop around behavioural blocks, and the reset test with the calibrating start
 logic-closed: $(LOGIC_RTL)
 	$(PYTHON) benches/logic.py
@@ -172,7 +209,10 @@ LOGIC_DENSITY ?= 0.03
 .PHONY: logic-power logic-power-record
 
 # Every net but the clocks toggles LOGIC_DENSITY times a ns (0.03 is 0.1 a clk_core period). The
-# second report holds every data net still, which leaves the flops' clock pins alone.
+# second report holds every data net still, which leaves the flops' clock pins alone. OpenSTA
+# carries the full clock rate through a clock gate, so the third report gives each gate on
+# clk_core a generated clock at the reference rate, because every enable on clk_core is
+# asserted for at most one edge a reference cycle.
 logic-power: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_POWER)
 	@echo "synthesise to sky130_fd_sc_hd at tt"
@@ -194,16 +234,31 @@ logic-power: $(LOGIC_RTL)
 		"puts \"data nets still, clocks only\"" \
 		"set_power_activity -global -density 0 -duty 0.5" \
 		"report_power -digits 4" \
+		"set gates {}" \
+		"foreach gate [get_cells -filter {ref_name =~ sky130_fd_sc_hd__dlclkp*}] {" \
+		"  set clock_pin [get_pins -of_objects \$$gate -filter {lib_pin_name == CLK}]" \
+		"  if {[get_full_name [get_nets -of_objects \$$clock_pin]] == {clk_core}} { lappend gates \$$gate }" \
+		"}" \
+		"puts \"gated clocks on clk_core: [llength \$$gates] of [llength [get_cells -filter {ref_name =~ sky130_fd_sc_hd__dlclkp*}]] gates\"" \
+		"set index 0" \
+		"foreach gate \$$gates {" \
+		"  set name gated_[incr index]" \
+		"  create_generated_clock -name \$$name -source [get_ports clk_core] -divide_by 3 [get_pins -of_objects \$$gate -filter {lib_pin_name == GCLK}]" \
+		"  puts \"gated flops on \$$name: [llength [all_registers -clock \$$name]]\"" \
+		"}" \
+		"puts \"gated flops at one edge a reference cycle, data nets at $(LOGIC_DENSITY) transitions a ns\"" \
+		"set_power_activity -global -density $(LOGIC_DENSITY) -duty 0.5" \
+		"report_power -digits 4" \
 		> $(LOGIC_POWER)/power.tcl
 	@echo "report power with OpenSTA"
 	sta -no_init -exit $(LOGIC_POWER)/power.tcl > $(LOGIC_POWER)/power.log 2>&1
 	@grep -q "^Total " $(LOGIC_POWER)/power.log || { cat $(LOGIC_POWER)/power.log; exit 1; }
-	@sed -n '/^flops on/p;/^data nets/p;/^Group/,/^Total/p' $(LOGIC_POWER)/power.log
+	@sed -n '/^flops on/p;/^data nets/p;/^gated/p;/^Group/,/^Total/p' $(LOGIC_POWER)/power.log
 
 logic-power-record:
 	@mkdir -p runs
 	{ echo "command: make logic-power LOGIC_DENSITY=$(LOGIC_DENSITY)"; date -u; \
 		echo "corner: tt (Liberty sky130_fd_sc_hd__tt_025C_1v80)"; \
-		echo "source: RTL synthesised by Yosys, unplaced, no wire load, no clock tree, 10 fF on each output; OpenSTA report_power"; \
+		echo "source: RTL synthesised by Yosys with its clock gates, unplaced, no wire load, no clock tree, 10 fF on each output; OpenSTA report_power"; \
 		$(MAKE) --no-print-directory logic-power; } > runs/logic_power_tt.txt 2>&1 || { cat runs/logic_power_tt.txt; exit 1; }
 	@cat runs/logic_power_tt.txt

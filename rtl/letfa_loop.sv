@@ -76,7 +76,7 @@ module letfa_loop (
   logic signed [17:0] drift;
   logic [10:0] base;
   logic [10:0] word_now, word_next, word_after, word_later;
-  logic [11:0] out_b, out_a, out_qb, out_qa;
+  logic [11:0] out_qb;
   logic [5:0]  good_count;
   logic [2:0]  large_count;
   logic [9:0]  unlocked_count;
@@ -177,10 +177,7 @@ module letfa_loop (
       word_next <= '0;
       word_after <= '0;
       word_later <= '0;
-      out_b <= '0;
-      out_a <= '0;
       out_qb <= '0;
-      out_qa <= '0;
       good_count <= '0;
       large_count <= '0;
       unlocked_count <= '0;
@@ -208,10 +205,7 @@ module letfa_loop (
         word_next <= start_word;
         word_after <= start_word;
         word_later <= start_word;
-        out_b <= {start_word, 1'b0};
-        out_a <= {start_word, 1'b0};
         out_qb <= {start_word, 1'b0};
-        out_qa <= {start_word, 1'b0};
       end else begin
 
         // Take the held TDC word and the period count at the edge after ckr rises. The hold
@@ -268,35 +262,34 @@ module letfa_loop (
         word_next <= word_after;
         word_after <= word_later;
         word_later <= word_new;
-        out_b <= {word_new, 1'b0};
-        out_a <= {1'b0, word_later} + {1'b0, word_new};
         out_qb <= {word_later, 1'b0} + {1'b0, quarter_new} - {1'b0, quarter_next};
-        out_qa <= {1'b0, word_later} + {1'b0, word_new} + {1'b0, quarter_new} - {1'b0, quarter_next};
       end
     end
   assign loop_locked = locked;
 
   // Retime the increments so that each path loads a word that has been still for at least
   // half a period. A and QA take theirs on the rising edge and QB on the falling edge. B takes
-  // its word on both, because its word register is clocked just after the rising edge and
-  // would race a word that changed there. Every path then loads its increment one output
-  // period later, and the pipeline starts full of the preset's increment.
-  logic [11:0] retimed_b_rise, retimed_b, retimed_a, retimed_qb, retimed_qa;
+  // its word on the falling edge from word_after, because its word register is clocked just
+  // after the rising edge and would race a word that changed there. Every path then loads its
+  // increment one output period later, and the pipeline starts full of the preset's increment.
+  // Sum A and QA from word_after and word_later, which hold the words of the edge before, to
+  // avoid a second register stage at the full clk_core rate.
+  logic [11:0] retimed_b, retimed_a, retimed_qb, retimed_qa;
+  logic [11:0] sum_a, sum_qa;
   logic fall_started;
+  assign sum_a = {1'b0, word_after} + {1'b0, word_later};
+  assign sum_qa = out_qb + {1'b0, word_later} - {1'b0, word_after};
 
   always_ff @(posedge clk_core or negedge run)
     if (!run) begin
-      retimed_b_rise <= '0;
       retimed_a <= '0;
       retimed_qa <= '0;
     end else if (first) begin
-      retimed_b_rise <= {start_word, 1'b0};
       retimed_a <= {start_word, 1'b0};
       retimed_qa <= {start_word, 1'b0};
     end else begin
-      retimed_b_rise <= out_b;
-      retimed_a <= out_a;
-      retimed_qa <= out_qa;
+      retimed_a <= sum_a;
+      retimed_qa <= sum_qa;
     end
 
   always_ff @(negedge clk_core or negedge run)
@@ -306,7 +299,7 @@ module letfa_loop (
       retimed_qb <= '0;
     end else begin
       fall_started <= 1'b1;
-      retimed_b <= retimed_b_rise;
+      retimed_b <= {word_after, 1'b0};
       retimed_qb <= out_qb;
     end
 
