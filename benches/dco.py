@@ -348,7 +348,7 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
     lines += [f".options {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7", f"save {vectors} vfa#branch",
               f"tran 2p {stop:.4e} 0 {MAX_STEP}", "let ifa = -i(vfa)",
-              f"wrdata {work / (name + '.txt')} {vectors} ifa", ".endc", ".end", ""]
+              f"wrdata {work / (name + '.txt')} {vectors} ifa", "rusage all", ".endc", ".end", ""]
     deck = work / f"{name}.sp"
     deck.write_text("\n".join(lines))
     return deck

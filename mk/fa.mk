@@ -50,9 +50,12 @@ fa-bench: netlists header
 	done; exit $$status
 
 # simulator settings against the present one on the walk case, two decks at a time
+# TOLERANCE_SETTINGS names the settings to run beside the present one (all when empty).
+TOLERANCE_SETTINGS ?=
+
 .PHONY: tolerance-study
 tolerance-study: netlists header
-	$(PYTHON) benches/tolerance.py --corner $(FA_CORNER)
+	$(PYTHON) -u benches/tolerance.py --corner $(FA_CORNER)$(if $(TOLERANCE_SETTINGS), --settings $(TOLERANCE_SETTINGS))
 
 # Period against word over the clamp at each corner, recorded in runs/, then the gains and the
 # plot. Each corner holds a heavy-deck slot for about 20 minutes of CPU.
