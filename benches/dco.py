@@ -336,7 +336,7 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
     if plan is None:
         saved = ["tap0"] + bus("cnt0_", 6)
     else:
-        clocks = ["clk_core"] + (["clkq_core"] if "qb" in paths else [])
+        clocks = ["clk_core", "clk"] + (["clkq_core", "clkq"] if "qb" in paths else [])
         saved = clocks + bus("tap", 32) + bus("cnt0_", 6) + [EDGE_NODE[p] for p in paths]
         # every sub-path's match, hold, gate and tree, and every path's clocks and adder
         saved += [node for path in paths for node in timing_nodes(path, netlist)]
@@ -848,6 +848,34 @@ def analyse(table, stop, plan, vdd):
     fall = clk_fall[clk_fall > rise[0]][: rise.size - 1]
     high = fall - rise[: fall.size]
     print(f"duty_percent = {100 * np.mean(high / np.diff(rise)[: high.size]):.2f}")
+
+    # latency from the target tap to each output edge, and the duty of every output
+    pairs = [("clk", "b", "a")] + ([("clkq", "qb", "qa")] if "qb" in plan.paths else [])
+    for out, rise_path, fall_path in pairs:
+        for node in (f"{out}_core", out):
+            if node not in table:
+                continue
+            latency = {}
+            for path, rising in ((rise_path, True), (fall_path, False)):
+                edges = crossings(t, table[f"v({node})"], half, rising)
+                targets = [e.time for e in predicted[path][1:] if e.time < stop - 1.5e-9]
+                latency[path] = np.median([edges[edges > target][0] - target for target in targets
+                                           if np.any(edges > target)])
+            skew = latency[fall_path] - latency[rise_path]
+            print(f"output_latency_ps_{node} = {latency[rise_path] * 1e12:.1f} rising, "
+                  f"{latency[fall_path] * 1e12:.1f} falling")
+            print(f"duty_skew_ps_{node} = {skew * 1e12:.1f} ({skew / delta:.2f} taps)")
+            node_rise = crossings(t, table[f"v({node})"], half)
+            node_rise = node_rise[(node_rise > window[0]) & (node_rise < window[1])]
+            node_fall = crossings(t, table[f"v({node})"], half, rising=False)
+            node_fall = node_fall[node_fall > node_rise[0]][: node_rise.size - 1]
+            node_high = node_fall - node_rise[: node_fall.size]
+            print(f"duty_percent_{node} = {100 * np.mean(node_high / np.diff(node_rise)[: node_high.size]):.2f}")
+        targets_rise = np.array([e.time for e in predicted[rise_path][1:]])
+        targets_fall = np.array([e.time for e in predicted[fall_path]])
+        targets_fall = np.array([targets_fall[targets_fall > r][0] for r in targets_rise[:-1]])
+        designed = (targets_fall - targets_rise[:-1]) / np.diff(targets_rise)
+        print(f"duty_percent_targets_{out} = {100 * np.mean(designed):.2f}")
     if "qb" in plan.paths:
         clkq_rise = crossings(t, table["v(clkq_core)"], half)
         qrise = clkq_rise[clkq_rise > rise[0]][: rise.size - 1]

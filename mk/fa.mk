@@ -3,13 +3,18 @@
 FA_CASES := walk w30p3125 toggle32 toggle16 w24
 FA_CORNER ?= tt
 
-.PHONY: fa-test fa-parts fa-bench fa-runt $(addprefix fa-bench-,$(FA_CASES))
+.PHONY: fa-test fa-parts fa-bench fa-runt fa-duty $(addprefix fa-bench-,$(FA_CASES))
 
 fa-test:
 	$(PYTHON) -m pytest -q tests/test_flying_adder.py
 
 fa-parts: netlists header
 	$(PYTHON) benches/dco_parts.py $(FA_CORNER)
+
+# rise and fall latency of the toggle and output section with the pad driver, by stage, at
+# three corners and three periods; a few CPU-minutes
+fa-duty: netlists header build/xschem/letfa_driver.spice
+	$(PYTHON) -u benches/duty.py
 
 $(addprefix fa-bench-,$(FA_CASES)): fa-bench-%: netlists header
 	$(PYTHON) benches/dco.py $* --corner $(FA_CORNER)

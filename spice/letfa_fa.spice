@@ -114,6 +114,9 @@ xarm clkb vdd runs vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
 xfallclock clknb armed vss vss vdd vdd fallclock sky130_fd_sc_hd__and2_2 $ five pins
 
 * output
-xout clkb vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_4 $ driver input and loop logic
+* The output gate is an and2 with both inputs on clkb rather than a buffer. Its output
+* rises later than it falls by about as much as the toggle flop and bufp fall later than
+* they rise, so the rising and falling edges of clk_core see equal latency at every corner.
+xout clkb clkb vss vss vdd vdd clk_out sky130_fd_sc_hd__and2_2 $ driver input and loop logic, rise and fall balanced
 
 .ends

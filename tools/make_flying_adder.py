@@ -388,7 +388,12 @@ def top():
             '* so its clock and its gate hold wait for the first rising edge.',
             kit('arm', 'dfrtp_1', CLK='clkb', D='vdd', RESET_B='runs', Q='armed'),
             kit('fallclock', 'and2_2', 'five pins', A='clknb', B='armed', X='fallclock'), '']
-    out += ['* output', kit('out', 'buf_4', 'driver input and loop logic', A='clkb', X='clk_out'), '']
+    out += ['* output',
+            '* The output gate is an and2 with both inputs on clkb rather than a buffer. Its output',
+            '* rises later than it falls by about as much as the toggle flop and bufp fall later than',
+            '* they rise, so the rising and falling edges of clk_core see equal latency at every corner.',
+            kit('out', 'and2_2', 'driver input and loop logic, rise and fall balanced', A='clkb', B='clkb',
+                X='clk_out'), '']
     out += ['.ends', '']
     return '\n'.join(out)
 
