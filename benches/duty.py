@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -116,7 +115,7 @@ def deck(work, corner, period, netlist_text):
     return path, work / f"{name}.txt"
 
 
-def stage_delays(table, vdd, period):
+def stage_delays(table, vdd):
     """Return the median time of each stage for rising and falling outputs, from the tree."""
     t = table["time"]
     level = vdd / 2
@@ -145,6 +144,8 @@ def main():
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     text = Path(args.netlist).read_text()
     status = 0
+
+    # run every corner and period
     for corner in args.corners.split(","):
         for period_ns in [float(p) for p in args.periods.split(",")]:
             period = period_ns * 1e-9
@@ -155,8 +156,10 @@ def main():
                 print(f"ngspice failed on {path}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
                 status = 1
                 continue
+
+            # print the stage latencies and the duties
             table = read_table(table_path)
-            delays = stage_delays(table, VDD[corner], period)
+            delays = stage_delays(table, VDD[corner])
             print("  stage       rising out  falling out  fall - rise (ps, from the tree output)")
             for n, (stage, _, _) in enumerate(STAGES):
                 rise, fall = delays[True][n] * 1e12, delays[False][n] * 1e12
