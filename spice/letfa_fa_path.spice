@@ -104,7 +104,7 @@ xs11 p11 g10_4 vss vss vdd vdd s11 sky130_fd_sc_hd__xor2_1
 .subckt letfa_fa_sub tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
 + tap30 tap31 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0 lapa1 lapa2 lapb0 lapb1 lapb2 sum4 sum5 sum6
-+ sum7 sum8 sum9 sum10 sum11 sclk other armed enable edgen vdd vss
++ sum7 sum8 sum9 sum10 sum11 sclk other armed enable gate edgen vdd vss
 
 * target copy
 xt4 sclk sum4 vss vss vdd vdd t4 sky130_fd_sc_hd__dfxtp_1
@@ -277,23 +277,27 @@ xsclk1 clock sel1 start vss vss vdd vdd sclk1 sky130_fd_sc_hd__a21o_2 $ 21 flop 
 cwire_sclk0 sclk0 vss 8f
 cwire_sclk1 sclk1 vss 8f
 
-* arm the second sub-path at the first edge
+* arm the second sub-path when the first edge gate opens
 * Its first target lies up to 3.5 CN ahead of the ring when the start pulse loads it,
-* past 256 taps at fast, so its gate flops wait for the path's first edge.
-xbegun clock vdd runl vss vss vdd vdd begun sky130_fd_sc_hd__dfrtp_1
+* past 256 taps at fast, so its gate flops wait for the first sub-path's gate. The path
+* clock came too late for the first gate flop clock at CN 16 at slow. The gate is tapped
+* through a buf_1 because it is off the edge's timing path, whereas a load on edgen0
+* would delay the first sub-path's edges against the second's.
+xarmclock gate0 vss vss vdd vdd armclock sky130_fd_sc_hd__buf_1 $ keeps the gate light
+xbegun armclock vdd runl vss vss vdd vdd begun sky130_fd_sc_hd__dfrtp_1
 xarmed1 begun runl vss vss vdd vdd armed1 sky130_fd_sc_hd__and2_1
 
 * sub-path 0
 xsub0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0
 + lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s0 lapa1_s0 lapa2_s0 lapb0_s0 lapb1_s0 lapb2_s0 sum4 sum5 sum6
-+ sum7 sum8 sum9 sum10 sum11 sclk0 other runl enable edgen0 vdd vss letfa_fa_sub
++ sum7 sum8 sum9 sum10 sum11 sclk0 other runl enable gate0 edgen0 vdd vss letfa_fa_sub
 
 * sub-path 1
 xsub1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 lt0
 + lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s1 lapa1_s1 lapa2_s1 lapb0_s1 lapb1_s1 lapb2_s1 sum4 sum5 sum6
-+ sum7 sum8 sum9 sum10 sum11 sclk1 other armed1 enable edgen1 vdd vss letfa_fa_sub
++ sum7 sum8 sum9 sum10 sum11 sclk1 other armed1 enable gate1 edgen1 vdd vss letfa_fa_sub
 
 * merge the two edges
 xedge edgen0 edgen1 vss vss vdd vdd edge sky130_fd_sc_hd__nand2_2 $ toggle mux input

@@ -395,6 +395,24 @@ def test_replica_is_as_deep_as_the_deepest_match():
     assert depth("settled", cells) >= deepest
 
 
+def test_second_sub_path_is_armed_by_the_first_sub_paths_gate():
+    from pathlib import Path
+    import re
+    text = (Path(__file__).resolve().parents[1] / "spice" / "letfa_fa_path.spice").read_text()
+    lines = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("x"):
+            lines[words[0]] = words
+    assert lines["xarmclock"][1] == "gate0" and lines["xarmclock"][-1].endswith("buf_1")
+    assert lines["xbegun"][1:4] == ["armclock", "vdd", "runl"]
+    assert lines["xarmed1"][1:3] == ["begun", "runl"]
+    assert lines["xsub0"][-7:-3] == ["runl", "enable", "gate0", "edgen0"]
+    assert lines["xsub1"][-7:-3] == ["armed1", "enable", "gate1", "edgen1"]
+    # the gate port is the net that opens the edge's NAND3
+    assert re.search(r"^xedge gate tree enable .* edgen sky130_fd_sc_hd__nand3_1", text, re.M)
+
+
 def test_registered_lap_bit_is_bit_2_of_the_next_count():
     from pathlib import Path
     import re

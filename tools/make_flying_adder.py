@@ -181,7 +181,7 @@ def adder(bits=12):
 
 def subpath():
     ports = bus('tap', 32) + bus('lt', 8) + LAPS + \
-        bus('sum', 8, 4) + ['sclk', 'other', 'armed', 'enable', 'edgen', 'vdd', 'vss']
+        bus('sum', 8, 4) + ['sclk', 'other', 'armed', 'enable', 'gate', 'edgen', 'vdd', 'vss']
     out = [f'* Flying-adder sub-path, {GENERATED}', '', wrap(['.subckt letfa_fa_sub'] + ports), '']
     out += ['* target copy']
     for i in range(4, 12):
@@ -284,16 +284,20 @@ def path():
             kit('sclk0', 'a21o_2', '21 flop clocks and wire', A1='clock', A2='sel0', B1='ldclk', X='sclk0'),
             kit('sclk1', 'a21o_2', '21 flop clocks and wire', A1='clock', A2='sel1', B1='start', X='sclk1'),
             'cwire_sclk0 sclk0 vss 8f', 'cwire_sclk1 sclk1 vss 8f', '']
-    out += ['* arm the second sub-path at the first edge',
+    out += ['* arm the second sub-path when the first edge gate opens',
             '* Its first target lies up to 3.5 CN ahead of the ring when the start pulse loads it,',
-            '* past 256 taps at fast, so its gate flops wait for the path\'s first edge.',
-            kit('begun', 'dfrtp_1', CLK='clock', D='vdd', RESET_B='runl', Q='begun'),
+            '* past 256 taps at fast, so its gate flops wait for the first sub-path\'s gate. The path',
+            '* clock came too late for the first gate flop clock at CN 16 at slow. The gate is tapped',
+            '* through a buf_1 because it is off the edge\'s timing path, whereas a load on edgen0',
+            '* would delay the first sub-path\'s edges against the second\'s.',
+            kit('armclock', 'buf_1', 'keeps the gate light', A='gate0', X='armclock'),
+            kit('begun', 'dfrtp_1', CLK='armclock', D='vdd', RESET_B='runl', Q='begun'),
             kit('armed1', 'and2_1', A='begun', B='runl', X='armed1'), '']
     for s, armed in ((0, 'runl'), (1, 'armed1')):
         out.append(f'* sub-path {s}')
         out.append(wrap([f'xsub{s}'] + bus('tap', 32) + bus('lt', 8) + [f'{n}_s{s}' for n in LAPS] +
-                        bus('sum', 8, 4) + [f'sclk{s}', 'other', armed, 'enable', f'edgen{s}', 'vdd',
-                                            'vss', 'letfa_fa_sub']))
+                        bus('sum', 8, 4) + [f'sclk{s}', 'other', armed, 'enable', f'gate{s}', f'edgen{s}',
+                                            'vdd', 'vss', 'letfa_fa_sub']))
         out.append('')
     out += ['* merge the two edges',
             kit('edge', 'nand2_2', 'toggle mux input', A='edgen0', B='edgen1', Y='edge'),
