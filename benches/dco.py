@@ -38,6 +38,10 @@ RUN_LEAD_TAPS = 8
 # second target. The 22.25 taps beyond them keep the first target on the tap and gate flop that
 # the walks on one tree a path used.
 START_OFFSET = 2 * 32 + 22.25
+# A path clock rises 22 (fast) to 30 (slow, fall path) taps after its target tap, after the
+# edge, the toggle and the clock gates. Words are timed from the clocks, not from the target
+# taps, because at CN 16 the midpoint of two target taps comes before the earlier clock.
+CLOCK_LAG_TAPS = 26
 # simulator settings; the tolerance study (benches/tolerance.py) sets others through these
 OPTIONS = os.environ.get("LETFA_OPTIONS", "method=trap klu bypass=1")
 MAX_STEP = os.environ.get("LETFA_MAX_STEP", "16p")
@@ -227,16 +231,20 @@ class Plan:
         return fa.predict_edges(tap_times, self.frame_position, self.run_position, self.loads,
                                 self.increments, self.periods)
 
+    def path_clocks(self, edges):
+        """Return the expected path clock time of each edge."""
+        return [edge.time + CLOCK_LAG_TAPS * self.delta for edge in edges]
+
     def inc_changes(self, path, predicted):
         """Return per-bit (time, level) changes of one path's inc bus.
 
         The start pulse takes increment 0 and edge n increment n + 1. Each word goes on the bus
-        halfway between the clock that takes the word before it and its own clock.
+        halfway between the path clock that takes the word before it and its own path clock.
         """
         values = [(0.0, 0), (self.load_start + 0.1e-9, self.loads[path][0]),
                   (self.load_start + WORD_AFTER, self.loads[path][1])]
         begin, _ = fa.start_pulse(self.run_position)
-        clocks = [self.time(begin)] + [edge.time for edge in predicted[path]]
+        clocks = [self.time(begin)] + self.path_clocks(predicted[path])
         previous = self.load_start + LOAD_AFTER[1]
         for n, clock in enumerate(clocks):
             values.append(((previous + clock) / 2 + 0.2e-9, self.increments[path][n]))
@@ -532,18 +540,18 @@ def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vd
     sources = {net: "lap" if net.startswith("lap") else "target" for net in nets if net not in cells}
     reach = 20 * delta
 
-    # release of sub-path 1's hold at the path's first edge, against its first gate flop clock
+    # first release of sub-path 1's hold after run, against its first gate flop clock
     releases = rising("gateclear")
     figures = {}
     if sub == 1:
-        arm = releases[releases > first_edge]
+        arm = releases[releases > plan.run_time()]
         position = expected[0].position - fa.GATE_LEAD - expected[0].position % 4
         lap_tap = crossings(t, table[f"v(lt{(position % 32) // 4})"], half)
         lap_tap = lap_tap[np.abs(lap_tap - plan.time(position)) < 16 * delta]
         if not arm.size or not lap_tap.size:
             raise ValueError(f"{label}: no release after the first edge or no clock of its gate flop")
         slack = (lap_tap[0] - arm[0]) / delta
-        print(f"{label}: armed {(arm[0] - first_edge) * 1e9:.3f} ns after the path's first edge, "
+        print(f"{label}: armed {(arm[0] - first_edge) * 1e9:+.3f} ns from the path's first edge, "
               f"{slack:.2f} taps before its first gate flop clock")
         figures["arm_slack_taps_min"] = (float(slack), f"edge {expected[0].index}, tap {expected[0].tap}")
 

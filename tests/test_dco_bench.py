@@ -47,8 +47,26 @@ def test_start_word_goes_on_the_bus_between_the_load_and_the_start_pulse():
     assert plan.time(begin) > plan.load_start + dco.LOAD_AFTER[1]
     on_start = [v for t, v in changes if t < plan.time(begin)][-1]
     assert on_start == plan.increments["b"][0]
-    on_first = [v for t, v in changes if t < predicted["b"][0].time][-1]
+    clocks = plan.path_clocks(predicted["b"])
+    on_first = [v for t, v in changes if t < clocks[0]][-1]
     assert on_first == plan.increments["b"][1]
+
+
+def test_every_path_clock_takes_its_own_word_at_cn_16():
+    plan = dco.Plan(7.5e-9, 128, DELTA, "toggle16", 6)
+    predicted = plan.predict()
+    for path in fa.PATHS:
+        bits = plan.inc_changes(path, predicted)
+        times = np.array(sorted({t for bit in bits for t, _ in bit[1:]}))
+
+        def word(when):
+            return sum(next(level for t, level in reversed(bit) if t <= when) << n
+                       for n, bit in enumerate(bits))
+
+        for n, clock in enumerate(plan.path_clocks(predicted[path])):
+            assert word(clock) == plan.increments[path][n + 1]
+            # no change within 8 taps either side of the clock
+            assert np.all(np.abs(times - clock) > 8 * DELTA)
 
 
 def test_each_edge_goes_to_the_sub_path_whose_gate_fell_last():
