@@ -164,7 +164,8 @@ def pair_of(path):
 def node_name(path, net, sub=None):
     """Return the deck's name of a net of a path or of one of its sub-paths.
 
-    Lap bits come from the pair's buffers for each sub-path and lap taps from outside.
+    Lap bits come from the pair's buffers for each sub-path, lap taps from outside and the
+    edge gate is a port on the path's gate0 or gate1.
     """
     if sub is None:
         return f"{PATH[path]}.{net}"
@@ -172,6 +173,8 @@ def node_name(path, net, sub=None):
         return f"{pair_of(path)}.{net}_s{sub}"
     if net.startswith("lt"):
         return net
+    if net == "gate":
+        return f"{PATH[path]}.gate{sub}"
     return f"{PATH[path]}.xsub{sub}.{net}"
 
 

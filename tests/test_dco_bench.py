@@ -18,7 +18,7 @@ VDD = 1.71
 
 def test_node_names_of_a_path_and_its_sub_paths():
     assert dco.node_name("b", "pclk") == "xlink.xpath_rise.pclk"
-    assert dco.node_name("a", "gate", 1) == "xlink.xpath_fall.xsub1.gate"
+    assert dco.node_name("a", "gate", 1) == "xlink.xpath_fall.gate1"
     assert dco.node_name("qb", "lapb2", 0) == "xquad.lapb2_s0"
     assert dco.node_name("qa", "lt5", 1) == "lt5"
 
