@@ -83,3 +83,14 @@ def test_each_edge_goes_to_the_sub_path_whose_gate_fell_last():
                             f"v({dco.node_name('b', 'edgen1')})": low_pulses([3e-9])})
     edges = [1.02e-9, 3.02e-9, 5.02e-9, 7.02e-9]
     assert dco.fired_subpaths(table, "b", edges, DELTA, VDD) == [0, 1, 0, -1]
+
+
+def test_trace_targets_are_the_reference_targets():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import fa_trace
+    plan = dco.Plan(7.5e-9, 128, DELTA, "toggle16", 6)
+    predicted = plan.predict()
+    for path in fa.PATHS:
+        codes = fa_trace.targets(plan, path, plan.periods)
+        assert [e.target for e in predicted[path]] == codes[:len(predicted[path])]
+    assert len(fa_trace.save_list()) == 4 * 3 * fa.WORD_BITS
