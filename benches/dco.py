@@ -416,9 +416,13 @@ def find_frame(table, vdd):
 
 def check_edges(label, measured, expected, delta):
     """Print and count the edges of one path or clock that miss the bit-true reference."""
-    # Keep the edges up to well past the last target but short of the one after it.
-    cut = expected[-1].time + 0.75 * (expected[-1].time - expected[-2].time)
-    measured = measured[measured < cut]
+    # Keep the edges up to half a period past the last edge's expected time, which takes the
+    # first edge's latency. At slow the clock outputs come 1.7 ns after their targets, more than
+    # three quarters of a period at CN 16.
+    period = expected[-1].time - expected[-2].time
+    following = measured[measured > expected[0].time]
+    lag = following[0] - expected[0].time if following.size else 0.0
+    measured = measured[measured < expected[-1].time + lag + period / 2]
     latencies, wrong, unmatched = fa.match_times(measured, [e.time for e in expected], delta / 2)
     median = np.median(latencies) if latencies.size else 0.0
     for index in wrong:

@@ -94,3 +94,17 @@ def test_trace_targets_are_the_reference_targets():
         codes = fa_trace.targets(plan, path, plan.periods)
         assert [e.target for e in predicted[path]] == codes[:len(predicted[path])]
     assert len(fa_trace.save_list()) == 4 * 3 * fa.WORD_BITS
+
+
+def test_a_late_output_keeps_its_last_edge_and_counts_a_stray_one():
+    expected = [fa.Edge("b", n, 0, 32 * n, n * 32 * DELTA) for n in range(6)]
+    lag = 24 * DELTA
+    measured = np.array([e.time + lag for e in expected])
+    errors, latencies, kept = dco.check_edges("clk_core", measured, expected, DELTA)
+    assert errors == 0 and kept.size == 6
+    errors, _, _ = dco.check_edges("clk_core", np.append(measured, measured[-1] + 32 * DELTA),
+                                   expected, DELTA)
+    assert errors == 0
+    errors, _, _ = dco.check_edges("clk_core", np.append(measured, measured[-1] + 12 * DELTA),
+                                   expected, DELTA)
+    assert errors == 1
