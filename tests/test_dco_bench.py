@@ -18,7 +18,7 @@ VDD = 1.71
 
 def test_node_names_of_a_path_and_its_sub_paths():
     assert dco.node_name("b", "pclk") == "xlink.xpath_rise.pclk"
-    assert dco.node_name("a", "gate", 1) == "xlink.xpath_fall.xsub1.gate"
+    assert dco.node_name("a", "gate", 1) == "xlink.xpath_fall.gate1"
     assert dco.node_name("qb", "lapb2", 0) == "xquad.lapb2_s0"
     assert dco.node_name("qa", "lt5", 1) == "lt5"
 
@@ -47,8 +47,26 @@ def test_start_word_goes_on_the_bus_between_the_load_and_the_start_pulse():
     assert plan.time(begin) > plan.load_start + dco.LOAD_AFTER[1]
     on_start = [v for t, v in changes if t < plan.time(begin)][-1]
     assert on_start == plan.increments["b"][0]
-    on_first = [v for t, v in changes if t < predicted["b"][0].time][-1]
+    clocks = plan.path_clocks(predicted["b"])
+    on_first = [v for t, v in changes if t < clocks[0]][-1]
     assert on_first == plan.increments["b"][1]
+
+
+def test_every_path_clock_takes_its_own_word_at_cn_16():
+    plan = dco.Plan(7.5e-9, 128, DELTA, "toggle16", 6)
+    predicted = plan.predict()
+    for path in fa.PATHS:
+        bits = plan.inc_changes(path, predicted)
+        times = np.array(sorted({t for bit in bits for t, _ in bit[1:]}))
+
+        def word(when):
+            return sum(next(level for t, level in reversed(bit) if t <= when) << n
+                       for n, bit in enumerate(bits))
+
+        for n, clock in enumerate(plan.path_clocks(predicted[path])):
+            assert word(clock) == plan.increments[path][n + 1]
+            # no change within 8 taps either side of the clock
+            assert np.all(np.abs(times - clock) > 8 * DELTA)
 
 
 def test_each_edge_goes_to_the_sub_path_whose_gate_fell_last():
@@ -65,3 +83,28 @@ def test_each_edge_goes_to_the_sub_path_whose_gate_fell_last():
                             f"v({dco.node_name('b', 'edgen1')})": low_pulses([3e-9])})
     edges = [1.02e-9, 3.02e-9, 5.02e-9, 7.02e-9]
     assert dco.fired_subpaths(table, "b", edges, DELTA, VDD) == [0, 1, 0, -1]
+
+
+def test_trace_targets_are_the_reference_targets():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import fa_trace
+    plan = dco.Plan(7.5e-9, 128, DELTA, "toggle16", 6)
+    predicted = plan.predict()
+    for path in fa.PATHS:
+        codes = fa_trace.targets(plan, path, plan.periods)
+        assert [e.target for e in predicted[path]] == codes[:len(predicted[path])]
+    assert len(fa_trace.save_list()) == 4 * 3 * fa.WORD_BITS
+
+
+def test_a_late_output_keeps_its_last_edge_and_counts_a_stray_one():
+    expected = [fa.Edge("b", n, 0, 32 * n, n * 32 * DELTA) for n in range(6)]
+    lag = 24 * DELTA
+    measured = np.array([e.time + lag for e in expected])
+    errors, latencies, kept = dco.check_edges("clk_core", measured, expected, DELTA)
+    assert errors == 0 and kept.size == 6
+    errors, _, _ = dco.check_edges("clk_core", np.append(measured, measured[-1] + 32 * DELTA),
+                                   expected, DELTA)
+    assert errors == 0
+    errors, _, _ = dco.check_edges("clk_core", np.append(measured, measured[-1] + 12 * DELTA),
+                                   expected, DELTA)
+    assert errors == 1
