@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from letfa import flying_adder as fa  # noqa: E402
+from letfa import model  # noqa: E402
 from letfa.waveform import crossings, read_table  # noqa: E402
 
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -42,6 +43,19 @@ START_OFFSET = 2 * 32 + 22.25
 # edge, the toggle and the clock gates. Words are timed from the clocks, not from the target
 # taps, because at CN 16 the midpoint of two target taps comes before the earlier clock.
 CLOCK_LAG_TAPS = 26
+# With --start lead or restart, run rises this many taps after a lap tap 0, just too late for
+# the start synchroniser, so the start pulse comes as late as it can (48 to 56 taps after run).
+RUN_AFTER_LAP = 4
+REFERENCE_PERIOD = 10e-9
+# A restart drops run between B's and QB's edge RESTART_EDGE. Edges whose targets lie within
+# RESTART_GUARD taps of the drop may or may not come, so they are not checked.
+RESTART_EDGE = 3
+RESTART_GUARD = 24
+RESTART_LOAD_AFTER = 1e-9
+# flops that run resets, with their outputs, in each pair, path and sub-path
+PAIR_RESETS = ["startsync0", "startsync1", "startended", "phaserise", "phasefall", "clkp", "armed"]
+PATH_RESETS = ["begun"]
+SUB_RESETS = [f"g{j}" for j in range(8)] + ["replica", "seen"]
 # simulator settings; the tolerance study (benches/tolerance.py) sets others through these
 OPTIONS = os.environ.get("LETFA_OPTIONS", "method=trap klu bypass=1")
 MAX_STEP = os.environ.get("LETFA_MAX_STEP", "16p")
@@ -75,7 +89,13 @@ def half_word(word):
     return np.floor(word * 8 + 0.5) / 16
 
 
-def case_setup(name, periods, start):
+def clamp_low_word(delta):
+    """Return the smallest word in taps that the sequencer's clamp allows for this tap spacing."""
+    taps_per_reference = int(round(REFERENCE_PERIOD / delta))
+    return model.word_bounds(taps_per_reference)[0] / 16
+
+
+def case_setup(name, periods, start, delta=None):
     """Return loads, increment streams and a description for a named case."""
 
     def static(word):
@@ -98,6 +118,9 @@ def case_setup(name, periods, start):
         "w30p3125": lambda: static(30.3125),
         "w24": lambda: static(24.0),
         "w19p5": lambda: static(19.5),
+        "w49": lambda: static(49.0),
+        "w64p5": lambda: static(64.5),
+        "clamp_low": lambda: static(clamp_low_word(delta)),
         "toggle32": lambda: toggled(31.9375, 32.0),
         "toggle16": lambda: toggled(15.9375, 16.0),
         # Steps of 61 taps bring the four paths onto all 32 taps within 16 periods.
@@ -193,6 +216,17 @@ PATH_NETS = (["pclk", "sclk0", "sclk1", "edgen0", "edgen1", "armed1"] +
              [f"sum{i}" for i in range(12)])
 
 
+def reset_nodes(paths):
+    """Return the outputs of every flop that run resets, in the pairs, paths and sub-paths."""
+    nodes = []
+    for pair in dict.fromkeys(pair_of(path) for path in paths):
+        nodes += [f"{pair}.{net}" for net in PAIR_RESETS]
+    for path in paths:
+        nodes += [node_name(path, net) for net in PATH_RESETS]
+        nodes += [node_name(path, net, sub) for sub in SUBPATHS for net in SUB_RESETS]
+    return nodes
+
+
 def timing_nodes(path, netlist):
     """Return the nets that the window, hold, lap, loop and adder checks read on one path."""
     _, cones = match_cone(netlist)
@@ -204,33 +238,65 @@ def timing_nodes(path, netlist):
 class Plan:
     """Stimulus times of one run, in the frame of the ring and counter found by the frame run."""
 
-    def __init__(self, frame_time, frame_position, delta, case, periods):
+    def __init__(self, frame_time, frame_position, delta, case, periods, start="bench"):
         self.frame_time = frame_time
         self.frame_position = frame_position
         self.delta = delta
         self.origin = frame_time - frame_position * delta
         self.load_start = FRAME_NS * 1e-9
-        laps = int(np.ceil((self.load_start + RUN_AFTER - frame_time) / (32 * delta))) + 1
-        if frame_time + (32 * laps - RUN_LEAD_TAPS) * delta < self.load_start + RUN_AFTER:
-            laps += 1
-        self.run_position = frame_position + 32 * laps
-        start = self.run_position + START_OFFSET
-        self.loads, self.increments, self.description = case_setup(case, periods, start)
+        self.case = case
+        self.start = start
+        self.run_position, self.run_ring = self.place_run(self.load_start)
+        if start == "bench":
+            first = self.run_position + START_OFFSET
+        else:
+            first = self.run_ring + model.START_LEAD
+        self.loads, self.increments, self.description = case_setup(case, periods, first, delta)
         self.periods = periods
         self.runt = None
         self.paths = fa.PATHS
         self.bound = list(fa.PATHS)
+        self.restart = None
+
+    def place_run(self, load_start):
+        """Return the position that the start synchroniser and gate flops take run from, and
+        the ring position where run rises, for loads that begin at load_start."""
+        before = RUN_LEAD_TAPS if self.start == "bench" else -RUN_AFTER_LAP
+        frame_time, delta = self.frame_time, self.delta
+        laps = int(np.ceil((load_start + RUN_AFTER - frame_time) / (32 * delta))) + 1
+        if frame_time + (32 * laps - before) * delta < load_start + RUN_AFTER:
+            laps += 1
+        lap = self.frame_position + 32 * laps
+        if self.start == "bench":
+            return lap, lap - RUN_LEAD_TAPS
+        return lap + RUN_AFTER_LAP, lap + RUN_AFTER_LAP
 
     def time(self, position):
         return self.origin + position * self.delta
 
     def run_time(self):
-        return self.time(self.run_position - RUN_LEAD_TAPS)
+        return self.time(self.run_ring)
+
+    def ideal_taps(self, last_position):
+        count = last_position - self.frame_position + 2 * 256 + 160 * self.periods
+        return self.frame_time + self.delta * np.arange(count, dtype=float)
+
+    def add_restart(self, predicted):
+        """Drop run between B's and QB's edge RESTART_EDGE and load fresh first targets."""
+        drop = (predicted["b"][RESTART_EDGE].time + predicted["qb"][RESTART_EDGE].time) / 2
+        load_start = drop + RESTART_LOAD_AFTER
+        run_position, run_ring = self.place_run(load_start)
+        loads, increments, _ = case_setup(self.case, self.periods, run_ring + model.START_LEAD,
+                                          self.delta)
+        self.restart = {"drop": drop, "load_start": load_start, "run_position": run_position,
+                        "run_ring": run_ring, "loads": loads, "increments": increments}
+
+    def restart_time(self):
+        return self.time(self.restart["run_ring"])
 
     def predict(self, tap_times=None):
         if tap_times is None:
-            count = self.run_position - self.frame_position + 2 * 256 + 160 * self.periods
-            tap_times = self.frame_time + self.delta * np.arange(count, dtype=float)
+            tap_times = self.ideal_taps(self.run_position)
         return fa.predict_edges(tap_times, self.frame_position, self.run_position, self.loads,
                                 self.increments, self.periods)
 
@@ -238,20 +304,36 @@ class Plan:
         """Return the expected path clock time of each edge."""
         return [edge.time + CLOCK_LAG_TAPS * self.delta for edge in edges]
 
-    def inc_changes(self, path, predicted):
+    def predict_restart(self, tap_times=None):
+        if tap_times is None:
+            tap_times = self.ideal_taps(self.restart["run_position"])
+        return fa.predict_edges(tap_times, self.frame_position, self.restart["run_position"],
+                                self.restart["loads"], self.restart["increments"], self.periods)
+
+    def inc_changes(self, path, predicted, restarted=None):
         """Return per-bit (time, level) changes of one path's inc bus.
 
         The start pulse takes increment 0 and edge n increment n + 1. Each word goes on the bus
-        halfway between the path clock that takes the word before it and its own path clock.
+        halfway between the path clock that takes the word before it and its own path clock. With a
+        restart the loads and increments repeat from the restart's loads, and the first run
+        takes only the edges before run drops.
         """
-        values = [(0.0, 0), (self.load_start + 0.1e-9, self.loads[path][0]),
-                  (self.load_start + WORD_AFTER, self.loads[path][1])]
-        begin, _ = fa.start_pulse(self.run_position)
-        clocks = [self.time(begin)] + self.path_clocks(predicted[path])
-        previous = self.load_start + LOAD_AFTER[1]
-        for n, clock in enumerate(clocks):
-            values.append(((previous + clock) / 2 + 0.2e-9, self.increments[path][n]))
-            previous = clock
+        segments = [(self.load_start, self.run_position, self.loads, self.increments,
+                     predicted[path])]
+        if self.restart is not None:
+            drop = self.restart["drop"]
+            segments[0] = segments[0][:4] + ([e for e in predicted[path] if e.time < drop],)
+            segments.append((self.restart["load_start"], self.restart["run_position"],
+                             self.restart["loads"], self.restart["increments"], restarted[path]))
+        values = [(0.0, 0)]
+        for load_start, run_position, loads, increments, edges in segments:
+            values += [(load_start + 0.1e-9, loads[path][0]), (load_start + WORD_AFTER, loads[path][1])]
+            begin, _ = fa.start_pulse(run_position)
+            clocks = [self.time(begin)] + self.path_clocks(edges)
+            previous = load_start + LOAD_AFTER[1]
+            for n, clock in enumerate(clocks):
+                values.append(((previous + clock) / 2 + 0.2e-9, increments[path][n]))
+                previous = clock
         return [[(t, (v >> bit) & 1) for t, v in values] for bit in range(fa.WORD_BITS)]
 
 
@@ -269,7 +351,8 @@ def snapshot(work):
     return netlist
 
 
-def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predicted=None, node_load=0.0):
+def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predicted=None, node_load=0.0,
+               restarted=None):
     """Write one deck; without a plan every logic input stays low (the frame run).
 
     node_load adds a capacitance in fF to every ring node, to slow the ring.
@@ -305,9 +388,14 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         ld = [(0.0, 0)]
         for after in LOAD_AFTER:
             ld += [(plan.load_start + after, 1), (plan.load_start + after + LOAD_WIDTH, 0)]
+        if plan.restart is not None:
+            stimulus["run"] += [(plan.restart["drop"], 0), (plan.restart_time(), 1)]
+            for after in LOAD_AFTER:
+                begin = plan.restart["load_start"] + after
+                ld += [(begin, 1), (begin + LOAD_WIDTH, 0)]
         stimulus["ldclk"] = ld
         for path in paths:
-            for bit, changes in enumerate(plan.inc_changes(path, predicted)):
+            for bit, changes in enumerate(plan.inc_changes(path, predicted, restarted)):
                 stimulus[f"{BUS[path]}{bit}"] = changes
     for node, changes in stimulus.items():
         lines.append(pwl_bit(node, node, changes, vdd))
@@ -353,6 +441,8 @@ def write_deck(work, name, header, netlist, vdd, stop, paths, plan=None, predict
         saved += [node for path in paths for node in timing_nodes(path, netlist)]
         # the start pulse, lap taps and extra probes for a diagnosis
         saved += [f"{pair_of(p)}.start" for p in paths] + bus("lt", 8)
+        if plan.restart is not None:
+            saved += reset_nodes(paths)
         saved += os.environ.get("LETFA_SAVE", "").split()
         saved = list(dict.fromkeys(saved))
     vectors = " ".join(f"v({s})" for s in saved)
@@ -449,6 +539,9 @@ def main():
                         help="analyse the tables of an earlier run in the same folder again")
     parser.add_argument("--bind", default="b,a,qb,qa",
                         help="paths whose edges and timing decide the result; the others are printed")
+    parser.add_argument("--start", choices=("bench", "lead", "restart"), default="bench",
+                        help="lead: run and first targets as the sequencer places them; restart: "
+                             "the same, then run dropped and raised again with fresh first targets")
     args = parser.parse_args()
 
     header = os.environ.get("LETFA_HEADER", str(ROOT / f"build/header_{args.corner}.spice"))
@@ -478,15 +571,19 @@ def main():
           f"tap spacing {delta * 1e12:.2f} ps", flush=True)
 
     # plan the loads, run and increments in that frame
-    plan = Plan(frame_time, frame_position, delta, args.case, args.periods)
+    plan = Plan(frame_time, frame_position, delta, args.case, args.periods, args.start)
     plan.paths = paths
     plan.work = work
     plan.bound = [p for p in args.bind.split(",") if p]
     if not plan.bound or set(plan.bound) - set(paths):
         print(f"--bind {args.bind} names no path or a path not in the run ({', '.join(paths)})")
         return 1
+    restarted = None
     try:
         predicted = plan.predict()
+        if args.start == "restart":
+            plan.add_restart(predicted)
+            restarted = plan.predict_restart()
     except ValueError as error:
         print(f"the bit-true reference refuses case {args.case}: {error}")
         return 1
@@ -494,16 +591,24 @@ def main():
         plan.runt = predicted["a"][RUNT_EDGE]
         print(f"path A's edge {RUNT_EDGE} on tap {plan.runt.tap} is cut short near "
               f"{plan.runt.time * 1e9:.3f} ns", flush=True)
-    stop = max(e.time for path in predicted.values() for e in path) + 2e-9
+    last = restarted if restarted is not None else predicted
+    stop = max(e.time for path in last.values() for e in path) + 2e-9
     if args.stop is not None:
         stop = args.stop * 1e-9
     print(f"case {args.case}, {plan.description}, {args.periods} periods, run at position "
           f"{plan.run_position}, stop at {stop * 1e9:.1f} ns", flush=True)
+    if args.start != "bench":
+        print(f"start {args.start}: run rises at ring position {plan.run_ring}, "
+              f"{plan.run_time() * 1e9:.3f} ns, first B target {model.START_LEAD} taps later", flush=True)
+    if restarted is not None:
+        print(f"run drops at {plan.restart['drop'] * 1e9:.3f} ns, loads again from "
+              f"{plan.restart['load_start'] * 1e9:.3f} ns and rises at ring position "
+              f"{plan.restart['run_ring']}, {plan.restart_time() * 1e9:.3f} ns", flush=True)
     if args.reuse:
         table = read_table(work / "dco.txt")
     else:
         deck = write_deck(work, "dco", header, netlist, vdd, stop, paths, plan, predicted,
-                          node_load=args.node_load)
+                          node_load=args.node_load, restarted=restarted)
         print(f"running ngspice on {deck}", flush=True)
         table, cpu = simulate(deck, work, "dco")
         if table is None:
@@ -512,6 +617,8 @@ def main():
     if args.stop is not None:
         return 0
     try:
+        if args.start == "restart":
+            return analyse_restart(table, stop, plan, vdd)
         return analyse(table, stop, plan, vdd)
     except ValueError as error:
         print(f"analysis failed: {error}")
@@ -760,6 +867,10 @@ def analyse(table, stop, plan, vdd):
         record.write("# path edge tap latency_taps\n")
         for path, row in zip(edge_paths, np.concatenate(edge_record)):
             record.write(f"{path} {int(row[0])} {int(row[1])} {row[2]:.5f}\n")
+    if plan.start != "bench":
+        total_errors += first_edges("first run", plan, predicted, path_edges, plan.run_ring,
+                                    plan.loads, delta)
+        total_errors += start_margins(table, plan, plan.run_time(), path_edges, delta, vdd)
     print(f"edges_checked = {checked}")
     print(f"edge_errors = {total_errors}")
     print(f"edge_errors_unbound = {unbound_errors} (paths {', '.join(sorted(set(plan.paths) - set(plan.bound))) or 'none'})")
@@ -903,6 +1014,173 @@ def analyse(table, stop, plan, vdd):
     print(f"fa_power_mw = {energy / (rise[-1] - rise[0]) * 1e3:.3f}")
 
     return 1 if total_errors or timing_failures else 0
+
+
+def first_edges(label, plan, predicted, measured, run_ring, loads, delta):
+    """Print the first two edges of every path against the bit-true reference.
+
+    Each path's first edge must also lie on the target that the sequencer meant, within
+    256 taps of run, and not one that the lap compare took a turn of the register early.
+    Returns the count of misses.
+    """
+    errors = 0
+    lead_b = model.START_LEAD
+    for path in plan.paths:
+        offset = ((loads[path][0] - loads["b"][0]) % (fa.SPAN * 16)) / 16
+        meant = int(np.floor(run_ring + lead_b + offset))
+        edges = predicted[path]
+        times = measured[path]
+        if times.size < 2:
+            print(f"{label}: path {path} made {times.size} of its first two edges")
+            errors += 1
+            continue
+        latency = times[:2] - np.array([e.time for e in edges[:2]])
+        for n in range(2):
+            print(f"{label}: path {path} edge {n} target {edges[n].position - run_ring} taps after "
+                  f"run (tap {edges[n].tap}, S{edges[n].subpath}), latency {latency[n] / delta:.2f} taps")
+        if abs(latency[1] - latency[0]) > delta / 2:
+            print(f"{label}: path {path}'s first two edges differ by "
+                  f"{(latency[1] - latency[0]) / delta:+.2f} taps in latency")
+            errors += 1
+        if edges[0].position != meant:
+            print(f"{label}: path {path}'s first edge at position {edges[0].position}, meant {meant}")
+            errors += 1
+        print(f"first_target_taps_after_run_{path} = {lead_b + offset:.2f}")
+    return errors
+
+
+def start_margins(table, plan, run_time, measured, delta, vdd):
+    """Print the start pulse's end and the adder's settling against each path's first clock.
+
+    Both are counted from the start pulse that follows run_time to the path's first register
+    clock after it. Returns the count of paths whose first clock came inside the pulse.
+    """
+    t = table["time"]
+    half = vdd / 2
+    errors = 0
+    for path in plan.paths:
+        pulse = table[f"v({pair_of(path)}.start)"]
+        begins = crossings(t, pulse, half)
+        ends = crossings(t, pulse, half, rising=False)
+        begins, ends = begins[begins > run_time], ends[ends > run_time]
+        pclk = crossings(t, table[f"v({node_name(path, 'pclk')})"], half)
+        if not begins.size or not ends.size:
+            print(f"path {path}: no start pulse after run")
+            errors += 1
+            continue
+        first = pclk[(pclk > ends[0]) & (pclk <= measured[path][0] + 4e-9)]
+        if not first.size:
+            print(f"path {path}: no path clock after the start pulse")
+            errors += 1
+            continue
+        sums = np.concatenate([crossings(t, table[f"v({node_name(path, f'sum{i}')})"], half, up)
+                               for i in range(12) for up in (True, False)])
+        sums = sums[(sums > begins[0]) & (sums < first[0])]
+        settled = sums.max() if sums.size else begins[0]
+        print(f"path {path}: start pulse {(begins[0] - run_time) / delta:.2f} to "
+              f"{(ends[0] - run_time) / delta:.2f} taps after run, adder settled "
+              f"{(settled - run_time) / delta:.2f}, first path clock {(first[0] - run_time) / delta:.2f}")
+        print(f"start_pulse_to_clock_taps_{path} = {(first[0] - ends[0]) / delta:.2f}")
+        print(f"adder_to_clock_taps_{path} = {(first[0] - settled) / delta:.2f}")
+        if first[0] - ends[0] < 0 or first[0] - settled < 0:
+            errors += 1
+    return errors
+
+
+def analyse_restart(table, stop, plan, vdd):
+    """Check a start, a restart and the reset state of every run-reset flop between them."""
+    t = table["time"]
+    half = vdd / 2
+    if t[-1] < stop * 0.999:
+        print(f"simulation stopped at {t[-1]} s, short of {stop} s")
+        return 1
+
+    # measure the ring and predict both runs
+    rises = [crossings(t, table[f"v(tap{k})"], half) for k in range(32)]
+    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2)
+    delta = float(np.mean(np.diff(tap_times)))
+    print(f"tap_spacing_ps = {delta * 1e12:.2f}")
+    predicted = plan.predict(tap_times)
+    restarted = plan.predict_restart(tap_times)
+    drop, again = plan.restart["drop"], plan.restart_time()
+    guard = RESTART_GUARD * delta
+
+    # check every run-reset flop just before run rises again
+    errors = 0
+    nodes = reset_nodes(plan.paths)
+    for node in nodes:
+        level = float(np.interp(again - 0.2e-9, t, table[f"v({node})"]))
+        if level > 0.2 * vdd:
+            print(f"{node} at {level:.2f} V before run rises again, not in its reset state")
+            errors += 1
+    print(f"reset_flops_checked = {len(nodes)}")
+    print(f"reset_flops_wrong = {errors}")
+
+    # edges of both runs, and none while run is low
+    clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
+                   "qa": ("clkq_core", False)}
+    firsts, seconds = {}, {}
+    quiet = 0
+    for path in plan.paths:
+        node, rising = clock_edges[path]
+        measured = crossings(t, table[f"v({EDGE_NODE[path]})"], half)
+        clock = crossings(t, table[f"v({node})"], half, rising)
+        before = [e for e in predicted[path] if e.time < drop - guard]
+        after = [e for e in restarted[path] if e.time < stop - 1.5e-9]
+        for label, expected, times, clocks, kept in (
+                ("first run", before, measured[measured < drop], clock[clock < drop], firsts),
+                ("restart", after, measured[measured > again], clock[clock > again], seconds)):
+            wrong, latencies, times = check_edges(f"{label} path {path}", times, expected, delta)
+            fired = fired_subpaths(table, path, times[:latencies.size], delta, vdd)
+            for edge, sub in zip(expected, fired):
+                if sub != edge.subpath:
+                    wrong += 1
+                    print(f"{label} path {path} edge {edge.index} came from "
+                          f"{'no sub-path' if sub < 0 else f'S{sub}'}, due from S{edge.subpath}")
+            clock_wrong, _, _ = check_edges(f"{label} {node} for path {path}", clocks, expected, delta)
+            print(f"{label} path {path} checked {latencies.size} edges, {wrong} wrong, "
+                  f"{clock_wrong} wrong on {node}")
+            errors += wrong + clock_wrong
+            kept[path] = times[:latencies.size]
+        low = measured[(measured > drop + guard + 20 * delta) & (measured < again)]
+        if low.size:
+            print(f"path {path}: {low.size} edges while run was low")
+        quiet += low.size
+    print(f"edges_while_run_low = {quiet}")
+    errors += quiet
+    errors += first_edges("first run", plan, predicted, firsts, plan.run_ring, plan.loads, delta)
+    errors += first_edges("restart", plan, restarted, seconds, plan.restart["run_ring"],
+                          plan.restart["loads"], delta)
+    errors += start_margins(table, plan, plan.run_time(), firsts, delta, vdd)
+    errors += start_margins(table, plan, again, seconds, delta, vdd)
+
+    # gate opening inside the tree output's low half, both runs
+    windows = []
+    for path in plan.paths:
+        for runs in ((predicted, firsts), (restarted, seconds)):
+            expected, times = runs[0][path], runs[1][path]
+            for sub in SUBPATHS:
+                due = [n for n in range(times.size) if expected[n].subpath == sub]
+                if not due:
+                    continue
+                tree = table[f"v({node_name(path, 'tree', sub)})"]
+                gate = crossings(t, table[f"v({node_name(path, 'gate', sub)})"], half)
+                try:
+                    after_fall, before_rise = fa.gate_margins(
+                        times[due], gate, crossings(t, tree, half), crossings(t, tree, half, rising=False))
+                except ValueError as error:
+                    print(f"path {path} S{sub}: no window: {error}")
+                    errors += 1
+                    continue
+                windows += list(np.minimum(after_fall, before_rise) / delta)
+    window = min(windows) if windows else float("nan")
+    print(f"gate_window_taps_min = {window:.2f}")
+    limit = TIMING_LIMITS["window_after_fall_taps_min"]
+    if not windows or window < limit:
+        print(f"gate window {window:.2f} taps is under {limit}")
+        errors += 1
+    print(f"edge_errors = {errors}")
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

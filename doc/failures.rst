@@ -816,12 +816,54 @@ may lie more than 256 taps ahead. The arming flop takes the path clock, which co
 after the first target at slow. With the word toggled across 16 at slow the gate flop of the
 second sub-path's first target clocks 25.7 to 27.4 taps after the first target, while the hold
 releases 31.7 to 35.4 taps after it, so every path lost its second target and waited 256 taps
-(runs/fa_toggle16_subpaths_slow_6periods.txt). At word 30.5 the release comes 20 taps early, and
-the dco bench's smallest word at slow (18.375) made every period. The arming flop can take the
-first sub-path's gate instead, which opens before the first edge. A trial on a copy armed every
-second sub-path 13 taps before its first gate flop clock and every path made its second target,
-but one later edge of each path's second sub-path came 1.13 taps late, for a reason not yet found
-(runs/fa_toggle16_subpaths_slow_6periods_arm_trial.txt). The change is not in the product.
+(the first record of runs/fa_toggle16_subpaths_slow_6periods.txt, in the history before the fix).
+At word 30.5 the release comes 20 taps early, and the dco bench's smallest word at slow (18.375)
+made every period. The arming flop is now clocked from sub-path 0's edge gate through a buf_1, which releases the second sub-path 13 to 16 taps
+before its first gate flop clock with the word toggled across 16 at slow, tt and fast
+(runs/fa_toggle16_subpaths_slow_6periods.txt, runs/fa_toggle16_subpaths_tt_6periods.txt,
+runs/fa_toggle16_subpaths_fast_6periods.txt). The gate is taken rather than the edge, because a
+load on the edge would give sub-path 0 another latency than sub-path 1.
+
+Words on the open-loop bench's bus a clock early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A trial of the arming above made every target but one edge of each path's second sub-path, which
+came 1.13 taps late. The open-loop bench put each word on the bus halfway between two target taps,
+1.34 ns after the earlier one at slow, while a path clock comes 1.79 to 2.05 ns after its target
+tap, so every path clock from the second on took the word meant for the next one. With the word
+toggled between 15.9375 and 16 this moves every second target by 0.125 tap and drops four of them
+to the tap below. A register trace of the run (tools/fa_trace.py) showed that every copy and
+predecode equalled the sum at its sub-path clock, so the product was consistent and the reference
+was not (runs/fa_toggle16_subpaths_slow_6periods_old_schedule.txt). The bench now times the words
+from the path clocks, 26 taps after their targets, and the trace finds no difference at slow, tt and
+fast. The same bench also ended its count of clock-output edges three quarters of a period after
+the last target, before a late output's last edge at slow; the window now ends half a period after
+the last edge's expected output.
+
+Output duty from the toggle flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output fell 60 to 83 ps later after its target than it rose (1.16 to 1.36 taps at tt, slow and
+fast), which put the open-loop duty at 51.4% for clk_core and 53.0% for clkq_core at tt with
+targets that alone give 49.2 and 50.8%. The toggle flop's clock to output and the two buffers after
+it each fall later than they rise (38, 17 and 20 ps at tt), and the paths themselves are matched
+(runs/fa_duty_section_before.txt). A fixed offset in the fall path's target would have to be 1.16
+to 1.36 taps, so it would not fit every corner. The pair's output buffer is now an and2_2 with both
+inputs on clkb, whose output rises later than it falls by about as much, and the skew at clk_core
+is 2.9, -8.6 and -3.6 ps at tt, slow and fast (runs/fa_walk_duty_after_*_6periods.txt). The output
+edge comes about 55 ps later after its target at tt.
+
+Start at the smallest word at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With run and the first targets placed as the sequencer now places them (112 taps lead), at slow
+and the clamp's smallest word (18.5), path A's second sub-path was armed by the path clock 35.6
+taps after A's first target while the gate flop of its own first target clocked 30 taps after it.
+That target was lost and A's second edge came one period late, in the start and in the restart
+(runs/fa_clamp_low_subpaths_slow_lead_4periods.txt,
+runs/fa_clamp_low_subpaths_slow_restart_4periods_reanalysed.txt). Both runs were made before the
+arming from the first sub-path's gate was merged. The lead itself left at least 77 taps between
+the start pulse's end and the first path clock.
 
 Eight trees move the selected tap at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,6 +12,12 @@ TARGET_MODULUS = 4096
 POSITION_MODULUS = 32768
 STEP_MODULUS = 32768
 START_DELAY = 3
+# First B target in taps after the ring position at run, which rises RUN_HALF_CYCLES half
+# reference cycles after the sample. At slow the start pulse ends up to 56 taps after run and
+# the adder needs about 17 more, and at fast with CN 64.5 QA's first target lies 96.5 taps
+# beyond B's and must stay below 252, so 3.5 laps leaves over 40 taps at either end.
+RUN_HALF_CYCLES = 5
+START_LEAD = 112
 KP = 67 * 2.0**-12
 KI = 2.0**-12
 LOCK_TOLERANCE = 2.0
@@ -156,16 +162,18 @@ class Loop:
     # start sequence in the reference domain
     def start(self):
         sample = self.tdc(self.ring.rising[0])
+
+        # phase origin CN after a reference edge, and the first B target a fixed lead after run
         self.first_position = (8 * sample + FRACTION * START_DELAY * self.cfg_n
                                + self.preset) % POSITION_MODULUS
-        target_b = self.first_position % TARGET_MODULUS
+        target_b = (8 * sample + 8 * RUN_HALF_CYCLES * self.cfg_n
+                    + FRACTION * START_LEAD) % TARGET_MODULUS
         h = quarter(self.preset)
         targets = {"b": target_b, "a": target_b + self.preset, "qb": target_b + h,
                    "qa": target_b + self.preset + h}
 
-        # place the first B edge on the first matching position after run, which rises on the
-        # falling reference edge before the edge that the first target follows
-        run_position = self.ring.falling[START_DELAY - 1]
+        # place the first B edge on the first matching position after run
+        run_position = self.ring.falling[RUN_HALF_CYCLES // 2]
         b = target_b + TARGET_MODULUS * math.floor(run_position * FRACTION / TARGET_MODULUS)
         while b // FRACTION - 7 < run_position:
             b += TARGET_MODULUS

@@ -28,12 +28,15 @@ FA_BIND ?= b,a,qb,qa
 FA_CASE ?= walk
 FA_NODE_LOAD ?= 0
 FA_PERIODS ?= 16
-FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)$(if $(filter-out 0,$(FA_NODE_LOAD)),_load$(FA_NODE_LOAD)f)$(if $(filter-out 16,$(FA_PERIODS)),_$(FA_PERIODS)periods)
+# FA_START=lead places run and the first targets as the sequencer does, and FA_START=restart
+# adds a restart with fresh first targets.
+FA_START ?=
+FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)$(if $(FA_START),_$(FA_START))$(if $(filter-out 0,$(FA_NODE_LOAD)),_load$(FA_NODE_LOAD)f)$(if $(filter-out 16,$(FA_PERIODS)),_$(FA_PERIODS)periods)
 
 .PHONY: fa-walk-margins
 fa-walk-margins: netlists header build/header_$(FA_CORNER).spice
 	@record=runs/$(FA_RECORD).txt; name=$(FA_RECORD); \
-	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND) --node-load $(FA_NODE_LOAD) --periods $(FA_PERIODS)"; \
+	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND) --node-load $(FA_NODE_LOAD) --periods $(FA_PERIODS)$(if $(FA_START), --start $(FA_START))"; \
 	printf 'Command: %s\nDate: %s\nCorner: %s\nCommit: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" \
 		$(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice tools benches letfa || echo ' with local changes')" \
 		> $$record; \

@@ -189,10 +189,12 @@ module letfa_loop (
       sample_delay <= {sample_delay[0], sample_now & ~first};
 
       // Load the state that the first period leaves, because no clk_core edge comes
-      // before run to load it. Starting the previous position 5*CN behind the first target
-      // puts lock where ref_int rises halfway through a clk_core period, away from the
-      // synchroniser's window. The first target lies CN after a reference edge, so the first
-      // sample reads zero, or exactly one period off, which the wrap removes.
+      // before run to load it. The previous position starts 5*CN behind the phase origin,
+      // which lies CN after a reference edge. The first target is a fixed lead after run
+      // instead, so the first sample reads a whole number of periods, at most two, which the
+      // wrap removes. The loop then holds the phase that the start gave, and a clk_core edge
+      // may sit at a ref_int rise: the synchroniser then takes the sample an edge later, and
+      // the one period more in the count is wrapped away as well.
       if (first) begin
         started <= 1'b1;
         period_sum <= {3'd0, start_word, 1'b0};
@@ -208,9 +210,10 @@ module letfa_loop (
         out_qb <= {start_word, 1'b0};
       end else begin
 
-        // Take the held TDC word and the period count at the edge after ckr rises. The hold
-        // register changes 5 ns after the rising ref_int edge, which is at least two clk_core
-        // periods before this edge up to 400 MHz.
+        // Take the held TDC word and the period count at the edge after ckr rises. That edge
+        // comes two to three clk_core periods after the ref_int rise, so the hold register,
+        // which changes on the falling edge, has been still for at least half a period and
+        // stays still for one and a half more.
         if (sample_now) begin
           sample_code <= hold_code;
           sample_lap0 <= hold_lap0;

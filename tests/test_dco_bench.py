@@ -108,3 +108,98 @@ def test_a_late_output_keeps_its_last_edge_and_counts_a_stray_one():
     errors, _, _ = dco.check_edges("clk_core", np.append(measured, measured[-1] + 12 * DELTA),
                                    expected, DELTA)
     assert errors == 1
+
+
+def test_bench_start_keeps_run_before_the_lap_and_its_own_offset():
+    plan = dco.Plan(7.5e-9, 128, DELTA, "toggle16", 6)
+    assert plan.run_ring == plan.run_position - dco.RUN_LEAD_TAPS
+    assert plan.run_time() == plan.time(plan.run_position - dco.RUN_LEAD_TAPS)
+    assert plan.predict()["b"][0].position == int(plan.run_position + dco.START_OFFSET)
+
+
+def test_clamp_low_word_follows_the_sequencer_clamp():
+    # N = 141 at 71 ps and 114 at 88 ps, each word the clamp's floor of N * 2155 / 1024
+    assert dco.clamp_low_word(71e-12) == 296 / 16
+    assert dco.clamp_low_word(88e-12) == 239 / 16
+
+
+def test_sequencer_start_puts_the_first_targets_a_fixed_lead_after_run():
+    for case, delta, offsets in (("clamp_low", 71e-12, {"b": 112, "a": 130, "qb": 121, "qa": 139}),
+                                 ("w64p5", 34e-12, {"b": 112, "a": 176, "qb": 144, "qa": 208})):
+        plan = dco.Plan(7.5e-9, 128, delta, case, 4, "lead")
+        assert plan.run_ring == plan.run_position
+        assert plan.run_ring % fa.LAP == dco.RUN_AFTER_LAP
+        assert plan.run_time() == plan.time(plan.run_ring)
+        predicted = plan.predict()
+        for path, offset in offsets.items():
+            first = predicted[path][0]
+            assert first.position - plan.run_ring == offset
+            assert first.subpath == 0 and predicted[path][1].subpath == 1
+        _, end = fa.start_pulse(plan.run_position)
+        assert end - plan.run_ring == 52
+
+
+def stimulus_at(bits, when):
+    return sum(next(level for t, level in reversed(bit) if t <= when) << n for n, bit in enumerate(bits))
+
+
+def test_restart_drops_run_between_edges_and_loads_fresh_first_targets():
+    plan = dco.Plan(7.5e-9, 128, DELTA, "clamp_low", 4, "restart")
+    predicted = plan.predict()
+    plan.add_restart(predicted)
+    restarted = plan.predict_restart()
+    drop = plan.restart["drop"]
+    assert predicted["b"][dco.RESTART_EDGE].time < drop < predicted["qb"][dco.RESTART_EDGE].time
+    assert plan.restart["run_ring"] % fa.LAP == dco.RUN_AFTER_LAP
+    again = plan.restart_time()
+    assert again > plan.restart["load_start"] + dco.LOAD_AFTER[1] + dco.LOAD_WIDTH
+    assert restarted["b"][0].position - plan.restart["run_ring"] == 112
+    assert restarted["b"][0].time > again
+
+    # both loads and the start pulse of the restart take their own codes
+    bits = plan.inc_changes("qa", predicted, restarted)
+    for bit in bits:
+        assert [t for t, _ in bit] == sorted(t for t, _ in bit)
+    load_start = plan.restart["load_start"]
+    loads = plan.restart["loads"]["qa"]
+    assert stimulus_at(bits, load_start + dco.LOAD_AFTER[0] + 0.1e-9) == loads[0]
+    assert stimulus_at(bits, load_start + dco.LOAD_AFTER[1] + 0.1e-9) == loads[1]
+    begin, _ = fa.start_pulse(plan.restart["run_position"])
+    assert stimulus_at(bits, plan.time(begin)) == plan.restart["increments"]["qa"][0]
+    assert stimulus_at(bits, restarted["qa"][0].time) == plan.restart["increments"]["qa"][1]
+
+
+def test_reset_nodes_cover_every_run_reset_flop():
+    nodes = dco.reset_nodes(fa.PATHS)
+    assert len(nodes) == len(set(nodes)) == 2 * 7 + 4 * 1 + 4 * 2 * 10
+    for node in ("xlink.startsync0", "xquad.clkp", "xlink.xpath_rise.begun",
+                 "xquad.xpath_fall.xsub1.seen", "xlink.xpath_fall.xsub0.g7"):
+        assert node in nodes
+
+    # every flop with a reset pin in the pair, path and sub-path netlists, by its Q output
+    flops, inside = {}, None
+    for name in ("letfa_fa.spice", "letfa_fa_path.spice"):
+        for line in (ROOT / "spice" / name).read_text().splitlines():
+            words = line.split("$")[0].split()
+            if words and words[0] == ".subckt":
+                inside = words[1]
+            elif words and "__dfr" in words[-1]:
+                flops.setdefault(inside, set()).add(words[8])
+    assert flops == {"letfa_fa_pair": set(dco.PAIR_RESETS), "letfa_fa_path": set(dco.PATH_RESETS),
+                     "letfa_fa_sub": set(dco.SUB_RESETS)}
+
+
+def test_first_edges_catch_a_late_edge_and_a_missing_one():
+    plan = dco.Plan(7.5e-9, 128, DELTA, "clamp_low", 4, "lead")
+    predicted = plan.predict()
+    measured = {p: np.array([e.time for e in predicted[p]]) + 1e-9 for p in fa.PATHS}
+    assert dco.first_edges("test", plan, predicted, measured, plan.run_ring, plan.loads, DELTA) == 0
+    late = dict(measured)
+    late["a"] = late["a"].copy()
+    late["a"][1] += DELTA
+    assert dco.first_edges("test", plan, predicted, late, plan.run_ring, plan.loads, DELTA) == 1
+    missing = dict(measured)
+    missing["qb"] = missing["qb"][:1]
+    assert dco.first_edges("test", plan, predicted, missing, plan.run_ring, plan.loads, DELTA) == 1
+    moved = {p: plan.loads[p] for p in fa.PATHS}
+    assert dco.first_edges("test", plan, predicted, measured, plan.run_ring - 1, moved, DELTA) == 4
