@@ -238,7 +238,8 @@ module letfa_behavioural(tap, ref_int, cfg_word, cfg_n, rst_n, start, clk_core, 
 
     letfa_ctrl ctrl(
         .ref_int(ref_int), .clk_core(clk_core), .rst_n(rst_n), .start(start),
-        .cfg_word(cfg_word), .cfg_n(cfg_n), .code(code), .lap0(lap0), .lap16(lap16),
+        .preset_lock(1'b0), .cfg_word(cfg_word), .cfg_n(cfg_n), .code(code), .lap0(lap0),
+        .lap16(lap16),
         .inc_b(inc_b), .inc_a(inc_a), .inc_qb(inc_qb), .inc_qa(inc_qa),
-        .run(run), .ldclk(ldclk), .pd(pd));
+        .run(run), .ldclk(ldclk), .pd(pd), .enhanced_on());
 endmodule

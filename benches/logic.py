@@ -15,6 +15,7 @@ CASES = [
     ("cold_tt", 177.305), ("cold_slow", 117.21), ("cold_fast", 294.37),
     ("cold_n100", 100.2), ("cold_n340", 339.8), ("near_three", 180.012),
     ("near_three_tt", 180.004), ("near_three_slow", 117.005), ("near_three_fast", 294.008),
+    ("preset_tt", 177.305), ("preset_fast", 294.37), ("preset_outside", 177.305),
     ("step", 177.305), ("step_n340", 339.8), ("drift", 177.305), ("drift_fast", 294.37), ("wavefronts", 177.305), ("reset", 177.305),
     ("registers", 177.305), ("n_low", 95.3), ("n_high", 352.6),
     ("reference_high", 117.21 / 1.3), ("reference_low", 294.37 / 0.7),

@@ -6,6 +6,7 @@ module letfa_loop (
   input  logic        run,
   input  logic        ref_int,
   input  logic        enhanced,
+  input  logic        lock_start,
   input  logic [31:0] hold_code,
   input  logic [5:0]  hold_lap0,
   input  logic [5:0]  hold_lap16,
@@ -21,7 +22,8 @@ module letfa_loop (
   output logic [11:0] inc_qb,
   output logic [11:0] inc_qa,
   output logic        loop_locked,
-  output logic        restart_request
+  output logic        restart_request,
+  output logic        enhanced_on
 );
 
   // Lock after 32 samples within 2 taps, lose it after 4 beyond 8 taps (sixteenths of a tap)
@@ -208,6 +210,13 @@ module letfa_loop (
         word_after <= start_word;
         word_later <= start_word;
         out_qb <= {start_word, 1'b0};
+
+        // A preset start loads the lock state, so the word rule and the drift integrator act
+        // from the first update.
+        base <= start_word;
+        locked <= lock_start;
+        rule_on <= lock_start;
+        good_count <= lock_start ? 6'(LOCK_SAMPLES) : 6'd0;
       end else begin
 
         // Take the held TDC word and the period count at the edge after ckr rises. That edge
@@ -269,6 +278,7 @@ module letfa_loop (
       end
     end
   assign loop_locked = locked;
+  assign enhanced_on = enhanced && locked && rule_on;
 
   // Retime the increments so that each path loads a word that has been still for at least
   // half a period. A and QA take theirs on the rising edge and QB on the falling edge. B takes

@@ -16,6 +16,7 @@ module letfa_registers (
   input  logic [3:0]  state,
   input  logic [13:0] measured_sum,
   input  logic [10:0] start_word,
+  input  logic        enhanced_on,
   output logic [15:0] reg_rdata,
   output logic [10:0] preset_word,
   output logic        preset_enable
@@ -63,10 +64,17 @@ module letfa_registers (
       if (preset_refused || (reg_we && write_bad)) refused_flag <= 1'b1;
     end
 
+  // synchronise the output domain's rule and drift flag
+  logic [1:0] enhanced_sync;
+  always_ff @(posedge ref_int or negedge ref_rst_n)
+    if (!ref_rst_n) enhanced_sync <= 2'b00;
+    else enhanced_sync <= {enhanced_sync[0], enhanced_on};
+
   // read
   always_comb
     case (reg_addr)
-      STATUS: reg_rdata = {1'b0, cause, state, 3'd0, run, refused_flag, lost_flag, error, locked};
+      STATUS: reg_rdata = {1'b0, cause, state, 2'd0, enhanced_sync[1], run, refused_flag,
+                           lost_flag, error, locked};
       TAPS: reg_rdata = {2'd0, measured_sum};
       WORD: reg_rdata = {5'd0, start_word};
       PRESET: reg_rdata = {preset_enable, 4'd0, preset_word};

@@ -6,6 +6,7 @@ module letfa_sequencer (
   input  logic        rst_n,
   input  logic        start,
   input  logic        calibrate,
+  input  logic        preset_lock,
   input  logic [10:0] cfg_word,
   input  logic [8:0]  cfg_n,
   input  logic [31:0] code,
@@ -32,6 +33,7 @@ module letfa_sequencer (
   output logic        locked,
   output logic        lost,
   output logic        preset_refused,
+  output logic        lock_start,
   output logic        error,
   output logic [2:0]  cause,
   output logic [3:0]  state,
@@ -144,7 +146,7 @@ module letfa_sequencer (
   logic [27:0] sixth_product;
   logic [10:0] sixth, measured_word;
   logic [8:0]  measured_n;
-  logic        moving, clean, moving_next, clean_next, preset_fits;
+  logic        moving, clean, moving_next, clean_next, preset_fits, pins_fit;
   assign difference = hold_position - previous_position;
   assign sum_next = (measured_sum[13] || difference[11]) ? 14'h2000
                   : measured_sum + {2'd0, difference};
@@ -154,6 +156,7 @@ module letfa_sequencer (
   assign moving_next = moving && hold_lap0 != previous_lap;
   assign clean_next = clean && clean_code(hold_code);
   assign preset_fits = preset_word >= word_low(n_next) && preset_word <= word_high(n_next);
+  assign pins_fit = cfg_word >= word_low(cfg_n) && cfg_word <= word_high(cfg_n);
 
   // pins or measurement
   assign start_word = calibrate ? measured_word : cfg_word;
@@ -203,6 +206,7 @@ module letfa_sequencer (
       clean <= 1'b0;
       lost <= 1'b0;
       preset_refused <= 1'b0;
+      lock_start <= 1'b0;
       error <= 1'b0;
       cause <= CAUSE_NONE;
     end else begin
@@ -215,9 +219,15 @@ module letfa_sequencer (
       else losses <= '0;
 
       case (step)
+        // A preset start outside the clamp of cfg_n is refused and runs as the plain start
         IDLE: if (start_sync[1]) begin
-          if (calibrate) step <= WAIT;
-          else step <= RELEASE;
+          if (calibrate) begin
+            step <= WAIT;
+          end else begin
+            step <= RELEASE;
+            lock_start <= preset_lock && pins_fit;
+            preset_refused <= preset_lock && !pins_fit;
+          end
           count <= '0;
         end
         RELEASE: step <= SAMPLE;

@@ -24,8 +24,8 @@ module letfa_ctrl_equivalence_tb;
   wire old_run, old_ldclk, old_pd;
 
   letfa_ctrl dut (
-    .ref_int, .clk_core, .rst_n, .start, .cfg_word, .cfg_n(cfg_n_port), .code, .lap0, .lap16,
-    .inc_b, .inc_a, .inc_qb, .inc_qa, .run, .ldclk, .pd
+    .ref_int, .clk_core, .rst_n, .start, .preset_lock(1'b0), .cfg_word, .cfg_n(cfg_n_port), .code,
+    .lap0, .lap16, .inc_b, .inc_a, .inc_qb, .inc_qa, .run, .ldclk, .pd, .enhanced_on()
   );
 
   letfa_ctrl_present present (

@@ -7,12 +7,13 @@ module letfa_ctrl_reset_tb;
   logic clk_core = 1'b0;
   logic rst_n;
   logic start = 1'b0;
+  logic preset_lock = 1'b1;
   logic [10:0] cfg_word = 11'd485;
   logic [8:0] cfg_n = 9'd182;
   logic [31:0] code = 'x;
   logic [5:0] lap0 = 'x, lap16 = 'x;
   wire [11:0] inc_b, inc_a, inc_qb, inc_qa;
-  wire run, ldclk, pd;
+  wire run, ldclk, pd, enhanced_on;
   integer errors = 0;
   integer checks = 0;
 
@@ -23,10 +24,10 @@ module letfa_ctrl_reset_tb;
   // fail on any unknown output
   task automatic check_known(input string phase);
     checks = checks + 1;
-    if ((^{inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd}) === 1'bx) begin
+    if ((^{inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, enhanced_on}) === 1'bx) begin
       errors = errors + 1;
-      $display("FAIL unknown output %s at %0.1f ns: inc_b %h inc_a %h inc_qb %h inc_qa %h run %b ldclk %b pd %b",
-               phase, $realtime, inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd);
+      $display("FAIL unknown output %s at %0.1f ns: inc_b %h inc_a %h inc_qb %h inc_qa %h run %b ldclk %b pd %b enhanced_on %b",
+               phase, $realtime, inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, enhanced_on);
     end
   endtask
 
@@ -44,6 +45,7 @@ module letfa_ctrl_reset_tb;
     #0.8 check_known("in reset");
     check_value("pd in reset", pd, 1'b1);
     check_value("run in reset", run, 1'b0);
+    check_value("enhanced_on in reset", enhanced_on, 1'b0);
     repeat (4) @(posedge ref_int) #1 check_known("in reset, reference running");
 
     // release and wait
@@ -52,8 +54,9 @@ module letfa_ctrl_reset_tb;
     check_value("pd before start", pd, 1'b1);
     check_value("run before start", run, 1'b0);
     check_value("ldclk before start", ldclk, 1'b0);
+    check_value("enhanced_on before start", enhanced_on, 1'b0);
 
-    // start with a clean code, then run the output domain
+    // preset start with a clean code, then run the output domain
     code = 32'h0000_FFFF;
     lap0 = 6'd0;
     lap16 = 6'd0;
@@ -64,6 +67,10 @@ module letfa_ctrl_reset_tb;
     wait (run === 1'b1);
     #1 check_known("at run");
     check_value("ldclk at run", ldclk, 1'b0);
+    check_value("enhanced_on before the first clk_core edge", enhanced_on, 1'b0);
+    #1.6 clk_core = 1'b1;
+    #1 check_value("enhanced_on after the preset start's first edge", enhanced_on, 1'b1);
+    #0.7 clk_core = 1'b0;
     repeat (40) begin
       #1.6 clk_core = 1'b1;
       #1 check_known("running");
@@ -76,6 +83,7 @@ module letfa_ctrl_reset_tb;
     check_value("run after reset", run, 1'b0);
     check_value("ldclk after reset", ldclk, 1'b0);
     check_value("pd after reset", pd, 1'b1);
+    check_value("enhanced_on after reset", enhanced_on, 1'b0);
 
     $display("reset test made %0d checks, %0d errors", checks, errors);
     if (errors != 0) $fatal(1);

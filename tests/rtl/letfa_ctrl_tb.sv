@@ -27,8 +27,8 @@ module letfa_ctrl_tb;
   wire run, ldclk, pd;
 
   letfa_ctrl dut (
-    .ref_int, .clk_core, .rst_n, .start, .cfg_word, .cfg_n(cfg_n_port), .code, .lap0, .lap16,
-    .inc_b, .inc_a, .inc_qb, .inc_qa, .run, .ldclk, .pd
+    .ref_int, .clk_core, .rst_n, .start, .preset_lock(1'b0), .cfg_word, .cfg_n(cfg_n_port), .code,
+    .lap0, .lap16, .inc_b, .inc_a, .inc_qb, .inc_qa, .run, .ldclk, .pd, .enhanced_on()
   );
 
   // ring position at a time, with a frequency step at a reference edge

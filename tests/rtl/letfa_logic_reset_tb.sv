@@ -1,4 +1,4 @@
-// Loop logic reset test with the calibrating start
+// Loop logic reset test with the calibrating start and the preset start
 `timescale 1ns/1ps
 
 module letfa_logic_reset_tb;
@@ -7,6 +7,10 @@ module letfa_logic_reset_tb;
   logic clk_core = 1'b0;
   logic rst_n;
   logic start = 1'b1;
+  logic calibrate = 1'b1;
+  logic preset_lock = 1'b0;
+  logic [10:0] cfg_word = 11'd473;
+  logic [8:0] cfg_n = 9'd177;
   logic [31:0] code = 'x;
   logic [5:0] lap0 = 'x, lap16 = 'x;
   logic [2:0] reg_addr = '0;
@@ -14,16 +18,16 @@ module letfa_logic_reset_tb;
   logic reg_we = 1'b0;
   wire [15:0] reg_rdata;
   wire [11:0] inc_b, inc_a, inc_qb, inc_qa;
-  wire locked, error, run, ldclk, pd;
+  wire locked, error, run, ldclk, pd, enhanced_on;
   integer unknowns = 0;
   integer errors = 0;
   integer checks = 0;
   real ring = 1000.3;
 
   letfa_logic dut (
-    .ref_int, .clk_core, .rst_n, .start, .calibrate(1'b1), .cfg_word(11'd0), .cfg_n(9'd0), .code,
+    .ref_int, .clk_core, .rst_n, .start, .calibrate, .preset_lock, .cfg_word, .cfg_n, .code,
     .lap0, .lap16, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .locked, .error, .inc_b, .inc_a,
-    .inc_qb, .inc_qa, .run, .ldclk, .pd
+    .inc_qb, .inc_qa, .run, .ldclk, .pd, .enhanced_on
   );
 
   always #5 ref_int = ~ref_int;
@@ -59,11 +63,12 @@ module letfa_logic_reset_tb;
 
   task automatic check_known(input string phase);
     checks = checks + 1;
-    if ((^{inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, locked, error, reg_rdata}) === 1'bx) begin
+    if ((^{inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, locked, error, reg_rdata, enhanced_on})
+        === 1'bx) begin
       unknowns = unknowns + 1;
-      $display("FAIL unknown output %s at %0.1f ns: inc_b %h inc_a %h inc_qb %h inc_qa %h run %b ldclk %b pd %b locked %b error %b rdata %h",
+      $display("FAIL unknown output %s at %0.1f ns: inc_b %h inc_a %h inc_qb %h inc_qa %h run %b ldclk %b pd %b locked %b error %b rdata %h enhanced_on %b",
                phase, $realtime, inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, locked, error,
-               reg_rdata);
+               reg_rdata, enhanced_on);
     end
   endtask
 
@@ -83,6 +88,7 @@ module letfa_logic_reset_tb;
     check_value("run in reset", run, 1'b0);
     check_value("locked in reset", locked, 1'b0);
     check_value("error in reset", error, 1'b0);
+    check_value("enhanced_on in reset", enhanced_on, 1'b0);
     repeat (4) @(posedge ref_int) #1 check_known("in reset, reference running");
 
     // release, wait for the ring, measure and start
@@ -105,6 +111,30 @@ module letfa_logic_reset_tb;
     check_value("ldclk after reset", ldclk, 1'b0);
     check_value("pd after reset", pd, 1'b1);
     check_value("locked after reset", locked, 1'b0);
+    check_value("enhanced_on after reset", enhanced_on, 1'b0);
+
+    // preset start from the pins with the lock state loaded
+    calibrate = 1'b0;
+    preset_lock = 1'b1;
+    repeat (3) @(posedge ref_int) #1 check_known("in reset before the preset start");
+    rst_n = 1'b1;
+    @(negedge pd) #0.1 check_known("at ring release of the preset start");
+    while (run !== 1'b1 && checks < 400) @(posedge ref_int) #1 check_known("during the preset start");
+    check_value("run after the preset start", run, 1'b1);
+    check_value("enhanced_on before the first clk_core edge", enhanced_on, 1'b0);
+    #1.6 clk_core = 1'b1;
+    #1 check_value("enhanced_on from the first clk_core edge", enhanced_on, 1'b1);
+    #0.7 clk_core = 1'b0;
+    repeat (40) begin
+      #1.6 clk_core = 1'b1;
+      #1 check_known("running from the preset");
+      #0.7 clk_core = 1'b0;
+    end
+    #0.3 rst_n = 1'b0;
+    #0.1 check_known("reset while running from the preset");
+    check_value("run after reset from the preset", run, 1'b0);
+    check_value("enhanced_on after reset from the preset", enhanced_on, 1'b0);
+    check_value("locked after reset from the preset", locked, 1'b0);
 
     $display("reset test made %0d checks, %0d wrong values", checks, errors);
     $display("reset_errors = %0d", errors);

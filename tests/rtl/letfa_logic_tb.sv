@@ -19,19 +19,23 @@ module letfa_logic_tb;
   logic clk_core = 1'b0;
   logic rst_n = 1'b1;
   logic start = 1'b1;
+  logic calibrate = 1'b1;
+  logic preset_lock = 1'b0;
+  logic [10:0] cfg_word = '0;
+  logic [8:0] cfg_n = '0;
   logic [31:0] code = '0;
   logic [5:0] lap0 = '0, lap16 = '0;
   logic [2:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic reg_we = 1'b0;
   wire [15:0] reg_rdata;
-  wire locked, error, run, ldclk, pd;
+  wire locked, error, run, ldclk, pd, enhanced_on;
   wire [11:0] inc_b, inc_a, inc_qb, inc_qa;
 
   letfa_logic dut (
-    .ref_int, .clk_core, .rst_n, .start, .calibrate(1'b1), .cfg_word(11'd0), .cfg_n(9'd0), .code,
+    .ref_int, .clk_core, .rst_n, .start, .calibrate, .preset_lock, .cfg_word, .cfg_n, .code,
     .lap0, .lap16, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .locked, .error, .inc_b, .inc_a,
-    .inc_qb, .inc_qa, .run, .ldclk, .pd
+    .inc_qb, .inc_qa, .run, .ldclk, .pd, .enhanced_on
   );
 
   integer failures = 0;
@@ -312,8 +316,34 @@ module letfa_logic_tb;
   integer unknown_outputs = 0;
   always @(posedge ref_int)
     if (watch_unknowns && (^{inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, locked, error,
-                            reg_rdata}) === 1'bx)
+                            reg_rdata, enhanced_on}) === 1'bx)
       unknown_outputs = unknown_outputs + 1;
+
+  // Rule and drift flag at every clk_core rise after the first, which loads the start, and at
+  // the first update. Each check takes the values from before the edge.
+  integer status_edges = 0;
+  integer status_low = 0;
+  integer status_high = 0;
+  logic status_first_update = 1'b0;
+  bit status_updated = 1'b0;
+  always @(posedge clk_core)
+    if (run === 1'b1) begin
+      if (status_edges > 0 && enhanced_on !== 1'b1) status_low = status_low + 1;
+      if (enhanced_on === 1'b1) status_high = status_high + 1;
+      if (dut.loop.update === 1'b1 && !status_updated) begin
+        status_first_update = enhanced_on;
+        status_updated = 1'b1;
+      end
+      status_edges = status_edges + 1;
+    end
+
+  // reference cycles with locked low once it has risen
+  bit lock_seen = 1'b0;
+  integer lock_drops = 0;
+  always @(posedge ref_int) begin
+    if (lock_seen && locked !== 1'b1) lock_drops = lock_drops + 1;
+    if (locked === 1'b1) lock_seen = 1'b1;
+  end
 
   // register access on the reference clock
   task automatic write_register(input [2:0] address, input [15:0] data);
@@ -396,6 +426,57 @@ module letfa_logic_tb;
           && (clk_period(first, cycle - 1) - taps / 3.0) > -0.05);
   endtask
 
+  // Preset start from the pins with the lock state loaded. The flag is set from the start, so
+  // the locked output follows run through its synchroniser. The rule's base starts at the
+  // preset word and can move a code while the integral settles, so until the cycle where a
+  // calibrating start's window begins the words are checked cycle by cycle.
+  localparam int PRESET_SETTLED = 59;
+  task automatic preset_run(input integer hold);
+    reg [15:0] status;
+    integer first, wide_cycles;
+    calibrate = 1'b0;
+    preset_lock = 1'b1;
+    cfg_n = 9'($rtoi(taps + 0.5));
+    cfg_word = 11'($rtoi(taps / 6.0 * 16.0 + 0.5));
+    cold_start(400);
+    $display("%s: N %0.3f, preset word %0d sixteenths, cfg_n %0d, locked %0d reference cycles after reset release",
+             case_name, taps, cfg_word, cfg_n, lock_cycle);
+    check("locked within 10 reference cycles of reset release", lock_cycle > 0 && lock_cycle <= 10);
+
+    // settling from the preset
+    first = cycle + 2;
+    run_cycles(PRESET_SETTLED - (cycle - release_cycle));
+    wide_cycles = 0;
+    for (int k = first; k < cycle; k++)
+      if (b_word_high[k] - b_word_low[k] > 11'd1) wide_cycles = wide_cycles + 1;
+    window(first, cycle - 1);
+    $display("%s: %0d reference cycles from lock, %0d words, %0d cycles with more than two adjacent codes",
+             case_name, cycle - first, window_words, wide_cycles);
+    check("word on two adjacent codes in every cycle from the start", wide_cycles == 0);
+
+    // settled
+    first = cycle + 2;
+    run_cycles(hold);
+    window(first, cycle - 1);
+    $display("%s: over %0d locked cycles reference phase %0.3f taps mean, %0.3f taps peak to peak, %0d words",
+             case_name, hold, window_mean, window_spread, window_words);
+    check("stays locked", locked === 1'b1 && lock_drops == 0);
+    check("phase within 6 taps peak to peak in lock", window_spread <= 6.0);
+    check("word on two adjacent codes in lock", window_words <= 2);
+    check("mean period N/3 within 0.05 tap",
+          (clk_period(first, cycle - 1) - taps / 3.0) < 0.05
+          && (clk_period(first, cycle - 1) - taps / 3.0) > -0.05);
+
+    // rule and drift integrator
+    $display("%s: %0d clk_core rises with run, %0d with the rule and drift integrator off",
+             case_name, status_edges, status_low);
+    check("rule and drift integrator on at the first update", status_first_update === 1'b1);
+    check("rule and drift integrator on from the first update", status_edges > 1 && status_low == 0);
+    read_register(3'd0, status);
+    check("status register shows the rule and drift integrator on, no refusal",
+          status[5] === 1'b1 && status[3] === 1'b0);
+  endtask
+
   // mean period in taps of path B's edges over a window
   function automatic real clk_period(input integer first, input integer last);
     return (b_position[last] - b_position[first]) / (b_count[last] - b_count[first]);
@@ -432,6 +513,23 @@ module letfa_logic_tb;
     // cold starts across N, and near multiples of 3 where the word rule must hold two codes
     if (case_name.substr(0, 3) == "cold" || case_name.substr(0, 9) == "near_three") begin
       locked_run(150);
+
+    // preset start in the product's mode
+    end else if (case_name == "preset_tt" || case_name == "preset_fast") begin
+      preset_run(150);
+
+    // a preset start below the clamp of cfg_n runs as the plain start
+    end else if (case_name == "preset_outside") begin
+      calibrate = 1'b0;
+      preset_lock = 1'b1;
+      cfg_n = 9'($rtoi(taps + 0.5));
+      cfg_word = 11'((cfg_n * 2155) >> 10) - 11'd1;
+      cold_start(40);
+      read_register(3'd0, value);
+      $display("%s: preset word %0d sixteenths, cfg_n %0d, status %h, %0d clk_core rises with the rule on",
+               case_name, cfg_word, cfg_n, value, status_high);
+      check("preset outside the clamp refused", value[3] === 1'b1);
+      check("rule and drift integrator stay off", status_high == 0 && value[5] === 1'b0);
 
     // 2% step of the ring rate, all logic active
     end else if (case_name == "step" || case_name == "step_n340") begin
