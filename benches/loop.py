@@ -47,8 +47,16 @@ CORRECTION_MARGIN_TAPS = 0.125
 # each output (runs/logic_sta_tt.txt). d_cosim takes one delay for every output.
 COSIM_DELAY = "0.65n"
 
+# The deck starts the logic with the preset start, which loads the lock state and runs the word
+# rule and the drift integrator from the first update, as the product does after calibrating.
+PRESET_LOCK = 1
+
+# The status pin rises at the first clk_core rise through the d_cosim delay and the bridge's
+# ramp, so its check starts this long after the first clk rise.
+STATUS_DELAY = 1e-9
+
 SAVED = ["v(ref_int)", "v(clk)", "v(clkq)", "v(tap0)", "v(pd)", "v(ldclk)", "v(run)",
-         "i(vsupply)"]
+         "v(enhanced_on)", "i(vsupply)"]
 CODE = [f"v(code{k})" for k in range(tdc.CODE_BITS)]
 LAP0 = [f"v(lap0_{k})" for k in range(tdc.LAP_BITS)]
 LAP16 = [f"v(lap16_{k})" for k in range(tdc.LAP_BITS)]
@@ -105,7 +113,9 @@ def write_whole_deck(args, folder, locked=None, after=None):
     """Write the preset codes, the logic model and the reference source of the whole deck."""
     preset = round(args.preset * 16)
     count = round(args.taps)
-    lines = [f"* preset word {args.preset:.4f} and taps per reference {count}"]
+    lines = [f"* preset word {args.preset:.4f} and taps per reference {count}, preset start "
+             f"{PRESET_LOCK}",
+             f"a_preset_lock d_preset_lock {'high' if PRESET_LOCK else 'low'}"]
     lines += [f"a_cfg_word{k} d_cfg_word{k} {'high' if preset >> k & 1 else 'low'}"
               for k in range(11)]
     lines += [f"a_cfg_n{k} d_cfg_n{k} {'high' if count >> k & 1 else 'low'}" for k in range(9)]
@@ -348,6 +358,47 @@ def locked_part(args, table, end_time):
     return figures, edges, first
 
 
+def status_low(args, table, begin, end):
+    """Time in s that the rule and drift status pin spends below vdd/2 from begin to end.
+
+    Returns the low time and the first low instant, or None when it stays high. A span that
+    ends before it begins has nothing to check.
+    """
+    if "v(enhanced_on)" not in table:
+        raise SystemExit("no v(enhanced_on) in the table: the deck saved no status pin")
+    time = table["time"]
+    if end <= begin:
+        return 0.0, None
+    if time[0] > begin or time[-1] < end:
+        raise SystemExit(f"the table does not cover {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+    grid = np.union1d(time[(time > begin) & (time < end)], [begin, end])
+    low = np.interp(grid, time, table["v(enhanced_on)"]) < args.vdd / 2
+    steps = np.diff(grid)
+    spent = float(np.sum(steps[low[:-1] | low[1:]]))
+    return spent, (float(grid[np.argmax(low)]) if low.any() else None)
+
+
+def product_mode(args, lock_table, lock_end, step_table, step_end):
+    """Check that the word rule and the drift integrator run over the locked cycles.
+
+    The lock deck is checked from its first clk rise to its end, the step deck from its first
+    clk rise to its step, because a loss of lock after the step turns them off.
+    """
+    spent, first_low = 0.0, None
+    for table, end in ((lock_table, lock_end), (step_table, step_end)):
+        clk = waveform.crossings(table["time"], table["v(clk)"], args.vdd / 2)
+        if clk.size < 1:
+            raise SystemExit("no clk rise for the status check")
+        low, when = status_low(args, table, clk[0] + STATUS_DELAY, end)
+        spent += low
+        if when is not None and first_low is None:
+            first_low = when
+    figures = {"status_low_ns": spent * 1e9, "product_mode": int(first_low is None)}
+    if first_low is not None:
+        figures["status_first_low_ns"] = first_low * 1e9
+    return figures
+
+
 def step_change(args, ref, clk, delta, locked_period):
     """The loop's correction after the step shortens the period from its locked value."""
     late = (ref[-1 - args.correction_cycles], ref[-1])
@@ -422,6 +473,7 @@ def analyse_pair(args, lock_table, step_table, step_rises, step_edge):
     figures["count_q_ok"] = int(counted["count_q_ok"] and stepped["count_q_ok"])
     figures["count_margin_taps"] = min(counted["count_margin_taps"], stepped["count_margin_taps"])
     figures.update(step_change(args, step_ref, step_clk, delta, figures["period_taps"]))
+    figures.update(product_mode(args, lock_table, ref[-1], step_table, step_ref[step]))
     samples = tdc_figures(args, [lock_table, step_table], figures)
     phases = measure.reference_phase_taps(ref[first:], edges["clk"], delta)
     return figures, phases, samples
@@ -599,10 +651,15 @@ def report(args, figures, phases, samples, folder, settled=None):
     print("TDC codes, flops 31 to 0: " + " ".join(f"{code:08x}" for code in samples["code"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    mode = figures["product_mode"] == 1
+    if not mode:
+        print(f"FAIL the word rule and the drift integrator are off for "
+              f"{figures['status_low_ns']:.3f} ns of the locked cycles, first at "
+              f"{figures['status_first_low_ns']:.3f} ns")
     if settled is not None:
-        locked = settled and figures["count_ok"] and figures["correction_ok"]
+        locked = settled and figures["count_ok"] and figures["correction_ok"] and mode
         print(f"locked = {int(locked)}")
-    return 0
+    return 0 if mode else 1
 
 
 if __name__ == "__main__":

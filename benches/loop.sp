@@ -49,28 +49,28 @@ areset [reset_source] [d_rst_n] sense
 a_start d_start high
 .include preset.spice
 .include logic.spice
-actrl [d_ref_int d_clk_core d_rst_n d_start d_cfg_word10 d_cfg_word9 d_cfg_word8 d_cfg_word7
-+ d_cfg_word6 d_cfg_word5 d_cfg_word4 d_cfg_word3 d_cfg_word2 d_cfg_word1 d_cfg_word0 d_cfg_n8
-+ d_cfg_n7 d_cfg_n6 d_cfg_n5 d_cfg_n4 d_cfg_n3 d_cfg_n2 d_cfg_n1 d_cfg_n0 d_code31 d_code30 d_code29
-+ d_code28 d_code27 d_code26 d_code25 d_code24 d_code23 d_code22 d_code21 d_code20 d_code19 d_code18
-+ d_code17 d_code16 d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8 d_code7
-+ d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_lap0_5 d_lap0_4 d_lap0_3 d_lap0_2
-+ d_lap0_1 d_lap0_0 d_lap16_5 d_lap16_4 d_lap16_3 d_lap16_2 d_lap16_1 d_lap16_0] [d_incb11 d_incb10
-+ d_incb9 d_incb8 d_incb7 d_incb6 d_incb5 d_incb4 d_incb3 d_incb2 d_incb1 d_incb0 d_inca11 d_inca10
-+ d_inca9 d_inca8 d_inca7 d_inca6 d_inca5 d_inca4 d_inca3 d_inca2 d_inca1 d_inca0 d_incqb11
+actrl [d_ref_int d_clk_core d_rst_n d_start d_preset_lock d_cfg_word10 d_cfg_word9 d_cfg_word8
++ d_cfg_word7 d_cfg_word6 d_cfg_word5 d_cfg_word4 d_cfg_word3 d_cfg_word2 d_cfg_word1 d_cfg_word0
++ d_cfg_n8 d_cfg_n7 d_cfg_n6 d_cfg_n5 d_cfg_n4 d_cfg_n3 d_cfg_n2 d_cfg_n1 d_cfg_n0 d_code31 d_code30
++ d_code29 d_code28 d_code27 d_code26 d_code25 d_code24 d_code23 d_code22 d_code21 d_code20 d_code19
++ d_code18 d_code17 d_code16 d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
++ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_lap0_5 d_lap0_4 d_lap0_3
++ d_lap0_2 d_lap0_1 d_lap0_0 d_lap16_5 d_lap16_4 d_lap16_3 d_lap16_2 d_lap16_1 d_lap16_0] [d_incb11
++ d_incb10 d_incb9 d_incb8 d_incb7 d_incb6 d_incb5 d_incb4 d_incb3 d_incb2 d_incb1 d_incb0 d_inca11
++ d_inca10 d_inca9 d_inca8 d_inca7 d_inca6 d_inca5 d_inca4 d_inca3 d_inca2 d_inca1 d_inca0 d_incqb11
 + d_incqb10 d_incqb9 d_incqb8 d_incqb7 d_incqb6 d_incqb5 d_incqb4 d_incqb3 d_incqb2 d_incqb1
 + d_incqb0 d_incqa11 d_incqa10 d_incqa9 d_incqa8 d_incqa7 d_incqa6 d_incqa5 d_incqa4 d_incqa3
-+ d_incqa2 d_incqa1 d_incqa0 d_run d_ldclk d_pd] ctrl
++ d_incqa2 d_incqa1 d_incqa0 d_run d_ldclk d_pd d_enhanced_on] ctrl
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=60p t_fall=60p
 adrive [d_incb11 d_incb10 d_incb9 d_incb8 d_incb7 d_incb6 d_incb5 d_incb4 d_incb3 d_incb2 d_incb1
 + d_incb0 d_inca11 d_inca10 d_inca9 d_inca8 d_inca7 d_inca6 d_inca5 d_inca4 d_inca3 d_inca2 d_inca1
 + d_inca0 d_incqb11 d_incqb10 d_incqb9 d_incqb8 d_incqb7 d_incqb6 d_incqb5 d_incqb4 d_incqb3
 + d_incqb2 d_incqb1 d_incqb0 d_incqa11 d_incqa10 d_incqa9 d_incqa8 d_incqa7 d_incqa6 d_incqa5
-+ d_incqa4 d_incqa3 d_incqa2 d_incqa1 d_incqa0 d_run d_ldclk d_pd] [incb11 incb10 incb9 incb8 incb7
-+ incb6 incb5 incb4 incb3 incb2 incb1 incb0 inca11 inca10 inca9 inca8 inca7 inca6 inca5 inca4 inca3
-+ inca2 inca1 inca0 incqb11 incqb10 incqb9 incqb8 incqb7 incqb6 incqb5 incqb4 incqb3 incqb2 incqb1
-+ incqb0 incqa11 incqa10 incqa9 incqa8 incqa7 incqa6 incqa5 incqa4 incqa3 incqa2 incqa1 incqa0 run
-+ ldclk pd] drive
++ d_incqa4 d_incqa3 d_incqa2 d_incqa1 d_incqa0 d_run d_ldclk d_pd d_enhanced_on] [incb11 incb10
++ incb9 incb8 incb7 incb6 incb5 incb4 incb3 incb2 incb1 incb0 inca11 inca10 inca9 inca8 inca7 inca6
++ inca5 inca4 inca3 inca2 inca1 inca0 incqb11 incqb10 incqb9 incqb8 incqb7 incqb6 incqb5 incqb4
++ incqb3 incqb2 incqb1 incqb0 incqa11 incqa10 incqa9 incqa8 incqa7 incqa6 incqa5 incqa4 incqa3
++ incqa2 incqa1 incqa0 run ldclk pd enhanced_on] drive
 
 * Run in steps of report_step and print each, so that the script can show progress. The
 * breakpoints only pause the run and leave its time points as one tran would.
@@ -79,7 +79,7 @@ adrive [d_incb11 d_incb10 d_incb9 d_incb8 d_incb7 d_incb6 d_incb5 d_incb4 d_incb
 set num_threads=1
 * Save the probes and the TDC's held outputs alone, since a .control run keeps every node
 * otherwise. The partial records carry the probes only.
-set probes = ( v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) i(vsupply) )
+set probes = ( v(ref_int) v(clk) v(clkq) v(tap0) v(pd) v(ldclk) v(run) v(enhanced_on) i(vsupply) )
 set sampled = ( v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18)
 + v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27)

@@ -92,9 +92,11 @@ def expected_tdc_pp(args, lock, step, off=None):
 
 
 def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=None, locked=None,
-          after=None):
+          after=None, status_delay=0.5e-9, status_off=None):
     """A locked run: three clk rises in every reference cycle, CN after its edge, so the period
-    follows the step at once. Otherwise clk keeps a period of 2*CN taps, or grows by 2%."""
+    follows the step at once. Otherwise clk keeps a period of 2*CN taps, or grows by 2%. The
+    status pin rises status_delay after the first clk rise and is low over status_off, a pair
+    of reference rises counted from the first locked one."""
     rises, step_edge, _ = loop.reference_edges(args, locked, after)
     stop = rises[-1] + 1e-9
     time = np.arange(0.0, stop, 5e-12)
@@ -117,6 +119,10 @@ def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=Non
         edges = edges[edges < stop]
     half = WORD * DELTA
     quadrature = edges + half / 2
+    status = square(time, [edges[0] + status_delay], [stop + 1])
+    if status_off is not None:
+        low = (time >= ref[first + status_off[0]]) & (time < ref[first + status_off[1]])
+        status = np.where(low, 0.0, status)
     if drop is not None:
         edges = np.delete(edges, drop)
     load = ref[first - 2:first]
@@ -129,6 +135,7 @@ def table(args, follow=True, slower=False, drop=None, current=-5e-3, tdc_off=Non
         "v(pd)": VDD - square(time, [release], [stop + 1]),
         "v(ldclk)": square(time, load, load + 5e-9),
         "v(run)": square(time, [window - 5e-9], [stop + 1]),
+        "v(enhanced_on)": status,
         "i(vsupply)": np.full_like(time, current),
     }
     crossing = 10e-12
@@ -167,6 +174,56 @@ def test_locked_run_known_answers():
     # the edges walk 27.1 taps a period, so the 12 rises of four cycles end on 12 taps
     assert figures["dj_taps_reached"] == 12
     assert phases[0] == pytest.approx(WORD * period / (2 * WORD), abs=0.05)
+
+
+def test_status_high_over_the_locked_cycles():
+    args = arguments()
+    figures, _, _ = analyse(args)
+    assert figures["product_mode"] == 1
+    assert figures["status_low_ns"] == 0.0
+    assert "status_first_low_ns" not in figures
+
+
+def test_status_low_for_a_cycle_fails():
+    # low from the second to the third locked reference rise of the lock deck: 10 ns
+    args = arguments()
+    lock, step, rises, step_edge = decks(args)
+    lock, _, _ = table(args, after=0, status_off=(2, 3))
+    figures, _, _ = loop.analyse_pair(args, lock, step, rises, step_edge)
+    first = waveform.crossings(lock["time"], lock["v(ref_int)"], VDD / 2)[loop.FIRST_LOCKED_EDGE + 2]
+    assert figures["product_mode"] == 0
+    assert figures["status_low_ns"] == pytest.approx(10.0, abs=0.05)
+    assert figures["status_first_low_ns"] == pytest.approx(first * 1e9, abs=0.05)
+
+
+def test_status_rising_late_fails():
+    # 3 ns after the first clk rise against the 1 ns allowed: 2 ns low
+    args = arguments()
+    figures, _, _ = analyse(args, status_delay=3e-9)
+    assert figures["product_mode"] == 0
+    assert figures["status_low_ns"] == pytest.approx(2.0, abs=0.05)
+    figures, _, _ = analyse(args, status_delay=0.9e-9)
+    assert figures["product_mode"] == 1
+
+
+def test_status_in_the_step_deck_before_its_step():
+    # The step comes at the step deck's first locked edge by default, so only a step deck with
+    # locked cycles before its step is checked, and only up to the step.
+    args = arguments(step_locked_cycles=3)
+    lock, _, _ = table(args, after=0)
+    for status_off, expected in (((1, 2), 0), ((4, 6), 1)):
+        step, rises, step_edge = table(args, locked=3, status_off=status_off)
+        figures, _, _ = loop.analyse_pair(args, lock, step, rises, step_edge)
+        assert figures["product_mode"] == expected
+
+
+def test_missing_status_pin_fails():
+    args = arguments()
+    for index in (0, 1):
+        pair = list(decks(args))
+        del pair[index]["v(enhanced_on)"]
+        with pytest.raises(SystemExit):
+            loop.analyse_pair(args, *pair)
 
 
 def test_no_correction_and_a_wrong_sign_fail():
@@ -281,3 +338,35 @@ def test_logic_power_in_milliwatts_not_watts():
 def test_logic_power_missing_or_garbled_fails(text):
     with pytest.raises(SystemExit):
         loop.total_power_mw(text)
+
+
+def test_report_fails_without_the_product_mode(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(loop, "logic_power_mw", lambda folder: 1.0)
+    args = arguments()
+    for delay, status, mode in ((0.5e-9, 0, 1), (3e-9, 1, 0)):
+        figures, phases, samples = analyse(args, status_delay=delay)
+        assert loop.report(args, figures, phases, samples, tmp_path, settled=True) == status
+        out = capsys.readouterr().out
+        assert f"product_mode = {mode}" in out
+        assert f"locked = {mode}" in out
+        assert ("FAIL the word rule" in out) == (not mode)
+
+
+def test_deck_pins_follow_the_cosim_top():
+    from letfa.cosim import INPUTS, OUTPUTS
+
+    text = (ROOT / "benches" / "loop.sp").read_text().replace("\n+", " ")
+    line = next(row for row in text.splitlines() if row.startswith("actrl "))
+    inputs, outputs = (part.split("]")[0].split() for part in line.split("[")[1:3])
+    assert inputs == [f"d_{name}" for name in INPUTS]
+    assert outputs == [f"d_{name}" for name in OUTPUTS]
+    assert "v(enhanced_on)" in text.split("set probes")[1].splitlines()[0]
+
+
+def test_deck_takes_the_preset_start(tmp_path):
+    args = arguments(preset=29.5625, taps=177.3, stop_ns=None, report_ns=5.0)
+    loop.write_whole_deck(args, tmp_path, 4, 0)
+    preset = (tmp_path / "preset.spice").read_text().splitlines()
+    assert "a_preset_lock d_preset_lock high" in preset
+    assert "a_cfg_word0 d_cfg_word0 high" in preset and "a_cfg_word1 d_cfg_word1 low" in preset
+    assert "a_cfg_n0 d_cfg_n0 high" in preset and "a_cfg_n1 d_cfg_n1 low" in preset
