@@ -23,6 +23,22 @@ KI = 2.0**-12
 LOCK_TOLERANCE = 2.0
 LOCK_HOLD = 32
 
+# Drift integrator, DRIFT_GAIN / 2**DRIFT_SHIFT of Ki, as rtl/letfa_loop.sv has it
+DRIFT_GAIN = 1
+DRIFT_SHIFT = 7
+DRIFT = DRIFT_GAIN * 2.0**-DRIFT_SHIFT
+DRIFT_LIMIT = 2**17
+
+# Lock flag and the word rule, in sixteenths of a tap
+LOCK_WINDOW = 32
+LOCK_SAMPLES = 32
+LOSS_WINDOW = 128
+LOSS_SAMPLES = 4
+RESIDUE_LOW = -1024
+RESIDUE_HIGH = 1279
+BASE_UP = 511
+BASE_DOWN = -256
+
 
 def _check_finite(value, name, low=None, high=None):
     value = float(value)
@@ -120,10 +136,13 @@ class LoopRun:
         self.hold_margin = []
         self.update_edge = []
         self.latency = []
+        self.locked = []
+        self.rule_on = []
+        self.drift = []
 
     def finish(self):
         for name in ("sample_cycle", "phase", "control", "word", "edge", "hold_margin",
-                     "latency"):
+                     "latency", "locked", "rule_on", "drift"):
             setattr(self, name, np.asarray(getattr(self, name)))
         return self
 
@@ -141,10 +160,15 @@ class Loop:
     runs one edge ahead of the edge it makes, so the word loaded at edge k sets the period
     from edge k + 2 to edge k + 3. tdc maps a ring position to the TDC's reading in half taps
     (default: the ideal TDC).
+
+    enhanced is the product's mode. Once the lock flag is up, the drift integrator runs and the
+    word rule keeps the applied word on a base code and the code above it. With enhanced off
+    the loop is the plain PI loop. A restart request (a clamp or the time-out) is not modelled.
     """
 
     def __init__(self, taps_per_cycle, preset, cfg_n, start_position=0.0, edge_delay=3.0,
-                 update_edges=2, tdc=None):
+                 update_edges=2, tdc=None, enhanced=False, drift_gain=DRIFT_GAIN,
+                 drift_shift=DRIFT_SHIFT):
         self.ring = Ring(taps_per_cycle, start_position)
         self.preset = int(preset)
         self.cfg_n = int(cfg_n)
@@ -158,6 +182,11 @@ class Loop:
             raise ValueError(f"update_edges {update_edges} out of range 1 to 4")
         self.low, self.high = word_bounds(self.cfg_n)
         self.tdc = tdc or tdc_sample
+        self.enhanced = bool(enhanced)
+        self.drift_gain = int(drift_gain)
+        self.drift_shift = int(drift_shift)
+        if not 0 <= self.drift_gain < 2**19 or not 0 <= self.drift_shift < 20:
+            raise ValueError(f"drift gain {drift_gain} >> {drift_shift} out of range")
 
     # start sequence in the reference domain
     def start(self):
@@ -190,6 +219,14 @@ class Loop:
         self.sample_delay = [0] * self.update_edges
         self.sample = None
 
+        # registers that the first edge leaves at their reset value
+        self.drift = 0
+        self.base = 0
+        self.good_count = 0
+        self.large_count = 0
+        self.locked = False
+        self.rule_on = False
+
     def load_first(self):
         self.first = False
         self.period_sum = 2 * self.preset
@@ -206,15 +243,56 @@ class Loop:
         self.retimed = dict(self.out)
 
     def filter(self):
-        """Phase error, PI filter and clamp for the sample taken two edges ago."""
+        """Phase error, PI filter and clamp for the sample taken two edges ago.
+
+        The drift term adds the drift register as it stood before this update, so it reaches
+        the integral one sample after the phase that moved it.
+        """
         sample, sample_sum, wrap_word = self.sample
         position = 8 * sample
         step = signed(position - self.position_previous - sample_sum, STEP_MODULUS)
         phase = wrap_phase(self.phase + step, wrap_word)
-        integral = min(max(self.integral + phase, self.low << 12), self.high << 12)
+        drift_term = (self.drift * self.drift_gain) >> self.drift_shift if self.enhanced else 0
+        integral = min(max(self.integral + phase + drift_term, self.low << 12), self.high << 12)
         proportional = round(KP * 2**12) * phase
         control = min(max((integral + proportional) >> 4, self.low << 8), self.high << 8)
         return position, phase, integral, control
+
+    def lock_and_rule(self, phase):
+        """Lock flag, drift integrator, rule flag and base code after an update.
+
+        Every decision takes the registers as they stood before the update, as the RTL's
+        nonblocking assignments do: the drift runs from the sample after the flag rises, and
+        the rule one sample later.
+        """
+        size = abs(phase)
+        locked = self.locked
+        if not self.locked and size <= LOCK_WINDOW and self.good_count == LOCK_SAMPLES - 1:
+            locked = True
+        if self.locked and size > LOSS_WINDOW and self.large_count == LOSS_SAMPLES - 1:
+            locked = False
+        if size <= LOCK_WINDOW:
+            self.good_count = min(self.good_count + 1, LOCK_SAMPLES)
+        else:
+            self.good_count = 0
+        if size > LOSS_WINDOW:
+            self.large_count = min(self.large_count + 1, LOSS_SAMPLES)
+        else:
+            self.large_count = 0
+
+        # saturating drift integrator, in lock only
+        if self.locked and self.enhanced:
+            self.drift = min(max(self.drift + phase, -DRIFT_LIMIT), DRIFT_LIMIT - 1)
+
+        # base from the integral until the rule is on, then a code toward the residue
+        if not self.rule_on:
+            self.base = (self.integral >> 12) & 0x7FF
+        elif self.residue > BASE_UP:
+            self.base = (self.base + 1) & 0x7FF
+        elif self.residue < BASE_DOWN:
+            self.base = (self.base - 1) & 0x7FF
+        self.rule_on = self.enhanced and self.locked
+        self.locked = locked
 
     def edge(self, position, run):
         """One clk_core rising edge at ring position p."""
@@ -227,14 +305,19 @@ class Loop:
         if self.first:
             self.load_first()
             return
-        control = self.control
+        control, rule_on, base = self.control, self.rule_on, self.base
 
-        # update phase and filter from the previous sample
+        # update phase, filter and lock from the previous sample
         if update:
-            self.position_previous, self.phase, self.integral, self.control = self.filter()
+            sampled, phase, integral, self.control = self.filter()
+            self.lock_and_rule(phase)
+            self.position_previous, self.phase, self.integral = sampled, phase, integral
             run.update_edge.append(len(run.edge) - 1)
             run.phase.append(self.phase / FRACTION)
             run.control.append(self.control / 4096)
+            run.locked.append(self.locked)
+            run.rule_on.append(self.rule_on)
+            run.drift.append(self.drift)
 
         # count the periods the flying adder applies
         if sample_now:
@@ -247,10 +330,14 @@ class Loop:
             self.period_sum += 2 * self.word_now
         self.period_sum %= POSITION_MODULUS
 
-        # decide the word two periods ahead
+        # Decide the word two periods ahead. With the rule on the word stays on the base code
+        # and the one above, and the clamped residue carries what the rule held back.
         total = control + self.residue
         word_new = total >> 8
-        self.residue = total & 0xFF
+        if rule_on:
+            word_new = min(max(word_new, base), base + 1)
+        self.residue = min(max(total - (word_new << 8), RESIDUE_LOW), RESIDUE_HIGH)
+        word_new &= 0x7FF
         h_new, h_next = quarter(word_new), quarter(self.word_later)
         self.retimed = self.out
         self.out = {
@@ -327,14 +414,18 @@ def ring_cycles(taps, cycles, drift=0.0, step=0.0, step_cycle=None):
 
 
 def simulate(taps, cycles=200, preset=None, cfg_n=None, start_position=0.0, drift=0.0,
-             step=0.0, step_cycle=None, edge_delay=3.0, update_edges=2, tdc=None):
-    """Run the closed loop for a ring of N taps per reference cycle; returns a LoopRun."""
+             step=0.0, step_cycle=None, edge_delay=3.0, update_edges=2, tdc=None,
+             enhanced=False):
+    """Run the closed loop for a ring of N taps per reference cycle; returns a LoopRun.
+
+    enhanced runs the product's mode, with the drift integrator and the word rule."""
     per_cycle = ring_cycles(taps, cycles + 2, drift, step, step_cycle)
     if cfg_n is None:
         cfg_n = int(round(taps))
     if preset is None:
         preset = int(round(FRACTION * taps / 6))
-    loop = Loop(per_cycle, preset, cfg_n, start_position, edge_delay, update_edges, tdc)
+    loop = Loop(per_cycle, preset, cfg_n, start_position, edge_delay, update_edges, tdc,
+                enhanced)
     return loop.run(4 * cycles)
 
 
@@ -356,29 +447,45 @@ def latency_cycles(run):
 
 
 # z-domain loop transfer
-def open_loop(z, kp=KP, ki=KI, latency=2.5):
-    """Open-loop gain per reference cycle with the latency in reference cycles."""
+def open_loop(z, kp=KP, ki=KI, latency=2.5, drift=0.0):
+    """Open-loop gain per reference cycle with the latency in reference cycles.
+
+    drift is the drift integrator's gain as a fraction of Ki (DRIFT in the product's mode, 0
+    for the PI loop). At update k the RTL takes the drift register as it stood before, then
+    adds the phase to it:
+
+        D_k = D_k-1 + phi_k
+        I_k = I_k-1 + phi_k + drift * D_k-1
+        C_k = Kp * phi_k + Ki * I_k
+
+    so C(z) / phi(z) = Kp + Ki * z / (z - 1) + Ki * drift * z / (z - 1)^2. The word reaches
+    the ring's count after the latency and sums into the phase, which gives 6 * delay / (z - 1)
+    with three output periods of two words each in a reference cycle.
+    """
     latency = _check_finite(latency, "latency", 0.0, 8.0)
+    drift = _check_finite(drift, "drift", 0.0)
     whole = math.floor(latency)
     part = latency - whole
     delay = part * z ** (-whole - 1) + (1 - part) * z ** (-whole)
-    return 6 * (kp + ki * z / (z - 1)) * delay / (z - 1)
+    integrator = z / (z - 1)
+    controller = kp + ki * integrator + ki * drift * integrator / (z - 1)
+    return 6 * controller * delay / (z - 1)
 
 
-def closed_loop(frequency, kp=KP, ki=KI, latency=2.5, reference=100e6):
+def closed_loop(frequency, kp=KP, ki=KI, latency=2.5, reference=100e6, drift=0.0):
     """Closed-loop transfer from reference phase to output phase at the given frequencies."""
     frequency = np.asarray(frequency, dtype=float)
     if np.any(~np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(frequency >= reference / 2):
         raise ValueError("frequencies must lie between 0 and half the reference")
     z = np.exp(2j * np.pi * frequency / reference)
-    gain = open_loop(z, kp, ki, latency)
+    gain = open_loop(z, kp, ki, latency, drift)
     return gain / (1 + gain)
 
 
-def bandwidth_and_peaking(kp=KP, ki=KI, latency=2.5, reference=100e6):
+def bandwidth_and_peaking(kp=KP, ki=KI, latency=2.5, reference=100e6, drift=0.0):
     """Closed-loop -3 dB bandwidth in Hz and peaking in dB."""
     frequency = np.geomspace(1e3, 0.499 * reference, 20000)
-    magnitude = 20 * np.log10(np.abs(closed_loop(frequency, kp, ki, latency, reference)))
+    magnitude = 20 * np.log10(np.abs(closed_loop(frequency, kp, ki, latency, reference, drift)))
     peaking = max(0.0, float(magnitude.max()))
     above = np.nonzero(magnitude < -3.0)[0]
     if above.size == 0:

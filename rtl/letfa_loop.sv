@@ -38,10 +38,10 @@ module letfa_loop (
   // latency that the bit-true model measures
   localparam logic signed [25:0] PROPORTIONAL_GAIN = 26'sd67;
 
-  // Drift integrator gain, 3/256 of Ki. The z-domain peaking is 1.65 dB at most for latencies
-  // of 2.83 to 3.33 reference cycles, and 1.37 dB at 1/128 of Ki.
-  localparam logic signed [19:0] DRIFT_GAIN = 20'sd3;
-  localparam int DRIFT_SHIFT = 8;
+  // Drift integrator gain, 1/128 of Ki. The z-domain peaking with it is 1.34 to 1.37 dB over
+  // latencies of 2.83 to 3.33 reference cycles, against 1.64 to 1.66 dB at 3/256.
+  localparam logic signed [19:0] DRIFT_GAIN = 20'sd1;
+  localparam int DRIFT_SHIFT = 7;
 
   // Clamp bounds N/7.6 and N/4.5 in sixteenths of a tap, a little outside 228 to 378 MHz so
   // that the quantized end words still reach both ends of the range

@@ -145,11 +145,134 @@ def test_frequency_step_settles():
 
 
 def test_drift_leaves_static_error():
-    # No drift term yet: a ramp in N leaves phi = drift / (6 Ki) in lock.
+    # The PI loop: a ramp in N leaves phi = drift / (6 Ki) in lock.
     drift = 0.001
     run = model.simulate(182.0, cycles=600, drift=drift, start_position=3.0)
     expected = drift / (6 * model.KI)
     assert abs(run.phase[-150:].mean() - expected) < 0.25
+    assert not run.rule_on.any() and not run.drift.any()
+
+
+def test_drift_integrator_takes_out_the_ramp():
+    # The drift register ends where its term alone ramps the word, 16 drift / (6 Ki g).
+    drift = 0.001
+    run = model.simulate(182.0, cycles=900, drift=drift, start_position=3.0, enhanced=True)
+    assert abs(run.phase[-150:].mean()) < 0.1
+    expected = model.FRACTION * drift / (6 * model.KI * model.DRIFT)
+    assert run.drift[-1] == pytest.approx(expected, rel=0.05)
+    assert run.locked[-300:].all()
+
+
+def test_lock_flag_drift_and_rule_in_register_order():
+    runs = [model.simulate(182.0, cycles=200, start_position=1000.3, enhanced=enhanced)
+            for enhanced in (False, True)]
+    for run in runs:
+        # the flag rises with the 32nd sample in a row within 2 taps
+        flag = int(np.argmax(run.locked))
+        opening = model.lock_cycle(run)
+        assert run.locked[flag] and not run.locked[:flag].any()
+        assert run.sample_cycle[flag] == opening + model.LOCK_HOLD - 1
+    pi, enhanced = runs
+    assert not pi.rule_on.any() and not pi.drift.any()
+
+    # the drift runs from the sample after the flag, and the rule one sample after the flag
+    flag = int(np.argmax(enhanced.locked))
+    assert not enhanced.drift[:flag + 1].any()
+    assert enhanced.drift[flag + 1] == round(enhanced.phase[flag + 1] * model.FRACTION)
+    assert not enhanced.rule_on[:flag + 1].any() and enhanced.rule_on[flag + 1:].all()
+
+    # the word rule holds two adjacent codes in lock
+    words = set(np.unique(enhanced.word[-600:]))
+    assert words <= {485, 486}
+
+
+def test_drift_register_saturates_and_freezes_out_of_lock():
+    loop = model.Loop(model.ring_cycles(182.0, 20), 485, 182, enhanced=True)
+    loop.reset()
+    loop.integral, loop.residue = 485 << 12, 0
+    loop.locked, loop.drift = True, model.DRIFT_LIMIT - 100
+    loop.lock_and_rule(300)
+    assert loop.drift == model.DRIFT_LIMIT - 1
+    loop.drift = -model.DRIFT_LIMIT + 100
+    loop.lock_and_rule(-300)
+    assert loop.drift == -model.DRIFT_LIMIT
+    loop.locked, loop.drift = False, 1234
+    loop.lock_and_rule(-300)
+    assert loop.drift == 1234
+
+
+def test_word_rule_moves_the_base_toward_the_residue():
+    loop = model.Loop(model.ring_cycles(182.0, 20), 485, 182, enhanced=True)
+    loop.reset()
+    loop.integral, loop.locked, loop.rule_on, loop.base = 485 << 12, True, True, 485
+
+    # the base moves a code toward a residue beyond 511 or below -256, else it stays
+    for residue, base in ((512, 486), (511, 485), (-257, 484), (-256, 485)):
+        loop.base, loop.residue = 485, residue
+        loop.lock_and_rule(0)
+        assert loop.base == base
+
+
+def transfer_response(count, latency, drift, ramp=False, points=8192):
+    """Phase error of the linear loop after a unit phase step (or a unit frequency step), from
+    the z-domain transfer 1 / (1 + G) sampled off the pole at z = 1."""
+    omega = 2 * np.pi * (np.arange(points) + 0.5) / points
+    z = np.exp(1j * omega)
+    error = 1 / (1 + model.open_loop(z, latency=latency, drift=drift))
+    impulse = np.real(np.exp(1j * np.outer(np.arange(count), omega)) @ error) / points
+    response = np.cumsum(impulse)
+    return np.cumsum(response) if ramp else response
+
+
+def step_response(size, ramp, drift_gain=model.DRIFT_GAIN, cycles=700, step_cycle=400):
+    """Locked phase error of the bit-true loop in the product's mode after a ring phase step
+    (or a frequency step) at step_cycle, averaged over eight values of N and start phases."""
+    responses, latencies = [], []
+    for index in range(8):
+        taps = 182.0 + 0.1 * index
+        ring = model.ring_cycles(taps, cycles + 2)
+        if ramp:
+            ring[step_cycle:] += size
+        else:
+            ring[step_cycle] += size
+        loop = model.Loop(ring, int(round(16 * taps / 6)), 182, 11.3 + 7.1 * index,
+                          enhanced=True, drift_gain=drift_gain)
+        run = loop.run(4 * cycles)
+        first = int(np.searchsorted(run.sample_cycle[:run.phase.size], step_cycle + 1))
+        assert run.rule_on[first - 100:].all()
+        responses.append(run.phase[first:first + 250] - run.phase[first - 50:first].mean())
+        latencies.append(model.latency_cycles(run)[first - 100:first].mean())
+    return np.mean(responses, axis=0), float(np.mean(latencies))
+
+
+def test_phase_step_follows_the_z_domain():
+    # At the product's drift gain the step shows the PI terms and the latency.
+    response, latency = step_response(4.0, ramp=False)
+    assert 2.83 <= latency <= 3.33
+    predicted = 4.0 * transfer_response(response.size, latency, model.DRIFT)
+    assert np.sqrt(np.mean((response - predicted) ** 2)) < 0.12
+    assert response.min() == pytest.approx(predicted.min(), abs=0.15)
+
+    # Eight times the drift gain shows the drift term, its order and its sign.
+    gain = 8 * model.DRIFT_GAIN
+    response, latency = step_response(4.0, ramp=False, drift_gain=gain)
+    scale = gain * 2.0**-model.DRIFT_SHIFT
+    errors = [np.sqrt(np.mean((response - 4.0 * transfer_response(response.size, latency,
+                                                                  drift)) ** 2))
+              for drift in (scale, 0.0, 2 * scale)]
+    assert errors[0] < 0.15
+    assert errors[1] > 3 * errors[0] and errors[2] > 3 * errors[0]
+
+
+def test_frequency_step_follows_the_z_domain_with_the_drift_term():
+    # A small frequency step: the drift term turns the PI loop's tail into an undershoot.
+    response, latency = step_response(0.3, ramp=True)
+    errors = [np.sqrt(np.mean((response - 0.3 * transfer_response(response.size, latency, drift,
+                                                                  ramp=True)) ** 2))
+              for drift in (model.DRIFT, 0.0, 2 * model.DRIFT)]
+    assert errors[0] < 0.08
+    assert errors[1] > 5 * errors[0] and errors[2] > 5 * errors[0]
+    assert response.min() < -0.5
 
 
 def test_latency_in_lock():
@@ -195,6 +318,22 @@ def test_loop_bandwidth_and_peaking():
     assert model.bandwidth_and_peaking(kp=2 * model.KP, latency=3.17)[0] > 1.5 * bandwidth
 
 
+def test_peaking_with_the_drift_integrator():
+    # the product's mode stays at or under 1.4 dB over every corner's latency
+    values = [model.bandwidth_and_peaking(latency=latency, drift=model.DRIFT)
+              for latency in (2.83, 3.0, 3.16, 3.33)]
+    for (bandwidth, peaking), latency in zip(values, (2.83, 3.0, 3.16, 3.33)):
+        plain = model.bandwidth_and_peaking(latency=latency)
+        assert peaking <= 1.4
+        assert peaking > plain[1] + 0.2
+        assert abs(bandwidth - plain[0]) < 0.02e6
+    assert values[0][1] < values[-1][1]
+
+    # 3/256 of Ki at 3.16 cycles against the independent bit-true check, 1.65 dB
+    assert model.bandwidth_and_peaking(latency=3.16, drift=3 / 256)[1] == pytest.approx(1.65,
+                                                                                         abs=0.01)
+
+
 @pytest.mark.parametrize("arguments", [
     {"taps": float("nan")},
     {"taps": 40.0},
@@ -218,5 +357,9 @@ def test_garbled_transfer_inputs_raise():
         model.bandwidth_and_peaking(latency=-1.0)
     with pytest.raises(ValueError):
         model.closed_loop([1e6, 60e6])
+    with pytest.raises(ValueError):
+        model.bandwidth_and_peaking(latency=3.16, drift=-model.DRIFT)
+    with pytest.raises(ValueError):
+        model.bandwidth_and_peaking(latency=3.16, drift=float("nan"))
     with pytest.raises(ValueError):
         model.Ring([182.0, float("nan")] * 8, 0.0)
