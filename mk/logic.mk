@@ -47,25 +47,46 @@ $(LOGIC_DIR)/verilator/Vletfa_ctrl_tb: $(LOGIC_RTL) tests/rtl/letfa_ctrl_tb.sv
 	verilator --binary --timing -Wno-WIDTHEXPAND -Wno-ZERODLY --Mdir $(LOGIC_DIR)/verilator \
 		--top-module letfa_ctrl_tb $^ > $(LOGIC_DIR)/verilator.log
 
+# Some of the cases again in the product's mode: the drift integrator and the word rule with the
+# preset start. The pins tie calibrate low, so these runs take a copy of letfa_logic.sv with the
+# loop's mode tied high, and the copy fails when that connection is not found.
+LOGIC_ENHANCED_CASES := $(filter tt:% tt_step_up:% slow_half_word:% fast:%,$(LOGIC_CASES))
+LOGIC_ENHANCED_RTL := $(patsubst rtl/letfa_logic.sv,$(LOGIC_DIR)/enhanced/letfa_logic.sv,$(LOGIC_RTL))
+
+$(LOGIC_DIR)/enhanced/letfa_logic.sv: rtl/letfa_logic.sv
+	@mkdir -p $(LOGIC_DIR)/enhanced
+	grep -q '\.enhanced(calibrate)' $< || { echo "no .enhanced(calibrate) in $<"; exit 1; }
+	sed "s/\.enhanced(calibrate)/.enhanced(1'b1)/" $< > $@
+
+$(LOGIC_DIR)/enhanced/letfa_ctrl_tb.vvp: $(LOGIC_ENHANCED_RTL) tests/rtl/letfa_ctrl_tb.sv
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC_DIR)/enhanced/verilator/Vletfa_ctrl_tb: $(LOGIC_ENHANCED_RTL) tests/rtl/letfa_ctrl_tb.sv
+	verilator --binary --timing -Wno-WIDTHEXPAND -Wno-ZERODLY --Mdir $(LOGIC_DIR)/enhanced/verilator \
+		--top-module letfa_ctrl_tb $^ > $(LOGIC_DIR)/enhanced/verilator.log
+
 # RTL against the bit-true model, case by case, under Icarus and Verilator
 define logic_cases
-	@for entry in $(LOGIC_CASES); do \
+	@for entry in $(3); do \
 		set -- $$(echo $$entry | tr ':' ' '); \
-		echo "logic case $$1 under $(2)"; \
+		echo "logic case $$1$(4) under $(2)"; \
 		PYTHONPATH=. $(PYTHON) tests/rtl/model_words.py --taps $$2 --start $$3 --delay $$4 \
 			--preset $$5 --cfg-n $$6 --step $$7 --step-cycle $$8 --periods $(LOGIC_PERIODS) \
-			--output $(LOGIC_DIR)/words_$$1.hex || exit 1; \
+			$(5) --output $(LOGIC_DIR)/words_$$1$(4).hex || exit 1; \
 		$(1) +taps=$$2 +start=$$3 +delay=$$4 +preset=$$5 +step=$$7 +step_cycle=$$8 \
-			+cfg_n=$$6 +periods=$(LOGIC_PERIODS) +words=$(LOGIC_DIR)/words_$$1.hex \
-			> $(LOGIC_DIR)/bench_$(2)_$$1.log 2>&1; status=$$?; \
-		grep -E 'FAIL|checked|PASS' $(LOGIC_DIR)/bench_$(2)_$$1.log; \
-		test $$status -eq 0 && grep -q '^PASS' $(LOGIC_DIR)/bench_$(2)_$$1.log || exit 1; \
+			+cfg_n=$$6 +periods=$(LOGIC_PERIODS) +words=$(LOGIC_DIR)/words_$$1$(4).hex $(6) \
+			> $(LOGIC_DIR)/bench_$(2)_$$1$(4).log 2>&1; status=$$?; \
+		grep -E 'FAIL|checked|PASS' $(LOGIC_DIR)/bench_$(2)_$$1$(4).log; \
+		test $$status -eq 0 && grep -q '^PASS' $(LOGIC_DIR)/bench_$(2)_$$1$(4).log || exit 1; \
 	done
 endef
 
-logic-bench: $(LOGIC_DIR)/letfa_ctrl_tb.vvp $(LOGIC_DIR)/verilator/Vletfa_ctrl_tb
-	$(call logic_cases,vvp -n $(LOGIC_DIR)/letfa_ctrl_tb.vvp,icarus)
-	$(call logic_cases,$(LOGIC_DIR)/verilator/Vletfa_ctrl_tb,verilator)
+logic-bench: $(LOGIC_DIR)/letfa_ctrl_tb.vvp $(LOGIC_DIR)/verilator/Vletfa_ctrl_tb \
+		$(LOGIC_DIR)/enhanced/letfa_ctrl_tb.vvp $(LOGIC_DIR)/enhanced/verilator/Vletfa_ctrl_tb
+	$(call logic_cases,vvp -n $(LOGIC_DIR)/letfa_ctrl_tb.vvp,icarus,$(LOGIC_CASES))
+	$(call logic_cases,$(LOGIC_DIR)/verilator/Vletfa_ctrl_tb,verilator,$(LOGIC_CASES))
+	$(call logic_cases,vvp -n $(LOGIC_DIR)/enhanced/letfa_ctrl_tb.vvp,icarus,$(LOGIC_ENHANCED_CASES),_enhanced,--enhanced,+enhanced=1)
+	$(call logic_cases,$(LOGIC_DIR)/enhanced/verilator/Vletfa_ctrl_tb,verilator,$(LOGIC_ENHANCED_CASES),_enhanced,--enhanced,+enhanced=1)
 
 logic-reset: $(LOGIC_DIR)/letfa_ctrl_reset_tb.vvp
 	vvp -n $< > $(LOGIC_DIR)/reset.log; status=$$?; cat $(LOGIC_DIR)/reset.log; \

@@ -8,6 +8,7 @@ module letfa_ctrl_tb;
   real step = 0.0;
   integer step_cycle = 1000000;
   integer preset, cfg_n, periods;
+  integer enhanced = 0;
   reg [8*256-1:0] word_file;
   reg [10:0] expected [0:65535];
 
@@ -56,6 +57,13 @@ module letfa_ctrl_tb;
     if (word[2:0] == 3'd0) return ((word + 11'd16) >> 5) << 4;
     return (word + 11'd1) >> 1;
   endfunction
+
+  // the product's mode acts in the run
+  bit rule_seen = 1'b0, drift_seen = 1'b0;
+  always @(posedge clk_core) begin
+    if (dut.core.loop.rule_on === 1'b1) rule_seen = 1'b1;
+    if (dut.core.loop.drift !== '0) drift_seen = 1'b1;
+  end
 
   // reference, rising at 5 ns modulo 10 ns
   initial begin
@@ -246,6 +254,9 @@ module letfa_ctrl_tb;
     end
     void'($value$plusargs("step=%f", step));
     void'($value$plusargs("step_cycle=%d", step_cycle));
+
+    // An enhanced run takes the RTL with the loop's mode tied high, built apart by the makefile
+    void'($value$plusargs("enhanced=%d", enhanced));
     tap_time = 10.0 / taps;
     step_tap_time = 10.0 / (taps * (1.0 + step));
     cfg_word = preset[10:0];
@@ -256,7 +267,8 @@ module letfa_ctrl_tb;
     sample_time = 75.0;
     step_time = sample_time + 10.0 * step_cycle;
     step_position = start_position + taps * step_cycle;
-    $display("case taps %0.4f preset %0d start position %0.4f", taps, preset, start_position);
+    $display("case taps %0.4f preset %0d start position %0.4f%s", taps, preset, start_position,
+             enhanced != 0 ? ", enhanced" : "");
     #22 rst_n = 1'b1;
     #20 start = 1'b1;
     #27;
@@ -276,6 +288,10 @@ module letfa_ctrl_tb;
     end
 
     wait (period_count >= periods);
+    if (enhanced != 0 && !(rule_seen && drift_seen)) begin
+      $display("FAIL the enhanced run never had the word rule on and the drift register moved");
+      $fatal(1);
+    end
     $display("checked %0d periods against the model, %0d errors", periods, errors);
     if (errors != 0) $fatal(1);
     $display("PASS");

@@ -16,13 +16,16 @@ def main():
     parser.add_argument("--periods", type=int, required=True)
     parser.add_argument("--step", type=float, default=0.0)
     parser.add_argument("--step-cycle", type=int, default=None)
+    parser.add_argument("--enhanced", action="store_true", help="the product's mode")
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
 
     # run a few spare cycles past the checked periods
     cycles = args.periods // 3 + 8
     ring = model.ring_cycles(args.taps, cycles, step=args.step, step_cycle=args.step_cycle)
-    run = model.Loop(ring, args.preset, args.cfg_n, args.start, args.delay).run(args.periods)
+    loop = model.Loop(ring, args.preset, args.cfg_n, args.start, args.delay,
+                      enhanced=args.enhanced)
+    run = loop.run(args.periods)
     if run.word.size < args.periods:
         print(f"model gave {run.word.size} periods, need {args.periods}", file=sys.stderr)
         return 1
@@ -31,6 +34,8 @@ def main():
             handle.write(f"{int(word):03x}\n")
     lock = model.lock_cycle(run)
     state = "no lock in the run" if lock is None else f"lock from cycle {lock}"
+    if args.enhanced:
+        state += f", word rule on for {int(run.rule_on.sum())} of {run.rule_on.size} samples"
     print(f"model words written for taps {args.taps}: {state}, "
           f"final phase {run.phase[-1]:+.4f} taps")
     return 0
