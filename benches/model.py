@@ -237,15 +237,88 @@ def measure_tree(folder, header, cells, delta):
     return printed(log, "gate_rise_ps") * 1e-12 / delta
 
 
-def ring_budget(frequency, phases, sensitivity, current_psd, period, latency):
+def ring_budget(frequency, phases, sensitivity, current_psd, period, latency, drift=0.0):
     """Free-running and loop-filtered time-error densities of the ring on the analysis grid."""
     h = noise.periodic_interpolate(phases, sensitivity, BIAS_PHASES)
     free = noise.ring_time_psd(frequency, h, current_psd, WHITE_HARMONIC / period,
                                weights=noise.cycle_weights(BIAS_PHASES))
     inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
     filtered = free.copy()
-    filtered[inside] *= noise.loop_high_pass(frequency[inside], latency)
+    filtered[inside] *= noise.loop_high_pass(frequency[inside], latency, drift=drift)
     return free, filtered
+
+
+def loop_figures(enhanced, taps, delta, reading, edge_delay, starts, grid, ring):
+    """Latency, transfer, lock time and jitter of the bit-true loop in one mode.
+
+    ring holds the ring's kick phases, sensitivities, current densities on grid and period.
+    """
+    label = "product's mode" if enhanced else "PI loop"
+    drift = model.DRIFT if enhanced else 0.0
+
+    # latency and the closed-loop transfer
+    progress(f"model, {label}: bit-true loop at N = {taps:.3f}, edge delay {edge_delay:.2f} taps")
+    run = model.simulate(taps, cycles=400, start_position=11.3, edge_delay=edge_delay,
+                         tdc=reading, enhanced=enhanced)
+    if enhanced and not run.rule_on[-200:].all():
+        raise SystemExit("model: the word rule is off in the last 200 samples of the locked run")
+    latency = float(model.latency_cycles(run)[-200:].mean())
+    bandwidth, peaking = model.bandwidth_and_peaking(latency=latency, drift=drift)
+
+    # cold start from every start phase
+    progress(f"model, {label}: cold start from {len(starts)} start phases")
+    cycles = noise.lock_time_cycles(taps, starts, reading, edge_delay, cycles=LOCK_HORIZON,
+                                    enhanced=enhanced)
+    never = sum(value is None for value in cycles)
+    if never:
+        # a start that never locks is held to the end of its run, which the row then judges
+        progress(f"model, {label}: {never} of {len(cycles)} start phases do not lock within "
+                 f"{LOCK_HORIZON} cycles")
+        lock_cycles = LOCK_HORIZON
+    else:
+        lock_cycles = max(cycles)
+        progress(f"model, {label}: locked flag after {min(cycles)} to {lock_cycles} reference "
+                 f"cycles")
+
+    # TDC quantization at the measured N and over its fraction, closest to whole and half N
+    fractions = np.concatenate([centre + sign * FRACTION_OFFSETS for centre in (0.0, 0.5, 1.0)
+                                for sign in (-1, 1)] + [np.array([0.25, 0.75])])
+    fractions = np.unique(fractions[(fractions > 0) & (fractions < 1)])
+    progress(f"model, {label}: TDC wander at N and at {fractions.size} fractions of N")
+    wander = noise.tdc_wander(taps, delta, tdc_reading=reading, edge_delay=edge_delay,
+                              enhanced=enhanced)
+    rj_tdc_here = noise.periodogram_rms(wander["frequency"], wander["density"], *BAND)
+    worst = (rj_tdc_here, taps, wander)
+    for fraction in fractions:
+        trial = np.floor(taps) + fraction
+        result = noise.tdc_wander(trial, delta, tdc_reading=reading, edge_delay=edge_delay,
+                                  enhanced=enhanced)
+        value = noise.periodogram_rms(result["frequency"], result["density"], *BAND)
+        if value > worst[0]:
+            worst = (value, trial, result)
+    progress(f"model, {label}: worst TDC wander {worst[0] * 1e12:.2f} ps at N = {worst[1]:.4f}")
+
+    # ring device noise through the loop
+    phases, sensitivity, baseline, psd_grid, period = ring
+    free, filtered = ring_budget(grid, phases, sensitivity, psd_grid, period, latency, drift)
+    _, kept = ring_budget(grid, phases, sensitivity + baseline, psd_grid, period, latency, drift)
+    rj_ring = noise.band_rms(grid, filtered, *BAND)
+    return {
+        "latency_cycles": latency,
+        "bandwidth_mhz": bandwidth / 1e6,
+        "peaking_db": peaking,
+        "lock_cycles": lock_cycles,
+        "lock_time_us": lock_cycles / REFERENCE * 1e6,
+        "rj_ring_free_ps": noise.band_rms(grid, free, *BAND) * 1e12,
+        "rj_ring_ps": rj_ring * 1e12,
+        "rj_ring_median_kept_ps": noise.band_rms(grid, kept, *BAND) * 1e12,
+        "rj_tdc_ps": worst[0] * 1e12,
+        "rj_tdc_at_n_ps": rj_tdc_here * 1e12,
+        "rj_tdc_worst_n": worst[1],
+        "rj_ps": float(np.hypot(rj_ring, worst[0])) * 1e12,
+        "dj_rms_ps": wander["dj_rms_s"] * 1e12,
+        "dj_pp_ps": wander["dj_pp_s"] * 1e12,
+    }, (free, filtered, worst)
 
 
 def plot(path, corner, frequency, free, filtered, wander, rates):
@@ -318,62 +391,29 @@ def main():
     cpu, memory = cpu_used()
     progress(f"block runs done: {cpu:.0f} s of CPU, peak memory {memory:.2f} GB")
 
-    # latency and the closed-loop transfer
-    progress(f"model: bit-true loop at N = {taps:.3f}, edge delay {edge_delay:.2f} taps")
-    run = model.simulate(taps, cycles=400, start_position=11.3, edge_delay=edge_delay, tdc=reading)
-    latency = float(model.latency_cycles(run)[-200:].mean())
-    bandwidth, peaking = model.bandwidth_and_peaking(latency=latency)
-
-    # cold start from every start phase
-    progress(f"model: cold start from {args.start_phases} start phases")
+    # The product's mode (calibrating start, drift integrator and word rule) gives the rows,
+    # and the plain PI loop is printed beside it for comparison.
     starts = (np.arange(args.start_phases) + 0.37) * TAPS / args.start_phases
-    cycles = noise.lock_time_cycles(taps, starts, reading, edge_delay, cycles=LOCK_HORIZON)
-    never = sum(value is None for value in cycles)
-    if never:
-        # a start that never locks is held to the end of its run, which the row then judges
-        progress(f"model: {never} of {len(cycles)} start phases do not lock within "
-                 f"{LOCK_HORIZON} cycles")
-        lock_cycles = LOCK_HORIZON
-    else:
-        lock_cycles = max(cycles)
-        progress(f"model: locked flag after {min(cycles)} to {lock_cycles} reference cycles")
-
-    # TDC quantization at the measured N and over its fraction, closest to whole and half N
-    fractions = np.concatenate([centre + sign * FRACTION_OFFSETS for centre in (0.0, 0.5, 1.0)
-                                for sign in (-1, 1)] + [np.array([0.25, 0.75])])
-    fractions = np.unique(fractions[(fractions > 0) & (fractions < 1)])
-    progress(f"model: TDC wander at N and at {fractions.size} fractions of N")
-    wander = noise.tdc_wander(taps, delta, tdc_reading=reading, edge_delay=edge_delay)
-    rj_tdc_here = noise.periodogram_rms(wander["frequency"], wander["density"], *BAND)
-    worst = (rj_tdc_here, taps, wander)
-    for fraction in fractions:
-        trial = np.floor(taps) + fraction
-        result = noise.tdc_wander(trial, delta, tdc_reading=reading, edge_delay=edge_delay)
-        value = noise.periodogram_rms(result["frequency"], result["density"], *BAND)
-        if value > worst[0]:
-            worst = (value, trial, result)
-    progress(f"model: worst TDC wander {worst[0] * 1e12:.2f} ps at N = {worst[1]:.4f}")
-
-    # ring device noise through the loop
     grid = np.geomspace(frequency[0], frequency[-1], 400)
     psd_grid = np.array([np.exp(np.interp(np.log(grid), np.log(frequency), np.log(row + 1e-300)))
                          for row in current_psd])
-    free, filtered = ring_budget(grid, phases, sensitivity, psd_grid, period, latency)
-    rj_ring = noise.band_rms(grid, filtered, *BAND)
-    rj_ring_free = noise.band_rms(grid, free, *BAND)
-    _, kept = ring_budget(grid, phases, sensitivity + baseline, psd_grid, period, latency)
-    rj_ring_kept = noise.band_rms(grid, kept, *BAND)
-    rj = float(np.hypot(rj_ring, worst[0]))
+    ring = (phases, sensitivity, baseline, psd_grid, period)
+    product, (free, filtered, worst) = loop_figures(True, taps, delta, reading, edge_delay,
+                                                    starts, grid, ring)
+    plain, _ = loop_figures(False, taps, delta, reading, edge_delay, starts, grid, ring)
 
     if args.plot:
         plot(args.plot, args.corner, grid, free, filtered, worst[2],
-             f"{delta * 1e12:.1f} ps a tap, TDC at N = {worst[1]:.3f}")
+             f"{delta * 1e12:.1f} ps a tap, TDC at N = {worst[1]:.3f}, product's mode")
 
     cpu, memory = cpu_used()
     progress("Every figure below comes from the bit-true model fed by this corner's block runs "
              "(schematic).")
-    progress("rj_ps is an estimate from simulated sensitivities and device noise: ngspice's "
-             "devices are silent in transient.")
+    progress("The loop figures are for the product's mode, with the calibrating start, the drift "
+             f"integrator at {model.DRIFT_GAIN}/{2**model.DRIFT_SHIFT} of Ki and the word rule. "
+             "Those ending in _pi are for the plain PI loop.")
+    progress("rj_ps and rj_ps_pi are estimates from simulated sensitivities and device noise: "
+             "ngspice's devices are silent in transient.")
     figures = {
         "delta_ps": delta * 1e12,
         "taps_per_reference": taps,
@@ -383,20 +423,9 @@ def main():
         "isf_peak_ps_per_fc": float(np.max(np.abs(sensitivity))) * 1e-3,
         "isf_mean_ps_per_fc": float(np.mean(sensitivity)) * 1e-3,
         "isf_median_taken_off_ps_per_fc": baseline * 1e-3,
-        "latency_cycles": latency,
-        "bandwidth_mhz": bandwidth / 1e6,
-        "peaking_db": peaking,
-        "lock_cycles": lock_cycles,
-        "lock_time_us": lock_cycles / REFERENCE * 1e6,
-        "rj_ring_free_ps": rj_ring_free * 1e12,
-        "rj_ring_ps": rj_ring * 1e12,
-        "rj_ring_median_kept_ps": rj_ring_kept * 1e12,
-        "rj_tdc_ps": worst[0] * 1e12,
-        "rj_tdc_at_n_ps": rj_tdc_here * 1e12,
-        "rj_tdc_worst_n": worst[1],
-        "rj_ps": rj * 1e12,
-        "dj_rms_ps": wander["dj_rms_s"] * 1e12,
-        "dj_pp_ps": wander["dj_pp_s"] * 1e12,
+        "drift_gain_of_ki": model.DRIFT,
+        **product,
+        **{f"{name}_pi": value for name, value in plain.items()},
         "cpu_s": cpu,
         "memory_gb": memory,
     }

@@ -219,9 +219,10 @@ def periodogram_rms(frequency, density, low, high):
     return float(math.sqrt(np.sum(density[chosen]) * step))
 
 
-def loop_high_pass(frequency, latency, reference=100e6):
+def loop_high_pass(frequency, latency, reference=100e6, drift=0.0):
     """|1 - H|^2 of the loop, which the ring's own noise sees."""
-    return np.abs(1 - model.closed_loop(frequency, latency=latency, reference=reference)) ** 2
+    return np.abs(1 - model.closed_loop(frequency, latency=latency, reference=reference,
+                                        drift=drift)) ** 2
 
 
 # TDC with measured boundaries
@@ -296,19 +297,20 @@ def sigma_delta_error(words, decided):
 
 
 def tdc_wander(taps, delta, cycles=6000, settle=400, tdc_reading=None, edge_delay=3.0,
-               start_position=17.3, reference=100e6):
+               start_position=17.3, reference=100e6, enhanced=False):
     """Jitter of the locked loop's B edges from TDC quantization, and the deterministic part.
 
     Runs the bit-true loop on a noiseless ring of taps per reference cycle. The edge targets less
     the sigma-delta's own error give the wander that the TDC's quantization leaves, sampled once
     a reference cycle (density, in s^2/Hz). The physical edges sit on whole taps, and what they
     add to the wander (the fraction pattern and the sigma-delta) is the deterministic part
-    (dj_rms_s, dj_pp_s). periods_taps are the periods between the physical edges.
+    (dj_rms_s, dj_pp_s). periods_taps are the periods between the physical edges. enhanced
+    runs the product's mode.
     """
     per_cycle = model.ring_cycles(taps, cycles + 2)
     preset = int(round(model.FRACTION * taps / 6))
     loop = RecordingLoop(per_cycle, preset, int(round(taps)), start_position, edge_delay,
-                         tdc=tdc_reading)
+                         tdc=tdc_reading, enhanced=enhanced)
     run = loop.run(4 * cycles)
     targets = run.edge / model.FRACTION
     physical = np.floor(targets)
@@ -334,12 +336,13 @@ def tdc_wander(taps, delta, cycles=6000, settle=400, tdc_reading=None, edge_dela
 
 
 def lock_time_cycles(taps, start_positions, tdc_reading=None, edge_delay=3.0, cycles=200,
-                     ring_start=8, measure=8):
+                     ring_start=8, measure=8, enhanced=False):
     """Reference cycles from power-down release to the locked flag, for each start phase.
 
     The sequencer waits ring_start cycles, sums measure differences of R from measure + 1
     samples, presets the word to N/6 and cfg_n to N from that sum, and hands over to the
     bit-true loop, whose own start and lock flag follow. A run that never locks gives None.
+    enhanced runs the product's mode, whose drift integrator and word rule start with the flag.
     """
     reading = tdc_reading or model.tdc_sample
     results = []
@@ -354,7 +357,7 @@ def lock_time_cycles(taps, start_positions, tdc_reading=None, edge_delay=3.0, cy
         # hand over on the next cycle
         begin = positions[-1] + taps
         loop = model.Loop(model.ring_cycles(taps, cycles + 2), preset, cfg_n, begin, edge_delay,
-                          tdc=tdc_reading)
+                          tdc=tdc_reading, enhanced=enhanced)
         run = loop.run(4 * cycles)
         opening = model.lock_cycle(run)
         if opening is None:

@@ -47,3 +47,27 @@ def test_flop_offsets_garbled_fails(tmp_path):
         bench.flop_offsets(path)
     with pytest.raises((SystemExit, OSError)):
         bench.flop_offsets(tmp_path / "missing.txt")
+
+
+def test_loop_figures_in_both_modes():
+    # a flat cell noise on an ideal TDC at N = 182
+    grid = np.geomspace(1e3, 1e9, 400)
+    phases = np.arange(32) / 32
+    ring = (phases, 1e3 * np.sin(2 * np.pi * phases), 0.0,
+            np.full((bench.BIAS_POINTS, grid.size), 1e-24), 5.5e-9)
+    product, _ = bench.loop_figures(True, 182.0, 55e-12, None, 3.0, [3.1, 17.9], grid, ring)
+    plain, _ = bench.loop_figures(False, 182.0, 55e-12, None, 3.0, [3.1, 17.9], grid, ring)
+
+    # the product's transfer carries the drift term, the PI loop's does not
+    assert 2.83 <= product["latency_cycles"] <= 3.33
+    expected = bench.model.bandwidth_and_peaking(latency=product["latency_cycles"],
+                                                 drift=bench.model.DRIFT)
+    assert product["peaking_db"] == pytest.approx(expected[1], abs=1e-9)
+    assert product["peaking_db"] > plain["peaking_db"] + 0.2
+    assert abs(product["bandwidth_mhz"] - plain["bandwidth_mhz"]) < 0.05
+
+    # the drift integrator and the rule start with the flag, so the lock time is the same
+    assert product["lock_cycles"] == plain["lock_cycles"] < bench.LOCK_HORIZON
+    for figures in (product, plain):
+        assert figures["rj_ps"] >= figures["rj_tdc_ps"] > 0
+        assert figures["rj_ps"] >= figures["rj_ring_ps"] > 0
