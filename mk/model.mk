@@ -14,7 +14,8 @@ model-bench: netlists header
 # record the figures at one corner
 model-record: netlists header
 	@{ echo "command: make model-record MODEL_CORNER=$(MODEL_CORNER) $(MODEL_OPTIONS)"; date -u; \
-		echo "corner: $(MODEL_CORNER)"; echo "source: schematic block runs, then the bit-true model"; \
+		echo "corner: $(MODEL_CORNER)"; echo "commit: $$(git rev-parse --short HEAD)"; \
+		echo "source: schematic block runs, then the bit-true model"; \
 		/usr/bin/time -f "model bench: %U s user, %S s system, %M kB peak, %e s wall" \
 		$(MODEL_RUN) $(MODEL_OPTIONS) 2>&1; } > runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).tmp
 	@mv runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).tmp runs/model_$(MODEL_CORNER)$(MODEL_SUFFIX).txt
@@ -25,9 +26,15 @@ model-plot:
 	$(MAKE) model-record MODEL_CORNER=slow MODEL_SUFFIX=_plot \
 		MODEL_OPTIONS="--plot doc/phase_noise_slow.png"
 
-# N across multiples of 3 in steps of 0.002, with the period histogram of each case
+# N across multiples of 3 in steps of 0.002, with the period histogram of each case. Give
+# MODEL_SWEEP_OPTIONS=--enhanced and a MODEL_SWEEP_SUFFIX for the product's mode.
+MODEL_SWEEP_OPTIONS ?=
+MODEL_SWEEP_SUFFIX ?=
+MODEL_SWEEP_RECORD = runs/model_sweep_n$(MODEL_SWEEP_SUFFIX)
+
 model-sweep:
-	@{ echo "command: make model-sweep"; date -u; echo "corner: none, bit-true model"; \
-		echo "source: model"; $(PYTHON) tools/sweep_n.py; } > runs/model_sweep_n.tmp
-	@mv runs/model_sweep_n.tmp runs/model_sweep_n.txt
-	@tail -4 runs/model_sweep_n.txt
+	@{ echo "command: make model-sweep MODEL_SWEEP_OPTIONS=$(MODEL_SWEEP_OPTIONS) MODEL_SWEEP_SUFFIX=$(MODEL_SWEEP_SUFFIX)"; \
+		date -u; echo "corner: none, bit-true model"; echo "commit: $$(git rev-parse --short HEAD)"; \
+		echo "source: model"; $(PYTHON) tools/sweep_n.py $(MODEL_SWEEP_OPTIONS); } > $(MODEL_SWEEP_RECORD).tmp
+	@mv $(MODEL_SWEEP_RECORD).tmp $(MODEL_SWEEP_RECORD).txt
+	@tail -4 $(MODEL_SWEEP_RECORD).txt

@@ -20,6 +20,8 @@ def main():
     parser.add_argument("--step", type=float, default=0.002)
     parser.add_argument("--cycles", type=int, default=2000)
     parser.add_argument("--delta-ps", type=float, default=56.13, help="tap spacing for ps figures")
+    parser.add_argument("--enhanced", action="store_true",
+                        help="the product's mode, with the drift integrator and the word rule")
     args = parser.parse_args()
     centres = [int(value) for value in args.centres.split(",")]
     if any(centre % 3 for centre in centres):
@@ -27,11 +29,13 @@ def main():
 
     count = int(round(2 * args.span / args.step)) + 1
     wide_cases, total = 0, 0
-    print(f"bit-true model, ideal TDC, {args.cycles} reference cycles a case, the first 400 left "
-          f"out; periods between physical B edges in whole taps", flush=True)
+    mode = "product's mode" if args.enhanced else "PI loop"
+    print(f"bit-true model, {mode}, ideal TDC, {args.cycles} reference cycles a case, the first "
+          f"400 left out; periods between physical B edges in whole taps", flush=True)
     for centre in centres:
         for taps in centre - args.span + args.step * np.arange(count):
-            result = noise.tdc_wander(float(taps), args.delta_ps * 1e-12, cycles=args.cycles)
+            result = noise.tdc_wander(float(taps), args.delta_ps * 1e-12, cycles=args.cycles,
+                                      enhanced=args.enhanced)
             counts, wide = noise.period_histogram(result["periods_taps"])
             wide_cases += wide
             total += 1
