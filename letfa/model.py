@@ -510,6 +510,10 @@ def main():
     print(f"latency_cycles = {latency.mean():.3f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
+    bandwidth, peaking = bandwidth_and_peaking(latency=float(latency.mean()), drift=DRIFT)
+    print(f"product's mode, drift integrator at {DRIFT_GAIN}/{2**DRIFT_SHIFT} of Ki")
+    print(f"bandwidth_mhz_enhanced = {bandwidth / 1e6:.3f}")
+    print(f"peaking_db_enhanced = {peaking:.3f}")
     for value in (2.0, 2.67):
         bandwidth, peaking = bandwidth_and_peaking(latency=value)
         print(f"bandwidth_mhz_latency_{value:.2f} = {bandwidth / 1e6:.3f}")
