@@ -36,7 +36,8 @@ LOSS_WINDOW = 128
 LOSS_SAMPLES = 4
 RESIDUE_LOW = -1024
 RESIDUE_HIGH = 1279
-BASE_MARGIN = 512
+BASE_UP = 511
+BASE_DOWN = -256
 
 
 def _check_finite(value, name, low=None, high=None):
@@ -283,13 +284,12 @@ class Loop:
         if self.locked and self.enhanced:
             self.drift = min(max(self.drift + phase, -DRIFT_LIMIT), DRIFT_LIMIT - 1)
 
-        # Base from the integral until the rule is on. Then it moves a code only when the
-        # integral, the loop's mean word, lies an eighth of a code outside the two codes.
+        # base from the integral until the rule is on, then a code toward the residue
         if not self.rule_on:
             self.base = (self.integral >> 12) & 0x7FF
-        elif self.integral > ((self.base + 1) << 12) + BASE_MARGIN:
+        elif self.residue > BASE_UP:
             self.base = (self.base + 1) & 0x7FF
-        elif self.integral + BASE_MARGIN < self.base << 12:
+        elif self.residue < BASE_DOWN:
             self.base = (self.base - 1) & 0x7FF
         self.rule_on = self.enhanced and self.locked
         self.locked = locked

@@ -136,15 +136,10 @@ module letfa_loop (
   end
 
   // Sigma-delta to the applied word. In lock the word rule keeps the word on base and the
-  // code above it, and the residue carries what the rule held back, up to four codes. The
-  // base follows the integral with an eighth of a code of hysteresis, so that the words
-  // never take both codes beside one whose period is whole (a period one tap off each way).
-  localparam logic [23:0] BASE_MARGIN = 24'd512;
+  // code above it, and the residue carries what the rule held back, up to four codes. This
+  // removes the third code (a period one tap off) at some N near multiples of 3, not at all.
   logic signed [20:0] modulator_sum, word_floor, residue_next;
   logic [10:0] word_new, quarter_new, quarter_next;
-  logic [23:0] window_top, window_bottom;
-  assign window_top = {1'b0, base, 12'd0} + 24'd4096 + BASE_MARGIN;
-  assign window_bottom = {1'b0, base, 12'd0};
   assign modulator_sum = signed'({2'b00, control}) + 21'(residue);
   assign word_floor = modulator_sum >>> 8;
   always_comb begin
@@ -249,10 +244,12 @@ module letfa_loop (
             locked <= 1'b0;
           rule_on <= enhanced && locked;
 
-          // start the base at the integral's code, then follow the integral
+          // Start the base at the integral's code, then move it a code toward the control
+          // whenever the residue holds back more than a code, so that the window follows a
+          // drift.
           if (!rule_on) base <= integral[22:12];
-          else if ({1'b0, integral} > window_top) base <= base + 11'd1;
-          else if ({1'b0, integral} + BASE_MARGIN < window_bottom) base <= base - 11'd1;
+          else if (residue > 12'sd511) base <= base + 11'd1;
+          else if (residue < -12'sd256) base <= base - 11'd1;
 
           // ask for a restart on a clamp or after the time-out
           if (locked) unlocked_count <= '0;

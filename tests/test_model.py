@@ -201,14 +201,14 @@ def test_drift_register_saturates_and_freezes_out_of_lock():
     assert loop.drift == 1234
 
 
-def test_word_rule_moves_the_base_with_the_integral():
+def test_word_rule_moves_the_base_toward_the_residue():
     loop = model.Loop(model.ring_cycles(182.0, 20), 485, 182, enhanced=True)
     loop.reset()
-    loop.residue, loop.locked, loop.rule_on = 1279, True, True
+    loop.integral, loop.locked, loop.rule_on, loop.base = 485 << 12, True, True, 485
 
-    # the base moves a code once the integral lies an eighth of a code outside both codes
-    for integral, base in ((486.126, 486), (486.124, 485), (484.874, 484), (484.876, 485)):
-        loop.base, loop.integral = 485, round(integral * 4096)
+    # the base moves a code toward a residue beyond 511 or below -256, else it stays
+    for residue, base in ((512, 486), (511, 485), (-257, 484), (-256, 485)):
+        loop.base, loop.residue = 485, residue
         loop.lock_and_rule(0)
         assert loop.base == base
 
