@@ -184,17 +184,25 @@ logic-revision-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 			> $(LOGIC_DIR)/reference/$$(basename $$file) || exit 1; \
 	done
 	@echo "compile both with Icarus"
-	iverilog -g2012 -o $(LOGIC_DIR)/revision_equivalence.vvp -s letfa_ctrl_equivalence_tb \
+	@if grep -q preset_lock $(LOGIC_DIR)/reference/letfa_ctrl.sv; then \
+		echo "the reference has the preset start: run every case again with it"; \
+		echo "-DPRESET_LOCK" > $(LOGIC_DIR)/reference/defines; \
+	else : > $(LOGIC_DIR)/reference/defines; fi
+	iverilog -g2012 $$(cat $(LOGIC_DIR)/reference/defines) \
+		-o $(LOGIC_DIR)/revision_equivalence.vvp -s letfa_ctrl_equivalence_tb \
 		$(addprefix $(LOGIC_DIR)/reference/,$(notdir $(LOGIC_RTL))) $(LOGIC_RTL) \
 		tests/rtl/letfa_ctrl_equivalence_tb.sv 2> $(LOGIC_DIR)/revision_iverilog.log
-	@for entry in $(LOGIC_REFERENCE_RUNS); do \
-		set -- $$(echo $$entry | tr ':' ' '); \
-		echo "revision case $$1"; \
-		vvp -n $(LOGIC_DIR)/revision_equivalence.vvp +taps=$$2 +start=$$3 +delay=$$4 +preset=$$5 \
-			+cfg_n=$$6 +cycles=$(LOGIC_REFERENCE_CYCLES) +step=$$7 +step_cycle=$$8 \
-			> $(LOGIC_DIR)/revision_$$1.log 2>&1; \
-		grep -E '^(equivalence|compared|FAIL|PASS)' $(LOGIC_DIR)/revision_$$1.log; \
-		grep -q '^PASS' $(LOGIC_DIR)/revision_$$1.log || exit 1; \
+	@modes=plain; test -s $(LOGIC_DIR)/reference/defines && modes="plain preset_lock"; \
+	for mode in $$modes; do \
+		for entry in $(LOGIC_REFERENCE_RUNS); do \
+			set -- $$(echo $$entry | tr ':' ' '); \
+			echo "revision case $$1, $$mode start"; \
+			vvp -n $(LOGIC_DIR)/revision_equivalence.vvp +taps=$$2 +start=$$3 +delay=$$4 \
+				+preset=$$5 +cfg_n=$$6 +cycles=$(LOGIC_REFERENCE_CYCLES) +step=$$7 +step_cycle=$$8 \
+				+$$mode > $(LOGIC_DIR)/revision_$${1}_$$mode.log 2>&1; \
+			grep -E '^(equivalence|compared|enhanced|FAIL|PASS)' $(LOGIC_DIR)/revision_$${1}_$$mode.log; \
+			grep -q '^PASS' $(LOGIC_DIR)/revision_$${1}_$$mode.log || exit 1; \
+		done; \
 	done
 
 # closed loop around behavioural blocks, and the reset test with the calibrating start

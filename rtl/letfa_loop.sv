@@ -63,6 +63,7 @@ module letfa_loop (
   logic sample_now;
   logic [1:0] sample_delay;
   logic update;
+  logic [3:0] update_history;
   assign sample_now = ckr_sync[1] & ~ckr_sync[2];
   assign first = ~started;
   assign update = sample_delay[1];
@@ -77,7 +78,9 @@ module letfa_loop (
   logic signed [11:0] residue;
   logic signed [17:0] drift;
   logic [10:0] base;
-  logic [10:0] word_now, word_next, word_after, word_later;
+  logic [10:0] reference_word, reference_previous, reference_earlier;
+  logic [3:0]  offset_now, offset_next, offset_after, offset_later, offset_new;
+  logic [10:0] word_now, word_after, word_later;
   logic [11:0] out_qb;
   logic [5:0]  good_count;
   logic [2:0]  large_count;
@@ -130,12 +133,34 @@ module letfa_loop (
                       : control_sum > control_high ? control_high : control_sum;
   assign clamped = control_sum < control_low || control_sum > control_high;
 
-  // The drift integrator runs only in lock and saturates
+  // The drift integrator runs only in lock and saturates. Outside lock it adds zero, so that it
+  // shares the update clock gate with the filter instead of taking an enable of its own.
+  logic signed [16:0] drift_step;
+  assign drift_step = locked && enhanced ? phase_wrapped : 17'sd0;
   always_comb begin
-    drift_next = drift + 18'(phase_wrapped);
-    if (drift[17] == phase_wrapped[16] && drift_next[17] != drift[17])
+    drift_next = drift + 18'(drift_step);
+    if (drift[17] == drift_step[16] && drift_next[17] != drift[17])
       drift_next = drift[17] ? {1'b1, 17'd0} : {1'b0, {17{1'b1}}};
   end
+
+  // lock counters and base, written without a hold arm for the same reason
+  logic        in_window, beyond_loss;
+  logic [5:0]  good_next;
+  logic [2:0]  large_next;
+  logic [9:0]  unlocked_next;
+  logic        locked_next;
+  logic [10:0] base_next;
+  assign in_window = phase_size <= LOCK_WINDOW;
+  assign beyond_loss = phase_size > LOSS_WINDOW;
+  assign good_next = in_window ? good_count + 6'(good_count != 6'(LOCK_SAMPLES)) : 6'd0;
+  assign large_next = beyond_loss ? large_count + 3'(large_count != 3'(LOSS_SAMPLES)) : 3'd0;
+  assign unlocked_next = locked ? 10'd0 : unlocked_count + 10'(unlocked_count != 10'(TIMEOUT));
+  assign locked_next = locked ? !(beyond_loss && large_count == 3'(LOSS_SAMPLES - 1))
+                              : in_window && good_count == 6'(LOCK_SAMPLES - 1);
+  logic        base_up, base_down;
+  assign base_up = residue > 12'sd511;
+  assign base_down = residue < -12'sd256;
+  assign base_next = rule_on ? base + {{10{base_down}}, base_up || base_down} : integral[22:12];
 
   // Sigma-delta to the applied word. In lock the word rule keeps the word on base and the
   // code above it, and the residue carries what the rule held back, up to four codes. This
@@ -157,11 +182,28 @@ module letfa_loop (
   letfa_quarter new_quarter (.word(word_new), .offset(quarter_new));
   letfa_quarter later_quarter (.word(word_later), .offset(quarter_next));
 
+  // Carry each word as a small offset from the reference word it was decided against: the
+  // control's code, or the base under the word rule. The reference changes only on update, and
+  // the last two are kept, so a stage picks its reference by the updates since its decision.
+  // Update pulses are at least two edges apart, so no stage sees more than two. The offset lies
+  // within -4 to 5 codes because the residue is clamped to -1024 to 1279.
+  logic [2:0] updates_now;
+  assign reference_word = rule_on ? base : control[18:8];
+  assign offset_new = word_new[3:0] - reference_word[3:0];
+  assign updates_now = 3'(update_history[0]) + 3'(update_history[1]) + 3'(update_history[2])
+                     + 3'(update_history[3]);
+  assign word_later = (update_history[0] ? reference_previous : reference_word)
+                    + {{7{offset_later[3]}}, offset_later};
+  assign word_now = (updates_now == 3'd0 ? reference_word
+                     : updates_now == 3'd1 ? reference_previous : reference_earlier)
+                  + {{7{offset_now[3]}}, offset_now};
+
   always_ff @(posedge clk_core or negedge run)
     if (!run) begin
       started <= 1'b0;
       ckr_sync <= 3'b000;
       sample_delay <= 2'b00;
+      update_history <= '0;
       sample_code <= '0;
       sample_lap0 <= '0;
       sample_lap16 <= '0;
@@ -175,10 +217,13 @@ module letfa_loop (
       residue <= '0;
       drift <= '0;
       base <= '0;
-      word_now <= '0;
-      word_next <= '0;
+      reference_previous <= '0;
+      reference_earlier <= '0;
+      offset_now <= '0;
+      offset_next <= '0;
+      offset_after <= '0;
+      offset_later <= '0;
       word_after <= '0;
-      word_later <= '0;
       out_qb <= '0;
       good_count <= '0;
       large_count <= '0;
@@ -189,6 +234,7 @@ module letfa_loop (
     end else begin
       ckr_sync <= {ckr_sync[1:0], ref_int};
       sample_delay <= {sample_delay[0], sample_now & ~first};
+      update_history <= {update_history[2:0], update};
 
       // Load the state that the first period leaves, because no clk_core edge comes
       // before run to load it. The previous position starts 5*CN behind the phase origin,
@@ -205,10 +251,14 @@ module letfa_loop (
         integral <= {start_word, 12'd0};
         control <= {start_word, 8'd0};
         residue <= '0;
-        word_now <= start_word;
-        word_next <= start_word;
+        drift <= '0;
+        reference_previous <= start_word;
+        reference_earlier <= start_word;
+        offset_now <= '0;
+        offset_next <= '0;
+        offset_after <= '0;
+        offset_later <= '0;
         word_after <= start_word;
-        word_later <= start_word;
         out_qb <= {start_word, 1'b0};
 
         // A preset start loads the lock state, so the word rule and the drift integrator act
@@ -217,6 +267,9 @@ module letfa_loop (
         locked <= lock_start;
         rule_on <= lock_start;
         good_count <= lock_start ? 6'(LOCK_SAMPLES) : 6'd0;
+        large_count <= '0;
+        unlocked_count <= '0;
+        restart_request <= 1'b0;
       end else begin
 
         // Take the held TDC word and the period count at the edge after ckr rises. That edge
@@ -240,40 +293,35 @@ module letfa_loop (
           position_previous <= sample_position;
           integral <= integral_next[22:0];
           control <= control_next[18:0];
-          if (locked && enhanced) drift <= drift_next;
+          drift <= drift_next;
+          reference_previous <= reference_word;
+          reference_earlier <= reference_previous;
 
           // count samples in and out of the windows
-          good_count <= phase_size <= LOCK_WINDOW ? (good_count == 6'(LOCK_SAMPLES) ? good_count
-                                                     : good_count + 6'd1) : 6'd0;
-          large_count <= phase_size > LOSS_WINDOW ? (large_count == 3'(LOSS_SAMPLES) ? large_count
-                                                     : large_count + 3'd1) : 3'd0;
-          if (!locked && phase_size <= LOCK_WINDOW && good_count == 6'(LOCK_SAMPLES - 1))
-            locked <= 1'b1;
-          if (locked && phase_size > LOSS_WINDOW && large_count == 3'(LOSS_SAMPLES - 1))
-            locked <= 1'b0;
+          good_count <= good_next;
+          large_count <= large_next;
+          locked <= locked_next;
           rule_on <= enhanced && locked;
 
           // Start the base at the integral's code, then move it a code toward the control
           // whenever the residue holds back more than a code, so that the window follows a
           // drift.
-          if (!rule_on) base <= integral[22:12];
-          else if (residue > 12'sd511) base <= base + 11'd1;
-          else if (residue < -12'sd256) base <= base - 11'd1;
+          base <= base_next;
 
           // ask for a restart on a clamp or after the time-out
-          if (locked) unlocked_count <= '0;
-          else if (unlocked_count != 10'(TIMEOUT)) unlocked_count <= unlocked_count + 10'd1;
-          if (clamped || unlocked_count == 10'(TIMEOUT)) restart_request <= 1'b1;
+          unlocked_count <= unlocked_next;
+          restart_request <= restart_request || clamped || unlocked_count == 10'(TIMEOUT);
         end
 
         // Decide the word two periods ahead. The retiming below applies it one period later
         // and the path's target register, which runs an edge ahead, one more, so the
         // accumulator counts it four periods on.
         residue <= residue_next[11:0];
-        word_now <= word_next;
-        word_next <= word_after;
+        offset_now <= offset_next;
+        offset_next <= offset_after;
+        offset_after <= offset_later;
+        offset_later <= offset_new;
         word_after <= word_later;
-        word_later <= word_new;
         out_qb <= {word_later, 1'b0} + {1'b0, quarter_new} - {1'b0, quarter_next};
       end
     end

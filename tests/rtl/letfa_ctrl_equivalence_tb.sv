@@ -18,21 +18,32 @@ module letfa_ctrl_equivalence_tb;
   logic [8:0] cfg_n_port;
   logic [31:0] code = '0;
   logic [5:0] lap0 = '0, lap16 = '0;
+  logic preset_lock = 1'b0;
   wire [11:0] inc_b, inc_a, inc_qb, inc_qa;
-  wire run, ldclk, pd;
+  wire run, ldclk, pd, enhanced_on;
   wire [11:0] old_b, old_a, old_qb, old_qa;
-  wire old_run, old_ldclk, old_pd;
+  wire old_run, old_ldclk, old_pd, old_enhanced_on;
 
   letfa_ctrl dut (
-    .ref_int, .clk_core, .rst_n, .start, .preset_lock(1'b0), .cfg_word, .cfg_n(cfg_n_port), .code,
-    .lap0, .lap16, .inc_b, .inc_a, .inc_qb, .inc_qa, .run, .ldclk, .pd, .enhanced_on()
+    .ref_int, .clk_core, .rst_n, .start, .preset_lock, .cfg_word, .cfg_n(cfg_n_port), .code,
+    .lap0, .lap16, .inc_b, .inc_a, .inc_qb, .inc_qa, .run, .ldclk, .pd, .enhanced_on
   );
 
+  // Define PRESET_LOCK when the previous RTL has the preset start, to compare that start too.
+`ifdef PRESET_LOCK
+  letfa_ctrl_present present (
+    .ref_int, .clk_core, .rst_n, .start, .preset_lock, .cfg_word, .cfg_n(cfg_n_port), .code,
+    .lap0, .lap16, .inc_b(old_b), .inc_a(old_a), .inc_qb(old_qb), .inc_qa(old_qa),
+    .run(old_run), .ldclk(old_ldclk), .pd(old_pd), .enhanced_on(old_enhanced_on)
+  );
+`else
   letfa_ctrl_present present (
     .ref_int, .clk_core, .rst_n, .start, .cfg_word, .cfg_n(cfg_n_port), .code, .lap0, .lap16,
     .inc_b(old_b), .inc_a(old_a), .inc_qb(old_qb), .inc_qa(old_qa), .run(old_run),
     .ldclk(old_ldclk), .pd(old_pd)
   );
+  assign old_enhanced_on = enhanced_on;
+`endif
 
   // ring position at a time, with a frequency step at a reference edge
   function automatic real position(input real time_ns);
@@ -142,19 +153,23 @@ module letfa_ctrl_equivalence_tb;
   // compare every output change once the simulator has settled
   integer mismatches = 0;
   integer changes = 0;
-  always @(inc_b or inc_a or inc_qb or inc_qa or run or ldclk or pd or old_b or old_a or old_qb
-           or old_qa or old_run or old_ldclk or old_pd) begin
+  always @(inc_b or inc_a or inc_qb or inc_qa or run or ldclk or pd or enhanced_on or old_b
+           or old_a or old_qb or old_qa or old_run or old_ldclk or old_pd or old_enhanced_on) begin
     #0.001;
     changes = changes + 1;
-    if ({inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd}
-        !== {old_b, old_a, old_qb, old_qa, old_run, old_ldclk, old_pd}) begin
+    if ({inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, enhanced_on}
+        !== {old_b, old_a, old_qb, old_qa, old_run, old_ldclk, old_pd, old_enhanced_on}) begin
       mismatches = mismatches + 1;
       if (mismatches <= 10)
-        $display("FAIL at %0.3f ns: new %h %h %h %h %b%b%b, present %h %h %h %h %b%b%b", $realtime,
-                 inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, old_b, old_a, old_qb, old_qa,
-                 old_run, old_ldclk, old_pd);
+        $display("FAIL at %0.3f ns: new %h %h %h %h %b%b%b%b, present %h %h %h %h %b%b%b%b",
+                 $realtime, inc_b, inc_a, inc_qb, inc_qa, run, ldclk, pd, enhanced_on, old_b,
+                 old_a, old_qb, old_qa, old_run, old_ldclk, old_pd, old_enhanced_on);
     end
   end
+
+  // count the periods with the word rule and drift integrator on
+  integer enhanced_periods = 0;
+  always @(posedge clk_core) if (enhanced_on) enhanced_periods = enhanced_periods + 1;
 
   // count clk_core periods
   integer periods = 0;
@@ -169,14 +184,22 @@ module letfa_ctrl_equivalence_tb;
     end
     void'($value$plusargs("step=%f", step));
     void'($value$plusargs("step_cycle=%d", step_cycle));
+    if ($test$plusargs("preset_lock")) begin
+`ifdef PRESET_LOCK
+      preset_lock = 1'b1;
+`else
+      $display("FAIL +preset_lock needs the previous RTL's preset start (PRESET_LOCK)");
+      $fatal(1);
+`endif
+    end
     tap_time = 10.0 / taps;
     step_tap_time = 10.0 / (taps * (1.0 + step));
     step_time = 5.0 + 10.0 * step_cycle;
     step_position = position(step_time);
     cfg_word = preset[10:0];
     cfg_n_port = cfg_n[8:0];
-    $display("equivalence run: taps %0.4f preset %0d cfg_n %0d step %0.3f at cycle %0d", taps,
-             preset, cfg_n, step, step_cycle);
+    $display("equivalence run: taps %0.4f preset %0d cfg_n %0d step %0.3f at cycle %0d preset_lock %b",
+             taps, preset, cfg_n, step, step_cycle, preset_lock);
 
     // Assert reset with an edge, because Icarus starts every register unknown where the
     // deck's two-state simulator starts it at zero, then release it as the deck does.
@@ -186,7 +209,8 @@ module letfa_ctrl_equivalence_tb;
     #1;
     $display("compared %0d output changes over %0d reference cycles and %0d clk_core periods, %0d mismatches",
              changes, cycles, periods, mismatches);
-    if (mismatches != 0 || periods < 2 * cycles) begin
+    $display("enhanced periods: %0d", enhanced_periods);
+    if (mismatches != 0 || periods < 2 * cycles || (preset_lock && enhanced_periods == 0)) begin
       $display("FAIL");
       $fatal(1);
     end
