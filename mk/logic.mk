@@ -167,12 +167,15 @@ logic-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 
 # Every RTL file at LOGIC_REFERENCE_COMMIT, modules renamed, against the working tree. The runs
 # take the bit-true model cases without a step and the steps of logic-equivalence, because this
-# bench's flying adder stops when the loop restarts.
+# bench's flying adder stops when the loop restarts. The 0.1% steps move the word rule's base
+# both ways under the preset start.
 LOGIC_REFERENCE_COMMIT ?= ea999cc
 LOGIC_REFERENCE_CYCLES ?= 330
 LOGIC_REFERENCE_RUNS := $(filter-out tt_step_up:% tt_step_down:%,$(LOGIC_CASES)) \
 	step_up:177.305:1000.3:3.37:473:177:0.02:10 \
-	step_down:177.305:1000.3:3.37:473:177:-0.02:10
+	step_down:177.305:1000.3:3.37:473:177:-0.02:10 \
+	small_step_up:177.305:1000.3:3.37:473:177:0.001:10 \
+	small_step_down:177.305:1000.3:3.37:473:177:-0.001:10
 
 .PHONY: logic-revision-equivalence
 

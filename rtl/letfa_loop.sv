@@ -79,7 +79,7 @@ module letfa_loop (
   logic signed [17:0] drift;
   logic [10:0] base;
   logic [10:0] reference_word, reference_previous, reference_earlier;
-  logic [3:0]  offset_now, offset_next, offset_after, offset_later, offset_new;
+  logic [3:0]  offset_now, offset_next, offset_later, offset_new;
   logic [10:0] word_now, word_after, word_later;
   logic [11:0] out_qb;
   logic [5:0]  good_count;
@@ -186,16 +186,20 @@ module letfa_loop (
   // control's code, or the base under the word rule. The reference changes only on update, and
   // the last two are kept, so a stage picks its reference by the updates since its decision.
   // Update pulses are at least two edges apart, so no stage sees more than two. The offset lies
-  // within -4 to 5 codes because the residue is clamped to -1024 to 1279.
-  logic [2:0] updates_now;
+  // within -4 to 5 codes because the residue is clamped to -1024 to 1279. word_after is kept
+  // whole for the falling-edge retiming, and its offset is taken back from it.
+  logic [3:0] after_reference, offset_after;
+  logic       twice_updated;
   assign reference_word = rule_on ? base : control[18:8];
   assign offset_new = word_new[3:0] - reference_word[3:0];
-  assign updates_now = 3'(update_history[0]) + 3'(update_history[1]) + 3'(update_history[2])
-                     + 3'(update_history[3]);
   assign word_later = (update_history[0] ? reference_previous : reference_word)
                     + {{7{offset_later[3]}}, offset_later};
-  assign word_now = (updates_now == 3'd0 ? reference_word
-                     : updates_now == 3'd1 ? reference_previous : reference_earlier)
+  assign after_reference = |update_history[1:0] ? reference_previous[3:0] : reference_word[3:0];
+  assign offset_after = word_after[3:0] - after_reference;
+  assign twice_updated = update_history[0] && |update_history[3:2] ||
+                         update_history[1] && update_history[3];
+  assign word_now = (twice_updated ? reference_earlier
+                     : |update_history ? reference_previous : reference_word)
                   + {{7{offset_now[3]}}, offset_now};
 
   always_ff @(posedge clk_core or negedge run)
@@ -221,7 +225,6 @@ module letfa_loop (
       reference_earlier <= '0;
       offset_now <= '0;
       offset_next <= '0;
-      offset_after <= '0;
       offset_later <= '0;
       word_after <= '0;
       out_qb <= '0;
@@ -256,8 +259,7 @@ module letfa_loop (
         reference_earlier <= start_word;
         offset_now <= '0;
         offset_next <= '0;
-        offset_after <= '0;
-        offset_later <= '0;
+          offset_later <= '0;
         word_after <= start_word;
         out_qb <= {start_word, 1'b0};
 
@@ -319,7 +321,6 @@ module letfa_loop (
         residue <= residue_next[11:0];
         offset_now <= offset_next;
         offset_next <= offset_after;
-        offset_after <= offset_later;
         offset_later <= offset_new;
         word_after <= word_later;
         out_qb <= {word_later, 1'b0} + {1'b0, quarter_new} - {1'b0, quarter_next};
