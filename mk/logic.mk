@@ -177,7 +177,7 @@ LOGIC_REFERENCE_RUNS := $(filter-out tt_step_up:% tt_step_down:%,$(LOGIC_CASES))
 	small_step_up:177.305:1000.3:3.37:473:177:0.001:10 \
 	small_step_down:177.305:1000.3:3.37:473:177:-0.001:10
 
-.PHONY: logic-revision-equivalence
+.PHONY: logic-revision-equivalence logic-revision-record
 
 logic-revision-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 	@mkdir -p $(LOGIC_DIR)/reference
@@ -207,6 +207,16 @@ logic-revision-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 			grep -q '^PASS' $(LOGIC_DIR)/revision_$${1}_$$mode.log || exit 1; \
 		done; \
 	done
+
+logic-revision-record:
+	@mkdir -p runs
+	{ echo "command: make logic-revision-equivalence LOGIC_REFERENCE_COMMIT=$(LOGIC_REFERENCE_COMMIT)"; \
+		date -u; echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl mk tests || echo ' with changes')"; \
+		echo "corner: none (behavioural ring at the N of each run)"; \
+		echo "source: RTL under Icarus with a behavioural ring, TDC and flying adder; every RTL file of $(LOGIC_REFERENCE_COMMIT), modules renamed letfa_*_present, against the working tree; increments, run, ldclk, pd and enhanced_on compared 1 ps after every change of either design"; \
+		$(MAKE) --no-print-directory logic-revision-equivalence; } \
+		> runs/logic_revision_equivalence.txt 2>&1 || { cat runs/logic_revision_equivalence.txt; exit 1; }
+	@grep -E "^(revision|compared|enhanced)" runs/logic_revision_equivalence.txt
 
 # closed loop around behavioural blocks, and the reset test with the calibrating start
 logic-closed: $(LOGIC_RTL)
@@ -269,6 +279,7 @@ logic-power: $(LOGIC_RTL)
 logic-power-record:
 	@mkdir -p runs
 	{ echo "command: make logic-power LOGIC_DENSITY=$(LOGIC_DENSITY)"; date -u; \
+		echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl mk || echo ' with changes')"; \
 		echo "corner: tt (Liberty sky130_fd_sc_hd__tt_025C_1v80)"; \
 		echo "source: RTL synthesised by Yosys with its clock gates, unplaced, no wire load, no clock tree, 10 fF on each output; OpenSTA report_power"; \
 		$(MAKE) --no-print-directory logic-power; } > runs/logic_power_tt.txt 2>&1 || { cat runs/logic_power_tt.txt; exit 1; }

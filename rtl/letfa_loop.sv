@@ -259,7 +259,7 @@ module letfa_loop (
         reference_earlier <= start_word;
         offset_now <= '0;
         offset_next <= '0;
-          offset_later <= '0;
+        offset_later <= '0;
         word_after <= start_word;
         out_qb <= {start_word, 1'b0};
 
