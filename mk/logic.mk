@@ -188,14 +188,17 @@ logic-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 
 # Every RTL file at LOGIC_REFERENCE_COMMIT, modules renamed, against the working tree. The runs
 # take the bit-true model cases without a step and the steps of logic-equivalence, because this
-# bench's flying adder stops when the loop restarts.
+# bench's flying adder stops when the loop restarts. The 0.1% steps move the word rule's base
+# both ways under the preset start.
 LOGIC_REFERENCE_COMMIT ?= ea999cc
 LOGIC_REFERENCE_CYCLES ?= 330
 LOGIC_REFERENCE_RUNS := $(filter-out tt_step_up:% tt_step_down:%,$(LOGIC_CASES)) \
 	step_up:177.305:1000.3:3.37:473:177:0.02:10 \
-	step_down:177.305:1000.3:3.37:473:177:-0.02:10
+	step_down:177.305:1000.3:3.37:473:177:-0.02:10 \
+	small_step_up:177.305:1000.3:3.37:473:177:0.001:10 \
+	small_step_down:177.305:1000.3:3.37:473:177:-0.001:10
 
-.PHONY: logic-revision-equivalence
+.PHONY: logic-revision-equivalence logic-revision-record
 
 logic-revision-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 	@mkdir -p $(LOGIC_DIR)/reference
@@ -205,18 +208,36 @@ logic-revision-equivalence: $(LOGIC_RTL) tests/rtl/letfa_ctrl_equivalence_tb.sv
 			> $(LOGIC_DIR)/reference/$$(basename $$file) || exit 1; \
 	done
 	@echo "compile both with Icarus"
-	iverilog -g2012 -o $(LOGIC_DIR)/revision_equivalence.vvp -s letfa_ctrl_equivalence_tb \
+	@if grep -q preset_lock $(LOGIC_DIR)/reference/letfa_ctrl.sv; then \
+		echo "the reference has the preset start: run every case again with it"; \
+		echo "-DPRESET_LOCK" > $(LOGIC_DIR)/reference/defines; \
+	else : > $(LOGIC_DIR)/reference/defines; fi
+	iverilog -g2012 $$(cat $(LOGIC_DIR)/reference/defines) \
+		-o $(LOGIC_DIR)/revision_equivalence.vvp -s letfa_ctrl_equivalence_tb \
 		$(addprefix $(LOGIC_DIR)/reference/,$(notdir $(LOGIC_RTL))) $(LOGIC_RTL) \
 		tests/rtl/letfa_ctrl_equivalence_tb.sv 2> $(LOGIC_DIR)/revision_iverilog.log
-	@for entry in $(LOGIC_REFERENCE_RUNS); do \
-		set -- $$(echo $$entry | tr ':' ' '); \
-		echo "revision case $$1"; \
-		vvp -n $(LOGIC_DIR)/revision_equivalence.vvp +taps=$$2 +start=$$3 +delay=$$4 +preset=$$5 \
-			+cfg_n=$$6 +cycles=$(LOGIC_REFERENCE_CYCLES) +step=$$7 +step_cycle=$$8 \
-			> $(LOGIC_DIR)/revision_$$1.log 2>&1; \
-		grep -E '^(equivalence|compared|FAIL|PASS)' $(LOGIC_DIR)/revision_$$1.log; \
-		grep -q '^PASS' $(LOGIC_DIR)/revision_$$1.log || exit 1; \
+	@modes=plain; test -s $(LOGIC_DIR)/reference/defines && modes="plain preset_lock"; \
+	for mode in $$modes; do \
+		for entry in $(LOGIC_REFERENCE_RUNS); do \
+			set -- $$(echo $$entry | tr ':' ' '); \
+			echo "revision case $$1, $$mode start"; \
+			vvp -n $(LOGIC_DIR)/revision_equivalence.vvp +taps=$$2 +start=$$3 +delay=$$4 \
+				+preset=$$5 +cfg_n=$$6 +cycles=$(LOGIC_REFERENCE_CYCLES) +step=$$7 +step_cycle=$$8 \
+				+$$mode > $(LOGIC_DIR)/revision_$${1}_$$mode.log 2>&1; \
+			grep -E '^(equivalence|compared|enhanced|FAIL|PASS)' $(LOGIC_DIR)/revision_$${1}_$$mode.log; \
+			grep -q '^PASS' $(LOGIC_DIR)/revision_$${1}_$$mode.log || exit 1; \
+		done; \
 	done
+
+logic-revision-record:
+	@mkdir -p runs
+	{ echo "command: make logic-revision-equivalence LOGIC_REFERENCE_COMMIT=$(LOGIC_REFERENCE_COMMIT)"; \
+		date -u; echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl mk tests || echo ' with changes')"; \
+		echo "corner: none (behavioural ring at the N of each run)"; \
+		echo "source: RTL under Icarus with a behavioural ring, TDC and flying adder; every RTL file of $(LOGIC_REFERENCE_COMMIT), modules renamed letfa_*_present, against the working tree; increments, run, ldclk, pd and enhanced_on compared 1 ps after every change of either design"; \
+		$(MAKE) --no-print-directory logic-revision-equivalence; } \
+		> runs/logic_revision_equivalence.txt 2>&1 || { cat runs/logic_revision_equivalence.txt; exit 1; }
+	@grep -E "^(revision|compared|enhanced)" runs/logic_revision_equivalence.txt
 
 # closed loop around behavioural blocks, and the reset test with the calibrating start
 logic-closed: $(LOGIC_RTL)
@@ -279,6 +300,7 @@ logic-power: $(LOGIC_RTL)
 logic-power-record:
 	@mkdir -p runs
 	{ echo "command: make logic-power LOGIC_DENSITY=$(LOGIC_DENSITY)"; date -u; \
+		echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl mk || echo ' with changes')"; \
 		echo "corner: tt (Liberty sky130_fd_sc_hd__tt_025C_1v80)"; \
 		echo "source: RTL synthesised by Yosys with its clock gates, unplaced, no wire load, no clock tree, 10 fF on each output; OpenSTA report_power"; \
 		$(MAKE) --no-print-directory logic-power; } > runs/logic_power_tt.txt 2>&1 || { cat runs/logic_power_tt.txt; exit 1; }
