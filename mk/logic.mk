@@ -47,16 +47,17 @@ $(LOGIC_DIR)/verilator/Vletfa_ctrl_tb: $(LOGIC_RTL) tests/rtl/letfa_ctrl_tb.sv
 	verilator --binary --timing -Wno-WIDTHEXPAND -Wno-ZERODLY --Mdir $(LOGIC_DIR)/verilator \
 		--top-module letfa_ctrl_tb $^ > $(LOGIC_DIR)/verilator.log
 
-# Some of the cases again in the product's mode: the drift integrator and the word rule with the
-# preset start. The pins tie calibrate low, so these runs take a copy of letfa_logic.sv with the
-# loop's mode tied high, and the copy fails when that connection is not found.
+# Some of the cases again with the drift integrator and the word rule on after a plain start from
+# the pins, as the bit-true model runs its product's mode. The pins tie calibrate and preset_lock
+# low, so these runs take a copy of letfa_logic.sv with the loop's mode tied high, and the copy
+# fails when that connection is not found.
 LOGIC_ENHANCED_CASES := $(filter tt:% tt_step_up:% slow_half_word:% fast:%,$(LOGIC_CASES))
 LOGIC_ENHANCED_RTL := $(patsubst rtl/letfa_logic.sv,$(LOGIC_DIR)/enhanced/letfa_logic.sv,$(LOGIC_RTL))
 
 $(LOGIC_DIR)/enhanced/letfa_logic.sv: rtl/letfa_logic.sv
 	@mkdir -p $(LOGIC_DIR)/enhanced
-	grep -q '\.enhanced(calibrate)' $< || { echo "no .enhanced(calibrate) in $<"; exit 1; }
-	sed "s/\.enhanced(calibrate)/.enhanced(1'b1)/" $< > $@
+	grep -q '\.enhanced(calibrate || lock_start)' $< || { echo "no .enhanced(calibrate || lock_start) in $<"; exit 1; }
+	sed "s/\.enhanced(calibrate || lock_start)/.enhanced(1'b1)/" $< > $@
 
 $(LOGIC_DIR)/enhanced/letfa_ctrl_tb.vvp: $(LOGIC_ENHANCED_RTL) tests/rtl/letfa_ctrl_tb.sv
 	iverilog -g2012 -o $@ $^
