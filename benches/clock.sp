@@ -5,6 +5,7 @@
 .include ../spice/letfa_ring.spice
 .include ../spice/letfa_taps.spice
 .include ../spice/letfa_tree32.spice
+.include ../spice/letfa_merge.spice
 .include ../spice/letfa_fa_path.spice
 .include ../spice/letfa_fa.spice
 

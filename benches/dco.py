@@ -19,7 +19,7 @@ from letfa import model  # noqa: E402
 from letfa.waveform import crossings, read_table  # noqa: E402
 
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BLOCKS = ["letfa_ring", "letfa_taps", "letfa_tree32", "letfa_fa_path", "letfa_fa"]
+BLOCKS = ["letfa_ring", "letfa_taps", "letfa_tree32", "letfa_merge", "letfa_fa_path", "letfa_fa"]
 VDD = {"tt": 1.8, "slow": 1.71, "fast": 1.89, "slow_cold": 1.71}
 EDGE = 40e-12
 SOURCE_OHMS = 200

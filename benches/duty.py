@@ -66,7 +66,8 @@ def deck(work, corner, period, netlist_text):
     lines = [f"* output duty, {corner}, period {period * 1e9:.2f} ns",
              f".include {ROOT / 'build' / f'header_{corner}.spice'}",
              f".include {Path(os.environ['PDK_ROOT']) / KIT}",
-             f".include {ROOT / 'build' / 'xschem' / 'letfa_driver.spice'}", "",
+             f".include {ROOT / 'build' / 'xschem' / 'letfa_driver.spice'}",
+             f".include {ROOT / 'spice' / 'letfa_merge.spice'}", "",
              f"vsupply vdd 0 {vdd}", "vground vss 0 0", "",
              "* run released before the first edge",
              f"vrun runs 0 PWL(0 0 {FIRST_EDGE / 2:.4e} 0 {FIRST_EDGE / 2 + 50e-12:.4e} {vdd})", ""]
@@ -88,7 +89,7 @@ def deck(work, corner, period, netlist_text):
     for path, enable in (("rise", "clkn"), ("fall", "clkp")):
         lines += [f"xedge0_{path} vdd tree_{path} {enable} vss vss vdd vdd edgen_{path} sky130_fd_sc_hd__nand3_1",
                   f"xedge1_{path} vdd vss {enable} vss vss vdd vdd edgenidle_{path} sky130_fd_sc_hd__nand3_1",
-                  f"xmerge_{path} edgen_{path} edgenidle_{path} vss vss vdd vdd edge_{path} sky130_fd_sc_hd__nand2_2"]
+                  f"xmerge_{path} edgen_{path} edgenidle_{path} edge_{path} vdd vss letfa_edge_merge"]
     lines.append("")
 
     # toggle and output section as generated

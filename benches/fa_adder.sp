@@ -3,6 +3,7 @@
 .include build/xschem/letfa_tgmux2.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/letfa_tree32.spice
+.include spice/letfa_merge.spice
 .include spice/letfa_fa_path.spice
 
 * supplies

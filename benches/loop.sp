@@ -4,6 +4,7 @@
 .include cells.spice
 .include loop_core.sp
 .include ../spice/letfa_tree32.spice
+.include ../spice/letfa_merge.spice
 .include ../spice/letfa_fa_path.spice
 .include ../spice/letfa_fa.spice
 

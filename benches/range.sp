@@ -3,6 +3,7 @@
 .include corner.spice
 .include cells.spice
 .include range_core.sp
+.include ../spice/letfa_merge.spice
 .include ../spice/letfa_fa_path.spice
 .include ../spice/letfa_fa.spice
 

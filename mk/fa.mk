@@ -84,3 +84,22 @@ dco-curve: netlists header
 		> runs/dco_curve.txt; \
 	$$command | tee -a runs/dco_curve.txt; \
 	exit $$status
+
+# delay of the edge merge from each input at one corner, beside the kit's nand2_2; the two
+# inputs must agree within 1 ps
+.PHONY: fa-merge
+fa-merge: build/header_$(FA_CORNER).spice
+	@mkdir -p build/fa
+	sed "s#\$$PDK_ROOT#$$PDK_ROOT#; s#header_tt#header_$(FA_CORNER)#" benches/fa_merge.sp > build/fa/merge_$(FA_CORNER).sp
+	ngspice -b build/fa/merge_$(FA_CORNER).sp > build/fa/merge_$(FA_CORNER).log 2>&1
+	@awk -v corner=$(FA_CORNER) '/^(kit_)?(rise|fall)_[ab] +=/ { value[$$1] = $$3 * 1e12 } \
+		/[Ee]rror/ { failed = 1 } \
+		END { n = split("rise_a rise_b fall_a fall_b kit_rise_a kit_rise_b", names, " "); \
+			for (i = 1; i <= n; i++) if (!(names[i] in value)) { print "merge bench: no " names[i]; exit 1 } \
+			if (failed) { print "merge bench: ngspice reported an error"; exit 1 } \
+			printf "corner %s\nmerge_rise_ps = %.2f from A, %.2f from B\nmerge_fall_ps = %.2f from A, %.2f from B\n", \
+				corner, value["rise_a"], value["rise_b"], value["fall_a"], value["fall_b"]; \
+			printf "kit_nand2_2_rise_ps = %.2f from A, %.2f from B\n", value["kit_rise_a"], value["kit_rise_b"]; \
+			skew = value["rise_b"] - value["rise_a"]; printf "merge_rise_skew_ps = %.2f\n", skew; \
+			if (skew > 1 || skew < -1) { print "merge inputs differ by more than 1 ps"; exit 1 } }' \
+		build/fa/merge_$(FA_CORNER).log

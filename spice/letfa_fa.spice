@@ -66,9 +66,15 @@ cwire_ldclks ldclks vss 10f
 * lap tap 24, half a lap to a lap and a half after run rises, when the adders have settled
 * on the first targets. It loads each path's second target into its second sub-path and
 * ends before the first edge.
-xstartsync0 lt0 runs runs vss vss vdd vdd startsync0 sky130_fd_sc_hd__dfrtp_1
-xstartsync1 lt4 startsync0 runs vss vss vdd vdd startsync1 sky130_fd_sc_hd__dfrtp_1
-xstartend lt6 startsync1 runs vss vss vdd vdd startended startopen sky130_fd_sc_hd__dfrbp_1
+* Their clocks stop once the pulse has ended and start again when run resets them.
+* The end flop gates its own clock, which falls only after its output has switched.
+xstartclock0 lt0 startopen vss vss vdd vdd startclock0 sky130_fd_sc_hd__and2_1
+xstartclock1 lt4 startopen vss vss vdd vdd startclock1 sky130_fd_sc_hd__and2_1
+xstartclock2 lt6 startopen vss vss vdd vdd startclock2 sky130_fd_sc_hd__and2_1
+xstartsync0 startclock0 runs runs vss vss vdd vdd startsync0 sky130_fd_sc_hd__dfrtp_1
+xstartsync1 startclock1 startsync0 runs vss vss vdd vdd startsync1 sky130_fd_sc_hd__dfrtp_1
+xstartend startclock2 startsync1 runs vss vss vdd vdd startended startopen
++ sky130_fd_sc_hd__dfrbp_1
 xstart startsync1 startopen vss vss vdd vdd start sky130_fd_sc_hd__and2_1 $ two path clocks and two sub-path clocks
 
 * sub-path phase

@@ -167,15 +167,50 @@ xmatch5 tn6 t7 t8 eqo vss vss vdd vdd match5 sky130_fd_sc_hd__and4_1
 xmatch6 t6 t7 t8 eqo vss vss vdd vdd match6 sky130_fd_sc_hd__and4_1
 xmatch7 tn6 tn7 tn8 eqa vss vss vdd vdd match7 sky130_fd_sc_hd__and4_1
 
+* register the group one-hot with the target copy
+xsumn6 sum6 vss vss vdd vdd sumn6 sky130_fd_sc_hd__inv_1
+xsumn7 sum7 vss vss vdd vdd sumn7 sky130_fd_sc_hd__inv_1
+xsumn8 sum8 vss vss vdd vdd sumn8 sky130_fd_sc_hd__inv_1
+xgroupnext0 sumn6 sumn7 sumn8 vss vss vdd vdd groupnext0 sky130_fd_sc_hd__and3_1
+xgroupnext1 sum6 sumn7 sumn8 vss vss vdd vdd groupnext1 sky130_fd_sc_hd__and3_1
+xgroupnext2 sumn6 sum7 sumn8 vss vss vdd vdd groupnext2 sky130_fd_sc_hd__and3_1
+xgroupnext3 sum6 sum7 sumn8 vss vss vdd vdd groupnext3 sky130_fd_sc_hd__and3_1
+xgroupnext4 sumn6 sumn7 sum8 vss vss vdd vdd groupnext4 sky130_fd_sc_hd__and3_1
+xgroupnext5 sum6 sumn7 sum8 vss vss vdd vdd groupnext5 sky130_fd_sc_hd__and3_1
+xgroupnext6 sumn6 sum7 sum8 vss vss vdd vdd groupnext6 sky130_fd_sc_hd__and3_1
+xgroupnext7 sum6 sum7 sum8 vss vss vdd vdd groupnext7 sky130_fd_sc_hd__and3_1
+xgroup0 sclk groupnext0 vss vss vdd vdd group0 sky130_fd_sc_hd__dfxtp_1
+xgroup1 sclk groupnext1 vss vss vdd vdd group1 sky130_fd_sc_hd__dfxtp_1
+xgroup2 sclk groupnext2 vss vss vdd vdd group2 sky130_fd_sc_hd__dfxtp_1
+xgroup3 sclk groupnext3 vss vss vdd vdd group3 sky130_fd_sc_hd__dfxtp_1
+xgroup4 sclk groupnext4 vss vss vdd vdd group4 sky130_fd_sc_hd__dfxtp_1
+xgroup5 sclk groupnext5 vss vss vdd vdd group5 sky130_fd_sc_hd__dfxtp_1
+xgroup6 sclk groupnext6 vss vss vdd vdd group6 sky130_fd_sc_hd__dfxtp_1
+xgroup7 sclk groupnext7 vss vss vdd vdd group7 sky130_fd_sc_hd__dfxtp_1
+
+* clock only the gate flop of the registered group
+* A group bit moves a clock to output after the sub-path clock, while the hold below
+* already clears the gate flops and before the new match settles. A bit that rises
+* while its lap tap is high therefore gives a clock edge that the reset overrides, and
+* one that falls gives only a falling edge.
+xgateclock0 lt0 group1 vss vss vdd vdd gateclock0 sky130_fd_sc_hd__and2_1
+xgateclock1 lt1 group2 vss vss vdd vdd gateclock1 sky130_fd_sc_hd__and2_1
+xgateclock2 lt2 group3 vss vss vdd vdd gateclock2 sky130_fd_sc_hd__and2_1
+xgateclock3 lt3 group4 vss vss vdd vdd gateclock3 sky130_fd_sc_hd__and2_1
+xgateclock4 lt4 group5 vss vss vdd vdd gateclock4 sky130_fd_sc_hd__and2_1
+xgateclock5 lt5 group6 vss vss vdd vdd gateclock5 sky130_fd_sc_hd__and2_1
+xgateclock6 lt6 group7 vss vss vdd vdd gateclock6 sky130_fd_sc_hd__and2_1
+xgateclock7 lt7 group0 vss vss vdd vdd gateclock7 sky130_fd_sc_hd__and2_1
+
 * gate flops
-xgate0 lt0 match0 gateclear vss vss vdd vdd g0 sky130_fd_sc_hd__dfrtp_1
-xgate1 lt1 match1 gateclear vss vss vdd vdd g1 sky130_fd_sc_hd__dfrtp_1
-xgate2 lt2 match2 gateclear vss vss vdd vdd g2 sky130_fd_sc_hd__dfrtp_1
-xgate3 lt3 match3 gateclear vss vss vdd vdd g3 sky130_fd_sc_hd__dfrtp_1
-xgate4 lt4 match4 gateclear vss vss vdd vdd g4 sky130_fd_sc_hd__dfrtp_1
-xgate5 lt5 match5 gateclear vss vss vdd vdd g5 sky130_fd_sc_hd__dfrtp_1
-xgate6 lt6 match6 gateclear vss vss vdd vdd g6 sky130_fd_sc_hd__dfrtp_1
-xgate7 lt7 match7 gateclear vss vss vdd vdd g7 sky130_fd_sc_hd__dfrtp_1
+xgate0 gateclock0 match0 gateclear vss vss vdd vdd g0 sky130_fd_sc_hd__dfrtp_1
+xgate1 gateclock1 match1 gateclear vss vss vdd vdd g1 sky130_fd_sc_hd__dfrtp_1
+xgate2 gateclock2 match2 gateclear vss vss vdd vdd g2 sky130_fd_sc_hd__dfrtp_1
+xgate3 gateclock3 match3 gateclear vss vss vdd vdd g3 sky130_fd_sc_hd__dfrtp_1
+xgate4 gateclock4 match4 gateclear vss vss vdd vdd g4 sky130_fd_sc_hd__dfrtp_1
+xgate5 gateclock5 match5 gateclear vss vss vdd vdd g5 sky130_fd_sc_hd__dfrtp_1
+xgate6 gateclock6 match6 gateclear vss vss vdd vdd g6 sky130_fd_sc_hd__dfrtp_1
+xgate7 gateclock7 match7 gateclear vss vss vdd vdd g7 sky130_fd_sc_hd__dfrtp_1
 
 * settling replica
 * A toggle flop on the sub-path clock and a copy of the deepest match input, five gates
@@ -198,11 +233,10 @@ xclear release vss vss vdd vdd gateclear sky130_fd_sc_hd__buf_2 $ eight reset in
 * open the edge gate
 xgatelow g0 g1 g2 g3 vss vss vdd vdd gatel sky130_fd_sc_hd__nor4_1
 xgatehigh g4 g5 g6 g7 vss vss vdd vdd gateh sky130_fd_sc_hd__nor4_1
-xgateany gatel gateh vss vss vdd vdd gateany sky130_fd_sc_hd__nand2_1
-* The and2 of the gate with itself delays the opening by about two taps, which centres
-* the gate in the low half that the tree output shows, and closes it one gate after the
-* flops are cleared.
-xgate gateany gateany vss vss vdd vdd gate sky130_fd_sc_hd__and2_1 $ about two taps of opening delay
+xgateany gatel gateh vss vss vdd vdd gate sky130_fd_sc_hd__nand2_1 $ edge gate input and the arming buffer
+* The gate flops' clock and2 delays the opening by about as much as the and2 of the gate
+* with itself that it replaced, which centred the gate in the low half that the tree
+* output shows.
 xedge gate tree enable vss vss vdd vdd edgen sky130_fd_sc_hd__nand3_1 $ merge gate input
 
 .ends
@@ -284,6 +318,7 @@ cwire_sclk1 sclk1 vss 8f
 * through a buf_1 because it is off the edge's timing path, whereas a load on edgen0
 * would delay the first sub-path's edges against the second's.
 xarmclock gate0 vss vss vdd vdd armclock sky130_fd_sc_hd__buf_1 $ keeps the gate light
+xarmdummy gate1 vss vss vdd vdd armdummy sky130_fd_sc_hd__buf_1 $ same load on the second sub-path's gate
 xbegun armclock vdd runl vss vss vdd vdd begun sky130_fd_sc_hd__dfrtp_1
 xarmed1 begun runl vss vss vdd vdd armed1 sky130_fd_sc_hd__and2_1
 
@@ -299,7 +334,7 @@ xsub1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + lt1 lt2 lt3 lt4 lt5 lt6 lt7 lapa0_s1 lapa1_s1 lapa2_s1 lapb0_s1 lapb1_s1 lapb2_s1 sum4 sum5 sum6
 + sum7 sum8 sum9 sum10 sum11 sclk1 other armed1 enable gate1 edgen1 vdd vss letfa_fa_sub
 
-* merge the two edges
-xedge edgen0 edgen1 vss vss vdd vdd edge sky130_fd_sc_hd__nand2_2 $ toggle mux input
+* merge the two edges, each through the same stack position
+xedge edgen0 edgen1 edge vdd vss letfa_edge_merge $ toggle mux input
 
 .ends

@@ -179,7 +179,8 @@ def test_reset_nodes_cover_every_run_reset_flop():
     # every flop with a reset pin in the pair, path and sub-path netlists, by its Q output
     flops, inside = {}, None
     for name in ("letfa_fa.spice", "letfa_fa_path.spice"):
-        for line in (ROOT / "spice" / name).read_text().splitlines():
+        text = (ROOT / "spice" / name).read_text().replace("\n+", " ")
+        for line in text.splitlines():
             words = line.split("$")[0].split()
             if words and words[0] == ".subckt":
                 inside = words[1]

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import taps_select  # noqa: E402
 
-NETLISTS = ["letfa_fa.spice", "letfa_fa_path.spice", "letfa_tree32.spice"]
+NETLISTS = ["letfa_fa.spice", "letfa_fa_path.spice", "letfa_merge.spice", "letfa_tree32.spice"]
 PAIRS = 2
 SELECTS = 32
 SELECT_PINS = ["s%d" % b for b in range(5)] + ["row%d" % r for r in range(4)] + ["col%d" % c for c in range(8)]

@@ -94,3 +94,58 @@ def test_every_tap_has_one_gate_pin_in_each_tree():
 def test_evaluate_leaves_an_undriven_output_unset():
     nets = evaluate([("and2_1", ["a", "b", "vss", "vss", "vdd", "vdd", "y"])], {"a": True})
     assert "y" not in nets
+
+
+@pytest.mark.parametrize("group", range(8))
+def test_only_the_gate_flop_of_the_registered_group_is_clocked(group):
+    _, sub = subcircuit(generator().subpath(), "letfa_fa_sub")
+    sums = {"sum%d" % (6 + b): bool((group >> b) & 1) for b in range(3)}
+    nets = evaluate(sub, sums)
+
+    # the group flops register one-hot bits on the sub-path clock
+    registered = {}
+    for cell, pins in sub:
+        if cell == "dfxtp_1" and pins[-1].startswith("group"):
+            assert pins[0] == "sclk"
+            registered[pins[-1]] = nets[pins[1]]
+    assert sorted(registered) == ["group%d" % g for g in range(8)]
+    assert [g for g, high in registered.items() if high] == ["group%d" % group]
+
+    # gate flop j serves group j + 1 and takes lap tap j through its clock and2
+    clocks = {pins[-1]: pins[:2] for cell, pins in sub if cell == "and2_1"}
+    flops = [pins for cell, pins in sub if cell == "dfrtp_1" and pins[-1].startswith("g")
+             and pins[-1][1:].isdigit()]
+    assert len(flops) == 8
+    enabled = []
+    for pins in flops:
+        j = int(pins[-1][1:])
+        lap, bit = clocks[pins[0]]
+        assert lap == "lt%d" % j and bit == "group%d" % ((j + 1) % 8)
+        if registered[bit]:
+            enabled.append(j)
+    assert enabled == [(group - 1) % 8]
+
+
+def test_start_flops_stop_clocking_once_the_pulse_has_ended():
+    _, pair = subcircuit(generator().top(), "letfa_fa_pair")
+    gates = {pins[-1]: pins[:2] for cell, pins in pair if cell == "and2_1"}
+    flops = {pins[-1] if cell == "dfrtp_1" else pins[-2]: pins for cell, pins in pair
+             if cell in ("dfrtp_1", "dfrbp_1")}
+    for flop, lap in (("startsync0", "lt0"), ("startsync1", "lt4"), ("startended", "lt6")):
+        assert gates[flops[flop][0]] == [lap, "startopen"]
+        assert flops[flop][2] == "runs"
+    assert flops["startended"][-1] == "startopen"
+
+
+def test_merge_puts_each_input_on_top_of_one_stack_and_under_the_other():
+    text = (ROOT / "spice" / "letfa_merge.spice").read_text().replace("\n+", " ")
+    devices = [line.split()[1:6] for line in text.splitlines() if line.startswith("XM")]
+    nmos = [d for d in devices if d[4].endswith("nfet_01v8")]
+    pmos = [d for d in devices if d[4].endswith("pfet_01v8")]
+    assert len(nmos) == 4 and len(pmos) == 2
+    top = sorted(gate for drain, gate, source, _, _ in nmos if drain == "y")
+    bottom = sorted(gate for drain, gate, source, _, _ in nmos if source == "vss")
+    assert top == bottom == ["a", "b"]
+    assert sorted(gate for _, gate, _, _, _ in pmos) == ["a", "b"]
+    path = generator().path()
+    assert "xedge edgen0 edgen1 edge vdd vss letfa_edge_merge" in path

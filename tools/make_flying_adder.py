@@ -23,7 +23,6 @@ KIT_PINS = {
     'or2_4': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'or3_4': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'a21o_2': ['A1', 'A2', 'B1', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
-    'nand2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'and2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'dfrbp_1': ['CLK', 'D', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Q', 'Q_N'],
     'nor4_1': ['A', 'B', 'C', 'D', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
@@ -37,10 +36,6 @@ KIT_PINS = {
     'buf_2': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'buf_4': ['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
 }
-# Buffers ahead of the gate's second and2 input, each about 0.9 tap more opening delay at slow.
-# With the gated trees and the two-stage lap buffers the and2 alone centres the window: two
-# buffers left 1.89 taps before the tree output rose at fast.
-GATE_DELAY = 0
 
 SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
 
@@ -221,9 +216,24 @@ def subpath():
         bits = [f't{6 + b}' if (group >> b) & 1 else f'tn{6 + b}' for b in range(3)]
         eq = 'eqb' if 1 <= j <= 4 else 'eqo' if j in (5, 6) else 'eqa'
         out.append(kit(f'match{j}', 'and4_1', A=bits[0], B=bits[1], C=bits[2], D=eq, X=f'match{j}'))
+    out += ['', '* register the group one-hot with the target copy']
+    for i in (6, 7, 8):
+        out.append(kit(f'sumn{i}', 'inv_1', A=f'sum{i}', Y=f'sumn{i}'))
+    for group in range(8):
+        bits = [f'sum{6 + b}' if (group >> b) & 1 else f'sumn{6 + b}' for b in range(3)]
+        out.append(kit(f'groupnext{group}', 'and3_1', A=bits[0], B=bits[1], C=bits[2], X=f'groupnext{group}'))
+    for group in range(8):
+        out.append(kit(f'group{group}', 'dfxtp_1', CLK='sclk', D=f'groupnext{group}', Q=f'group{group}'))
+    out += ['', '* clock only the gate flop of the registered group',
+            '* A group bit moves a clock to output after the sub-path clock, while the hold below',
+            '* already clears the gate flops and before the new match settles. A bit that rises',
+            '* while its lap tap is high therefore gives a clock edge that the reset overrides, and',
+            '* one that falls gives only a falling edge.']
+    for j in range(8):
+        out.append(kit(f'gateclock{j}', 'and2_1', A=f'lt{j}', B=f'group{(j + 1) % 8}', X=f'gateclock{j}'))
     out += ['', '* gate flops']
     for j in range(8):
-        out.append(kit(f'gate{j}', 'dfrtp_1', CLK=f'lt{j}', D=f'match{j}', RESET_B='gateclear',
+        out.append(kit(f'gate{j}', 'dfrtp_1', CLK=f'gateclock{j}', D=f'match{j}', RESET_B='gateclear',
                        Q=f'g{j}'))
     out += ['', '* settling replica',
             '* A toggle flop on the sub-path clock and a copy of the deepest match input, five gates',
@@ -244,15 +254,10 @@ def subpath():
     out += ['* open the edge gate',
             kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
             kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
-            kit('gateany', 'nand2_1', A='gatel', B='gateh', Y='gateany')]
-    out += ['* The and2 of the gate with itself delays the opening by about two taps, which centres',
-            '* the gate in the low half that the tree output shows, and closes it one gate after the',
-            '* flops are cleared.']
-    late = 'gateany'
-    for stage in range(GATE_DELAY):
-        out.append(kit(f'gatedelay{stage}', 'buf_1', 'opening delay', A=late, X=f'gatelate{stage}'))
-        late = f'gatelate{stage}'
-    out += [kit('gate', 'and2_1', 'about two taps of opening delay', A='gateany', B=late, X='gate'),
+            kit('gateany', 'nand2_1', 'edge gate input and the arming buffer', A='gatel', B='gateh', Y='gate')]
+    out += ['* The gate flops\' clock and2 delays the opening by about as much as the and2 of the gate',
+            '* with itself that it replaced, which centred the gate in the low half that the tree',
+            '* output shows.',
             kit('edge', 'nand3_1', 'merge gate input', A='gate', B='tree', C='enable', Y='edgen'),
             '', '.ends', '']
     return '\n'.join(out)
@@ -291,6 +296,7 @@ def path():
             '* through a buf_1 because it is off the edge\'s timing path, whereas a load on edgen0',
             '* would delay the first sub-path\'s edges against the second\'s.',
             kit('armclock', 'buf_1', 'keeps the gate light', A='gate0', X='armclock'),
+            kit('armdummy', 'buf_1', 'same load on the second sub-path\'s gate', A='gate1', X='armdummy'),
             kit('begun', 'dfrtp_1', CLK='armclock', D='vdd', RESET_B='runl', Q='begun'),
             kit('armed1', 'and2_1', A='begun', B='runl', X='armed1'), '']
     for s, armed in ((0, 'runl'), (1, 'armed1')):
@@ -299,8 +305,8 @@ def path():
                         bus('sum', 8, 4) + [f'sclk{s}', 'other', armed, 'enable', f'gate{s}', f'edgen{s}',
                                             'vdd', 'vss', 'letfa_fa_sub']))
         out.append('')
-    out += ['* merge the two edges',
-            kit('edge', 'nand2_2', 'toggle mux input', A='edgen0', B='edgen1', Y='edge'),
+    out += ['* merge the two edges, each through the same stack position',
+            'xedge edgen0 edgen1 edge vdd vss letfa_edge_merge $ toggle mux input',
             '', '.ends', '']
     return '\n'.join(out)
 
@@ -351,9 +357,14 @@ def top():
             '* lap tap 24, half a lap to a lap and a half after run rises, when the adders have settled',
             '* on the first targets. It loads each path\'s second target into its second sub-path and',
             '* ends before the first edge.',
-            kit('startsync0', 'dfrtp_1', CLK='lt0', D='runs', RESET_B='runs', Q='startsync0'),
-            kit('startsync1', 'dfrtp_1', CLK='lt4', D='startsync0', RESET_B='runs', Q='startsync1'),
-            kit('startend', 'dfrbp_1', CLK='lt6', D='startsync1', RESET_B='runs', Q='startended',
+            '* Their clocks stop once the pulse has ended and start again when run resets them.',
+            '* The end flop gates its own clock, which falls only after its output has switched.',
+            kit('startclock0', 'and2_1', A='lt0', B='startopen', X='startclock0'),
+            kit('startclock1', 'and2_1', A='lt4', B='startopen', X='startclock1'),
+            kit('startclock2', 'and2_1', A='lt6', B='startopen', X='startclock2'),
+            kit('startsync0', 'dfrtp_1', CLK='startclock0', D='runs', RESET_B='runs', Q='startsync0'),
+            kit('startsync1', 'dfrtp_1', CLK='startclock1', D='startsync0', RESET_B='runs', Q='startsync1'),
+            kit('startend', 'dfrbp_1', CLK='startclock2', D='startsync1', RESET_B='runs', Q='startended',
                 Q_N='startopen'),
             kit('start', 'and2_1', 'two path clocks and two sub-path clocks', A='startsync1', B='startopen',
                 X='start'), '']
