@@ -70,8 +70,13 @@ RUNT_WIDTH = 150e-12
 TIMING_LIMITS = {"window_after_fall_taps_min": 3.0, "window_before_rise_taps_min": 3.0,
                  "hold_after_match_taps_min": 0.0, "lap_slack_tap4_taps_min": 0.0,
                  "lap_slack_tap20_taps_min": 0.0, "arm_slack_taps_min": 0.0,
-                 "match_loop_margin_percent_min": 25.0, "tree_loop_margin_percent_min": 25.0}
+                 "match_loop_margin_percent_min": 25.0, "tree_loop_margin_percent_min": 25.0,
+                 "group_clock_in_reset_taps_min": 0.0}
 SUBPATHS = (0, 1)
+# largest difference of a path's two sub-paths in their mean steered clock, and largest error
+# of a path's period against the bit-true reference's period in taps
+SUBPATH_SKEW_LIMIT_PS = 2.0
+PERIOD_ERROR_LIMIT_TAPS = 0.15
 
 # each path's nodes in the two pairs
 PATH = {"b": "xlink.xpath_rise", "a": "xlink.xpath_fall", "qb": "xquad.xpath_rise",
@@ -211,7 +216,10 @@ def match_cone(netlist):
 # nets that settle the tree's selection: the registered predecode and the buffered selects
 TREE_SELECTS = ([f"row{r}" for r in range(4)] + [f"col{c}" for c in range(8)] +
                 [f"xtree.selb{level}" for level in range(5)])
-SUB_NETS = ["gate", "tree", "gateclear", "settled"] + [f"t{i}" for i in range(4, 12)] + TREE_SELECTS
+SUB_NETS = (["gate", "tree", "gateclear", "settled"] + [f"t{i}" for i in range(4, 12)] + TREE_SELECTS +
+            [f"gateclock{j}" for j in range(8)])
+# A gate flop clock that rises this many taps or more after its lap tap came from its group bit.
+GROUP_CLOCK_TAPS = 4
 PATH_NETS = (["pclk", "sclk0", "sclk1", "edgen0", "edgen1", "armed1"] +
              [f"sum{i}" for i in range(12)])
 
@@ -625,15 +633,102 @@ def main():
         return 1
 
 
+def subpath_summary(steered, periods, reference, bound=None):
+    """Return the sub-path latency and period figures of a run and the reasons that it fails.
+
+    steered maps (path, sub-path) to the steered clock delays after the target taps in seconds,
+    periods maps a path to its measured periods in taps and reference to the bit-true periods in
+    taps (2 CN for a fixed word). Only the paths in bound (every path when None) can fail.
+    """
+    paths = list(periods)
+    if not paths:
+        raise ValueError("no periods to summarise")
+    bound = paths if bound is None else list(bound)
+    figures = {"steered": {}, "skew_ps": {}, "period_error_taps": {}}
+    failures = []
+
+    # steered clock by sub-path, and each path's skew S1 - S0
+    for path in paths:
+        for sub in SUBPATHS:
+            values = np.asarray(steered.get((path, sub), []), dtype=float)
+            if not values.size or not np.all(np.isfinite(values)):
+                raise ValueError(f"path {path} S{sub} has no steered clock to summarise")
+            figures["steered"][(path, sub)] = (float(np.mean(values)), float(np.ptp(values)), values.size)
+        skew = (figures["steered"][(path, 1)][0] - figures["steered"][(path, 0)][0]) * 1e12
+        figures["skew_ps"][path] = skew
+        if path in bound and abs(skew) > SUBPATH_SKEW_LIMIT_PS:
+            failures.append(f"path {path}'s sub-paths differ by {skew:+.2f} ps, over {SUBPATH_SKEW_LIMIT_PS} ps")
+    worst = max(paths, key=lambda p: abs(figures["skew_ps"][p]))
+    figures["subpath_skew_ps_max"] = (abs(figures["skew_ps"][worst]), worst)
+
+    # every period against the reference
+    for path in paths:
+        measured = np.asarray(periods[path], dtype=float)
+        wanted = np.asarray(reference.get(path, []), dtype=float)
+        if not measured.size or measured.shape != wanted.shape or not np.all(np.isfinite(measured)):
+            raise ValueError(f"path {path} has {measured.size} periods against {wanted.size} in the reference")
+        error = measured - wanted
+        n = int(np.argmax(np.abs(error)))
+        figures["period_error_taps"][path] = (float(error[n]), n)
+        if path in bound and abs(error[n]) > PERIOD_ERROR_LIMIT_TAPS:
+            failures.append(f"path {path}'s period {n} is {measured[n]:.3f} taps against {wanted[n]:g}, "
+                            f"over {PERIOD_ERROR_LIMIT_TAPS} tap off")
+    worst = max(paths, key=lambda p: abs(figures["period_error_taps"][p][0]))
+    figures["period_error_taps_max"] = (abs(figures["period_error_taps"][worst][0]), worst,
+                                        figures["period_error_taps"][worst][1])
+    return figures, failures
+
+
+def print_subpath_summary(figures, failures):
+    for (path, sub), (mean, spread, count) in figures["steered"].items():
+        print(f"steered_clock_ns_{path}_s{sub} = {mean * 1e9:.4f} mean, {spread * 1e12:.1f} ps spread "
+              f"over {count} edges")
+    for path, skew in figures["skew_ps"].items():
+        error, n = figures["period_error_taps"][path]
+        print(f"subpath_skew_ps_{path} = {skew:+.2f} (S1 - S0)")
+        print(f"period_error_taps_{path} = {error:+.3f} (period {n})")
+    value, path = figures["subpath_skew_ps_max"]
+    print(f"subpath_skew_ps_max = {value:.2f} (path {path})")
+    value, path, n = figures["period_error_taps_max"]
+    print(f"period_error_taps_max = {value:.3f} (path {path}, period {n})")
+    for reason in failures:
+        print(reason)
+
+
+def group_clock_margins(clocks, laps, clears, releases, start_low, begin, end, delta):
+    """Return (taps, time) of every gate flop clock that its group bit made, not its lap tap.
+
+    A clock is the lap tap's when it rises within GROUP_CLOCK_TAPS after a lap tap. Every other
+    clock must come while the hold clears the gate flops: taps is then its distance from the
+    nearer edge of the hold, from the clear (falling) to the release (rising), and otherwise
+    minus the time since the release. start_low says that the clear is asserted at begin.
+    """
+    edges = sorted([(time, False) for time in clears] + [(time, True) for time in releases])
+    found = []
+    for clock in clocks:
+        if np.any((laps <= clock) & (laps > clock - GROUP_CLOCK_TAPS * delta)):
+            continue
+        previous = [edge for edge in edges if edge[0] < clock]
+        following = [time for time, up in edges if time > clock and up]
+        last, released = (previous[-1] if previous else (begin, not start_low))
+        if released:
+            margin = -(clock - last)
+        else:
+            margin = min(clock - last, (following[0] if following else end) - clock)
+        found.append((margin / delta, clock))
+    return found
+
+
 def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vdd):
     """Print the window, hold release and loops of every edge of one sub-path and its lap slack.
 
     edges holds the measured times of the sub-path's edges, expected the predicted edges of the
     sub-path (the run's and any later one) and first_edge the time of the path's first edge.
-    Returns {figure: (smallest value, where)}: the window in taps after the tree output fell and
-    before it rose, the hold release after the match settled, the lap counter's slack at the
-    gate flops on lap taps 4 and 20 and the arming of sub-path 1 in taps, and the match and tree
-    loops' margins in percent of the time from the target to the sub-path's next gate flop clock.
+    Returns ({figure: (smallest value, where)}, steered clock delays): the window in taps after
+    the tree output fell and before it rose, the hold release after the match settled, the lap
+    counter's slack at the gate flops on lap taps 4 and 20 and the arming of sub-path 1 in taps,
+    and the match and tree loops' margins in percent of the time from the target to the
+    sub-path's next gate flop clock; then the steered clock after each target tap in seconds.
     """
     t = table["time"]
     half = vdd / 2
@@ -744,6 +839,20 @@ def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vd
         raise ValueError(f"{label}: no match moved after its lap compare")
     last_gate = float(np.max(last_gate))
 
+    # gate flop clocks from a group bit rising while the lap tap is high, inside the hold
+    clears = rising("gateclear", False)
+    start_low = table[f"v({node_name(path, 'gateclear', sub)})"][0] < half
+    inside = []
+    for j in range(8):
+        margins = group_clock_margins(rising(f"gateclock{j}"), rising(f"lt{j}"), clears, releases,
+                                      start_low, t[0], t[-1], delta)
+        inside += [(margin, clock, j) for margin, clock in margins]
+    if inside:
+        margin, clock, j = min(inside)
+        print(f"{label}: {len(inside)} gate flop clocks from a group bit, smallest distance from the "
+              f"hold's edges {margin:.2f} taps (flop {j} at {clock * 1e9:.3f} ns)")
+        figures["group_clock_in_reset_taps_min"] = (float(margin), f"flop {j}, {clock * 1e9:.3f} ns")
+
     # lap counter at the gate flops on lap taps 4 and 20, from the run to the last edge
     for j in (1, 5):
         clock_times = rising(f"lt{j}")
@@ -756,7 +865,7 @@ def timing_checks(table, plan, path, sub, edges, expected, first_edge, delta, vd
         n = int(np.argmin(slack))
         figures[f"lap_slack_tap{4 * j}_taps_min"] = (float(slack[n]), f"{clock_times[n] * 1e9:.3f} ns, "
                                                       f"{slack[n] * delta * 1e12:.0f} ps")
-    return figures
+    return figures, [loop[1] for loop in loops]
 
 
 def fired_subpaths(table, path, measured, delta, vdd):
@@ -799,7 +908,7 @@ def analyse(table, stop, plan, vdd):
 
     # check every edge of the paths and of the clocks
     total_errors, unbound_errors, checked, latency_all = 0, 0, 0, []
-    path_edges = {}
+    path_edges, periods, reference = {}, {}, {}
     edge_record, edge_paths = [], []
     margins = {}
     clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
@@ -824,8 +933,11 @@ def analyse(table, stop, plan, vdd):
                 print(f"path {path} edge {edge.index} at tap {edge.tap} came from "
                       f"{'no sub-path' if sub < 0 else f'S{sub}'}, due from S{edge.subpath}")
         node, rising = clock_edges[path]
-        clock_errors, _, _ = check_edges(f"{node} for path {path}",
-                                         crossings(t, table[f"v({node})"], half, rising), expected, delta)
+        clock_errors, clock_latencies, clock_times = check_edges(
+            f"{node} for path {path}", crossings(t, table[f"v({node})"], half, rising), expected, delta)
+        matched = clock_times[:clock_latencies.size]
+        periods[path] = np.diff(matched) / delta
+        reference[path] = np.diff([e.position for e in expected[:matched.size]]).astype(float)
         if path in plan.bound:
             total_errors += errors + clock_errors
         else:
@@ -894,13 +1006,15 @@ def analyse(table, stop, plan, vdd):
     # window, hold release, loops and lap slack of every edge, by sub-path
     timing_failures = 0
     worst = {}
+    steered = {}
     for path in plan.paths:
         edges = path_edges[path]
         for sub in SUBPATHS:
             due = [n for n in range(edges.size) if predicted[path][n].subpath == sub]
             expected = [e for e in predicted[path] if e.subpath == sub]
             try:
-                figures = timing_checks(table, plan, path, sub, edges[due], expected, edges[0], delta, vdd)
+                figures, steered[(path, sub)] = timing_checks(table, plan, path, sub, edges[due], expected,
+                                                              edges[0], delta, vdd)
             except ValueError as error:
                 print(f"path {path} S{sub}: timing checks failed: {error}")
                 timing_failures += 1
@@ -1013,7 +1127,15 @@ def analyse(table, stop, plan, vdd):
     energy = np.trapezoid(table["ifa"][select], t[select]) * vdd
     print(f"fa_power_mw = {energy / (rise[-1] - rise[0]) * 1e3:.3f}")
 
-    return 1 if total_errors or timing_failures else 0
+    # latency of the two sub-paths of each path, and every period against the reference
+    try:
+        figures, failures = subpath_summary(steered, periods, reference, plan.bound)
+    except ValueError as error:
+        print(f"sub-path summary failed: {error}")
+        return 1
+    print_subpath_summary(figures, failures)
+
+    return 1 if total_errors or timing_failures or failures else 0
 
 
 def first_edges(label, plan, predicted, measured, run_ring, loads, delta):

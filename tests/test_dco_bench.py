@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from letfa import flying_adder as fa
 from letfa import waveform
@@ -204,3 +205,88 @@ def test_first_edges_catch_a_late_edge_and_a_missing_one():
     assert dco.first_edges("test", plan, predicted, missing, plan.run_ring, plan.loads, DELTA) == 1
     moved = {p: plan.loads[p] for p in fa.PATHS}
     assert dco.first_edges("test", plan, predicted, measured, plan.run_ring - 1, moved, DELTA) == 4
+
+
+def summary_inputs(skews_ps, errors_taps):
+    """Steered clocks 1.3 ns and 1.302 ns on S0, and S1 later by each path's skew."""
+    steered, periods, reference = {}, {}, {}
+    for path, skew in skews_ps.items():
+        steered[(path, 0)] = [1.300e-9, 1.302e-9]
+        steered[(path, 1)] = [1.300e-9 + skew * 1e-12, 1.302e-9 + skew * 1e-12]
+        periods[path] = [61.0 + e for e in errors_taps[path]]
+        reference[path] = [61.0] * len(errors_taps[path])
+    return steered, periods, reference
+
+
+def test_summary_passes_a_matched_path_and_gives_its_figures():
+    figures, failures = dco.subpath_summary(*summary_inputs({"b": 1.5}, {"b": [0.1, -0.05, 0.0]}))
+    assert failures == []
+    mean, spread, count = figures["steered"][("b", 0)]
+    assert abs(mean - 1.301e-9) < 1e-15 and abs(spread - 2e-12) < 1e-15 and count == 2
+    assert abs(figures["skew_ps"]["b"] - 1.5) < 1e-6
+    assert abs(figures["period_error_taps"]["b"][0] - 0.1) < 1e-9 and figures["period_error_taps"]["b"][1] == 0
+
+
+def test_summary_fails_a_late_second_sub_path_and_an_early_one():
+    for skew in (12.0, -12.0):
+        figures, failures = dco.subpath_summary(*summary_inputs({"b": skew}, {"b": [0.0]}))
+        assert abs(figures["skew_ps"]["b"] - skew) < 1e-6
+        assert len(failures) == 1 and "path b" in failures[0]
+
+
+def test_summary_picks_the_worst_path_in_either_order():
+    for order in (("b", "a"), ("a", "b")):
+        skews = {p: {"b": 3.0, "a": -5.0}[p] for p in order}
+        errors = {p: {"b": [0.2, 0.0], "a": [0.0, -0.1]}[p] for p in order}
+        figures, failures = dco.subpath_summary(*summary_inputs(skews, errors))
+        assert figures["subpath_skew_ps_max"][1] == "a" and abs(figures["subpath_skew_ps_max"][0] - 5.0) < 1e-6
+        value, path, n = figures["period_error_taps_max"]
+        assert (path, n) == ("b", 0) and abs(value - 0.2) < 1e-9
+        # both paths' skews and path b's period fail
+        assert len(failures) == 3
+
+
+def test_summary_fails_a_short_period_and_leaves_unbound_paths_alone():
+    inputs = summary_inputs({"b": 0.0, "qa": 0.0}, {"b": [0.0, -0.16], "qa": [0.3, 0.0]})
+    figures, failures = dco.subpath_summary(*inputs)
+    assert [f.split("'")[0] for f in failures] == ["path b", "path qa"]
+    assert figures["period_error_taps"]["b"] == (figures["period_error_taps"]["b"][0], 1)
+    _, failures = dco.subpath_summary(*inputs, bound=["b"])
+    assert len(failures) == 1 and failures[0].startswith("path b")
+
+
+def test_summary_refuses_missing_and_garbled_inputs():
+    steered, periods, reference = summary_inputs({"b": 0.0}, {"b": [0.0, 0.0]})
+    del steered[("b", 1)]
+    with pytest.raises(ValueError, match="S1"):
+        dco.subpath_summary(steered, periods, reference)
+    steered, periods, reference = summary_inputs({"b": 0.0}, {"b": [0.0, 0.0]})
+    steered[("b", 0)] = [float("nan")]
+    with pytest.raises(ValueError):
+        dco.subpath_summary(steered, periods, reference)
+    steered, periods, reference = summary_inputs({"b": 0.0}, {"b": [0.0, 0.0]})
+    reference["b"] = [61.0]
+    with pytest.raises(ValueError, match="periods"):
+        dco.subpath_summary(steered, periods, reference)
+    with pytest.raises(ValueError):
+        dco.subpath_summary(steered, {}, reference)
+    steered, periods, reference = summary_inputs({"b": 0.0}, {"b": [0.0]})
+    periods["b"] = []
+    reference["b"] = []
+    with pytest.raises(ValueError):
+        dco.subpath_summary(steered, periods, reference)
+
+
+def test_group_clocks_must_fall_inside_the_hold():
+    laps = np.array([10.0, 42.0]) * DELTA
+    clears, releases = np.array([20.0]) * DELTA, np.array([30.0]) * DELTA
+    # lap tap clocks are skipped, a group clock at 22 is 2 taps inside the clear, one at 29 is 1
+    # tap before the release, and one at 33 comes 3 taps after it
+    clocks = np.array([11.0, 22.0, 29.0, 33.0, 43.0]) * DELTA
+    found = dco.group_clock_margins(clocks, laps, clears, releases, False, 0.0, 60 * DELTA, DELTA)
+    assert [round(m, 6) for m, _ in found] == [2.0, 1.0, -3.0]
+    # held from the start with no clear seen, and released from the start
+    found = dco.group_clock_margins(np.array([5.0]) * DELTA, laps, [], releases, True, 0.0, 60 * DELTA, DELTA)
+    assert [round(m, 6) for m, _ in found] == [5.0]
+    found = dco.group_clock_margins(np.array([5.0]) * DELTA, laps, [], releases, False, 0.0, 60 * DELTA, DELTA)
+    assert [round(m, 6) for m, _ in found] == [-5.0]
