@@ -85,21 +85,27 @@ dco-curve: netlists header
 	$$command | tee -a runs/dco_curve.txt; \
 	exit $$status
 
-# delay of the edge merge from each input at one corner, beside the kit's nand2_2; the two
-# inputs must agree within 1 ps
+# delay of the edge merge from each input at one corner, beside the kit's nand2_2, recorded in
+# runs/; the two inputs must agree within 1 ps
 .PHONY: fa-merge
 fa-merge: build/header_$(FA_CORNER).spice
 	@mkdir -p build/fa
-	sed "s#\$$PDK_ROOT#$$PDK_ROOT#; s#header_tt#header_$(FA_CORNER)#" benches/fa_merge.sp > build/fa/merge_$(FA_CORNER).sp
-	ngspice -b build/fa/merge_$(FA_CORNER).sp > build/fa/merge_$(FA_CORNER).log 2>&1
-	@awk -v corner=$(FA_CORNER) '/^(kit_)?(rise|fall)_[ab] +=/ { value[$$1] = $$3 * 1e12 } \
+	@sed "s#\$$PDK_ROOT#$$PDK_ROOT#; s#header_tt#header_$(FA_CORNER)#" benches/fa_merge.sp > build/fa/merge_$(FA_CORNER).sp
+	@record=runs/fa_merge_$(FA_CORNER).txt; \
+	printf 'Command: ngspice -b build/fa/merge_%s.sp (benches/fa_merge.sp)\nDate: %s\nCorner: %s\nCommit: %s\nSource: schematic\n\n' \
+		$(FA_CORNER) "$$(date -u)" $(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches || echo ' with local changes')" \
+		> $$record; \
+	ngspice -b build/fa/merge_$(FA_CORNER).sp > build/fa/merge_$(FA_CORNER).log 2>&1; \
+	awk -v corner=$(FA_CORNER) '/^(kit_)?(rise|fall)_[ab] +=/ { value[$$1] = $$3 * 1e12 } \
 		/[Ee]rror/ { failed = 1 } \
 		END { n = split("rise_a rise_b fall_a fall_b kit_rise_a kit_rise_b", names, " "); \
 			for (i = 1; i <= n; i++) if (!(names[i] in value)) { print "merge bench: no " names[i]; exit 1 } \
 			if (failed) { print "merge bench: ngspice reported an error"; exit 1 } \
-			printf "corner %s\nmerge_rise_ps = %.2f from A, %.2f from B\nmerge_fall_ps = %.2f from A, %.2f from B\n", \
-				corner, value["rise_a"], value["rise_b"], value["fall_a"], value["fall_b"]; \
+			printf "merge_rise_ps = %.2f from A, %.2f from B\nmerge_fall_ps = %.2f from A, %.2f from B\n", \
+				value["rise_a"], value["rise_b"], value["fall_a"], value["fall_b"]; \
 			printf "kit_nand2_2_rise_ps = %.2f from A, %.2f from B\n", value["kit_rise_a"], value["kit_rise_b"]; \
 			skew = value["rise_b"] - value["rise_a"]; printf "merge_rise_skew_ps = %.2f\n", skew; \
 			if (skew > 1 || skew < -1) { print "merge inputs differ by more than 1 ps"; exit 1 } }' \
-		build/fa/merge_$(FA_CORNER).log
+		build/fa/merge_$(FA_CORNER).log > build/fa/merge_$(FA_CORNER).out; status=$$?; \
+	grep "Total analysis time" build/fa/merge_$(FA_CORNER).log >> build/fa/merge_$(FA_CORNER).out; \
+	cat build/fa/merge_$(FA_CORNER).out | tee -a $$record; exit $$status
