@@ -107,5 +107,5 @@ fa-merge: build/header_$(FA_CORNER).spice
 			skew = value["rise_b"] - value["rise_a"]; printf "merge_rise_skew_ps = %.2f\n", skew; \
 			if (skew > 1 || skew < -1) { print "merge inputs differ by more than 1 ps"; exit 1 } }' \
 		build/fa/merge_$(FA_CORNER).log > build/fa/merge_$(FA_CORNER).out; status=$$?; \
-	grep "Total analysis time" build/fa/merge_$(FA_CORNER).log >> build/fa/merge_$(FA_CORNER).out; \
+	grep -m1 "Total analysis time" build/fa/merge_$(FA_CORNER).log >> build/fa/merge_$(FA_CORNER).out; \
 	cat build/fa/merge_$(FA_CORNER).out | tee -a $$record; exit $$status
