@@ -908,7 +908,7 @@ def analyse(table, stop, plan, vdd):
 
     # check every edge of the paths and of the clocks
     total_errors, unbound_errors, checked, latency_all = 0, 0, 0, []
-    path_edges, periods, reference = {}, {}, {}
+    path_edges, path_periods, reference = {}, {}, {}
     edge_record, edge_paths = [], []
     margins = {}
     clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
@@ -936,7 +936,7 @@ def analyse(table, stop, plan, vdd):
         clock_errors, clock_latencies, clock_times = check_edges(
             f"{node} for path {path}", crossings(t, table[f"v({node})"], half, rising), expected, delta)
         matched = clock_times[:clock_latencies.size]
-        periods[path] = np.diff(matched) / delta
+        path_periods[path] = np.diff(matched) / delta
         reference[path] = np.diff([e.position for e in expected[:matched.size]]).astype(float)
         if path in plan.bound:
             total_errors += errors + clock_errors
@@ -1129,7 +1129,7 @@ def analyse(table, stop, plan, vdd):
 
     # latency of the two sub-paths of each path, and every period against the reference
     try:
-        figures, failures = subpath_summary(steered, periods, reference, plan.bound)
+        figures, failures = subpath_summary(steered, path_periods, reference, plan.bound)
     except ValueError as error:
         print(f"sub-path summary failed: {error}")
         return 1

@@ -32,16 +32,19 @@ FA_PERIODS ?= 16
 # adds a restart with fresh first targets.
 FA_START ?=
 FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)$(if $(FA_START),_$(FA_START))$(if $(filter-out 0,$(FA_NODE_LOAD)),_load$(FA_NODE_LOAD)f)$(if $(filter-out 16,$(FA_PERIODS)),_$(FA_PERIODS)periods)
+# FA_REUSE=1 analyses the tables of the run in build/fa/$(FA_WORK) again without simulating.
+FA_WORK ?= $(FA_RECORD)
+FA_REUSE ?=
 
 .PHONY: fa-walk-margins
 fa-walk-margins: netlists header build/header_$(FA_CORNER).spice
 	@record=runs/$(FA_RECORD).txt; name=$(FA_RECORD); \
-	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND) --node-load $(FA_NODE_LOAD) --periods $(FA_PERIODS)$(if $(FA_START), --start $(FA_START))"; \
+	command="$(PYTHON) -u benches/dco.py $(FA_CASE) --corner $(FA_CORNER) --bind $(FA_BIND) --node-load $(FA_NODE_LOAD) --periods $(FA_PERIODS)$(if $(FA_START), --start $(FA_START))$(if $(FA_REUSE), --reuse)"; \
 	printf 'Command: %s\nDate: %s\nCorner: %s\nCommit: %s\nSource: schematic\n\n' "$$command" "$$(date -u)" \
 		$(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice tools benches letfa || echo ' with local changes')" \
 		> $$record; \
 	mkdir -p build/fa; \
-	{ LETFA_WORK=build/fa/$$name /usr/bin/time -v -o build/fa/$$name.time \
+	{ LETFA_WORK=build/fa/$(FA_WORK) /usr/bin/time -v -o build/fa/$$name.time \
 		$$command 2>&1; echo $$? > build/fa/$$name.status; } | tee -a $$record; \
 	grep -E 'User time|Maximum resident' build/fa/$$name.time | tee -a $$record; \
 	status=$$(cat build/fa/$$name.status); \
