@@ -884,19 +884,29 @@ def fired_subpaths(table, path, measured, delta, vdd):
     return fired
 
 
+def measured_ring(table, stop, plan, vdd):
+    """Return the ring's tap times and spacing of a finished run, or None when it ended short."""
+    t = table["time"]
+    if t[-1] < stop * 0.999:
+        print(f"simulation stopped at {t[-1]} s, short of {stop} s")
+        return None
+    rises = [crossings(t, table[f"v(tap{k})"], vdd / 2) for k in range(32)]
+    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2)
+    delta = float(np.mean(np.diff(tap_times)))
+    print(f"tap_spacing_ps = {delta * 1e12:.2f}")
+    return tap_times, delta
+
+
 def analyse(table, stop, plan, vdd):
     """Check the edges of a finished run and print the figures."""
     t = table["time"]
     half = vdd / 2
-    if t[-1] < stop * 0.999:
-        print(f"simulation stopped at {t[-1]} s, short of {stop} s")
-        return 1
 
     # measure the ring and check the lap frame
-    rises = [crossings(t, table[f"v(tap{k})"], half) for k in range(32)]
-    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2)
-    delta = float(np.mean(np.diff(tap_times)))
-    print(f"tap_spacing_ps = {delta * 1e12:.2f}")
+    ring = measured_ring(table, stop, plan, vdd)
+    if ring is None:
+        return 1
+    tap_times, delta = ring
     for lap in range(1, tap_times.size // 32 - 1):
         position = plan.frame_position + 32 * lap
         value = lap_value(table, tap_times[32 * lap] + 16 * delta, vdd)
@@ -1213,15 +1223,12 @@ def analyse_restart(table, stop, plan, vdd):
     """Check a start, a restart and the reset state of every run-reset flop between them."""
     t = table["time"]
     half = vdd / 2
-    if t[-1] < stop * 0.999:
-        print(f"simulation stopped at {t[-1]} s, short of {stop} s")
-        return 1
 
     # measure the ring and predict both runs
-    rises = [crossings(t, table[f"v(tap{k})"], half) for k in range(32)]
-    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2)
-    delta = float(np.mean(np.diff(tap_times)))
-    print(f"tap_spacing_ps = {delta * 1e12:.2f}")
+    ring = measured_ring(table, stop, plan, vdd)
+    if ring is None:
+        return 1
+    tap_times, delta = ring
     predicted = plan.predict(tap_times)
     restarted = plan.predict_restart(tap_times)
     drop, again = plan.restart["drop"], plan.restart_time()
