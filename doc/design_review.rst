@@ -804,3 +804,108 @@ the sequencer's lead is still 4·CN (R1, R2). M5c (duty), the group-clocked gate
 CPU bound of N5 are not met; doc/ci_time.rst gives the CPU table. N2's separate lap buffers are
 built, one set for each sub-path of the two paths. N4's eight-tree tap check has run at every
 corner (the taps at fast move 0.071 tap, against 0.05) and its TDC check at tt and fast.
+
+Review of the sub-path landing
+------------------------------
+
+The sub-path landing was read with its netlists, the loop logic, the model and the recorded runs,
+and a clean-clone CI run was timed. Rows P1 to P6 are that reading. Rows Q1 to Q5 came from a
+reading of the work that P1 to P6 asked for, before it was started. Each row gives what was done
+about it in the landing that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - P1
+     - A path's two sub-paths merged in the kit's nand2_2 with one on the pin next to the output
+       and one on the bottom pin, so sub-path 1's steered clock came 12 to 17 ps after sub-path
+       0's and a path's periods alternated by about 0.23 tap (60.77 to 61.23 taps at word 30.5).
+     - Serious
+     - The merge is a hand-written cell, letfa_edge_merge (spice/letfa_merge.spice): two
+       series stacks with the inputs swapped and two pull-ups in parallel. Gate 1 carries a
+       dummy buffer to match the arming tap on gate 0.
+     - One-cell bench (`make fa-merge`): output rise from A and from B within 0.09 ps at tt,
+       slow and fast, against 11.2 ps for the kit cell at tt (runs/fa_merge_*.txt). Walks at
+       word 30.5: sub-paths within 0.21 / 0.07 / 0.09 ps and every period within 0.020 / 0.032 /
+       0.086 tap of 61 at tt / slow / fast (runs/fa_walk_subpaths_*_reanalysed.txt). Locked run:
+       see P5.
+   * - P2
+     - Peaking was judged on the PI loop while the product's mode adds a drift integrator at
+       3/256 of Ki (1.65 dB), and the deck ran neither the drift integrator nor the word rule.
+     - Serious
+     - The bit-true model carries the drift integrator, lock flag and word rule in the RTL's
+       register order, and its z-domain transfer the drift term. The drift gain is 1/128 of Ki,
+       which peaks at 1.34 to 1.37 dB over 2.83 to 3.33 reference cycles of latency. The model
+       bench prints the rows for the product's mode and the PI figures beside them.
+     - Model bench at slow and tt (runs/model_slow.txt, runs/model_tt.txt): 2.91 / 2.99 MHz,
+       1.35 / 1.36 dB, 0.54 us. RTL against the model in the product's mode, four cases under
+       Icarus and Verilator (`make logic-test`). Fast not run. The logic bench's drift case fails
+       at N = 177.305 (1.086 taps) and N = 294.37 (1.477 taps) and stays a listed miss.
+   * - P3
+     - The logic clocks at 300 MHz registers that change once a reference cycle.
+     - Serious for power
+     - The word pipeline carries each word as a 4-bit offset from a reference word kept at the
+       update rate, and the lock counters, drift and base share the update clock gate.
+     - Revision equivalence, 10 cases in the plain and the preset start, 0 mismatches
+       (runs/logic_revision_equivalence.txt). Power 6.22 to 6.12 mW at tt with no clock tree
+       (runs/logic_power_tt.txt): most of those registers were already on gated clocks, and a
+       gated flop still clocks once a reference cycle. The restructure adds about 1.2 ns to the
+       period-sum and retimed-increment paths at 378 MHz, which already failed before it.
+   * - P4
+     - All 64 gate flops of a path pair are clocked every lap though only one can set.
+     - Serious for power
+     - Gate flop j is clocked through an and2 of lap tap j and a one-hot group bit registered
+       on the sub-path clock, and the gate's own and2 is taken out of the opening path. The
+       start synchroniser's flops stop once the start is done.
+     - Walks at tt, slow and fast: every edge on target, gate open at least 4.16 taps after the
+       tree output fell and 3.90 before it rose, every group-bit clock edge inside the hold.
+       The flying adder's own supply falls only 45 to 62 uW (5.300 / 3.814 / 7.503 mW), against
+       the 1.45 mW that the review estimated: the clock pins' charge is drawn from the lap
+       buffers, and the 64 added group flops take back part of the saving. No per-block split
+       has run.
+   * - P5
+     - Period jitter was taken over 11 periods on 11 taps in the PI mode.
+     - Serious
+     - The deck runs in the product's mode (Q1). A window of 32 periods from the model's state
+       is not built (Q4).
+     - DECK_P5
+   * - P6
+     - CI's CPU figures came from 8 to 11 simulations on 8 cores.
+     - Moderate
+     - The figures in doc/ci_time.rst are marked with the load they were taken under.
+     - DECK_P6
+   * - Q1
+     - A deck in the product's mode would wait about 64 reference cycles for the locked flag.
+     - Serious
+     - A preset start (calibrate low, preset_lock high) loads the lock state: locked flag set,
+       the word rule's base at the preset word, the drift integrator cleared. A status pin,
+       enhanced_on, and status bit 5 show the rule and the drift integrator on.
+     - Logic bench cases preset_tt, preset_fast and preset_outside; the reset tests and the
+       d_cosim smoke test check enhanced_on. DECK_Q1
+   * - Q2
+     - One load before run cannot keep every first target within a lap at fast above CN 47.8.
+     - Serious
+     - DECK_Q2
+     - DECK_Q2T
+   * - Q3
+     - The arming case left out CN 15.03, the word of the 4.68 ns budget.
+     - Serious
+     - Not yet run at CN 15.0625 on the slowed ring.
+     - The walk at slow with an 88 ps tap at word 30.5 on the landed netlist: WALK_88.
+   * - Q4
+     - A 32-period window rarely holds the worst periods of the sweep.
+     - Serious
+     - Not built: the lock deck still starts from the preset codes at N/6.
+     - Not run.
+   * - Q5
+     - Six decks and five other jobs would oversubscribe 8 cores.
+     - Serious for CI
+     - Not built: the corners' decks are not in CI yet, and the slot ledger is still sized by
+       memory.
+     - Not run.

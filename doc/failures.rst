@@ -883,4 +883,67 @@ The lock deck at tt gives 1.58 taps of period jitter peak to peak, against 1.31 
 path and the 1.5 of the specification (runs/lock_tt_subpaths.txt). Its periods alternate by about
 0.6 tap from one edge to the next, as if the two sub-paths' edges had different latencies, and one
 period is 1.1 taps short. The clock bench, which fits the latency of each sub-path, has not run on
-the sub-path netlist, so the cause is not shown.
+the sub-path netlist, so the cause is not shown. The cause was the merge of the two edges in the
+kit's nand2_2, where only the bottom pin's edge charges the stack's inner node: sub-path 1's
+steered clock came 12 to 17 ps after sub-path 0's. The merge is now a symmetric cell
+(spice/letfa_merge.spice), and the walks at word 30.5 give every period within 0.086 tap of 61 at
+tt, slow and fast (runs/fa_walk_subpaths_*_reanalysed.txt).
+
+Sub-path landing review failures
+--------------------------------
+
+Walk summary read the output's periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first walks after the symmetric merge ended with "sub-path summary failed", because the
+analysis reused the name of the per-path period table for the output clock's periods. The name
+was changed and the same simulation tables were analysed again with ``FA_REUSE=1``
+(runs/fa_walk_subpaths_*_reanalysed.txt). The circuit figures did not change.
+
+Group-clocked gate flops saved little
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Clocking only the gate flop of the registered group took the flying adder's own supply power down
+by 45 to 62 uW at tt, slow and fast (5.300, 3.814 and 7.503 mW in the walks), not the 1.45 mW
+that was estimated from 47 fJ a clock. In a scratch deck a dfrtp_1 at 551 MHz with D and Q low
+draws 17.4 fJ a clock from its own supply, so 56 idle flops should give about 0.54 mW. The charge
+of the clock pins comes from the lap-tap buffers, which the walk's figure leaves out, and the 64
+group flops and decoders added on the sub-path clocks take back part of the saving. A split of the
+power by block has not run, so the saving on the lap buffers is not shown.
+
+Per-period registers saved little
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Carrying the word pipeline as offsets from a word kept at the update rate took the logic's power
+at tt from 6.22 to 6.12 mW, with no clock tree (runs/logic_power_tt.txt). Most of the registers
+that change once a reference cycle were already on gated clocks, and a gated flop still clocks
+once a reference cycle. Of the remaining 6.12 mW, 2.46 mW is combinational, mostly the filter,
+which evaluates twice a reference cycle, and 1.61 mW is the 119 flops still clocked every period,
+of which the retimed increments take 0.62 mW. The offsets add about 1.2 ns to the period-sum and
+retimed-increment paths at 378 MHz, which already failed before the change.
+
+Drift case with the lower drift gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drift integrator at 1/128 of Ki, which keeps the peaking at or under 1.37 dB over the
+corners' latencies, the logic bench's drift case reaches 1.086 taps at N = 177.305 and 1.477 taps
+at N = 294.37, against 1 tap. At 3/256 it held N = 177 (1.000 taps) and peaked at 1.65 dB. No
+linear filter at this latency holds the case at N = 294 with peaking under 1.5 dB (best 1.28
+taps), so it stays a listed miss until a drift estimator outside the loop's bandwidth is built.
+
+Word rule in the product's mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the product's mode the residue-led word rule gives 2-tap period spreads at 24 of 63 values of
+N near multiples of 3 (runs/model_sweep_n_enhanced.txt), against 18 for the PI loop. A base that
+follows the integral with 1/8 code of hysteresis gave 6 of 63
+(runs/model_sweep_n_enhanced_integral_base.txt), but the loop then no longer followed its z-domain
+response on small steps and the drift case grew to 2.8 and 4.1 taps, so it was reverted. This is
+the first of the three attempts that the row needs.
+
+Product's mode copy of the logic after the preset start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic tests take a copy of letfa_logic.sv with the loop's mode tied high. Once the preset start
+joined the mode's connection (``calibrate || lock_start``) the copy no longer found the text it
+replaces, and the make rule stopped as designed. The pattern now names the new connection.

@@ -60,6 +60,10 @@ Ports
    * - ``calibrate``
      - in
      - high for the calibrating start, low to start from ``cfg_word`` and ``cfg_n``
+   * - ``preset_lock``
+     - in
+     - with ``calibrate`` low, high to start from ``cfg_word`` and ``cfg_n`` with the lock state
+       loaded; ignored while ``calibrate`` is high
    * - ``cfg_word[10:0]``, ``cfg_n[8:0]``
      - in
      - preset word (sixteenths of a tap) and taps per reference cycle for the start from the pins
@@ -81,6 +85,9 @@ Ports
    * - ``run``, ``ldclk``, ``pd``
      - out
      - flying-adder enable, target load clock, ring power-down
+   * - ``enhanced_on``
+     - out
+     - high while the word rule and the drift integrator are on, in the output domain
 
 Start-up
 --------
@@ -133,9 +140,16 @@ rises 4·CN before the first B target, as in the start from the pins. A calibrat
 reference cycles after reset release when the measured word is exact.
 
 With ``calibrate`` low the sequencer goes from ``IDLE`` to ``RELEASE`` and ``SAMPLE`` at once and
-takes the word and N from ``cfg_word`` and ``cfg_n``. This start runs the PI loop of the bit-true
-model without the drift integrator and the word rule, so the transistor deck and the model compare
-the same loop. Its outputs are exactly those of the logic before the sequencer was added.
+takes the word and N from ``cfg_word`` and ``cfg_n``. This start runs the PI loop without the
+drift integrator and the word rule.
+
+With ``calibrate`` low and ``preset_lock`` high the sequencer takes the same steps, but the loop
+starts with its lock state loaded. The locked flag is set, the word rule's base is the preset word
+and the drift integrator is cleared, so the rule and the drift integrator act from the first update
+and ``locked`` follows ``run`` within 10 reference cycles. A ``cfg_word`` outside the clamp of
+``cfg_n`` is refused, which sets status bit 3, and the loop then runs the plain start from the
+pins. The base can move one code while the integral settles from the preset. This is the product's
+mode that the transistor deck runs.
 
 Loop
 ----
@@ -144,14 +158,19 @@ The phase error, the PI filter and the sigma-delta are those of the architecture
 and Ki = 2^-12. The filter adds the proportional term to the integral before dropping its four low
 bits. Because the flying adder's target registers run one edge ahead, each word is counted one
 output period after it is sent, which puts the latency at 3.16 reference cycles and the bandwidth
-at 3.02 MHz with 1.09 dB of peaking (``runs/logic_model_tt.txt``). After a calibrating start two
-parts are added.
+for the PI terms alone. After a calibrating start or a preset start two parts are added.
 
 The drift integrator adds the phase error once a reference cycle while the loop is locked, and
-feeds 3/256 of Ki times its value into the integral. It holds its value outside lock. The gain is
-chosen from the z-domain loop (``runs/logic_timeout.txt``). With Kp = 67/4096 it peaks at 1.65 dB,
-over the limit of 1.5 dB; 1/128 of Ki gives 1.37 dB but no longer holds the drift case within a
-tap, so 3/256 is kept and the drift tracking stays open. The drift register saturates at 18 bits.
+feeds 1/128 of Ki times its value into the integral. It holds its value outside lock. With
+Kp = 67/4096 the loop with the drift term peaks at 1.34 to 1.37 dB over 2.83 to 3.33 reference
+cycles of latency (``letfa/model.py``, z-domain transfer). The earlier gain of 3/256 peaked at
+1.65 dB. At 1/128 the drift case of the logic bench is missed at N = 177 and 294. The drift
+register saturates at 18 bits.
+
+The word pipeline carries each word as a 4-bit offset from the control's code, or from the base
+while the word rule is on. The last two of those codes are kept at the update rate, and a stage
+picks its code from the updates since its decision. ``word_after`` is kept whole for the
+falling-edge retiming.
 
 The word rule keeps the applied word on a base code and the code above it while the loop is locked.
 The residue of the sigma-delta then carries what the rule held back, up to four codes either way.
@@ -231,6 +250,8 @@ nothing and sets the refused bit of the status register.
      - write or preset refused since last cleared (sticky)
    * - 4
      - run
+   * - 5
+     - word rule and drift integrator on (``enhanced_on``, synchronised to the reference)
    * - 11:8
      - sequencer state, in the order IDLE, RELEASE, SAMPLE, LOAD_TARGETS, LOAD_WORDS, RUN, WAIT,
        MEASURE, RING_OFF, FAILED from 0
@@ -252,15 +273,20 @@ Verification
      - What it runs
    * - ``make logic-test``
      - lint with Verilator and Yosys, the start from the pins against the bit-true model in 8 cases
-       under Icarus and Verilator, the reset test of ``letfa_ctrl``, the d_cosim start sequence
+       and 4 more with the drift integrator and word rule on, under Icarus and Verilator, the
+       reset tests with the preset start, the d_cosim start sequence with ``enhanced_on``
    * - ``.venv/bin/python benches/logic.py``
-     - the closed loop around a behavioural ring, TDC and flying adder in 22 cases under Icarus and
+     - the closed loop around a behavioural ring, TDC and flying adder in 25 cases under Icarus and
        Verilator, and the reset test of ``letfa_logic`` under Icarus; prints ``failures`` and
        ``reset_unknowns``
+   * - ``make logic-revision-equivalence``
+     - every RTL file of ``LOGIC_REFERENCE_COMMIT`` against the working tree, in the plain and the
+       preset start, with 0.1% ring steps that move the word rule's base
    * - ``benches/logic_study.py``
      - the time-out study and the drift gain's peaking from the bit-true model
    * - ``make logic-equivalence``
-     - the start from the pins against the logic of commit 0cbf579 under the loop deck's pins
+     - the start from the pins against the logic of commit 0cbf579 under the loop deck's pins;
+       it fails since the first targets moved, so it is not in ``make test``
    * - ``make logic-sta``
      - clock to output of the increments from the synthesised ``letfa_ctrl``
 
@@ -273,15 +299,25 @@ run. In every refused case the error flag rises, ``run`` never rises and the rin
 Note that at tt a reference 30% off still gives N between 100 and 340, so it is taken, and the loop
 locks at three times that reference.
 
-Eight checks fail, four under each simulator:
+The cases ``preset_tt`` (N = 177.305), ``preset_fast`` (N = 294.37) and ``preset_outside`` cover
+the preset start: lock within 10 reference cycles that never drops, ``enhanced_on`` high from the
+first update, status bit 5, the word on two adjacent codes in every cycle, and the refusal of a
+preset below the clamp.
+
+Fourteen checks fail, seven under each simulator:
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Result
+   * - ``drift`` (N = 177.305)
+     - the 16-cycle mean of the phase error reaches 1.086 taps against 1 tap with the drift gain
+       at 1/128 of Ki
    * - ``drift_fast`` (N = 294.37)
-     - the 16-cycle mean of the phase error reaches 1.25 taps against 1 tap; at N = 177 it is 0.97
+     - 1.477 taps against 1 tap, and a third code at 1595 ns
+   * - ``cold_fast`` (N = 294.37)
+     - the word off two adjacent codes in lock
    * - ``near_three_tt`` (N = 180.004)
      - three codes in 150 locked cycles
    * - ``near_three_slow`` (N = 117.005)
