@@ -47,8 +47,10 @@ header: $(HEADERS)
 -include mk/*.mk
 
 # closed loop at typical: idle ring, behavioural settling, then the whole transistor deck
+# (LOCK_OPTIONS=--product-mode starts it with the preset start)
+LOCK_OPTIONS ?=
 lock: $(PYTHON_SETUP) all
-	$(PYTHON) benches/loop.py --corner tt --settling --whole-deck tt
+	$(PYTHON) benches/loop.py --corner tt --settling --whole-deck tt $(LOCK_OPTIONS)
 
 # unit tests
 unit: $(PYTHON_SETUP)

@@ -258,13 +258,19 @@ class Plan:
         if start == "bench":
             first = self.run_position + START_OFFSET
         else:
-            first = self.run_ring + model.START_LEAD
+            first = self.run_ring + self.lead()
         self.loads, self.increments, self.description = case_setup(case, periods, first, delta)
         self.periods = periods
         self.runt = None
         self.paths = fa.PATHS
         self.bound = list(fa.PATHS)
         self.restart = None
+
+    def lead(self):
+        """Return the sequencer's lead in taps from run to the first B target for this case."""
+        _, increments, _ = case_setup(self.case, 1, 0.0, self.delta)
+        taps_per_reference = int(round(REFERENCE_PERIOD / self.delta))
+        return model.start_lead(taps_per_reference, increments["b"][0] // 2)
 
     def place_run(self, load_start):
         """Return the position that the start synchroniser and gate flops take run from, and
@@ -294,7 +300,7 @@ class Plan:
         drop = (predicted["b"][RESTART_EDGE].time + predicted["qb"][RESTART_EDGE].time) / 2
         load_start = drop + RESTART_LOAD_AFTER
         run_position, run_ring = self.place_run(load_start)
-        loads, increments, _ = case_setup(self.case, self.periods, run_ring + model.START_LEAD,
+        loads, increments, _ = case_setup(self.case, self.periods, run_ring + self.lead(),
                                           self.delta)
         self.restart = {"drop": drop, "load_start": load_start, "run_position": run_position,
                         "run_ring": run_ring, "loads": loads, "increments": increments}
@@ -607,7 +613,7 @@ def main():
           f"{plan.run_position}, stop at {stop * 1e9:.1f} ns", flush=True)
     if args.start != "bench":
         print(f"start {args.start}: run rises at ring position {plan.run_ring}, "
-              f"{plan.run_time() * 1e9:.3f} ns, first B target {model.START_LEAD} taps later", flush=True)
+              f"{plan.run_time() * 1e9:.3f} ns, first B target {plan.lead():.2f} taps later", flush=True)
     if restarted is not None:
         print(f"run drops at {plan.restart['drop'] * 1e9:.3f} ns, loads again from "
               f"{plan.restart['load_start'] * 1e9:.3f} ns and rises at ring position "
@@ -1156,7 +1162,7 @@ def first_edges(label, plan, predicted, measured, run_ring, loads, delta):
     Returns the count of misses.
     """
     errors = 0
-    lead_b = model.START_LEAD
+    lead_b = plan.lead()
     for path in plan.paths:
         offset = ((loads[path][0] - loads["b"][0]) % (fa.SPAN * 16)) / 16
         meant = int(np.floor(run_ring + lead_b + offset))

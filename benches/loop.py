@@ -47,10 +47,6 @@ CORRECTION_MARGIN_TAPS = 0.125
 # each output (runs/logic_sta_tt.txt). d_cosim takes one delay for every output.
 COSIM_DELAY = "0.65n"
 
-# The deck starts the logic with the preset start, which loads the lock state and runs the word
-# rule and the drift integrator from the first update, as the product does after calibrating.
-PRESET_LOCK = 1
-
 # The status pin rises at the first clk_core rise through the d_cosim delay and the bridge's
 # ramp, so its check starts this long after the first clk rise.
 STATUS_DELAY = 1e-9
@@ -114,8 +110,8 @@ def write_whole_deck(args, folder, locked=None, after=None):
     preset = round(args.preset * 16)
     count = round(args.taps)
     lines = [f"* preset word {args.preset:.4f} and taps per reference {count}, preset start "
-             f"{PRESET_LOCK}",
-             f"a_preset_lock d_preset_lock {'high' if PRESET_LOCK else 'low'}"]
+             f"{int(args.product_mode)}",
+             f"a_preset_lock d_preset_lock {'high' if args.product_mode else 'low'}"]
     lines += [f"a_cfg_word{k} d_cfg_word{k} {'high' if preset >> k & 1 else 'low'}"
               for k in range(11)]
     lines += [f"a_cfg_n{k} d_cfg_n{k} {'high' if count >> k & 1 else 'low'}" for k in range(9)]
@@ -505,6 +501,9 @@ def main():
     parser.add_argument("--stop-ns", type=float, default=None,
                         help="stop the whole deck early and report the start alone")
     parser.add_argument("--settling-cycles", type=int, default=80)
+    parser.add_argument("--product-mode", action="store_true",
+                        help="start the logic with the preset start, so that the word rule and the "
+                             "drift integrator run from the first update, and fail when they are off")
     parser.add_argument("--settling", action="store_true",
                         help="run the behavioural settling run at the ring's measured rate first")
     parser.add_argument("--whole-deck", default="",
@@ -651,7 +650,8 @@ def report(args, figures, phases, samples, folder, settled=None):
     print("TDC codes, flops 31 to 0: " + " ".join(f"{code:08x}" for code in samples["code"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    mode = figures["product_mode"] == 1
+    # The PI loop's deck shows the status pin low and is not judged on it.
+    mode = figures["product_mode"] == 1 or not args.product_mode
     if not mode:
         print(f"FAIL the word rule and the drift integrator are off for "
               f"{figures['status_low_ns']:.3f} ns of the locked cycles, first at "

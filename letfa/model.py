@@ -12,12 +12,8 @@ TARGET_MODULUS = 4096
 POSITION_MODULUS = 32768
 STEP_MODULUS = 32768
 START_DELAY = 3
-# First B target in taps after the ring position at run, which rises RUN_HALF_CYCLES half
-# reference cycles after the sample. At slow the start pulse ends up to 56 taps after run and
-# the adder needs about 17 more, and at fast with CN 64.5 QA's first target lies 96.5 taps
-# beyond B's and must stay below 252, so 3.5 laps leaves over 40 taps at either end.
+# run rises this many half reference cycles after the sample
 RUN_HALF_CYCLES = 5
-START_LEAD = 112
 KP = 67 * 2.0**-12
 KI = 2.0**-12
 LOCK_TOLERANCE = 2.0
@@ -60,6 +56,11 @@ def quarter(word):
     if word % 8 == 0:
         return ((word + 16) >> 5) << 4
     return (word + 1) >> 1
+
+
+def start_lead(cfg_n, word):
+    """Taps from the ring position at run to the first B target: N/2 + CN."""
+    return (START_DELAY - RUN_HALF_CYCLES / 2) * cfg_n + word / FRACTION
 
 
 def word_bounds(taps_per_reference):
@@ -192,11 +193,10 @@ class Loop:
     def start(self):
         sample = self.tdc(self.ring.rising[0])
 
-        # phase origin CN after a reference edge, and the first B target a fixed lead after run
+        # first B target CN after a reference edge
         self.first_position = (8 * sample + FRACTION * START_DELAY * self.cfg_n
                                + self.preset) % POSITION_MODULUS
-        target_b = (8 * sample + 8 * RUN_HALF_CYCLES * self.cfg_n
-                    + FRACTION * START_LEAD) % TARGET_MODULUS
+        target_b = self.first_position % TARGET_MODULUS
         h = quarter(self.preset)
         targets = {"b": target_b, "a": target_b + self.preset, "qb": target_b + h,
                    "qa": target_b + self.preset + h}

@@ -40,16 +40,8 @@ module letfa_sequencer (
   output logic [13:0] measured_sum
 );
 
-  // Reference cycles from the sampling edge to the edge that the loop's phase origin follows
-  // by CN
+  // Reference cycles from the sampling edge to the edge that the first B target follows by CN
   localparam int START_DELAY = 3;
-
-  // Run rises five half reference cycles after the sampling edge, and the first B target lies
-  // 3.5 laps after the ring position there. The start pulse ends up to 56 taps after run and
-  // the adder settles about 17 taps later at slow, and QA's first target must stay below 252
-  // taps at fast with CN 64.5, 96.5 taps beyond B's, so 112 taps leaves over 40 at both ends.
-  localparam int RUN_HALF_CYCLES = 5;
-  localparam int START_LEAD = 112;
   localparam int WAIT_CYCLES = 8;
   localparam int OFF_CYCLES = 4;
 
@@ -162,22 +154,21 @@ module letfa_sequencer (
   assign start_word = calibrate ? measured_word : cfg_word;
   assign start_n = calibrate ? measured_n : cfg_n;
 
-  // phase origin and first targets from the sampled position
-  logic [14:0] start_sample, start_position, lead_position;
+  // first targets from the sampled position
+  logic [14:0] start_sample, start_position;
   logic [11:0] target_b, target_a, target_qb, target_qa;
   logic [10:0] preset_quarter;
   letfa_quarter start_quarter (.word(start_word), .offset(preset_quarter));
   assign start_sample = {hold_position, 3'b000};
   assign start_position = start_sample + 15'(16 * START_DELAY * start_n) + 15'(start_word);
-  assign lead_position = start_sample + 15'(8 * RUN_HALF_CYCLES * start_n) + 15'(16 * START_LEAD);
-  assign target_b = lead_position[11:0];
+  assign target_b = start_position[11:0];
   assign target_a = target_b + {1'b0, start_word};
   assign target_qb = target_b + {1'b0, preset_quarter};
   assign target_qa = target_a + {1'b0, preset_quarter};
 
   // Start sequence, one step a reference cycle. The ring is released on the falling edge before
   // the sampling edge, the targets and then the words load on the next two rising edges, and
-  // run rises on the falling edge after that, START_LEAD taps before the first B target.
+  // run rises on the falling edge after that, 4*CN before the first B target at the lock point.
   // From the pins the sequence goes straight to the sample. A calibrating start first waits
   // for the ring, checks it and measures N.
   typedef enum logic [3:0] {

@@ -124,9 +124,10 @@ def test_clamp_low_word_follows_the_sequencer_clamp():
     assert dco.clamp_low_word(88e-12) == 239 / 16
 
 
-def test_sequencer_start_puts_the_first_targets_a_fixed_lead_after_run():
-    for case, delta, offsets in (("clamp_low", 71e-12, {"b": 112, "a": 130, "qb": 121, "qa": 139}),
-                                 ("w64p5", 34e-12, {"b": 112, "a": 176, "qb": 144, "qa": 208})):
+def test_sequencer_start_puts_the_first_targets_n_half_and_cn_after_run():
+    # N = 141 and CN 18.5 give a lead of 89 taps; N = 227 and CN 49 give 162.5
+    for case, delta, offsets in (("clamp_low", 71e-12, {"b": 89, "a": 107, "qb": 98, "qa": 116}),
+                                 ("w49", 44e-12, {"b": 162, "a": 211, "qb": 187, "qa": 236})):
         plan = dco.Plan(7.5e-9, 128, delta, case, 4, "lead")
         assert plan.run_ring == plan.run_position
         assert plan.run_ring % fa.LAP == dco.RUN_AFTER_LAP
@@ -154,7 +155,7 @@ def test_restart_drops_run_between_edges_and_loads_fresh_first_targets():
     assert plan.restart["run_ring"] % fa.LAP == dco.RUN_AFTER_LAP
     again = plan.restart_time()
     assert again > plan.restart["load_start"] + dco.LOAD_AFTER[1] + dco.LOAD_WIDTH
-    assert restarted["b"][0].position - plan.restart["run_ring"] == 112
+    assert restarted["b"][0].position - plan.restart["run_ring"] == 89
     assert restarted["b"][0].time > again
 
     # both loads and the start pulse of the restart take their own codes

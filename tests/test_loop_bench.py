@@ -21,7 +21,8 @@ WORD = 29.5625
 
 def arguments(**changes):
     values = dict(vdd=VDD, reference_delay=1.0, locked_cycles=4, step_locked_cycles=0,
-                  after_cycles=7, step=0.02, correction_cycles=3, measure_settle_ns=3.0)
+                  after_cycles=7, step=0.02, correction_cycles=3, measure_settle_ns=3.0,
+                  product_mode=True)
     values.update(changes)
     return argparse.Namespace(**values)
 
@@ -352,6 +353,17 @@ def test_report_fails_without_the_product_mode(tmp_path, capsys, monkeypatch):
         assert ("FAIL the word rule" in out) == (not mode)
 
 
+def test_report_of_the_pi_loop_is_not_judged_on_the_status_pin(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(loop, "logic_power_mw", lambda folder: 1.0)
+    args = arguments(product_mode=False)
+    figures, phases, samples = analyse(args, status_delay=3e-9)
+    assert loop.report(args, figures, phases, samples, tmp_path, settled=True) == 0
+    out = capsys.readouterr().out
+    assert "product_mode = 0" in out
+    assert "locked = 1" in out
+    assert "FAIL the word rule" not in out
+
+
 def test_deck_pins_follow_the_cosim_top():
     from letfa.cosim import INPUTS, OUTPUTS
 
@@ -363,10 +375,11 @@ def test_deck_pins_follow_the_cosim_top():
     assert "v(enhanced_on)" in text.split("set probes")[1].splitlines()[0]
 
 
-def test_deck_takes_the_preset_start(tmp_path):
-    args = arguments(preset=29.5625, taps=177.3, stop_ns=None, report_ns=5.0)
-    loop.write_whole_deck(args, tmp_path, 4, 0)
-    preset = (tmp_path / "preset.spice").read_text().splitlines()
-    assert "a_preset_lock d_preset_lock high" in preset
+def test_deck_takes_the_preset_start_in_the_product_mode(tmp_path):
+    for mode, level in ((True, "high"), (False, "low")):
+        args = arguments(preset=29.5625, taps=177.3, stop_ns=None, report_ns=5.0, product_mode=mode)
+        loop.write_whole_deck(args, tmp_path, 4, 0)
+        preset = (tmp_path / "preset.spice").read_text().splitlines()
+        assert f"a_preset_lock d_preset_lock {level}" in preset
     assert "a_cfg_word0 d_cfg_word0 high" in preset and "a_cfg_word1 d_cfg_word1 low" in preset
     assert "a_cfg_n0 d_cfg_n0 high" in preset and "a_cfg_n1 d_cfg_n1 low" in preset

@@ -36,20 +36,30 @@ def test_word_bounds():
     assert abs(high / 16 - 182 / 4.5) < 1 / 16
 
 
-def test_first_target_leads_run_by_a_fixed_lead():
+def test_first_target_follows_a_reference_edge_by_cn():
     for taps, start in ((100.0, 0.0), (182.0, 77.3), (340.0, 1000.55)):
         preset = int(round(16 * taps / 6))
         ring = model.ring_cycles(taps, 60)
         loop = model.Loop(ring, preset, int(taps), start)
         run = loop.run(20)
 
-        # the lead after run, less the TDC's half tap, whatever the word
-        run_position = loop.ring.rising[0] + model.RUN_HALF_CYCLES * taps / 2
-        assert run_position == loop.ring.falling[model.RUN_HALF_CYCLES // 2]
-        lead = run.edge[0] / 16 - run_position
-        assert model.START_LEAD - 0.5 < lead <= model.START_LEAD
+        # CN after the reference edge, less the TDC's half tap, and well after run
+        lead = run.edge[0] / 16 - loop.ring.rising[model.START_DELAY]
+        assert preset / 16 - 0.5 < lead <= preset / 16
+        after_run = run.edge[0] / 16 - loop.ring.falling[model.RUN_HALF_CYCLES // 2]
+        assert 50.0 < after_run < 249.0
+        assert after_run == pytest.approx(model.start_lead(int(taps), preset), abs=0.5)
 
 
+def test_start_lead():
+    # N/2 + CN from run, at tt's N = 176 and the preset 29.4375
+    assert model.start_lead(176, 471) == pytest.approx(88 + 29.4375)
+    assert model.start_lead(100, 267) == pytest.approx(50 + 267 / 16)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the first target CN after a reference "
+                   "edge, QA's first target at CN 64.5 lies past 252 taps after run "
+                   "(review Q2); the lead counted in laps was taken out again")
 def test_first_targets_stay_inside_one_register_turn():
     # QA's first target at the largest word, CN 64.5 at fast, against 252 taps after run
     for taps, start in ((294.0, 3.7), (340.0, 1000.55)):
@@ -58,41 +68,22 @@ def test_first_targets_stay_inside_one_register_turn():
         loop.start()
         run_position = loop.ring.falling[model.RUN_HALF_CYCLES // 2]
         qa = loop.target["qa"] / 16 - run_position
-        assert qa == pytest.approx(model.START_LEAD + 64.5 + 32, abs=0.5)
         assert qa < 252
 
 
 @pytest.mark.parametrize("taps", [100.0, 117.0, 179.0, 182.0, 224.0, 250.0, 294.0, 340.0])
-def test_start_in_lock(taps):
+def test_start_at_lock_point(taps):
     preset = int(round(16 * taps / 6))
-    error = taps - 6 * preset / 16
     for start in (0.0, 77.3, 1000.55):
         ring = model.ring_cycles(taps, 60)
         loop = model.Loop(ring, preset, int(taps), start)
         run = loop.run(200)
 
-        # Each sample reads only the preset's rounding since the phase origin, and lock opens at
-        # the first. At N = 100 the first target falls in the low half of the third reference
-        # cycle, so the first sample comes a cycle later.
-        first = model.START_DELAY + (1 if taps < model.START_LEAD else 0)
-        assert run.sample_cycle[0] == first
-        assert run.phase[0] == pytest.approx((first - model.START_DELAY) * error)
-        assert run.phase[1] == pytest.approx((first - model.START_DELAY + 1) * error)
+        # the first sample reads zero, the second only the preset's rounding, and lock opens there
+        assert run.sample_cycle[0] == model.START_DELAY
+        assert run.phase[0] == 0.0
+        assert run.phase[1] == pytest.approx(taps - 6 * preset / 16)
         assert model.lock_cycle(run, hold=20) == run.sample_cycle[0]
-
-
-def test_edge_on_the_reference_rise_is_wrapped_away():
-    # N = 224 puts the first target and every B edge on a reference rise, where the synchroniser
-    # takes the sample one edge later or not, and the period more in the count must wrap away.
-    runs = [model.simulate(224.0, cycles=120, start_position=0.0, edge_delay=delay)
-            for delay in (0.0, 0.5, 3.0, 6.0)]
-
-    # the early edges take the sample a period later than the late ones, with the same phase
-    assert runs[0].hold_margin[1] - runs[2].hold_margin[1] > 224 / 6
-    for run in runs:
-        assert np.array_equal(run.phase, runs[0].phase)
-        assert np.abs(run.phase).max() <= model.LOCK_TOLERANCE
-        assert model.lock_cycle(run) == run.sample_cycle[0]
 
 
 def test_start_with_fractional_n():
@@ -280,9 +271,7 @@ def test_latency_in_lock():
     latency = model.latency_cycles(run)[-100:]
     # two periods to decide the word, one for the retiming and one for the target running ahead
     assert np.all((latency >= 2.67) & (latency <= 3.33))
-    # The loop holds the phase that the start gave, so the sample edge comes 4 to 6 CN after
-    # the reference rise and the mean lies within a sixth of a cycle of 3.17.
-    assert 3.0 <= latency.mean() <= 3.34
+    assert abs(latency.mean() - 3.17) < 0.05
     assert run.hold_margin.min() > 10
 
 

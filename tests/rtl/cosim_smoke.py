@@ -9,7 +9,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from letfa import model  # noqa: E402
 from letfa.cosim import INPUTS, OUTPUTS  # noqa: E402
 
 PRESET = 485
@@ -105,8 +104,8 @@ def main():
             errors += 1
             print(f"FAIL {name} is {actual} at {time} ns, expected {value}")
 
-    # first target: position 32 taps, plus 2.5*182 taps to run and the start lead, in sixteenths
-    target = (16 * (32 + model.START_LEAD) + 8 * model.RUN_HALF_CYCLES * TAPS) % 4096
+    # first target: position 32 taps, plus 3*182 taps and a lead of CN, in sixteenths
+    target = (16 * (32 + 3 * TAPS) + PRESET) % 4096
     for time, value in ((50.0, 0), (67.0, target), (77.0, 2 * PRESET)):
         word = sum(level_at(table, f"incb{i}", time * 1e-9) << i for i in range(12))
         if word != value:
