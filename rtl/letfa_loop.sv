@@ -240,12 +240,10 @@ module letfa_loop (
       update_history <= {update_history[2:0], update};
 
       // Load the state that the first period leaves, because no clk_core edge comes
-      // before run to load it. The previous position starts 5*CN behind the phase origin,
-      // which lies CN after a reference edge. The first target is a fixed lead after run
-      // instead, so the first sample reads a whole number of periods, at most two, which the
-      // wrap removes. The loop then holds the phase that the start gave, and a clk_core edge
-      // may sit at a ref_int rise: the synchroniser then takes the sample an edge later, and
-      // the one period more in the count is wrapped away as well.
+      // before run to load it. Starting the previous position 5*CN behind the first target
+      // puts lock where ref_int rises halfway through a clk_core period, away from the
+      // synchroniser's window. The first target lies CN after a reference edge, so the first
+      // sample reads zero, or exactly one period off, which the wrap removes.
       if (first) begin
         started <= 1'b1;
         period_sum <= {3'd0, start_word, 1'b0};
