@@ -872,14 +872,20 @@ about it in the landing that followed.
    * - P5
      - Period jitter was taken over 11 periods on 11 taps in the PI mode.
      - Serious
-     - The deck runs in the product's mode (Q1). A window of 32 periods from the model's state
-       is not built (Q4).
-     - DECK_P5
+     - The deck can run in the product's mode (Q1, ``make lock LOCK_OPTIONS=--product-mode``),
+       but CI's deck still runs the PI loop (see Q1). A window of 32 periods from the model's
+       state is not built (Q4).
+     - Lock deck at tt on the landed netlist, 4 locked cycles: 1.167 taps peak to peak over 11
+       taps reached in the PI loop (runs/lock_tt_pi_merge.txt) and 1.174 in the product's mode
+       (runs/lock_tt_product_mode.txt), against 1.58 before the symmetric merge. The row still
+       needs 32 periods on every tap and the extracted ring.
    * - P6
      - CI's CPU figures came from 8 to 11 simulations on 8 cores.
      - Moderate
      - The figures in doc/ci_time.rst are marked with the load they were taken under.
-     - DECK_P6
+     - Four loop benches at tt, each with its lock and step deck, ran with eight simulations on
+       eight cores: 27.7 CPU-s a simulated ns for the lock deck and 27.5 for the step deck
+       (runs/lock_tt_pi_merge.txt). The corners' decks are not in CI yet.
    * - Q1
      - A deck in the product's mode would wait about 64 reference cycles for the locked flag.
      - Serious
@@ -887,17 +893,38 @@ about it in the landing that followed.
        the word rule's base at the preset word, the drift integrator cleared. A status pin,
        enhanced_on, and status bit 5 show the rule and the drift integrator on.
      - Logic bench cases preset_tt, preset_fast and preset_outside; the reset tests and the
-       d_cosim smoke test check enhanced_on. DECK_Q1
+       d_cosim smoke test check enhanced_on. In the lock deck at tt the status pin stays high
+       over every locked cycle and the count of clk and clkq rises is right, but 7 cycles after
+       the 2% step the period has changed by only -0.030 tap against the -0.125 that lock_tt
+       asks (runs/lock_tt_product_mode.txt): the word rule holds the word on its base and the
+       code above, and the base moves one code a reference cycle. The same deck in the PI loop
+       gives -0.152 tap (runs/lock_tt_pi_merge.txt), so CI's deck runs the PI loop until the
+       step deck is long enough to show the rule's slower correction.
    * - Q2
      - One load before run cannot keep every first target within a lap at fast above CN 47.8.
      - Serious
-     - DECK_Q2
-     - DECK_Q2T
+     - A lead of 112 taps from run, with the second sub-paths armed from the first sub-paths'
+       gates, put every first edge on target in the open-loop bench at slow (N/6 and the clamp's
+       smallest word, start and restart) and at fast (CN 49 and 64.5)
+       (runs/fa_clamp_low_subpaths_slow_*, runs/fa_w49_subpaths_fast_lead_5periods.txt,
+       runs/fa_w64p5_subpaths_fast_lead_4periods.txt, netlist before the symmetric merge). In the
+       loop deck at tt it moved the output's phase against the reference, and 7 cycles after the
+       step the period had changed by +0.046 tap (runs/lock_tt_lead_subpaths.txt) and +0.068 tap
+       in the product's mode (runs/lock_tt_product_mode_lead.txt), so it was taken out again.
+       The first B target lies CN after a reference edge as before, which holds the first targets
+       within a register turn only up to CN 47.8.
+     - Listed miss in tests/test_model.py (QA's first target past 252 taps at CN 64.5). A lead
+       of N/2 + CN plus a whole number of output periods, chosen from N, would keep the phase
+       and hold every first target within 80 to 240 taps; it is not built.
    * - Q3
      - The arming case left out CN 15.03, the word of the 4.68 ns budget.
      - Serious
      - Not yet run at CN 15.0625 on the slowed ring.
-     - The walk at slow with an 88 ps tap at word 30.5 on the landed netlist: WALK_88.
+     - The walk at slow with an 88 ps tap (88.95 ps) at word 30.5 on the landed netlist: every
+       edge on target, sub-paths within 0.14 ps, gate open at least 5.12 taps after the tree
+       output fell (runs/fa_walk_subpaths_slow_load6f.txt). The word toggled across 16 on the
+       88 ps tap ran on the netlist before the group-clocked gate flops, every edge on target
+       (runs/fa_toggle16_subpaths_slow_load6f_6periods.txt).
    * - Q4
      - A 32-period window rarely holds the worst periods of the sweep.
      - Serious

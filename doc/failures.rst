@@ -947,3 +947,28 @@ Product's mode copy of the logic after the preset start
 The logic tests take a copy of letfa_logic.sv with the loop's mode tied high. Once the preset start
 joined the mode's connection (``calibrate || lock_start``) the copy no longer found the text it
 replaces, and the make rule stopped as designed. The pattern now names the new connection.
+
+First targets a fixed lead after run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Placing the first B target 112 taps after run kept every first target within a register turn at
+fast and left the start pulse and the adder room at slow in the open-loop bench. The loop holds the
+phase that the start gives, so the lead also moved the output's phase against the reference by
+112 − N/2 − CN taps (−5.7 at tt). In the loop deck at tt on the netlist of that time, the period 7
+cycles after the 2% step had changed by +0.046 tap, where the earlier placement gave −0.156
+(runs/lock_tt_lead_subpaths.txt). On the landed netlist the same lead gave +0.068 in the product's
+mode and the earlier placement −0.030 in the product's mode and −0.152 in the PI loop
+(runs/lock_tt_product_mode_lead.txt, runs/lock_tt_product_mode.txt, runs/lock_tt_pi_merge.txt).
+The bit-true model puts the first change of period 4 cycles after the step, and the deck shows it
+only in the seventh, so the step deck's last three cycles catch the correction or miss it
+depending on the phase. The lead was taken out again. A lead that adds whole output periods to
+the earlier placement keeps its phase.
+
+Word rule against the step deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the product's mode the word rule keeps the word on its base and the code above it, and the base
+moves one code a reference cycle, so 7 cycles after a 2% step the period had moved by only −0.030
+tap (runs/lock_tt_product_mode.txt), against −0.125 that the loop bench asks for. The lock deck
+itself ran with the status pin high in every locked cycle. CI's deck runs the PI loop until the
+step deck covers the rule's slower correction.
