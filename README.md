@@ -44,16 +44,16 @@ and its full output are in the file named under Run.
 | TDC read rule on clean taps, slow, the loop's own step (13.236 taps) | 0 steps off, positions within 0.352 tap; half-tap boundaries 0.06 to 0.16 tap after the full-tap ones | runs/tdc_slow_isolated_step13.txt | schematic |
 | TDC read rule with the eight gated trees on the taps, 128 steps of 19.777 taps, tt / fast | 0 steps off, positions within 0.339 / 0.411 tap (four trees at tt: 0 of 256 off; open trees: 28 of 254 off); slow not run | runs/tdc_tt.txt, runs/tdc_fast.txt, runs/tdc_tt_open_trees.txt | schematic |
 | TDC power at tt | 0.66 mW, of which the lap counters 0.24 | runs/tdc_lap_power_tt.txt | schematic |
-| Flying adder with two sub-paths a path, open loop, walk of all 32 targets, word 30.5, slow | 62 of 64 edges on target, every one from the right sub-path; B's and QB's first edges early because the bench's load pulses came 1.2 ns apart (since 2.4 ns); gate open at least 4.68 taps after the tree output fell and 5.03 before it rose; hold released at least 5.14 taps after the match; match loop 3.15 ns and tree loop 3.49 ns against 8.18; lap slack 239 / 166 ps on lap taps 4 / 20; 88.55 degrees, duty 51.16%, 3.86 mW | `make fa-walk-margins FA_CORNER=slow`, runs/fa_walk_subpaths_slow.txt | schematic |
-| Same at tt | 64 of 64 edges on target; gate open at least 5.13 taps after the tree output fell and 4.34 before it rose; hold released at least 4.19 taps after the match; match loop at least 64% and tree loop 62% inside (4·CN − 7)·Δ; lap slack at least 220 ps; arming 24.6 taps ahead; 88.53 degrees, duty 51.37%, 5.36 mW | `make fa-walk-margins FA_CORNER=tt`, runs/fa_walk_subpaths_tt.txt | schematic |
-| Same at fast | 64 of 64 edges on target; gate open at least 5.98 taps after the tree output fell and 3.18 before it rose; hold released at least 3.99 taps after the match; match loop at least 65.8% and tree loop 64.7% inside (4·CN − 7)·Δ; lap slack at least 186 ps; 88.53 degrees, duty 51.52%, 7.59 mW | `make fa-walk-margins FA_CORNER=fast`, runs/fa_walk_subpaths_fast.txt | schematic |
-| Same, word toggled every period across 15.9375 and 16, slow (CN 16, beyond the schematic's clamp at slow) | every first edge on target, then every second sub-path misses its first target: it is armed 31.7 to 35.4 taps after the first target, after its gate flop's clock | runs/fa_toggle16_subpaths_slow_6periods.txt | schematic |
+| Flying adder with two sub-paths a path, symmetric edge merge and group-clocked gate flops, open loop, walk of all 32 targets, word 30.5, tt / slow / fast | every edge of the four paths on target; sub-paths of a path within 0.21 / 0.07 / 0.09 ps and every period within 0.020 / 0.032 / 0.086 tap of 61 (60.77 to 61.23 taps before the merge); gate open at least 4.65 / 4.16 / 5.47 taps after the tree output fell and 5.00 / 5.69 / 3.90 before it rose; hold released at least 4.16 / 4.17 / 4.60 taps after the match; every group-bit clock edge inside the hold; clk duty 49.03 / 48.72 / 49.29 %, clkq 50.71 / 50.37 / 50.93 %; 88.5 degrees; 5.300 / 3.814 / 7.503 mW | `make fa-walk-margins FA_CORNER=tt` (slow, fast), runs/fa_walk_subpaths_*_reanalysed.txt | schematic |
+| Same at slow and cold (ss, 1.71 V, −40 °C) / at slow on an 88.95 ps tap | every edge on target; sub-paths within 0.25 / 0.14 ps, periods within 0.019 / 0.021 tap; gate open at least 3.34 / 5.12 taps after the tree output fell and 5.02 / 5.46 before it rose; clk duty 48.43 / 48.81 % | `make fa-walk-margins FA_CORNER=slow_cold`, `FA_NODE_LOAD=6`, runs/fa_walk_subpaths_slow_cold.txt, runs/fa_walk_subpaths_slow_load6f.txt | schematic |
+| Edge merge alone, output rise from each input, tt / slow / fast | within 0.07 / 0.09 / 0.05 ps (kit nand2_2 at tt: 11.2 ps apart) | `make fa-merge`, runs/fa_merge_*.txt | schematic |
+| Same, word toggled every period across 15.9375 and 16, netlist before the group-clocked gate flops, second sub-path armed from the first sub-path's gate | every edge on target at tt, fast and slow on an 88.94 ps tap; at slow on the 71 ps schematic tap (CN 16, beyond its clamp) every edge on target with 13 timing failures | runs/fa_toggle16_subpaths_tt_6periods.txt, runs/fa_toggle16_subpaths_fast_6periods.txt, runs/fa_toggle16_subpaths_slow_load6f_6periods.txt, runs/fa_toggle16_subpaths_slow_6periods.txt | schematic |
 | Flying adder with one tree a path, open loop, walk of all 32 targets on the gated trees, word 30.5, slow / tt / fast | 64 of 64 edges of four paths on target at each; gate open at least 4.85 / 5.38 / 6.26 taps after the tree output fell and 4.95 / 4.51 / 3.63 before it rose; hold released at least 1.29 / 0.72 / 0.65 taps after the match; lap counter settled at least 225 ps before the gate flops on lap taps 4 and 20; 88.53 degrees | `make fa-walk-margins`, runs/fa_walk_margins_*.txt | schematic |
 | Same with two opening-delay buffers | every edge on target, but the gate opened only 3.07 / 2.72 / 1.89 taps before the tree output rose | runs/fa_walk_margins_delay2_*.txt | schematic |
 | Flying adder power in the walks, slow / tt / fast | 2.84 / 3.94 / 5.60 mW (3.17 at tt before the gated trees) | runs/fa_walk_margins_*.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
 | Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
-| Loop bandwidth and peaking at tt, 3.16 reference cycles of latency, Kp = 67/4096 | 3.02 MHz, 1.09 dB | runs/logic_model_tt.txt | bit-true model |
+| Loop bandwidth and peaking at tt in the product's mode, drift integrator at 1/128 of Ki, Kp = 67/4096 | 2.99 MHz, 1.36 dB at 3.13 reference cycles (PI terms alone 3.01 MHz, 1.09 dB) | model bench, runs/model_tt.txt | bit-true model |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
 | Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
 | Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
@@ -61,10 +61,12 @@ and its full output are in the file named under Run.
 | Closed loop on transistors at tt, started in lock, 4 locked cycles, 2% reference step, 8 cycles | locked = 1: phase within 57.7 to 59.4 taps in lock, 3 clk and 3 clkq rises in each of 11 cycles, period 0.28 tap shorter after the step | `make lock`, runs/lock_tt.txt (and the loop bench in CI) | schematic |
 | Period jitter in that run, locked cycles | 2.49 taps peak to peak, of which the start's first period is 1.7 taps short; 1.19 taps after it | runs/lock_tt.txt | schematic |
 | Supply power in that run, locked cycles, logic not included | 9.41 mW | runs/lock_tt.txt | schematic |
-| Loop logic power at tt, data nets at 0.03 transitions a ns | 7.16 mW with 317 flops on clk_core (6.96 mW with 306 before the extra word stage) | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
+| Loop logic power at tt, data nets at 0.03 transitions a ns, gated flops at one edge a reference cycle, no clock tree | 6.12 mW with 330 flops on clk_core, 210 of them gated (6.22 mW before the per-period registers) | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
 | Closed loop at tt on the shared device cards, before the gated trees | locked = 1, period change -0.281 tap, period jitter 2.484 taps, 12 taps reached, 9.412 mW; TDC reading against the ring 2.12 taps peak to peak over 15 edges, clean codes | runs/lock_tt_shared.txt | schematic |
 | Closed loop at tt with the gated trees, two opening-delay buffers, in the clean-clone CI run on commit dbb5d71 | locked = 1, 3 clk and 3 clkq rises in every cycle (margin 7.06 taps), period change -0.40 tap, period jitter 1.29 taps over 11 taps reached, TDC reading against the ring 0.63 tap peak to peak with clean codes, supply 8.96 mW, logic 6.96 mW, power 15.91 mW; 5340 s of CPU and 0.28 GB | loop bench in CI | schematic, logic from its synthesised netlist |
-| Closed loop at tt with two sub-paths a path, lock deck (4 locked cycles) and step deck (2% step at the first locked edge, 7 cycles after it) side by side | locked = 1: 3 clk and 3 clkq rises in each of 9 cycles (margin 9.59 taps), period change -0.156 tap after the step against -0.125, period jitter 1.58 taps over 11 taps reached, TDC reading 0.56 tap peak to peak with clean codes, supply 10.96 mW, logic 7.16 mW, power 18.13 mW; 4357 and 5729 s of CPU, 0.42 GB, 101 minutes of wall time for the bench | runs/lock_tt_subpaths.txt | schematic, logic from its synthesised netlist |
+| Closed loop at tt with the symmetric merge and group-clocked gate flops, PI loop, lock deck (4 locked cycles) and step deck (2% step at the first locked edge, 7 cycles after it) side by side | 3 clk and 3 clkq rises in each of 9 cycles (margin 9.61 taps), period change -0.152 tap after the step, period jitter 1.167 taps over 11 taps reached, TDC reading 0.53 tap peak to peak with clean codes, supply 10.79 mW, logic 8.03 mW, power 18.82 mW; 2383 and 3151 s of CPU with eight simulations on eight cores, 0.47 GB | runs/lock_tt_pi_merge.txt | schematic, logic from its synthesised netlist |
+| Same in the product's mode (preset start, word rule and drift integrator on) | status pin high in every locked cycle, counts right, period jitter 1.174 taps, but period change only -0.030 tap after the step against -0.125 | `make lock LOCK_OPTIONS=--product-mode`, runs/lock_tt_product_mode.txt | schematic |
+| Same with the first targets 112 taps after run, product's mode / PI loop on the netlist before the merge | period change +0.068 / +0.046 tap after the step | runs/lock_tt_product_mode_lead.txt, runs/lock_tt_lead_subpaths.txt | schematic |
 | Closed loop at tt with one tree a path, the gated trees and no opening-delay buffer | locked = 1, margin 7.12 taps, period change -0.41 tap, period jitter 1.31 taps over 11 taps reached, TDC reading 0.64 tap peak to peak with clean codes, supply 8.93 mW, logic 6.96 mW, power 15.89 mW; 5175 s of CPU and 0.28 GB | runs/lock_tt_gated.txt | schematic, logic from its synthesised netlist |
 | Shared device cards against the kit's, leaf and kit cells at tt / slow / fast; 64-stage chains under 8 mismatch seeds | crossings within 0.0003 ps, nodes within 0.0031 mV; delay spread ratio 0.98 to 1.02 | `make cards-test`, runs/cards_equivalence.txt | schematic |
 | Whole loop deck at tt, kit's cards against shared, both stopped at 155 ns | 7.21 against 0.239 GB; 30.7 against 26.1 s of CPU a simulated ns on a loaded machine | runs/cards_loop_tt.txt | schematic |
@@ -77,13 +79,14 @@ and its full output are in the file named under Run.
 | Same at tt with the earlier three-gate settling replica | f_max 381.52 MHz | runs/dco_tt_replica3.txt | schematic |
 | Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
 | Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
-| Loop bandwidth, peaking and lock time from cold start, tt / slow / fast, Kp = 67/4096 at 3.16 reference cycles of latency | 3.021 / 3.020 / 3.021 MHz, 1.09 dB, 0.54 us at each | model bench, runs/model_*.txt | model on schematic block runs |
-| Random jitter 10 kHz to 50 MHz, tt / slow / fast | 10.52 / 15.88 / 9.49 ps; at slow TDC wander 14.82 at N = 140.001 and ring 5.71 (estimate from simulated sensitivities and device noise) | model bench, runs/model_*.txt | model on schematic block runs |
+| Loop bandwidth, peaking and lock time from cold start in the product's mode, tt / slow | 2.99 / 2.91 MHz, 1.36 / 1.35 dB, 0.54 / 0.54 us at 3.13 / 2.96 reference cycles of latency; fast not run since the product's mode was added (3.02 MHz, 1.09 dB, 0.54 us for the PI loop before) | model bench, runs/model_tt.txt, runs/model_slow.txt | model on schematic block runs |
+| Random jitter 10 kHz to 50 MHz in the product's mode, tt / slow | 10.58 / 16.13 ps (PI loop 10.51 / 15.85); at slow the TDC wander at N = 140.99 gives 15.03 (estimate from simulated sensitivities and device noise) | model bench, runs/model_tt.txt, runs/model_slow.txt | model on schematic block runs |
 | Periods near multiples of 3, N swept by 0.002 | 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012 below the multiple | `make model-sweep`, runs/model_sweep_n.txt | bit-true model |
+| Same in the product's mode / with a base that follows the integral (reverted) | 24 / 6 of 63 cases | runs/model_sweep_n_enhanced.txt, runs/model_sweep_n_enhanced_integral_base.txt | bit-true model |
 | Quadrature and duty at 300 MHz, tt nominal | 85.98 deg, clk 51.70 %, clkq 52.52 % | `make clock-bench`, runs/clock_tt.txt | schematic edges on the model's locked word sequence |
 | Same at fast / at slow | 86.30 deg, 52.20 %, 52.80 % / no figure: every path misses its second edge | runs/clock_fast.txt, runs/clock_slow.txt | schematic |
 | Same at tt under mismatch, seeds 1 and 2 | no figure (QB's tree 0.64 tap late) / 86.21 deg, 52.92 %, 53.02 % | runs/clock_tt_mismatch.txt | schematic |
-| Closed-loop logic bench, 22 cases under Icarus and Verilator | 12 failed checks: drift at N = 294, three codes near multiples of 3, and with Kp = 67/4096 the word off two adjacent codes in the cold and drift cases at N = 294 | logic bench, runs/logic_bench.txt | RTL with behavioural ring, TDC and flying adder |
+| Closed-loop logic bench, 25 cases under Icarus and Verilator | 14 failed checks: drift at N = 177.305 (1.086 taps) and 294.37 (1.477) with the drift gain at 1/128 of Ki, three codes near multiples of 3 and in the cold case at N = 294; the three preset-start cases pass | logic bench | RTL with behavioural ring, TDC and flying adder |
 | Reset test | no unknown output after reset | logic bench | RTL under Icarus |
 | Logic as the transistor deck drives it, against the previous RTL | 1286 output changes over 330 reference cycles, 0 mismatches | `make logic-equivalence`, runs/logic_deck_equivalence.txt | RTL |
 | Closed loop on transistors at tt, first cut of the whole deck in CI | cut by the 75-minute bench limit at about 157 of 180 ns | runs/loop_tt_partial.txt | schematic |
@@ -98,7 +101,9 @@ runs by hand on the earlier netlist. The output clamp is now N/7.6 to
 N/4.5 in place of N/7.56 to N/4.56, so that the quantized end words reach both ends of the range. The loop bench
 measures the ring on the idle core at each corner and runs the behavioural settling run at that
 ring's rate; at tt it goes on to the whole transistor deck in two runs side by side. Both start in
-lock from the preset codes. The lock deck holds 4 reference cycles (86 ns), and the step deck steps
+lock from the preset codes and run the PI loop. `make lock LOCK_OPTIONS=--product-mode` runs them
+with the preset start, in the product's mode with the word rule and the drift integrator on; there
+the correction after the step is too slow for the step deck's 7 cycles (runs/lock_tt_product_mode.txt). The lock deck holds 4 reference cycles (86 ns), and the step deck steps
 the reference frequency by 2% at its first locked edge and runs 7 cycles more (114.6 ns). The
 bench reads every figure from the waveforms, not from the logic: the count of clk rises in each
 reference cycle of both decks, the sign of the correction against the lock deck's period, period
