@@ -7,11 +7,40 @@ on as many cores as the machine has. The whole transistor deck of the loop sets 
 two sub-paths a path it takes about 50 s of CPU a simulated nanosecond at tt, 1.7 times the deck
 with one tree a path, so the loop bench runs a lock deck and a step deck side by side.
 
+Figures with no more simulations than cores
+-------------------------------------------
+
+These runs were made with at most eight simulations on the eight cores, on the landed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 42
+
+   * - Run
+     - CPU (s)
+     - Record
+   * - Loop bench at tt, lock deck, 86 ns
+     - 2383
+     - runs/lock_tt_pi_merge.txt (27.7 CPU-s a simulated ns)
+   * - Loop bench at tt, step deck, 114.6 ns
+     - 3151
+     - runs/lock_tt_pi_merge.txt (27.5 CPU-s a simulated ns)
+   * - Open-loop walk of all 32 targets, 16 periods, tt / slow / fast
+     - 2076 / 2326 / 2525
+     - runs/fa_walk_subpaths_*.txt
+   * - Open-loop walk at slow and cold / at slow on an 88 ps tap
+     - 2221 / 2344
+     - runs/fa_walk_subpaths_slow_cold.txt, runs/fa_walk_subpaths_slow_load6f.txt
+   * - Model bench at tt / slow
+     - 302 / 418
+     - runs/model_tt.txt, runs/model_slow.txt
+
 Benches in CI
 -------------
 
-CPU figures are from the runs named, made on this machine with other simulations beside them, on
-the sub-path netlist unless the run says otherwise.
+The CPU figures in this table are from the runs named, made with eight to eleven simulations on
+the eight cores, so they may be up to twice as high as on a machine with a core for each
+simulation. They are on the sub-path netlist unless the run says otherwise.
 
 .. list-table::
    :header-rows: 1
