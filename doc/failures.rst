@@ -961,7 +961,8 @@ mode and the earlier placement −0.030 in the product's mode and −0.152 in th
 (runs/lock_tt_product_mode_lead.txt, runs/lock_tt_product_mode.txt, runs/lock_tt_pi_merge.txt).
 The bit-true model puts the first change of period 4 cycles after the step, and the deck shows it
 only in the seventh, so the step deck's last three cycles catch the correction or miss it
-depending on the phase. The lead was taken out again. A lead that adds whole output periods to
+depending on the phase. The earlier landing's deck, run again beside these trials, gave −0.156
+tap as in its own record (runs/lock_tt_subpaths_rerun.txt). The lead was taken out again. A lead that adds whole output periods to
 the earlier placement keeps its phase.
 
 Word rule against the step deck
