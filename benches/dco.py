@@ -123,6 +123,8 @@ def case_setup(name, periods, start, delta=None):
         "w30p3125": lambda: static(30.3125),
         "w24": lambda: static(24.0),
         "w19p5": lambda: static(19.5),
+        # 378 MHz on an 88 ps tap
+        "w15p0625": lambda: static(15.0625),
         "w49": lambda: static(49.0),
         "w64p5": lambda: static(64.5),
         "clamp_low": lambda: static(clamp_low_word(delta)),
