@@ -35,6 +35,39 @@ These runs were made with at most eight simulations on the eight cores, on the l
      - 302 / 418
      - runs/model_tt.txt, runs/model_slow.txt
 
+Clean-clone run on the landed netlist
+-------------------------------------
+
+The clean-clone CI run on commit affa0ea took 3187 s on 8 cores, with the sign-off's benches 3017 s
+of it. Five open-loop walks ran beside it for most of its length, so at most seven simulations
+shared the cores. The benches took, in CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - loop (lock deck 2158 and step deck 2883 at tt)
+     - 5041
+     - idle ring and settling only
+     - idle ring and settling only
+   * - dco
+     - 718
+     - 682
+     - 831
+   * - model
+     - 279
+     - 334
+     - 243
+
+With the build, the unit tests, the logic tests and the shared-card test this is about 150
+CPU-minutes, within the 200 that lets a machine of two cores finish in 120 minutes, and the loop
+bench took about 50 minutes of wall time. The corners' decks, the clock bench and the faults that
+the next work adds are not in this figure.
+
 Benches in CI
 -------------
 

@@ -53,7 +53,7 @@ and its full output are in the file named under Run.
 | Flying adder power in the walks, slow / tt / fast | 2.84 / 3.94 / 5.60 mW (3.17 at tt before the gated trees) | runs/fa_walk_margins_*.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
 | Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
-| Loop bandwidth and peaking at tt in the product's mode, drift integrator at 1/128 of Ki, Kp = 67/4096 | 2.99 MHz, 1.36 dB at 3.13 reference cycles (PI terms alone 3.01 MHz, 1.09 dB) | model bench, runs/model_tt.txt | bit-true model |
+| Loop bandwidth and peaking in the product's mode, drift integrator at 1/128 of Ki, Kp = 67/4096, tt / slow / fast | 3.007 / 3.006 / 3.007 MHz, 1.357 dB at 3.16 reference cycles of latency at each (PI terms alone 3.02 MHz, 1.09 dB) | model bench in the clean-clone CI run on commit affa0ea | bit-true model on schematic block runs |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
 | Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
 | Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
@@ -79,8 +79,9 @@ and its full output are in the file named under Run.
 | Same at tt with the earlier three-gate settling replica | f_max 381.52 MHz | runs/dco_tt_replica3.txt | schematic |
 | Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
 | Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
-| Loop bandwidth, peaking and lock time from cold start in the product's mode, tt / slow | 2.99 / 2.91 MHz, 1.36 / 1.35 dB, 0.54 / 0.54 us at 3.13 / 2.96 reference cycles of latency; fast not run since the product's mode was added (3.02 MHz, 1.09 dB, 0.54 us for the PI loop before) | model bench, runs/model_tt.txt, runs/model_slow.txt | model on schematic block runs |
-| Random jitter 10 kHz to 50 MHz in the product's mode, tt / slow | 10.58 / 16.13 ps (PI loop 10.51 / 15.85); at slow the TDC wander at N = 140.99 gives 15.03 (estimate from simulated sensitivities and device noise) | model bench, runs/model_tt.txt, runs/model_slow.txt | model on schematic block runs |
+| Lock time from cold start in the product's mode, tt / slow / fast | 0.54 us at each | model bench in the clean-clone CI run on commit affa0ea | model on schematic block runs |
+| Same figures with the first targets 112 taps after run, tt / slow | 2.99 / 2.91 MHz, 1.36 / 1.35 dB, 0.54 us at 3.13 / 2.96 reference cycles; rj 10.58 / 16.13 ps | runs/model_tt.txt, runs/model_slow.txt | model on schematic block runs |
+| Random jitter 10 kHz to 50 MHz in the product's mode, tt / slow / fast | 10.59 / 16.17 / 9.50 ps, the TDC's wander setting the slow figure (estimate from simulated sensitivities and device noise) | model bench in the clean-clone CI run on commit affa0ea | model on schematic block runs |
 | Periods near multiples of 3, N swept by 0.002 | 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012 below the multiple | `make model-sweep`, runs/model_sweep_n.txt | bit-true model |
 | Same in the product's mode / with a base that follows the integral (reverted) | 24 / 6 of 63 cases | runs/model_sweep_n_enhanced.txt, runs/model_sweep_n_enhanced_integral_base.txt | bit-true model |
 | Quadrature and duty at 300 MHz, tt nominal | 85.98 deg, clk 51.70 %, clkq 52.52 % | `make clock-bench`, runs/clock_tt.txt | schematic edges on the model's locked word sequence |
@@ -121,10 +122,11 @@ a seed draws other offsets on the shared cards than on the kit's, with the same 
 `LETFA_KIT_CARDS=1` keeps the kit's cards, for comparisons only. Heavy decks still reserve memory
 from a ledger (letfa/slots.py), now sized from the shared cards.
 
-The latest clean-clone CI run (commit 7dbcf16, empty HOME, 8 cores) took 5519 s, of which the
-sign-off's benches took 5231 s; the lock and step decks took 3882 and 4977 s of CPU side by side,
-and gave locked = 1 with the same period change as the run by hand (-0.156 tap). CI takes about 300
-CPU-minutes, over the plan's 200, and its loop bench over the plan's 90 minutes (doc/ci_time.rst).
+The latest clean-clone CI run (commit affa0ea, empty HOME, 8 cores) took 3187 s, of which the
+sign-off's benches took 3017 s, with five open-loop walks running beside it for most of its length
+(seven simulations at most). The lock and step decks took 2158 and 2883 s of CPU side by side and
+gave locked = 1 with the same period change as the run by hand (-0.152 tap). CI took about 150
+CPU-minutes, within the plan's 200, and its loop bench about 50 minutes (doc/ci_time.rst).
 
 ## Use
 
