@@ -843,9 +843,10 @@ about it in the landing that followed.
        register order, and its z-domain transfer the drift term. The drift gain is 1/128 of Ki,
        which peaks at 1.34 to 1.37 dB over 2.83 to 3.33 reference cycles of latency. The model
        bench prints the rows for the product's mode and the PI figures beside them.
-     - Model bench at slow and tt (runs/model_slow.txt, runs/model_tt.txt): 2.91 / 2.99 MHz,
-       1.35 / 1.36 dB, 0.54 us. RTL against the model in the product's mode, four cases under
-       Icarus and Verilator (`make logic-test`). Fast not run. The logic bench's drift case fails
+     - Model bench in the clean-clone CI run on commit affa0ea: 3.007 / 3.006 / 3.007 MHz,
+       1.357 dB and 0.54 us at tt / slow / fast, 3.16 reference cycles of latency. RTL against
+       the model in the product's mode, four cases under Icarus and Verilator
+       (`make logic-test`). The logic bench's drift case fails
        at N = 177.305 (1.086 taps) and N = 294.37 (1.477 taps) and stays a listed miss.
    * - P3
      - The logic clocks at 300 MHz registers that change once a reference cycle.
@@ -919,7 +920,8 @@ about it in the landing that followed.
    * - Q3
      - The arming case left out CN 15.03, the word of the 4.68 ns budget.
      - Serious
-     - Not yet run at CN 15.0625 on the slowed ring.
+     - Run at CN 15.0625 on the slowed ring, but the bench's analysis stopped short of a
+       figure (runs/fa_w15p0625_subpaths_slow_load6f_6periods.txt).
      - The walk at slow with an 88 ps tap (88.95 ps) at word 30.5 on the landed netlist: every
        edge on target, sub-paths within 0.14 ps, gate open at least 5.12 taps after the tree
        output fell (runs/fa_walk_subpaths_slow_load6f.txt). The word toggled across 16 on the
