@@ -46,9 +46,9 @@ header: $(HEADERS)
 
 -include mk/*.mk
 
-# closed loop at typical: idle ring, behavioural settling, then the whole transistor deck
-# (LOCK_OPTIONS=--product-mode starts it with the preset start)
-LOCK_OPTIONS ?=
+# closed loop at typical: idle ring, behavioural settling, then the whole transistor deck in the
+# product's mode, as CI runs it (LOCK_OPTIONS= runs the PI loop from the preset codes)
+LOCK_OPTIONS ?= --product-mode
 lock: $(PYTHON_SETUP) all
 	$(PYTHON) benches/loop.py --corner tt --settling --whole-deck tt $(LOCK_OPTIONS)
 

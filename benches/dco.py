@@ -64,7 +64,13 @@ COUNTER_RELEASE = 0.5e-9
 RUNT_EDGE = 5
 RUNT_AMPS = 2e-3
 RUNT_AFTER = 530e-12
+# an edge gate output under this fraction of the supply is dipping; a dip that holds no edge
+# and reaches half supply is a runt
+DIP_LEVEL = 0.9
 RUNT_WIDTH = 150e-12
+# An edge's clock output comes up to 1.8 ns after its target tap at slow, so the edges within
+# RUN_TAIL of the run's end cannot be checked. The run stops 2 ns after the last edge.
+RUN_TAIL = 1.5e-9
 # smallest window on either side, hold release after the match, lap slack and arming of the
 # second sub-path in taps, loop margins in percent of (4 CN - 7) taps
 TIMING_LIMITS = {"window_after_fall_taps_min": 3.0, "window_before_rise_taps_min": 3.0,
@@ -125,6 +131,9 @@ def case_setup(name, periods, start, delta=None):
         "w19p5": lambda: static(19.5),
         # 378 MHz on an 88 ps tap
         "w15p0625": lambda: static(15.0625),
+        "w16": lambda: static(16.0),
+        # a sub-path's gate may still be open when its enable returns
+        "w17": lambda: static(17.0),
         "w49": lambda: static(49.0),
         "w64p5": lambda: static(64.5),
         "clamp_low": lambda: static(clamp_low_word(delta)),
@@ -270,9 +279,20 @@ class Plan:
 
     def lead(self):
         """Return the sequencer's lead in taps from run to the first B target for this case."""
+        return model.start_lead(*self.start_n_and_word())
+
+    def start_n_and_word(self):
+        """Return the N and the word, in sixteenths, that the sequencer's lead is taken from.
+
+        N is the ring's taps per reference cycle, or the least N whose clamp holds the word
+        where the case's word lies above the clamp of this ring (CN 64.5 at fast).
+        """
         _, increments, _ = case_setup(self.case, 1, 0.0, self.delta)
+        word = increments["b"][0] // 2
         taps_per_reference = int(round(REFERENCE_PERIOD / self.delta))
-        return model.start_lead(taps_per_reference, increments["b"][0] // 2)
+        while model.word_bounds(taps_per_reference)[1] < word:
+            taps_per_reference += 1
+        return taps_per_reference, word
 
     def place_run(self, load_start):
         """Return the position that the start synchroniser and gate flops take run from, and
@@ -492,6 +512,19 @@ def simulate(deck, work, name):
     return read_table(table), cpu
 
 
+def earlier_frame(work, deck, source):
+    """Return the frame table of the run in folder source when its frame deck and netlist are
+    this run's, else None. The frame run holds every logic input low, so a run of the same
+    corner, node load and netlist finds the same frame."""
+    source = Path(source).resolve()
+    wanted = deck.read_text().replace(str(work), str(source))
+    parts = [(source / "frame.sp", wanted), (source / "netlist.spice", (work / "netlist.spice").read_text())]
+    table = source / "frame.txt"
+    if not table.exists() or any(not path.exists() or path.read_text() != text for path, text in parts):
+        return None
+    return table
+
+
 def lap_value(table, time, vdd):
     """Return counter 0's binary value at a time."""
     t = table["time"]
@@ -525,6 +558,8 @@ def check_edges(label, measured, expected, delta):
     # Keep the edges up to half a period past the last edge's expected time, which takes the
     # first edge's latency. At slow the clock outputs come 1.7 ns after their targets, more than
     # three quarters of a period at CN 16.
+    if len(expected) < 2:
+        raise ValueError(f"{label}: {len(expected)} edges to check, at least 2 are needed")
     period = expected[-1].time - expected[-2].time
     following = measured[measured > expected[0].time]
     lag = following[0] - expected[0].time if following.size else 0.0
@@ -575,7 +610,16 @@ def main():
     else:
         deck = write_deck(work, "frame", header, netlist, vdd, FRAME_NS * 1e-9, paths,
                           node_load=args.node_load)
-        table, _ = simulate(deck, work, "frame")
+        source = os.environ.get("LETFA_FRAME_FROM")
+        earlier = earlier_frame(work, deck, source) if source else None
+        if earlier is not None:
+            print(f"frame run: the same deck and netlist ran in {Path(source).resolve()}, "
+                  "its table is taken", flush=True)
+            table = read_table(earlier)
+        else:
+            if source:
+                print(f"frame run: {source} holds another deck or netlist, simulating", flush=True)
+            table, _ = simulate(deck, work, "frame")
     if table is None:
         return 1
     try:
@@ -614,8 +658,11 @@ def main():
     print(f"case {args.case}, {plan.description}, {args.periods} periods, run at position "
           f"{plan.run_position}, stop at {stop * 1e9:.1f} ns", flush=True)
     if args.start != "bench":
+        start_n, word = plan.start_n_and_word()
         print(f"start {args.start}: run rises at ring position {plan.run_ring}, "
-              f"{plan.run_time() * 1e9:.3f} ns, first B target {plan.lead():.2f} taps later", flush=True)
+              f"{plan.run_time() * 1e9:.3f} ns, first B target {plan.lead():.2f} taps later "
+              f"(N {start_n}, {model.start_periods(start_n, word)} output periods less than "
+              f"N/2 + CN)", flush=True)
     if restarted is not None:
         print(f"run drops at {plan.restart['drop'] * 1e9:.3f} ns, loads again from "
               f"{plan.restart['load_start'] * 1e9:.3f} ns and rises at ring position "
@@ -892,17 +939,97 @@ def fired_subpaths(table, path, measured, delta, vdd):
     return fired
 
 
+def edge_gate_dips(table, path, sub_edges, begin, delta, vdd, label=""):
+    """Print each sub-path's deepest edge gate dip that holds none of its edges; return the runts.
+
+    sub_edges holds, by sub-path, the checked merged edges that sub-path fired. Dips are judged
+    from begin to three taps after the path's last checked edge: the next edge's dip can start
+    before the run stops while its edge comes after it. label goes before each printed key.
+    """
+    checked = [time for sub in SUBPATHS for time in sub_edges[sub]]
+    end = (max(checked) if checked else begin) + 3 * delta
+    window = f"{begin * 1e9:.3f} to {end * 1e9:.3f} ns"
+    runts, lowest = 0, vdd
+    for sub in SUBPATHS:
+        dips = fa.gate_dips(table["time"], table[f"v({node_name(path, f'edgen{sub}')})"], sub_edges[sub],
+                            DIP_LEVEL * vdd, begin, 3 * delta, end)
+        if dips:
+            deepest = min(dips)
+            lowest = min(lowest, deepest[0])
+            print(f"{label}edge_gate_low_v_{path}_s{sub} = {deepest[0]:.3f} (at {deepest[1] * 1e9:.3f} ns, "
+                  f"{len(dips)} dips under {DIP_LEVEL * vdd:.2f} V without an edge from {window})")
+        else:
+            print(f"{label}edge_gate_low_v_{path}_s{sub} = none (no dip under {DIP_LEVEL * vdd:.2f} V without an edge "
+                  f"from {window})")
+        runts += sum(value < vdd / 2 for value, _ in dips)
+    return runts, lowest
+
+
+def print_dips(runts, lowest, vdd):
+    """Print the edge gates' deepest dip without an edge over the paths, and the runts."""
+    print(f"edge_gate_low_v_min = {lowest:.3f} ({'none under' if lowest >= vdd else 'lowest under'} "
+          f"{DIP_LEVEL * vdd:.2f} V without an edge)")
+    print(f"edge_gate_runts = {runts}")
+
+
 def measured_ring(table, stop, plan, vdd):
-    """Return the ring's tap times and spacing of a finished run, or None when it ended short."""
+    """Return the ring's tap times and spacing of a finished run, or None when it ended short.
+
+    The tap times run to the last tap that rose before the run's end.
+    """
     t = table["time"]
     if t[-1] < stop * 0.999:
         print(f"simulation stopped at {t[-1]} s, short of {stop} s")
         return None
     rises = [crossings(t, table[f"v(tap{k})"], vdd / 2) for k in range(32)]
-    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2)
+    tap_times = fa.ring_sequence(rises, plan.frame_time - plan.delta / 2, t[-1])
     delta = float(np.mean(np.diff(tap_times)))
     print(f"tap_spacing_ps = {delta * 1e12:.2f}")
+    print(f"ring measured from position {plan.frame_position} to {plan.frame_position + tap_times.size - 1}, "
+          f"{tap_times[-1] * 1e9:.3f} ns")
     return tap_times, delta
+
+
+def extended_ring(tap_times, delta, periods):
+    """Return the measured tap times followed by evenly spaced ones, for predicting positions
+    past the run; split_checkable keeps the edges on the measured part only."""
+    extra = tap_times[-1] + delta * np.arange(1, 2 * 256 + 160 * periods)
+    return np.concatenate([tap_times, extra])
+
+
+def split_checkable(predicted, first_position, measured_taps, last_time):
+    """Split each path's predicted edges into those the run can check and the others.
+
+    An edge can be checked when its position has a measured tap time (measured_taps positions
+    from first_position) and its target tap comes before last_time. Returns ({path: [Edge]},
+    [(Edge, reason)]). A path keeps its edges up to the first one that cannot be checked.
+    """
+    kept, missed = {}, []
+    for path, edges in predicted.items():
+        kept[path] = []
+        for edge in edges:
+            if edge.position - first_position >= measured_taps:
+                reason = (f"past the last measured ring position "
+                          f"{first_position + measured_taps - 1}")
+            elif edge.time >= last_time:
+                reason = f"its target tap at {edge.time * 1e9:.3f} ns is too close to the run's end"
+            elif len(kept[path]) < edge.index:
+                reason = "after an edge that was not checked"
+            else:
+                kept[path].append(edge)
+                continue
+            missed.append((edge, reason))
+    return kept, missed
+
+
+def report_unchecked(missed, bound):
+    """Print every predicted edge that the run could not check; return the counts (bound, unbound)."""
+    for edge, reason in missed:
+        print(f"path {edge.path} edge {edge.index} at tap {edge.tap} lap {edge.lap} (position "
+              f"{edge.position}) not checked: {reason}")
+    on_bound = sum(1 for edge, _ in missed if edge.path in bound)
+    print(f"edges_unchecked = {len(missed)}")
+    return on_bound, len(missed) - on_bound
 
 
 def analyse(table, stop, plan, vdd):
@@ -922,17 +1049,19 @@ def analyse(table, stop, plan, vdd):
             print(f"counter 0 reads {value} in the lap of position {position}")
             return 1
     print("counter 0 agrees with the lap frame on every lap")
-    predicted = plan.predict(tap_times)
+    predicted, missed = split_checkable(plan.predict(extended_ring(tap_times, delta, plan.periods)),
+                                        plan.frame_position, tap_times.size, stop - RUN_TAIL)
 
     # check every edge of the paths and of the clocks
     total_errors, unbound_errors, checked, latency_all = 0, 0, 0, []
     path_edges, path_periods, reference = {}, {}, {}
     edge_record, edge_paths = [], []
     margins = {}
+    dip_runts, dip_lowest = 0, vdd
     clock_edges = {"b": ("clk_core", True), "a": ("clk_core", False), "qb": ("clkq_core", True),
                    "qa": ("clkq_core", False)}
     for path in plan.paths:
-        expected = [e for e in predicted[path] if e.time < stop - 1.5e-9]
+        expected = predicted[path]
         measured = crossings(t, table[f"v({EDGE_NODE[path]})"], half)
         if plan.runt is not None and path == "a":
             # Count the pulses that the runt leaves on the edge node, and keep the first.
@@ -950,6 +1079,14 @@ def analyse(table, stop, plan, vdd):
                 errors += 1
                 print(f"path {path} edge {edge.index} at tap {edge.tap} came from "
                       f"{'no sub-path' if sub < 0 else f'S{sub}'}, due from S{edge.subpath}")
+
+        # edge gate dips that hold no edge; the planted runt's path is left out
+        if plan.runt is None or path != "a":
+            runts, lowest = edge_gate_dips(
+                table, path, {sub: measured[:latencies.size][np.array(fired, dtype=int) == sub]
+                              for sub in SUBPATHS}, plan.run_time(), delta, vdd)
+            errors += runts
+            dip_runts, dip_lowest = dip_runts + runts, min(dip_lowest, lowest)
         node, rising = clock_edges[path]
         clock_errors, clock_latencies, clock_times = check_edges(
             f"{node} for path {path}", crossings(t, table[f"v({node})"], half, rising), expected, delta)
@@ -1002,6 +1139,10 @@ def analyse(table, stop, plan, vdd):
                                     plan.loads, delta)
         total_errors += start_margins(table, plan, plan.run_time(), path_edges, delta, vdd)
     print(f"edges_checked = {checked}")
+    print_dips(dip_runts, dip_lowest, vdd)
+    bound_missed, unbound_missed = report_unchecked(missed, plan.bound)
+    total_errors += bound_missed
+    unbound_errors += unbound_missed
     print(f"edge_errors = {total_errors}")
     print(f"edge_errors_unbound = {unbound_errors} (paths {', '.join(sorted(set(plan.paths) - set(plan.bound))) or 'none'})")
     latency_all = np.array(latency_all)
@@ -1046,7 +1187,7 @@ def analyse(table, stop, plan, vdd):
                     print(f"path {path} S{sub}: {key} {value:.3f} is under {TIMING_LIMITS[key]}")
     for key, (value, where) in worst.items():
         print(f"{key} = {value:.3f} ({where})")
-    bound_taps = {e.tap for path in plan.bound for e in predicted[path] if e.time < stop - 1.5e-9}
+    bound_taps = {e.tap for path in plan.bound for e in predicted[path]}
     print(f"target_taps_bound = {len(bound_taps)}")
     print(f"timing_failures = {timing_failures} (paths {', '.join(plan.bound)})")
 
@@ -1116,7 +1257,7 @@ def analyse(table, stop, plan, vdd):
             latency = {}
             for path, rising in ((rise_path, True), (fall_path, False)):
                 edges = crossings(t, table[f"v({node})"], half, rising)
-                targets = [e.time for e in predicted[path][1:] if e.time < stop - 1.5e-9]
+                targets = [e.time for e in predicted[path][1:]]
                 latency[path] = np.median([edges[edges > target][0] - target for target in targets
                                            if np.any(edges > target)])
             skew = latency[fall_path] - latency[rise_path]
@@ -1237,8 +1378,9 @@ def analyse_restart(table, stop, plan, vdd):
     if ring is None:
         return 1
     tap_times, delta = ring
-    predicted = plan.predict(tap_times)
-    restarted = plan.predict_restart(tap_times)
+    predicted = plan.predict(extended_ring(tap_times, delta, plan.periods))
+    restarted, missed = split_checkable(plan.predict_restart(extended_ring(tap_times, delta, plan.periods)),
+                                        plan.frame_position, tap_times.size, stop - RUN_TAIL)
     drop, again = plan.restart["drop"], plan.restart_time()
     guard = RESTART_GUARD * delta
 
@@ -1258,15 +1400,16 @@ def analyse_restart(table, stop, plan, vdd):
                    "qa": ("clkq_core", False)}
     firsts, seconds = {}, {}
     quiet = 0
+    dip_runts, dip_lowest = 0, vdd
     for path in plan.paths:
         node, rising = clock_edges[path]
         measured = crossings(t, table[f"v({EDGE_NODE[path]})"], half)
         clock = crossings(t, table[f"v({node})"], half, rising)
         before = [e for e in predicted[path] if e.time < drop - guard]
-        after = [e for e in restarted[path] if e.time < stop - 1.5e-9]
-        for label, expected, times, clocks, kept in (
-                ("first run", before, measured[measured < drop], clock[clock < drop], firsts),
-                ("restart", after, measured[measured > again], clock[clock > again], seconds)):
+        after = restarted[path]
+        for label, expected, times, clocks, kept, begin in (
+                ("first run", before, measured[measured < drop], clock[clock < drop], firsts, plan.run_time()),
+                ("restart", after, measured[measured > again], clock[clock > again], seconds, again)):
             wrong, latencies, times = check_edges(f"{label} path {path}", times, expected, delta)
             fired = fired_subpaths(table, path, times[:latencies.size], delta, vdd)
             for edge, sub in zip(expected, fired):
@@ -1274,17 +1417,28 @@ def analyse_restart(table, stop, plan, vdd):
                     wrong += 1
                     print(f"{label} path {path} edge {edge.index} came from "
                           f"{'no sub-path' if sub < 0 else f'S{sub}'}, due from S{edge.subpath}")
+            sub_edges = {sub: [] for sub in SUBPATHS}
+            for time, sub in zip(times[:latencies.size], fired):
+                if sub >= 0:
+                    sub_edges[sub].append(time)
             clock_wrong, _, _ = check_edges(f"{label} {node} for path {path}", clocks, expected, delta)
             print(f"{label} path {path} checked {latencies.size} edges, {wrong} wrong, "
                   f"{clock_wrong} wrong on {node}")
             errors += wrong + clock_wrong
             kept[path] = times[:latencies.size]
+            # each run's dips from its run rise to its last checked edge; the edges in flight
+            # when run drops and the time while it is low are not judged here
+            runts, lowest = edge_gate_dips(table, path, sub_edges, begin, delta, vdd,
+                                           label.replace(" ", "_") + "_")
+            errors += runts
+            dip_runts, dip_lowest = dip_runts + runts, min(dip_lowest, lowest)
         low = measured[(measured > drop + guard + 20 * delta) & (measured < again)]
         if low.size:
             print(f"path {path}: {low.size} edges while run was low")
         quiet += low.size
     print(f"edges_while_run_low = {quiet}")
-    errors += quiet
+    print_dips(dip_runts, dip_lowest, vdd)
+    errors += quiet + sum(report_unchecked(missed, plan.paths))
     errors += first_edges("first run", plan, predicted, firsts, plan.run_ring, plan.loads, delta)
     errors += first_edges("restart", plan, restarted, seconds, plan.restart["run_ring"],
                           plan.restart["loads"], delta)

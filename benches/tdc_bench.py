@@ -21,8 +21,11 @@ WARMUP = 4
 READ_DELAY = 200e-12
 READ_GUARD = 20e-12
 
-# tap spacing from the ring bench at each corner, used only to set the reference period for a step
-RING_TAP_PS = {"tt": 56.13, "slow": 70.66, "fast": 43.85}
+# The ring's spacing in the deck sets the reference period for a step, so a short run of the same
+# deck measures it first. A spacing taken from another bench can be a few percent off, which turns
+# the golden-ratio step into one near 3/5 of a lap at slow and leaves 5-tap holes between samples.
+FRAME_NS = 12.0
+FRAME_SETTLE = 4e-9
 
 
 class BenchError(RuntimeError):
@@ -140,6 +143,29 @@ def deck_parameter(deck, name):
     return float(match.group(1))
 
 
+def ring_spacing(time, tap0, threshold, settle):
+    """Mean tap spacing in seconds from the rising edges of tap 0 after settle."""
+    edges = crossings(time, tap0, threshold, rising=True)
+    edges = edges[edges > settle]
+    if edges.size < 3:
+        raise BenchError("tap 0 rose %d times after %.1f ns, too few to measure the ring" % (edges.size, settle * 1e9))
+    return float((edges[-1] - edges[0]) / (32 * (edges.size - 1)))
+
+
+def deck_spacing(deck_name, work, header, cells, vdd, reuse, tdc_netlist=None):
+    """Tap spacing in seconds of the ring in a deck, from a short run of that deck."""
+    folder = work / "frame"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    if reuse:
+        progress("reading the earlier frame run in %s" % folder)
+    else:
+        progress("frame run: the deck to %.1f ns for the ring's tap spacing" % FRAME_NS)
+        run_ngspice(prepare(deck_name, folder, header, cells, FRAME_NS, None, tdc_netlist))
+    table = read_table(folder / deck_name.replace(".sp", ".txt"), ["tap0"])
+    return ring_spacing(table["time"], table["tap0"], vdd / 2, FRAME_SETTLE)
+
+
 def ring_position(table, threshold):
     """Ring position in taps at any time, from the rising edges of tap 0."""
     edges = crossings(table["time"], table["tap0"], threshold, rising=True)
@@ -155,10 +181,8 @@ def read_rule(args, work, header, cells, vdd):
     if step is not None:
         if args.taps == "sources":
             spacing = TAP_PS
-        elif args.corner in RING_TAP_PS:
-            spacing = RING_TAP_PS[args.corner]
         else:
-            raise BenchError("no ring tap spacing for corner %s" % args.corner)
+            spacing = 1e12 * deck_spacing(deck_name, work, header, cells, vdd, args.reuse, getattr(args, "tdc", None))
         if not 1 <= step <= 31:
             raise BenchError("step %.4g taps lies outside 1 to 31" % step)
         tref_ns = step * spacing / 1000
@@ -247,6 +271,7 @@ def read_rule(args, work, header, cells, vdd):
     # compare each difference of R with the ring's own step
     readings = np.array([record[7] for record in records])
     ring_positions = np.array([record[2] for record in records])
+    progress("the ring moved %.4f taps between samples on average" % np.mean(np.diff(ring_positions)))
     steps = tdc.step_errors(readings, ring_positions)
     errors = 0
     for record, step in zip(records[1:], steps):

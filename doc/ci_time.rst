@@ -4,8 +4,8 @@ CI time
 CI builds everything from source, runs the unit tests, the logic tests and the shared-card test,
 and then `signoff run signoff/letfa.toml`, which runs each bench at tt, slow and fast side by side
 on as many cores as the machine has. The whole transistor deck of the loop sets CI's length. With
-two sub-paths a path it takes about 50 s of CPU a simulated nanosecond at tt, 1.7 times the deck
-with one tree a path, so the loop bench runs a lock deck and a step deck side by side.
+two sub-paths a path it takes 24 to 29 s of CPU a simulated nanosecond at tt with no more
+simulations than cores, so the loop bench runs a lock deck and a step deck side by side.
 
 Figures with no more simulations than cores
 -------------------------------------------
@@ -25,9 +25,20 @@ These runs were made with at most eight simulations on the eight cores, on the l
    * - Loop bench at tt, step deck, 114.6 ns
      - 3151
      - runs/lock_tt_pi_merge.txt (27.5 CPU-s a simulated ns)
+   * - Loop bench at tt in the product's mode, lock deck / step deck
+     - 2268 / 3180
+     - runs/lock_tt_product_mode_period_lead.txt (26.4 and 27.7 CPU-s a simulated ns, six to
+       eight simulations on eight cores)
+   * - Same with each edge gate closed at its steered clock, lock deck / step deck
+     - 2505 / 3300
+     - runs/lock_tt_gate_close.txt (29.1 and 28.8 CPU-s a simulated ns, seven to eight
+       simulations on eight cores)
    * - Open-loop walk of all 32 targets, 16 periods, tt / slow / fast
      - 2076 / 2326 / 2525
      - runs/fa_walk_subpaths_*.txt
+   * - Same with each edge gate closed at its steered clock (User time of the whole bench)
+     - 2148 / 2386 / 2656
+     - runs/fa_walk_subpaths_*_gate_close.txt
    * - Open-loop walk at slow and cold / at slow on an 88 ps tap
      - 2221 / 2344
      - runs/fa_walk_subpaths_slow_cold.txt, runs/fa_walk_subpaths_slow_load6f.txt
@@ -38,9 +49,9 @@ These runs were made with at most eight simulations on the eight cores, on the l
 Clean-clone run on the landed netlist
 -------------------------------------
 
-The clean-clone CI run on commit affa0ea took 3187 s on 8 cores, with the sign-off's benches 3017 s
-of it. Five open-loop walks ran beside it for most of its length, so at most seven simulations
-shared the cores. The benches took, in CPU seconds:
+The clean-clone CI run on commit f2173ca took 3562 s on 8 cores, with the sign-off's benches 3373 s
+of it, and nothing else ran beside it. The loop deck ran in the product's mode on the netlist with
+each edge gate closed at its steered clock. The benches took, in CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -50,23 +61,25 @@ shared the cores. The benches took, in CPU seconds:
      - tt
      - slow
      - fast
-   * - loop (lock deck 2158 and step deck 2883 at tt)
-     - 5041
+   * - loop (lock deck 2391 and step deck 3268 at tt, 27.8 and 28.5 CPU-s a simulated ns)
+     - 5659 for the two decks
      - idle ring and settling only
      - idle ring and settling only
    * - dco
-     - 718
-     - 682
-     - 831
+     - 777
+     - 758
+     - 918
    * - model
-     - 279
-     - 334
-     - 243
+     - 341
+     - 387
+     - 298
 
-With the build, the unit tests, the logic tests and the shared-card test this is about 150
+With the build, the unit tests, the logic tests and the shared-card test this is about 165
 CPU-minutes, within the 200 that lets a machine of two cores finish in 120 minutes, and the loop
-bench took about 50 minutes of wall time. The corners' decks, the clock bench and the faults that
-the next work adds are not in this figure.
+bench took about 55 minutes of wall time. The run before, on commit 2fcef4d, took 3103 s and about
+145 CPU-minutes, with an open-loop walk beside its first minutes (lock and step decks 2090 and
+2867 s). The corners' decks, the clock bench and the faults that the next work adds are not in this
+figure.
 
 Benches in CI
 -------------

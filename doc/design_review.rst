@@ -591,7 +591,13 @@ split of each path into two sub-paths; what was built of them is given after the
        tt / slow / fast (runs/taps_select_*.txt). TDC with the trees on the taps at tt: 0 of 256
        steps wrong (runs/tdc_tt.txt). In the whole deck at tt (clean-clone CI run) the period
        jitter fell from 2.48 to 1.29 taps and the TDC's reading against the ring from 2.12 to
-       0.63 tap peak to peak. Eight trees come with M1.
+       0.63 tap peak to peak. Eight trees come with M1. With eight trees the first level is
+       letfa_tapnand3, a NAND3 with a 0.42 um tap NMOS and a 0.65 um tap PMOS: every tap within
+       0.016 / 0.031 / 0.026 tap at tt / slow / fast (runs/taps_select_*_attempt2.txt; 0.037 /
+       0.046 / 0.071 with nand3_1), TDC at tt 0 read errors (runs/tdc_tt_taps_attempt2.txt),
+       open-loop walks at slow, tt and fast without a timing failure, every edge on target,
+       gate at least 3.69 / 4.55 / 5.53 taps after the tree output fell, sub-paths within 0.07
+       and 0.20 ps at tt and fast (runs/fa_walk_subpaths_*_taps_attempt2.txt).
    * - M3
      - At slow 24 of 256 read-rule steps were off by up to 0.87 tap, through an apparent rise and
        fall split of 0.28 tap.
@@ -794,8 +800,9 @@ clock 31.7 to 35.4 taps after the first target, after the gate flop of its own f
 been clocked, so that target is lost; clocking the arming flop from the first sub-path's gate
 would arm it about 15 taps early. A sub-path's gate also closes 1.5 to 2.0 ns after its edge at
 slow, because its hold starts at the steered clock, which at the smallest words can leave it open
-when the other path's edge returns the enable. Both are open in signoff/pending (fa.s1_arming,
-fa.gate_close_late).
+when the other path's edge returns the enable. The arming stays open in signoff/pending
+(fa.s1_arming); the late close is mended, each edge gate now closing at its sub-path's steered
+clock (doc/failures.rst, runt from an open gate).
 
 Of the earlier rows, M1 (two sub-paths a path) and M7 (the proportional gain) are built, and the
 output range is met at every corner on the schematic (runs/dco_*.txt). M5a and N3 are built in
@@ -847,17 +854,26 @@ about it in the landing that followed.
        1.357 dB and 0.54 us at tt / slow / fast, 3.16 reference cycles of latency. RTL against
        the model in the product's mode, four cases under Icarus and Verilator
        (`make logic-test`). The logic bench's drift case fails
-       at N = 177.305 (1.086 taps) and N = 294.37 (1.477 taps) and stays a listed miss.
+       at N = 177.305 (1.023 taps) and N = 294.37 (1.438 taps) and stays a listed miss. The word
+       rule's window now follows the control at once and its residue moves it at 3 and -2 codes
+       (attempt 3): 9 of 63 sweep cases with 2-tap periods against 24, and the model's step
+       response in the product's mode equals the PI loop's (-0.181 tap, runs/model_step_tt.txt).
    * - P3
      - The logic clocks at 300 MHz registers that change once a reference cycle.
      - Serious for power
      - The word pipeline carries each word as a 4-bit offset from a reference word kept at the
        update rate, and the lock counters, drift and base share the update clock gate.
      - Revision equivalence, 10 cases in the plain and the preset start, 0 mismatches
-       (runs/logic_revision_equivalence.txt). Power 6.22 to 6.12 mW at tt with no clock tree
-       (runs/logic_power_tt.txt): most of those registers were already on gated clocks, and a
-       gated flop still clocks once a reference cycle. The restructure adds about 1.2 ns to the
-       period-sum and retimed-increment paths at 378 MHz, which already failed before it.
+       (the revision equivalence record of that change). Power 6.22 to 6.12 mW at tt with no
+       clock tree: most of those registers were already on gated clocks, and a gated flop still
+       clocks once a reference cycle. The restructure adds about 1.2 ns to the period-sum and
+       retimed-increment paths at 378 MHz, which already failed before it. Power attempt 3
+       decodes the TDC word once, ahead of the reference hold register, so the output domain
+       samples 12 bits instead of 44: revision equivalence against 89e36b9, 20 runs with 0
+       mismatches (runs/logic_revision_equivalence.txt), and 6.18 to 5.60 mW at tt with no clock
+       tree, 8.18 to 7.30 mW with every flop at the output rate (runs/logic_power_tt.txt). The
+       increments' slack at tt is 0.680 ns against 0.668, and the worst internal clk_core path
+       goes from -33.6 to -26.6 ns.
    * - P4
      - All 64 gate flops of a path pair are clocked every lap though only one can set.
      - Serious for power
@@ -873,12 +889,11 @@ about it in the landing that followed.
    * - P5
      - Period jitter was taken over 11 periods on 11 taps in the PI mode.
      - Serious
-     - The deck can run in the product's mode (Q1, ``make lock LOCK_OPTIONS=--product-mode``),
-       but CI's deck still runs the PI loop (see Q1). A window of 32 periods from the model's
-       state is not built (Q4).
+     - The deck runs in the product's mode in CI (Q1, ``make lock``). A window of 32 periods
+       from the model's state is not built (Q4).
      - Lock deck at tt on the landed netlist, 4 locked cycles: 1.167 taps peak to peak over 11
        taps reached in the PI loop (runs/lock_tt_pi_merge.txt) and 1.174 in the product's mode
-       (runs/lock_tt_product_mode.txt), against 1.58 before the symmetric merge. The row still
+       (runs/lock_tt_product_mode_follow.txt), against 1.58 before the symmetric merge. The row still
        needs 32 periods on every tap and the extracted ring.
    * - P6
      - CI's CPU figures came from 8 to 11 simulations on 8 cores.
@@ -896,37 +911,70 @@ about it in the landing that followed.
      - Logic bench cases preset_tt, preset_fast and preset_outside; the reset tests and the
        d_cosim smoke test check enhanced_on. In the lock deck at tt the status pin stays high
        over every locked cycle and the count of clk and clkq rises is right, but 7 cycles after
-       the 2% step the period has changed by only -0.030 tap against the -0.125 that lock_tt
-       asks (runs/lock_tt_product_mode.txt): the word rule holds the word on its base and the
-       code above, and the base moves one code a reference cycle. The same deck in the PI loop
-       gives -0.152 tap (runs/lock_tt_pi_merge.txt), so CI's deck runs the PI loop until the
-       step deck is long enough to show the rule's slower correction.
+       the 2% step the period had changed by only -0.030 tap against the -0.125 that lock_tt
+       asks (runs/lock_tt_product_mode.txt): the word rule held the word on its base and the
+       code above, and the base moved one code a reference cycle. The rule now lets its window
+       follow the control at once (word-rule attempts 2 and 3, doc/logic.rst), and the deck in
+       the product's mode gives locked = 1, the status pin high over every locked cycle and
+       -0.153 tap after the step (runs/lock_tt_product_mode_follow.txt), against -0.152 for the
+       PI loop (runs/lock_tt_pi_merge.txt). CI's deck runs the product's mode.
    * - Q2
      - One load before run cannot keep every first target within a lap at fast above CN 47.8.
      - Serious
-     - A lead of 112 taps from run, with the second sub-paths armed from the first sub-paths'
-       gates, put every first edge on target in the open-loop bench at slow (N/6 and the clamp's
-       smallest word, start and restart) and at fast (CN 49 and 64.5)
-       (runs/fa_clamp_low_subpaths_slow_*, runs/fa_w49_subpaths_fast_lead_5periods.txt,
-       runs/fa_w64p5_subpaths_fast_lead_4periods.txt, netlist before the symmetric merge). In the
-       loop deck at tt it moved the output's phase against the reference, and 7 cycles after the
-       step the period had changed by +0.046 tap (runs/lock_tt_lead_subpaths.txt) and +0.068 tap
-       in the product's mode (runs/lock_tt_product_mode_lead.txt), so it was taken out again.
-       The first B target lies CN after a reference edge as before, which holds the first targets
-       within a register turn only up to CN 47.8.
-     - Listed miss in tests/test_model.py (QA's first target past 252 taps at CN 64.5). A lead
-       of N/2 + CN plus a whole number of output periods, chosen from N, would keep the phase
-       and hold every first target within 80 to 240 taps; it is not built.
+     - The sequencer places the first B target N/2 + CN - 2k·CN after run, with the shortest of
+       k = 1, 0, -1, -2 that leaves 72 taps from run and puts B's second target 125 taps after
+       run. Whole output periods keep the phase, and the loop's first sample counts from the
+       actual first edge. A lead of 112 taps, tried before, moved the phase and turned the step
+       correction on transistors to +0.046 tap (runs/lock_tt_lead_subpaths.txt).
+     - Unit tests: the first targets stay within a register turn over the clamp except at N 239
+       to 258 and CN 51.5 to 57.3, where no whole period fits between 72 taps and 252 - 1.5·CN
+       (strict listed miss in tests/test_model.py). RTL against the model with a k = -2 case
+       (``make logic-test``); the model's step response unchanged (runs/model_step_tt.txt); the
+       deck at tt in the product's mode gives -0.153 tap as before
+       (runs/lock_tt_product_mode_period_lead.txt, k = 0 there). Open-loop starts and restarts
+       put every first edge on target at fast (CN 49 and 64.5), at slow (the clamp's smallest
+       word, 18.5, and 24) and at slow on the 88.95 ps tap (19.5)
+       (runs/*_period_lead.txt). At CN 15.0625 on the 88.95 ps tap path A's S0 fires a runt
+       after its first edge in the start and the restart, because its gate closes after the
+       enable returns (doc/failures.rst, runt from an open gate), and the tree loop margin is
+       24.7%
+       (runs/fa_w15p0625_subpaths_slow_lead_load6f_4periods_period_lead.txt,
+       runs/fa_w15p0625_subpaths_slow_restart_load6f_4periods_period_lead.txt). With each
+       edge gate closed at its steered clock (netlist of commit b064af2) every edge of every
+       path, the first two included, is on target with no runt in the starts and restarts at
+       fast (CN 49 and 64.5), at slow (18.5 and 24) and at slow on the 88.95 ps tap (19.5,
+       15.0625 and 14.6875) (runs/fa_*_lead_*gate_close.txt, runs/fa_*_restart_*gate_close.txt).
+       The tree loop margin at the smallest words is under 25%: 22.7% at CN 18.5 at slow, 21.2%
+       and 18.2% at CN 15.0625 and 14.6875 on the 88.95 ps tap (fa.tree_loop_margin,
+       fa.s1_arming).
    * - Q3
      - The arming case left out CN 15.03, the word of the 4.68 ns budget.
      - Serious
-     - Run at CN 15.0625 on the slowed ring, but the bench's analysis stopped short of a
-       figure (runs/fa_w15p0625_subpaths_slow_load6f_6periods.txt).
-     - The walk at slow with an 88 ps tap (88.95 ps) at word 30.5 on the landed netlist: every
+     - Run at CN 15.0625 and CN 16 at slow on the 88.95 ps tap, 6 periods, after the bench's
+       analysis was mended to measure the lap that the run's end cuts short.
+     - At CN 16 every edge is on target with no timing failure, the second sub-path armed at
+       least 17.29 taps ahead and the hold released at least 2.90 taps after the match
+       (runs/fa_w16_subpaths_slow_load6f_6periods.txt). At CN 15.0625 every edge is on target,
+       armed at least 11.98 taps ahead, hold at least 2.27 taps after the match, but the falling
+       paths' tree loop margin is 24.61% against 25%, so that run fails, and its group-bit gate
+       clocks come 0.87 tap inside the hold's edge
+       (runs/fa_w15p0625_subpaths_slow_load6f_6periods_reanalysed.txt). The walk at slow with an
+       88 ps tap (88.95 ps) at word 30.5 on the landed netlist: every
        edge on target, sub-paths within 0.14 ps, gate open at least 5.12 taps after the tree
        output fell (runs/fa_walk_subpaths_slow_load6f.txt). The word toggled across 16 on the
        88 ps tap ran on the netlist before the group-clocked gate flops, every edge on target
-       (runs/fa_toggle16_subpaths_slow_load6f_6periods.txt).
+       (runs/fa_toggle16_subpaths_slow_load6f_6periods.txt). With each edge gate closed at its
+       steered clock and the narrow-tap first-level gate (netlist of commit b064af2), CN 17, 16
+       and 15.0625 over 6 periods and the clamp's smallest word there, 14.6875, over 4 periods
+       from the whole-period lead: every edge on target, no edge gate dip without an edge, no
+       runt, the second sub-path armed at least 19.07, 16.34, 11.07 and 12.68 taps ahead. CN 17
+       and 16 have no timing failure; CN 15.0625 and 14.6875 fail on the tree loop margin, 21.2%
+       and 18.2% against 25%, with 5 and 10 timing failures, the narrow-tap gate's tree being
+       about 70 ps slower at slow (runs/fa_w17_subpaths_slow_load6f_6periods_gate_close.txt,
+       runs/fa_w16_subpaths_slow_load6f_6periods_gate_close.txt,
+       runs/fa_w15p0625_subpaths_slow_load6f_6periods_gate_close.txt,
+       runs/fa_clamp_low_subpaths_slow_lead_load6f_4periods_gate_close.txt). The arming at those
+       two words stays open (fa.s1_arming).
    * - Q4
      - A 32-period window rarely holds the worst periods of the sweep.
      - Serious

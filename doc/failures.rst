@@ -724,7 +724,8 @@ Sample step that left a gap
 
 A read-rule step of 16.125 taps, with the bench's ring 0.1% off the ring bench's spacing, left a
 1.9-tap hole in the positions visited. The step is now 19.777 taps (32 over the golden ratio), which
-spreads the samples evenly whatever the exact spacing.
+spreads 128 samples evenly only while the spacing is right to about 0.05% (see the golden-ratio
+step on a guessed tap spacing below).
 
 Dummy tap buffers with a copy of the lap load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -865,16 +866,23 @@ runs/fa_clamp_low_subpaths_slow_restart_4periods_reanalysed.txt). Both runs were
 arming from the first sub-path's gate was merged. The lead itself left at least 77 taps between
 the start pulse's end and the first path clock.
 
-Eight trees move the selected tap at fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Eight trees moved the selected tap at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the eight gated trees of the sub-paths on the taps, the tap that all eight select rises up to
-0.071 tap late at fast, against 0.05, and 0.037 at tt (runs/taps_select_*.txt; 0.033 and 0.017 with
-four trees). A selected NAND3 has its row and column high, so its output swings with the tap and
-its tap pin sees the gate-to-drain capacitance against that swing, which the other pins do not.
-The shift doubles with the number of trees on a tap. Separate tap buffers for the trees, a smaller
-tap transistor in the first level or stronger tap buffers would each bring it down, at a cost in
-power or ring speed. None is built.
+With the kit's nand3_1 as the first level of the eight gated trees, the tap that all eight select
+rose up to 0.071 tap late at fast, against 0.05 (runs/taps_select_fast.txt). The cause is the tap
+NMOS's own drain, not the gate's output. While the row and column are high, the stack node above
+the tap NMOS is charged to about the supply less a threshold, and at fast the NMOS pulls it down
+before the tap reaches mid-supply, so each selected gate draws about 0.06 fC more from the tap
+before the crossing. Holding the gates' outputs at the supply leaves the shift in place
+(0.077 tap), and a row alone gives none (runs/tap_gate_load_fast.txt). At slow the selected gate's
+low output makes the tap PMOS draw less charge, so the tap falls 0.043 tap early
+(runs/tap_gate_load_slow.txt). The first level is now letfa_tapnand3, drawn like nand3_1 with a
+0.42 um tap NMOS and a 0.65 um tap PMOS, and the taps stay within 0.016 / 0.031 / 0.026 tap at
+tt / slow / fast (runs/taps_select_*_attempt2.txt). With the NMOS alone narrowed, fast gave 0.026
+but slow 0.048 (runs/taps_select_*_attempt1.txt). The trees' latency grows by about a tap on the
+rising edge, and at slow the gate now opens 3.69 taps after the tree output falls instead of 4.16
+(runs/fa_walk_subpaths_slow_taps_attempt2.txt).
 
 Period jitter with two sub-paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -915,12 +923,48 @@ Per-period registers saved little
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Carrying the word pipeline as offsets from a word kept at the update rate took the logic's power
-at tt from 6.22 to 6.12 mW, with no clock tree (runs/logic_power_tt.txt). Most of the registers
+at tt from 6.22 to 6.12 mW, with no clock tree (the logic power record of that change). Most of the registers
 that change once a reference cycle were already on gated clocks, and a gated flop still clocks
 once a reference cycle. Of the remaining 6.12 mW, 2.46 mW is combinational, mostly the filter,
 which evaluates twice a reference cycle, and 1.61 mW is the 119 flops still clocked every period,
 of which the retimed increments take 0.62 mW. The offsets add about 1.2 ns to the period-sum and
 retimed-increment paths at 378 MHz, which already failed before the change.
+
+Single TDC decode saved 0.58 mW
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The TDC word was decoded twice, once from the reference domain's hold register and once from the
+output domain's 44-bit sample. Decoding it once, ahead of the hold register, and carrying the
+12-bit position took the logic at tt from 6.18 to 5.60 mW with the gated flops at one edge a
+reference cycle, and from 8.18 to 7.30 mW with every flop at the output rate
+(runs/logic_power_tt.txt, power attempt 3). Of the 5.60 mW, 2.28 mW is combinational and 1.62 mW
+is the 120 flops clocked every period. A flop of the kit's library draws about 12.4 uW at 300 MHz
+with D still, so these per-period registers alone exceed the plan's 0.4 mW line. The record gives
+every net 0.03 transitions a ns, so it cannot credit operand isolation, which was not built. The
+decoder takes 9.6 ns at tt as synthesised and must settle within half a reference cycle of the
+TDC's decisions. That path failed before the change too, in the sequencer, at -10.93 ns.
+
+Open-loop bench ended its ring at the last whole lap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At CN 15.0625 on the 88 ps tap the open-loop bench's analysis stopped on ring position 483, past
+the tap times it had measured. The tap table ended at tap 0's last whole lap (position 479), but
+the run stops 2 ns after the last edge, less than the 2.85 ns lap, so the last edges of the case
+fell in the lap that the end cut short. Edges within 1.5 ns of the end were also dropped without a
+word. The bench now measures the ring up to the last tap that rose before the end, and every
+predicted edge off the measured ring or too near the end is printed with its reason and counted as
+an error. The reanalysis checks all 24 edges
+(runs/fa_w15p0625_subpaths_slow_load6f_6periods_reanalysed.txt).
+
+Golden-ratio step on a guessed tap spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The TDC read rule at slow with the eight trees stopped with no sample on one side of flop 1's
+boundary. The bench took the reference period from the ring bench's 70.66 ps, but the deck's ring
+runs at 70.96 ps, which made the step 19.693 taps, 8/13 of a lap, so the 128 samples fell on 13
+phases 2.46 taps apart. A 12 ns run of the same deck now measures the spacing first, and the run at
+slow reads no step wrong (runs/tdc_slow.txt). The records at tt and fast were made with the old
+spacing table and were not run again.
 
 Drift case with the lower drift gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -939,7 +983,11 @@ N near multiples of 3 (runs/model_sweep_n_enhanced.txt), against 18 for the PI l
 follows the integral with 1/8 code of hysteresis gave 6 of 63
 (runs/model_sweep_n_enhanced_integral_base.txt), but the loop then no longer followed its z-domain
 response on small steps and the drift case grew to 2.8 and 4.1 taps, so it was reverted. This is
-the first of the three attempts that the row needs.
+the first of the three attempts that the row needs. The second let the window follow the control
+at once (14 of 63, runs/model_sweep_n_enhanced_follow.txt), and the third, which is built, also
+moved the residue's thresholds to 3 and −2 codes (9 of 63 and 24 of 168 over eight multiples of 3,
+runs/model_sweep_n_enhanced_follow_wide*.txt). The four near-three cases of the logic bench still
+see a third code in 150 locked cycles, so the row stays unmet.
 
 Product's mode copy of the logic after the preset start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -965,11 +1013,101 @@ depending on the phase. The earlier landing's deck, run again beside these trial
 tap as in its own record (runs/lock_tt_subpaths_rerun.txt). The lead was taken out again. A lead that adds whole output periods to
 the earlier placement keeps its phase.
 
+Start lead counted in output periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fixed lead of 112 taps put every first edge on target but moved the output's phase, and the step
+correction on transistors became +0.046 tap. The lead is now N/2 + CN less whole output periods,
+which keeps the phase (runs/lock_tt_product_mode_period_lead.txt). At the top of the clamp for
+N 239 to 258 the window between the adder's 72 taps and QA's 252 is narrower than a period, so
+QA's first target can lie up to 272 taps after run. Placing the quadrature pair's first targets a
+period earlier, using the run's lap phase in the sequencer, or a wider lap selector would close
+it. At CN 15.0625 on the 88.95 ps tap path A's first sub-path made an extra edge in the start and
+the restart and its edge 1 came from S0 (runs/fa_w15p0625_subpaths_slow_*load6f_4periods_period_lead.txt),
+with the tree loop margin at 24.7%; see the runt from an open gate below.
+
+Runt from an open gate at CN 15.0625
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the whole-period start lead at CN 15.0625 on the 88.95 ps tap at slow, path A made five edges
+in four periods (runs/fa_w15p0625_subpaths_slow_lead_load6f_4periods_period_lead.txt and the
+restart). The extra one was a 106 ps runt from sub-path S0, 1.7 taps before its gate closed. It did
+not switch the toggle flop, so clk_core was on target and the steering was right, but the bench
+counted the runt as edge 1 and labelled every later edge with the wrong sub-path.
+
+The gate hold starts at the steered clock, so the gate closes 0.65 to 0.90 ns after it, 24.1 taps
+after the path's own edge. The falling paths' steered clock comes 3 taps after the rising paths',
+and at CN 15 the other path's edge returns the enable 22.4 taps after the own edge. The tree output
+does not stay low after the selects move: it shows the new tap when that tap is in its high half,
+and an intermediate select code shows an unselected, high input. With the lead, S0's first reload
+went from tap 24 to tap 20, and the tree rose 0.73 ns after the steered clock. With the bench's own
+start the same race took the edge gate's output only to 1.06 V, at CN 17 to 1.17 V. At CN 16 the
+selects do not move, and at CN 19.5 the enable returns after the gate has closed. The sequence was
+read from the simulation tables of the three runs, with no new simulation.
+
+Fix: the gate NAND of each sub-path is now an a21oi_1 with the sub-path's steered clock on B1 (two
+transistors a sub-path), so the gate closes one gate delay after the steered clock; the steered
+clock falls again only with the other path's edge, CN later, long after the hold has cleared the
+gate flops. The open-loop bench now prints each edge gate's deepest dip that holds no edge of its
+sub-path, and counts a dip under half the supply as a runt and an error. On commit 4660ff9 with
+the bench of 6837dc6 and 2fd11a1 (runs/*_gate_close.txt, schematic): at CN 15.0625 on the 88.95 ps
+tap at slow, in the start with the whole-period lead, the restart and the bench's own start, every
+edge is on target and no edge gate dips under 1.54 V without an edge; the same at CN 16 and 17 and
+at the clamp's smallest word there, CN 14.6875, and in the walks at word 30.5 at tt and slow. The
+a21oi_1 adds about 1 ps of edge latency and 10 ps to the steered clock in the walk at slow (989.3
+against 988.2 ps and 1.994 against 1.984 ns, runs/fa_walk_subpaths_slow_gate_close.txt against
+runs/fa_walk_subpaths_slow_taps_attempt2.txt). The tree loop margin at CN 15.0625 on the 88.95 ps
+tap is 21.2% against 25%, down from 24.7% before the narrow-tap first-level gate (taps attempt 2,
+runs/fa_w15p0625_subpaths_slow_lead_load6f_4periods_period_lead.txt): that gate's tree is about
+70 ps slower at slow, and the loop takes it twice, at the edge and at the reload's settling. It
+stays in the pending list (fa.s1_arming).
+
+Edge gate dip counted at the run's end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs with the dip report (commit b064af2) flagged one runt in each bench-start run: path
+B's S0 gate fell to 0 V at the run's end, in the next edge's dip, whose edge came after the run
+stopped and so was not among the checked edges. In the restart runs the edges in flight when run
+drops, which the bench does not check, were flagged the same way. Fix: dips are judged from the
+run's rise to three taps after the path's last checked edge, and in the restart bench in each
+run's own window (commits 6837dc6 and 2fd11a1; unit test
+test_gate_dips_leave_out_a_dip_that_starts_after_the_window). The runs so flagged were analysed
+again from their tables with FA_REUSE=1, with no new simulation.
+
+Tree loop margin at the clamp's smallest word at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start from the whole-period lead at the clamp's smallest word at slow, CN 18.5 on the 71.17 ps
+schematic tap, run again with each edge gate closed at its steered clock, put every edge on target
+with no runt, but the falling paths' tree loop took 3.684 ns of its 4.768 ns budget, a margin of
+22.7% against the 25% that review M1 asks, with 4 timing failures
+(runs/fa_clamp_low_subpaths_slow_lead_4periods_gate_close.txt).
+Before the narrow-tap first-level gate the same start gave 26.0% (3.526 ns,
+runs/fa_clamp_low_subpaths_slow_lead_4periods_period_lead.txt), 158 ps less. Most of it is that
+gate's slower tree at slow (about 70 ps, taken twice in the loop, at the edge and after the
+reload); the a21oi_1 edge gate adds about 1 ps to the edge and 10 ps to the steered clock. The narrow-tap
+gate was built to keep the selected tap within 0.05 tap at fast (taps attempt 2), so the two limits
+now pull apart at the first level. Not mended: it stays in the pending list
+(fa.tree_loop_margin) with its figure.
+
 Word rule against the step deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the product's mode the word rule keeps the word on its base and the code above it, and the base
 moves one code a reference cycle, so 7 cycles after a 2% step the period had moved by only −0.030
 tap (runs/lock_tt_product_mode.txt), against −0.125 that the loop bench asks for. The lock deck
-itself ran with the status pin high in every locked cycle. CI's deck runs the PI loop until the
-step deck covers the rule's slower correction.
+itself ran with the status pin high in every locked cycle. The control leaves the window at about
+a code a reference cycle after the step, and the base waited for the residue to hold back a code
+before each move, so the word stood still and the clamped residue lost what it held. The bit-true
+model shows the same stall. The window now follows the control's code at once when it leaves, and
+the residue moves it only at 3 and −2 codes. The deck in the product's mode then gave −0.153 tap
+(runs/lock_tt_product_mode_follow.txt), and CI's deck runs the product's mode.
+
+Slot ledger read while half written
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_slots.py::test_queue_keeps_its_order failed about once in five runs with a JSON decode
+error, on an idle machine too: the ledger was rewritten in place under the gate lock, and the test
+reads it without the lock, so it could see the file truncated or half written. Fix: the ledger is
+written to a temporary file beside it and renamed over it, so every reader sees a whole file. The
+test file then passed in 12 runs of 12 by hand.

@@ -19,7 +19,8 @@ is held in reset while ``run`` is low.
      - the loop logic with its register port
    * - ``rtl/letfa_sequencer.sv``
      - ``letfa_sequencer``
-     - reset synchroniser, TDC hold register, sequencer, coarse acquisition, start targets
+     - reset synchroniser, TDC decoder and hold register, sequencer, coarse acquisition, start
+       targets
    * - ``rtl/letfa_loop.sv``
      - ``letfa_loop``
      - phase accumulator, PI filter, drift integrator, sigma-delta, word rule, lock detector
@@ -135,8 +136,12 @@ so it is powered down and started again. The third unclean measurement in a row 
 ``FAILED``. The preset word is N/6, computed as the sum times 2731/2^14 and rounded, unless an
 enabled register preset lies within the clamp of the measured N.
 
-The targets are placed three reference cycles and one word after the sampled position, and ``run``
-rises 4·CN before the first B target, as in the start from the pins. A calibrating start locks 57
+The first B target is placed N/2 + CN - 2k·CN after ``run``, which rises two and a half reference
+cycles after the sample, as in the start from the pins. The sequencer takes the shortest lead of
+k = 1, 0, -1 and -2 that leaves 72 taps from ``run`` to the first B target (the start pulse and
+the adder) and 125 taps to B's second target (the second sub-paths' match and tree loops at slow
+plus 25%). Whole output periods keep the phase against the reference, so the lock point does not
+move. A calibrating start locks 57
 reference cycles after reset release when the measured word is exact.
 
 With ``calibrate`` low the sequencer goes from ``IDLE`` to ``RELEASE`` and ``SAMPLE`` at once and
@@ -148,8 +153,11 @@ starts with its lock state loaded. The locked flag is set, the word rule's base 
 and the drift integrator is cleared, so the rule and the drift integrator act from the first update
 and ``locked`` follows ``run`` within 10 reference cycles. A ``cfg_word`` outside the clamp of
 ``cfg_n`` is refused, which sets status bit 3, and the loop then runs the plain start from the
-pins. The base can move one code while the integral settles from the preset. This is the product's
+pins. The base follows the control while the integral settles from the preset. This is the product's
 mode that the transistor deck runs.
+
+The TDC word is decoded once and held on the falling edge of ``ref_int`` with lap 0 and the
+clean-code flag. The output domain samples the 12-bit position.
 
 Loop
 ----
@@ -174,8 +182,19 @@ falling-edge retiming.
 
 The word rule keeps the applied word on a base code and the code above it while the loop is locked.
 The residue of the sigma-delta then carries what the rule held back, up to four codes either way.
-The base starts at the integral's code when lock is reached and moves one code toward the control
-whenever the residue holds back more than one code.
+The base starts at the integral's code when lock is reached. At each update it goes at once to the
+control's new code when that code falls below the window, and to the code under it when the code
+rises above the window, so the rule never holds the loop's correction back. Inside the window the
+base moves one code toward the residue once the residue holds back two codes (above 3 codes or
+below -2, where 0 to 1 code is the sigma-delta's own range), and only when the control's code
+stays in the moved window.
+
+An earlier rule moved the base one code a reference cycle and only after the residue held back a
+code. After a 2% reference step the control leaves the window at about one code a reference cycle,
+so the word stood still for several cycles and the residue was clamped. On transistors the period
+then changed by only -0.030 tap seven cycles after the step, against -0.152 for the PI loop
+(``runs/lock_tt_product_mode.txt``, ``runs/lock_tt_pi_merge.txt``). The bit-true model with the
+present rule gives -0.181 tap for both (``runs/model_step_tt.txt``).
 
 Lock and loss of lock
 ---------------------
@@ -304,7 +323,7 @@ the preset start: lock within 10 reference cycles that never drops, ``enhanced_o
 first update, status bit 5, the word on two adjacent codes in every cycle, and the refusal of a
 preset below the clamp.
 
-Fourteen checks fail, seven under each simulator:
+Twelve checks fail, six under each simulator:
 
 .. list-table::
    :header-rows: 1
@@ -312,12 +331,12 @@ Fourteen checks fail, seven under each simulator:
    * - Case
      - Result
    * - ``drift`` (N = 177.305)
-     - the 16-cycle mean of the phase error reaches 1.086 taps against 1 tap with the drift gain
+     - the 16-cycle mean of the phase error reaches 1.023 taps against 1 tap with the drift gain
        at 1/128 of Ki
    * - ``drift_fast`` (N = 294.37)
-     - 1.477 taps against 1 tap, and a third code at 1595 ns
-   * - ``cold_fast`` (N = 294.37)
-     - the word off two adjacent codes in lock
+     - 1.438 taps against 1 tap
+   * - ``near_three`` (N = 180.012)
+     - three codes in 150 locked cycles
    * - ``near_three_tt`` (N = 180.004)
      - three codes in 150 locked cycles
    * - ``near_three_slow`` (N = 117.005)
@@ -325,7 +344,45 @@ Fourteen checks fail, seven under each simulator:
    * - ``near_three_fast`` (N = 294.008)
      - three codes in 150 locked cycles
 
-The word rule was swept over N within 0.02 of 102, 117, 180, 294 and 339
+In the near-three cases the control sits within a few hundredths of a code of a whole code, and
+its proportional part crosses that code every few cycles, so the window follows it down and the
+residue takes it back up. The outer codes come a few times in 150 cycles (3 and 16 of 450 words at
+N = 180.012 in the bit-true model), against hundreds with the plain sigma-delta.
+
+Three word rules were tried against the bit-true sweep in the product's mode
+(``make model-sweep``, N within 0.02 of 117, 180 and 228 in steps of 0.002, and of 102, 117, 150,
+180, 228, 264, 294 and 330 for the broad sweep). The sweep counts the cases whose periods span two
+taps anywhere in 1,600 cycles and the cases with a 2-tap spread inside 32 consecutive periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Cases with 2-tap spread
+     - Cases with a 2-tap window of 32
+     - Record
+   * - base a code a cycle after one code held back
+     - 24 of 63
+     - (not counted)
+     - ``runs/model_sweep_n_enhanced.txt``
+   * - 1: base follows the integral, 1/8 code of hysteresis (reverted)
+     - 6 of 63
+     - (not counted)
+     - ``runs/model_sweep_n_enhanced_integral_base.txt``
+   * - 2: window follows the control at once, residue at 2 and -1 codes
+     - 14 of 63, 39 of 168
+     - 3 of 63, 8 of 168
+     - ``runs/model_sweep_n_enhanced_follow*.txt``
+   * - 3: as 2, residue at 3 and -2 codes (built)
+     - 9 of 63, 24 of 168
+     - 1 of 63, 1 of 168
+     - ``runs/model_sweep_n_enhanced_follow_wide*.txt``
+
+Rule 1 broke the small-signal response and the drift case. Rules with a fractional hysteresis on
+the control's code (1/8 to 3/4 code) gave 48 to 64 of 168 in trials that were not recorded. The
+word rule stays listed as unmet, because no rule tried keeps the word on two codes at every N.
+
+The earlier word rule was swept over N within 0.02 of 102, 117, 180, 294 and 339
 (``runs/logic_word_rule.txt``). It holds one or two codes where N is 0.002 or 0.02 off the
 multiple of 3, where the plain sigma-delta uses three at 0.02, and it still uses three codes at
 0.005 and 0.01 off. There the TDC's slow sawtooth moves the control across the code for tens of

@@ -31,10 +31,13 @@ START_END = 24
 # The adder settles on the third target from the start pulse before the first edge.
 ADDER_TAPS = 16
 
-# The second sub-path's gate flops are held until the path's first edge. They must be released
-# within 2 CN - 7 taps of the first target for the smallest word, CN 15, to take its first S1
-# target.
-ARM_TAPS = 23
+# The second sub-path's gate flops are held until the first sub-path's gate opens, and released
+# about one edge latency after the first target: 14.0 / 16.0 / 14.0 taps at tt / slow / fast and
+# 15.6 at slow and cold in the walks at word 30.5 (median edge latency plus the arming's -0.04 to +0.26
+# ns from the path's first edge), 10.7 on the 88.95 ps ring. 20 taps is the slowest, 16.0, plus
+# 25%. A first S1 target whose gate flop clocks sooner after the first target is refused; the
+# clamp's smallest word on the 88.95 ps ring, CN 14.6875, needs 22.
+ARM_TAPS = 20
 
 
 @dataclass(frozen=True)
@@ -230,12 +233,15 @@ def gray_to_binary(value):
     return binary
 
 
-def ring_sequence(rises, start):
+def ring_sequence(rises, start, end=None):
     """Return the rise times of successive ring positions from tap 0's first rise after start.
 
     rises[k] holds the rise times of tap k. Each position takes the rise of its tap nearest to
     where an even spacing within its lap puts it, so two taps may cross, but every tap must rise
-    within 8 taps of that place once in every lap. The sequence ends with the last whole lap.
+    within 8 taps of that place once in every lap. Without end the sequence ends with the last
+    whole lap. With end, the time the run ended, it goes on into the lap that the end cut short,
+    up to the first tap that had not risen by then, and a tap due more than 8 taps before the
+    end that did not rise is an error.
     """
     if len(rises) != LAP:
         raise ValueError(f"need the rises of {LAP} taps, got {len(rises)}")
@@ -244,8 +250,8 @@ def ring_sequence(rises, start):
     if laps.size < 2:
         raise ValueError("less than one lap of tap rises")
     times = np.empty(LAP * (laps.size - 1))
-    for lap, (begin, end) in enumerate(zip(laps[:-1], laps[1:])):
-        spacing = (end - begin) / LAP
+    for lap, (begin, following) in enumerate(zip(laps[:-1], laps[1:])):
+        spacing = (following - begin) / LAP
         for tap in range(LAP):
             due = begin + tap * spacing
             if not rises[tap].size:
@@ -254,6 +260,23 @@ def ring_sequence(rises, start):
             if abs(nearest - due) > 8 * spacing:
                 raise ValueError(f"tap {tap} did not rise near {due:.4e} s")
             times[LAP * lap + tap] = nearest
+
+    # last lap, cut short by the end of the run
+    if end is not None:
+        if end < laps[-1]:
+            raise ValueError(f"end {end:.4e} s comes before tap 0's last rise")
+        spacing = (laps[-1] - laps[-2]) / LAP
+        tail = []
+        for tap in range(LAP):
+            due = laps[-1] + tap * spacing
+            later = rises[tap][(rises[tap] > times[-LAP + tap]) & (rises[tap] <= end)]
+            if later.size and abs(later[0] - due) <= 8 * spacing:
+                tail.append(later[0])
+                continue
+            if due + 8 * spacing < end:
+                raise ValueError(f"tap {tap} did not rise near {due:.4e} s")
+            break
+        times = np.concatenate([times, tail])
     for tap in range(LAP):
         if np.any(np.diff(times[tap::LAP]) <= 0):
             raise ValueError(f"tap {tap} took one rise for two laps")
@@ -291,6 +314,41 @@ def gate_margins(edges, gate_rises, tree_rises, tree_falls):
         after_fall.append(gate - fall)
         before_rise.append(rise[0] - gate)
     return np.array(after_fall), np.array(before_rise)
+
+
+def gate_dips(time, values, edges, level, begin, after, end=np.inf):
+    """Return (lowest, when) of each dip of an edge gate output that holds no edge.
+
+    A dip is a stretch where values lie under level. It holds an edge when one of edges lies
+    between its start and after seconds past its end; the merged edge rises while the edge
+    gate output is low and the toggle ends the pulse. Only dips that start between begin and
+    end are judged: the bench sets end after its last checked edge, since the next edge's
+    dip can start before the run stops while the edge itself comes after it. lowest is the
+    dip's lowest sample and when its time.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError(f"time and values must be 1-D of one length, got {time.shape} and {values.shape}")
+    low = values < level
+    change = np.flatnonzero(np.diff(low.astype(np.int8)))
+    starts = list(change[~low[change]] + 1)
+    ends = list(change[low[change]] + 1)
+    if low[0]:
+        starts.insert(0, 0)
+    if low[-1]:
+        ends.append(time.size)
+    dips = []
+    for first, last in zip(starts, ends):
+        if not begin <= time[first] <= end:
+            continue
+        stop = time[last - 1] + after
+        if np.any((edges >= time[first]) & (edges <= stop)):
+            continue
+        deepest = first + int(np.argmin(values[first:last]))
+        dips.append((float(values[deepest]), float(time[deepest])))
+    return dips
 
 
 def match_times(measured, expected, tolerance):

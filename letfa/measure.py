@@ -308,3 +308,22 @@ def edge_latency(outputs, references):
     if not delays:
         raise ValueError("no output edge follows a reference edge")
     return float(np.mean(delays))
+
+
+def charge_before_edges(time, current, edges, lead):
+    """Return the mean charge that current carries in the lead time before each edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be 1-D arrays of one length, at least 2")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise ValueError("current not finite or time not strictly increasing")
+    lead = _positive(lead, "lead")
+    edges = _edges(edges, "edges", 1)
+    if edges[0] - lead < time[0] or edges[-1] > time[-1]:
+        raise ValueError("a lead window lies outside the waveform")
+    charges = []
+    for edge in edges:
+        grid = np.concatenate(([edge - lead], time[(time > edge - lead) & (time < edge)], [edge]))
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+    return float(np.mean(charges))

@@ -14,6 +14,13 @@ STEP_MODULUS = 32768
 START_DELAY = 3
 # run rises this many half reference cycles after the sample
 RUN_HALF_CYCLES = 5
+
+# Least lead from run to the first B target, in sixteenths of a tap: the start pulse ends up to
+# 55 taps after run and the adder takes 16 more. Each second sub-path's first gate flop clock,
+# 7 taps before B's second target, must also come 62 taps after the start pulse (the walks'
+# longest match and tree loop at slow, 3.56 ns, plus 25%, at 71 ps a tap).
+LEAD_LOW = 72 * 16
+SECOND_LEAD_LOW = 125 * 16
 KP = 67 * 2.0**-12
 KI = 2.0**-12
 LOCK_TOLERANCE = 2.0
@@ -32,8 +39,8 @@ LOSS_WINDOW = 128
 LOSS_SAMPLES = 4
 RESIDUE_LOW = -1024
 RESIDUE_HIGH = 1279
-BASE_UP = 511
-BASE_DOWN = -256
+BASE_UP = 767
+BASE_DOWN = -512
 
 
 def _check_finite(value, name, low=None, high=None):
@@ -58,9 +65,26 @@ def quarter(word):
     return (word + 1) >> 1
 
 
+def start_periods(cfg_n, word):
+    """Output periods k that the first B target comes before N/2 + CN after run.
+
+    The sequencer takes the shortest lead N/2 + CN - 2k CN, k from 1 down to -2, that leaves
+    the start pulse, the adder and the second sub-paths their time, so the quadrature paths'
+    first targets stay inside one turn of the target registers. Whole output periods keep the
+    phase against the reference.
+    """
+    base = FRACTION // 2 * cfg_n + word
+    for periods in (1, 0, -1):
+        lead = base - 2 * periods * word
+        if lead >= LEAD_LOW and lead + 2 * word >= SECOND_LEAD_LOW:
+            return periods
+    return -2
+
+
 def start_lead(cfg_n, word):
-    """Taps from the ring position at run to the first B target: N/2 + CN."""
-    return (START_DELAY - RUN_HALF_CYCLES / 2) * cfg_n + word / FRACTION
+    """Taps from the ring position at run to the first B target: N/2 + CN less k periods."""
+    periods = start_periods(cfg_n, word)
+    return (START_DELAY - RUN_HALF_CYCLES / 2) * cfg_n + (1 - 2 * periods) * word / FRACTION
 
 
 def word_bounds(taps_per_reference):
@@ -169,7 +193,7 @@ class Loop:
 
     def __init__(self, taps_per_cycle, preset, cfg_n, start_position=0.0, edge_delay=3.0,
                  update_edges=2, tdc=None, enhanced=False, drift_gain=DRIFT_GAIN,
-                 drift_shift=DRIFT_SHIFT):
+                 drift_shift=DRIFT_SHIFT, lock_start=False):
         self.ring = Ring(taps_per_cycle, start_position)
         self.preset = int(preset)
         self.cfg_n = int(cfg_n)
@@ -183,7 +207,8 @@ class Loop:
             raise ValueError(f"update_edges {update_edges} out of range 1 to 4")
         self.low, self.high = word_bounds(self.cfg_n)
         self.tdc = tdc or tdc_sample
-        self.enhanced = bool(enhanced)
+        self.lock_start = bool(lock_start)
+        self.enhanced = bool(enhanced) or self.lock_start
         self.drift_gain = int(drift_gain)
         self.drift_shift = int(drift_shift)
         if not 0 <= self.drift_gain < 2**19 or not 0 <= self.drift_shift < 20:
@@ -193,9 +218,10 @@ class Loop:
     def start(self):
         sample = self.tdc(self.ring.rising[0])
 
-        # first B target CN after a reference edge
+        # first B target CN after a reference edge, less whole output periods
+        periods = start_periods(self.cfg_n, self.preset)
         self.first_position = (8 * sample + FRACTION * START_DELAY * self.cfg_n
-                               + self.preset) % POSITION_MODULUS
+                               + (1 - 2 * periods) * self.preset) % POSITION_MODULUS
         target_b = self.first_position % TARGET_MODULUS
         h = quarter(self.preset)
         targets = {"b": target_b, "a": target_b + self.preset, "qb": target_b + h,
@@ -242,6 +268,13 @@ class Loop:
         self.out = {name: 2 * self.preset for name in ("b", "a", "qb", "qa")}
         self.retimed = dict(self.out)
 
+        # the preset start loads the lock state, so the rule and the drift act from the first
+        # update
+        self.base = self.preset
+        self.locked = self.rule_on = self.lock_start
+        self.good_count = LOCK_SAMPLES if self.lock_start else 0
+        self.large_count = 0
+
     def filter(self):
         """Phase error, PI filter and clamp for the sample taken two edges ago.
 
@@ -284,13 +317,16 @@ class Loop:
         if self.locked and self.enhanced:
             self.drift = min(max(self.drift + phase, -DRIFT_LIMIT), DRIFT_LIMIT - 1)
 
-        # base from the integral until the rule is on, then a code toward the residue
+        # Base from the integral until the rule is on. Then a code toward the residue while the
+        # control's new code stays in the window (base and the code above), and at once to that
+        # code where it leaves the window.
         if not self.rule_on:
             self.base = (self.integral >> 12) & 0x7FF
-        elif self.residue > BASE_UP:
-            self.base = (self.base + 1) & 0x7FF
-        elif self.residue < BASE_DOWN:
-            self.base = (self.base - 1) & 0x7FF
+        else:
+            code = self.control >> 8
+            stepped = self.base + (self.residue > BASE_UP) - (self.residue < BASE_DOWN)
+            kept = stepped if stepped <= code <= stepped + 1 else self.base
+            self.base = min(max(kept, code - 1), code) & 0x7FF
         self.rule_on = self.enhanced and self.locked
         self.locked = locked
 
@@ -415,17 +451,18 @@ def ring_cycles(taps, cycles, drift=0.0, step=0.0, step_cycle=None):
 
 def simulate(taps, cycles=200, preset=None, cfg_n=None, start_position=0.0, drift=0.0,
              step=0.0, step_cycle=None, edge_delay=3.0, update_edges=2, tdc=None,
-             enhanced=False):
+             enhanced=False, lock_start=False):
     """Run the closed loop for a ring of N taps per reference cycle; returns a LoopRun.
 
-    enhanced runs the product's mode, with the drift integrator and the word rule."""
+    enhanced runs the product's mode, with the drift integrator and the word rule; lock_start
+    is the preset start, which runs the product's mode from the lock state."""
     per_cycle = ring_cycles(taps, cycles + 2, drift, step, step_cycle)
     if cfg_n is None:
         cfg_n = int(round(taps))
     if preset is None:
         preset = int(round(FRACTION * taps / 6))
     loop = Loop(per_cycle, preset, cfg_n, start_position, edge_delay, update_edges, tdc,
-                enhanced)
+                enhanced, lock_start=lock_start)
     return loop.run(4 * cycles)
 
 

@@ -376,3 +376,12 @@ def period_histogram(periods, spread=2.0):
         raise ValueError("physical periods must be whole taps")
     values, counts = np.unique(np.round(periods).astype(int), return_counts=True)
     return dict(zip(values.tolist(), counts.tolist())), bool(np.ptp(periods) >= spread)
+
+
+def wide_windows(periods, window=32, spread=2.0):
+    """Number of runs of window consecutive periods that span spread taps or more."""
+    periods = _finite(periods, "periods")
+    if periods.size < window:
+        raise ValueError(f"need at least {window} periods, got {periods.size}")
+    runs = np.lib.stride_tricks.sliding_window_view(periods, window)
+    return int(np.count_nonzero(np.ptp(runs, axis=1) >= spread))

@@ -68,7 +68,10 @@ def _read(path):
 
 
 def _write(path, state):
-    path.write_text(json.dumps(state))
+    # a whole file at every moment: a reader outside the gate never sees a half-written ledger
+    part = path.with_name(path.name + f".{os.getpid()}.part")
+    part.write_text(json.dumps(state))
+    os.replace(part, path)
 
 
 @contextlib.contextmanager

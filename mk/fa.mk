@@ -33,8 +33,11 @@ FA_PERIODS ?= 16
 FA_START ?=
 FA_RECORD ?= fa_$(FA_CASE)_subpaths_$(FA_CORNER)$(if $(FA_START),_$(FA_START))$(if $(filter-out 0,$(FA_NODE_LOAD)),_load$(FA_NODE_LOAD)f)$(if $(filter-out 16,$(FA_PERIODS)),_$(FA_PERIODS)periods)
 # FA_REUSE=1 analyses the tables of the run in build/fa/$(FA_WORK) again without simulating.
+# FA_FRAME_FROM names an earlier run folder whose frame table is taken when its frame deck and
+# netlist are the same.
 FA_WORK ?= $(FA_RECORD)
 FA_REUSE ?=
+FA_FRAME_FROM ?=
 
 .PHONY: fa-walk-margins
 fa-walk-margins: netlists header build/header_$(FA_CORNER).spice
@@ -44,7 +47,9 @@ fa-walk-margins: netlists header build/header_$(FA_CORNER).spice
 		$(FA_CORNER) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice tools benches letfa || echo ' with local changes')" \
 		> $$record; \
 	mkdir -p build/fa; \
-	{ LETFA_WORK=build/fa/$(FA_WORK) /usr/bin/time -v -o build/fa/$$name.time \
+	$(if $(FA_FRAME_FROM),echo "Frame from: $(FA_FRAME_FROM)" | tee -a $$record;) \
+	{ LETFA_WORK=build/fa/$(FA_WORK) $(if $(FA_FRAME_FROM),LETFA_FRAME_FROM=$(FA_FRAME_FROM)) \
+		/usr/bin/time -v -o build/fa/$$name.time \
 		$$command 2>&1; echo $$? > build/fa/$$name.status; } | tee -a $$record; \
 	grep -E 'User time|Maximum resident' build/fa/$$name.time | tee -a $$record; \
 	status=$$(cat build/fa/$$name.status); \

@@ -15,7 +15,8 @@ LOGIC_CASES := \
 	slow_half_word:117.0391:800.6173:2.21:312:117:0:0 \
 	fast:294.4123:3001.1187:4.63:785:294:0:0 \
 	edge_high:339.6071:2500.0833:3.37:906:340:0:0 \
-	edge_low:100.3307:700.4471:3.37:267:100:0:0
+	edge_low:100.3307:700.4471:3.37:267:100:0:0 \
+	edge_low_word:100.3307:700.4471:3.37:230:100:0:0
 
 .PHONY: logic-test logic-lint logic-bench logic-reset logic-cosim logic-cosim-smoke logic-record
 

@@ -33,8 +33,20 @@ MODEL_SWEEP_SUFFIX ?=
 MODEL_SWEEP_RECORD = runs/model_sweep_n$(MODEL_SWEEP_SUFFIX)
 
 model-sweep:
-	@{ echo "command: make model-sweep MODEL_SWEEP_OPTIONS=$(MODEL_SWEEP_OPTIONS) MODEL_SWEEP_SUFFIX=$(MODEL_SWEEP_SUFFIX)"; \
+	@{ echo "command: make model-sweep MODEL_SWEEP_OPTIONS=\"$(MODEL_SWEEP_OPTIONS)\" MODEL_SWEEP_SUFFIX=$(MODEL_SWEEP_SUFFIX)"; \
 		date -u; echo "corner: none, bit-true model"; echo "commit: $$(git rev-parse --short HEAD)"; \
 		echo "source: model"; $(PYTHON) tools/sweep_n.py $(MODEL_SWEEP_OPTIONS); } > $(MODEL_SWEEP_RECORD).tmp
 	@mv $(MODEL_SWEEP_RECORD).tmp $(MODEL_SWEEP_RECORD).txt
-	@tail -4 $(MODEL_SWEEP_RECORD).txt
+	@tail -5 $(MODEL_SWEEP_RECORD).txt
+
+# The period in each reference cycle around a 2% reference step, PI loop and product's mode
+# (preset start), at the taps and preset word of the transistor deck at tt (runs/lock_tt_*).
+MODEL_STEP_OPTIONS ?= --taps 176.481 --preset 471 --cfg-n 176
+MODEL_STEP_SUFFIX ?= _tt
+
+model-step:
+	@{ echo "command: make model-step MODEL_STEP_OPTIONS=\"$(MODEL_STEP_OPTIONS)\" MODEL_STEP_SUFFIX=$(MODEL_STEP_SUFFIX)"; \
+		date -u; echo "corner: none, bit-true model"; echo "commit: $$(git rev-parse --short HEAD)"; \
+		echo "source: model"; $(PYTHON) tools/step_model.py $(MODEL_STEP_OPTIONS); } > runs/model_step$(MODEL_STEP_SUFFIX).tmp
+	@mv runs/model_step$(MODEL_STEP_SUFFIX).tmp runs/model_step$(MODEL_STEP_SUFFIX).txt
+	@tail -3 runs/model_step$(MODEL_STEP_SUFFIX).txt

@@ -29,8 +29,7 @@ module letfa_logic (
   output logic        enhanced_on
 );
 
-  logic [31:0] hold_code;
-  logic [5:0]  hold_lap0, hold_lap16;
+  logic [11:0] hold_position;
   logic [10:0] start_word, preset_word;
   logic [8:0]  start_n;
   logic [14:0] first_position;
@@ -44,10 +43,10 @@ module letfa_logic (
   // reference domain
   letfa_sequencer sequencer (
     .ref_int, .rst_n, .start, .calibrate, .preset_lock, .cfg_word, .cfg_n, .code, .lap0,
-    .lap16, .preset_word, .preset_enable, .restart_request, .loop_locked, .hold_code,
-    .hold_lap0, .hold_lap16, .start_word, .start_n, .first_position, .start_b, .start_a,
-    .start_qb, .start_qa, .run, .ldclk, .pd, .ref_rst_n, .locked, .lost, .preset_refused,
-    .lock_start, .error, .cause, .state, .measured_sum
+    .lap16, .preset_word, .preset_enable, .restart_request, .loop_locked, .hold_position,
+    .start_word, .start_n, .first_position, .start_b, .start_a, .start_qb, .start_qa, .run,
+    .ldclk, .pd, .ref_rst_n, .locked, .lost, .preset_refused, .lock_start, .error, .cause,
+    .state, .measured_sum
   );
 
   letfa_registers registers (
@@ -59,10 +58,9 @@ module letfa_logic (
   // Output domain. The drift integrator and the word rule run after a calibrating start or a
   // preset start. The plain start from the pins keeps the bit-true model's PI loop.
   letfa_loop loop (
-    .clk_core, .run, .ref_int, .enhanced(calibrate || lock_start), .lock_start, .hold_code,
-    .hold_lap0, .hold_lap16, .start_word, .start_n, .first_position, .start_b, .start_a,
-    .start_qb, .start_qa, .inc_b, .inc_a, .inc_qb, .inc_qa, .loop_locked, .restart_request,
-    .enhanced_on
+    .clk_core, .run, .ref_int, .enhanced(calibrate || lock_start), .lock_start, .hold_position,
+    .start_word, .start_n, .first_position, .start_b, .start_a, .start_qb, .start_qa, .inc_b,
+    .inc_a, .inc_qb, .inc_qa, .loop_locked, .restart_request, .enhanced_on
   );
 
 endmodule

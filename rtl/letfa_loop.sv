@@ -7,9 +7,7 @@ module letfa_loop (
   input  logic        ref_int,
   input  logic        enhanced,
   input  logic        lock_start,
-  input  logic [31:0] hold_code,
-  input  logic [5:0]  hold_lap0,
-  input  logic [5:0]  hold_lap16,
+  input  logic [11:0] hold_position,
   input  logic [10:0] start_word,
   input  logic [8:0]  start_n,
   input  logic [14:0] first_position,
@@ -68,8 +66,6 @@ module letfa_loop (
   assign first = ~started;
   assign update = sample_delay[1];
 
-  logic [31:0] sample_code;
-  logic [5:0]  sample_lap0, sample_lap16;
   logic [14:0] period_sum, sample_sum, position_previous;
   logic [10:0] wrap_word;
   logic signed [12:0] phase;
@@ -91,9 +87,6 @@ module letfa_loop (
   logic [14:0] sample_position, position_step;
   logic signed [16:0] phase_raw, phase_wrapped, period, half_period, phase_size;
   logic [11:0] sampled_position;
-  letfa_tdc_decode sample_decode (
-    .code(sample_code), .gray0(sample_lap0), .gray16(sample_lap16), .position(sampled_position)
-  );
   assign sample_position = {sampled_position, 3'b000};
   assign position_step = sample_position - position_previous - sample_sum;
   assign phase_raw = 17'(signed'(phase)) + 17'(signed'(position_step));
@@ -157,10 +150,24 @@ module letfa_loop (
   assign unlocked_next = locked ? 10'd0 : unlocked_count + 10'(unlocked_count != 10'(TIMEOUT));
   assign locked_next = locked ? !(beyond_loss && large_count == 3'(LOSS_SAMPLES - 1))
                               : in_window && good_count == 6'(LOCK_SAMPLES - 1);
-  logic        base_up, base_down;
-  assign base_up = residue > 12'sd511;
-  assign base_down = residue < -12'sd256;
-  assign base_next = rule_on ? base + {{10{base_down}}, base_up || base_down} : integral[22:12];
+  // Under the word rule the base moves a code toward the residue once it holds back two codes
+  // (the residue runs from 0 to 1 code when nothing is held back, so above 3 or below -2),
+  // while the control's new code stays in the window (base and the code above), and at once to
+  // that code where it leaves the window, so that the rule follows the loop's correction
+  // without a lag (word-rule attempts 2 and 3, doc/logic.rst).
+  logic        base_up, base_down, stepped_holds;
+  logic [10:0] control_code, base_stepped, base_kept;
+  assign base_up = residue > 12'sd767;
+  assign base_down = residue < -12'sd512;
+  assign control_code = control_next[18:8];
+  assign base_stepped = base + {{10{base_down}}, base_up || base_down};
+  assign stepped_holds = control_code >= base_stepped && control_code <= base_stepped + 11'd1;
+  assign base_kept = stepped_holds ? base_stepped : base;
+  always_comb
+    if (!rule_on) base_next = integral[22:12];
+    else if (control_code < base_kept) base_next = control_code;
+    else if (control_code > base_kept + 11'd1) base_next = control_code - 11'd1;
+    else base_next = base_kept;
 
   // Sigma-delta to the applied word. In lock the word rule keeps the word on base and the
   // code above it, and the residue carries what the rule held back, up to four codes. This
@@ -208,9 +215,7 @@ module letfa_loop (
       ckr_sync <= 3'b000;
       sample_delay <= 2'b00;
       update_history <= '0;
-      sample_code <= '0;
-      sample_lap0 <= '0;
-      sample_lap16 <= '0;
+      sampled_position <= '0;
       period_sum <= '0;
       sample_sum <= '0;
       position_previous <= '0;
@@ -242,8 +247,10 @@ module letfa_loop (
       // Load the state that the first period leaves, because no clk_core edge comes
       // before run to load it. Starting the previous position 5*CN behind the first target
       // puts lock where ref_int rises halfway through a clk_core period, away from the
-      // synchroniser's window. The first target lies CN after a reference edge, so the first
-      // sample reads zero, or exactly one period off, which the wrap removes.
+      // synchroniser's window. The first target lies CN after a reference edge less whole
+      // output periods, and the period sum counts the periods from there, so the first sample
+      // reads zero, the preset's rounding when it takes the next reference edge, or exactly
+      // one period off, which the wrap removes.
       if (first) begin
         started <= 1'b1;
         period_sum <= {3'd0, start_word, 1'b0};
@@ -272,14 +279,12 @@ module letfa_loop (
         restart_request <= 1'b0;
       end else begin
 
-        // Take the held TDC word and the period count at the edge after ckr rises. That edge
-        // comes two to three clk_core periods after the ref_int rise, so the hold register,
+        // Take the held TDC position and the period count at the edge after ckr rises. That
+        // edge comes two to three clk_core periods after the ref_int rise, so the hold register,
         // which changes on the falling edge, has been still for at least half a period and
         // stays still for one and a half more.
         if (sample_now) begin
-          sample_code <= hold_code;
-          sample_lap0 <= hold_lap0;
-          sample_lap16 <= hold_lap16;
+          sampled_position <= hold_position;
           sample_sum <= period_sum;
           wrap_word <= word_now;
           period_sum <= {3'd0, word_now, 1'b0};
@@ -303,9 +308,8 @@ module letfa_loop (
           locked <= locked_next;
           rule_on <= enhanced && locked;
 
-          // Start the base at the integral's code, then move it a code toward the control
-          // whenever the residue holds back more than a code, so that the window follows a
-          // drift.
+          // Start the base at the integral's code, then let the window follow the control
+          // (base_next above).
           base <= base_next;
 
           // ask for a restart on a clamp or after the time-out

@@ -16,9 +16,7 @@ module letfa_sequencer (
   input  logic        preset_enable,
   input  logic        restart_request,
   input  logic        loop_locked,
-  output logic [31:0] hold_code,
-  output logic [5:0]  hold_lap0,
-  output logic [5:0]  hold_lap16,
+  output logic [11:0] hold_position,
   output logic [10:0] start_word,
   output logic [8:0]  start_n,
   output logic [14:0] first_position,
@@ -40,8 +38,16 @@ module letfa_sequencer (
   output logic [13:0] measured_sum
 );
 
-  // Reference cycles from the sampling edge to the edge that the first B target follows by CN
+  // Reference cycles from the sampling edge to the edge that the first B target follows by CN,
+  // less whole output periods
   localparam int START_DELAY = 3;
+
+  // Least lead from run to the first B target, in sixteenths of a tap: the start pulse ends up
+  // to 55 taps after run and the adder takes 16 more. B's second target must also lie 125 taps
+  // after run, so that each second sub-path's first gate flop comes 62 taps after the start
+  // pulse, the longest match and tree loop of the walks at slow plus 25%.
+  localparam logic [14:0] LEAD_LOW = 15'd1152;
+  localparam logic [14:0] SECOND_LEAD_LOW = 15'd2000;
   localparam int WAIT_CYCLES = 8;
   localparam int OFF_CYCLES = 4;
 
@@ -65,19 +71,6 @@ module letfa_sequencer (
     else ref_reset_sync <= {ref_reset_sync[0], 1'b1};
   assign ref_rst_n = ref_reset_sync[1];
 
-  // Hold the TDC word from the falling edge, half a reference cycle after the StrongARM
-  // decisions settle, so the output domain never loads a changing word.
-  always_ff @(negedge ref_int or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      hold_code <= '0;
-      hold_lap0 <= '0;
-      hold_lap16 <= '0;
-    end else begin
-      hold_code <= code;
-      hold_lap0 <= lap0;
-      hold_lap16 <= lap16;
-    end
-
   // Synchronise start. Its flops take the raw reset, so that start settles while the reset
   // synchroniser does and the sequence can leave IDLE on the first edge after reset.
   logic [1:0] start_sync;
@@ -97,12 +90,6 @@ module letfa_sequencer (
     end
   assign locked = locked_sync[1];
 
-  // decode the held sample
-  logic [11:0] hold_position;
-  letfa_tdc_decode hold_decode (
-    .code(hold_code), .gray0(hold_lap0), .gray16(hold_lap16), .position(hold_position)
-  );
-
   // A single wavefront leaves at most one change along the interleaved thermometer. A ring in
   // a higher mode leaves two or more in nearly every sample.
   function automatic logic clean_code(input logic [31:0] word);
@@ -116,6 +103,28 @@ module letfa_sequencer (
     for (int m = 1; m < 32; m++) changes = changes + int'(bits[m] != bits[m-1]);
     return changes <= 1;
   endfunction
+
+  // Decode the TDC word and hold it from the falling edge, half a reference cycle after the
+  // StrongARM decisions settle, so the output domain never loads a changing word. Both domains
+  // take the held position, which leaves one decoder and 12 bits to carry across. The decoder
+  // must therefore settle within that half cycle of the decisions.
+  logic [11:0] code_position;
+  logic [5:0]  hold_lap0;
+  logic        hold_clean;
+  letfa_tdc_decode code_decode (
+    .code, .gray0(lap0), .gray16(lap16), .position(code_position)
+  );
+
+  always_ff @(negedge ref_int or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      hold_position <= '0;
+      hold_lap0 <= '0;
+      hold_clean <= 1'b0;
+    end else begin
+      hold_position <= code_position;
+      hold_lap0 <= lap0;
+      hold_clean <= clean_code(code);
+    end
 
   // clamp of the applied word for N, in sixteenths of a tap
   function automatic logic [10:0] word_low(input logic [8:0] n);
@@ -146,7 +155,7 @@ module letfa_sequencer (
   assign sixth_product = {14'd0, sum_next} * 28'd2731 + 28'd8192;
   assign sixth = sixth_product[24:14];
   assign moving_next = moving && hold_lap0 != previous_lap;
-  assign clean_next = clean && clean_code(hold_code);
+  assign clean_next = clean && hold_clean;
   assign preset_fits = preset_word >= word_low(n_next) && preset_word <= word_high(n_next);
   assign pins_fit = cfg_word >= word_low(cfg_n) && cfg_word <= word_high(cfg_n);
 
@@ -154,13 +163,32 @@ module letfa_sequencer (
   assign start_word = calibrate ? measured_word : cfg_word;
   assign start_n = calibrate ? measured_n : cfg_n;
 
+  // Take the shortest lead N/2 + CN - 2k CN after run, k from 1 down to -2, that leaves the
+  // start pulse, the adder and the second sub-paths their time. The quadrature paths' first
+  // targets then stay inside one turn of the target registers, and whole output periods keep
+  // the phase against the reference.
+  logic [14:0] word_once, word_twice, lead_base, lead_offset;
+  assign word_once = 15'(start_word);
+  assign word_twice = {3'd0, start_word, 1'b0};
+  assign lead_base = {3'd0, start_n, 3'd0} + word_once;
+  always_comb
+    if (lead_base >= LEAD_LOW + word_twice && lead_base >= SECOND_LEAD_LOW)
+      lead_offset = -word_once;
+    else if (lead_base >= LEAD_LOW && lead_base + word_twice >= SECOND_LEAD_LOW)
+      lead_offset = word_once;
+    else if (lead_base + word_twice >= LEAD_LOW
+             && lead_base + (word_twice << 1) >= SECOND_LEAD_LOW)
+      lead_offset = word_once + word_twice;
+    else
+      lead_offset = word_once + (word_twice << 1);
+
   // first targets from the sampled position
   logic [14:0] start_sample, start_position;
   logic [11:0] target_b, target_a, target_qb, target_qa;
   logic [10:0] preset_quarter;
   letfa_quarter start_quarter (.word(start_word), .offset(preset_quarter));
   assign start_sample = {hold_position, 3'b000};
-  assign start_position = start_sample + 15'(16 * START_DELAY * start_n) + 15'(start_word);
+  assign start_position = start_sample + 15'(16 * START_DELAY * start_n) + lead_offset;
   assign target_b = start_position[11:0];
   assign target_a = target_b + {1'b0, start_word};
   assign target_qb = target_b + {1'b0, preset_quarter};
@@ -168,7 +196,8 @@ module letfa_sequencer (
 
   // Start sequence, one step a reference cycle. The ring is released on the falling edge before
   // the sampling edge, the targets and then the words load on the next two rising edges, and
-  // run rises on the falling edge after that, 4*CN before the first B target at the lock point.
+  // run rises on the falling edge after that, half a reference cycle and the lead above before
+  // the reference edge that the first B target follows.
   // From the pins the sequence goes straight to the sample. A calibrating start first waits
   // for the ring, checks it and measures N.
   typedef enum logic [3:0] {
@@ -241,7 +270,7 @@ module letfa_sequencer (
           if (count == 4'd0) begin
             measured_sum <= '0;
             moving <= 1'b1;
-            clean <= clean_code(hold_code);
+            clean <= hold_clean;
           end else begin
             measured_sum <= sum_next;
             moving <= moving_next;

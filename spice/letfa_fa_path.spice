@@ -230,10 +230,15 @@ xholdgate sclk fresh vss vss vdd vdd holdn sky130_fd_sc_hd__nand2_1
 xrelease holdn armed vss vss vdd vdd release sky130_fd_sc_hd__and2_1
 xclear release vss vss vdd vdd gateclear sky130_fd_sc_hd__buf_2 $ eight reset inputs
 
-* open the edge gate
+* open the edge gate, and close it at the sub-path's own steered clock
+* The hold clears the gate flops 0.65 to 0.90 ns after the steered clock at slow. On a
+* falling path at CN 15 the other path's edge returns the enable before that, and a
+* tree that reselects into a high tap fired a runt. The steered clock on B1 closes the
+* gate one gate delay after it; it falls again only with the other path's edge, CN
+* later, when the flops have long been cleared.
 xgatelow g0 g1 g2 g3 vss vss vdd vdd gatel sky130_fd_sc_hd__nor4_1
 xgatehigh g4 g5 g6 g7 vss vss vdd vdd gateh sky130_fd_sc_hd__nor4_1
-xgateany gatel gateh vss vss vdd vdd gate sky130_fd_sc_hd__nand2_1 $ edge gate input and the arming buffer
+xgateany gatel gateh sclk vss vss vdd vdd gate sky130_fd_sc_hd__a21oi_1 $ edge gate input and the arming buffer
 * The gate flops' clock and2 delays the opening by about as much as the and2 of the gate
 * with itself that it replaced, which centred the gate in the low half that the tree
 * output shows.

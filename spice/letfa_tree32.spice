@@ -43,6 +43,22 @@ xrow3 clock rownext3 vss vss vdd vdd row3 sky130_fd_sc_hd__dfxtp_1 $ eight NAND3
 .ends
 
 
+* NAND3 as the kit cell nand3_1, pins in its order, with narrower tap transistors
+* While the row and column are high, the tap NMOS's drain sits near the supply before
+* the tap rises and is pulled down during the edge, so the selected gate draws more charge
+* from its tap. A narrow tap NMOS draws less and pulls the drain down later, after the tap
+* has crossed mid-supply. As the tap falls, the selected gate's low output likewise
+* changes the tap PMOS's charge, which a narrower PMOS reduces.
+.subckt letfa_tapnand3 A B C VGND VNB VPB VPWR Y
+xpa VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ as the kit cell
+xpb Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ as the kit cell
+xpc VPWR C Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15 $ narrower than the kit cell, less select-dependent charge as the tap falls
+xna a_193_47# A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 $ as the kit cell
+xnb a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 $ as the kit cell
+xnc VGND C a_109_47# VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ smallest width, least select-dependent charge on the tap
+.ends
+
+
 .subckt letfa_tree32 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
 + tap30 tap31 s0 s1 s2 s3 s4 row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 out vdd
@@ -51,40 +67,39 @@ xrow3 clock rownext3 vss vss vdd vdd row3 sky130_fd_sc_hd__dfxtp_1 $ eight NAND3
 * gate the taps
 * Input k takes tap k + 16, so the inversion puts its edges at tap k. Every tap sees one
 * NAND3 pin whatever is selected, and only the selected input switches. The tap goes on C,
-* whose source is always at ground, so its pin load hardly depends on the row and column.
-* On A, next to the output, the selected pin loaded its tap visibly more than the others.
-xgate0 row0 col0 tap16 vss vss vdd vdd in0 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate1 row0 col1 tap17 vss vss vdd vdd in1 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate2 row0 col2 tap18 vss vss vdd vdd in2 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate3 row0 col3 tap19 vss vss vdd vdd in3 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate4 row0 col4 tap20 vss vss vdd vdd in4 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate5 row0 col5 tap21 vss vss vdd vdd in5 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate6 row0 col6 tap22 vss vss vdd vdd in6 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate7 row0 col7 tap23 vss vss vdd vdd in7 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate8 row1 col0 tap24 vss vss vdd vdd in8 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate9 row1 col1 tap25 vss vss vdd vdd in9 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate10 row1 col2 tap26 vss vss vdd vdd in10 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate11 row1 col3 tap27 vss vss vdd vdd in11 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate12 row1 col4 tap28 vss vss vdd vdd in12 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate13 row1 col5 tap29 vss vss vdd vdd in13 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate14 row1 col6 tap30 vss vss vdd vdd in14 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate15 row1 col7 tap31 vss vss vdd vdd in15 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate16 row2 col0 tap0 vss vss vdd vdd in16 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate17 row2 col1 tap1 vss vss vdd vdd in17 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate18 row2 col2 tap2 vss vss vdd vdd in18 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate19 row2 col3 tap3 vss vss vdd vdd in19 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate20 row2 col4 tap4 vss vss vdd vdd in20 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate21 row2 col5 tap5 vss vss vdd vdd in21 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate22 row2 col6 tap6 vss vss vdd vdd in22 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate23 row2 col7 tap7 vss vss vdd vdd in23 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate24 row3 col0 tap8 vss vss vdd vdd in24 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate25 row3 col1 tap9 vss vss vdd vdd in25 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate26 row3 col2 tap10 vss vss vdd vdd in26 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate27 row3 col3 tap11 vss vss vdd vdd in27 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate28 row3 col4 tap12 vss vss vdd vdd in28 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate29 row3 col5 tap13 vss vss vdd vdd in29 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate30 row3 col6 tap14 vss vss vdd vdd in30 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
-xgate31 row3 col7 tap15 vss vss vdd vdd in31 sky130_fd_sc_hd__nand3_1 $ smallest NAND3, lightest tap pin
+* next to ground. On A or B the selected pin loaded its tap visibly more than the others.
+xgate0 row0 col0 tap16 vss vss vdd vdd in0 letfa_tapnand3
+xgate1 row0 col1 tap17 vss vss vdd vdd in1 letfa_tapnand3
+xgate2 row0 col2 tap18 vss vss vdd vdd in2 letfa_tapnand3
+xgate3 row0 col3 tap19 vss vss vdd vdd in3 letfa_tapnand3
+xgate4 row0 col4 tap20 vss vss vdd vdd in4 letfa_tapnand3
+xgate5 row0 col5 tap21 vss vss vdd vdd in5 letfa_tapnand3
+xgate6 row0 col6 tap22 vss vss vdd vdd in6 letfa_tapnand3
+xgate7 row0 col7 tap23 vss vss vdd vdd in7 letfa_tapnand3
+xgate8 row1 col0 tap24 vss vss vdd vdd in8 letfa_tapnand3
+xgate9 row1 col1 tap25 vss vss vdd vdd in9 letfa_tapnand3
+xgate10 row1 col2 tap26 vss vss vdd vdd in10 letfa_tapnand3
+xgate11 row1 col3 tap27 vss vss vdd vdd in11 letfa_tapnand3
+xgate12 row1 col4 tap28 vss vss vdd vdd in12 letfa_tapnand3
+xgate13 row1 col5 tap29 vss vss vdd vdd in13 letfa_tapnand3
+xgate14 row1 col6 tap30 vss vss vdd vdd in14 letfa_tapnand3
+xgate15 row1 col7 tap31 vss vss vdd vdd in15 letfa_tapnand3
+xgate16 row2 col0 tap0 vss vss vdd vdd in16 letfa_tapnand3
+xgate17 row2 col1 tap1 vss vss vdd vdd in17 letfa_tapnand3
+xgate18 row2 col2 tap2 vss vss vdd vdd in18 letfa_tapnand3
+xgate19 row2 col3 tap3 vss vss vdd vdd in19 letfa_tapnand3
+xgate20 row2 col4 tap4 vss vss vdd vdd in20 letfa_tapnand3
+xgate21 row2 col5 tap5 vss vss vdd vdd in21 letfa_tapnand3
+xgate22 row2 col6 tap6 vss vss vdd vdd in22 letfa_tapnand3
+xgate23 row2 col7 tap7 vss vss vdd vdd in23 letfa_tapnand3
+xgate24 row3 col0 tap8 vss vss vdd vdd in24 letfa_tapnand3
+xgate25 row3 col1 tap9 vss vss vdd vdd in25 letfa_tapnand3
+xgate26 row3 col2 tap10 vss vss vdd vdd in26 letfa_tapnand3
+xgate27 row3 col3 tap11 vss vss vdd vdd in27 letfa_tapnand3
+xgate28 row3 col4 tap12 vss vss vdd vdd in28 letfa_tapnand3
+xgate29 row3 col5 tap13 vss vss vdd vdd in29 letfa_tapnand3
+xgate30 row3 col6 tap14 vss vss vdd vdd in30 letfa_tapnand3
+xgate31 row3 col7 tap15 vss vss vdd vdd in31 letfa_tapnand3
 
 * estimated wire loads of the predecode lines
 cwire_row0 row0 vss 4f

@@ -291,3 +291,61 @@ def test_group_clocks_must_fall_inside_the_hold():
     assert [round(m, 6) for m, _ in found] == [5.0]
     found = dco.group_clock_margins(np.array([5.0]) * DELTA, laps, [], releases, False, 0.0, 60 * DELTA, DELTA)
     assert [round(m, 6) for m, _ in found] == [-5.0]
+
+
+def test_split_checkable_keeps_edges_on_the_measured_ring_and_names_the_others():
+    def edge(path, index, position):
+        return fa.Edge(path, index, 0, position, 1e-9 + (position - 96) * DELTA)
+
+    predicted = {"b": [edge("b", n, 110 + 30 * n) for n in range(3)],
+                 "qa": [edge("qa", n, 125 + 30 * n) for n in range(3)]}
+    # ring measured from 96 to 175, last target checked before position 150's time
+    kept, missed = dco.split_checkable(predicted, 96, 80, 1e-9 + 54.5 * DELTA)
+    assert [e.position for e in kept["b"]] == [110, 140]
+    assert [e.position for e in kept["qa"]] == [125]
+    reasons = {(e.path, e.index): reason for e, reason in missed}
+    assert set(reasons) == {("b", 2), ("qa", 1), ("qa", 2)}
+    assert "past the last measured ring position 175" in reasons[("qa", 2)]
+    assert "run's end" in reasons[("b", 2)] and "run's end" in reasons[("qa", 1)]
+
+
+def test_split_checkable_never_keeps_an_edge_after_a_missed_one():
+    early = fa.Edge("b", 1, 0, 120, 1e-9)
+    late = fa.Edge("b", 0, 0, 200, 2e-9)
+    kept, missed = dco.split_checkable({"b": [late, early]}, 96, 80, 5e-9)
+    assert kept["b"] == []
+    assert [(e.index, reason) for e, reason in missed] == [
+        (0, "past the last measured ring position 175"), (1, "after an edge that was not checked")]
+
+
+def test_report_unchecked_counts_bound_and_unbound_paths(capsys):
+    missed = [(fa.Edge("qa", 5, 0, 483, 4e-8), "past the last measured ring position 479"),
+              (fa.Edge("b", 5, 0, 470, 4e-8), "past the last measured ring position 469")]
+    assert dco.report_unchecked(missed, ["b"]) == (1, 1)
+    assert dco.report_unchecked(missed, ["qa"]) == (1, 1)
+    assert dco.report_unchecked(missed[:1], ["b", "qa"]) == (1, 0)
+    assert dco.report_unchecked([], ["b"]) == (0, 0)
+    out = capsys.readouterr().out
+    assert "path qa edge 5 at tap 3 lap 15 (position 483) not checked" in out
+    assert "edges_unchecked = 0" in out
+
+
+def test_earlier_frame_needs_the_same_deck_and_netlist(tmp_path):
+    source, work = tmp_path / "earlier", tmp_path / "now"
+    for folder in (source, work):
+        folder.mkdir()
+        (folder / "netlist.spice").write_text("* cells\n")
+        (folder / "frame.sp").write_text(f".include {folder / 'netlist.spice'}\ncslow0 node0 0 6f\n")
+    (source / "frame.txt").write_text("time v(tap0)\n")
+    deck = work / "frame.sp"
+    assert dco.earlier_frame(work, deck, str(source)) == source / "frame.txt"
+
+    # another node load, another netlist or no table
+    deck.write_text(f".include {work / 'netlist.spice'}\ncslow0 node0 0 0f\n")
+    assert dco.earlier_frame(work, deck, str(source)) is None
+    deck.write_text(f".include {work / 'netlist.spice'}\ncslow0 node0 0 6f\n")
+    (work / "netlist.spice").write_text("* other cells\n")
+    assert dco.earlier_frame(work, deck, str(source)) is None
+    (work / "netlist.spice").write_text("* cells\n")
+    (source / "frame.txt").unlink()
+    assert dco.earlier_frame(work, deck, str(source)) is None

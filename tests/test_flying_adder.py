@@ -235,6 +235,33 @@ def test_ring_sequence_rejects_a_missing_rise_and_short_input():
         fa.ring_sequence(ring_rises(1), 1e-9 + DELTA)
 
 
+def test_ring_sequence_runs_into_the_lap_that_the_end_cut_short():
+    rises = ring_rises(3)
+    end = 1e-9 + (64 + 10.5) * DELTA
+    assert fa.ring_sequence(rises, 0.0).size == 64
+    times = fa.ring_sequence(rises, 0.0, end)
+    assert times.size == 64 + 11
+    assert times[-1] == pytest.approx(1e-9 + 74 * DELTA)
+    assert np.allclose(np.diff(times), DELTA)
+
+
+def test_ring_sequence_stops_the_last_lap_at_a_crossed_tap_not_yet_risen():
+    rises = ring_rises(3)
+    rises[5] = rises[5] + 1.5 * DELTA
+    times = fa.ring_sequence(rises, 0.0, 1e-9 + (64 + 6.2) * DELTA)
+    assert times.size == 64 + 5
+
+
+def test_ring_sequence_rejects_a_missing_rise_in_the_last_lap_and_an_early_end():
+    rises = ring_rises(3)
+    rises[3] = rises[3][:2]
+    with pytest.raises(ValueError, match="tap 3"):
+        fa.ring_sequence(rises, 0.0, 1e-9 + (64 + 20) * DELTA)
+    assert fa.ring_sequence(rises, 0.0, 1e-9 + (64 + 4) * DELTA).size == 64 + 3
+    with pytest.raises(ValueError, match="before tap 0's last rise"):
+        fa.ring_sequence(ring_rises(3), 0.0, 1e-9 + 63 * DELTA)
+
+
 def test_gate_margins_inside_the_low_half():
     # tree output low from 10 to 26, gate opens at 16, edge at 26
     unit = DELTA
@@ -253,6 +280,35 @@ def test_gate_margins_negative_when_gate_opens_on_a_high_tree():
     assert before[0] == pytest.approx(18 * unit)
     assert after[1] == pytest.approx(-1 * unit)
     assert before[1] == pytest.approx(9 * unit)
+
+
+def test_gate_dips_keep_only_the_dips_without_an_edge():
+    # an edge pulse from 10 to 12 taps with its edge at 11, a partial dip to 1.06 V at 30 and
+    # a runt to 0.2 V at 50; the first dip lies before begin
+    unit = DELTA
+    time = np.arange(0, 60, 0.25) * unit
+    values = np.full(time.size, 1.71)
+    for centre, depth in ((3, 0.1), (11, 0.0), (30, 1.06), (50, 0.2)):
+        values[np.abs(time / unit - centre) < 1] = depth
+    dips = fa.gate_dips(time, values, [11 * unit], 0.9 * 1.71, 5 * unit, 3 * unit)
+    assert [round(v, 2) for v, _ in dips] == [1.06, 0.2]
+    assert dips[1][1] == pytest.approx(49.25 * unit)
+
+
+def test_gate_dips_count_a_dip_that_ends_with_the_run():
+    unit = DELTA
+    time = np.arange(0, 10, 0.5) * unit
+    values = np.where(time > 8 * unit, 0.5, 1.8)
+    assert fa.gate_dips(time, values, [], 1.62, 0.0, unit) == [(0.5, pytest.approx(8.5 * unit))]
+
+
+def test_gate_dips_leave_out_a_dip_that_starts_after_the_window():
+    # the next edge's dip starts at 8.5 taps, after the window's end at 8 taps
+    unit = DELTA
+    time = np.arange(0, 10, 0.5) * unit
+    values = np.where(time > 8 * unit, 0.5, 1.8)
+    assert fa.gate_dips(time, values, [], 1.62, 0.0, unit, 8 * unit) == []
+    assert len(fa.gate_dips(time, values, [], 1.62, 0.0, unit, 8.5 * unit)) == 1
 
 
 def test_gate_margins_reject_missing_events():

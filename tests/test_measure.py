@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from letfa.measure import (
+    charge_before_edges,
     duty_cycle,
     edge_latency,
     edges_per_cycle,
@@ -660,3 +661,36 @@ def test_edge_latency_needs_an_output_after_a_reference():
         edge_latency(np.array([0.5e-9, np.nan]), np.array([0.1e-9]))
     with pytest.raises(ValueError):
         edge_latency(np.array([0.5e-9, 0.7e-9]), np.array([]))
+
+
+def test_charge_before_edges_takes_the_lead_before_each_edge():
+    time = np.linspace(0, 10e-9, 10001)
+    edges = np.array([3e-9, 7e-9])
+
+    # 1 mA for 200 ps before each edge and 3 mA for 200 ps after it
+    current = np.zeros_like(time)
+    for edge in edges:
+        current[(time >= edge - 200e-12) & (time < edge)] = 1e-3
+        current[(time >= edge) & (time < edge + 200e-12)] = 3e-3
+    assert charge_before_edges(time, current, edges, 100e-12) == pytest.approx(0.1e-12, rel=1e-3)
+    assert charge_before_edges(time, -current, edges, 100e-12) == pytest.approx(-0.1e-12, rel=1e-3)
+
+
+def test_charge_before_edges_averages_unequal_edges():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time < 5e-9, 2e-3, 4e-3)
+    assert charge_before_edges(time, current, [3e-9, 8e-9], 100e-12) == pytest.approx(0.3e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        charge_before_edges(time, current, [8e-9, 3e-9], 100e-12)
+
+
+def test_charge_before_edges_refuses_bad_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        charge_before_edges(time, np.zeros(11), [], 100e-12)
+    with pytest.raises(ValueError):
+        charge_before_edges(time, np.zeros(10), [0.5e-9], 100e-12)
+    with pytest.raises(ValueError):
+        charge_before_edges(time, np.full(11, np.nan), [0.5e-9], 100e-12)
+    with pytest.raises(ValueError):
+        charge_before_edges(time, np.zeros(11), [0.05e-9], 100e-12)

@@ -37,29 +37,66 @@ def test_word_bounds():
 
 
 def test_first_target_follows_a_reference_edge_by_cn():
-    for taps, start in ((100.0, 0.0), (182.0, 77.3), (340.0, 1000.55)):
+    for taps, start in ((100.0, 0.0), (182.0, 77.3), (294.0, 3.7), (340.0, 1000.55)):
         preset = int(round(16 * taps / 6))
         ring = model.ring_cycles(taps, 60)
         loop = model.Loop(ring, preset, int(taps), start)
         run = loop.run(20)
 
-        # CN after the reference edge, less the TDC's half tap, and well after run
-        lead = run.edge[0] / 16 - loop.ring.rising[model.START_DELAY]
+        # CN after the reference edge less whole periods, less the TDC's half tap, after run
+        periods = model.start_periods(int(taps), preset)
+        lead = run.edge[0] / 16 - loop.ring.rising[model.START_DELAY] + 2 * periods * preset / 16
         assert preset / 16 - 0.5 < lead <= preset / 16
         after_run = run.edge[0] / 16 - loop.ring.falling[model.RUN_HALF_CYCLES // 2]
-        assert 50.0 < after_run < 249.0
+        assert 72.0 <= after_run + 0.5 and after_run < 249.0
         assert after_run == pytest.approx(model.start_lead(int(taps), preset), abs=0.5)
 
 
 def test_start_lead():
-    # N/2 + CN from run, at tt's N = 176 and the preset 29.4375
+    # N/2 + CN from run at tt's N = 176 and the preset 29.4375
+    assert model.start_periods(176, 471) == 0
     assert model.start_lead(176, 471) == pytest.approx(88 + 29.4375)
-    assert model.start_lead(100, 267) == pytest.approx(50 + 267 / 16)
+
+    # one period more at N = 100, two with the clamp's smallest word there
+    assert model.start_periods(100, 267) == -1
+    assert model.start_lead(100, 267) == pytest.approx(50 + 3 * 267 / 16)
+    assert model.start_periods(100, 210) == -2
+    assert model.start_lead(100, 210) == pytest.approx(50 + 5 * 210 / 16)
+
+    # one period less at CN 64.5 from N = 273
+    assert model.start_periods(272, 1032) == 0
+    assert model.start_periods(273, 1032) == 1
+    assert model.start_lead(294, 1032) == pytest.approx(147 - 64.5)
+
+    # the least leads themselves, and one sixteenth under them
+    assert model.start_periods(200, 448) == 1 and model.start_lead(200, 448) == 72.0
+    assert model.start_periods(200, 449) == 0
+    assert model.start_periods(130, 320) == 0 and model.start_lead(130, 320) + 2 * 320 / 16 == 125.0
+    assert model.start_periods(130, 319) == -1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the first target CN after a reference "
-                   "edge, QA's first target at CN 64.5 lies past 252 taps after run "
-                   "(review Q2); the lead counted in laps was taken out again")
+def test_first_targets_keep_the_start_pulse_and_second_sub_paths_their_time():
+    # every N and word of the clamp: the adder after the start pulse, and each second
+    # sub-path's first gate flop 62 taps after the start pulse
+    for taps in range(100, 341):
+        low, high = model.word_bounds(taps)
+        for word in range(low, high + 1):
+            lead = model.start_lead(taps, word)
+            assert lead >= 72
+            assert lead + 2 * word / 16 >= 125
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at N = 239 to 258 and CN 51.5 to 57.3, the "
+                   "top of the clamp, 72 taps to 252 less 1.5 CN is narrower than an output "
+                   "period, so QA's first target lies up to 272 taps after run (review Q2)")
+def test_first_targets_stay_inside_one_register_turn_over_the_clamp():
+    for taps in range(100, 341):
+        low, high = model.word_bounds(taps)
+        for word in range(low, high + 1):
+            qa = model.start_lead(taps, word) + (word + model.quarter(word)) / 16
+            assert qa < 252, f"N {taps}, CN {word / 16}"
+
+
 def test_first_targets_stay_inside_one_register_turn():
     # QA's first target at the largest word, CN 64.5 at fast, against 252 taps after run
     for taps, start in ((294.0, 3.7), (340.0, 1000.55)):
@@ -79,10 +116,15 @@ def test_start_at_lock_point(taps):
         loop = model.Loop(ring, preset, int(taps), start)
         run = loop.run(200)
 
-        # the first sample reads zero, the second only the preset's rounding, and lock opens there
-        assert run.sample_cycle[0] == model.START_DELAY
-        assert run.phase[0] == 0.0
-        assert run.phase[1] == pytest.approx(taps - 6 * preset / 16)
+        # A first target 3 CN after the reference edge lies past its falling edge at N/6, so the
+        # first sample takes the next edge. The samples read the preset's rounding once for each
+        # reference cycle after START_DELAY, and lock opens at the first.
+        periods = model.start_periods(int(taps), preset)
+        assert run.sample_cycle[0] == model.START_DELAY + (periods < 0)
+        for n in range(3):
+            cycles = run.sample_cycle[n] - model.START_DELAY
+            assert run.sample_cycle[n] == run.sample_cycle[0] + n
+            assert run.phase[n] == pytest.approx(cycles * (taps - 6 * preset / 16))
         assert model.lock_cycle(run, hold=20) == run.sample_cycle[0]
 
 
@@ -180,7 +222,7 @@ def test_lock_flag_drift_and_rule_in_register_order():
 def test_drift_register_saturates_and_freezes_out_of_lock():
     loop = model.Loop(model.ring_cycles(182.0, 20), 485, 182, enhanced=True)
     loop.reset()
-    loop.integral, loop.residue = 485 << 12, 0
+    loop.integral, loop.control, loop.residue = 485 << 12, 485 << 8, 0
     loop.locked, loop.drift = True, model.DRIFT_LIMIT - 100
     loop.lock_and_rule(300)
     assert loop.drift == model.DRIFT_LIMIT - 1
@@ -197,9 +239,25 @@ def test_word_rule_moves_the_base_toward_the_residue():
     loop.reset()
     loop.integral, loop.locked, loop.rule_on, loop.base = 485 << 12, True, True, 485
 
-    # the base moves a code toward a residue beyond 511 or below -256, else it stays
-    for residue, base in ((512, 486), (511, 485), (-257, 484), (-256, 485)):
-        loop.base, loop.residue = 485, residue
+    # With the control's code in the window, the base moves a code toward a residue beyond
+    # 767 (three codes) or below -512, else it stays; a move that would leave the control's
+    # code outside the window is not made.
+    for code, residue, base in ((486, 768, 486), (485, 768, 485), (486, 767, 485),
+                                (485, -513, 484), (486, -513, 485), (485, -512, 485)):
+        loop.base, loop.residue, loop.control = 485, residue, (code << 8) + 100
+        loop.lock_and_rule(0)
+        assert loop.base == base
+
+
+def test_word_rule_follows_a_control_that_leaves_the_window():
+    loop = model.Loop(model.ring_cycles(182.0, 20), 485, 182, enhanced=True)
+    loop.reset()
+    loop.integral, loop.locked, loop.rule_on = 485 << 12, True, True
+
+    # the base goes at once to the control's code below the window, or to the code under it
+    # above the window, whatever the residue holds
+    for code, residue, base in ((483, 0, 483), (484, 600, 484), (487, 0, 486), (490, -300, 489)):
+        loop.base, loop.residue, loop.control = 485, residue, (code << 8) + 17
         loop.lock_and_rule(0)
         assert loop.base == base
 

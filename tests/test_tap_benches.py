@@ -40,13 +40,15 @@ def read_subcircuits():
             elif words[0] == ".ends":
                 body = None
             elif body is not None and words[0].lower().startswith("x"):
+                words = [word for word in words if "=" not in word]
                 body.append((words[0], words[1:-1], words[-1]))
     return circuits
 
 
 def leaf_pins(circuits, cell, net_index):
     """Leaf cell pins reached from one port of a subcircuit, as a Counter of (cell, pin position)."""
-    if cell not in circuits:
+    # a gate drawn from transistors counts as a leaf cell
+    if cell not in circuits or all(inner.startswith("sky130_fd_pr__") for _, _, inner in circuits[cell][1]):
         return Counter({(cell, net_index): 1})
     ports, body = circuits[cell]
     net = ports[net_index]
@@ -88,7 +90,7 @@ def test_every_tap_carries_the_flying_adders_pins(circuits, deck, tap):
     adder = Counter()
     for _ in range(PAIRS):
         adder += leaf_pins(circuits, "letfa_fa_pair", ports.index("tap%d" % tap))
-    assert adder == Counter({("sky130_fd_sc_hd__nand3_1", 2): 8})
+    assert adder == Counter({("letfa_tapnand3", 2): 8})
     assert deck_loads(circuits, deck, "tap%d" % tap) == adder
 
 

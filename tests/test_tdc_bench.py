@@ -40,3 +40,16 @@ def test_transition_time_needs_an_edge():
     table["net"] = np.full_like(table["time"], 0.9)
     with pytest.raises(tdc_bench.BenchError):
         tdc_bench.transition_time(table, "net", 1.8, False, 0.0)
+
+
+def test_ring_spacing_known_answer():
+    # tap 0 high for half of each 32-tap lap, 70 ps a tap, with a slower first lap
+    time = np.linspace(0, 12e-9, 240001)
+    lap = 32 * 70e-12
+    phase = np.where(time < 2e-9, time * 0.8, time - 0.4e-9) % lap
+    tap0 = np.where(phase < lap / 2, 1.71, 0.0)
+    assert tdc_bench.ring_spacing(time, tap0, 0.855, 4e-9) == pytest.approx(70e-12, rel=1e-3)
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.ring_spacing(time, tap0, 0.855, 9e-9)
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.ring_spacing(time, np.zeros_like(time), 0.855, 4e-9)

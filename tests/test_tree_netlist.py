@@ -12,6 +12,7 @@ GATES = {
     "and2_1": lambda a, b: a and b,
     "and3_1": lambda a, b, c: a and b and c,
     "nand3_1": lambda a, b, c: not (a and b and c),
+    "letfa_tapnand3": lambda a, b, c: not (a and b and c),
 }
 
 
@@ -80,13 +81,13 @@ def test_predecode_gates_exactly_tap_select_plus_16(select):
     # one gate sees its row and column high, and its tap sits on the pin next to ground
     _, tree = subcircuit(text, "letfa_tree32")
     open_gates = [(pins[-1], pins[2]) for cell, pins in tree
-                  if cell == "nand3_1" and lines[pins[0]] and lines[pins[1]]]
+                  if cell == "letfa_tapnand3" and lines[pins[0]] and lines[pins[1]]]
     assert open_gates == [("in%d" % select, "tap%d" % ((select + 16) % 32))]
 
 
 def test_every_tap_has_one_gate_pin_in_each_tree():
     _, tree = subcircuit(generator().tree(), "letfa_tree32")
-    taps = sorted(pins[2] for cell, pins in tree if cell == "nand3_1")
+    taps = sorted(pins[2] for cell, pins in tree if cell == "letfa_tapnand3")
     assert taps == sorted("tap%d" % k for k in range(32))
     assert not [pins for cell, pins in tree if cell == "letfa_tgmux2" and any(p.startswith("tap") for p in pins)]
 
@@ -149,3 +150,23 @@ def test_merge_puts_each_input_on_top_of_one_stack_and_under_the_other():
     assert sorted(gate for _, gate, _, _, _ in pmos) == ["a", "b"]
     path = generator().path()
     assert "xedge edgen0 edgen1 edge vdd vss letfa_edge_merge" in path
+
+
+def test_tap_transistor_is_next_to_ground_and_no_wider_than_the_stack():
+    text = generator().tree()
+    devices = {}
+    in_gate = False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words[:2] == [".subckt", "letfa_tapnand3"]:
+            in_gate = True
+        elif in_gate and words[:1] == [".ends"]:
+            break
+        elif in_gate and words and words[0].startswith("x"):
+            width = float(next(w for w in words if w.startswith("w="))[2:])
+            devices[words[0]] = (words[1:5], words[5], width)
+    nmos = {name: d for name, d in devices.items() if d[1] == "sky130_fd_pr__nfet_01v8"}
+    assert len(nmos) == 3 and len(devices) == 6
+    tap = [d for d in nmos.values() if d[0][1] == "C"]
+    assert len(tap) == 1 and "VGND" in (tap[0][0][0], tap[0][0][2])
+    assert tap[0][2] <= min(d[2] for d in nmos.values())

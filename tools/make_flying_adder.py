@@ -20,6 +20,7 @@ KIT_PINS = {
     'xor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'xor2_2': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'nor2_1': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
+    'a21oi_1': ['A1', 'A2', 'B1', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y'],
     'or2_4': ['A', 'B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'or3_4': ['A', 'B', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
     'a21o_2': ['A1', 'A2', 'B1', 'VGND', 'VNB', 'VPB', 'VPWR', 'X'],
@@ -38,6 +39,12 @@ KIT_PINS = {
 }
 
 SUPPLY = {'VGND': 'vss', 'VNB': 'vss', 'VPB': 'vdd', 'VPWR': 'vdd'}
+
+# tap transistors of the first-level gate, um
+TAP_NMOS_W = 0.42
+TAP_NMOS_REASON = 'smallest width, least select-dependent charge on the tap'
+TAP_PMOS_W = 0.65
+TAP_PMOS_REASON = 'narrower than the kit cell, less select-dependent charge as the tap falls'
 
 # lap bits that each sub-path compares: counter 0's and counter 16's
 LAPS = ['lapa0', 'lapa1', 'lapa2', 'lapb0', 'lapb1', 'lapb2']
@@ -90,17 +97,32 @@ def tree():
                        Q=f'row{r}'))
     out += ['', '.ends', '', '']
 
+    # first-level gate
+    out += ['* NAND3 as the kit cell nand3_1, pins in its order, with narrower tap transistors',
+            '* While the row and column are high, the tap NMOS\'s drain sits near the supply before',
+            '* the tap rises and is pulled down during the edge, so the selected gate draws more charge',
+            '* from its tap. A narrow tap NMOS draws less and pulls the drain down later, after the tap',
+            '* has crossed mid-supply. As the tap falls, the selected gate\'s low output likewise',
+            '* changes the tap PMOS\'s charge, which a narrower PMOS reduces.',
+            '.subckt letfa_tapnand3 A B C VGND VNB VPB VPWR Y',
+            'xpa VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ as the kit cell',
+            'xpb Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ as the kit cell',
+            f'xpc VPWR C Y VPB sky130_fd_pr__pfet_01v8_hvt w={TAP_PMOS_W:g} l=0.15 $ {TAP_PMOS_REASON}',
+            'xna a_193_47# A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 $ as the kit cell',
+            'xnb a_109_47# B a_193_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 $ as the kit cell',
+            f'xnc VGND C a_109_47# VNB sky130_fd_pr__nfet_01v8 w={TAP_NMOS_W:g} l=0.15 $ {TAP_NMOS_REASON}',
+            '.ends', '', '']
+
     # tree
     out.append(wrap(['.subckt letfa_tree32'] + bus('tap', 32) + bus('s', 5) + bus('row', 4) +
                     bus('col', 8) + ['out', 'vdd', 'vss']))
     out += ['', '* gate the taps',
             '* Input k takes tap k + 16, so the inversion puts its edges at tap k. Every tap sees one',
             '* NAND3 pin whatever is selected, and only the selected input switches. The tap goes on C,',
-            '* whose source is always at ground, so its pin load hardly depends on the row and column.',
-            '* On A, next to the output, the selected pin loaded its tap visibly more than the others.']
+            '* next to ground. On A or B the selected pin loaded its tap visibly more than the others.']
     for k in range(32):
-        out.append(kit(f'gate{k}', 'nand3_1', 'smallest NAND3, lightest tap pin',
-                       A=f'row{k // 8}', B=f'col{k % 8}', C=f'tap{(k + 16) % 32}', Y=f'in{k}'))
+        out.append(wrap([f'xgate{k}', f'row{k // 8}', f'col{k % 8}', f'tap{(k + 16) % 32}', 'vss', 'vss', 'vdd',
+                         'vdd', f'in{k}', 'letfa_tapnand3']))
     out += ['', '* estimated wire loads of the predecode lines',
             *[f'cwire_row{r} row{r} vss 4f' for r in range(4)],
             *[f'cwire_col{c} col{c} vss 3f' for c in range(8)]]
@@ -251,10 +273,16 @@ def subpath():
             kit('holdgate', 'nand2_1', A='sclk', B='fresh', Y='holdn'),
             kit('release', 'and2_1', A='holdn', B='armed', X='release'),
             kit('clear', 'buf_2', 'eight reset inputs', A='release', X='gateclear'), '']
-    out += ['* open the edge gate',
+    out += ['* open the edge gate, and close it at the sub-path\'s own steered clock',
+            '* The hold clears the gate flops 0.65 to 0.90 ns after the steered clock at slow. On a',
+            '* falling path at CN 15 the other path\'s edge returns the enable before that, and a',
+            '* tree that reselects into a high tap fired a runt. The steered clock on B1 closes the',
+            '* gate one gate delay after it; it falls again only with the other path\'s edge, CN',
+            '* later, when the flops have long been cleared.',
             kit('gatelow', 'nor4_1', A='g0', B='g1', C='g2', D='g3', Y='gatel'),
             kit('gatehigh', 'nor4_1', A='g4', B='g5', C='g6', D='g7', Y='gateh'),
-            kit('gateany', 'nand2_1', 'edge gate input and the arming buffer', A='gatel', B='gateh', Y='gate')]
+            kit('gateany', 'a21oi_1', 'edge gate input and the arming buffer', A1='gatel', A2='gateh',
+                B1='sclk', Y='gate')]
     out += ['* The gate flops\' clock and2 delays the opening by about as much as the and2 of the gate',
             '* with itself that it replaced, which centred the gate in the low half that the tree',
             '* output shows.',
