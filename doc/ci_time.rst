@@ -49,7 +49,7 @@ These runs were made with at most eight simulations on the eight cores, on the l
 Clean-clone run on the landed netlist
 -------------------------------------
 
-The clean-clone CI run on commit f2173ca took 3562 s on 8 cores, with the sign-off's benches 3373 s
+The clean-clone CI run on commit 08cafc3 took 2920 s on 8 cores, with the sign-off's benches 2776 s
 of it, and nothing else ran beside it. The loop deck ran in the product's mode on the netlist with
 each edge gate closed at its steered clock. The benches took, in CPU seconds:
 
@@ -61,25 +61,27 @@ each edge gate closed at its steered clock. The benches took, in CPU seconds:
      - tt
      - slow
      - fast
-   * - loop (lock deck 2391 and step deck 3268 at tt, 27.8 and 28.5 CPU-s a simulated ns)
-     - 5659 for the two decks
-     - idle ring and settling only
-     - idle ring and settling only
-   * - dco
-     - 777
-     - 758
-     - 918
-   * - model
-     - 341
-     - 387
-     - 298
+   * - loop (lock deck 2032 and step deck 2686 at tt, 23.6 and 23.4 CPU-s a simulated ns,
+       0.47 GB each)
+     - 4718 for the two decks, 64 for the idle ring and settling
+     - idle ring and settling only, 63
+     - idle ring and settling only, 76
+   * - dco (frame and range decks)
+     - 691
+     - 672
+     - 832
+   * - model (block runs)
+     - 267
+     - 325
+     - 245
 
-With the build, the unit tests, the logic tests and the shared-card test this is about 165
+With the build, the unit tests, the logic tests and the shared-card test this is about 141
 CPU-minutes, within the 200 that lets a machine of two cores finish in 120 minutes, and the loop
-bench took about 55 minutes of wall time. The run before, on commit 2fcef4d, took 3103 s and about
-145 CPU-minutes, with an open-loop walk beside its first minutes (lock and step decks 2090 and
-2867 s). The corners' decks, the clock bench and the faults that the next work adds are not in this
-figure.
+bench took about 46 minutes of wall time. The run before, on commit f2173ca with the same code,
+took 3562 s and about 165 CPU-minutes (lock and step decks 2391 and 3268 s), and the one before
+that, on commit 2fcef4d, 3103 s and about 145 CPU-minutes, with an open-loop walk beside its first
+minutes (lock and step decks 2090 and 2867 s). The corners' decks, the clock bench and the faults
+that the next work adds are not in this figure.
 
 Benches in CI
 -------------

@@ -63,7 +63,7 @@ and its full output are in the file named under Run.
 | Flying adder power in the walks, slow / tt / fast | 2.84 / 3.94 / 5.60 mW (3.17 at tt before the gated trees) | runs/fa_walk_margins_*.txt | schematic |
 | Flying adder open loop, word toggled every period across 31.9375 and 32, all four paths, tt | 59 of 64 edges on target; 5 one tap early at edges 3 and 4, cause not found | runs/fa_dco_toggle32_both_tt.txt | schematic |
 | Target adder, carry through all twelve bits, tt / slow | 883 / 1224 ps from the path clock | runs/fa_parts_tt.txt, runs/fa_parts_slow.txt | schematic |
-| Loop bandwidth and peaking in the product's mode, drift integrator at 1/128 of Ki, Kp = 67/4096, tt / slow / fast | 3.007 / 3.006 / 3.007 MHz, 1.357 dB at 3.16 reference cycles of latency at each (PI terms alone 3.02 MHz, 1.09 dB) | model bench in the clean-clone CI run on commit 2fcef4d | bit-true model on schematic block runs |
+| Loop bandwidth and peaking in the product's mode, drift integrator at 1/128 of Ki, Kp = 67/4096, tt / slow / fast | 3.007 / 3.006 / 3.007 MHz, 1.357 dB at 3.16 reference cycles of latency at each (PI terms alone 3.02 MHz, 1.09 dB) | model bench in the clean-clone CI runs on commits 08cafc3 and 2fcef4d | bit-true model on schematic block runs |
 | Loop logic against the bit-true model | 8 cases, 900 periods each, no mismatch | runs/logic_rtl.txt | RTL |
 | Logic clock to output, tt, unplaced | 0.47 to 0.65 ns | runs/logic_sta_tt.txt | synthesised netlist |
 | Start, ring release to the first locked reference edge, tt | 34.3 ns | runs/loop_start_tt.txt | schematic |
@@ -95,9 +95,9 @@ and its full output are in the file named under Run.
 | Same at tt with the earlier three-gate settling replica | f_max 381.52 MHz | runs/dco_tt_replica3.txt | schematic |
 | Same with the earlier clamp N/7.56 to N/4.56 | f_min 228.67 / 229.41 / 228.01 MHz; f_max at most 344.28 / at most 89.46 / 380.02 MHz | dco bench, runs/dco_*.txt | schematic |
 | Tuning gain at tt, words 28.5 to 38.8125 | 7.073 ps a sixteenth of a word, 0.26% above 2Δ/16; neighbouring gains 7.8% apart | `make dco-curve`, runs/dco_curve_tt.txt | schematic |
-| Lock time from cold start in the product's mode, tt / slow / fast | 0.54 us at each | model bench in the clean-clone CI run on commit 2fcef4d | model on schematic block runs |
+| Lock time from cold start in the product's mode, tt / slow / fast | 0.54 us at each | model bench in the clean-clone CI runs on commits 08cafc3 and 2fcef4d | model on schematic block runs |
 | Same figures with the first targets 112 taps after run, tt / slow | 2.99 / 2.91 MHz, 1.36 / 1.35 dB, 0.54 us at 3.13 / 2.96 reference cycles; rj 10.58 / 16.13 ps | runs/model_tt.txt, runs/model_slow.txt | model on schematic block runs |
-| Random jitter 10 kHz to 50 MHz in the product's mode, tt / slow / fast | 10.59 / 16.72 / 9.50 ps, the TDC's wander setting the slow figure (PI loop 15.88 ps at slow; estimate from simulated sensitivities and device noise) | model bench in the clean-clone CI run on commit 2fcef4d | model on schematic block runs |
+| Random jitter 10 kHz to 50 MHz in the product's mode, tt / slow / fast | 10.59 / 16.72 / 9.50 ps, the TDC's wander setting the slow figure (PI loop 15.88 ps at slow; estimate from simulated sensitivities and device noise) | model bench in the clean-clone CI runs on commits 08cafc3 and 2fcef4d | model on schematic block runs |
 | Periods near multiples of 3, N swept by 0.002 | 2-tap spreads in 18 of 63 cases, all 0.002 to 0.012 below the multiple | `make model-sweep`, runs/model_sweep_n.txt | bit-true model |
 | Same in the product's mode, word-rule attempt 3 as built (the window follows the control at once, the residue moves it at 3 and -2 codes) | 9 of 63 cases, 1 with a 2-tap spread inside 32 consecutive periods; 24 of 168 over eight multiples of 3 from 102 to 330 | `make model-sweep`, runs/model_sweep_n_enhanced_follow_wide.txt, runs/model_sweep_n_enhanced_follow_wide_broad.txt | bit-true model |
 | Same, the rule before the attempts / attempt 1 (a base that follows the integral, reverted) / attempt 2 (residue at 2 and -1 codes) | 24 / 6 / 14 of 63 cases | runs/model_sweep_n_enhanced.txt, runs/model_sweep_n_enhanced_integral_base.txt, runs/model_sweep_n_enhanced_follow.txt | bit-true model |
@@ -140,13 +140,14 @@ a seed draws other offsets on the shared cards than on the kit's, with the same 
 `LETFA_KIT_CARDS=1` keeps the kit's cards, for comparisons only. Heavy decks still reserve memory
 from a ledger (letfa/slots.py), now sized from the shared cards.
 
-The latest clean-clone CI run (commit f2173ca, empty HOME, 8 cores, nothing else running) took
-3562 s, of which the sign-off's benches took 3373 s: SIGNOFF OPEN, 7 of 20 rows met. The lock and
-step decks ran in the product's mode and took 2391 and 3268 s of CPU side by side (27.8 and 28.5
+The latest clean-clone CI run (commit 08cafc3, empty HOME, 8 cores, nothing else running) took
+2920 s, of which the sign-off's benches took 2776 s: SIGNOFF OPEN, 7 of 20 rows met. The lock and
+step decks ran in the product's mode and took 2032 and 2686 s of CPU side by side (23.6 and 23.4
 CPU-s a simulated ns): locked = 1, status pin high over every locked cycle, period change -0.152
-tap after the step, period jitter 1.316 taps over 11 taps reached, supply 10.56 mW, logic 7.43 mW,
-power 17.99 mW. CI took about 165 CPU-minutes, within the plan's 200, and its loop bench about 55
-minutes (doc/ci_time.rst).
+tap after the step, period jitter 1.316 taps over 11 taps reached, the TDC's reading within 0.515
+tap peak to peak of the ring's position, supply 10.56 mW, logic 7.43 mW, power 17.99 mW. CI took
+about 141 CPU-minutes, within the plan's 200, and its loop bench about 46 minutes (doc/ci_time.rst).
+The run before, on commit f2173ca with the same code, gave the same figures in 3562 s.
 
 Commits named in the records, notes and pending rows after commit 0c0d83c (2fcef4d, 6837dc6,
 2fd11a1, b064af2, d70af71, f2173ca and the others of that stretch) were made in a stop that did
