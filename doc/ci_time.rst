@@ -25,7 +25,7 @@ These runs were made with at most eight simulations on the eight cores, on the l
    * - Loop bench at tt, step deck, 114.6 ns
      - 3151
      - runs/lock_tt_pi_merge.txt (27.5 CPU-s a simulated ns)
-   * - Loop bench at tt in the product's mode, lock deck / step deck
+   * - Loop bench at tt from the preset start, word rule on, lock deck / step deck
      - 2268 / 3180
      - runs/lock_tt_product_mode_period_lead.txt (26.4 and 27.7 CPU-s a simulated ns, six to
        eight simulations on eight cores)
@@ -50,8 +50,9 @@ Clean-clone run on the landed netlist
 -------------------------------------
 
 The clean-clone CI run on commit 08cafc3 took 2920 s on 8 cores, with the sign-off's benches 2776 s
-of it, and nothing else ran beside it. The loop deck ran in the product's mode on the netlist with
-each edge gate closed at its steered clock. The benches took, in CPU seconds:
+of it, and nothing else ran beside it. The loop deck ran from the preset start, word rule and drift
+integrator on, on the netlist with each edge gate closed at its steered clock. The benches took, in
+CPU seconds:
 
 .. list-table::
    :header-rows: 1

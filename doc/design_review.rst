@@ -986,3 +986,22 @@ about it in the landing that followed.
      - Not built: the corners' decks are not in CI yet, and the slot ledger is still sized by
        memory.
      - Not run.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it has run
+   * - D1
+     - Documents called the preset start the product's mode, let locked read as on frequency,
+       omitted the kit cells' missing parasitics and the driver's rise thresholds.
+     - Documents
+     - Stated in the loop logic guide and README.
+     - None; no run.

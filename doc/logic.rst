@@ -67,7 +67,9 @@ Ports
        loaded; ignored while ``calibrate`` is high
    * - ``cfg_word[10:0]``, ``cfg_n[8:0]``
      - in
-     - preset word (sixteenths of a tap) and taps per reference cycle for the start from the pins
+     - preset word (sixteenths of a tap) and taps per reference cycle for the start from the
+       pins, measured on this ring at the present supply and temperature and reloaded at every
+       restart (see Start-up)
    * - ``code[31:0]``, ``lap0[5:0]``, ``lap16[5:0]``
      - in
      - TDC decisions and Gray lap counters
@@ -153,8 +155,14 @@ starts with its lock state loaded. The locked flag is set, the word rule's base 
 and the drift integrator is cleared, so the rule and the drift integrator act from the first update
 and ``locked`` follows ``run`` within 10 reference cycles. A ``cfg_word`` outside the clamp of
 ``cfg_n`` is refused, which sets status bit 3, and the loop then runs the plain start from the
-pins. The base follows the control while the integral settles from the preset. This is the product's
-mode that the transistor deck runs.
+pins. The base follows the control while the integral settles from the preset. This is the start
+that the transistor deck uses.
+
+Both starts from the pins need ``cfg_n`` and ``cfg_word`` measured on this ring at the present
+supply and temperature, for instance read after a calibrating start: ``cfg_n`` is the N register
+rounded to whole taps ((value + 8) / 16) and ``cfg_word`` the CN register. Every restart of these
+starts returns to ``SAMPLE`` and reloads the same pins, so they cannot follow a ring that has moved
+since the pins were measured. A chip's cold start is the calibrating start.
 
 The TDC word is decoded once and held on the falling edge of ``ref_int`` with lap 0 and the
 clean-code flag. The output domain samples the 12-bit position.
@@ -218,6 +226,11 @@ start from the pins). The time-out of 512 samples is 1.74 times the longest time
 2% step of the ring gives in the bit-true model, 294 samples at N = 340, for steps either way at N
 from 100 to 340 (``runs/logic_timeout.txt``). A cold start is out of lock for 57 reference cycles
 when the preset is exact, and the start budget allows 125 from the worst start phase.
+
+``locked`` judges the phase error alone, wrapped into one output period, so it does not detect a
+frequency error. A step of the ring's delay larger than the 2% studied can slip cycles, after which
+the loop waits for the time-out's restart, and a large step can leave the output off frequency
+with ``locked`` high.
 
 Registers
 ---------

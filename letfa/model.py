@@ -455,7 +455,7 @@ def simulate(taps, cycles=200, preset=None, cfg_n=None, start_position=0.0, drif
     """Run the closed loop for a ring of N taps per reference cycle; returns a LoopRun.
 
     enhanced runs the product's mode, with the drift integrator and the word rule; lock_start
-    is the preset start, which runs the product's mode from the lock state."""
+    is the preset start that the transistor deck uses, which runs them from the lock state."""
     per_cycle = ring_cycles(taps, cycles + 2, drift, step, step_cycle)
     if cfg_n is None:
         cfg_n = int(round(taps))

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Period of the bit-true loop in each reference cycle around a 2% reference step
 
-Runs the PI loop and the product's mode (preset start: lock state loaded, drift integrator and
-word rule on from the first update) at the transistor deck's taps per reference cycle and
-preset word, and prints the mean period of path B's targets in each reference cycle, with the
-change over the last cycles of the deck's window against the cycle before the step, as the
-loop bench measures it on transistors.
+Runs the PI loop and the preset start that the transistor deck uses (lock state loaded, drift
+integrator and word rule on from the first update) at the transistor deck's taps per reference
+cycle and preset word, and prints the mean period of path B's targets in each reference cycle, with
+the change over the last cycles of the deck's window against the cycle before the step, as the loop
+bench measures it on transistors.
 """
 
 import argparse

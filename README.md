@@ -28,8 +28,13 @@ compare and an edge gate, so a sub-path has two output periods to select its nex
 ## Results
 
 Every figure below comes from the schematic (junction areas and estimated wire loads) or from
-a model, as the source column says. Nothing has been drawn or extracted yet. The date of each run
-and its full output are in the file named under Run.
+a model, as the source column says. Nothing has been drawn or extracted yet. The sky130_fd_sc_hd
+cells of the flying adder (its gated trees included) and of the TDC's clock buffers and lap
+counters are simulated from the kit's SPICE library, as transistors without their layout
+parasitics, which the specification allows for what stays schematic. With the cells' extracted
+parasitics, in runs outside the project's benches that are not recorded here, the flying adder
+misses targets at tt and slow and the closed loop at tt does not run. The date of each run and its
+full output are in the file named under Run.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
@@ -43,7 +48,7 @@ and its full output are in the file named under Run.
 | Same with the kit's nand3_1 as the first level | within 0.037 / 0.046 / 0.071 tap (four trees: 0.017 / 0.022 / 0.033; open trees: -0.94 to +2.02 taps at tt); ring and tap power 3.52 / 2.56 / 4.93 mW | runs/taps_select_*.txt | schematic |
 | Ring release from power-down | one wavefront at every corner and crossing | runs/ring_*.txt | schematic |
 | Ring and taps power at tt | 3.10 mW (1.485 ring, 1.619 taps with eight NAND3 inputs a tap; 1.249 taps with the earlier load) | runs/ring_tt.txt, runs/ring_tt_open_trees.txt | schematic |
-| Driver duty into 0.5 pF at 300 MHz, tt / slow / fast | 50.04 / 50.08 / 50.36 %, rise 250 / 291 / 214 ps | runs/driver_*.txt | schematic |
+| Driver duty into 0.5 pF at 300 MHz, tt / slow / fast | 50.04 / 50.08 / 50.36 %, rise 20 to 80% 250 / 291 / 214 ps | runs/driver_*.txt | schematic |
 | Driver power at tt | 0.543 mW each (0.675 before) | runs/driver_tt.txt | schematic |
 | TDC read rule on clean taps, 128 steps of 19.777 taps, tt / slow / fast | 0 steps off by more than half a tap, positions within 0.367 / 0.364 / 0.390 tap | `make tdc-record TDC_TAPS=isolated`, runs/tdc_*_isolated.txt | schematic |
 | TDC read rule on clean taps, slow, the loop's own step (13.236 taps) | 0 steps off, positions within 0.352 tap; half-tap boundaries 0.06 to 0.16 tap after the full-tap ones | runs/tdc_slow_isolated_step13.txt | schematic |
@@ -74,15 +79,15 @@ and its full output are in the file named under Run.
 | Loop logic power at tt, data nets at 0.03 transitions a ns, gated flops at one edge a reference cycle, no clock tree | 5.73 mW with the whole-period start lead (5.60 mW before it, 6.18 before the single TDC decode, 6.22 before the per-period registers) | `make logic-power-record`, runs/logic_power_tt.txt | synthesised netlist, OpenSTA |
 | Closed loop at tt on the shared device cards, before the gated trees | locked = 1, period change -0.281 tap, period jitter 2.484 taps, 12 taps reached, 9.412 mW; TDC reading against the ring 2.12 taps peak to peak over 15 edges, clean codes | runs/lock_tt_shared.txt | schematic |
 | Closed loop at tt with the gated trees, two opening-delay buffers, in the clean-clone CI run on commit dbb5d71 | locked = 1, 3 clk and 3 clkq rises in every cycle (margin 7.06 taps), period change -0.40 tap, period jitter 1.29 taps over 11 taps reached, TDC reading against the ring 0.63 tap peak to peak with clean codes, supply 8.96 mW, logic 6.96 mW, power 15.91 mW; 5340 s of CPU and 0.28 GB | loop bench in CI | schematic, logic from its synthesised netlist |
-| Closed loop at tt in the product's mode with the narrow-tap first-level gate, lock and step decks side by side | locked = 1: status pin high over every locked cycle, counts right (margin 9.66 taps), period change -0.147 tap after the step, period jitter 1.302 taps over 11 taps reached, TDC reading 0.51 tap peak to peak with clean codes, supply 10.56 mW, logic 7.43 mW, power 17.98 mW; 2090 and 2867 s of CPU | loop bench in the clean-clone CI run on commit 2fcef4d | schematic, logic from its synthesised netlist |
+| Closed loop at tt from the preset start, word rule and drift integrator on, with the narrow-tap first-level gate, lock and step decks side by side | locked = 1: status pin high over every locked cycle, counts right (margin 9.66 taps), period change -0.147 tap after the step, period jitter 1.302 taps over 11 taps reached, TDC reading 0.51 tap peak to peak with clean codes, supply 10.56 mW, logic 7.43 mW, power 17.98 mW; 2090 and 2867 s of CPU | loop bench in the clean-clone CI run on commit 2fcef4d | schematic, logic from its synthesised netlist |
 | Closed loop at tt with the symmetric merge and group-clocked gate flops, PI loop, lock deck (4 locked cycles) and step deck (2% step at the first locked edge, 7 cycles after it) side by side | 3 clk and 3 clkq rises in each of 9 cycles (margin 9.61 taps), period change -0.152 tap after the step, period jitter 1.167 taps over 11 taps reached, TDC reading 0.53 tap peak to peak with clean codes, supply 10.79 mW, logic 8.03 mW, power 18.82 mW; 2383 and 3151 s of CPU with eight simulations on eight cores, 0.47 GB | runs/lock_tt_pi_merge.txt | schematic, logic from its synthesised netlist |
-| Same in the product's mode (preset start, word rule and drift integrator on), word rule as built | locked = 1: status pin high in every locked cycle, 3 clk and 3 clkq rises in each of 9 cycles (margin 9.62 taps), period change -0.153 tap after the step, period jitter 1.174 taps over 11 taps reached, TDC reading 0.54 tap peak to peak with clean codes, supply 10.79 mW, logic 7.30 mW (single TDC decode), power 18.09 mW; lock deck 2431 s for 86 ns (28.3 CPU-s a ns) and step deck 3318 s, eight to nine simulations on eight cores | `make lock`, runs/lock_tt_product_mode_follow.txt | schematic, logic from its synthesised netlist |
+| Same from the preset start (word rule and drift integrator on), word rule as built | locked = 1: status pin high in every locked cycle, 3 clk and 3 clkq rises in each of 9 cycles (margin 9.62 taps), period change -0.153 tap after the step, period jitter 1.174 taps over 11 taps reached, TDC reading 0.54 tap peak to peak with clean codes, supply 10.79 mW, logic 7.30 mW (single TDC decode), power 18.09 mW; lock deck 2431 s for 86 ns (28.3 CPU-s a ns) and step deck 3318 s, eight to nine simulations on eight cores | `make lock`, runs/lock_tt_product_mode_follow.txt | schematic, logic from its synthesised netlist |
 | Same with the word rule before its attempts | status pin high, counts right, period jitter 1.174 taps, but period change only -0.030 tap after the step against -0.125 | runs/lock_tt_product_mode.txt | schematic |
-| Same in the product's mode with the whole-period start lead (k = 0 at this N) and the single TDC decode | locked = 1, period change -0.153 tap, period jitter 1.174 taps over 11 taps reached, supply 10.79 mW, logic 7.43 mW, power 18.22 mW; lock deck 2268 s for 86 ns (26.4 CPU-s a ns), step deck 3180 s | runs/lock_tt_product_mode_period_lead.txt | schematic, logic from its synthesised netlist |
+| Same from the preset start with the whole-period start lead (k = 0 at this N) and the single TDC decode | locked = 1, period change -0.153 tap, period jitter 1.174 taps over 11 taps reached, supply 10.79 mW, logic 7.43 mW, power 18.22 mW; lock deck 2268 s for 86 ns (26.4 CPU-s a ns), step deck 3180 s | runs/lock_tt_product_mode_period_lead.txt | schematic, logic from its synthesised netlist |
 | Same with each sub-path's edge gate closed at its steered clock (a21oi_1) and the narrow-tap first-level gate | locked = 1: status pin high over every locked cycle, 3 clk and 3 clkq rises in each of 9 cycles (margin 9.64 taps), period change -0.152 tap after the step, period jitter 1.316 taps over 11 taps reached, TDC reading 0.52 tap peak to peak with clean codes, supply 10.56 mW, logic 7.43 mW, power 17.99 mW; lock deck 2505 s for 86 ns (29.1 CPU-s a ns), step deck 3300 s (28.8), seven to eight simulations on eight cores, 0.47 GB | `make lock`, runs/lock_tt_gate_close.txt | schematic, logic from its synthesised netlist |
 | Open-loop start and restart with the whole-period lead: fast CN 49 and 64.5, slow 18.5 (the clamp's smallest) and 24, slow on the 88.95 ps tap 19.5 and 15.0625 | every first edge of every path on target in all but CN 15.0625, where path A's first sub-path fires a runt after its first edge in the start and the restart, its gate closing after the enable returns (tree loop margin 24.7%) | runs/*_period_lead.txt | schematic |
 | Same with each sub-path's edge gate closed at its steered clock: starts from the whole-period lead and restarts at fast (CN 49, 5 periods; 64.5, 4), slow (the clamp's smallest, 18.5, 4 periods; 24, 5) and slow on the 88.95 ps tap (19.5, 5 periods; 15.0625 and the clamp's smallest there, 14.6875, 4) | every edge of every path on target in every start and restart, the first two included; no edge gate dip under 0.9 of the supply without an edge and no runt; tree loop margin at the clamp's smallest word 22.7% at slow and 18.2% on the 88.95 ps tap, and 21.2% at CN 15.0625, against 25% (fa.tree_loop_margin, fa.s1_arming); the 4-period starts at CN 64.5 and 18.5 exit 1 because they hold too few clk_core rises for the period and duty figures | `make fa-walk-margins FA_CASE=w49 FA_CORNER=fast FA_PERIODS=5 FA_START=lead FA_RECORD=fa_w49_subpaths_fast_lead_5periods_gate_close` (and the others named so), runs/fa_*_{lead,restart}_*gate_close.txt | schematic |
-| Same with the first targets 112 taps after run, product's mode / PI loop on the netlist before the merge | period change +0.068 / +0.046 tap after the step | runs/lock_tt_product_mode_lead.txt, runs/lock_tt_lead_subpaths.txt | schematic |
+| Same with the first targets 112 taps after run, preset start with the word rule / PI loop on the netlist before the merge | period change +0.068 / +0.046 tap after the step | runs/lock_tt_product_mode_lead.txt, runs/lock_tt_lead_subpaths.txt | schematic |
 | Closed loop at tt with one tree a path, the gated trees and no opening-delay buffer | locked = 1, margin 7.12 taps, period change -0.41 tap, period jitter 1.31 taps over 11 taps reached, TDC reading 0.64 tap peak to peak with clean codes, supply 8.93 mW, logic 6.96 mW, power 15.89 mW; 5175 s of CPU and 0.28 GB | runs/lock_tt_gated.txt | schematic, logic from its synthesised netlist |
 | Shared device cards against the kit's, leaf and kit cells at tt / slow / fast; 64-stage chains under 8 mismatch seeds | crossings within 0.0003 ps, nodes within 0.0031 mV; delay spread ratio 0.98 to 1.02 | `make cards-test`, runs/cards_equivalence.txt | schematic |
 | Whole loop deck at tt, kit's cards against shared, both stopped at 155 ns | 7.21 against 0.239 GB; 30.7 against 26.1 s of CPU a simulated ns on a loaded machine | runs/cards_loop_tt.txt | schematic |
@@ -120,8 +125,8 @@ runs by hand on the earlier netlist. The output clamp is now N/7.6 to
 N/4.5 in place of N/7.56 to N/4.56, so that the quantized end words reach both ends of the range. The loop bench
 measures the ring on the idle core at each corner and runs the behavioural settling run at that
 ring's rate; at tt it goes on to the whole transistor deck in two runs side by side. Both start in
-lock from the preset codes with the preset start, so the loop runs in the product's mode with the
-word rule and the drift integrator on from the first update, and the bench fails if the status pin
+lock from the preset codes with the preset start, so the word rule and the drift integrator of
+the product's mode act from the first update, and the bench fails if the status pin
 shows them off (`make lock`, or `make lock LOCK_OPTIONS=` for the PI loop). The lock deck holds 4 reference cycles (86 ns), and the step deck steps
 the reference frequency by 2% at its first locked edge and runs 7 cycles more (114.6 ns). The
 bench reads every figure from the waveforms, not from the logic: the count of clk rises in each
@@ -140,14 +145,15 @@ a seed draws other offsets on the shared cards than on the kit's, with the same 
 `LETFA_KIT_CARDS=1` keeps the kit's cards, for comparisons only. Heavy decks still reserve memory
 from a ledger (letfa/slots.py), now sized from the shared cards.
 
-The latest clean-clone CI run (commit 08cafc3, empty HOME, 8 cores, nothing else running) took
-2920 s, of which the sign-off's benches took 2776 s: SIGNOFF OPEN, 7 of 20 rows met. The lock and
-step decks ran in the product's mode and took 2032 and 2686 s of CPU side by side (23.6 and 23.4
-CPU-s a simulated ns): locked = 1, status pin high over every locked cycle, period change -0.152
-tap after the step, period jitter 1.316 taps over 11 taps reached, the TDC's reading within 0.515
-tap peak to peak of the ring's position, supply 10.56 mW, logic 7.43 mW, power 17.99 mW. CI took
-about 141 CPU-minutes, within the plan's 200, and its loop bench about 46 minutes (doc/ci_time.rst).
-The run before, on commit f2173ca with the same code, gave the same figures in 3562 s.
+The clean-clone CI run on commit 08cafc3 (empty HOME, 8 cores, nothing else running) took 2920
+s, of which the sign-off's benches took 2776 s: SIGNOFF OPEN, 7 of 20 rows met. The lock and step
+decks ran from the preset start with the word rule and drift integrator on and took 2032 and 2686 s
+of CPU side by side (23.6 and 23.4 CPU-s a simulated ns): locked = 1, status pin high over every
+locked cycle, period change -0.152 tap after the step, period jitter 1.316 taps over 11 taps
+reached, the TDC's reading within 0.515 tap peak to peak of the ring's position, supply 10.56 mW,
+logic 7.43 mW, power 17.99 mW. CI took about 141 CPU-minutes, within the plan's 200, and its loop
+bench about 46 minutes (doc/ci_time.rst). The run before, on commit f2173ca with the same code, gave
+the same figures in 3562 s.
 
 Commits named in the records, notes and pending rows after commit 0c0d83c (2fcef4d, 6837dc6,
 2fd11a1, b064af2, d70af71, f2173ca and the others of that stretch) were made in a stop that did
